@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# lib.sh : shared steps of the command benches
+# ----------------------------------------------------------------------------
+# Sourced by bench/*.sh, which signoff runs from the project's root.
+
+set -euo pipefail
+
+ROOT=$(pwd)
+HMEAS=$ROOT/build/bin/hmeas
+: "${SIGNOFF_DIR:?run this bench through signoff}"
+: "${SIGNOFF_HEADER:?run this bench through signoff}"
+: "${SIGNOFF_NETLIST:?run this bench through signoff}"
+[ -x "$HMEAS" ] || { echo "missing $HMEAS: run make tools" >&2; exit 1; }
+
+# spice RUN BODY [LINE ...]
+# Writes $SIGNOFF_DIR/RUN.sp from the corner's header, the cells, the given
+# lines (.param, .csparam) and the bench body, runs it in $SIGNOFF_DIR and
+# fails on any ngspice error or failed measurement.
+spice() {
+    local run=$1 body=$2
+    shift 2
+    local deck=$SIGNOFF_DIR/$run.sp log=$SIGNOFF_DIR/$run.log
+    {
+        echo "* $run : $(basename "$body") at corner ${SIGNOFF_CORNER:-?}"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        local line
+        for line in "$@"; do echo "$line"; done
+        echo ".include $ROOT/$body"
+        echo ".end"
+    } > "$deck"
+
+    if ! (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1); then
+        echo "ngspice failed on $run, see $log" >&2
+        tail -n 20 "$log" >&2
+        return 1
+    fi
+    if grep -Eiq '^ *error|fatal|failed|timestep too small|singular matrix|simulation interrupted' "$log"; then
+        echo "ngspice reported an error on $run, see $log" >&2
+        grep -Ei '^ *error|fatal|failed|timestep too small|singular matrix|simulation interrupted' "$log" | head -n 10 >&2
+        return 1
+    fi
+}
+
+# value NAME LOG: the number that a deck printed as "NAME = number"
+value() {
+    local found
+    found=$(awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { if (v != "") print v }' "$2")
+    [ -n "$found" ] || { echo "no value '$1' in $2" >&2; return 1; }
+    echo "$found"
+}

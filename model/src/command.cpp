@@ -1,0 +1,37 @@
+// ----------------------------------------------------------------------------
+// command.cpp : subcommand table and figure printing
+// ----------------------------------------------------------------------------
+#include "command.hpp"
+
+#include <cmath>
+#include <cstdio>
+
+#include "wave.hpp"
+
+namespace hammock {
+
+std::map<std::string, Command>& commands() {
+    static std::map<std::string, Command> table;
+    return table;
+}
+
+void print_figure(std::ostream& out, const std::string& name, double value) {
+    if (!std::isfinite(value)) throw MeasureError(name + " is not finite");
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    out << name << " = " << text << "\n";
+}
+
+double to_number(const std::string& text) {
+    size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw MeasureError("not a number '" + text + "'");
+    }
+    if (used != text.size() || !std::isfinite(value)) throw MeasureError("not a number '" + text + "'");
+    return value;
+}
+
+}  // namespace hammock

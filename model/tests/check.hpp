@@ -1,0 +1,61 @@
+// ----------------------------------------------------------------------------
+// check.hpp : unit test registry and checks
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+namespace hammock::test {
+
+struct Case {
+    std::string name;
+    std::function<void()> body;
+};
+
+inline std::vector<Case>& cases() {
+    static std::vector<Case> all;
+    return all;
+}
+
+inline int& failures() {
+    static int count = 0;
+    return count;
+}
+
+struct Add {
+    Add(const std::string& name, std::function<void()> body) { cases().push_back({name, body}); }
+};
+
+inline void fail(const std::string& what, const char* file, int line) {
+    std::cerr << file << ":" << line << ": " << what << "\n";
+    ++failures();
+}
+
+}  // namespace hammock::test
+
+#define TEST(name)                                                  \
+    static void name();                                             \
+    static hammock::test::Add add_##name(#name, name);              \
+    static void name()
+
+#define CHECK(condition) \
+    do { if (!(condition)) hammock::test::fail("CHECK(" #condition ")", __FILE__, __LINE__); } while (0)
+
+#define CHECK_NEAR(actual, expected, tolerance)                                                  \
+    do {                                                                                         \
+        double a_ = (actual), e_ = (expected);                                                   \
+        if (!(std::fabs(a_ - e_) <= (tolerance)))                                                \
+            hammock::test::fail(std::string(#actual " = ") + std::to_string(a_) + ", expected " + \
+                                    std::to_string(e_), __FILE__, __LINE__);                     \
+    } while (0)
+
+#define CHECK_THROWS(expression)                                                              \
+    do {                                                                                      \
+        bool thrown_ = false;                                                                 \
+        try { (void)(expression); } catch (const std::exception&) { thrown_ = true; }        \
+        if (!thrown_) hammock::test::fail("no exception from " #expression, __FILE__, __LINE__); \
+    } while (0)
