@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -30,6 +31,12 @@ struct Add {
     Add(const std::string& name, std::function<void()> body) { cases().push_back({name, body}); }
 };
 
+inline std::string text(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
 inline void fail(const std::string& what, const char* file, int line) {
     std::cerr << file << ":" << line << ": " << what << "\n";
     ++failures();
@@ -49,8 +56,8 @@ inline void fail(const std::string& what, const char* file, int line) {
     do {                                                                                         \
         double a_ = (actual), e_ = (expected);                                                   \
         if (!(std::fabs(a_ - e_) <= (tolerance)))                                                \
-            hammock::test::fail(std::string(#actual " = ") + std::to_string(a_) + ", expected " + \
-                                    std::to_string(e_), __FILE__, __LINE__);                     \
+            hammock::test::fail(std::string(#actual " = ") + hammock::test::text(a_) +             \
+                                    ", expected " + hammock::test::text(e_), __FILE__, __LINE__);  \
     } while (0)
 
 #define CHECK_THROWS(expression)                                                              \

@@ -1,0 +1,139 @@
+// ----------------------------------------------------------------------------
+// meas_lock.cpp : lock judgement of the closed-loop run
+// ----------------------------------------------------------------------------
+#include "meas_lock.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+
+#include "command.hpp"
+
+namespace hammock {
+
+std::vector<Period> reference_periods(const std::vector<double>& t, const std::vector<double>& ckr,
+                                      const std::vector<double>& up, const std::vector<double>& dn,
+                                      const std::vector<double>& vctrl, const std::vector<double>* lc,
+                                      double level) {
+    double hysteresis = 0.1 * level;
+    auto edges = crossings(t, ckr, level, Edge::rise, hysteresis);
+    auto up_edges = crossings(t, up, level, Edge::rise, hysteresis);
+    auto dn_edges = crossings(t, dn, level, Edge::rise, hysteresis);
+    std::vector<double> lc_edges;
+    if (lc) lc_edges = crossings(t, *lc, level, Edge::rise, hysteresis);
+
+    std::vector<Period> periods;
+    for (size_t i = 0; i + 1 < edges.size(); ++i) {
+        Period period;
+        period.start = edges[i];
+        period.length = edges[i + 1] - edges[i];
+        size_t ups = count_between(up_edges, edges[i], edges[i + 1]);
+        size_t downs = count_between(dn_edges, edges[i], edges[i + 1]);
+        if (ups && downs) period.decision = 2;
+        else if (ups) period.decision = 1;
+        else if (downs) period.decision = -1;
+        period.vctrl = sample(t, vctrl, edges[i]);
+        if (lc) period.lc_cycles = static_cast<long>(count_between(lc_edges, edges[i], edges[i + 1]));
+        periods.push_back(period);
+    }
+    return periods;
+}
+
+LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules) {
+    LockReport report;
+    if (periods.size() < rules.window + 2)
+        throw MeasureError("run too short: " + std::to_string(periods.size()) + " reference periods, " +
+                           std::to_string(rules.window + 2) + " needed");
+
+    // Last window
+    auto first = periods.end() - static_cast<long>(rules.window);
+    std::vector<double> levels, steps, lengths;
+    for (auto period = first; period != periods.end(); ++period) {
+        if (period->decision == 1) ++report.ups;
+        else if (period->decision == -1) ++report.downs;
+        else if (period->decision == 2) ++report.doubles;
+        else ++report.missing;
+        levels.push_back(period->vctrl);
+        lengths.push_back(period->length);
+        steps.push_back(std::fabs(period->vctrl - (period - 1)->vctrl));
+        if (period->lc_cycles >= 0) {
+            report.count_checked = true;
+            if (period->lc_cycles != rules.lc_per_period) ++report.bad_counts;
+        }
+    }
+    report.vctrl_low = minimum(levels);
+    report.vctrl_high = maximum(levels);
+
+    // Drift: the two halves' means, against the median step of a decision
+    size_t half = levels.size() / 2;
+    std::vector<double> early(levels.begin(), levels.begin() + static_cast<long>(half));
+    std::vector<double> late(levels.begin() + static_cast<long>(half), levels.end());
+    report.drift_v = mean(late) - mean(early);
+    std::nth_element(steps.begin(), steps.begin() + static_cast<long>(steps.size() / 2), steps.end());
+    report.step_v = steps[steps.size() / 2];
+    report.frequency = static_cast<double>(rules.lc_per_period) / mean(lengths);
+
+    // Settling: the last period outside the band around the locked frequency
+    double locked_length = mean(lengths);
+    report.first_error = locked_length / periods.front().length - 1.0;
+    size_t last_outside = 0;
+    bool any_outside = false;
+    for (size_t i = 0; i < periods.size(); ++i)
+        if (std::fabs(locked_length / periods[i].length - 1.0) > rules.settle_band) {
+            last_outside = i;
+            any_outside = true;
+        }
+    size_t settled = any_outside ? last_outside + 1 : 0;
+    report.settle_time = (settled < periods.size() ? periods[settled].start : periods.back().start) -
+                         periods.front().start;
+
+    // Verdict
+    if (report.ups < rules.ups_min || report.ups > rules.ups_max)
+        report.reasons.push_back("unbalanced window: " + std::to_string(report.ups) + " ups of " +
+                                 std::to_string(rules.window));
+    if (report.missing || report.doubles)
+        report.reasons.push_back("periods without exactly one decision: " +
+                                 std::to_string(report.missing + report.doubles));
+    if (report.vctrl_low < rules.vctrl_min || report.vctrl_high > rules.vctrl_max)
+        report.reasons.push_back("vctrl outside its range");
+    double allowed = rules.drift_steps * std::max(report.step_v, 1e-4);
+    if (std::fabs(report.drift_v) > allowed) report.reasons.push_back("vctrl drifts beyond the dither");
+    if (report.bad_counts) report.reasons.push_back("periods without the right LC count");
+    if (settled + rules.window > periods.size()) report.reasons.push_back("not settled before the window");
+    report.locked = report.reasons.empty();
+    return report;
+}
+
+namespace {
+
+// hmeas lock FILE VDD [nocount]
+void run_lock(const Arguments& args, std::ostream& out) {
+    if (args.size() < 2 || args.size() > 3) throw MeasureError("usage: hmeas lock FILE VDD [nocount]");
+    bool count = args.size() == 2;
+    if (!count && args[2] != "nocount") throw MeasureError("third argument must be 'nocount'");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    const auto& t = table.time();
+    const std::vector<double>* lc = count ? &table.column("v(oscp)") : nullptr;
+    auto periods = reference_periods(t, table.column("v(ckr)"), table.column("v(up)"),
+                                     table.column("v(dn)"), table.column("v(vctrl)"), lc, level);
+    auto report = judge_lock(periods, LockRules{});
+
+    print_figure(out, "loop.locked", report.locked ? 1 : 0);
+    print_figure(out, "loop.settle_us", report.settle_time * 1e6);
+    print_figure(out, "loop.freq_ghz", report.frequency * 1e-9);
+    print_figure(out, "loop.start_error_pct", report.first_error * 100.0);
+    print_figure(out, "loop.window_ups", static_cast<double>(report.ups));
+    print_figure(out, "loop.vctrl_low_v", report.vctrl_low);
+    print_figure(out, "loop.vctrl_high_v", report.vctrl_high);
+    print_figure(out, "loop.vctrl_drift_mv", report.drift_v * 1e3);
+    print_figure(out, "loop.vctrl_step_mv", report.step_v * 1e3);
+    print_figure(out, "loop.periods", static_cast<double>(periods.size()));
+    if (report.count_checked) print_figure(out, "loop.bad_counts", static_cast<double>(report.bad_counts));
+    for (const auto& reason : report.reasons) std::cerr << "not locked: " << reason << "\n";
+}
+
+RegisterCommand lock_command("lock", run_lock, "lock FILE VDD [nocount]");
+
+}  // namespace
+}  // namespace hammock
