@@ -27,8 +27,11 @@ std::vector<Period> reference_periods(const std::vector<double>& t, const std::v
         Period period;
         period.start = edges[i];
         period.length = edges[i + 1] - edges[i];
-        size_t ups = count_between(up_edges, edges[i], edges[i + 1]);
-        size_t downs = count_between(dn_edges, edges[i], edges[i + 1]);
+        // A decision pulse starts just after the edge that judged it; the window
+        // opens a quarter period early so a pulse starting with the edge counts.
+        double early = 0.25 * period.length;
+        size_t ups = count_between(up_edges, edges[i] - early, edges[i + 1] - early);
+        size_t downs = count_between(dn_edges, edges[i] - early, edges[i + 1] - early);
         if (ups && downs) period.decision = 2;
         else if (ups) period.decision = 1;
         else if (downs) period.decision = -1;

@@ -43,7 +43,9 @@ Traces traces(size_t periods, int lc_cycles_in_period_3) {
         bool up = index % 2 == 0;
         w.t.push_back(x);
         w.ckr.push_back(phase < 0.5 ? 1.8 : 0.0);
-        double pulse = phase > 0.05 && phase < 0.45 ? 1.8 : 0.0;
+        // pulses start with the edge in odd periods and 0.5 ns after it in even ones
+        double begin = index % 2 ? 0.0 : 0.05;
+        double pulse = phase >= begin && phase < 0.45 ? 1.8 : 0.0;
         w.up.push_back(up ? pulse : 0.0);
         w.dn.push_back(up ? 0.0 : pulse);
         w.vctrl.push_back(0.9);
