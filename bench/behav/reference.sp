@@ -6,7 +6,8 @@
 * falling. twin_tau is the ramp's RC, fitted to the ramp bench.
 
 .model twin_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
-.model twin_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=10p t_fall=10p)
+.model twin_cmp adc_bridge(in_low=0.8999 in_high=0.9001 rise_delay=1p fall_delay=1p)
+.model twin_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0 t_rise=10p t_fall=10p)
 .model twin_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model twin_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model twin_inv d_inverter(rise_delay=1p fall_delay=1p)
@@ -40,8 +41,9 @@ Bph   PH   VSS v = v(pha)
 .ends ramp
 
 .subckt sampler VDD VSS CKR RACT VTH RIDL VLO UP DN DEC ALIVE
-Bcmp  CMP VSS v = 1.8*(0.5 + 0.5*tanh(2000*(v(RACT) - v(VTH))))
-Ain   [CKR CMP] [d_ck d_cmp] twin_adc
+Bcmp  CMP VSS v = 1.8*(0.5 + 0.5*tanh(1e5*(v(RACT) - v(VTH))))
+Ain   [CKR] [d_ck] twin_adc
+Acmp  [CMP] [d_cmp] twin_cmp
 Aff   d_cmp d_ck NULL NULL d_q d_qn twin_dff
 Adel  d_ck d_ckd twin_delay
 Aup   [d_q d_ckd] d_up twin_and

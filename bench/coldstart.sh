@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# coldstart.sh : divided clock from enable, on transistors
+# ----------------------------------------------------------------------------
+source bench/lib.sh
+
+t_stop=${COLDSTART_STOP:-600n}
+
+cells=$SIGNOFF_DIR/coldstart_cells.spice
+cp "$SIGNOFF_NETLIST" "$cells"
+echo ".include $ROOT/analog/hammock.sp" >> "$cells"
+
+SIGNOFF_NETLIST=$cells spice coldstart bench/decks/coldstart.sp ".csparam t_stop = $t_stop"
+"$HMEAS" start "$SIGNOFF_DIR/coldstart_wave.txt" "$SIGNOFF_VDD" 20n

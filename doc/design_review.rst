@@ -1,0 +1,116 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : review findings, fixes and their tests
+.. ----------------------------------------------------------------------------
+
+=====================================
+hammock-clock: design review findings
+=====================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before circuit work by reviewers who read only the requirements and the plan. Each
+finding below was worked as a concrete case by hand, the plan was fixed, and the fix is held by the test or
+run named in the last column. Severity is one of: blocks the design, misses a row, degrades margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A threshold divider of res_high_po and res_generic_po at k = 0.5 leaves at least +0.24e-3/K of
+       ramp drift, about +-2.2% over -40 to 125 C after the best centring.
+     - blocks the design
+     - The divider's lower leg has the lower tc (see the ramp's own file for the composition chosen).
+     - Bench tempco at tt, ss_hot and ff_cold, -40 to 125 C and 1.71 to 1.89 V, on the schematic.
+   * - R2
+     - The sampling edge also swapped and discharged the judged ramp, so close decisions read DN and the
+       lock point moved with corner-dependent delays.
+     - blocks the design
+     - Release on CKR rising, mux swap and discharge on CKR falling, latch clock and ramp release from one
+       CKR buffer.
+     - Bench decision: decision curve against CKR period in 2 ps steps, mux frozen and running.
+   * - R3
+     - Two separate 14 kOhm strings differ by 23 to 59 ps (1 sigma), so a dead zone wider than the
+       decision window set the lock point.
+     - misses freq_error
+     - One resistor string steered to the charging MIM.
+     - Bench decision on 8 mismatch samples.
+   * - R4
+     - A reset switch of 1 kOhm tied the ramp to VRAMP in reset, moving the crossing by -1 ns and by +5%
+       of frequency at 125 C.
+     - misses freq_error
+     - Charge path open in reset, steering switch of 25 Ohm or less, counted in the tempco bench.
+     - Bench tempco at ss_hot and ff_cold with the switches in.
+   * - R5
+     - The logic powered the analog blocks down in reset, so CKR never ran and reset was never released.
+     - blocks the design
+     - Analog enables from en AND rst_n with no flop; the logic's outputs in reset equal SETTLE's.
+     - Bench coldstart: transistor start from en low through bias, oscillator and divider at every
+       corner. The Icarus reset test and the model bench wait for the logic and the model.
+   * - R6
+     - One dead ramp of the pair was never flagged, because ALIVE alternated 1, 0, 1, 0.
+     - misses stall_detect
+     - ALIVE judged for each ramp by PH.
+     - Not covered yet: needs the logic bench and the model.
+   * - R7
+     - Loss of lock changed band and VCTRL before the output gate had closed, giving 1.18 ns high time at
+       ff_cold.
+     - misses high_time
+     - Lock drops and the gate closes with band, PRE and pump held; SETTLE follows GATED.
+     - Not covered yet: needs the logic bench assertion and the outdiv bench with that band step.
+   * - R8
+     - Ripple taps of the output divider lagged by up to five stage delays, giving a 0.94 ns low time at a
+       /32 to /8 change and a metastable retime flop.
+     - misses high_time and low_time
+     - Synchronous taps at 3.2 GHz with select and gate changed on the decoded wrap.
+     - Bench outdiv through every ratio change and gating release at tt, ss_hot and ff_cold.
+   * - R9
+     - A 4x gain step took the loop bandwidth to 9.5 to 10 MHz at ff_cold.
+     - misses loop_bandwidth
+     - 2x gain step (40 uA with HI); the osc bench reports the peak local Kvco.
+     - Partly covered: bench ripple measures the HI ratio. The bandwidth needs the model.
+   * - R10
+     - Icp R plus Q / (C1 + C2) was 4.8 mV against the 3 mV ripple rule.
+     - degrades margin
+     - Filter resistor of 56 Ohm or less.
+     - Bench ripple: peak VCTRL ripple per decision. The spur bench waits for the model.
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan raised the cases below. Each was run or placed as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An untrimmed chip reaches FAIL about 47 us after enable, and reset reloads TRIM from the fuses, so
+       a trim written in FAIL is lost.
+     - misses the trim flow
+     - A TRIM or CTRL write in FAIL clears cal_fail and the timeout count and restarts from SETTLE with the
+       registers kept (a rule for hammock_ctrl).
+     - Not built yet: a logic-bench case that starts from an unreachable trim code.
+   * - 2
+     - The shared string's steering switch opens on the edge at which the latch judges the ramp, and its
+       charge moves RACT while the decision is made.
+     - misses freq_error
+     - To be filled from the ramp bench runs.
+     - Bench tempco finds the CKR period at which DEC flips with both ramps running.
+   * - 3
+     - The error bench reported a chance trim residual instead of the worst trim step.
+     - misses freq_error
+     - The tempco bench removes the residual at 27 C and widens each point by half the largest trim step
+       that it measures.
+     - Bench tempco.
