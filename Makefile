@@ -11,13 +11,21 @@ MEAS_SOURCES := $(filter-out model/src/hmeas.cpp,$(wildcard model/src/*.cpp))
 TEST_SOURCES := $(wildcard model/tests/*.cpp)
 HEADERS      := $(wildcard model/src/*.hpp model/tests/*.hpp)
 
-.PHONY: all loop tools unit test clean
+.PHONY: all loop plot-lock tools unit test clean
 
 # Main job: the closed loop at typical
 all: loop
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
+
+# Lock transient plot from the last `make loop` run (needs gnuplot)
+LOOP_RUN := $(BUILD)/signoff/hammock.sim.loop/spec/loop/tt
+plot-lock: tools
+	$(BUILD)/bin/hmeas periods $(LOOP_RUN)/loop_wave.txt 1.8 > $(LOOP_RUN)/loop_periods.txt
+	gnuplot -e "data='$(LOOP_RUN)/loop_periods.txt'; out='doc/lock_transient.png'; \
+	  caption='Closed loop on transistors at tt, schematic (make loop; drawn by make plot-lock)'" \
+	  doc/plots/lock_transient.gp
 
 tools: $(BUILD)/bin/hmeas
 

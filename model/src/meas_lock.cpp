@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <iostream>
 
 #include "command.hpp"
@@ -137,6 +138,25 @@ void run_lock(const Arguments& args, std::ostream& out) {
 }
 
 RegisterCommand lock_command("lock", run_lock, "lock FILE VDD [nocount]");
+
+// hmeas periods FILE VDD: one row a reference period, for the lock plot
+void run_periods(const Arguments& args, std::ostream& out) {
+    if (args.size() != 2) throw MeasureError("usage: hmeas periods FILE VDD");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
+                                     table.column("v(dn)"), table.column("v(vctrl)"), nullptr, level);
+    if (periods.empty()) throw MeasureError("no reference period");
+    out << "time_us vctrl_v lc_ghz decision\n";
+    for (const auto& period : periods) {
+        char row[128];
+        std::snprintf(row, sizeof row, "%.6f %.6f %.6f %d\n", period.start * 1e6, period.vctrl,
+                      32e-9 / period.length, period.decision);
+        out << row;
+    }
+}
+
+RegisterCommand periods_command("periods", run_periods, "periods FILE VDD");
 
 }  // namespace
 }  // namespace hammock
