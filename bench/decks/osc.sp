@@ -1,0 +1,73 @@
+* ----------------------------------------------------------------------------
+* osc.sp : oscillator, coil and buffer under their divider loads
+* ----------------------------------------------------------------------------
+* The control block, with one transient per band and control voltage, comes
+* from bench/osc.sh; so do the bias and div2 parts.
+
+.options klu
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* Separate sources so the oscillator and the buffer are measured alone
+Vosc   vdd_osc  0  {vdd}
+Vbuf   vdd_buf  0  {vdd}
+Vaux   vdd_aux  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Band bits, driven by inverters as the logic drives them
+* ----------------------------------------------------------------------------
+Vbit0  nb0  0  {vdd}
+Vbit1  nb1  0  {vdd}
+Vbit2  nb2  0  {vdd}
+Vbit3  nb3  0  {vdd}
+Vbit4  nb4  0  {vdd}
+Xb0p   b0   nb0  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xb0n   b0   nb0  0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xb1p   b1   nb1  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xb1n   b1   nb1  0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xb2p   b2   nb2  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xb2n   b2   nb2  0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xb3p   b3   nb3  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xb3n   b3   nb3  0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xb4p   b4   nb4  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xb4n   b4   nb4  0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ----------------------------------------------------------------------------
+* Control voltage
+* ----------------------------------------------------------------------------
+* Behind the loop filter's 40 pF and a few kOhm. Each transient starts from
+* its operating point, so VCTRL sits at the set value with the tank's
+* ripple on it.
+Vctl   vset   0      0.9
+Rctl   vset   vctrl  2k
+Cctl   vctrl  0      40p
+
+* ----------------------------------------------------------------------------
+* Oscillator
+* ----------------------------------------------------------------------------
+Xosc   vdd_osc  0  vctrl  b0 b1 b2 b3 b4  vbn  lp ln  osc
+Xcoil  lp ln 0  coil
+Xbuf   vdd_buf  0  lp ln  oscp oscn  lcbuf
+
+* A 50 fC kick starts the tank from its balanced operating point
+Ikick  lp  0  pulse(0 0.5m 0.1n 20p 20p 100p)
+
+* ----------------------------------------------------------------------------
+* Clock loads
+* ----------------------------------------------------------------------------
+* OSCP also clocks the output divider: about 8 TSPC flops, 25 fF of gates
+* and 15 fF of wire
+Xodp   ko1  oscp  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58
+Xodn   ko1  oscp  0        0        sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
+Xoep   ko2  oscp  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58
+Xoen   ko2  oscp  0        0        sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
+Cko1   ko1  0  5f
+Cko2   ko2  0  5f
+Cwout  oscp 0  15f
+
+* OSCN carries a load like one divider input, for balance
+Xnbp   kn1  oscn  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xnbn   kn1  oscn  0        0        sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Ckn1   kn1  0  3f
+Cwoscn oscn 0  10f

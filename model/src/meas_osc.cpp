@@ -1,0 +1,249 @@
+// ----------------------------------------------------------------------------
+// meas_osc.cpp : oscillator frequency, bands and gain
+// ----------------------------------------------------------------------------
+#include "meas_osc.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+
+#include "command.hpp"
+
+namespace hammock {
+
+Oscillation oscillation(const std::vector<double>& t, const std::vector<double>& clock, double level,
+                        double t_from, size_t min_cycles, double max_drift) {
+    auto all = crossings(t, clock, level, Edge::rise, 0.2 * level);
+    std::vector<double> edges;
+    for (double edge : all)
+        if (edge >= t_from) edges.push_back(edge);
+    if (edges.size() < min_cycles + 1)
+        throw MeasureError(std::to_string(edges.size()) + " clock edges after " + std::to_string(t_from) +
+                           " s, " + std::to_string(min_cycles + 1) + " needed");
+
+    Oscillation result;
+    size_t periods = edges.size() - 1;
+    result.cycles = static_cast<double>(periods);
+    result.frequency = result.cycles / (edges.back() - edges.front());
+
+    // Settling: mean period of the second half against the first
+    size_t half = periods / 2;
+    double first = (edges[half] - edges.front()) / static_cast<double>(half);
+    double second = (edges.back() - edges[periods - half]) / static_cast<double>(half);
+    result.drift = second / first - 1.0;
+    if (std::fabs(result.drift) > max_drift)
+        throw MeasureError("period still drifting by " + std::to_string(result.drift * 100.0) + " %");
+    return result;
+}
+
+double differential_peak(const std::vector<double>& lp, const std::vector<double>& ln) {
+    if (lp.size() != ln.size() || lp.empty()) throw MeasureError("tank traces differ in length");
+    std::vector<double> difference(lp.size());
+    for (size_t i = 0; i < lp.size(); ++i) difference[i] = lp[i] - ln[i];
+    return (maximum(difference) - minimum(difference)) / 2.0;
+}
+
+double mean_between(const std::vector<double>& t, const std::vector<double>& v, double begin,
+                    double end) {
+    if (!(end > begin)) throw MeasureError("empty averaging window");
+    if (begin < t.front() || end > t.back()) throw MeasureError("averaging window outside the trace");
+    double area = 0.0;
+    for (size_t i = 1; i < t.size(); ++i) {
+        double a = std::max(t[i - 1], begin), b = std::min(t[i], end);
+        if (b <= a) continue;
+        area += 0.5 * (sample(t, v, a) + sample(t, v, b)) * (b - a);
+    }
+    return area / (end - begin);
+}
+
+BandTable band_table(const Table& table) {
+    const auto& bands = table.column("band");
+    const auto& vctrls = table.column("vctrl");
+    const auto& frequencies = table.column("freq_hz");
+    BandTable result;
+    for (size_t i = 0; i < table.rows(); ++i) {
+        double band = bands[i];
+        if (band < 0 || band != std::floor(band) || band > 1e6)
+            throw MeasureError("band " + std::to_string(band) + " is not a band number");
+        if (!(frequencies[i] > 0.0))
+            throw MeasureError("band " + std::to_string(band) + ": frequency not positive");
+        auto& points = result[static_cast<int>(band)];
+        for (const auto& point : points)
+            if (std::fabs(point.vctrl - vctrls[i]) < 1e-6)
+                throw MeasureError("band " + std::to_string(band) + ": vctrl " + std::to_string(vctrls[i]) +
+                                   " given twice");
+        points.push_back({vctrls[i], frequencies[i]});
+    }
+    for (auto& [band, points] : result)
+        std::sort(points.begin(), points.end(),
+                  [](const BandPoint& a, const BandPoint& b) { return a.vctrl < b.vctrl; });
+    return result;
+}
+
+static double frequency_at(const std::vector<BandPoint>& points, int band, double vctrl) {
+    for (const auto& point : points)
+        if (std::fabs(point.vctrl - vctrl) < 1e-3) return point.frequency;
+    throw MeasureError("band " + std::to_string(band) + " has no point at vctrl " + std::to_string(vctrl));
+}
+
+std::vector<BandSpan> band_spans(const BandTable& table, double vctrl_low, double vctrl_high) {
+    if (table.empty()) throw MeasureError("no bands");
+    std::vector<BandSpan> spans;
+    for (const auto& [band, points] : table) {
+        double a = frequency_at(points, band, vctrl_low), b = frequency_at(points, band, vctrl_high);
+        spans.push_back({band, std::min(a, b), std::max(a, b)});
+    }
+    return spans;
+}
+
+BandMargin band_margin(const std::vector<BandSpan>& spans, double f0, double tolerance) {
+    if (spans.empty()) throw MeasureError("no bands");
+    BandMargin best;
+    for (const auto& span : spans) {
+        double margin = std::min(f0 * (1.0 - tolerance) - span.low, span.high - f0 * (1.0 + tolerance));
+        double percent = margin / f0 * 100.0;
+        if (best.band < 0 || percent > best.percent) best = {span.band, percent};
+    }
+    return best;
+}
+
+BandOverlap band_overlap(const std::vector<BandSpan>& spans, double f0) {
+    if (spans.size() < 2) throw MeasureError("overlap needs two bands");
+    BandOverlap worst;
+    for (size_t i = 1; i < spans.size(); ++i) {
+        const auto& a = spans[i - 1];
+        const auto& b = spans[i];
+        if (b.band != a.band + 1)
+            throw MeasureError("bands " + std::to_string(a.band) + " and " + std::to_string(b.band) +
+                               " are not adjacent");
+        double percent = (std::min(a.high, b.high) - std::max(a.low, b.low)) / f0 * 100.0;
+        if (worst.band < 0 || percent < worst.percent) worst = {a.band, percent};
+    }
+    return worst;
+}
+
+double mean_gain(const BandTable& table, int band, double vctrl_low, double vctrl_high) {
+    auto found = table.find(band);
+    if (found == table.end()) throw MeasureError("no band " + std::to_string(band));
+    return (frequency_at(found->second, band, vctrl_high) - frequency_at(found->second, band, vctrl_low)) /
+           (vctrl_high - vctrl_low);
+}
+
+double peak_gain(const BandTable& table, const std::vector<int>& bands) {
+    double peak = 0.0;
+    bool any = false;
+    for (int band : bands) {
+        auto found = table.find(band);
+        if (found == table.end()) throw MeasureError("no band " + std::to_string(band));
+        const auto& points = found->second;
+        for (size_t i = 1; i < points.size(); ++i) {
+            double gain = (points[i].frequency - points[i - 1].frequency) / (points[i].vctrl - points[i - 1].vctrl);
+            peak = std::max(peak, std::fabs(gain));
+            any = true;
+        }
+    }
+    if (!any) throw MeasureError("no band with two points for the peak gain");
+    return peak;
+}
+
+std::vector<int> bands_holding(const std::vector<BandSpan>& spans, double f0) {
+    std::vector<int> bands;
+    for (const auto& span : spans)
+        if (span.low <= f0 && f0 <= span.high) bands.push_back(span.band);
+    return bands;
+}
+
+namespace {
+
+const double vctrl_low = 0.3, vctrl_high = 1.5;
+
+// hmeas osc_wave FILE VDD T_FROM: one run's frequency and tank amplitude, and
+// the supply power when the file holds i(vosc) and i(vbuf)
+void run_wave(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas osc_wave FILE VDD T_FROM");
+    auto table = read_table(args[0]);
+    double vdd = to_number(args[1]), t_from = to_number(args[2]);
+    const auto& t = table.time();
+    auto result = oscillation(t, table.column("v(oscp)"), vdd / 2.0, t_from, 20, 1e-3);
+    print_figure(out, "osc.freq_hz", result.frequency);
+    print_figure(out, "osc.cycles", result.cycles);
+    print_figure(out, "osc.drift_pct", result.drift * 100.0);
+
+    std::vector<double> lp, ln;
+    const auto& lp_all = table.column("v(lp)");
+    const auto& ln_all = table.column("v(ln)");
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= t_from) {
+            lp.push_back(lp_all[i]);
+            ln.push_back(ln_all[i]);
+        }
+    print_figure(out, "osc.amplitude_v", differential_peak(lp, ln));
+
+    bool has_supplies = false;
+    for (const auto& name : table.names) has_supplies = has_supplies || name == "i(vosc)";
+    if (has_supplies) {
+        // Whole periods only, so the average holds no part cycle
+        auto edges = crossings(t, table.column("v(oscp)"), vdd / 2.0, Edge::rise, 0.1 * vdd);
+        std::vector<double> window;
+        for (double edge : edges)
+            if (edge >= t_from) window.push_back(edge);
+        double begin = window.front(), end = window.back();
+        double osc = -mean_between(t, table.column("i(vosc)"), begin, end) * vdd;
+        double buffer = -mean_between(t, table.column("i(vbuf)"), begin, end) * vdd;
+        print_figure(out, "osc.core_mw", osc * 1e3);
+        print_figure(out, "osc.lcbuf_mw", buffer * 1e3);
+        print_figure(out, "osc.power_mw", (osc + buffer) * 1e3);
+    }
+}
+
+// hmeas osc_bands TABLE F0 BANDS: the band figures of a whole sweep. The lock
+// band is the one of most margin, which is the one whose span is best centred
+// on F0.
+void run_bands(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas osc_bands TABLE F0 BANDS");
+    auto table = band_table(read_table(args[0]));
+    double f0 = to_number(args[1]);
+    double count = to_number(args[2]);
+    if (table.begin()->first != 0 || table.rbegin()->first + 1 != count)
+        throw MeasureError("the table does not run from band 0 to band " + std::to_string(count - 1));
+    auto spans = band_spans(table, vctrl_low, vctrl_high);
+    auto margin = band_margin(spans, f0, 0.01);
+    auto overlap = band_overlap(spans, f0);
+    auto holding = bands_holding(spans, f0);
+    if (holding.empty()) holding.push_back(margin.band);
+
+    print_figure(out, "osc.band_margin_pct", margin.percent);
+    print_figure(out, "osc.band_overlap_pct", overlap.percent);
+    print_figure(out, "osc.worst_overlap_band", overlap.band);
+    print_figure(out, "osc.lock_band", margin.band);
+    print_figure(out, "osc.kvco_mhz_per_v", mean_gain(table, margin.band, vctrl_low, vctrl_high) * 1e-6);
+    print_figure(out, "osc.kvco_peak_mhz_per_v", peak_gain(table, holding) * 1e-6);
+    print_figure(out, "osc.bands_holding", static_cast<double>(holding.size()));
+    double lowest = spans.front().low, highest = spans.front().high;
+    for (const auto& span : spans) {
+        lowest = std::min(lowest, span.low);
+        highest = std::max(highest, span.high);
+    }
+    print_figure(out, "osc.fmin_ghz", lowest * 1e-9);
+    print_figure(out, "osc.fmax_ghz", highest * 1e-9);
+}
+
+// hmeas osc_pick TABLE F0: bands whose span holds F0, one a line, for the gain
+// sweep; the band of most margin alone when none does
+void run_pick(const Arguments& args, std::ostream& out) {
+    if (args.size() != 2) throw MeasureError("usage: hmeas osc_pick TABLE F0");
+    auto table = band_table(read_table(args[0]));
+    double f0 = to_number(args[1]);
+    auto spans = band_spans(table, vctrl_low, vctrl_high);
+    auto holding = bands_holding(spans, f0);
+    if (holding.empty()) holding.push_back(band_margin(spans, f0, 0.01).band);
+    for (int band : holding) out << band << "\n";
+}
+
+RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM");
+RegisterCommand bands_command("osc_bands", run_bands, "osc_bands TABLE F0 BANDS");
+RegisterCommand pick_command("osc_pick", run_pick, "osc_pick TABLE F0");
+
+}  // namespace
+}  // namespace hammock
