@@ -4,11 +4,11 @@
 # ----------------------------------------------------------------------------
 source bench/lib.sh
 
-t_stop=${COLDSTART_STOP:-600n}
+t_stop=${COLDSTART_STOP:-400n}
 
 cells=$SIGNOFF_DIR/coldstart_cells.spice
 cp "$SIGNOFF_NETLIST" "$cells"
 echo ".include $ROOT/analog/hammock.sp" >> "$cells"
 
 SIGNOFF_NETLIST=$cells spice coldstart bench/decks/coldstart.sp ".csparam t_stop = $t_stop"
-"$HMEAS" start "$SIGNOFF_DIR/coldstart_wave.txt" "$SIGNOFF_VDD" 20n
+"$HMEAS" start "$SIGNOFF_DIR/coldstart_wave.txt" "$SIGNOFF_VDD" 20e-9

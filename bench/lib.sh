@@ -35,9 +35,14 @@ spice() {
         tail -n 20 "$log" >&2
         return 1
     fi
-    if grep -Eiq '^ *error|fatal|failed|timestep too small|singular matrix|simulation interrupted' "$log"; then
+    # A failed gmin or source stepping is only a step of the operating point
+    # search; its failure is caught by the lines that follow it.
+    local errors
+    errors=$(grep -Ei '^ *error|fatal|failed|timestep too small|singular matrix|simulation interrupted' "$log" |
+        grep -Eiv '(gmin|source) stepping failed' || true)
+    if [ -n "$errors" ]; then
         echo "ngspice reported an error on $run, see $log" >&2
-        grep -Ei '^ *error|fatal|failed|timestep too small|singular matrix|simulation interrupted' "$log" | head -n 10 >&2
+        head -n 10 <<< "$errors" >&2
         return 1
     fi
 }

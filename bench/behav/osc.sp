@@ -2,15 +2,17 @@
 * osc.sp : behavioural twin of oscillator and feedback divider
 * ----------------------------------------------------------------------------
 * Bench fixture only. LP and LN carry a quadrature oscillator at the divided
-* frequency (f/32), so the run needs no 3.2 GHz time steps. The frequency law
-* twin_f0 + twin_kvco (VCTRL - 0.9) is fitted to the osc bench at the corner.
+* frequency (f/32), so the run needs no 3.2 GHz time steps. Its quadratic law
+* (twin_f0, twin_kvco, twin_k2 about 0.9 V) is fitted to the oscillator runs
+* of the loop bench at the corner. twin_chirp (Hz/s) sweeps the frequency for
+* the runs that find the decision flip.
 
 .subckt osc VDD VSS VCTRL B0 B1 B2 B3 B4 VBN LP LN
 Cx  LP VSS 1p
 Cy  LN VSS 1p
-Bx  VSS LP i = 1p*(-2*pi*(twin_f0 + twin_kvco*(v(VCTRL) - 0.9))/32*v(LN)
+Bx  VSS LP i = 1p*(-2*pi*(twin_f0 + twin_kvco*(v(VCTRL) - 0.9) + twin_k2*(v(VCTRL) - 0.9)*(v(VCTRL) - 0.9) + twin_chirp*time)/32*v(LN)
 +               + 2e8*(1 - v(LP)*v(LP) - v(LN)*v(LN))*v(LP)) + (time < 1n ? 1e-3 : 0)
-By  VSS LN i = 1p*( 2*pi*(twin_f0 + twin_kvco*(v(VCTRL) - 0.9))/32*v(LP)
+By  VSS LN i = 1p*( 2*pi*(twin_f0 + twin_kvco*(v(VCTRL) - 0.9) + twin_k2*(v(VCTRL) - 0.9)*(v(VCTRL) - 0.9) + twin_chirp*time)/32*v(LP)
 +               + 2e8*(1 - v(LP)*v(LP) - v(LN)*v(LN))*v(LN))
 .ends osc
 

@@ -2,35 +2,52 @@
 * coldstart.sp : enable from cold, bias through divided clock
 * ----------------------------------------------------------------------------
 * en rises at 20 ns with rst_n high. The logic is not built yet, so its outputs
-* sit at the codes of SETTLE: pump off, PRE on, band 16, gate closed.
+* sit at the codes of SETTLE: pump off, PRE on, band 16.
+
+* ----------------------------------------------------------------------------
+* Supply and pins
+* ----------------------------------------------------------------------------
 
 Vdd   vdd   0 {vdd}
 Ven   en    0 pwl(0 0 20n 0 20.2n {vdd})
 Vrstn rstn  0 {vdd}
-
-Vt0   t0    0 0
-Vt1   t1    0 0
-Vt2   t2    0 0
-Vt3   t3    0 0
-Vt4   t4    0 0
-Vt5   t5    0 0
-Vt6   t6    0 {vdd}
+Vcpen cpen  0 0
+Vpre  pre   0 {vdd}
 Vb0   b0    0 0
 Vb1   b1    0 0
 Vb2   b2    0 0
 Vb3   b3    0 0
 Vb4   b4    0 {vdd}
 
-Vhi   hi    0 0
-Vpre  pre   0 {vdd}
-Vcpen cpen  0 0
-Vr0   r0    0 0
-Vr1   r1    0 0
-Vgate gate  0 0
+* ----------------------------------------------------------------------------
+* Blocks from enable to CKR, joined as in the analog core
+* ----------------------------------------------------------------------------
 
-Xcore vdd 0 en rstn t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3 b4 hi pre cpen r0 r1 gate
-+     clk_out ckr ph up dn dec alive gated vctrl oscp hammock_core
-Cload clk_out 0 200f
+Xenable vdd 0 en rstn cpen enable pen                  hammock_enable
+Xbias   vdd 0 enable vbn vbp vcn vcp                   bias
+Xlpf    vdd 0 vctrl pre                                lpf
+Xosc    vdd 0 vctrl b0 b1 b2 b3 b4 vbn lp ln           osc
+Xcoil   lp ln 0                                        coil
+Xlcbuf  vdd 0 lp ln oscp oscn                          lcbuf
+Xdiv2   vdd 0 oscp ck2                                 div2
+Xdiv16  vdd 0 ck2 ckr                                  div16
+
+* ----------------------------------------------------------------------------
+* Loads of the blocks left out
+* ----------------------------------------------------------------------------
+* CKR: the ramp's and the sampler's first clock inverters and the wire
+XMlrp  lr   ckr  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMlrn  lr   ckr  0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMlsp  ls   ckr  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMlsn  ls   ckr  0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cwckr  ckr  0 20f
+* OSCN: the output divider's clock inverter and the wire
+XMlop  lo   oscn vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMlon  lo   oscn 0   0   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+Cwoscn oscn 0 10f
+* VBN and VCTRL: the pump's mirror units and wires
+Cwvbn  vbn   0 10f
+Cwvc   vctrl 0 15f
 
 .control
 set num_threads=1

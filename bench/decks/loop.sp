@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * loop.sp : closed loop from preset codes and a frequency error
 * ----------------------------------------------------------------------------
-* Preset lines (.param) come from bench/loop.sh: trim and band bits in volts,
-* vctrl_start, t_stop, t_step, window_start. The logic is not built yet, so its
-* outputs are held at the codes of TRACK: pump on, HI low, PRE low, gate open.
+* Preset lines come from bench/loop.sh: trim and band bits in volts, pump_on,
+* vctrl_start, lp_start, ln_start, and t_step, t_stop, window_start. The logic
+* is not built yet, so its outputs are held at the codes of TRACK: pump on, HI
+* low, PRE low, gate open (the open runs that find the trim hold the pump off).
 
 * ----------------------------------------------------------------------------
 * Supply and pins
@@ -28,7 +29,7 @@ Vb4   b4    0 {band4}
 
 Vhi   hi    0 0
 Vpre  pre   0 0
-Vcpen cpen  0 {vdd}
+Vcpen cpen  0 {pump_on*vdd}
 Vr0   r0    0 0
 Vr1   r1    0 0
 Vgate gate  0 {vdd}
@@ -48,9 +49,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option klu
-save v(ckr) v(up) v(dn) v(vctrl) v(oscp) i(vdd)
+save v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) i(vdd)
 tran $&t_step $&t_stop 0 $&t_step
-wrdata loop_wave.txt v(ckr) v(up) v(dn) v(vctrl) v(oscp)
+wrdata loop_wave.txt v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth)
 meas tran loop_idd avg i(vdd) from=$&window_start to=$&t_stop
 let loop_power_mw = -loop_idd*$&vdd_value*1e3
 print loop_power_mw

@@ -17,9 +17,13 @@ std::map<std::string, Command>& commands() {
 
 void print_figure(std::ostream& out, const std::string& name, double value) {
     if (!std::isfinite(value)) throw MeasureError(name + " is not finite");
+    // signoff files each printed figure under its bench, so a name given as
+    // "bench.figure" prints as "figure"
+    auto dot = name.find('.');
+    std::string figure = dot == std::string::npos ? name : name.substr(dot + 1);
     char text[64];
     std::snprintf(text, sizeof text, "%.6g", value);
-    out << name << " = " << text << "\n";
+    out << figure << " = " << text << "\n";
 }
 
 double to_number(const std::string& text) {

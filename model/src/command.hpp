@@ -27,7 +27,7 @@ struct RegisterCommand {
     }
 };
 
-// Figures are printed as "bench.name = value", the form the sign-off benches read
+// A figure named "bench.name" prints as "name = value", the form signoff reads
 void print_figure(std::ostream& out, const std::string& name, double value);
 
 double to_number(const std::string& text);

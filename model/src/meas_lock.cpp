@@ -76,6 +76,8 @@ LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules
     std::nth_element(steps.begin(), steps.begin() + static_cast<long>(steps.size() / 2), steps.end());
     report.step_v = steps[steps.size() / 2];
     report.frequency = static_cast<double>(rules.lc_per_period) / mean(lengths);
+    report.vctrl_mean = mean(levels);
+    report.lock_period = mean(lengths);
 
     // Settling: the last period outside the band around the locked frequency
     double locked_length = mean(lengths);
@@ -108,7 +110,129 @@ LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules
     return report;
 }
 
+double flip_period(const std::vector<Period>& periods, size_t skip) {
+    std::vector<std::pair<double, int>> judged;
+    for (size_t i = skip + 1; i < periods.size(); ++i) {
+        int decision = periods[i].decision;
+        if (decision != 1 && decision != -1) throw MeasureError("a period without exactly one decision");
+        judged.emplace_back(periods[i - 1].length, decision);
+    }
+    std::sort(judged.begin(), judged.end());
+    size_t ups = 0, downs = 0;
+    for (const auto& [length, decision] : judged) (decision == 1 ? ups : downs)++;
+    if (ups == 0 || downs == 0) throw MeasureError("the sweep never crossed the flip");
+
+    // errors with the threshold below judged[k]: UPs before k, DNs from k on
+    size_t best = 0, best_errors = downs, up_before = 0, down_after = downs;
+    for (size_t k = 0; k < judged.size(); ++k) {
+        if (judged[k].second == 1) ++up_before;
+        else --down_after;
+        if (up_before + down_after < best_errors) {
+            best_errors = up_before + down_after;
+            best = k + 1;
+        }
+    }
+    if (best == 0 || best >= judged.size()) throw MeasureError("the flip lies outside the sweep");
+    return 0.5 * (judged[best - 1].first + judged[best].first);
+}
+
+std::vector<double> ramp_crossings(const std::vector<double>& releases, const std::vector<double>& passes,
+                                   size_t skip) {
+    // A ramp released at one edge crosses inside the next period; the last
+    // release has no full period after it.
+    std::vector<double> times;
+    for (size_t k = skip; k + 2 < releases.size(); ++k) {
+        auto pass = std::upper_bound(passes.begin(), passes.end(), releases[k] + 0.5 * (releases[k + 1] - releases[k]));
+        if (pass == passes.end() || *pass > releases[k + 2])
+            throw MeasureError("a ramp released at " + std::to_string(releases[k]) + " s never crossed");
+        times.push_back(*pass - releases[k]);
+    }
+    if (times.size() < 2) throw MeasureError("fewer than two ramp crossings");
+    return times;
+}
+
+CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period, size_t skip,
+                                  long lc_per_period, double dead_band) {
+    if (lock_period <= 0.0) throw MeasureError("lock period must be positive");
+    CorrectionReport report;
+    for (size_t i = skip + 1; i < periods.size(); ++i) {
+        ++report.judged;
+        const Period& judged = periods[i - 1];
+        int decision = periods[i].decision;
+        if (periods[i].lc_cycles != lc_per_period) ++report.bad_counts;
+        if (decision != 1 && decision != -1) {
+            ++report.bad_signs;
+            continue;
+        }
+        double error = lock_period / judged.length - 1.0;
+        if (std::fabs(error) > dead_band) {
+            ++report.outside;
+            if (decision != (error > 0.0 ? -1 : 1)) ++report.bad_signs;
+        }
+        if (i + 1 < periods.size() && (periods[i + 1].vctrl - periods[i].vctrl) * decision <= 0.0)
+            ++report.bad_steps;
+    }
+    report.count_ok = report.judged >= 10 && report.bad_counts == 0;
+    report.sign_ok = report.judged >= 10 && report.bad_signs == 0 && report.bad_steps == 0;
+    return report;
+}
+
 namespace {
+
+// hmeas correction FILE VDD LOCK_PERIOD SKIP
+void run_correction(const Arguments& args, std::ostream& out) {
+    if (args.size() != 4) throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD SKIP");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    double skip = to_number(args[3]);
+    if (skip < 0 || skip != static_cast<size_t>(skip)) throw MeasureError("SKIP must be a whole number");
+    auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
+                                     table.column("v(dn)"), table.column("v(vctrl)"), &table.column("v(oscp)"),
+                                     level);
+    auto report = check_correction(periods, to_number(args[2]), static_cast<size_t>(skip));
+    print_figure(out, "loop.transistor_count_ok", report.count_ok ? 1 : 0);
+    print_figure(out, "loop.transistor_sign_ok", report.sign_ok ? 1 : 0);
+    print_figure(out, "loop.transistor_periods", static_cast<double>(report.judged));
+    print_figure(out, "loop.transistor_corrections", static_cast<double>(report.outside));
+    if (report.bad_counts || report.bad_signs || report.bad_steps)
+        std::cerr << "transistor run: " << report.bad_counts << " wrong counts, " << report.bad_signs
+                  << " wrong decisions, " << report.bad_steps << " wrong VCTRL steps\n";
+}
+
+// hmeas crossing FILE VDD SKIP: mean time from a ramp's release to its crossing
+void run_crossing(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas crossing FILE VDD SKIP");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    double skip = to_number(args[2]);
+    if (skip < 0 || skip != static_cast<size_t>(skip)) throw MeasureError("SKIP must be a whole number");
+    const auto& t = table.time();
+    auto releases = crossings(t, table.column("v(ckr)"), level, Edge::rise, 0.1 * level);
+    std::vector<double> difference(t.size());
+    const auto& ramp = table.column("v(xcore.ract)");
+    const auto& threshold = table.column("v(xcore.vth)");
+    for (size_t i = 0; i < t.size(); ++i) difference[i] = ramp[i] - threshold[i];
+    auto passes = crossings(t, difference, 0.0, Edge::rise, 0.02);
+    auto times = ramp_crossings(releases, passes, static_cast<size_t>(skip));
+    print_figure(out, "loop.crossing_ns", mean(times) * 1e9);
+    print_figure(out, "loop.crossing_spread_ps", (maximum(times) - minimum(times)) * 1e12);
+}
+
+// hmeas flip FILE VDD SKIP: the reference period at which decisions turn
+void run_flip(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas flip FILE VDD SKIP");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    double skip = to_number(args[2]);
+    if (skip < 0 || skip != static_cast<size_t>(skip)) throw MeasureError("SKIP must be a whole number");
+    auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
+                                     table.column("v(dn)"), table.column("v(vctrl)"), nullptr, level);
+    print_figure(out, "loop.flip_ns", flip_period(periods, static_cast<size_t>(skip)) * 1e9);
+}
+
+RegisterCommand flip_command("flip", run_flip, "flip FILE VDD SKIP");
+RegisterCommand crossing_command("crossing", run_crossing, "crossing FILE VDD SKIP");
+RegisterCommand correction_command("correction", run_correction, "correction FILE VDD LOCK_PERIOD SKIP");
 
 // hmeas lock FILE VDD [nocount]
 void run_lock(const Arguments& args, std::ostream& out) {
@@ -132,6 +256,8 @@ void run_lock(const Arguments& args, std::ostream& out) {
     print_figure(out, "loop.vctrl_high_v", report.vctrl_high);
     print_figure(out, "loop.vctrl_drift_mv", report.drift_v * 1e3);
     print_figure(out, "loop.vctrl_step_mv", report.step_v * 1e3);
+    print_figure(out, "loop.vctrl_mean_v", report.vctrl_mean);
+    print_figure(out, "loop.lock_period_ns", report.lock_period * 1e9);
     print_figure(out, "loop.periods", static_cast<double>(periods.size()));
     if (report.count_checked) print_figure(out, "loop.bad_counts", static_cast<double>(report.bad_counts));
     for (const auto& reason : report.reasons) std::cerr << "not locked: " << reason << "\n";

@@ -38,6 +38,8 @@ struct LockReport {
     bool count_checked = false;
     size_t bad_counts = 0;
     double frequency = 0.0;        // mean LC frequency over the window
+    double lock_period = 0.0;      // mean reference period over the window
+    double vctrl_mean = 0.0;
     double settle_time = 0.0;      // from the first CKR edge
     double first_error = 0.0;      // relative frequency error of the first period
     std::vector<std::string> reasons;
@@ -50,5 +52,32 @@ std::vector<Period> reference_periods(const std::vector<double>& t, const std::v
                                       double level);
 
 LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules);
+
+// Short transistor run started near lock: each judged period must hold the
+// LC count, and each decision must oppose the frequency error of the period
+// it judged (the one before it) wherever that error exceeds the dead band,
+// with VCTRL stepping in the decision's direction.
+struct CorrectionReport {
+    size_t judged = 0;
+    size_t bad_counts = 0;
+    size_t bad_signs = 0;
+    size_t bad_steps = 0;
+    size_t outside = 0;            // judged periods whose error exceeded the dead band
+    bool count_ok = false;
+    bool sign_ok = false;
+};
+
+// Time from each release (CKR rising) to the ramp's crossing, which the mux
+// shows after the next CKR falling edge; releases before skip are left out.
+std::vector<double> ramp_crossings(const std::vector<double>& releases, const std::vector<double>& passes,
+                                   size_t skip);
+
+// Reference period at which decisions turn from DN (short periods) to UP:
+// the threshold between the judged lengths that misclassifies fewest.
+// Decision i judges the length of period i - 1; periods up to skip are left out.
+double flip_period(const std::vector<Period>& periods, size_t skip);
+
+CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period, size_t skip,
+                                  long lc_per_period = 32, double dead_band = 5e-4);
 
 }  // namespace hammock

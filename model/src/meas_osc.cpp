@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <iostream>
 
@@ -154,6 +155,48 @@ std::vector<int> bands_holding(const std::vector<BandSpan>& spans, double f0) {
     return bands;
 }
 
+int nearest_band(const BandTable& table, double vctrl, double f) {
+    int best = -1;
+    double distance = 0.0;
+    for (const auto& [band, points] : table)
+        for (const auto& point : points)
+            if (std::fabs(point.vctrl - vctrl) < 1e-3 &&
+                (best < 0 || std::fabs(point.frequency - f) < distance)) {
+                best = band;
+                distance = std::fabs(point.frequency - f);
+            }
+    if (best < 0) throw MeasureError("no band has a point at the control voltage");
+    return best;
+}
+
+TuningFit tuning_fit(const BandTable& table, int band, double centre, double span) {
+    auto found = table.find(band);
+    if (found == table.end()) throw MeasureError("band not in the table");
+    auto at = [&](double vctrl) {
+        for (const auto& point : found->second)
+            if (std::fabs(point.vctrl - vctrl) < 1e-3) return point.frequency;
+        throw MeasureError("band has no point at the fit's control voltage");
+    };
+    double low = at(centre - span), middle = at(centre), high = at(centre + span);
+    TuningFit fit;
+    fit.f0 = middle;
+    fit.k1 = (high - low) / (2.0 * span);
+    fit.k2 = (high + low - 2.0 * middle) / (2.0 * span * span);
+    return fit;
+}
+
+double control_for(const BandTable& table, int band, double f) {
+    auto found = table.find(band);
+    if (found == table.end() || found->second.size() < 2) throw MeasureError("band has fewer than two points");
+    const auto& points = found->second;
+    for (size_t i = 1; i < points.size(); ++i) {
+        double f0 = points[i - 1].frequency, f1 = points[i].frequency;
+        if ((f - f0) * (f - f1) <= 0.0 && f0 != f1)
+            return points[i - 1].vctrl + (f - f0) / (f1 - f0) * (points[i].vctrl - points[i - 1].vctrl);
+    }
+    throw MeasureError("frequency outside the band's measured points");
+}
+
 namespace {
 
 const double vctrl_low = 0.3, vctrl_high = 1.5;
@@ -241,6 +284,40 @@ void run_pick(const Arguments& args, std::ostream& out) {
     for (int band : holding) out << band << "\n";
 }
 
+// hmeas osc_nearest TABLE VCTRL F: the band nearest f at vctrl
+void run_nearest(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas osc_nearest TABLE VCTRL F");
+    auto table = band_table(read_table(args[0]));
+    out << nearest_band(table, to_number(args[1]), to_number(args[2])) << "\n";
+}
+
+// hmeas osc_control TABLE BAND F: the control voltage giving f in the band
+void run_control(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas osc_control TABLE BAND F");
+    auto table = band_table(read_table(args[0]));
+    double band = to_number(args[1]);
+    if (band != static_cast<int>(band)) throw MeasureError("band must be whole");
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f", control_for(table, static_cast<int>(band), to_number(args[2])));
+    out << text << "\n";
+}
+
+// hmeas osc_fit TABLE BAND: twin parameters through 0.6, 0.9 and 1.2 V
+void run_fit(const Arguments& args, std::ostream& out) {
+    if (args.size() != 2) throw MeasureError("usage: hmeas osc_fit TABLE BAND");
+    auto table = band_table(read_table(args[0]));
+    double band = to_number(args[1]);
+    if (band != static_cast<int>(band)) throw MeasureError("band must be whole");
+    auto fit = tuning_fit(table, static_cast<int>(band), 0.9, 0.3);
+    char text[128];
+    std::snprintf(text, sizeof text, ".param twin_f0 = %.9g twin_kvco = %.9g twin_k2 = %.9g\n", fit.f0, fit.k1,
+                  fit.k2);
+    out << text;
+}
+
+RegisterCommand fit_command("osc_fit", run_fit, "osc_fit TABLE BAND");
+RegisterCommand nearest_command("osc_nearest", run_nearest, "osc_nearest TABLE VCTRL F");
+RegisterCommand control_command("osc_control", run_control, "osc_control TABLE BAND F");
 RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM");
 RegisterCommand bands_command("osc_bands", run_bands, "osc_bands TABLE F0 BANDS");
 RegisterCommand pick_command("osc_pick", run_pick, "osc_pick TABLE F0");

@@ -80,4 +80,17 @@ double peak_gain(const BandTable& table, const std::vector<int>& bands);
 // Bands whose span holds f0
 std::vector<int> bands_holding(const std::vector<BandSpan>& spans, double f0);
 
+// Loop presets: the band whose frequency at vctrl is nearest f, and the
+// control voltage that gives f in a band, interpolated between its points.
+// The latter fails when f lies outside the band's measured points.
+int nearest_band(const BandTable& table, double vctrl, double f);
+double control_for(const BandTable& table, int band, double f);
+
+// Quadratic f = f0 + k1 (v - centre) + k2 (v - centre)^2 through the band's
+// points at centre - span, centre and centre + span (the behavioural twin's law)
+struct TuningFit {
+    double f0 = 0.0, k1 = 0.0, k2 = 0.0;
+};
+TuningFit tuning_fit(const BandTable& table, int band, double centre, double span);
+
 }  // namespace hammock

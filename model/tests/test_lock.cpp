@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // test_lock.cpp : lock judgement on synthetic loop traces
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 
 #include "../src/meas_lock.hpp"
@@ -126,4 +127,86 @@ TEST(periods_from_waveforms) {
     CHECK(periods[1].decision == 1);
     CHECK(periods[1].lc_cycles == 32);
     CHECK(periods[2].lc_cycles == 31);
+}
+
+TEST(correction_opposes_the_judged_error) {
+    // Periods 1% short (LC fast) are followed by DN, then the loop dithers
+    auto periods = run(14, {-1});
+    for (size_t i = 0; i < 6; ++i) periods[i].length = 9.9e-9;
+    for (size_t i = 0; i < periods.size(); ++i) periods[i].vctrl = 0.9 - 1e-3 * i;
+    auto report = check_correction(periods, 10e-9, 1);
+    CHECK(report.count_ok);
+    CHECK(report.sign_ok);
+    CHECK(report.judged == 12);
+    CHECK(report.outside == 5);
+}
+
+TEST(correction_of_the_wrong_sign_fails) {
+    auto periods = run(14, {1});
+    for (auto& period : periods) period.length = 9.9e-9;
+    CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
+
+    // a slow LC needs UP: DN there fails, UP passes
+    auto slow = run(14, {-1});
+    for (auto& period : slow) period.length = 10.1e-9;
+    CHECK(!check_correction(slow, 10e-9, 1).sign_ok);
+    auto slow_up = run(14, {1});
+    for (auto& period : slow_up) period.length = 10.1e-9;
+    CHECK(check_correction(slow_up, 10e-9, 1).sign_ok);
+}
+
+TEST(correction_needs_vctrl_to_follow) {
+    auto periods = run(14, {-1});
+    for (auto& period : periods) period.vctrl = 0.9;
+    CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
+}
+
+TEST(correction_needs_counts_and_length) {
+    auto periods = run(14, {1, -1});
+    periods[8].lc_cycles = 33;
+    CHECK(!check_correction(periods, 10e-9, 1).count_ok);
+    CHECK(!check_correction(run(8, {1, -1}), 10e-9, 1).count_ok);
+    CHECK_THROWS(check_correction(run(14, {1, -1}), 0.0, 1));
+}
+
+TEST(ramp_crossings_pair_each_release) {
+    std::vector<double> releases{0, 12e-9, 24e-9, 36e-9, 48e-9};
+    std::vector<double> passes{3e-9, 10e-9, 22.5e-9, 34e-9, 46e-9};
+    auto times = ramp_crossings(releases, passes, 1);
+    CHECK(times.size() == 2);
+    CHECK_NEAR(times[0], 10.5e-9, 1e-15);
+    CHECK_NEAR(times[1], 10e-9, 1e-15);
+    // a pass before mid-period belongs to the previous ramp
+    auto all = ramp_crossings(releases, passes, 0);
+    CHECK_NEAR(all[0], 10e-9, 1e-15);
+}
+
+TEST(ramp_that_never_crosses_fails) {
+    std::vector<double> releases{0, 12e-9, 24e-9, 36e-9, 48e-9};
+    CHECK_THROWS(ramp_crossings(releases, {10e-9, 22.5e-9}, 0));
+    CHECK_THROWS(ramp_crossings({0, 12e-9, 24e-9}, {10e-9}, 0));
+}
+
+TEST(flip_between_the_last_down_and_first_up) {
+    // lengths rise by 10 ps a period; decision i judges length i - 1
+    std::vector<Period> periods;
+    for (size_t i = 0; i < 40; ++i) {
+        Period period;
+        period.length = 9.8e-9 + 10e-12 * i;
+        periods.push_back(period);
+    }
+    for (size_t i = 1; i < periods.size(); ++i) periods[i].decision = periods[i - 1].length > 10.005e-9 ? 1 : -1;
+    CHECK_NEAR(flip_period(periods, 2), 10.005e-9, 1e-15);
+
+    // a falling sweep gives the same flip
+    std::reverse(periods.begin(), periods.end());
+    for (size_t i = 1; i < periods.size(); ++i) periods[i].decision = periods[i - 1].length > 10.005e-9 ? 1 : -1;
+    CHECK_NEAR(flip_period(periods, 2), 10.005e-9, 1e-15);
+}
+
+TEST(flip_needs_both_decisions) {
+    auto periods = run(30, {1});
+    CHECK_THROWS(flip_period(periods, 2));
+    auto empty = run(30, {0});
+    CHECK_THROWS(flip_period(empty, 2));
 }

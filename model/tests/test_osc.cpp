@@ -155,3 +155,32 @@ TEST(band_table_refuses_garbled_input) {
     CHECK_THROWS(read_table("/nonexistent/osc_bands.txt"));
     CHECK_THROWS(parse_table("band vctrl freq_hz\n0 0.3 3.2e9\n1 0.3 x\n", "junk"));
 }
+
+TEST(loop_presets_pick_band_and_control) {
+    auto table = band_table(parse_table("band vctrl freq_hz\n"
+                                        "3 0.6 3.10e9\n3 0.9 3.14e9\n3 1.2 3.18e9\n"
+                                        "4 0.6 3.16e9\n4 0.9 3.20e9\n4 1.2 3.24e9\n"
+                                        "5 0.9 3.26e9\n",
+                                        "presets"));
+    CHECK(nearest_band(table, 0.9, 3.21e9) == 4);
+    CHECK(nearest_band(table, 0.9, 3.13e9) == 3);
+    CHECK_NEAR(control_for(table, 4, 3.22e9), 1.05, 1e-9);
+    CHECK_NEAR(control_for(table, 4, 3.17e9), 0.675, 1e-9);
+    CHECK_THROWS(control_for(table, 4, 3.30e9));
+    CHECK_THROWS(control_for(table, 5, 3.26e9));
+    CHECK_THROWS(nearest_band(table, 0.3, 3.2e9));
+}
+
+TEST(tuning_fit_recovers_a_quadratic) {
+    // f = 3.2e9 + 120e6 (v - 0.9) - 40e6 (v - 0.9)^2
+    auto law = [](double v) { return 3.2e9 + 120e6 * (v - 0.9) - 40e6 * (v - 0.9) * (v - 0.9); };
+    std::string text = "band vctrl freq_hz\n";
+    for (double v : {0.3, 0.6, 0.9, 1.2, 1.5}) text += "7 " + std::to_string(v) + " " + std::to_string(law(v)) + "\n";
+    auto table = band_table(parse_table(text, "fit"));
+    auto fit = tuning_fit(table, 7, 0.9, 0.3);
+    CHECK_NEAR(fit.f0, 3.2e9, 1.0);
+    CHECK_NEAR(fit.k1, 120e6, 10.0);
+    CHECK_NEAR(fit.k2, -40e6, 10.0);
+    CHECK_THROWS(tuning_fit(table, 8, 0.9, 0.3));
+    CHECK_THROWS(tuning_fit(table, 7, 0.9, 0.25));
+}

@@ -3,6 +3,9 @@
 // ----------------------------------------------------------------------------
 #include <cmath>
 
+#include <sstream>
+
+#include "../src/command.hpp"
 #include "../src/wave.hpp"
 #include "check.hpp"
 
@@ -97,4 +100,12 @@ TEST(statistics_pick_the_right_extreme) {
     CHECK_NEAR(maximum(falling), 5.0, 0.0);
     CHECK_NEAR(stdev(rising), 2.0, 1e-12);
     CHECK_THROWS(mean(std::vector<double>{}));
+}
+
+TEST(figures_print_without_the_bench_name) {
+    std::ostringstream out;
+    print_figure(out, "loop.locked", 1);
+    print_figure(out, "power_mw", 12.5);
+    CHECK(out.str() == "locked = 1\npower_mw = 12.5\n");
+    CHECK_THROWS(print_figure(out, "loop.settle_us", std::nan("")));
 }

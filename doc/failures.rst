@@ -1,0 +1,124 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst : design failures met during bring-up
+.. ----------------------------------------------------------------------------
+
+=================================
+hammock-clock: design failure log
+=================================
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs of the named bench.
+
+1. Oscillator, coil and buffer
+==============================
+
+1.1 Varactor tuning curve folded back
+   With source, drain and well all on VCTRL, the PMOS varactor inverted at high VCTRL and the frequency peaked
+   at 0.9 V at ss_hot (bench osc). The diffusions now sit on VSS with the well on VCTRL, so the channel never
+   inverts and the curve is monotonic.
+
+1.2 Standard-threshold pairs left no tail headroom
+   A PMOS threshold near 0.9 V left the tail in triode. Both cross-coupled pairs are now low-threshold devices.
+
+1.3 Band 31 did not start at ss_hot
+   The bank switches' on-resistance at ss_hot was 2.5 times the estimate, which loaded the tank, and gm was low.
+   The switches were doubled, the pairs widened and the bank range moved up. The worst small-signal start-up
+   ratio is now about 1.6 (band 31, ss_hot).
+
+1.4 Two-stage buffer too weak
+   At ss_hot OSCP never crossed VDD/2 with a two-stage buffer. A third stage was added.
+
+1.5 Frequency crept by 0.6% over 60 ns
+   The tail's 3 pF of gate sat directly on VBN, a 25 ns time constant. A local reference at ten times the
+   current now drives the tail, which also keeps the oscillator's start-up off the pump's bias line.
+
+1.6 Buffer self-bias settled too slowly
+   The 100 kOhm feedback resistor settled in 6.5 ns and left 0.2% of drift in the measurement window at ss.
+   It is now 37 kOhm, and the bench settles for 8 ns.
+
+1.7 Core power over budget with the real bias
+   2.65 mA of tail current gave 4.8 mW. The tail was cut from 200 to 150 mirror units (4.28 mW at tt).
+
+1.8 Bench carried on with a missing figure
+   The measurement tool was rebuilt during a run and some figures came out empty without stopping the
+   bench. Every value is now read before use, so a missing figure stops the bench.
+
+2. Bias, charge pump and loop filter
+====================================
+
+2.1 PMOS reference copied 22% low
+   A plain diode reference with its drain at 0.55 V against the pump's 0.2 V gave a short-channel error. Each
+   reference is now diode-connected through its own cascode and a copy of the pump switch.
+
+2.2 Copies made with fingers were 6 mV off
+   The kit's narrow-width term uses the total width, so copies scaled with nf had another threshold. Copies are
+   now identical units scaled with m.
+
+2.3 A net named gnd was tied to ground
+   ngspice joins a net called gnd to node 0, so the pump's dump switch never conducted. The net was renamed.
+
+2.4 Start-up pull-up fell into a bad model bin
+   The pull-up at W 0.42, L 20 hit a bin with a negative Pclm at ss and stopped the run. L = 15 was chosen
+   after checking every corner.
+
+2.5 Start-up pull-down too weak
+   With a long constant-gm resistor the start-up node stayed high and the injector stayed on. The pull-down is
+   now W 4, L 0.5.
+
+2.6 Oversized PMOS cascode slowed the current
+   A 64/1 cascode loaded its source with 0.7 pF, the current took 2.5 ns to rise and the first pulse after an
+   idle period gave 73 fC instead of 91 fC. The cascode is now 32/1.
+
+2.7 NMOS and PMOS references 2.3% apart
+   Different drain voltages in the core mirrors caused it. VBP's current is now drawn by a copy of the pump's
+   sink unit.
+
+2.8 Hold leakage read falsely high
+   Pump nodes that start far from their working level draw charge for tens of microseconds, which read as
+   0.28 nA of leakage at tt. The hold run now starts from the preset level.
+
+2.9 PRE preset slow and offset
+   PRE landed 84 mV low because the divider's two switches had unequal on-resistance, and was 28 mV short
+   at 640 ns. The switches now match, the legs are 3.3 kOhm and the transmission gate is larger.
+
+3. Dividers
+===========
+
+3.1 A first divide-by-2 never toggled
+   The bench instance listed the pins in another order than the subcircuit, so the clock drove the supply
+   pin. The pins now follow the block's port order (VDD VSS CK CK2). The TSPC unit then toggled at 5 GHz at
+   ss_hot against a bank top of 3.7 GHz.
+
+4. Closed loop and its benches
+==============================
+
+4.1 Behavioural sampler never left the unknown state
+   ngspice folds node names to lower case, so the twin's digital node "up" and its analog output "UP" were
+   one node and the bridge always read unknown. Digital nodes of the twins now carry a d_ prefix.
+
+4.2 Twin decisions counted twice
+   The old decision glitched through the AND gate for a picosecond on each CKR edge, and an unknown latch
+   state drove both pulses to mid-rail. The pulses are now gated by a delayed clock, the comparator bridge has
+   a 0.2 mV window, and an unknown state maps to no pulse.
+
+4.3 Decision pulses assigned to the wrong period
+   A pulse that started with the CKR edge could land just before it and be counted in the previous period.
+   The lock measurement now opens each period's window a quarter period early.
+
+4.4 Whole transistor loop too slow for one run
+   The cold-start run of the whole deck took 24 CPU minutes for 600 ns (about 40 minutes a simulated
+   microsecond at tt), so a loop run to lock would take over 30 minutes a corner. The loop bench uses the
+   two-run form (settling run with a behavioural oscillator and dividers, then a short run on transistors),
+   and the cold-start bench runs only the blocks from enable to CKR.
+
+4.5 Loop preset missed the lock point
+   The preset taken from the ramp's crossing time left the loop 2% to 8% from lock, because the held ramp
+   drops by about 36 mV when its steering switch opens, after the crossing and before the latch fires. The
+   bench now finds the flip period with a swept behavioural clock and trims to it.
+
+4.6 Figures ignored by signoff
+   signoff files each printed figure under its bench and ignores names that carry a dot, so "loop.locked"
+   was lost. Figures are now printed without the bench's name.
+
+4.7 Operating-point steps read as errors
+   ngspice reports a failed gmin stepping before it succeeds with another method, and the bench library took
+   that line for a failure. Those lines are now ignored; a real failure still stops the run.
