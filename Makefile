@@ -22,9 +22,9 @@ loop: tools
 # Lock transient plot from the last `make loop` run (needs gnuplot)
 LOOP_RUN := $(BUILD)/signoff/hammock.sim.loop/spec/loop/tt
 plot-lock: tools
-	$(BUILD)/bin/hmeas periods $(LOOP_RUN)/loop_wave.txt 1.8 > $(LOOP_RUN)/loop_periods.txt
+	$(BUILD)/bin/hmeas periods $(LOOP_RUN)/loop_settle_wave.txt 1.8 > $(LOOP_RUN)/loop_periods.txt
 	gnuplot -e "data='$(LOOP_RUN)/loop_periods.txt'; out='doc/lock_transient.png'; \
-	  caption='Closed loop on transistors at tt, schematic (make loop; drawn by make plot-lock)'" \
+	  caption='Settling run of the loop bench at tt: transistor reference, pump and filter, fitted twin oscillator (schematic; make, then make plot-lock)'" \
 	  doc/plots/lock_transient.gp
 
 tools: $(BUILD)/bin/hmeas

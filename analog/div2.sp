@@ -1,32 +1,36 @@
 * ----------------------------------------------------------------------------
-* div2.sp : TSPC divide-by-2 at the LC frequency
+* div2.sp : TSPC divide-by-2 of the 3.2 GHz clock
 * ----------------------------------------------------------------------------
+* One TSPC flop with its output fed back to its input. Nodes a, b and x are
+* its three stages; x toggles on each rising edge of CK.
 
 .subckt div2 VDD VSS CK CK2
 
 * ----------------------------------------------------------------------------
-* TSPC toggle flop
+* Toggle flop
 * ----------------------------------------------------------------------------
-* Q is the third stage and returns as data. Unit sizes toggle past 5 GHz at
-* ss_hot (1.71 V, 125 C), against a bank top of 3.7 GHz at ff_cold.
-XMp1  m1   Q    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMp2  A    CK   m1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMn1  A    Q    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMp3  B    CK   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMn2  B    A    m2   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMn3  m2   CK   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMp4  Q    B    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XMn4  Q    CK   m3   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMn5  m3   B    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Clocked devices of 0.84 um keep the load on the LC buffer near 6 fF; the
+* flop still divides above 5 GHz at ss_hot
+Xp1        m1      x       VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xp2        a       CK      m1      VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xn1        a       x       VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xp3        b       CK      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xn2        b       a       m2      VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xn3        m2      CK      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xp4        x       b       VDD     VDD  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+Xn4        x       CK      m3      VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xn5        m3      b       VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
-* small first inverter keeps the dynamic node Q lightly loaded
-XMop  CK2  Q    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMon  CK2  Q    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* Drives the first stage of div16, about 5 fF
+Xop        CK2     x       VDD     VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xon        CK2     x       VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-Cwq   Q    VSS  1f
-Cwck2 CK2  VSS  3f
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cwx        x       VSS     1f
 
 .ends div2

@@ -10,7 +10,7 @@ source bench/lib.sh
 
 vdd=$SIGNOFF_VDD
 settle_periods=${LOOP_PERIODS:-150}
-transistor_periods=${LOOP_TRANSISTOR_PERIODS:-13}
+transistor_periods=${LOOP_TRANSISTOR_PERIODS:-15}
 offset=${LOOP_OFFSET:-0.003}
 twins="osc coil lcbuf div2 div16 outdiv outbuf"
 

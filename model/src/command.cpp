@@ -38,4 +38,11 @@ double to_number(const std::string& text) {
     return value;
 }
 
+size_t to_count(const std::string& text) {
+    double value = to_number(text);
+    if (value < 0 || value != static_cast<double>(static_cast<size_t>(value)))
+        throw MeasureError("not a whole count '" + text + "'");
+    return static_cast<size_t>(value);
+}
+
 }  // namespace hammock

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
 #include <map>
 #include <ostream>
 #include <string>
@@ -31,5 +32,8 @@ struct RegisterCommand {
 void print_figure(std::ostream& out, const std::string& name, double value);
 
 double to_number(const std::string& text);
+
+// A whole, non-negative number such as a count of periods to skip
+size_t to_count(const std::string& text);
 
 }  // namespace hammock

@@ -184,12 +184,11 @@ void run_correction(const Arguments& args, std::ostream& out) {
     if (args.size() != 4) throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD SKIP");
     auto table = read_table(args[0]);
     double level = to_number(args[1]) / 2.0;
-    double skip = to_number(args[3]);
-    if (skip < 0 || skip != static_cast<size_t>(skip)) throw MeasureError("SKIP must be a whole number");
+    size_t skip = to_count(args[3]);
     auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
                                      table.column("v(dn)"), table.column("v(vctrl)"), &table.column("v(oscp)"),
                                      level);
-    auto report = check_correction(periods, to_number(args[2]), static_cast<size_t>(skip));
+    auto report = check_correction(periods, to_number(args[2]), skip);
     print_figure(out, "loop.transistor_count_ok", report.count_ok ? 1 : 0);
     print_figure(out, "loop.transistor_sign_ok", report.sign_ok ? 1 : 0);
     print_figure(out, "loop.transistor_periods", static_cast<double>(report.judged));
@@ -204,8 +203,7 @@ void run_crossing(const Arguments& args, std::ostream& out) {
     if (args.size() != 3) throw MeasureError("usage: hmeas crossing FILE VDD SKIP");
     auto table = read_table(args[0]);
     double level = to_number(args[1]) / 2.0;
-    double skip = to_number(args[2]);
-    if (skip < 0 || skip != static_cast<size_t>(skip)) throw MeasureError("SKIP must be a whole number");
+    size_t skip = to_count(args[2]);
     const auto& t = table.time();
     auto releases = crossings(t, table.column("v(ckr)"), level, Edge::rise, 0.1 * level);
     std::vector<double> difference(t.size());
@@ -213,7 +211,7 @@ void run_crossing(const Arguments& args, std::ostream& out) {
     const auto& threshold = table.column("v(xcore.vth)");
     for (size_t i = 0; i < t.size(); ++i) difference[i] = ramp[i] - threshold[i];
     auto passes = crossings(t, difference, 0.0, Edge::rise, 0.02);
-    auto times = ramp_crossings(releases, passes, static_cast<size_t>(skip));
+    auto times = ramp_crossings(releases, passes, skip);
     print_figure(out, "loop.crossing_ns", mean(times) * 1e9);
     print_figure(out, "loop.crossing_spread_ps", (maximum(times) - minimum(times)) * 1e12);
 }
@@ -223,11 +221,10 @@ void run_flip(const Arguments& args, std::ostream& out) {
     if (args.size() != 3) throw MeasureError("usage: hmeas flip FILE VDD SKIP");
     auto table = read_table(args[0]);
     double level = to_number(args[1]) / 2.0;
-    double skip = to_number(args[2]);
-    if (skip < 0 || skip != static_cast<size_t>(skip)) throw MeasureError("SKIP must be a whole number");
+    size_t skip = to_count(args[2]);
     auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
                                      table.column("v(dn)"), table.column("v(vctrl)"), nullptr, level);
-    print_figure(out, "loop.flip_ns", flip_period(periods, static_cast<size_t>(skip)) * 1e9);
+    print_figure(out, "loop.flip_ns", flip_period(periods, skip) * 1e9);
 }
 
 RegisterCommand flip_command("flip", run_flip, "flip FILE VDD SKIP");

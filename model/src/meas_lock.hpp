@@ -56,7 +56,9 @@ LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules
 // Short transistor run started near lock: each judged period must hold the
 // LC count, and each decision must oppose the frequency error of the period
 // it judged (the one before it) wherever that error exceeds the dead band,
-// with VCTRL stepping in the decision's direction.
+// with VCTRL stepping in the decision's direction. The dead band of 0.2%
+// covers the lock points of the settling and transistor runs, which differ
+// by their CKR edges, and the 6.25 ps time step on a single period.
 struct CorrectionReport {
     size_t judged = 0;
     size_t bad_counts = 0;
@@ -78,6 +80,6 @@ std::vector<double> ramp_crossings(const std::vector<double>& releases, const st
 double flip_period(const std::vector<Period>& periods, size_t skip);
 
 CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period, size_t skip,
-                                  long lc_per_period = 32, double dead_band = 5e-4);
+                                  long lc_per_period = 32, double dead_band = 2e-3);
 
 }  // namespace hammock

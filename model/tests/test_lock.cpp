@@ -146,6 +146,12 @@ TEST(correction_of_the_wrong_sign_fails) {
     for (auto& period : periods) period.length = 9.9e-9;
     CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
 
+    // inside the 0.2% dead band either decision passes
+    for (auto& period : periods) period.length = 9.985e-9;
+    CHECK(check_correction(periods, 10e-9, 1).sign_ok);
+    for (auto& period : periods) period.length = 9.975e-9;
+    CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
+
     // a slow LC needs UP: DN there fails, UP passes
     auto slow = run(14, {-1});
     for (auto& period : slow) period.length = 10.1e-9;

@@ -109,3 +109,10 @@ TEST(figures_print_without_the_bench_name) {
     CHECK(out.str() == "locked = 1\npower_mw = 12.5\n");
     CHECK_THROWS(print_figure(out, "loop.settle_us", std::nan("")));
 }
+
+TEST(counts_must_be_whole) {
+    CHECK(to_count("3") == 3);
+    CHECK_THROWS(to_count("2.5"));
+    CHECK_THROWS(to_count("-1"));
+    CHECK_THROWS(to_count("x"));
+}

@@ -22,4 +22,80 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
               +------------> hammock_ctrl (logic, not built yet; preset codes stand in)
 ```
 
-RESULTS_PLACEHOLDER
+## 2. Results
+
+Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the bench run
+named. A run is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, which prints the same figures as the
+sign-off run. Limits are the specification's.
+
+| Figure | Value | Limit | Run, corner |
+|---|---|---|---|
+| Closed loop, settling run locked (twin oscillator and dividers) | yes, settled in 0.11 us | locked | loop, tt |
+| Closed loop, transistor run: LC cycles in each reference period | 32 in every period | 32 | loop, tt |
+| Closed loop, lock_typical | see section 3 | 1 | loop, tt |
+| Power of the transistor blocks (logic not built, so not counted) | 8.72 mW | 20 mW | loop, tt |
+| Band margin around 3.2 GHz +-1% | 1.30% (worst 0.92% at ff_cold, -40 C) | 0.5% min | osc, tt (and ff_cold) |
+| Band overlap | 3.53% (worst 3.24% at ff_cold, -40 C) | 0.1% min | osc, tt (and ff_cold) |
+| Mean and peak local Kvco near 3.2 GHz | 128 and 177 MHz/V | | osc, tt |
+| Largest trim step | 0.461% | 0.5% max | ramp, tt |
+| Trim span in RC | 1.80 | 1.75 min (plan) | ramp, tt |
+| VCTRL spike plus step of one decision | 2.77 mV | 3 mV (plan, R10) | ripple, tt |
+| Pump current, tracking (up, down) | 19.3, 18.7 uA | 20 uA (plan) | ripple, tt |
+| HI gain step | 1.997 | 2x (plan, R9) | ripple, tt |
+| Enable to steady CKR | 0.155 us (tt), 0.183 us (ss_hot) | 2 us (R5) | coldstart |
+
+The osc figures were made by running bench/osc.sh outside signoff while the divider's schematic was missing,
+with an inverter load in its place; the bench now loads the oscillator with the real div2. RESULTS_MORE
+
+## 3. Closed loop
+
+The whole transistor deck costs about 3400 CPU seconds a simulated microsecond at tt (loop, tt: cpu_s_per_us),
+so a run to lock would take well over 30 minutes a corner. The loop bench therefore uses the specification's
+two-run form at every corner, and each figure names its run:
+
+1. Trim and lock period. With the pump off and a behavioural clock, the bench measures the ramp's crossing time
+   at two codes, picks the code for 10 ns, sweeps the clock across the decision flip and moves the code once
+   more when the flip misses 10 ns (tt: code 59, flip at 10.025 ns).
+2. Band and oscillator law. The transistor oscillator runs at VCTRL 0.9 V in every band, then at 0.6 and
+   1.2 V in the band nearest 32 times the flip frequency plus 0.3%. A quadratic through those three points is
+   the law of the behavioural oscillator.
+3. Settling run. Bias, ramp, sampler, pump and filter are transistors, the oscillator and dividers are the
+   fitted twin (bench/behav). The loop starts 0.3% above lock and runs 150 reference periods. It counts as
+   locked when, over the last 64 decisions, 16 to 48 are up, VCTRL stays inside 0.3 to 1.5 V and drifts less
+   than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
+   window's mean since before the window.
+4. Transistor run. Every block is a transistor, started at the settled VCTRL, for 15 reference periods (the
+   first two are not judged). Each judged period must hold exactly 32 LC cycles, VCTRL must step in the
+   direction of each decision, and each decision must oppose the frequency error of the period it judged
+   wherever that error exceeds 0.2% of the settled lock period.
+
+loop.locked is 1 only when the settling run locked and the transistor run passed both checks. The lock
+transient plot below is the settling run at tt; `make plot-lock` draws it from the last `make` run.
+
+![Lock transient](doc/lock_transient.png)
+
+## 4. Use
+
+`make` runs the main job: the closed loop at typical, printing its figures. `make test` runs what CI runs: the
+unit tests of the measurement code, then `signoff run signoff/hammock.toml`, whole. `make plot-lock` draws the
+lock transient (it needs gnuplot).
+
+The project needs these tools: `signoff`, the sign-off command of this machine, which judges every row of
+signoff/hammock.toml against the specification's locked limits, and whose last line is the verdict (only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending);
+ngspice 45; the SKY130 kit under $PDK_ROOT; g++ and make. .ci/run installs g++ and make where they are missing
+and stops if ngspice or signoff is not installed.
+
+Rows that are not met and parts that are not built yet are listed, with their reasons, in signoff/pending,
+which CI prints. The design review's findings and the tests that cover them are in doc/design_review.rst, and
+the failures met during bring-up in doc/failures.rst.
+
+## 5. Files
+
+| Folder | Contents |
+|---|---|
+| analog/ | one hand-written SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
+| bench/ | command benches (NAME.sh), their decks (decks/) and the behavioural twins used only by benches (behav/) |
+| model/ | C++ measurement code (hmeas) and its unit tests |
+| signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited) and pending |
+| doc/ | design review table, failure notes, plot scripts and plots |
