@@ -11,7 +11,7 @@ MEAS_SOURCES := $(filter-out model/src/hmeas.cpp,$(wildcard model/src/*.cpp))
 TEST_SOURCES := $(wildcard model/tests/*.cpp)
 HEADERS      := $(wildcard model/src/*.hpp model/tests/*.hpp)
 
-.PHONY: all loop plot-lock tools unit test clean
+.PHONY: all loop plot-lock netlists tools unit test clean
 
 # Main job: the closed loop at typical
 all: loop
@@ -26,6 +26,13 @@ plot-lock: tools
 	gnuplot -e "data='$(LOOP_RUN)/loop_periods.txt'; out='doc/lock_transient.png'; \
 	  caption='Settling run of the loop bench at tt: transistor reference, pump and filter, fitted twin oscillator (schematic; make, then make plot-lock)'" \
 	  doc/plots/lock_transient.gp
+
+# Netlists written by scripts from their sizes
+netlists:
+	python3 analog/gen/ramp.py analog/gen/ramp.json analog/ramp.sp
+	python3 analog/gen/sampler.py analog/gen/sampler.json analog/sampler.sp
+	python3 analog/gen/outdiv.py > analog/outdiv.sp
+	python3 analog/gen/outbuf.py > analog/outbuf.sp
 
 tools: $(BUILD)/bin/hmeas
 

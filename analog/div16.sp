@@ -57,7 +57,8 @@ Xs3in      s3y     s3x     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  
 * ----------------------------------------------------------------------------
 * Stage 4, 100 MHz
 * ----------------------------------------------------------------------------
-* Stronger output stage, so x rises as fast as it falls and CKR keeps 50%
+* Stronger third stage, so x rises nearly as fast as it falls
+* and CKR stays within 0.4% of 50% duty
 Xs4p1      s4m1    s4x     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xs4p2      s4a     s3y     s4m1    VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xs4n1      s4a     s4x     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42

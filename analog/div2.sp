@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * Toggle flop
 * ----------------------------------------------------------------------------
-* Clocked devices of 0.84 um keep the load on the LC buffer near 6 fF; the
-* flop still divides above 5 GHz at ss_hot
+* Clocked devices of 0.84 um keep the switched load on the LC buffer near
+* 4 fF, and the chain still divides 5 GHz at ss_hot
 Xp1        m1      x       VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xp2        a       CK      m1      VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xn1        a       x       VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * outbuf.sp : inverter chain driving the fabric clock
 * ----------------------------------------------------------------------------
+* Written by analog/gen/outbuf.py (make netlists); edit the script, not this file.
 * Four stages, each about three times the last, into 200 fF of fabric clock
 * load. P/N rises from 2.5 to 3 along the chain, which matches the rising and
 * falling delays and edges at tt, so the duty set by the divider passes through.

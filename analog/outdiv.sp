@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * outdiv.sp : output divider by 8, 16 or 32 with gate
 * ----------------------------------------------------------------------------
+* Written by analog/gen/outdiv.py (make netlists); edit the script, not this file.
 * Every tap is a flop on the 3.2 GHz clock. A Johnson counter gives /8, and two
 * toggle stages enabled from its decodes give /16 and /32, so the taps switch
 * together and never ripple. Ratio and gate are loaded while every tap is low

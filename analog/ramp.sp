@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * ramp.sp : RC ramp reference with ping-pong ramps and trim
 * ----------------------------------------------------------------------------
+* Written by analog/gen/ramp.py from analog/gen/ramp.json (make netlists); edit those, not this file.
 
 .subckt ramp VDD VSS CKR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RACT RIDL VTH VLO PH
 

@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * sampler.sp : strong-arm decision latch, pulse outputs and ramp check
 * ----------------------------------------------------------------------------
+* Written by analog/gen/sampler.py from analog/gen/sampler.json (make netlists); edit those, not this file.
 
 .subckt sampler VDD VSS CKR RACT VTH RIDL VLO UP DN DEC ALIVE
 

@@ -144,8 +144,12 @@ sample_flips() {
             "$SIGNOFF_HEADER" > "$header"
         grep -q '^\.param MC_MM_SWITCH=1' "$header" || { echo "decision: no mismatch switch in the header" >&2; return 1; }
     fi
-    a=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_a" 5 0 "$(scale "$actual" 0.96)" \
-        "$(scale "$actual" 1.04)" 0.5e-12) || return 1
+    # the latch and divider offsets of a sample move its flip by up to several percent
+    if ! a=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_a" 5 0 "$(scale "$actual" 0.96)" \
+        "$(scale "$actual" 1.04)" 0.5e-12 2> /dev/null); then
+        a=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_aw" 5 0 "$(scale "$actual" 0.85)" \
+            "$(scale "$actual" 1.15)" 0.5e-12) || return 1
+    fi
     if ! b=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_b" 6 0 "$(shift_ps "$a" -15)" \
         "$(shift_ps "$a" 15)" 0.5e-12 2> /dev/null); then
         b=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_bw" 6 0 "$(scale "$a" 0.97)" \

@@ -24,28 +24,30 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the bench run
-named. A run is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, which prints the same figures as the
-sign-off run. Limits are the specification's.
+Every figure below comes from the schematic (no block is drawn yet). Each names its bench and corner and the
+run that made it: "CI" is the partial `.ci/run` on a clean clone of this revision, stopped by the session's end
+after the osc, ramp and outdiv benches had finished; "sim" is `signoff sim signoff/hammock.toml BENCH
+--corner CORNER`; "tempco runs" are signoff sim runs of the tempco bench at each corner. Limits are the
+specification's unless marked as the plan's.
 
-| Figure | Value | Limit | Run, corner |
+| Figure | Value | Limit | Bench, corner, run |
 |---|---|---|---|
-| Closed loop, settling run locked (twin oscillator and dividers) | yes, settled in 0.11 us | locked | loop, tt |
-| Closed loop, transistor run: LC cycles in each reference period | 32 in every period | 32 | loop, tt |
-| Closed loop, lock_typical | see section 3 | 1 | loop, tt |
-| Power of the transistor blocks (logic not built, so not counted) | 8.72 mW | 20 mW | loop, tt |
-| Band margin around 3.2 GHz +-1% | 1.30% (worst 0.92% at ff_cold, -40 C) | 0.5% min | osc, tt (and ff_cold) |
-| Band overlap | 3.53% (worst 3.24% at ff_cold, -40 C) | 0.1% min | osc, tt (and ff_cold) |
-| Mean and peak local Kvco near 3.2 GHz | 128 and 177 MHz/V | | osc, tt |
-| Largest trim step | 0.461% | 0.5% max | ramp, tt |
-| Trim span in RC | 1.80 | 1.75 min (plan) | ramp, tt |
-| VCTRL spike plus step of one decision | 2.77 mV | 3 mV (plan, R10) | ripple, tt |
-| Pump current, tracking (up, down) | 19.3, 18.7 uA | 20 uA (plan) | ripple, tt |
-| HI gain step | 1.997 | 2x (plan, R9) | ripple, tt |
-| Enable to steady CKR | 0.155 us (tt), 0.183 us (ss_hot) | 2 us (R5) | coldstart |
-
-The osc figures were made by running bench/osc.sh outside signoff while the divider's schematic was missing,
-with an inverter load in its place; the bench now loads the oscillator with the real div2. RESULTS_MORE
+| Settling run locked (twin oscillator and dividers) | 1, settled in 0.11 us from +0.11% | 1 | loop, tt, sim |
+| Transistor run: LC cycles in each reference period | 32 in every period | 32 | loop, tt, sim |
+| Transistor power, logic not counted | 8.72 mW | 20 mW | loop, tt, sim |
+| CPU time of the whole transistor deck | 3400 s a simulated us | | loop, tt, sim |
+| Band margin around 3.2 GHz +-1% | 1.00% worst (ff_cold at -40 C) | 0.5% min | osc, every corner at -40 and 125 C, CI |
+| Band overlap | 3.25% worst (ff_cold at -40 C) | 0.1% min | osc, every corner at -40 and 125 C, CI |
+| Peak local Kvco | 208 MHz/V (ss_hot at 125 C) | | osc, CI |
+| Largest trim step | 0.472% tt, 0.537% ss_hot, 0.477% ff_cold | 0.5% max | ramp, CI (ss_hot unmet) |
+| Trim span in RC | 1.76 | 1.75 min (plan) | ramp, tt, CI |
+| Frequency error after trim, step included | -0.64 to +0.23% tt, -0.61 to +0.33% ss_hot, -0.50 to +0.26% ff_cold | +-1.0% (+-0.5% stretch) | tempco, tempco runs |
+| Least output high and low time | 1.243 ns (ff_cold) | 1.19 ns min | outdiv, every corner, CI |
+| Output duty error under mismatch (stretch) | 0.29% (ff_cold) | 1% | outdiv, CI |
+| VCTRL spike plus step of one decision | 2.77 mV tt, 2.87 ss_hot, 2.97 ff_cold | 3 mV (plan, R10) | ripple, sim |
+| Pump current, tracking (up, down) | 19.3, 18.7 uA | 20 uA (plan) | ripple, tt, sim |
+| HI gain step | 1.997 | 2x (plan, R9) | ripple, sim |
+| Enable to steady CKR | 0.155 us tt (whole core, first form of the bench), 0.183 us ss_hot | 2 us (R5) | coldstart, sim |
 
 ## 3. Closed loop
 
@@ -94,7 +96,8 @@ the failures met during bring-up in doc/failures.rst.
 
 | Folder | Contents |
 |---|---|
-| analog/ | one hand-written SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
+| analog/ | one SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
+| analog/gen/ | the scripts that write ramp.sp, sampler.sp, outdiv.sp and outbuf.sp from their sizes (`make netlists`); those four files say so in their first lines |
 | bench/ | command benches (NAME.sh), their decks (decks/) and the behavioural twins used only by benches (behav/) |
 | model/ | C++ measurement code (hmeas) and its unit tests |
 | signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited) and pending |
