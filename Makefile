@@ -24,7 +24,7 @@ LOOP_RUN := $(BUILD)/signoff/hammock.sim.loop/spec/loop/tt
 plot-lock: tools
 	$(BUILD)/bin/hmeas periods $(LOOP_RUN)/loop_settle_wave.txt 1.8 > $(LOOP_RUN)/loop_periods.txt
 	gnuplot -e "data='$(LOOP_RUN)/loop_periods.txt'; out='doc/lock_transient.png'; \
-	  caption='Settling run of the loop bench at tt: transistor reference, pump and filter, fitted twin oscillator (schematic; make, then make plot-lock)'" \
+	  caption='Loop settling run at tt, schematic, twin oscillator (make; make plot-lock)'" \
 	  doc/plots/lock_transient.gp
 
 # Netlists written by scripts from their sizes

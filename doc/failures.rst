@@ -122,3 +122,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 4.7 Operating-point steps read as errors
    ngspice reports a failed gmin stepping before it succeeds with another method, and the bench library took
    that line for a failure. Those lines are now ignored; a real failure still stops the run.
+
+4.8 Trim search of the loop bench stops at ss_hot and ff_cold (open)
+   The crossing runs at codes 32 and 96 use a 12 ns clock, and the mux shows a ramp only after CKR falls, so a
+   crossing must land between 6 and 12 ns. At ss_hot code 96 crosses after 12 ns and at ff_cold code 32 crosses
+   before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
+   runs; it is not made yet, and lock_corners stays pending.

@@ -32,10 +32,13 @@ specification's unless marked as the plan's.
 
 | Figure | Value | Limit | Bench, corner, run |
 |---|---|---|---|
+| lock_typical (loop.locked) | 1 | 1 | loop, tt, sim |
 | Settling run locked (twin oscillator and dividers) | 1, settled in 0.11 us from +0.11% | 1 | loop, tt, sim |
-| Transistor run: LC cycles in each reference period | 32 in every period | 32 | loop, tt, sim |
-| Transistor power, logic not counted | 8.72 mW | 20 mW | loop, tt, sim |
-| CPU time of the whole transistor deck | 3400 s a simulated us | | loop, tt, sim |
+| Transistor run: LC cycles in each of 11 judged periods | 32 in every period | 32 | loop, tt, sim |
+| Transistor run: VCTRL step follows each decision | every period | every period | loop, tt, sim |
+| Transistor power, logic not counted | 8.73 mW | 20 mW | loop, tt, sim |
+| CPU time of the whole transistor deck | 3400 to 4160 s a simulated us (the second on a loaded machine) | | loop, tt, sim |
+| lock_corners at ss_hot and ff_cold | not reached: the bench's trim search stops there | 1 | loop, sim (see signoff/pending) |
 | Band margin around 3.2 GHz +-1% | 1.00% worst (ff_cold at -40 C) | 0.5% min | osc, every corner at -40 and 125 C, CI |
 | Band overlap | 3.25% worst (ff_cold at -40 C) | 0.1% min | osc, every corner at -40 and 125 C, CI |
 | Peak local Kvco | 208 MHz/V (ss_hot at 125 C) | | osc, CI |
@@ -52,7 +55,8 @@ specification's unless marked as the plan's.
 ## 3. Closed loop
 
 The whole transistor deck costs about 3400 CPU seconds a simulated microsecond at tt (loop, tt: cpu_s_per_us),
-so a run to lock would take well over 30 minutes a corner. The loop bench therefore uses the specification's
+so a run to lock (about 1.5 us) would take well over 30 minutes a corner, and the every-corner row needs the
+two-run form too. The loop bench therefore uses the specification's
 two-run form at every corner, and each figure names its run:
 
 1. Trim and lock period. With the pump off and a behavioural clock, the bench measures the ramp's crossing time
@@ -71,7 +75,10 @@ two-run form at every corner, and each figure names its run:
    direction of each decision, and each decision must oppose the frequency error of the period it judged
    wherever that error exceeds 0.2% of the settled lock period.
 
-loop.locked is 1 only when the settling run locked and the transistor run passed both checks. The lock
+loop.locked is 1 only when the settling run locked and the transistor run passed both checks. At tt the
+transistor run stayed within 0.2% of the settled lock period in every judged period, so its decisions had no
+error large enough to be judged and the sign test rested on the VCTRL steps. At ss_hot and ff_cold the bench
+stops in its trim search (doc/failures.rst, 4.8), so lock_corners is listed as pending. The lock
 transient plot below is the settling run at tt; `make plot-lock` draws it from the last `make` run.
 
 ![Lock transient](doc/lock_transient.png)
