@@ -34,13 +34,14 @@ run named in the last column. Severity is one of: blocks the design, misses a ro
      - blocks the design
      - Release on CKR rising, mux swap and discharge on CKR falling, latch clock and ramp release from one
        CKR buffer.
-     - Bench decision: decision curve against CKR period in 2 ps steps, mux frozen and running.
+     - Bench decision (run by hand; it has no row yet, so CI does not run it): decision curve against CKR
+       period in 2 ps steps, mux frozen and running.
    * - R3
      - Two separate 14 kOhm strings differ by 23 to 59 ps (1 sigma), so a dead zone wider than the
        decision window set the lock point.
      - misses freq_error
      - One resistor string steered to the charging MIM.
-     - Bench decision on 8 mismatch samples.
+     - Bench decision on 8 mismatch samples (run by hand, as for R2).
    * - R4
      - A reset switch of 1 kOhm tied the ramp to VRAMP in reset, moving the crossing by -1 ns and by +5%
        of frequency at 125 C.
@@ -51,8 +52,9 @@ run named in the last column. Severity is one of: blocks the design, misses a ro
      - The logic powered the analog blocks down in reset, so CKR never ran and reset was never released.
      - blocks the design
      - Analog enables from en AND rst_n with no flop; the logic's outputs in reset equal SETTLE's.
-     - Bench coldstart: transistor start from en low through bias, oscillator and divider at every
-       corner. The Icarus reset test and the model bench wait for the logic and the model.
+     - Bench coldstart (rows cold_start and cold_start_time): transistor start from en low through bias,
+       oscillator and dividers at every corner; bench ripple (row bias_start). The Icarus reset test and the
+       model bench wait for the logic and the model.
    * - R6
      - One dead ramp of the pair was never flagged, because ALIVE alternated 1, 0, 1, 0.
      - misses stall_detect
@@ -69,17 +71,19 @@ run named in the last column. Severity is one of: blocks the design, misses a ro
        /32 to /8 change and a metastable retime flop.
      - misses high_time and low_time
      - Synchronous taps at 3.2 GHz with select and gate changed on the decoded wrap.
-     - Bench outdiv through every ratio change and gating release at tt, ss_hot and ff_cold.
+     - Bench outdiv through every ratio change and gating release at tt, ss_hot, ff_cold and 8 mismatch
+       samples (rows high_time and low_time), with each tap's setup margin printed.
    * - R9
      - A 4x gain step took the loop bandwidth to 9.5 to 10 MHz at ff_cold.
      - misses loop_bandwidth
      - 2x gain step (40 uA with HI); the osc bench reports the peak local Kvco.
-     - Partly covered: bench ripple measures the HI ratio. The bandwidth needs the model.
+     - Partly covered: bench ripple holds the HI ratio to 2x (row gain_step). The bandwidth needs the model.
    * - R10
      - Icp R plus Q / (C1 + C2) was 4.8 mV against the 3 mV ripple rule.
      - degrades margin
      - Filter resistor of 56 Ohm or less.
-     - Bench ripple: peak VCTRL ripple per decision. The spur bench waits for the model.
+     - Bench ripple (row decision_ripple): VCTRL spike plus step of one decision, 2.77 to 2.97 mV over the
+       corners. The spur bench waits for the model.
 
 2. Cases from a second review
 =============================
@@ -106,8 +110,13 @@ A second reading of the plan raised the cases below. Each was run or placed as s
      - The shared string's steering switch opens on the edge at which the latch judges the ramp, and its
        charge moves RACT while the decision is made.
      - misses freq_error
-     - To be filled from the ramp bench runs.
-     - Bench tempco finds the CKR period at which DEC flips with both ramps running.
+     - The single string is kept, because two strings bring back R3's dead zone. The effect is larger than the
+       case's estimate: in a transistor run of ramp and sampler at tt with a 10.4 ns clock, the held ramp
+       dropped by about 36 mV when its steering switch opened, before the latch fired. It is a fixed offset
+       that the trim removes at 27 C, and its drift is inside the tempco bench's figure (-0.64 to +0.33%
+       over the three corners).
+     - Bench tempco finds the CKR period at which the decision flips, after both ramps have run; the loop
+       bench finds its lock period the same way.
    * - 3
      - The error bench reported a chance trim residual instead of the worst trim step.
      - misses freq_error

@@ -80,13 +80,47 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    PRE landed 84 mV low because the divider's two switches had unequal on-resistance, and was 28 mV short
    at 640 ns. The switches now match, the legs are 3.3 kOhm and the transmission gate is larger.
 
-3. Dividers
-===========
+3. Dividers, output divider and buffer
+======================================
 
-3.1 A first divide-by-2 never toggled
-   The bench instance listed the pins in another order than the subcircuit, so the clock drove the supply
-   pin. The pins now follow the block's port order (VDD VSS CK CK2). The TSPC unit then toggled at 5 GHz at
-   ss_hot against a bank top of 3.7 GHz.
+3.1 An internal node shorted to a port
+   An internal clock named ck aliased the port CK, because ngspice ignores case, so the buffer fought the
+   driver. The internal clock is now clk. A later latch node built as gc plus lk became gclk and shorted to the
+   gated clock in the same way; it was renamed too.
+
+3.2 Logic inside a TSPC first stage was too slow
+   Three or four series PMOS could not pull up within the 156 ps low phase. All logic now sits in static gates
+   ahead of plain TSPC stages.
+
+3.3 Heavily loaded flop outputs at ss_hot
+   The wrap-enable fan-out gave 160 to 300 ps from clock to output. That flop was removed, the selection
+   registers moved to a 400 MHz clock and the fan-out is buffered.
+
+3.4 Internal clock did not reach the rails at ss_hot
+   The clock buffer was sized up with P/N 2.7, which also removed a 5% duty distortion.
+
+3.5 Retime path about 1.1 cycles long at ss_hot
+   It left 12 ps of margin. A delayed retime clock left 5 ps of hold at ff_cold, and stronger muxes gave only
+   34 to 57 ps. The retime flop now runs on a gated clock and captures only into cycles 3 and 7, which gives
+   three cycles of setup and one of hold.
+
+3.6 Clock-gate latch never opened fully
+   Its open window was about 50 ps at ss_hot, so its output never reached VDD, and an XOR-derived enable then
+   came too late. The p2 and p6 decode flops now feed a two-stack latch through a NOR.
+
+3.7 Slave keeper stopped the slave at ss_hot
+   A keeper of L = 1 um held the slave node. It was removed; the node holds dynamically for 1.25 ns.
+
+3.8 Divide-by-8 counted 9 cycles at the slow, cold crossing
+   A 0.6 um precharge PMOS left node b at 0.9 V (ss, 1.71 V, -40 C). The TSPC precharge devices are now
+   1.26 um, and the synchroniser clock moved to not-J0 to unload J1.
+
+3.9 CKR duty error of 0.78%
+   The last divide-by-16 stage was weak. Its later stages and the CKR buffer are stronger (0.30%).
+
+3.10 A first divide-by-2 of the loop never toggled
+   The test instance listed the pins in another order than the subcircuit, so the clock drove the supply pin.
+   The pins now follow the block's port order (VDD VSS CK CK2).
 
 4. Closed loop and its benches
 ==============================
