@@ -1,49 +1,19 @@
 # ----------------------------------------------------------------------------
 # ramp.py : writes analog/ramp.sp from its sizes in ramp.json
 # ----------------------------------------------------------------------------
-import sys, json
+import json
+import os
+import sys
+
+exec(open(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'helpers.py')).read())
 P = json.load(open(sys.argv[1]))
-out = []
-def emit(s=""): out.append(s)
-def title(t):
-    emit("* " + "-" * 76); emit("* " + t); emit("* " + "-" * 76)
 
-def mos(name, d, g, s, b, kind, w, l=0.15, nf=1, note=""):
-    ad = 0.29 * w
-    pd = 2 * (w + 0.29 * nf)
-    model = {'n': 'sky130_fd_pr__nfet_01v8', 'p': 'sky130_fd_pr__pfet_01v8'}[kind]
-    nfs = f"nf={nf}" if nf > 1 else ""
-    line = f"{name:<9} {d:<6} {g:<6} {s:<6} {b:<4} {model:<23} w={w:<5g} l={l:<5g}{nfs:<5} ad={ad:<6.4g} as={ad:<6.4g} pd={pd:<6.4g} ps={pd:.4g}"
-    if note: line = line + "  ; " + note
-    emit(line)
-
-def inv(name, i, o, wn, wp, note=""):
-    mos(f"XM{name}p", o, i, "VDD", "VDD", 'p', wp, note=note)
-    mos(f"XM{name}n", o, i, "VSS", "VSS", 'n', wn)
-
-def nor2(name, a, b, o, wn, wp, note=""):
-    mos(f"XM{name}pa", f"{name}x", a, "VDD", "VDD", 'p', wp, note=note)
-    mos(f"XM{name}pb", o, b, f"{name}x", "VDD", 'p', wp)
-    mos(f"XM{name}na", o, a, "VSS", "VSS", 'n', wn)
-    mos(f"XM{name}nb", o, b, "VSS", "VSS", 'n', wn)
 
 def nand2(name, a, b, o, wn, wp, note=""):
     mos(f"XM{name}pa", o, a, "VDD", "VDD", 'p', wp, note=note)
     mos(f"XM{name}pb", o, b, "VDD", "VDD", 'p', wp)
     mos(f"XM{name}na", o, a, f"{name}x", "VSS", 'n', wn)
     mos(f"XM{name}nb", f"{name}x", b, "VSS", "VSS", 'n', wn)
-
-def nand3(name, a, b, c, o, wn, wp):
-    mos(f"XM{name}pa", o, a, "VDD", "VDD", 'p', wp)
-    mos(f"XM{name}pb", o, b, "VDD", "VDD", 'p', wp)
-    mos(f"XM{name}pc", o, c, "VDD", "VDD", 'p', wp)
-    mos(f"XM{name}na", o, a, f"{name}x", "VSS", 'n', wn)
-    mos(f"XM{name}nb", f"{name}x", b, f"{name}y", "VSS", 'n', wn)
-    mos(f"XM{name}nc", f"{name}y", c, "VSS", "VSS", 'n', wn)
-
-def tg(name, a, b, gn, gp, wn, wp, note=""):
-    mos(f"XM{name}n", a, gn, b, "VSS", 'n', wn, note=note)
-    mos(f"XM{name}p", a, gp, b, "VDD", 'p', wp)
 
 def flop(name, d, ck, ckb, q, qb):
     tg(f"{name}i", d, f"{name}m", ckb, ck, 0.42, 0.42)
