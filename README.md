@@ -50,7 +50,7 @@ specification's unless marked as the plan's.
 | VCTRL spike plus step of one decision | 2.77 mV tt, 2.87 ss_hot, 2.97 ff_cold | 3 mV (plan, R10) | ripple, sim |
 | Pump current, tracking (up, down) | 19.3, 18.7 uA | 20 uA (plan) | ripple, tt, sim |
 | HI gain step | 1.997 | 2x (plan, R9) | ripple, sim |
-| Enable to steady CKR | 0.155 us tt (whole core, first form of the bench), 0.183 us ss_hot | 2 us (R5) | coldstart, sim |
+| Enable to steady CKR | 0.156 us tt, 0.183 us ss_hot, 0.127 us ff_cold | 2 us (R5) | coldstart, sim |
 
 ## 3. Closed loop
 
