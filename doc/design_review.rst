@@ -11,7 +11,8 @@ hammock-clock: design review findings
 
 The plan was reviewed before circuit work by reviewers who read only the requirements and the plan. Each
 finding below was worked as a concrete case by hand, the plan was fixed, and the fix is held by the test or
-run named in the last column. Severity is one of: blocks the design, misses a row, degrades margin.
+run named in the last column. Severity is one of: blocks the design, misses a row, degrades margin. Every
+figure quoted in the tables comes from a schematic run of the bench named.
 
 .. list-table::
    :header-rows: 1
