@@ -75,7 +75,10 @@ two-run form at every corner, and each figure names its run:
    direction of each decision, and each decision must oppose the frequency error of the period it judged
    wherever that error exceeds 0.2% of the settled lock period.
 
-loop.locked is 1 only when the settling run locked and the transistor run passed both checks. At tt the
+loop.locked is 1 only when the settling run locked and the transistor run passed both checks. The tt loop
+figures in section 2 were made with the first unit-size div2 and div16; the committed dividers (sized for the
+LC buffer's load and a 0.3% CKR duty error) replaced them while that run was under way, so the CI run is the
+first loop run with them. At tt the
 transistor run stayed within 0.2% of the settled lock period in every judged period, so its decisions had no
 error large enough to be judged and the sign test rested on the VCTRL steps. At ss_hot and ff_cold the bench
 stops in its trim search (doc/failures.rst, 4.8), so lock_corners is listed as pending. The lock
