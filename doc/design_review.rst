@@ -36,13 +36,15 @@ figure quoted in the tables comes from a schematic run of the bench named.
      - Release on CKR rising, mux swap and discharge on CKR falling, latch clock and ramp release from one
        CKR buffer.
      - Bench decision (run by hand; it has no row yet, so CI does not run it): decision curve against CKR
-       period in 2 ps steps, mux frozen and running.
+       period in 2 ps steps, mux frozen and running. Running and frozen flips differ by 3.5 ps at tt, 0.5 ps
+       at ss_hot and 5.7 ps at ff_cold against 1 ps, so R2 is still open and listed.
    * - R3
      - Two separate 14 kOhm strings differ by 23 to 59 ps (1 sigma), so a dead zone wider than the
        decision window set the lock point.
      - misses freq_error
      - One resistor string steered to the charging MIM.
-     - Bench decision on 8 mismatch samples (run by hand, as for R2).
+     - Bench decision on 8 mismatch samples (run by hand, as for R2). Five of eight samples at tt gave A
+       minus B of -115 to +120 ps, far above the 2 to 3 ps estimate, so R3 is still open and listed.
    * - R4
      - A reset switch of 1 kOhm tied the ramp to VRAMP in reset, moving the crossing by -1 ns and by +5%
        of frequency at 125 C.

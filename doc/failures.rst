@@ -80,84 +80,114 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    PRE landed 84 mV low because the divider's two switches had unequal on-resistance, and was 28 mV short
    at 640 ns. The switches now match, the legs are 3.3 kOhm and the transmission gate is larger.
 
-3. Dividers, output divider and buffer
+3. Ramp and sampler
+===================
+
+3.1 A and B ramps 28 ps apart
+   One phase was an inverter later than the other. The two phases now come from identical retime flops.
+
+3.2 Charge leaked between the ramps
+   The mux overlapped and the discharge acted while the mux still held the ramp. A NOR pair now breaks before
+   it makes, and the discharge waits for the mux to let go.
+
+3.3 Supply sensitivity of 0.35%
+   The latch judged a ramp that was still charging. The steering switch is now the sampler: a ramp charges from
+   the opening of the other ramp's switch to the opening of its own, both from mirrored paths (0.04% now).
+
+3.4 Drift of +80 ps at 125 C
+   Junction and channel effects, mostly linear. The generic-poly share of the divider's upper leg was retuned.
+
+3.5 res_xhigh_po's temperature coefficient is absent in ngspice
+   Its resistance expression depends on the terminal voltages, and ngspice then ignores the body tc, so the
+   simulated tc is about zero against -2.47e-3/K in the model card. The lower leg uses short res_high_po
+   pieces whose tc-free heads dominate instead, so the row is not met on a simulator artefact.
+
+3.6 Bench settling and numerical noise
+   VTH took about 100 ns to settle, and decisions moved by 3 ps between runs. The divider taps now carry
+   capacitors in their own resistive ratio, the decks precondition with .ic, and chgtol is 1e-15.
+
+3.7 A/B mismatch far above the estimate (open)
+   Five of eight mismatch samples at tt gave A minus B of -115 to +120 ps against an estimate of 2 to 3 ps, so
+   R3's shelf is back under mismatch. The cause is not found yet; start-up settling was ruled out.
+
+4. Dividers, output divider and buffer
 ======================================
 
-3.1 An internal node shorted to a port
+4.1 An internal node shorted to a port
    An internal clock named ck aliased the port CK, because ngspice ignores case, so the buffer fought the
    driver. The internal clock is now clk. A later latch node built as gc plus lk became gclk and shorted to the
    gated clock in the same way; it was renamed too.
 
-3.2 Logic inside a TSPC first stage was too slow
+4.2 Logic inside a TSPC first stage was too slow
    Three or four series PMOS could not pull up within the 156 ps low phase. All logic now sits in static gates
    ahead of plain TSPC stages.
 
-3.3 Heavily loaded flop outputs at ss_hot
+4.3 Heavily loaded flop outputs at ss_hot
    The wrap-enable fan-out gave 160 to 300 ps from clock to output. That flop was removed, the selection
    registers moved to a 400 MHz clock and the fan-out is buffered.
 
-3.4 Internal clock did not reach the rails at ss_hot
+4.4 Internal clock did not reach the rails at ss_hot
    The clock buffer was sized up with P/N 2.7, which also removed a 5% duty distortion.
 
-3.5 Retime path about 1.1 cycles long at ss_hot
+4.5 Retime path about 1.1 cycles long at ss_hot
    It left 12 ps of margin. A delayed retime clock left 5 ps of hold at ff_cold, and stronger muxes gave only
    34 to 57 ps. The retime flop now runs on a gated clock and captures only into cycles 3 and 7, which gives
    three cycles of setup and one of hold.
 
-3.6 Clock-gate latch never opened fully
+4.6 Clock-gate latch never opened fully
    Its open window was about 50 ps at ss_hot, so its output never reached VDD, and an XOR-derived enable then
    came too late. The p2 and p6 decode flops now feed a two-stack latch through a NOR.
 
-3.7 Slave keeper stopped the slave at ss_hot
+4.7 Slave keeper stopped the slave at ss_hot
    A keeper of L = 1 um held the slave node. It was removed; the node holds dynamically for 1.25 ns.
 
-3.8 Divide-by-8 counted 9 cycles at the slow, cold crossing
+4.8 Divide-by-8 counted 9 cycles at the slow, cold crossing
    A 0.6 um precharge PMOS left node b at 0.9 V (ss, 1.71 V, -40 C). The TSPC precharge devices are now
    1.26 um, and the synchroniser clock moved to not-J0 to unload J1.
 
-3.9 CKR duty error of 0.78%
+4.9 CKR duty error of 0.78%
    The last divide-by-16 stage was weak. Its later stages and the CKR buffer are stronger (0.30%).
 
-3.10 A first divide-by-2 of the loop never toggled
+4.10 A first divide-by-2 of the loop never toggled
    The test instance listed the pins in another order than the subcircuit, so the clock drove the supply pin.
    The pins now follow the block's port order (VDD VSS CK CK2).
 
-4. Closed loop and its benches
+5. Closed loop and its benches
 ==============================
 
-4.1 Behavioural sampler never left the unknown state
+5.1 Behavioural sampler never left the unknown state
    ngspice folds node names to lower case, so the twin's digital node "up" and its analog output "UP" were
    one node and the bridge always read unknown. Digital nodes of the twins now carry a d_ prefix.
 
-4.2 Twin decisions counted twice
+5.2 Twin decisions counted twice
    The old decision glitched through the AND gate for a picosecond on each CKR edge, and an unknown latch
    state drove both pulses to mid-rail. The pulses are now gated by a delayed clock, the comparator bridge has
    a 0.2 mV window, and an unknown state maps to no pulse.
 
-4.3 Decision pulses assigned to the wrong period
+5.3 Decision pulses assigned to the wrong period
    A pulse that started with the CKR edge could land just before it and be counted in the previous period.
    The lock measurement now opens each period's window a quarter period early.
 
-4.4 Whole transistor loop too slow for one run
+5.4 Whole transistor loop too slow for one run
    The cold-start run of the whole deck took 24 CPU minutes for 600 ns (about 40 minutes a simulated
    microsecond at tt), so a loop run to lock would take over 30 minutes a corner. The loop bench uses the
    two-run form (settling run with a behavioural oscillator and dividers, then a short run on transistors),
    and the cold-start bench runs only the blocks from enable to CKR.
 
-4.5 Loop preset missed the lock point
+5.5 Loop preset missed the lock point
    The preset taken from the ramp's crossing time left the loop 2% to 8% from lock, because the held ramp
    drops by about 36 mV when its steering switch opens, after the crossing and before the latch fires. The
    bench now finds the flip period with a swept behavioural clock and trims to it.
 
-4.6 Figures ignored by signoff
+5.6 Figures ignored by signoff
    signoff files each printed figure under its bench and ignores names that carry a dot, so "loop.locked"
    was lost. Figures are now printed without the bench's name.
 
-4.7 Operating-point steps read as errors
+5.7 Operating-point steps read as errors
    ngspice reports a failed gmin stepping before it succeeds with another method, and the bench library took
    that line for a failure. Those lines are now ignored; a real failure still stops the run.
 
-4.8 Trim search of the loop bench stops at ss_hot and ff_cold (open)
+5.8 Trim search of the loop bench stops at ss_hot and ff_cold (open)
    The crossing runs at codes 32 and 96 use a 12 ns clock, and the mux shows a ramp only after CKR falls, so a
    crossing must land between 6 and 12 ns. At ss_hot code 96 crosses after 12 ns and at ff_cold code 32 crosses
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing

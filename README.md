@@ -81,7 +81,7 @@ LC buffer's load and a 0.3% CKR duty error) replaced them while that run was und
 first loop run with them. At tt the
 transistor run stayed within 0.2% of the settled lock period in every judged period, so its decisions had no
 error large enough to be judged and the sign test rested on the VCTRL steps. At ss_hot and ff_cold the bench
-stops in its trim search (doc/failures.rst, 4.8), so lock_corners is listed as pending. The lock
+stops in its trim search (doc/failures.rst, 5.8), so lock_corners is listed as pending. The lock
 transient plot below is the settling run at tt; `make plot-lock` draws it from the last `make` run.
 
 ![Lock transient](doc/lock_transient.png)
