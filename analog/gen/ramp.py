@@ -15,16 +15,6 @@ def nand2(name, a, b, o, wn, wp, note=""):
     mos(f"XM{name}na", o, a, f"{name}x", "VSS", 'n', wn)
     mos(f"XM{name}nb", f"{name}x", b, "VSS", "VSS", 'n', wn)
 
-def flop(name, d, ck, ckb, q, qb):
-    tg(f"{name}i", d, f"{name}m", ckb, ck, 0.42, 0.42)
-    inv(f"{name}m", f"{name}m", f"{name}mb", 0.42, 0.84)
-    inv(f"{name}k", f"{name}mb", f"{name}mk", 0.42, 0.42)
-    tg(f"{name}h", f"{name}mk", f"{name}m", ck, ckb, 0.42, 0.42)
-    tg(f"{name}t", f"{name}mb", f"{name}s", ck, ckb, 0.42, 0.42)
-    inv(f"{name}s", f"{name}s", q, 0.42, 0.84)
-    inv(f"{name}q", q, qb, 0.42, 0.84)
-    tg(f"{name}g", qb, f"{name}s", ckb, ck, 0.42, 0.42)
-
 # kit formulas at nominal, to size the string
 def hp(w, l):
     weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)
