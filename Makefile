@@ -7,9 +7,9 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BUILD    := build
 CONFIG   := signoff/hammock.toml
 
-MEAS_SOURCES := $(filter-out model/src/hmeas.cpp,$(wildcard model/src/*.cpp))
-TEST_SOURCES := $(wildcard model/tests/*.cpp)
-HEADERS      := $(wildcard model/src/*.hpp model/tests/*.hpp)
+MEAS_SOURCES := $(filter-out meas/src/hmeas.cpp,$(wildcard meas/src/*.cpp))
+TEST_SOURCES := $(wildcard meas/tests/*.cpp)
+HEADERS      := $(wildcard meas/src/*.hpp meas/tests/*.hpp)
 
 .PHONY: all loop plot-lock netlists tools unit test clean
 
@@ -36,11 +36,11 @@ netlists:
 
 tools: $(BUILD)/bin/hmeas
 
-$(BUILD)/bin/hmeas: model/src/hmeas.cpp $(MEAS_SOURCES) $(HEADERS)
+$(BUILD)/bin/hmeas: meas/src/hmeas.cpp $(MEAS_SOURCES) $(HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ model/src/hmeas.cpp $(MEAS_SOURCES)
+	$(CXX) $(CXXFLAGS) -o $@ meas/src/hmeas.cpp $(MEAS_SOURCES)
 
-$(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) model/src/hmeas.cpp $(HEADERS)
+$(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) meas/src/hmeas.cpp $(HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DHAMMOCK_UNIT_TEST -o $@ $(TEST_SOURCES) $(MEAS_SOURCES)
 

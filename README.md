@@ -109,6 +109,6 @@ the failures met during bring-up in doc/failures.rst.
 | analog/ | one SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
 | analog/gen/ | the scripts that write ramp.sp, sampler.sp, outdiv.sp and outbuf.sp from their sizes (`make netlists`); those four files say so in their first lines |
 | bench/ | command benches (NAME.sh), their decks (decks/) and the behavioural twins used only by benches (behav/) |
-| model/ | C++ measurement code (hmeas) and its unit tests |
+| meas/ | C++ measurement code (hmeas) and its unit tests |
 | signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited) and pending |
 | doc/ | design review table, failure notes, plot scripts and plots |
