@@ -1,0 +1,194 @@
+// ----------------------------------------------------------------------------
+// test_model.cpp : block figures for the loop model's parameters
+// ----------------------------------------------------------------------------
+#include <stdlib.h>
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "../src/command.hpp"
+#include "../src/meas_model.hpp"
+#include "check.hpp"
+
+using namespace hammock;
+
+namespace {
+
+std::string folder() {
+    static std::string path;
+    if (path.empty()) {
+        char name[] = "/tmp/hammock_test_model_XXXXXX";
+        if (!mkdtemp(name)) throw std::runtime_error("mkdtemp failed");
+        path = name;
+    }
+    return path;
+}
+
+std::string write_file(const std::string& name, const std::string& text) {
+    std::string path = folder() + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::map<std::string, double> run(const std::string& command, const Arguments& args) {
+    std::ostringstream out;
+    commands().at(command).run(args, out);
+    std::map<std::string, double> found;
+    std::istringstream lines(out.str());
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) found[name] = value;
+    return found;
+}
+
+Decision decision(bool up, double start, double width, double charge, double spike) {
+    Decision d;
+    d.up = up;
+    d.start = start;
+    d.end = start + width;
+    d.charge = charge;
+    d.spike = spike;
+    return d;
+}
+
+// UP and DN pulses of 4 ns every 10 ns from 5 ns at 1.8 V, with 50 ps edges,
+// UP drawing up_current into VCTRL and DN dn_current out of it
+std::string pump_run(const std::string& name, const std::string& pattern, double up_current,
+                     double dn_current) {
+    auto level = [](double x, double begin, double end) {
+        const double edge = 50e-12;
+        if (x <= begin - edge / 2 || x >= end + edge / 2) return 0.0;
+        if (x < begin + edge / 2) return (x - begin + edge / 2) / edge;
+        if (x > end - edge / 2) return (end + edge / 2 - x) / edge;
+        return 1.0;
+    };
+    std::ostringstream text;
+    text << "time v(up) v(dn) v(vctrl) i(vsense)\n";
+    double length = 5e-9 + 10e-9 * pattern.size();
+    for (double x = 0.0; x <= length + 1e-15; x += 5e-12) {
+        double up = 0.0, dn = 0.0, current = 0.0;
+        for (size_t k = 0; k < pattern.size(); ++k) {
+            double pulse = level(x, 5e-9 + 10e-9 * k, 9e-9 + 10e-9 * k);
+            if (pattern[k] == 'U') {
+                up += 1.8 * pulse;
+                current += up_current * pulse;
+            } else {
+                dn += 1.8 * pulse;
+                current -= dn_current * pulse;
+            }
+        }
+        text << x << " " << up << " " << dn << " 0.9 " << current << "\n";
+    }
+    return write_file(name, text.str());
+}
+
+}  // namespace
+
+TEST(model_trim_law_exact_and_in_either_direction) {
+    std::map<int, double> rising{{0, 7e-9}, {64, 7e-9 * std::pow(1.0045, 64)}, {127, 7e-9 * std::pow(1.0045, 127)}};
+    auto law = trim_law(rising);
+    CHECK_NEAR(law.p0, 7e-9, 1e-15);
+    CHECK_NEAR(law.ratio, 1.0045, 1e-9);
+    CHECK_NEAR(law.worst_residual, 0.0, 1e-15);
+
+    std::map<int, double> falling{{10, 12e-9 * std::pow(0.996, 10)}, {90, 12e-9 * std::pow(0.996, 90)}};
+    auto down = trim_law(falling);
+    CHECK_NEAR(down.p0, 12e-9, 1e-15);
+    CHECK_NEAR(down.ratio, 0.996, 1e-9);
+}
+
+TEST(model_trim_law_reports_a_bent_table) {
+    std::map<int, double> bent{{0, 7e-9}, {64, 7e-9 * std::pow(1.0045, 64) + 60e-12}, {127, 7e-9 * std::pow(1.0045, 127)}};
+    auto law = trim_law(bent);
+    CHECK(law.worst_residual > 30e-12);
+    CHECK(law.worst_residual < 60e-12);
+}
+
+TEST(model_trim_law_refuses_bad_input) {
+    CHECK_THROWS(trim_law({{5, 9e-9}}));
+    CHECK_THROWS(trim_law({}));
+    CHECK_THROWS(trim_law({{0, 7e-9}, {127, 0.0}}));
+    CHECK_THROWS(trim_law({{0, -7e-9}, {127, 12e-9}}));
+}
+
+TEST(model_law_command_adds_the_offset) {
+    double offset = 0.8e-9;
+    std::ostringstream text;
+    text << "# code crossing_s slope_v_per_s\n";
+    for (int code : {0, 60, 127})
+        text << code << " " << 7e-9 * std::pow(1.0045, code) - offset << " 5e7\n";
+    auto figures = run("model-law", {write_file("law.txt", text.str()), "0.8e-9"});
+    CHECK_NEAR(figures["law_p0_ns"], 7.0, 1e-6);
+    CHECK_NEAR(figures["law_ratio"], 1.0045, 1e-8);
+
+    CHECK_THROWS(run("model-law", {write_file("law_garbled.txt", "0 7e-9\n"), "0"}));
+    CHECK_THROWS(run("model-law", {write_file("law_empty.txt", "# nothing\n"), "0"}));
+    CHECK_THROWS(run("model-law", {folder() + "/missing.txt", "0"}));
+}
+
+TEST(model_decision_charge_per_kind) {
+    // warmup drops the first of each kind: 80 and 70 fC
+    std::vector<Decision> decisions{decision(true, 5e-9, 4e-9, 80e-15, 1e-3),
+                                    decision(false, 15e-9, 4e-9, -70e-15, 1e-3),
+                                    decision(true, 25e-9, 4e-9, 84e-15, 2e-3),
+                                    decision(false, 35e-9, 5e-9, -72e-15, 1e-3),
+                                    decision(true, 45e-9, 4e-9, 88e-15, 1e-3),
+                                    decision(false, 55e-9, 4e-9, -76e-15, 3e-3)};
+    auto charge = decision_charge(decisions, true);
+    CHECK_NEAR(charge.up, 86e-15, 1e-20);
+    CHECK_NEAR(charge.dn, 74e-15, 1e-20);
+    CHECK_NEAR(charge.dn_width, 4.5e-9, 1e-15);
+    CHECK_NEAR(charge.spike, 3e-3, 1e-12);
+    CHECK(charge.ups == 2 && charge.dns == 2);
+
+    auto all = decision_charge(decisions, false);
+    CHECK_NEAR(all.up, 84e-15, 1e-20);
+    CHECK_NEAR(all.dn, 218e-15 / 3, 1e-20);
+}
+
+TEST(model_decision_charge_refuses_one_sided_or_wrong_sign) {
+    std::vector<Decision> ups{decision(true, 5e-9, 4e-9, 80e-15, 0), decision(true, 15e-9, 4e-9, 80e-15, 0)};
+    CHECK_THROWS(decision_charge(ups, false));
+    std::vector<Decision> wrong{decision(true, 5e-9, 4e-9, -80e-15, 0), decision(false, 15e-9, 4e-9, -70e-15, 0)};
+    CHECK_THROWS(decision_charge(wrong, false));
+    std::vector<Decision> reversed{decision(true, 5e-9, 4e-9, 80e-15, 0), decision(false, 15e-9, 4e-9, 70e-15, 0)};
+    CHECK_THROWS(decision_charge(reversed, false));
+}
+
+TEST(model_charge_command_known_pulses) {
+    // 20 uA up and 18 uA down over 4 ns pulses: 80 and 72 fC, in both orders
+    auto figures = run("model-charge", {"0.9", pump_run("charge_ud.txt", "UDUDUDUD", 20e-6, 18e-6)});
+    CHECK_NEAR(figures["q_up_fc"], 80.0, 0.1);
+    CHECK_NEAR(figures["q_dn_fc"], 72.0, 0.1);
+    CHECK_NEAR(figures["up_width_ns"], 4.0, 0.01);
+    auto swapped = run("model-charge", {"0.9", pump_run("charge_du.txt", "DUDUDUDU", 18e-6, 20e-6)});
+    CHECK_NEAR(swapped["q_up_fc"], 72.0, 0.1);
+    CHECK_NEAR(swapped["q_dn_fc"], 80.0, 0.1);
+
+    CHECK_THROWS(run("model-charge", {"0.9", pump_run("charge_up.txt", "UUUUUU", 20e-6, 18e-6)}));
+    CHECK_THROWS(run("model-charge", {"0.9", write_file("charge_garbled.txt", "time v(up)\n0 0\n1e-9 x\n")}));
+    CHECK_THROWS(run("model-charge", {"0.9", folder() + "/missing.txt"}));
+}
+
+TEST(model_window_is_noise_over_slope) {
+    CHECK_NEAR(window_time(0.3e-3, 50e6), 6e-12, 1e-18);
+    auto figures = run("model-window", {"0.48e-3", "60e6"});
+    CHECK_NEAR(figures["window_ps"], 8.0, 1e-9);
+    CHECK_THROWS(window_time(0.0, 50e6));
+    CHECK_THROWS(window_time(0.3e-3, -50e6));
+    CHECK_THROWS(window_time(std::nan(""), 50e6));
+}
+
+TEST(model_mean_over_a_window) {
+    std::ostringstream text;
+    text << "time v(vth)\n";
+    for (int i = 0; i <= 100; ++i) text << i * 1e-10 << " " << 0.6 + 0.001 * i << "\n";
+    auto path = write_file("mean.txt", text.str());
+    auto figures = run("model-mean", {path, "v(vth)", "2e-9", "4e-9"});
+    CHECK_NEAR(figures["mean"], 0.63, 1e-9);
+    CHECK_THROWS(run("model-mean", {path, "v(vth)", "4e-9", "2e-9"}));
+    CHECK_THROWS(run("model-mean", {path, "v(vth)", "2e-9", "20e-9"}));
+    CHECK_THROWS(run("model-mean", {path, "v(ract)", "2e-9", "4e-9"}));
+}
