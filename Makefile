@@ -11,7 +11,7 @@ MEAS_SOURCES := $(filter-out meas/src/hmeas.cpp,$(wildcard meas/src/*.cpp))
 TEST_SOURCES := $(wildcard meas/tests/*.cpp)
 HEADERS      := $(wildcard meas/src/*.hpp meas/tests/*.hpp)
 
-.PHONY: all loop plot-lock netlists tools unit test clean
+.PHONY: all loop plot-lock netlists tools unit model model-unit logic-bench model-cases test clean
 
 # Main job: the closed loop at typical
 all: loop
@@ -34,7 +34,7 @@ netlists:
 	python3 analog/gen/outdiv.py > analog/outdiv.sp
 	python3 analog/gen/outbuf.py > analog/outbuf.sp
 
-tools: $(BUILD)/bin/hmeas
+tools: $(BUILD)/bin/hmeas $(BUILD)/bin/hammock_model
 
 $(BUILD)/bin/hmeas: meas/src/hmeas.cpp $(MEAS_SOURCES) $(HEADERS)
 	@mkdir -p $(@D)
@@ -47,8 +47,54 @@ $(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) meas/src/hmeas.cpp $(HE
 unit: $(BUILD)/bin/unit_tests
 	$(BUILD)/bin/unit_tests
 
+# ----------------------------------------------------------------------------
+# Loop model around the Verilated logic
+# ----------------------------------------------------------------------------
+VERILATOR      ?= verilator
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)
+VERILATED      := $(BUILD)/verilated
+VERILATED_LIBS := $(VERILATED)/Vhammock_ctrl__ALL.a $(VERILATED)/libverilated.a
+MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
+                  -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_SOURCES  := $(wildcard model/src/*.cpp)
+MODEL_LIBRARY  := $(filter-out model/src/hammock_model.cpp,$(MODEL_SOURCES))
+MODEL_HEADERS  := $(wildcard model/src/*.hpp)
+MODEL_TESTS    := $(wildcard model/tests/*.cpp) meas/tests/main.cpp
+TEST_HEADERS   := $(wildcard model/tests/*.hpp) meas/tests/check.hpp
+
+$(VERILATED_LIBS) &: rtl/hammock_ctrl.sv
+	@mkdir -p $(VERILATED)
+	$(VERILATOR) --cc --build -j 2 -O2 -CFLAGS -O2 --Mdir $(VERILATED) --top-module hammock_ctrl \
+	  rtl/hammock_ctrl.sv
+
+model: $(BUILD)/bin/hammock_model
+
+$(BUILD)/bin/hammock_model: $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -o $@ $(MODEL_SOURCES) $(VERILATED_LIBS) -pthread
+
+$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' -o $@ \
+	  $(MODEL_TESTS) $(MODEL_LIBRARY) $(VERILATED_LIBS) -pthread
+
+model-unit: $(BUILD)/bin/model_tests
+	$(BUILD)/bin/model_tests
+
+# Self-checking logic bench, run by bench/logic.sh
+logic-bench: $(BUILD)/bin/logic_bench
+
+$(BUILD)/bin/logic_bench: model/bench/logic_bench.cpp $(MODEL_LIBRARY) $(MODEL_HEADERS) $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' -o $@ \
+	  model/bench/logic_bench.cpp $(MODEL_LIBRARY) $(VERILATED_LIBS) -pthread
+
+# Parameter sets of the model's tests and the logic bench
+model-cases:
+	python3 tests/cases/model_params.py tests/cases
+
 # What CI runs
-test: tools unit
+test: tools unit model-unit
 	signoff run $(CONFIG)
 
 clean:

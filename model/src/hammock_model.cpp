@@ -1,0 +1,83 @@
+// ----------------------------------------------------------------------------
+// hammock_model.cpp : command line of the loop model
+// ----------------------------------------------------------------------------
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "figures.hpp"
+#include "params.hpp"
+#include "response.hpp"
+
+using namespace hammock::model;
+
+namespace {
+
+const char* kUsage =
+    "usage: hammock_model figures PARAMS\n"
+    "       hammock_model predict PARAMS BAND TRIM VCTRL_V START_FREQ_HZ PERIODS\n";
+
+double number(const std::string& text) {
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw ParamsError("'" + text + "' is not a number");
+    return value;
+}
+
+int whole(const std::string& text) {
+    double value = number(text);
+    if (value != std::floor(value) || std::fabs(value) > 1e9) throw ParamsError("'" + text + "' is not a whole number");
+    return static_cast<int>(value);
+}
+
+void figure(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+// ----------------------------------------------------------------------------
+// Figures of the model bench
+// ----------------------------------------------------------------------------
+int figures(const Params& params) {
+    double lock = lock_time_us(params);
+    figure("lock_time_us", lock);
+
+    Bandwidth loop = bandwidth(params);
+    figure("bandwidth_mhz", loop.mhz);
+    figure("bandwidth_gain", loop.gain);
+    figure("bandwidth_band", loop.peak.band);
+    figure("bandwidth_vctrl_v", loop.peak.vctrl);
+    figure("kvco_peak_mhz_per_v", loop.peak.kvco * 1e-6);
+
+    figure("stall_periods", static_cast<double>(stall_periods(params)));
+    figure("pj_dither_ps", pj_dither_ps(params));
+    return 0;
+}
+
+// ----------------------------------------------------------------------------
+// Periods for the loop bench's comparison
+// ----------------------------------------------------------------------------
+int prediction(const Params& params, const std::vector<std::string>& args) {
+    auto run = predict(params, whole(args[3]), whole(args[4]), number(args[5]), number(args[6]), whole(args[7]));
+    for (const auto& period : run) std::printf("period %d %.9e %d\n", period.index, period.freq, period.up ? 1 : 0);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv, argv + argc);
+    try {
+        if (args.size() == 3 && args[1] == "figures") return figures(Params::load(args[2]));
+        if (args.size() == 8 && args[1] == "predict") return prediction(Params::load(args[2]), args);
+        std::cerr << kUsage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "hammock_model: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,196 @@
+// ----------------------------------------------------------------------------
+// test_loop.cpp : closed loop around the Verilated logic
+// ----------------------------------------------------------------------------
+#include <cmath>
+
+#include "check.hpp"
+#include "figures.hpp"
+#include "response.hpp"
+#include "scratch.hpp"
+
+using namespace hammock::model;
+using hammock::test::nominal_text;
+using hammock::test::parse_text;
+using hammock::test::with_line;
+
+namespace {
+
+Params nominal() { return parse_text(nominal_text()); }
+
+// Every code flips at one period, chosen from the osc table
+Params reference_at(double freq) {
+    std::string text = with_line(nominal_text(), "ramp_law", "ramp_law " + std::to_string(kDivide / freq * 1e9) + " 1.0");
+    return parse_text(with_line(text, "ramp_code", ""));
+}
+
+// Band in force when the search hands over to ACQUIRE
+int searched_band(const Params& params) {
+    Loop loop(params, 1, 0);
+    int band = -1;
+    loop.on_edge = [&](const Edge& edge) {
+        if (band < 0 && edge.after.cpen) band = edge.after.band;
+    };
+    loop.set_enable(true, true);
+    for (long k = 0; k < 2000 && band < 0; ++k) loop.run_edges(1);
+    return band;
+}
+
+struct Ending {
+    bool ever_locked = false;
+    bool cal_fail = false;
+};
+
+Ending run_faulted(const Params& params, const Faults& faults, long edges) {
+    Loop loop(params, 2, nominal_trim(params), 0, faults);
+    Ending ending;
+    loop.on_edge = [&](const Edge& edge) {
+        ending.ever_locked = ending.ever_locked || edge.after.lock;
+        ending.cal_fail = edge.after.cal_fail;
+    };
+    loop.set_enable(true, true);
+    loop.run_edges(edges);
+    return ending;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Cold start
+// ----------------------------------------------------------------------------
+TEST(ckr_only_while_bias_enabled) {
+    Params params = nominal();
+    Loop loop(params, 1, 58);
+    loop.run_until(5e-6);
+    CHECK(loop.edges() == 0);
+    Outputs reset = loop.outputs();
+    CHECK(!reset.cpen && reset.pre && reset.band == 16 && !reset.gate && !reset.lock && reset.trim == 58);
+
+    loop.set_enable(true, false);
+    loop.run_until(10e-6);
+    CHECK(loop.edges() == 0);
+
+    loop.set_enable(true, true);
+    loop.run_until(10e-6 + params.start_us * 1e-6 - 1e-9);
+    CHECK(loop.edges() == 0);
+    loop.run_until(10e-6 + params.start_us * 1e-6 + 1e-9);
+    CHECK(loop.edges() == 1);
+
+    // en low stops CKR at once, and it comes back start_us after en rises
+    loop.run_until(12e-6);
+    long running = loop.edges();
+    CHECK(running > 150);
+    loop.set_enable(false, true);
+    loop.run_until(14e-6);
+    CHECK(loop.edges() == running);
+    CHECK(loop.outputs().pre && !loop.outputs().cpen);
+    loop.set_enable(true, true);
+    loop.run_until(14e-6 + params.start_us * 1e-6 - 1e-9);
+    CHECK(loop.edges() == running);
+    loop.run_until(14.5e-6);
+    CHECK(loop.edges() > running);
+}
+
+TEST(cold_start_locks) {
+    Params params = nominal();
+    Loop loop(params, 3, nominal_trim(params));
+    LockRun run = run_to_lock(loop);
+    CHECK(run.locked);
+    CHECK(run.time_us > params.start_us);
+    CHECK(run.time_us < 20.0);
+    double lock = kDivide / ramp_law_s(params, nominal_trim(params));
+    loop.run_edges(200);
+    CHECK_NEAR(loop.plant().frequency(loop.outputs().band) / lock, 1.0, 0.003);
+}
+
+TEST(preset_acts_before_ckr) {
+    Params params = nominal();
+    Loop loop(params, 1, 58);
+    loop.plant().set_vctrl(params.vctrl_max_v);
+    loop.run_until(kPresetTau);
+    CHECK_NEAR(loop.plant().vctrl(), 0.9 + 0.7 * std::exp(-1.0), 1e-6);
+}
+
+// ----------------------------------------------------------------------------
+// Band search
+// ----------------------------------------------------------------------------
+// The reference sits between two bands at 0.9 V, and the search keeps the
+// faster one, because an UP majority clears the bit under test
+TEST(search_ends_in_given_band) {
+    Params params = nominal();
+    for (int band : {5, 26, 16, 0}) {
+        double between = std::sqrt(osc_frequency(params, band, 0.9) * osc_frequency(params, band + 1, 0.9));
+        CHECK(searched_band(reference_at(between)) == band);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Stall detection
+// ----------------------------------------------------------------------------
+TEST(stall_flagged_for_each_ramp) {
+    Params params = nominal();
+    for (Ramp ramp : {Ramp::a, Ramp::b})
+        for (RampFault fault : {RampFault::stuck_low, RampFault::stuck_high})
+            for (Ramp first : {Ramp::a, Ramp::b}) {
+                long periods = stall_periods(params, {ramp, fault, first});
+                CHECK(periods >= 3);
+                CHECK(periods <= 16);
+            }
+}
+
+// ----------------------------------------------------------------------------
+// Probes that must fail
+// ----------------------------------------------------------------------------
+TEST(stuck_decision_never_locks) {
+    for (int stuck : {0, 1}) {
+        Faults faults;
+        faults.stuck_decision = stuck;
+        Ending ending = run_faulted(nominal(), faults, 6000);
+        CHECK(!ending.ever_locked);
+        CHECK(ending.cal_fail);
+    }
+}
+
+TEST(one_sided_pump_never_locks) {
+    Params up_only = nominal();
+    up_only.q_dn_fc = up_only.q_dn_hi_fc = 1e-6;
+    Params down_only = nominal();
+    down_only.q_up_fc = down_only.q_up_hi_fc = 1e-6;
+    for (const Params* params : {&up_only, &down_only}) {
+        Ending ending = run_faulted(*params, {}, 6000);
+        CHECK(!ending.ever_locked);
+        CHECK(ending.cal_fail);
+    }
+}
+
+TEST(lost_reference_stalls) {
+    Faults faults;
+    faults.ramp_a = faults.ramp_b = RampFault::stuck_low;
+    Loop loop(nominal(), 1, 58, 0, faults);
+    loop.set_enable(true, true);
+    loop.run_edges(200);
+    CHECK(loop.outputs().stall);
+    CHECK(!loop.outputs().cpen);
+    CHECK(!loop.outputs().lock);
+}
+
+// ----------------------------------------------------------------------------
+// Serial port
+// ----------------------------------------------------------------------------
+TEST(serial_write_and_read_back) {
+    for (double sck : {1e-6, 4e-9}) {
+        Loop loop(nominal(), 1, 58, 1);
+        loop.set_sck_period(sck);
+        loop.set_enable(true, true);
+        loop.run_until(1e-6);
+        loop.write_register(1, 0x2a);
+        loop.write_register(2, 2);
+        loop.read_register(1);
+        loop.read_register(2);
+        while (loop.serial_busy()) loop.run_until(loop.time() + sck);
+        loop.run_until(loop.time() + 100e-9);
+        CHECK(loop.reads().size() == 2);
+        CHECK(loop.reads().size() == 2 && loop.reads()[0] == 0x2a && loop.reads()[1] == 2);
+        CHECK(loop.outputs().trim == 0x2a);
+        CHECK(loop.outputs().ratio == 2);
+    }
+}

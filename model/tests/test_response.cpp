@@ -1,0 +1,273 @@
+// ----------------------------------------------------------------------------
+// test_response.cpp : step response, bandwidth, dither and prediction
+// ----------------------------------------------------------------------------
+#include <cmath>
+
+#include "check.hpp"
+#include "response.hpp"
+#include "scratch.hpp"
+
+using namespace hammock::model;
+using hammock::test::linear_osc;
+using hammock::test::nominal_text;
+using hammock::test::parse_text;
+using hammock::test::with_line;
+
+namespace {
+
+Params nominal() { return parse_text(nominal_text()); }
+
+// The plan's loop: 110 MHz/V, 80 fC a decision, 40 pF, sigma 8 ps
+Params plan_loop() {
+    std::string text = with_line(nominal_text(), "osc", "");
+    for (const char* key : {"q_up_fc", "q_dn_fc"}) text = with_line(text, key, std::string(key) + " 80");
+    for (const char* key : {"q_up_hi_fc", "q_dn_hi_fc"}) text = with_line(text, key, std::string(key) + " 160");
+    text = with_line(text, "c_total_pf", "c_total_pf 40");
+    text = with_line(text, "ab_ps", "ab_ps 0");
+    return parse_text(text + linear_osc(3.2e9, 110e6 / 3.2e9, 0.0065));
+}
+
+// 1 - (1 - g)^n from before to after
+StepResponse synthetic(double gain, double before, double after, int length) {
+    StepResponse response;
+    response.before = before;
+    response.after = after;
+    for (int n = 0; n < length; ++n)
+        response.mean_freq.push_back(before + (after - before) * (1.0 - std::pow(1.0 - gain, n)));
+    return response;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Gain and bandwidth conversions
+// ----------------------------------------------------------------------------
+TEST(linear_gain_of_the_plan) {
+    CHECK_NEAR(linear_gain(plan_loop(), 16, 0.9, 10e-9, false), 0.0686, 0.0005);
+    CHECK_NEAR(linear_gain(plan_loop(), 16, 0.9, 10e-9, true), 0.1371, 0.001);
+}
+
+// The plan's 0.069 a cycle is 1.1 MHz, and the review's 0.44 is 9.5 MHz
+TEST(discrete_bandwidth_known_answers) {
+    CHECK_NEAR(discrete_bandwidth(0.0686, 10e-9) * 1e-6, 1.13, 0.02);
+    CHECK_NEAR(discrete_bandwidth(0.44, 10e-9) * 1e-6, 9.5, 0.05);
+    CHECK_NEAR(discrete_bandwidth(0.001, 10e-9) * 1e-6, 0.001 / (2 * M_PI * 10e-9) * 1e-6, 1e-4);
+    CHECK_NEAR(discrete_bandwidth(1.5, 10e-9) * 1e-6, 50.0, 1e-9);
+    CHECK_THROWS(discrete_bandwidth(0.0, 10e-9));
+    CHECK_THROWS(discrete_bandwidth(-0.1, 10e-9));
+}
+
+TEST(fitted_gain_both_directions) {
+    CHECK_NEAR(fitted_gain(synthetic(0.10, 3.2e9, 3.2016e9, 200)), 0.10, 0.001);
+    CHECK_NEAR(fitted_gain(synthetic(0.10, 3.2016e9, 3.2e9, 200)), 0.10, 0.001);
+    CHECK_NEAR(fitted_gain(synthetic(0.25, 3.2e9, 3.19e9, 200)), 0.25, 0.003);
+}
+
+TEST(fitted_gain_rejects_bad_responses) {
+    CHECK_THROWS(fitted_gain(synthetic(0.1, 3.2e9, 3.2e9, 200)));
+    StepResponse never = synthetic(0.1, 3.2e9, 3.21e9, 200);
+    for (double& freq : never.mean_freq) freq = 3.2e9;
+    CHECK_THROWS(fitted_gain(never));
+    StepResponse empty;
+    CHECK_THROWS(fitted_gain(empty));
+}
+
+// ----------------------------------------------------------------------------
+// Simulated step response against the linear gain
+// ----------------------------------------------------------------------------
+TEST(step_response_matches_linear_gain) {
+    Params params = plan_loop();
+    StepSetup setup;
+    setup.band = 16;
+    setup.vctrl = 0.9;
+    setup.period = kDivide / osc_frequency(params, 16, 0.9);
+    setup.runs = 400;
+    for (bool hi : {false, true})
+        for (double sign : {1.0, -1.0}) {
+            setup.hi = hi;
+            setup.step = sign * 4e-12;
+            double expected = linear_gain(params, 16, 0.9, setup.period, hi);
+            double gain = fitted_gain(step_response(params, setup));
+            CHECK_NEAR(gain / expected, 1.0, 0.12);
+        }
+}
+
+// A longer period is a lower frequency
+TEST(step_response_sign) {
+    Params params = plan_loop();
+    StepSetup setup;
+    setup.band = 16;
+    setup.vctrl = 0.9;
+    setup.period = kDivide / osc_frequency(params, 16, 0.9);
+    setup.runs = 50;
+    setup.step = 4e-12;
+    StepResponse slower = step_response(params, setup);
+    CHECK(slower.after < slower.before);
+    CHECK_NEAR((slower.before - slower.after) / slower.before, 4e-12 / setup.period, 1.5e-4);
+    setup.step = -4e-12;
+    StepResponse faster = step_response(params, setup);
+    CHECK(faster.after > faster.before);
+}
+
+// Band 12's lowest fine segment: 0.045 f12 = 147.8 MHz/V against 145.5 MHz/V
+// for band 0's coarse 0.3 to 0.9 V segment
+TEST(peak_kvco_finds_the_steepest_segment) {
+    KvcoPeak peak = peak_kvco(nominal());
+    CHECK(peak.band == 12);
+    CHECK_NEAR(peak.vctrl, 0.4, 1e-9);
+    CHECK_NEAR(peak.kvco, 0.045 * 3.2e9 * std::pow(1.0065, 4), 2e4);
+}
+
+// Two planted steep segments, the steeper one either side of the other
+TEST(peak_kvco_both_orders) {
+    std::string plain = with_line(nominal_text(), "osc", "") + linear_osc(3.2e9, 0.03, 0.0065);
+    double f5 = osc_frequency(parse_text(plain), 5, 0.9);
+    double f25 = osc_frequency(parse_text(plain), 25, 0.9);
+    auto planted = [&](double kvco5, double kvco25) {
+        std::string text = plain;
+        text += "osc 5 1.2 " + std::to_string(f5 + 0.3 * kvco5) + "\n";
+        text += "osc 25 1.2 " + std::to_string(f25 + 0.3 * kvco25) + "\n";
+        return peak_kvco(parse_text(text));
+    };
+    KvcoPeak high5 = planted(400e6, 300e6);
+    CHECK(high5.band == 5);
+    CHECK_NEAR(high5.vctrl, 1.05, 1e-9);
+    CHECK_NEAR(high5.kvco, 400e6, 1e4);
+    KvcoPeak high25 = planted(300e6, 400e6);
+    CHECK(high25.band == 25);
+    CHECK_NEAR(high25.kvco, 400e6, 1e4);
+}
+
+// The steepest segment is band 0's first, so the run sits at 0.6 V and 3.51 GHz
+TEST(bandwidth_of_the_plan_with_hi) {
+    Params params = plan_loop();
+    Bandwidth result = bandwidth(params);
+    CHECK(result.peak.band == 0);
+    CHECK_NEAR(result.peak.kvco, 110e6 * std::pow(1.0065, 16), 1e4);
+    double period = kDivide / osc_frequency(params, 0, result.peak.vctrl);
+    double expected = linear_gain(params, 0, result.peak.vctrl, period, true);
+    double below = 1.0 - 0.3 * 110e6 / 3.2e9;
+    CHECK_NEAR(expected, 0.1371 / (std::pow(1.0065, 16) * below * below), 0.002);
+    CHECK_NEAR(result.gain / expected, 1.0, 0.12);
+    CHECK_NEAR(result.mhz / (discrete_bandwidth(expected, period) * 1e-6), 1.0, 0.12);
+}
+
+// ----------------------------------------------------------------------------
+// Dither
+// ----------------------------------------------------------------------------
+TEST(period_jitter_known_answers) {
+    // Staircase alone: half the periods at 3.2 GHz, half at 3.2 GHz + 0.1%
+    std::vector<DitherSample> stairs;
+    for (int k = 0; k < 100; ++k) {
+        double freq = k % 2 ? 3.2e9 : 3.2032e9;
+        stairs.push_back({freq, freq});
+    }
+    double expected = 0.5 * (8 / 3.2e9 - 8 / 3.2032e9) * 1e12;
+    CHECK_NEAR(period_jitter_ps(stairs), expected, 1e-6);
+
+    // Spike alone: two of four periods 0.1% fast
+    std::vector<DitherSample> spikes(100, DitherSample{3.2e9, 3.2032e9});
+    CHECK_NEAR(period_jitter_ps(spikes), expected, 1e-6);
+
+    std::vector<DitherSample> steady(100, DitherSample{3.2e9, 3.2e9});
+    CHECK_NEAR(period_jitter_ps(steady), 0.0, 1e-9);
+}
+
+TEST(period_jitter_rejects_bad_input) {
+    CHECK_THROWS(period_jitter_ps({}));
+    CHECK_THROWS(period_jitter_ps({DitherSample{3.2e9, 3.2e9}}));
+    CHECK_THROWS(period_jitter_ps({DitherSample{3.2e9, 3.2e9}, DitherSample{0.0, 3.2e9}}));
+}
+
+// ----------------------------------------------------------------------------
+// Prediction
+// ----------------------------------------------------------------------------
+// From 0.04% slow, every period reads UP and steps by Kvco q / C until the
+// frequency crosses the flip, then the decisions turn
+TEST(predict_slews_then_turns) {
+    Params params = plan_loop();
+    int trim = 59;
+    double lock = kDivide / ramp_law_s(params, trim);
+    auto run = predict(params, 16, trim, 0.9, lock * 0.9996, 60);
+    CHECK(run.size() == 60);
+    double step = 110e6 * 80e-15 / 40e-12;
+    CHECK_NEAR(run[1].freq - run[0].freq, step, 1e3);
+    int ups = 0;
+    while (ups < 60 && run[ups].up) ++ups;
+    int expected = static_cast<int>(std::ceil((lock - lock * 0.9996) / step));
+    CHECK(std::abs(ups - expected) <= 1);
+    CHECK(!run[ups].up);
+    CHECK(run.back().freq > lock * 0.999);
+
+    auto fast = predict(params, 16, trim, 0.9, lock * 1.004, 10);
+    for (const auto& period : fast) CHECK(!period.up);
+    CHECK(fast[9].freq < fast[0].freq);
+}
+
+TEST(predict_is_repeatable_and_checks_input) {
+    Params params = nominal();
+    auto first = predict(params, 16, 59, 0.9, 3.19e9, 30);
+    auto second = predict(params, 16, 59, 0.9, 3.19e9, 30);
+    for (size_t k = 0; k < first.size(); ++k) CHECK(first[k].freq == second[k].freq);
+    CHECK_THROWS(predict(params, 32, 59, 0.9, 3.19e9, 30));
+    CHECK_THROWS(predict(params, 16, 128, 0.9, 3.19e9, 30));
+    CHECK_THROWS(predict(params, 16, 59, 0.9, 0.0, 30));
+    CHECK_THROWS(predict(params, 16, 59, 0.9, 3.19e9, 0));
+}
+
+// Code 58 flips at 9.980 ns and code 59 at 10.025 ns
+TEST(nominal_trim_is_nearest_ten_ns) {
+    CHECK(nominal_trim(nominal()) == 58);
+}
+
+// ----------------------------------------------------------------------------
+// Probes that must fail
+// ----------------------------------------------------------------------------
+namespace {
+
+// Balanced 64-decision windows of the plant alone, pump on, HI off. The first
+// window is left out, because a one-sided pump that starts at lock still
+// reads close to 16 ups in it.
+int balanced_windows(const Params& params, const Faults& faults, int windows) {
+    Plant plant(params, 11, faults);
+    plant.release_ramps();
+    int trim = nominal_trim(params);
+    double lock = kDivide / ramp_law_s(params, trim);
+    plant.set_vctrl(0.9);
+    plant.anchor(16, 0.9, lock);
+    Controls controls{16, trim, true, false, false};
+    int balanced = 0;
+    for (int w = 0; w < windows; ++w) {
+        int ups = 0;
+        for (int k = 0; k < 64; ++k) {
+            Judgement judgement = plant.judge(controls, kDivide / plant.frequency(16));
+            ups += judgement.up;
+            plant.pump(judgement, controls);
+        }
+        if (w > 0 && ups >= 16 && ups <= 48) ++balanced;
+    }
+    return balanced;
+}
+
+}  // namespace
+
+TEST(healthy_plant_balances) {
+    CHECK(balanced_windows(nominal(), {}, 51) >= 48);
+}
+
+TEST(one_sided_pump_never_balances) {
+    Params up_only = nominal();
+    up_only.q_dn_fc = 1e-6;
+    CHECK(balanced_windows(up_only, {}, 50) == 0);
+    Params down_only = nominal();
+    down_only.q_up_fc = 1e-6;
+    CHECK(balanced_windows(down_only, {}, 50) == 0);
+}
+
+TEST(stuck_decision_never_balances) {
+    for (int stuck : {0, 1}) {
+        Faults faults;
+        faults.stuck_decision = stuck;
+        CHECK(balanced_windows(nominal(), faults, 50) == 0);
+    }
+}
