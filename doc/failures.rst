@@ -192,3 +192,17 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    crossing must land between 6 and 12 ns. At ss_hot code 96 crosses after 12 ns and at ff_cold code 32 crosses
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
    runs; it is not made yet, and lock_corners stays pending.
+
+7. Loop model
+=============
+
+7.1 Logic flops started unreset in the model
+   Verilator acts on reset edges only, and en and rst_n started low, so no flop of hammock_ctrl was reset.
+   PRE stayed low, the first band search ran at VCTRL 0.2 V and ended in band 11 instead of band 15, and
+   ACQUIRE sat at the rail until it timed out, so lock took 28.5 us on the nominal set. The model now raises
+   en and rst_n and drops them before time zero, and lock takes 4.4 to 5.1 us.
+
+7.2 Lock after a slow TRIM write timed from the frame's start
+   At an sck period of 1 us a write frame lasts 17 us, and the logic bench counted that time into the lock
+   after the TRIM write in FAIL (21.4 us against 20 us). The lock time now runs from the edge at which
+   cal_fail clears (4.9 us).

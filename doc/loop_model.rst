@@ -1,0 +1,216 @@
+.. ----------------------------------------------------------------------------
+.. loop_model.rst : the C++ loop model and the logic bench
+.. ----------------------------------------------------------------------------
+
+==========================
+hammock-clock: loop model
+==========================
+
+1. Design
+=========
+
+The loop model is an event-driven C++ simulation of the bang-bang loop. One event is one CKR rising edge,
+at which the judged ramp is decided, the Verilated hammock_ctrl is clocked and the pump moves VCTRL. The
+CKR falling edge and the serial port's pin changes are events of their own between the rising edges. The
+plant (ramp, sampler, pump, filter and oscillator) is a set of equations in model/src/plant.cpp, fed by the
+block figures of one corner in a parameter file. The logic is the RTL itself, compiled by Verilator, so the
+model and the logic bench run the same state machine that is synthesised.
+
+2. Plant
+========
+
+Each period of the loop is computed from the equations in the following table. T is the reference period
+of 32 LC cycles at the frequency set at the edge that started it, and n is a standard Gaussian drawn from
+a seeded std::mt19937_64.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Part
+     - Equation
+     - Notes
+   * - Ramp law
+     - T_flip(code) = P0 r^code
+     - a measured ramp_code point replaces the law at its code
+   * - Ramp A and B
+     - T_A = T_flip + ab / 2, T_B = T_flip - ab / 2
+     - PH alternates A and B at every edge
+   * - Decision
+     - UP when T + sigma n > T_flip of the judged ramp
+     - P(UP) = Phi((T - T_flip) / sigma), sigma = window_ps
+   * - Pump and filter
+     - dV = +q_up / C or -q_dn / C, clamped to the rails
+     - the _hi charges with HI, no step while cpen is low
+   * - Preset
+     - V -> pre_v + (V - pre_v) exp(-t / 120 ns)
+     - in continuous time while PRE is high, also before CKR starts
+   * - Oscillator
+     - f(band, V) linear between the band's table points
+     - the end segments continue past the table
+   * - Reference period
+     - T = 32 / f(band, V)
+     -
+
+The ramp released at one edge is judged at the next, with the trim code in force while it charged. The
+pump acts with the cpen and HI that the logic sets at the same edge, because the pulse lasts the CKR high
+phase. The logic's flops sample DEC, ALIVE and PH before the latch resolves, so the logic sees each
+judgement one edge later. GATED follows the gate request at the next CKR falling edge, which stands for
+outdiv's wrap.
+
+3. Cold start
+=============
+
+The bias, the oscillator and the dividers run from en AND rst_n alone. CKR starts start_us after both pins
+are high and stops at once when either falls, whatever the logic does. The first edge judges a ramp that
+was never released, so it reads DN with ALIVE low. Verilator resets flops only on a reset edge, so the
+model raises en and rst_n and drops them again before time zero.
+
+4. Parameter file
+=================
+
+The parameter file is plain text with one record a line, and # starts a comment. An unknown key, a missing
+key, a key given twice, a value that is not a finite number and an osc table with fewer than three points
+in any band are errors. The keys are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Key
+     - Values
+     - Meaning
+   * - corner
+     - name
+     - corner of the run that wrote the file
+   * - vdd_v
+     - V
+     - supply
+   * - ramp_law
+     - P0_NS RATIO
+     - flip period at code 0 and its geometric ratio a code
+   * - ramp_code
+     - CODE PERIOD_NS
+     - measured flip period at one code (optional, repeated)
+   * - ab_ps
+     - ps
+     - flip of ramp A minus ramp B
+   * - window_ps
+     - ps
+     - decision sigma, latch noise over the ramp slope
+   * - q_up_fc, q_dn_fc
+     - fC
+     - charge into and out of VCTRL per decision, tracking
+   * - q_up_hi_fc, q_dn_hi_fc
+     - fC
+     - the same with HI
+   * - c_total_pf
+     - pF
+     - C1 + C2 as seen by the pump
+   * - ripple_mv
+     - mV
+     - peak VCTRL spike of one decision
+   * - pre_v
+     - V
+     - VCTRL during PRE
+   * - vctrl_min_v, vctrl_max_v
+     - V
+     - rails of the pump output
+   * - osc
+     - BAND VCTRL_V FREQ_HZ
+     - one point of the oscillator table (repeated)
+   * - start_us
+     - us
+     - enable to steady CKR
+
+5. Figures
+==========
+
+`hammock_model figures PARAMS` prints the figures in the following table, each as `name = number`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Method
+   * - lock_time_us
+     - Enable to the lock flag from a cold start, band search included, with the trim code whose flip lies
+       nearest 10 ns. Worst of seeds 1 to 4 with VCTRL starting at each rail and at pre_v. A run that does
+       not lock within 20,000 CKR periods reports its full length.
+   * - bandwidth_mhz
+     - The plant alone with the pump on and HI high, in the band and at the VCTRL of the osc table's
+       steepest segment (kvco_peak_mhz_per_v, bandwidth_vctrl_v). The reference steps by half the window,
+       up and down in turn, and the mean frequency of 1000 seeded runs gives the per-cycle gain g from its
+       1 - 1/e point. The figure is the -3 dB frequency of g / (z - (1 - g)) at the reference period, the
+       larger of the two steps.
+   * - stall_periods
+     - From lock, each ramp alone stuck low and stuck high, the stall starting before either ramp's slot.
+       CKR periods from the stall to the edge at which stall is high and cpen low, worst of the eight
+       cases. A case that is not flagged within 4096 periods reports 4096.
+   * - pj_dither_ps
+     - RMS deviation of the 400 MHz output period over 8192 reference periods in lock, worst of seeds 1
+       to 4. Each reference period holds two output periods in the CKR high phase, at VCTRL plus or minus
+       ripple_mv with the sign of the decision, and two at the staircase VCTRL. Holding the spike's peak
+       for the whole high phase bounds the ripple's share from above.
+
+`hammock_model predict PARAMS BAND TRIM VCTRL_V START_FREQ_HZ PERIODS` runs the plant alone from TRACK
+conditions (pump on, HI low, PRE off) with the oscillator offset so that it starts at START_FREQ_HZ, and
+prints `period INDEX FREQ_HZ DECISION` for each reference period, with DECISION 1 for UP and 0 for DN.
+Its decisions carry no window noise, because the transistor run it is compared with has none.
+
+6. Faults
+=========
+
+The faults of the following table are set on the plant by the benches and the unit tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Fault
+     - Effect
+   * - ramp A or B stuck low
+     - ALIVE low in that ramp's slots, decision DN
+   * - ramp A or B stuck high
+     - ALIVE low in that ramp's slots, decision UP
+   * - reference lost
+     - both ramps stuck low
+   * - decision stuck
+     - DEC stuck at UP or DN with both ramps alive
+   * - osc_scale
+     - every band's frequency scaled, so that no band reaches the reference
+   * - trim_offset
+     - codes added ahead of the ramp law, so that a trim code is out of reach
+
+7. Logic bench
+==============
+
+build/bin/logic_bench (make logic-bench) closes hammock_ctrl around the model with the parameter sets of
+tests/cases and prints PASS or MISS for each case, the misses, and `failures = N` last. Every case also
+checks at each CKR edge that band and PRE change only while outdiv reports the output gate closed. The
+cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Case
+     - Checks
+   * - cold_start_to_lock
+     - outputs in reset equal SETTLE's, lock within 20 us, frequency within 0.3% of the reference
+   * - ramp_a_stuck_low and three more
+     - each ramp alone stuck low or high, stall flagged with cpen low within 16 periods
+   * - stall_held
+     - band, PRE and VCTRL held in HOLD
+   * - unreachable_band
+     - cal_fail rises, the gate never opens, the pump is off, lock never rises
+   * - trim_write_in_fail
+     - from the unreachable fuse code 0, a TRIM write clears cal_fail and the loop locks within 20 us
+   * - loss_of_lock
+     - a TRIM step of 20 codes drops lock, closes the gate and locks again in another band
+   * - band_write_in_track
+     - a forced band written in TRACK passes through a relock in that band
+   * - registers_slow_sck, registers_fast_sck
+     - reads of the pin values, writes of TRIM and DIV reaching the CKR domain, STATUS read in lock, at
+       sck of 1 us and 4 ns
