@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // hammock_ctrl.sv : sequencer, band search, lock and stall detection
 // ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
 
 module hammock_ctrl (
     input  logic       ckr,
@@ -195,11 +196,14 @@ module hammock_ctrl (
     end
 
     // Read data
+    logic [6:0] read_address;
     logic [7:0] read_data;
     logic [6:0] read_shift;
 
+    assign read_address = shift_in[6:0];
+
     always_comb begin
-        case (shift_in[6:0])
+        case (read_address)
             ADDRESS_CTRL:   read_data = {2'b00, ctrl_shadow};
             ADDRESS_TRIM:   read_data = {1'b0, trim_shadow_set ? trim_shadow : fuse_trim};
             ADDRESS_DIV:    read_data = {6'd0, div_shadow_set ? div_shadow : ratio_pin};
