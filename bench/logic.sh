@@ -7,8 +7,11 @@ shopt -s inherit_errexit
 
 : "${SIGNOFF_DIR:?run this bench through signoff}"
 
-# Reset test, after its probe has shown that it can fail
+# Probes of the reset test and of the cold start's logic check
 bash tests/logic/reset_probe.sh >&2
+bash tests/logic/settle_probe.sh >&2
+
+# Reset test
 bash bench/logic/reset_test.sh rtl/hammock_ctrl.sv "$SIGNOFF_DIR/reset"
 
 # Self-checking bench around the model
