@@ -5,11 +5,13 @@
 
 #include <cmath>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 #include <string>
 
 #include "command.hpp"
 #include "meas_osc.hpp"
+#include "meas_ramp.hpp"
 #include "wave.hpp"
 
 namespace hammock {
@@ -117,7 +119,8 @@ void run_law(const Arguments& args, std::ostream& out) {
     for (auto& [code, value] : periods) value += offset;
     auto law = trim_law(periods);
     print_figure(out, "law_p0_ns", law.p0 * 1e9);
-    print_figure(out, "law_ratio", law.ratio);
+    // ten digits, since the ratio is raised to the 127th power
+    out << "law_ratio = " << std::setprecision(10) << law.ratio << "\n";
     print_figure(out, "law_residual_ps", law.worst_residual * 1e12);
 }
 
@@ -135,6 +138,27 @@ void run_charge(const Arguments& args, std::ostream& out) {
     print_figure(out, "up_width_ns", charge.up_width * 1e9);
     print_figure(out, "dn_width_ns", charge.dn_width * 1e9);
     print_figure(out, "spike_mv", charge.spike * 1e3);
+}
+
+// model-crossings LEVEL TABLE FILE...: crossing and slope of each ramp_code_N file
+void run_crossings(const Arguments& args, std::ostream& out) {
+    if (args.size() < 3) usage("model-crossings");
+    double level = to_number(args[0]);
+    std::map<int, Crossing> found;
+    for (size_t i = 2; i < args.size(); ++i) {
+        int code = code_from_name(args[i]);
+        if (found.count(code)) throw MeasureError(args[i] + ": code given twice");
+        auto table = read_table(args[i]);
+        found[code] = ramp_crossing(table.time(), table.column("v(ckr)"), table.column("v(xr.ga)"),
+                                    table.column("v(xr.gb)"), table.column("v(ract)"), table.column("v(vth)"),
+                                    level);
+    }
+    std::ofstream table(args[1]);
+    if (!table) throw MeasureError(args[1] + ": cannot write");
+    table << "# code crossing_s slope_v_per_s\n";
+    for (const auto& [code, crossing] : found)
+        table << code << " " << std::setprecision(9) << crossing.time << " " << crossing.slope << "\n";
+    print_figure(out, "codes", static_cast<double>(found.size()));
 }
 
 // model-window NOISE_V SLOPE_V_PER_S
@@ -156,6 +180,7 @@ void run_mean(const Arguments& args, std::ostream& out) {
 
 RegisterCommand law_command("model-law", run_law, "model-law TABLE OFFSET_S (rows: code crossing slope)");
 RegisterCommand charge_command("model-charge", run_charge, "model-charge LEVEL FILE");
+RegisterCommand crossings_command("model-crossings", run_crossings, "model-crossings LEVEL TABLE_OUT FILE... (names hold code_N)");
 RegisterCommand window_command("model-window", run_window, "model-window NOISE_V SLOPE_V_PER_S");
 RegisterCommand mean_command("model-mean", run_mean, "model-mean FILE COLUMN BEGIN END");
 

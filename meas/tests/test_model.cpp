@@ -116,6 +116,7 @@ TEST(model_trim_law_refuses_bad_input) {
 TEST(model_law_command_adds_the_offset) {
     double offset = 0.8e-9;
     std::ostringstream text;
+    text.precision(12);
     text << "# code crossing_s slope_v_per_s\n";
     for (int code : {0, 60, 127})
         text << code << " " << 7e-9 * std::pow(1.0045, code) - offset << " 5e7\n";
@@ -191,4 +192,51 @@ TEST(model_mean_over_a_window) {
     CHECK_THROWS(run("model-mean", {path, "v(vth)", "4e-9", "2e-9"}));
     CHECK_THROWS(run("model-mean", {path, "v(vth)", "2e-9", "20e-9"}));
     CHECK_THROWS(run("model-mean", {path, "v(ract)", "2e-9", "4e-9"}));
+}
+
+namespace {
+
+// CKR high from 1 to 6 ns; gate A falls at 1.4 ns and releases a ramp toward
+// 1.8 V with time constant tau, which RACT shows after the CKR fall
+std::string ramp_file(int code, double tau, double vth_level) {
+    auto edge = [](double x, double t0, double a, double b) {
+        if (x <= t0) return a;
+        if (x >= t0 + 20e-12) return b;
+        return a + (b - a) * (x - t0) / 20e-12;
+    };
+    std::ostringstream text;
+    text << "time v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)\n";
+    for (double x = 0.0; x <= 20e-9; x += 5e-12) {
+        double ckr = x < 6e-9 ? edge(x, 1e-9, 0.0, 1.8) : edge(x, 6e-9, 1.8, 0.0);
+        double fresh = x > 1.41e-9 ? 1.8 * (1.0 - std::exp(-(x - 1.41e-9) / tau)) : 0.0;
+        double ract = x < 6e-9 ? vth_level + 0.05 : fresh;
+        text << x << " " << ckr << " " << ract << " " << vth_level << " " << edge(x, 1.4e-9, 1.8, 0.0) << " "
+             << edge(x, 1.45e-9, 0.0, 1.8) << "\n";
+    }
+    return write_file("ramp_code_" + std::to_string(code) + ".txt", text.str());
+}
+
+}  // namespace
+
+TEST(model_crossings_by_code_from_the_names) {
+    auto slow = ramp_file(90, 25e-9, 0.6);
+    auto fast = ramp_file(7, 20e-9, 0.6);
+    auto table = folder() + "/crossings.txt";
+    // later code first on the command line; the table is in code order
+    auto figures = run("model-crossings", {"0.9", table, slow, fast});
+    CHECK_NEAR(figures["codes"], 2.0, 1e-12);
+    std::ifstream in(table);
+    std::string comment;
+    std::getline(in, comment);
+    int code_a = -1, code_b = -1;
+    double time_a = 0, slope_a = 0, time_b = 0, slope_b = 0;
+    in >> code_a >> time_a >> slope_a >> code_b >> time_b >> slope_b;
+    CHECK(code_a == 7 && code_b == 90);
+    CHECK_NEAR(time_a, 20e-9 * std::log(1.8 / 1.2), 0.5e-12);
+    CHECK_NEAR(time_b, 25e-9 * std::log(1.8 / 1.2), 0.5e-12);
+    CHECK_NEAR(slope_b, 1.2 / 25e-9, 0.01 * 1.2 / 25e-9);
+
+    CHECK_THROWS(run("model-crossings", {"0.9", table, slow, slow}));
+    CHECK_THROWS(run("model-crossings", {"0.9", table, folder() + "/ramp_code_3.txt"}));
+    CHECK_THROWS(run("model-crossings", {"0.9", table, write_file("ramp_code_4.txt", "time v(ckr)\n0 0\n")}));
 }
