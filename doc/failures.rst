@@ -192,3 +192,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    crossing must land between 6 and 12 ns. At ss_hot code 96 crosses after 12 ns and at ff_cold code 32 crosses
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
    runs; it is not made yet, and lock_corners stays pending.
+
+6. Logic
+========
+
+6.1 Serial-domain flops stayed unknown after reset
+   In the first Icarus run en and rst_n were low from time zero, so the combined reset never fell and the sck
+   flops, which get no clock during reset, stayed unknown. The reset test now starts its reset pins unknown and
+   then drives them low, as a power-up does.
+
+6.2 Serial frames ran together in the testbench
+   csn rose and fell again in the same time step, so the frame counter was never cleared and every write after
+   the first was lost. The testbench holds csn high for 40 ns between frames, and the datasheet asks for at
+   least one sck period.
