@@ -37,5 +37,5 @@ if [ "$status" -ne 0 ] && [ "$failures" -eq 0 ]; then
     echo "logic_bench exited with $status but reported no failures" >&2
     exit 1
 fi
-grep -E -i 'fail' "$SIGNOFF_DIR/logic_bench.log" | grep -v '^failures = ' | head -n 20 >&2 || true
+grep -E '^ *FAIL ' "$SIGNOFF_DIR/logic_bench.log" | head -n 20 >&2 || true
 echo "failures = $failures"
