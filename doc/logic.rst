@@ -315,8 +315,8 @@ The results are given in the following table.
      - 0
      - logic bench, Icarus, RTL
    * - logic_settle
-     - 1 at tt
+     - 1 at tt, ss_hot and ff_cold
      - coldstart bench, schematic with the RTL in d_cosim
    * - Enable to the logic's release
-     - 0.166 us at tt
+     - 0.166 us tt, 0.196 us ss_hot, 0.135 us ff_cold
      - coldstart bench, schematic with the RTL in d_cosim
