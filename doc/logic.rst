@@ -290,10 +290,11 @@ The registers are given in the following table.
 
 The logic lints clean under Verilator with -Wall and synthesises in Yosys. The logic bench runs the reset
 test in Icarus, which holds every input that reset does not fix at X (CKR included), asserts en and then
-rst_n, runs CKR into the held reset, releases it and runs through lock and four serial frames. It counts the
-output bits that were ever unknown (reset_unknown) and the reset checks in which an output differed from
-SETTLE's (reset_wrong). Its probe removes the reset of stall, and then of sdo, in copies of the RTL and must
-see unknown outputs. The bench then runs the self-checking Verilator bench around the loop model.
+rst_n, runs CKR into the held reset, releases it and runs through lock and four serial frames. It then
+asserts rst_n again between two CKR edges. It counts the output bits that were ever unknown (reset_unknown)
+and the reset checks in which an output differed from SETTLE's (reset_wrong). Its probe breaks one reset at a
+time in copies of the RTL (stall and sdo left unreset, PRE reset low, band reset to 0) and must see the
+figure rise. The bench then runs the self-checking Verilator bench around the loop model.
 
 The cold-start bench runs the logic in Icarus through ngspice's d_cosim on the transistor CKR from en low.
 Its figure logic_settle is 1 when the logic released, counted SETTLE and kept SETTLE's codes on the pump
@@ -314,6 +315,9 @@ The results are given in the following table.
    * - reset_wrong
      - 0
      - logic bench, Icarus, RTL
+   * - failures
+     - 0
+     - logic bench, Verilator around the loop model, this RTL merged with the model's bench
    * - logic_settle
      - 1 at tt, ss_hot and ff_cold
      - coldstart bench, schematic with the RTL in d_cosim

@@ -142,6 +142,13 @@ module reset_tb;
 
         ckr_cycles(100);
 
+        // Reset again while tracking, between two CKR edges
+        #3 rst_n = 1'b0;
+        #1 check_known();
+        check_settle_outputs();
+        #1 rst_n = 1'b1;
+        ckr_cycles(100);
+
         unknown_count = 0;
         for (int i = 0; i < WIDTH; i++) if (unknown_seen[i]) unknown_count++;
         if (unknown_count != 0) $display("unknown output bits (sdo first): %b", unknown_seen);

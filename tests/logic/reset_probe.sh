@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# reset_probe.sh : reset test must fail on an unreset output
+# reset_probe.sh : reset test must fail on a broken reset
 # ----------------------------------------------------------------------------
-# Each case deletes one output's reset line from a copy of the RTL. The reset
-# test must then count at least one unknown output bit.
+# Each case changes one reset line in a copy of the RTL, and the named figure
+# of the reset test must then be above zero.
 set -euo pipefail
 shopt -s inherit_errexit
 
@@ -11,36 +11,41 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
+# figure|reset line|replacement (empty: the line is removed)
 cases=(
-    "stall       <= 1'b0;"
-    "sdo        <= 1'b0;"
+    "reset_unknown|            stall       <= 1'b0;|"
+    "reset_unknown|            sdo        <= 1'b0;|"
+    "reset_wrong|            pre         <= 1'b1;|            pre         <= 1'b0;"
+    "reset_wrong|            band        <= BAND_MID;|            band        <= 5'd0;"
 )
 
 misses=0
 for index in "${!cases[@]}"; do
-    line=${cases[$index]}
+    IFS='|' read -r figure line replacement <<< "${cases[$index]}"
     copy=$work/case$index/hammock_ctrl.sv
     mkdir -p "$(dirname "$copy")"
 
     # Exactly one line must match, or the case no longer tests anything
-    found=$(grep -cxF "            $line" "$root/rtl/hammock_ctrl.sv" || true)
+    found=$(grep -cxF "$line" "$root/rtl/hammock_ctrl.sv" || true)
     if [ "$found" != 1 ]; then
         echo "probe case '$line' matches $found lines of the RTL" >&2
         exit 1
     fi
-    grep -vxF "            $line" "$root/rtl/hammock_ctrl.sv" > "$copy"
+    awk -v line="$line" -v replacement="$replacement" '
+        $0 == line { if (replacement != "") print replacement; next }
+        { print }' "$root/rtl/hammock_ctrl.sv" > "$copy"
 
     figures=$(bash "$root/bench/logic/reset_test.sh" "$copy" "$work/case$index" 2> /dev/null)
-    unknown=$(awk '$1 == "reset_unknown" { print $3 }' <<< "$figures")
-    if [[ ! $unknown =~ ^[0-9]+$ ]]; then
-        echo "probe case '$line': no reset_unknown figure" >&2
+    value=$(awk -v name="$figure" '$1 == name { print $3 }' <<< "$figures")
+    if [[ ! $value =~ ^[0-9]+$ ]]; then
+        echo "probe case '$line': no $figure figure" >&2
         exit 1
     fi
-    if [ "$unknown" -eq 0 ]; then
-        echo "probe case '$line': unreset output not caught" >&2
+    if [ "$value" -eq 0 ]; then
+        echo "probe case '$line': $figure stayed 0" >&2
         misses=$((misses + 1))
     fi
 done
 
 [ "$misses" -eq 0 ] || exit 1
-echo "reset probe: ${#cases[@]} unreset outputs caught"
+echo "reset probe: ${#cases[@]} broken resets caught"
