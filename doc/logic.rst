@@ -230,7 +230,7 @@ high for at least one sck period between frames. The frame is given in the follo
 
 A write takes effect in the CKR domain through a toggle synchroniser, two to three CKR periods after the
 sixteenth rising edge of sck. The written value is held in the sck domain until the next write frame ends,
-so sck must not exceed 25 MHz. CTRL, TRIM and DIV read back the value last written, or the reset value.
+so two write frames must end at least 4 CKR periods (40 ns) apart. CTRL, TRIM and DIV read back the value last written, or the reset value.
 STATUS passes two sck flops, so its band field can mix two codes when it is read during the search.
 
 The registers are given in the following table.
