@@ -73,9 +73,11 @@ $(BUILD)/bin/hammock_model: $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -o $@ $(MODEL_SOURCES) $(VERILATED_LIBS) -pthread
 
-$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS)
+$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS) \
+                          $(BUILD)/bin/hammock_model
 	@mkdir -p $(@D)
-	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' -o $@ \
+	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' \
+	  -DHAMMOCK_MODEL='"$(CURDIR)/$(BUILD)/bin/hammock_model"' -o $@ \
 	  $(MODEL_TESTS) $(MODEL_LIBRARY) $(VERILATED_LIBS) -pthread
 
 model-unit: $(BUILD)/bin/model_tests

@@ -167,6 +167,8 @@ void Loop::rise() {
     eval();
     edge.after = outputs();
 
+    // The pulse lasts the CKR high phase, long after the logic's outputs
+    // settle, so it takes the cpen and HI of this edge.
     plant_.pump(edge.judgement, controls_);
     logic_->dec = edge.judgement.up;
     logic_->alive = edge.judgement.alive;

@@ -194,3 +194,63 @@ TEST(serial_write_and_read_back) {
         CHECK(loop.outputs().ratio == 2);
     }
 }
+
+// ----------------------------------------------------------------------------
+// Dither and worst cases
+// ----------------------------------------------------------------------------
+// Without ripple the frequency walks with sigma dF / sqrt(2g - g^2)
+TEST(dither_matches_the_random_walk) {
+    Params params = nominal();
+    params.ripple_mv = 0.0;
+    Loop loop(params, 1, nominal_trim(params));
+    CHECK(run_to_lock(loop).locked);
+    loop.run_edges(256);
+    int band = loop.outputs().band;
+    double vctrl = loop.plant().vctrl();
+    double freq = loop.plant().frequency(band);
+    double period = kDivide / freq;
+    double gain = linear_gain(params, band, vctrl, period, false);
+    double step = osc_kvco(params, band, vctrl) * 0.5 * (pump_step_v(params, true, false) - pump_step_v(params, false, false));
+    double sigma = step / std::sqrt(2 * gain - gain * gain);
+    double expected = kOutputDivide / freq * sigma / freq * 1e12;
+    double dither = pj_dither_ps(params, 4096);
+    CHECK_NEAR(dither / expected, 1.0, 0.2);
+
+    params.ripple_mv = 6.0;
+    double spike = kOutputDivide / freq * osc_kvco(params, band, vctrl) * 6e-3 / freq * 1e12;
+    double with_ripple = pj_dither_ps(params, 4096);
+    CHECK_NEAR(with_ripple / std::sqrt(dither * dither + spike * spike / 2), 1.0, 0.15);
+}
+
+TEST(worst_stall_is_the_largest_case) {
+    Params params = nominal();
+    long largest = 0;
+    for (Ramp ramp : {Ramp::a, Ramp::b})
+        for (RampFault fault : {RampFault::stuck_low, RampFault::stuck_high})
+            for (Ramp first : {Ramp::a, Ramp::b}) largest = std::max(largest, stall_periods(params, {ramp, fault, first}));
+    CHECK(stall_periods(params) == largest);
+}
+
+TEST(lock_time_is_the_worst_start) {
+    Params params = nominal();
+    double worst = lock_time_us(params);
+    for (std::uint64_t seed : {1, 4})
+        for (double vctrl : {params.vctrl_min_v, params.vctrl_max_v}) {
+            Loop loop(params, seed, nominal_trim(params));
+            loop.plant().set_vctrl(vctrl);
+            LockRun run = run_to_lock(loop);
+            CHECK(run.locked);
+            CHECK(run.time_us <= worst);
+        }
+}
+
+TEST(unlocked_run_reports_its_length) {
+    Params params = nominal();
+    Loop loop(params, 1, 0);
+    LockRun run = run_to_lock(loop, 3000);
+    CHECK(!run.locked);
+    CHECK(run.edges == 0);
+
+    // 3000 CKR periods of at least 8 ns after the start
+    CHECK(run.time_us > params.start_us + 3000 * 8e-3);
+}

@@ -1,0 +1,68 @@
+// ----------------------------------------------------------------------------
+// test_command.cpp : hammock_model command line
+// ----------------------------------------------------------------------------
+#include <cstdlib>
+#include <sstream>
+#include <sys/wait.h>
+
+#include "check.hpp"
+#include "scratch.hpp"
+
+using hammock::test::nominal_text;
+using hammock::test::read_text;
+using hammock::test::Scratch;
+using hammock::test::with_line;
+
+namespace {
+
+// Exit status of hammock_model, its output left in the scratch folder
+int model(const Scratch& scratch, const std::string& args) {
+    std::string command = std::string(HAMMOCK_MODEL) + " " + args + " > " + scratch.path("out.txt") + " 2> " +
+                          scratch.path("err.txt");
+    int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+}  // namespace
+
+TEST(command_predict_prints_periods) {
+    Scratch scratch;
+    std::string params = scratch.write("params.txt", nominal_text());
+    CHECK(model(scratch, "predict " + params + " 16 59 0.9 3.18e9 12") == 0);
+    std::istringstream out(read_text(scratch.path("out.txt")));
+    int lines = 0;
+    for (std::string word; out >> word;) {
+        int index = -1, decision = -1;
+        double freq = 0.0;
+        out >> index >> freq >> decision;
+        CHECK(word == "period");
+        CHECK(index == lines);
+        CHECK(freq >= 3.18e9 && freq < 3.19e9);
+        CHECK(decision == 1);
+        ++lines;
+    }
+    CHECK(lines == 12);
+}
+
+TEST(command_rejects_bad_input) {
+    Scratch scratch;
+    std::string params = scratch.write("params.txt", nominal_text());
+    std::string garbled = scratch.write("garbled.txt", with_line(nominal_text(), "window_ps", "window_ps eight"));
+    CHECK(model(scratch, "predict " + params + " 16 59 0.9 3.19e9x 12") != 0);
+    CHECK(model(scratch, "predict " + params + " 16.5 59 0.9 3.19e9 12") != 0);
+    CHECK(model(scratch, "predict " + params + " 16 59 0.9 3.19e9") != 0);
+    CHECK(model(scratch, "predict " + garbled + " 16 59 0.9 3.19e9 12") != 0);
+    CHECK(model(scratch, "figures " + scratch.path("absent.txt")) != 0);
+    CHECK(model(scratch, "figures " + garbled) != 0);
+    CHECK(model(scratch, "figure " + params) != 0);
+    CHECK(read_text(scratch.path("out.txt")).empty());
+}
+
+TEST(command_figures_names) {
+    Scratch scratch;
+    std::string params = scratch.write("params.txt", nominal_text());
+    CHECK(model(scratch, "figures " + params) == 0);
+    std::string out = read_text(scratch.path("out.txt"));
+    for (const char* name : {"lock_time_us = ", "bandwidth_mhz = ", "stall_periods = ", "pj_dither_ps = "})
+        CHECK(out.find(std::string("\n") + name) != std::string::npos || out.rfind(name, 0) == 0);
+}
