@@ -34,17 +34,21 @@ def osc_freq(band, vctrl, scale):
     return scale * F_BAND16 * (1 + BAND_STEP) ** (16 - band) * (1 + SLOPE_A * dv - CURVE_C * dv * dv)
 
 
-def write_set(path, title, osc_scale):
+def write_set(path, title, osc_scale, note=()):
     ratio = TRIM_SPAN ** (1 / 127)
     p0 = FLIP_LOCK_NS / ratio ** CODE_LOCK
+    rule = "# " + "-" * 76
     lines = [
-        f"# {title}",
+        rule,
+        f"# {Path(path).name} : {title}",
+        rule,
         "# Written by model_params.py. Hand-made, not read from one run.",
         "# Trim, pump, ripple and start figures follow the tt results in the",
         "# hammock-clock overview, section 2 (ramp, ripple, loop and coldstart",
         "# benches, schematic). The window and the osc law follow the loop design",
         "# of the architecture, section 3. The A/B difference and the pump's rails",
         "# are set by hand.",
+        *[f"# {line}" for line in note],
         "corner      tt",
         "vdd_v       1.8",
         f"ramp_law    {p0:.6f} {ratio:.8f}",
@@ -72,6 +76,7 @@ def write_set(path, title, osc_scale):
 # Sets
 # ----------------------------------------------------------------------------
 folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
-write_set(folder / "model_nominal.txt", "Loop model parameters, nominal tt set", 1.0)
-write_set(folder / "model_band_unreachable.txt",
-          "Loop model parameters, every band 20% above the nominal set, so none reaches 3.2 GHz", 1.2)
+write_set(folder / "model_nominal.txt", "loop model parameters, nominal tt set", 1.0)
+write_set(folder / "model_band_unreachable.txt", "loop model parameters, every band 20% fast", 1.2,
+          ["Every osc point is 1.2 times the nominal set's, so band 31 runs at",
+           "3.38 GHz at the pump's lower rail and no band reaches 3.2 GHz."])
