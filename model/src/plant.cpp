@@ -5,26 +5,30 @@
 
 #include <algorithm>
 #include <cmath>
-#include <vector>
 
 namespace hammock::model {
 
 namespace {
 
-// Points of one band, sorted by VCTRL
-std::vector<const OscPoint*> band_points(const Params& params, int band) {
+// Points of one band, which the reader leaves sorted by band and VCTRL
+struct BandPoints {
+    const OscPoint* first;
+    size_t count;
+};
+
+BandPoints band_points(const Params& params, int band) {
     if (band < 0 || band >= kBands) throw ParamsError("band " + std::to_string(band) + " out of 0..31");
-    std::vector<const OscPoint*> points;
-    for (const auto& point : params.osc)
-        if (point.band == band) points.push_back(&point);
-    if (points.size() < 2) throw ParamsError("band " + std::to_string(band) + " has too few osc points");
-    return points;
+    auto by_band = [](const OscPoint& point, int value) { return point.band < value; };
+    auto begin = std::lower_bound(params.osc.begin(), params.osc.end(), band, by_band);
+    auto end = std::lower_bound(begin, params.osc.end(), band + 1, by_band);
+    if (end - begin < 2) throw ParamsError("band " + std::to_string(band) + " has too few osc points");
+    return {&*begin, static_cast<size_t>(end - begin)};
 }
 
 // Segment of the band's table that holds vctrl, the end segments extended
-size_t segment(const std::vector<const OscPoint*>& points, double vctrl) {
+size_t segment(const BandPoints& points, double vctrl) {
     size_t i = 0;
-    while (i + 2 < points.size() && vctrl > points[i + 1]->vctrl) ++i;
+    while (i + 2 < points.count && vctrl > points.first[i + 1].vctrl) ++i;
     return i;
 }
 
@@ -51,19 +55,21 @@ double flip_period_s(const Params& params, int code, Ramp ramp) {
 // ----------------------------------------------------------------------------
 // f(band, v) linear between the band's table points
 double osc_frequency(const Params& params, int band, double vctrl) {
-    auto points = band_points(params, band);
+    BandPoints points = band_points(params, band);
     size_t i = segment(points, vctrl);
-    const OscPoint& low = *points[i];
-    const OscPoint& high = *points[i + 1];
+    const OscPoint& low = points.first[i];
+    const OscPoint& high = points.first[i + 1];
     double slope = (high.freq - low.freq) / (high.vctrl - low.vctrl);
     return low.freq + slope * (vctrl - low.vctrl);
 }
 
 // Kvco = df/dv of the segment that holds vctrl
 double osc_kvco(const Params& params, int band, double vctrl) {
-    auto points = band_points(params, band);
+    BandPoints points = band_points(params, band);
     size_t i = segment(points, vctrl);
-    return (points[i + 1]->freq - points[i]->freq) / (points[i + 1]->vctrl - points[i]->vctrl);
+    const OscPoint& low = points.first[i];
+    const OscPoint& high = points.first[i + 1];
+    return (high.freq - low.freq) / (high.vctrl - low.vctrl);
 }
 
 // ----------------------------------------------------------------------------
