@@ -153,6 +153,11 @@ in any band are errors. The keys are given in the following table.
        to 4. Each reference period holds two output periods in the CKR high phase, at VCTRL plus or minus
        ripple_mv with the sign of the decision, and two at the staircase VCTRL. Holding the spike's peak
        for the whole high phase bounds the ripple's share from above.
+   * - lock_split_pct
+     - The plant alone from TRACK conditions at the nominal trim code, started 0.5% fast and 0.5% slow.
+       The mean frequency over 2048 periods after 1024 periods of slewing, fast start minus slow start, in
+       percent of the reference. A and B flips apart by ab leave a zone in which the ramps read opposite
+       ways, and with matched pumps each start stops about three window sigmas inside the near edge of it.
 
 `hammock_model predict PARAMS BAND TRIM VCTRL_V START_FREQ_HZ PERIODS` runs the plant alone from TRACK
 conditions (pump on, HI low, PRE off) with the oscillator offset so that it starts at START_FREQ_HZ, and

@@ -55,6 +55,7 @@ int figures(const Params& params) {
 
     figure("stall_periods", static_cast<double>(stall_periods(params)));
     figure("pj_dither_ps", pj_dither_ps(params));
+    figure("lock_split_pct", lock_split_pct(params));
     return 0;
 }
 

@@ -151,6 +151,33 @@ double period_jitter_ps(const std::vector<DitherSample>& samples) {
 }
 
 // ----------------------------------------------------------------------------
+// Lock point from either side
+// ----------------------------------------------------------------------------
+// A and B flips apart by ab leave a zone in which the two ramps read opposite
+// ways, and a loop with matched pumps stops at the zone's near edge.
+double lock_split_pct(const Params& params) {
+    const int slew = 1024;
+    const int average = 2048;
+    int trim = nominal_trim(params);
+    double lock = kDivide / ramp_law_s(params, trim);
+    double mean[2] = {0.0, 0.0};
+
+    for (int side = 0; side < 2; ++side) {
+        Plant plant(params, 1);
+        plant.set_vctrl(params.pre_v);
+        plant.anchor(16, params.pre_v, lock * (side == 0 ? 1.005 : 0.995));
+        plant.release_ramps();
+        Controls controls{16, trim, true, false, false};
+        for (int k = 0; k < slew + average; ++k) {
+            double freq = plant.frequency(16);
+            if (k >= slew) mean[side] += freq / average;
+            plant.pump(plant.judge(controls, kDivide / freq), controls);
+        }
+    }
+    return (mean[0] - mean[1]) / lock * 100.0;
+}
+
+// ----------------------------------------------------------------------------
 // Prediction for the transistor run
 // ----------------------------------------------------------------------------
 std::vector<Predicted> predict(const Params& params, int band, int trim, double vctrl, double start_freq,

@@ -70,6 +70,10 @@ struct DitherSample {
 // phase at the spike's frequency, two in the low phase at the staircase's
 double period_jitter_ps(const std::vector<DitherSample>& samples);
 
+// Mean locked frequency from a start 0.5% fast minus that from 0.5% slow, in
+// percent, with the pump on and HI low at the nominal trim code
+double lock_split_pct(const Params& params);
+
 // Free-running plant from TRACK conditions, decisions without window noise
 struct Predicted {
     int index = 0;

@@ -271,3 +271,31 @@ TEST(stuck_decision_never_balances) {
         CHECK(balanced_windows(nominal(), faults, 50) == 0);
     }
 }
+
+// ----------------------------------------------------------------------------
+// Lock point from either side
+// ----------------------------------------------------------------------------
+// With matched pumps the loop stops about 3 sigma inside the near edge of the
+// A/B zone, so with a 1 ps window the two starts end about ab - 6 ps apart
+TEST(lock_split_is_the_ab_zone) {
+    std::string text = with_line(nominal_text(), "q_dn_fc", "q_dn_fc 91");
+    text = with_line(text, "window_ps", "window_ps 1");
+    Params matched = parse_text(with_line(text, "ab_ps", "ab_ps 0"));
+    CHECK(std::fabs(lock_split_pct(matched)) < 0.02);
+
+    double period = ramp_law_s(matched, nominal_trim(matched));
+    for (double ab : {100.0, -100.0}) {
+        matched.ab_ps = ab;
+        CHECK_NEAR(lock_split_pct(matched), 94e-12 / period * 100.0, 0.04);
+    }
+}
+
+// A pump 30% weaker down pushes both starts across the zone to its fast edge
+TEST(lock_split_closes_with_pump_mismatch) {
+    Params params = nominal();
+    params.ab_ps = 100.0;
+    params.q_dn_fc = 60.0;
+    CHECK(std::fabs(lock_split_pct(params)) < 0.05);
+    params.ab_ps = -100.0;
+    CHECK(std::fabs(lock_split_pct(params)) < 0.05);
+}
