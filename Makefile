@@ -51,11 +51,11 @@ unit: $(BUILD)/bin/unit_tests
 # Loop model around the Verilated logic
 # ----------------------------------------------------------------------------
 VERILATOR      ?= verilator
-VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)
+VERILATOR_INC  := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)/include
 VERILATED      := $(BUILD)/verilated
 VERILATED_LIBS := $(VERILATED)/Vhammock_ctrl__ALL.a $(VERILATED)/libverilated.a
-MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
-                  -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_INC) \
+                  -isystem $(VERILATOR_INC)/vltstd
 MODEL_SOURCES  := $(wildcard model/src/*.cpp)
 MODEL_LIBRARY  := $(filter-out model/src/hammock_model.cpp,$(MODEL_SOURCES))
 MODEL_HEADERS  := $(wildcard model/src/*.hpp)
