@@ -49,8 +49,8 @@ double lock_time_us(const Params& params) {
 // ----------------------------------------------------------------------------
 // Stall detection
 // ----------------------------------------------------------------------------
-// The ramp fails just after an edge, so the first slot judged after the
-// stall is first_slot; the count runs from that edge.
+// The ramp fails just after an edge, and the first slot judged after that is
+// first_slot. The count runs from that edge.
 long stall_periods(const Params& params, const StallCase& stall, std::uint64_t seed) {
     Loop loop(params, seed, nominal_trim(params));
     if (!run_to_lock(loop).locked) throw std::runtime_error("no lock before the stall");

@@ -15,7 +15,7 @@ constexpr long kLockEdges   = 20000;     // 200 us of CKR
 constexpr long kStallEdges  = 4096;
 constexpr long kDitherEdges = 8192;
 
-// Cold start with en rising at t = 0; false when the lock flag never rose
+// Cold start with en rising at the loop's present time
 struct LockRun {
     bool locked = false;
     double time_us = 0.0;

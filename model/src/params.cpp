@@ -51,7 +51,7 @@ struct Line {
     }
 };
 
-// Keys with the count of values each takes; the last two may repeat
+// Keys and the count of values each takes
 const std::map<std::string, size_t> kArity = {
     {"corner", 1},    {"vdd_v", 1},       {"ramp_law", 2},    {"ramp_code", 2},
     {"ab_ps", 1},     {"window_ps", 1},   {"q_up_fc", 1},     {"q_dn_fc", 1},

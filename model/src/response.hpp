@@ -48,7 +48,7 @@ double fitted_gain(const StepResponse& response);
 // -3 dB frequency of g / (z - (1 - g)) at the reference period
 double discrete_bandwidth(double gain, double period);
 
-// The plan's linearised gain: dF 2 T / (f sigma sqrt(2 pi))
+// Linearised gain per cycle, dF 2 T / (f sigma sqrt(2 pi))
 double linear_gain(const Params& params, int band, double vctrl, double period, bool hi);
 
 struct Bandwidth {
@@ -66,8 +66,8 @@ struct DitherSample {
     double spike_freq = 0.0;   // VCTRL plus the pulse's spike, CKR high phase
 };
 
-// RMS deviation of the 400 MHz output period: two periods in the CKR high
-// phase at the spike's frequency, two in the low phase at the staircase's
+// RMS deviation of the 400 MHz output period. Each sample gives two periods
+// at the spike's frequency (CKR high) and two at the staircase's (CKR low).
 double period_jitter_ps(const std::vector<DitherSample>& samples);
 
 // Mean locked frequency from a start 0.5% fast minus that from 0.5% slow, in

@@ -89,7 +89,7 @@ TEST(unreleased_ramp_reads_down_and_dead) {
 // ----------------------------------------------------------------------------
 // Sampler window
 // ----------------------------------------------------------------------------
-// P(UP) = Phi((T - T_flip) / sigma): 0.5, 0.841 and 0.159 at 0 and +-1 sigma
+// P(UP) = Phi((T - T_flip) / sigma), so 0.5, 0.841 and 0.159 at 0 and +-1 sigma
 TEST(window_of_known_balance) {
     Params params = flat_reference(0.0, 8.0);
     CHECK_NEAR(up_fraction(params, 10.000e-9, Ramp::a, 20000), 0.5, 0.015);
