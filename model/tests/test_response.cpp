@@ -299,3 +299,21 @@ TEST(lock_split_closes_with_pump_mismatch) {
     params.ab_ps = -100.0;
     CHECK(std::fabs(lock_split_pct(params)) < 0.05);
 }
+
+// ----------------------------------------------------------------------------
+// Review finding R9
+// ----------------------------------------------------------------------------
+// Sigma 5 ps with the 2x step: 4.0 MHz at 110 MHz/V and 6.4 MHz at 1.5 times
+// that, every band alike so that the run sits near 3.2 GHz
+TEST(bandwidth_of_review_r9) {
+    for (double kvco : {110e6, 165e6}) {
+        std::string text = with_line(nominal_text(), "osc", "");
+        for (const char* key : {"q_up_hi_fc", "q_dn_hi_fc"}) text = with_line(text, key, std::string(key) + " 160");
+        text = with_line(text, "c_total_pf", "c_total_pf 40");
+        text = with_line(text, "window_ps", "window_ps 5");
+        text = with_line(text, "ab_ps", "ab_ps 0");
+        Params params = parse_text(text + linear_osc(3.2e9, kvco / 3.2e9, 0.0));
+        double expected = kvco == 110e6 ? 4.0 : 6.4;
+        CHECK_NEAR(bandwidth(params).mhz, expected, 0.1 * expected);
+    }
+}
