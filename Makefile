@@ -51,11 +51,11 @@ unit: $(BUILD)/bin/unit_tests
 # Loop model around the Verilated logic
 # ----------------------------------------------------------------------------
 VERILATOR      ?= verilator
-VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)
+VERILATOR_INC  := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)/include
 VERILATED      := $(BUILD)/verilated
 VERILATED_LIBS := $(VERILATED)/Vhammock_ctrl__ALL.a $(VERILATED)/libverilated.a
-MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
-                  -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_INC) \
+                  -isystem $(VERILATOR_INC)/vltstd
 MODEL_SOURCES  := $(wildcard model/src/*.cpp)
 MODEL_LIBRARY  := $(filter-out model/src/hammock_model.cpp,$(MODEL_SOURCES))
 MODEL_HEADERS  := $(wildcard model/src/*.hpp)
@@ -73,9 +73,11 @@ $(BUILD)/bin/hammock_model: $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -o $@ $(MODEL_SOURCES) $(VERILATED_LIBS) -pthread
 
-$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS)
+$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS) \
+                          $(BUILD)/bin/hammock_model
 	@mkdir -p $(@D)
-	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' -o $@ \
+	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' \
+	  -DHAMMOCK_MODEL='"$(CURDIR)/$(BUILD)/bin/hammock_model"' -o $@ \
 	  $(MODEL_TESTS) $(MODEL_LIBRARY) $(VERILATED_LIBS) -pthread
 
 model-unit: $(BUILD)/bin/model_tests
