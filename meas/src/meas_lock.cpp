@@ -110,110 +110,148 @@ LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules
     return report;
 }
 
-double flip_period(const std::vector<Period>& periods, size_t skip) {
-    std::vector<std::pair<double, int>> judged;
-    for (size_t i = skip + 1; i < periods.size(); ++i) {
-        int decision = periods[i].decision;
-        if (decision != 1 && decision != -1) throw MeasureError("a period without exactly one decision");
-        judged.emplace_back(periods[i - 1].length, decision);
-    }
-    std::sort(judged.begin(), judged.end());
-    size_t ups = 0, downs = 0;
-    for (const auto& [length, decision] : judged) (decision == 1 ? ups : downs)++;
-    if (ups == 0 || downs == 0) throw MeasureError("the sweep never crossed the flip");
+namespace {
 
-    // errors with the threshold below judged[k]: UPs before k, DNs from k on
-    size_t best = 0, best_errors = downs, up_before = 0, down_after = downs;
+// Threshold between judged lengths that misclassifies fewest decisions, as
+// DN below it and UP above it
+FlipReport split(std::vector<std::pair<double, int>> judged) {
+    std::sort(judged.begin(), judged.end());
+    FlipReport report;
+    for (const auto& entry : judged) (entry.second == 1 ? report.ups : report.downs)++;
+
+    // misses with the threshold below judged[k]: UPs before k, DNs from k on
+    size_t best = 0, best_misses = report.downs, up_before = 0, down_after = report.downs;
     for (size_t k = 0; k < judged.size(); ++k) {
         if (judged[k].second == 1) ++up_before;
         else --down_after;
-        if (up_before + down_after < best_errors) {
-            best_errors = up_before + down_after;
+        if (up_before + down_after < best_misses) {
+            best_misses = up_before + down_after;
             best = k + 1;
         }
     }
-    if (best == 0 || best >= judged.size()) throw MeasureError("the flip lies outside the sweep");
-    return 0.5 * (judged[best - 1].first + judged[best].first);
+    report.misses = best_misses;
+    if (best == 0) report.side = -1;
+    else if (best == judged.size()) report.side = 1;
+    else report.flip = 0.5 * (judged[best - 1].first + judged[best].first);
+    return report;
 }
 
-std::vector<double> ramp_crossings(const std::vector<double>& releases, const std::vector<double>& passes,
-                                   size_t skip) {
-    // A ramp released at one edge crosses inside the next period; the last
-    // release has no full period after it.
-    std::vector<double> times;
-    for (size_t k = skip; k + 2 < releases.size(); ++k) {
-        auto pass = std::upper_bound(passes.begin(), passes.end(), releases[k] + 0.5 * (releases[k + 1] - releases[k]));
-        if (pass == passes.end() || *pass > releases[k + 2])
-            throw MeasureError("a ramp released at " + std::to_string(releases[k]) + " s never crossed");
-        times.push_back(*pass - releases[k]);
-    }
-    if (times.size() < 2) throw MeasureError("fewer than two ramp crossings");
-    return times;
-}
+}  // namespace
 
-CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period, size_t skip,
-                                  long lc_per_period, double dead_band) {
-    if (lock_period <= 0.0) throw MeasureError("lock period must be positive");
-    CorrectionReport report;
+FlipReport find_flip(const std::vector<Period>& periods, size_t skip) {
+    std::vector<std::pair<double, int>> judged;
     for (size_t i = skip + 1; i < periods.size(); ++i) {
-        ++report.judged;
-        const Period& judged = periods[i - 1];
         int decision = periods[i].decision;
-        if (periods[i].lc_cycles != lc_per_period) ++report.bad_counts;
+        if (decision != 1 && decision != -1)
+            throw MeasureError("period " + std::to_string(i) + " has no single decision");
+        judged.emplace_back(periods[i - 1].length, decision);
+    }
+    if (judged.size() < 4) throw MeasureError("fewer than four judged periods in the sweep");
+    return split(judged);
+}
+
+CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period,
+                                  const CorrectionRules& rules) {
+    if (lock_period <= 0.0) throw MeasureError("lock period must be positive");
+    if (rules.step <= 0.0) throw MeasureError("decision step must be positive");
+    CorrectionReport report;
+
+    // Counts of every period from the first judged one
+    for (size_t i = rules.skip; i < periods.size(); ++i)
+        if (periods[i].lc_cycles != rules.lc_per_period) ++report.bad_counts;
+
+    // The run's own flip is the zero of its error. The settling run's lock
+    // period is known only to a few ps against this run's CKR, which is more
+    // than one decision step, so it serves as the bound alone.
+    std::vector<std::pair<double, int>> judged;
+    for (size_t i = rules.skip + 1; i < periods.size(); ++i)
+        if (periods[i].decision == 1 || periods[i].decision == -1)
+            judged.emplace_back(periods[i - 1].length, periods[i].decision);
+    auto flip = split(judged);
+    report.flip = flip.side == 0 ? flip.flip : 0.0;
+    double zero = flip.side == 0 ? flip.flip : lock_period;
+
+    // Decision i against the error of period i - 1
+    int start_sign = 0;
+    int first_correction = 0;
+    for (size_t i = rules.skip + 1; i < periods.size(); ++i) {
+        double length = periods[i - 1].length;
+        double error = zero / length - 1.0;
+        double from_lock = lock_period / length - 1.0;
+        int decision = periods[i].decision;
+        if (report.judged == 0) {
+            report.start_error = error;
+            start_sign = error > 0.0 ? 1 : -1;
+            first_correction = -start_sign;
+        }
+        if (std::fabs(from_lock) > std::fabs(report.worst_error)) report.worst_error = from_lock;
+        if (std::fabs(from_lock) > rules.bound) ++report.beyond_bound;
+        if (report.crossing < 0 && error * start_sign < 0.0) report.crossing = static_cast<long>(report.judged);
+        ++report.judged;
+
         if (decision != 1 && decision != -1) {
-            ++report.bad_signs;
+            ++report.bad_decisions;
             continue;
         }
-        double error = lock_period / judged.length - 1.0;
-        if (std::fabs(error) > dead_band) {
-            ++report.outside;
+        if (std::fabs(error) > rules.step) {
+            ++report.corrections;
             if (decision != (error > 0.0 ? -1 : 1)) ++report.bad_signs;
         }
+        if (report.crossing >= 0 && decision == -first_correction) ++report.reversals;
         if (i + 1 < periods.size() && (periods[i + 1].vctrl - periods[i].vctrl) * decision <= 0.0)
             ++report.bad_steps;
     }
-    report.count_ok = report.judged >= 10 && report.bad_counts == 0;
-    report.sign_ok = report.judged >= 10 && report.bad_signs == 0 && report.bad_steps == 0;
+
+    // Verdict
+    auto& reasons = report.reasons;
+    if (report.judged < rules.judged_min)
+        reasons.push_back(std::to_string(report.judged) + " judged periods, " +
+                          std::to_string(rules.judged_min) + " needed");
+    if (report.bad_counts) reasons.push_back(std::to_string(report.bad_counts) + " periods without the LC count");
+    report.count_ok = reasons.empty();
+    size_t count_reasons = reasons.size();
+
+    if (flip.side != 0) reasons.push_back("the decisions never turned");
+    if (report.judged && std::fabs(report.start_error) <= rules.step)
+        reasons.push_back("first judged period within one decision step of lock");
+    if (report.beyond_bound) reasons.push_back(std::to_string(report.beyond_bound) + " periods beyond the bound");
+    if (report.bad_decisions)
+        reasons.push_back(std::to_string(report.bad_decisions) + " periods without exactly one decision");
+    if (report.bad_signs) reasons.push_back(std::to_string(report.bad_signs) + " decisions with the error");
+    if (report.bad_steps) reasons.push_back(std::to_string(report.bad_steps) + " VCTRL steps against the decision");
+    if (report.crossing < 0) reasons.push_back("the error never changed sign");
+    else if (report.reversals == 0) reasons.push_back("no decision turned back after the error changed sign");
+    report.correction_ok = reasons.size() == count_reasons;
     return report;
 }
 
 namespace {
 
-// hmeas correction FILE VDD LOCK_PERIOD SKIP
+// hmeas correction FILE VDD LOCK_PERIOD STEP SKIP
 void run_correction(const Arguments& args, std::ostream& out) {
-    if (args.size() != 4) throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD SKIP");
+    if (args.size() != 5) throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD STEP SKIP");
     auto table = read_table(args[0]);
     double level = to_number(args[1]) / 2.0;
-    size_t skip = to_count(args[3]);
+    CorrectionRules rules;
+    rules.step = to_number(args[3]);
+    rules.skip = to_count(args[4]);
     auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
                                      table.column("v(dn)"), table.column("v(vctrl)"), &table.column("v(oscp)"),
                                      level);
-    auto report = check_correction(periods, to_number(args[2]), skip);
+    auto report = check_correction(periods, to_number(args[2]), rules);
     print_figure(out, "loop.transistor_count_ok", report.count_ok ? 1 : 0);
-    print_figure(out, "loop.transistor_sign_ok", report.sign_ok ? 1 : 0);
+    print_figure(out, "loop.transistor_correction_ok", report.correction_ok ? 1 : 0);
     print_figure(out, "loop.transistor_periods", static_cast<double>(report.judged));
-    print_figure(out, "loop.transistor_corrections", static_cast<double>(report.outside));
-    if (report.bad_counts || report.bad_signs || report.bad_steps)
-        std::cerr << "transistor run: " << report.bad_counts << " wrong counts, " << report.bad_signs
-                  << " wrong decisions, " << report.bad_steps << " wrong VCTRL steps\n";
-}
-
-// hmeas crossing FILE VDD SKIP: mean time from a ramp's release to its crossing
-void run_crossing(const Arguments& args, std::ostream& out) {
-    if (args.size() != 3) throw MeasureError("usage: hmeas crossing FILE VDD SKIP");
-    auto table = read_table(args[0]);
-    double level = to_number(args[1]) / 2.0;
-    size_t skip = to_count(args[2]);
-    const auto& t = table.time();
-    auto releases = crossings(t, table.column("v(ckr)"), level, Edge::rise, 0.1 * level);
-    std::vector<double> difference(t.size());
-    const auto& ramp = table.column("v(xcore.ract)");
-    const auto& threshold = table.column("v(xcore.vth)");
-    for (size_t i = 0; i < t.size(); ++i) difference[i] = ramp[i] - threshold[i];
-    auto passes = crossings(t, difference, 0.0, Edge::rise, 0.02);
-    auto times = ramp_crossings(releases, passes, skip);
-    print_figure(out, "loop.crossing_ns", mean(times) * 1e9);
-    print_figure(out, "loop.crossing_spread_ps", (maximum(times) - minimum(times)) * 1e12);
+    print_figure(out, "loop.transistor_start_error_pct", report.start_error * 100.0);
+    if (report.flip > 0.0) {
+        print_figure(out, "loop.transistor_flip_ns", report.flip * 1e9);
+        print_figure(out, "loop.transistor_flip_offset_pct", (to_number(args[2]) / report.flip - 1.0) * 100.0);
+    }
+    print_figure(out, "loop.transistor_worst_error_pct", report.worst_error * 100.0);
+    print_figure(out, "loop.transistor_crossing_period", static_cast<double>(report.crossing));
+    print_figure(out, "loop.transistor_corrections", static_cast<double>(report.corrections));
+    print_figure(out, "loop.transistor_reversals", static_cast<double>(report.reversals));
+    for (const auto& reason : report.reasons) std::cerr << "transistor run: " << reason << "\n";
 }
 
 // hmeas flip FILE VDD SKIP: the reference period at which decisions turn
@@ -224,12 +262,16 @@ void run_flip(const Arguments& args, std::ostream& out) {
     size_t skip = to_count(args[2]);
     auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
                                      table.column("v(dn)"), table.column("v(vctrl)"), nullptr, level);
-    print_figure(out, "loop.flip_ns", flip_period(periods, skip) * 1e9);
+    auto report = find_flip(periods, skip);
+    print_figure(out, "loop.flip_ups", static_cast<double>(report.ups));
+    print_figure(out, "loop.flip_downs", static_cast<double>(report.downs));
+    print_figure(out, "loop.flip_misses", static_cast<double>(report.misses));
+    print_figure(out, "loop.flip_side", report.side);
+    if (report.side == 0) print_figure(out, "loop.flip_ns", report.flip * 1e9);
 }
 
 RegisterCommand flip_command("flip", run_flip, "flip FILE VDD SKIP");
-RegisterCommand crossing_command("crossing", run_crossing, "crossing FILE VDD SKIP");
-RegisterCommand correction_command("correction", run_correction, "correction FILE VDD LOCK_PERIOD SKIP");
+RegisterCommand correction_command("correction", run_correction, "correction FILE VDD LOCK_PERIOD STEP SKIP");
 
 // hmeas lock FILE VDD [nocount]
 void run_lock(const Arguments& args, std::ostream& out) {

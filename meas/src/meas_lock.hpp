@@ -53,33 +53,48 @@ std::vector<Period> reference_periods(const std::vector<double>& t, const std::v
 
 LockReport judge_lock(const std::vector<Period>& periods, const LockRules& rules);
 
-// Short transistor run started near lock: each judged period must hold the
-// LC count, and each decision must oppose the frequency error of the period
-// it judged (the one before it) wherever that error exceeds the dead band,
-// with VCTRL stepping in the decision's direction. The dead band of 0.2%
-// covers the lock points of the settling and transistor runs, which differ
-// by their CKR edges, and the 6.25 ps time step on a single period.
-struct CorrectionReport {
-    size_t judged = 0;
-    size_t bad_counts = 0;
-    size_t bad_signs = 0;
-    size_t bad_steps = 0;
-    size_t outside = 0;            // judged periods whose error exceeded the dead band
-    bool count_ok = false;
-    bool sign_ok = false;
+// Decisions of a run whose clock sweeps across the flip
+struct FlipReport {
+    size_t ups = 0;
+    size_t downs = 0;
+    size_t misses = 0;      // decisions on the wrong side of the flip found
+    int side = 0;           // +1 flip above every judged length, -1 below, 0 inside
+    double flip = 0.0;      // reference period at the flip, when side is 0
 };
-
-// Time from each release (CKR rising) to the ramp's crossing, which the mux
-// shows after the next CKR falling edge; releases before skip are left out.
-std::vector<double> ramp_crossings(const std::vector<double>& releases, const std::vector<double>& passes,
-                                   size_t skip);
 
 // Reference period at which decisions turn from DN (short periods) to UP:
 // the threshold between the judged lengths that misclassifies fewest.
 // Decision i judges the length of period i - 1; periods up to skip are left out.
-double flip_period(const std::vector<Period>& periods, size_t skip);
+FlipReport find_flip(const std::vector<Period>& periods, size_t skip);
 
-CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period, size_t skip,
-                                  long lc_per_period = 32, double dead_band = 2e-3);
+// Short transistor run started a few decision steps off lock
+struct CorrectionRules {
+    size_t skip = 2;               // periods not judged at the start
+    long lc_per_period = 32;
+    double step = 0.0;             // relative frequency change of one decision
+    double bound = 6e-3;           // every judged period this close to the lock period
+    size_t judged_min = 10;
+};
+
+struct CorrectionReport {
+    size_t judged = 0;
+    size_t bad_counts = 0;
+    size_t bad_decisions = 0;      // none or both
+    size_t bad_signs = 0;          // beyond one step and not opposing the error
+    size_t bad_steps = 0;          // VCTRL not moving the decision's way
+    size_t beyond_bound = 0;
+    size_t corrections = 0;        // decisions judged against an error beyond one step
+    double flip = 0.0;             // judged length where decisions turn, 0 when they never do
+    double start_error = 0.0;      // first judged period against the flip, + fast
+    double worst_error = 0.0;      // largest against the lock period, signed
+    long crossing = -1;            // first judged period past zero, counted from the first judged
+    size_t reversals = 0;          // decisions after the crossing that oppose the first ones
+    bool count_ok = false;
+    bool correction_ok = false;
+    std::vector<std::string> reasons;
+};
+
+CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period,
+                                  const CorrectionRules& rules);
 
 }  // namespace hammock

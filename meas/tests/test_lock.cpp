@@ -1,15 +1,29 @@
 // ----------------------------------------------------------------------------
-// test_lock.cpp : lock judgement on synthetic loop traces
+// test_lock.cpp : lock, flip and correction on synthetic loop traces
 // ----------------------------------------------------------------------------
+#include <unistd.h>
+
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
 
+#include "../src/command.hpp"
 #include "../src/meas_lock.hpp"
 #include "check.hpp"
 
 using namespace hammock;
 
 namespace {
+
+// ----------------------------------------------------------------------------
+// Period lists
+// ----------------------------------------------------------------------------
 
 // Periods of 10 ns with a decision pattern and a vctrl that follows the decisions
 std::vector<Period> run(size_t count, const std::vector<int>& pattern, double step = 1e-3) {
@@ -28,35 +42,114 @@ std::vector<Period> run(size_t count, const std::vector<int>& pattern, double st
     return periods;
 }
 
-// Waveforms: CKR of 10 ns, LC of 32 cycles a period, one UP or DN pulse a period
-struct Traces {
-    std::vector<double> t, ckr, up, dn, vctrl, lc;
+const double lock_length = 10e-9;
+const double decision_step = 1e-4;   // relative frequency change of one decision
+const double vctrl_step = 2e-3;
+
+// Bang-bang loop with one period of delay: decision i judges the error of
+// period i - 1 and moves the frequency of period i + 1 by one step. The
+// error is relative and positive when the LC runs fast.
+using Decide = std::function<int(double error)>;
+
+int opposing(double error) { return error > 0.0 ? -1 : 1; }
+
+std::vector<Period> loop(size_t count, double start_steps, const Decide& decide) {
+    std::vector<Period> periods;
+    double error = start_steps * decision_step, previous = error, vctrl = 0.9, start = 0.0;
+    for (size_t i = 0; i < count; ++i) {
+        Period period;
+        period.start = start;
+        period.length = lock_length / (1.0 + error);
+        period.decision = decide(i == 0 ? error : previous);
+        period.vctrl = vctrl;
+        period.lc_cycles = 32;
+        periods.push_back(period);
+        start += period.length;
+        previous = error;
+        error += decision_step * period.decision;
+        vctrl += vctrl_step * period.decision;
+    }
+    return periods;
+}
+
+CorrectionRules rules() {
+    CorrectionRules rules;
+    rules.step = decision_step;
+    return rules;
+}
+
+// ----------------------------------------------------------------------------
+// Traces and files
+// ----------------------------------------------------------------------------
+
+// Own folder under the system's temporary folder, removed at the end
+struct Folder {
+    std::string path;
+    Folder() {
+        std::string pattern = (std::filesystem::temp_directory_path() / "hammock_lock_XXXXXX").string();
+        if (!mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
+        path = pattern;
+    }
+    ~Folder() { std::filesystem::remove_all(path); }
+    std::string file(const std::string& name, const std::string& text) const {
+        std::string name_path = path + "/" + name;
+        std::ofstream(name_path) << text;
+        return name_path;
+    }
 };
 
-Traces traces(size_t periods, int lc_cycles_in_period_3) {
-    Traces w;
-    const double dt = 10e-12;
-    const long steps = 1000;
-    for (long k = 0; k < static_cast<long>(periods) * steps; ++k) {
-        double x = k * dt;
-        double phase = static_cast<double>(k % steps) / steps;
-        long index = k / steps;
-        bool up = index % 2 == 0;
-        w.t.push_back(x);
-        w.ckr.push_back(phase < 0.5 ? 1.8 : 0.0);
-        // pulses start with the edge in odd periods and 0.5 ns after it in even ones
-        double begin = index % 2 ? 0.0 : 0.05;
-        double pulse = phase >= begin && phase < 0.45 ? 1.8 : 0.0;
-        w.up.push_back(up ? pulse : 0.0);
-        w.dn.push_back(up ? 0.0 : pulse);
-        w.vctrl.push_back(0.9);
-        int cycles = index == 3 ? lc_cycles_in_period_3 : 32;
-        w.lc.push_back(std::sin(2 * M_PI * cycles * phase + 0.3) > 0 ? 1.8 : 0.0);
+// CKR with linear 100 ps edges at each period's start and middle, one UP or
+// DN pulse a period, 32 LC cycles a period and VCTRL stepping mid-period
+std::string wave_text(const std::vector<Period>& periods, double dt, bool with_lc = true) {
+    const double rise = 100e-12, lead = 2e-9;
+    std::vector<double> starts;
+    for (const auto& period : periods) starts.push_back(lead + period.start);
+    starts.push_back(starts.back() + periods.back().length);
+    double end = starts.back() + lead;
+
+    std::ostringstream text;
+    text.precision(12);
+    text << "time v(ckr) v(up) v(dn) v(vctrl)" << (with_lc ? " v(oscp)" : "") << "\n";
+    size_t k = 0;
+    for (long n = 0; n * dt <= end; ++n) {
+        double t = n * dt;
+        while (k + 1 < starts.size() && t >= starts[k + 1] - rise) ++k;
+        size_t index = std::min(k, periods.size() - 1);
+        double length = periods[index].length;
+        double x = t - starts[k];
+        double ckr = x < 0.25 * length ? 0.9 + 1.8 * x / rise : 0.9 - 1.8 * (x - 0.5 * length) / rise;
+        ckr = std::clamp(ckr, 0.0, 1.8);
+        bool inside = k < periods.size() && x >= 0.0;
+        bool pulse = inside && x > 0.05 * length && x < 0.45 * length;
+        int decision = inside ? periods[k].decision : 0;
+        double vctrl = periods[index].vctrl;
+        if (inside && x >= 0.45 * length && k + 1 < periods.size()) vctrl = periods[k + 1].vctrl;
+        double lc = inside && std::sin(2 * M_PI * 32 * x / length + M_PI + 0.3) > 0 ? 1.8 : 0.0;
+        text << t << " " << ckr << " " << (pulse && decision == 1 ? 1.8 : 0.0) << " "
+             << (pulse && decision == -1 ? 1.8 : 0.0) << " " << vctrl;
+        if (with_lc) text << " " << lc;
+        text << "\n";
     }
-    return w;
+    return text.str();
+}
+
+// Figures that a command printed, by name
+std::map<std::string, double> figures(const std::string& command, const Arguments& args) {
+    std::ostringstream out;
+    commands().at(command).run(args, out);
+    std::map<std::string, double> found;
+    std::istringstream lines(out.str());
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) found[name] = value;
+    return found;
 }
 
 }  // namespace
+
+// ----------------------------------------------------------------------------
+// Lock judgement
+// ----------------------------------------------------------------------------
 
 TEST(alternating_decisions_lock) {
     auto report = judge_lock(run(200, {1, -1}), LockRules{});
@@ -89,6 +182,22 @@ TEST(drift_and_range_break_lock) {
     CHECK(!judge_lock(high, LockRules{}).locked);
 }
 
+TEST(lock_range_picks_either_order) {
+    auto early = run(200, {1, -1});
+    early[140].vctrl = 1.2;
+    early[190].vctrl = 0.7;
+    auto report = judge_lock(early, LockRules{});
+    CHECK_NEAR(report.vctrl_high, 1.2, 1e-12);
+    CHECK_NEAR(report.vctrl_low, 0.7, 1e-12);
+
+    auto late = run(200, {1, -1});
+    late[140].vctrl = 0.7;
+    late[190].vctrl = 1.2;
+    report = judge_lock(late, LockRules{});
+    CHECK_NEAR(report.vctrl_high, 1.2, 1e-12);
+    CHECK_NEAR(report.vctrl_low, 0.7, 1e-12);
+}
+
 TEST(wrong_lc_count_breaks_lock) {
     auto periods = run(200, {1, -1});
     periods[190].lc_cycles = 31;
@@ -117,81 +226,74 @@ TEST(short_run_fails) {
 }
 
 TEST(periods_from_waveforms) {
-    auto w = traces(8, 31);
-    auto periods = reference_periods(w.t, w.ckr, w.up, w.dn, w.vctrl, &w.lc, 0.9);
-    // CKR starts high, so the first rising edge is half a sample before 10 ns
+    auto source = run(6, {-1, 1}, 0.0);
+    std::string text = wave_text(source, 10e-12);
+    auto table = parse_table(text, "periods");
+    auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
+                                     table.column("v(dn)"), table.column("v(vctrl)"), &table.column("v(oscp)"),
+                                     0.9);
     CHECK(periods.size() == 6);
-    CHECK_NEAR(periods[0].start, 9.995e-9, 1e-13);
-    CHECK_NEAR(periods[0].length, 10e-9, 1e-13);
+    CHECK_NEAR(periods[0].start, 2e-9, 1e-15);
+    CHECK_NEAR(periods[0].length, 10e-9, 1e-15);
     CHECK(periods[0].decision == -1);
     CHECK(periods[1].decision == 1);
     CHECK(periods[1].lc_cycles == 32);
-    CHECK(periods[2].lc_cycles == 31);
 }
 
-TEST(correction_opposes_the_judged_error) {
-    // Periods 1% short (LC fast) are followed by DN, then the loop dithers
-    auto periods = run(14, {-1});
-    for (size_t i = 0; i < 6; ++i) periods[i].length = 9.9e-9;
-    for (size_t i = 0; i < periods.size(); ++i) periods[i].vctrl = 0.9 - 1e-3 * i;
-    auto report = check_correction(periods, 10e-9, 1);
-    CHECK(report.count_ok);
-    CHECK(report.sign_ok);
-    CHECK(report.judged == 12);
-    CHECK(report.outside == 5);
+// ----------------------------------------------------------------------------
+// hmeas lock
+// ----------------------------------------------------------------------------
+
+TEST(lock_command_known_answers) {
+    Folder folder;
+    auto periods = run(120, {1, -1}, 1e-3);
+    for (size_t i = 0; i < 20; ++i) periods[i].length = 10.05e-9;
+    for (size_t i = 1; i < periods.size(); ++i) periods[i].start = periods[i - 1].start + periods[i - 1].length;
+    std::string path = folder.file("lock.txt", wave_text(periods, 50e-12));
+
+    auto found = figures("lock", {path, "1.8"});
+    CHECK(found.at("locked") == 1);
+    CHECK(found.at("periods") == 120);
+    CHECK(found.at("window_ups") == 32);
+    CHECK(found.at("bad_counts") == 0);
+    CHECK_NEAR(found.at("freq_ghz"), 3.2, 1e-5);
+    CHECK_NEAR(found.at("lock_period_ns"), 10.0, 1e-5);
+    CHECK_NEAR(found.at("settle_us"), 0.201, 1e-6);
+    CHECK_NEAR(found.at("start_error_pct"), (10.0 / 10.05 - 1.0) * 100.0, 1e-4);
+    CHECK_NEAR(found.at("vctrl_step_mv"), 1.0, 1e-6);
+    CHECK_NEAR(found.at("vctrl_low_v"), 0.9, 1e-9);
+    CHECK_NEAR(found.at("vctrl_high_v"), 0.901, 1e-9);
+
+    // without the LC column the count is left out
+    auto uncounted = figures("lock", {path, "1.8", "nocount"});
+    CHECK(uncounted.count("bad_counts") == 0);
+    CHECK(uncounted.at("locked") == 1);
 }
 
-TEST(correction_of_the_wrong_sign_fails) {
-    auto periods = run(14, {1});
-    for (auto& period : periods) period.length = 9.9e-9;
-    CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
-
-    // inside the 0.2% dead band either decision passes
-    for (auto& period : periods) period.length = 9.985e-9;
-    CHECK(check_correction(periods, 10e-9, 1).sign_ok);
-    for (auto& period : periods) period.length = 9.975e-9;
-    CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
-
-    // a slow LC needs UP: DN there fails, UP passes
-    auto slow = run(14, {-1});
-    for (auto& period : slow) period.length = 10.1e-9;
-    CHECK(!check_correction(slow, 10e-9, 1).sign_ok);
-    auto slow_up = run(14, {1});
-    for (auto& period : slow_up) period.length = 10.1e-9;
-    CHECK(check_correction(slow_up, 10e-9, 1).sign_ok);
+TEST(lock_command_rejects_bad_input) {
+    Folder folder;
+    std::string good = wave_text(run(120, {1, -1}), 50e-12);
+    std::string garbled = good;
+    garbled.replace(garbled.find('\n', garbled.size() / 2) + 1, 3, "x.y");
+    std::string path = folder.file("garbled.txt", garbled);
+    std::string short_run = folder.file("short.txt", wave_text(run(30, {1, -1}), 50e-12));
+    std::string no_lc = folder.file("no_lc.txt", wave_text(run(120, {1, -1}), 50e-12, false));
+    std::string empty = folder.file("empty.txt", "");
+    std::ostringstream out;
+    auto& lock = commands().at("lock");
+    CHECK_THROWS(lock.run({path, "1.8"}, out));
+    CHECK_THROWS(lock.run({folder.path + "/missing.txt", "1.8"}, out));
+    CHECK_THROWS(lock.run({empty, "1.8"}, out));
+    CHECK_THROWS(lock.run({short_run, "1.8"}, out));
+    CHECK_THROWS(lock.run({no_lc, "1.8"}, out));
+    CHECK_THROWS(lock.run({no_lc, "1.8", "nocuont"}, out));
+    CHECK_THROWS(lock.run({no_lc}, out));
+    CHECK_THROWS(lock.run({no_lc, "one"}, out));
 }
 
-TEST(correction_needs_vctrl_to_follow) {
-    auto periods = run(14, {-1});
-    for (auto& period : periods) period.vctrl = 0.9;
-    CHECK(!check_correction(periods, 10e-9, 1).sign_ok);
-}
-
-TEST(correction_needs_counts_and_length) {
-    auto periods = run(14, {1, -1});
-    periods[8].lc_cycles = 33;
-    CHECK(!check_correction(periods, 10e-9, 1).count_ok);
-    CHECK(!check_correction(run(8, {1, -1}), 10e-9, 1).count_ok);
-    CHECK_THROWS(check_correction(run(14, {1, -1}), 0.0, 1));
-}
-
-TEST(ramp_crossings_pair_each_release) {
-    std::vector<double> releases{0, 12e-9, 24e-9, 36e-9, 48e-9};
-    std::vector<double> passes{3e-9, 10e-9, 22.5e-9, 34e-9, 46e-9};
-    auto times = ramp_crossings(releases, passes, 1);
-    CHECK(times.size() == 2);
-    CHECK_NEAR(times[0], 10.5e-9, 1e-15);
-    CHECK_NEAR(times[1], 10e-9, 1e-15);
-    // a pass before mid-period belongs to the previous ramp
-    auto all = ramp_crossings(releases, passes, 0);
-    CHECK_NEAR(all[0], 10e-9, 1e-15);
-}
-
-TEST(ramp_that_never_crosses_fails) {
-    std::vector<double> releases{0, 12e-9, 24e-9, 36e-9, 48e-9};
-    CHECK_THROWS(ramp_crossings(releases, {10e-9, 22.5e-9}, 0));
-    CHECK_THROWS(ramp_crossings({0, 12e-9, 24e-9}, {10e-9}, 0));
-}
+// ----------------------------------------------------------------------------
+// Flip sweep
+// ----------------------------------------------------------------------------
 
 TEST(flip_between_the_last_down_and_first_up) {
     // lengths rise by 10 ps a period; decision i judges length i - 1
@@ -202,17 +304,226 @@ TEST(flip_between_the_last_down_and_first_up) {
         periods.push_back(period);
     }
     for (size_t i = 1; i < periods.size(); ++i) periods[i].decision = periods[i - 1].length > 10.005e-9 ? 1 : -1;
-    CHECK_NEAR(flip_period(periods, 2), 10.005e-9, 1e-15);
+    auto report = find_flip(periods, 2);
+    CHECK(report.side == 0);
+    CHECK(report.misses == 0);
+    CHECK(report.downs == 19);
+    CHECK(report.ups == 18);
+    CHECK_NEAR(report.flip, 10.005e-9, 1e-15);
 
     // a falling sweep gives the same flip
     std::reverse(periods.begin(), periods.end());
     for (size_t i = 1; i < periods.size(); ++i) periods[i].decision = periods[i - 1].length > 10.005e-9 ? 1 : -1;
-    CHECK_NEAR(flip_period(periods, 2), 10.005e-9, 1e-15);
+    CHECK_NEAR(find_flip(periods, 2).flip, 10.005e-9, 1e-15);
 }
 
-TEST(flip_needs_both_decisions) {
-    auto periods = run(30, {1});
-    CHECK_THROWS(flip_period(periods, 2));
-    auto empty = run(30, {0});
-    CHECK_THROWS(flip_period(empty, 2));
+TEST(flip_sides_when_the_sweep_misses) {
+    CHECK(find_flip(run(30, {1}), 2).side == -1);
+    CHECK(find_flip(run(30, {-1}), 2).side == 1);
+}
+
+TEST(flip_counts_misses) {
+    std::vector<Period> periods;
+    for (size_t i = 0; i < 30; ++i) {
+        Period period;
+        period.length = 9.9e-9 + 10e-12 * i;
+        periods.push_back(period);
+    }
+    for (size_t i = 1; i < periods.size(); ++i) periods[i].decision = periods[i - 1].length > 10.003e-9 ? 1 : -1;
+    periods[4].decision = 1;
+    auto report = find_flip(periods, 0);
+    CHECK(report.side == 0);
+    CHECK(report.misses == 1);
+    CHECK_NEAR(report.flip, 10.005e-9, 1e-15);
+}
+
+TEST(flip_needs_single_decisions) {
+    CHECK_THROWS(find_flip(run(30, {0}), 2));
+    CHECK_THROWS(find_flip(run(30, {1, 2}), 2));
+    CHECK_THROWS(find_flip(run(5, {1, -1}), 2));
+}
+
+TEST(flip_command_known_answer) {
+    Folder folder;
+    std::vector<Period> periods;
+    double start = 0.0;
+    for (size_t i = 0; i < 40; ++i) {
+        Period period;
+        period.start = start;
+        period.length = 9.8e-9 + 10e-12 * i;
+        period.decision = i > 0 && periods.back().length > 10.005e-9 ? 1 : -1;
+        start += period.length;
+        periods.push_back(period);
+    }
+    auto found = figures("flip", {folder.file("flip.txt", wave_text(periods, 10e-12, false)), "1.8", "2"});
+    CHECK(found.at("flip_side") == 0);
+    CHECK(found.at("flip_ups") == 18);
+    CHECK(found.at("flip_downs") == 19);
+    CHECK_NEAR(found.at("flip_ns"), 10.005, 1e-6);
+
+    auto missed = figures("flip", {folder.file("up.txt", wave_text(run(20, {1}), 10e-12, false)), "1.8", "2"});
+    CHECK(missed.at("flip_side") == -1);
+    CHECK(missed.count("flip_ns") == 0);
+}
+
+// ----------------------------------------------------------------------------
+// Correction of the transistor run
+// ----------------------------------------------------------------------------
+
+TEST(correction_known_answers) {
+    // errors of the judged periods in steps: 3.5 2.5 1.5 0.5 -0.5 -1.5 -0.5 0.5 1.5 0.5 -0.5 -1.5 -0.5
+    auto report = check_correction(loop(16, 5.5, opposing), lock_length, rules());
+    CHECK(report.count_ok);
+    CHECK(report.correction_ok);
+    CHECK(report.judged == 13);
+    CHECK(report.crossing == 4);
+    CHECK(report.corrections == 6);
+    CHECK(report.reversals == 6);
+    CHECK(report.bad_signs == 0);
+    CHECK(report.bad_steps == 0);
+    CHECK_NEAR(report.start_error, 3.5e-4, 1e-8);
+    CHECK_NEAR(report.worst_error, 3.5e-4, 1e-12);
+    CHECK_NEAR(report.flip, lock_length, 1e-15);
+}
+
+TEST(correction_against_the_error_beyond_one_step_fails) {
+    auto periods = loop(16, 5.5, opposing);
+    periods[4].decision = 1;
+    auto report = check_correction(periods, lock_length, rules());
+    CHECK(!report.correction_ok);
+    CHECK(report.bad_signs == 1);
+}
+
+TEST(correction_from_a_slow_start) {
+    auto report = check_correction(loop(16, -5.5, opposing), lock_length, rules());
+    CHECK(report.correction_ok);
+    CHECK(report.crossing == 4);
+    CHECK_NEAR(report.start_error, -3.5e-4, 1e-8);
+    CHECK_NEAR(report.worst_error, -3.5e-4, 1e-12);
+}
+
+TEST(correction_worst_in_either_order) {
+    auto early = loop(16, 5.5, opposing);
+    early[3].length = lock_length / (1.0 - 5e-3);
+    CHECK_NEAR(check_correction(early, lock_length, rules()).worst_error, -5e-3, 1e-12);
+
+    auto late = loop(16, 5.5, opposing);
+    late[13].length = lock_length / (1.0 - 5e-3);
+    CHECK_NEAR(check_correction(late, lock_length, rules()).worst_error, -5e-3, 1e-12);
+}
+
+TEST(correction_probes_of_a_broken_loop_fail) {
+    // decisions stuck at UP at the lock period
+    auto stuck_up = run(16, {1}, vctrl_step);
+    CHECK(!check_correction(stuck_up, lock_length, rules()).correction_ok);
+
+    // every decision UP while the LC runs 0.15% fast
+    auto inverted = run(16, {1}, vctrl_step);
+    for (auto& period : inverted) period.length = lock_length / 1.0015;
+    CHECK(!check_correction(inverted, lock_length, rules()).correction_ok);
+
+    // the LC 5% fast with every decision DN
+    auto far = run(16, {-1}, vctrl_step);
+    for (auto& period : far) period.length = lock_length / 1.05;
+    auto report = check_correction(far, lock_length, rules());
+    CHECK(!report.correction_ok);
+    CHECK(report.beyond_bound == 13);
+
+    // decisions stuck at DN, from either side
+    CHECK(!check_correction(loop(16, 5.5, [](double) { return -1; }), lock_length, rules()).correction_ok);
+    CHECK(!check_correction(loop(16, -5.5, [](double) { return -1; }), lock_length, rules()).correction_ok);
+    CHECK(!check_correction(loop(16, 5.5, [](double) { return 1; }), lock_length, rules()).correction_ok);
+}
+
+TEST(correction_needs_a_crossing_and_a_reversal) {
+    // a start 20 steps off never reaches lock inside the run
+    auto far = check_correction(loop(16, 20.5, opposing), lock_length, rules());
+    CHECK(far.bad_signs == 0);
+    CHECK(far.crossing == -1);
+    CHECK(!far.correction_ok);
+
+    // crossing in the last judged period, with no decision after it turning back
+    auto ending = loop(16, 13.5, opposing);
+    ending[15].decision = -1;
+    auto late = check_correction(ending, lock_length, rules());
+    CHECK(late.crossing == 12);
+    CHECK(late.reversals == 0);
+    CHECK(!late.correction_ok);
+
+    // started within one step of lock
+    CHECK(!check_correction(loop(16, 2.5, opposing), lock_length, rules()).correction_ok);
+}
+
+TEST(correction_needs_vctrl_to_follow) {
+    auto periods = loop(16, 5.5, opposing);
+    for (auto& period : periods) period.vctrl = 0.9;
+    auto report = check_correction(periods, lock_length, rules());
+    CHECK(!report.correction_ok);
+    CHECK(report.bad_steps == 12);
+}
+
+TEST(correction_needs_counts_and_length) {
+    auto periods = loop(16, 5.5, opposing);
+    periods[8].lc_cycles = 33;
+    auto report = check_correction(periods, lock_length, rules());
+    CHECK(!report.count_ok);
+    CHECK(report.correction_ok);
+    CHECK(!check_correction(loop(10, 5.5, opposing), lock_length, rules()).count_ok);
+
+    auto missing = loop(16, 5.5, opposing);
+    missing[9].decision = 0;
+    CHECK(!check_correction(missing, lock_length, rules()).correction_ok);
+    missing[9].decision = 2;
+    CHECK(!check_correction(missing, lock_length, rules()).correction_ok);
+
+    CHECK_THROWS(check_correction(periods, 0.0, rules()));
+    CHECK_THROWS(check_correction(periods, lock_length, CorrectionRules{}));
+}
+
+TEST(correction_command_known_answers) {
+    Folder folder;
+    std::string path = folder.file("good.txt", wave_text(loop(16, 5.5, opposing), 10e-12));
+    auto found = figures("correction", {path, "1.8", "10e-9", "1e-4", "2"});
+    CHECK(found.at("transistor_count_ok") == 1);
+    CHECK(found.at("transistor_correction_ok") == 1);
+    CHECK(found.at("transistor_periods") == 13);
+    CHECK(found.at("transistor_crossing_period") == 4);
+    CHECK(found.at("transistor_corrections") == 6);
+    CHECK(found.at("transistor_reversals") == 6);
+    CHECK_NEAR(found.at("transistor_start_error_pct"), 0.035, 1e-6);
+    CHECK_NEAR(found.at("transistor_worst_error_pct"), 0.035, 1e-7);
+
+    CHECK_NEAR(found.at("transistor_flip_ns"), 10.0, 1e-6);
+    CHECK_NEAR(found.at("transistor_flip_offset_pct"), 0.0, 1e-5);
+
+    // a settling run locked 0.1% long moves the bound, not the run's own flip
+    auto offset = figures("correction", {path, "1.8", "10.01e-9", "1e-4", "2"});
+    CHECK(offset.at("transistor_correction_ok") == 1);
+    CHECK_NEAR(offset.at("transistor_flip_offset_pct"), 0.1, 1e-5);
+    CHECK_NEAR(offset.at("transistor_worst_error_pct"), 0.135, 1e-4);
+    CHECK(figures("correction", {path, "1.8", "10.1e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
+
+    std::string stuck = folder.file("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12));
+    CHECK(figures("correction", {stuck, "1.8", "10e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
+}
+
+TEST(correction_command_rejects_bad_input) {
+    Folder folder;
+    std::string good = wave_text(loop(16, 5.5, opposing), 10e-12);
+    std::string garbled = good;
+    garbled.replace(garbled.find('\n', garbled.size() / 3) + 1, 2, "--");
+    std::string path = folder.file("good.txt", good);
+    std::string bad = folder.file("garbled.txt", garbled);
+    std::string no_lc = folder.file("no_lc.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
+    std::string cut = folder.file("cut.txt", good.substr(0, good.size() / 2) + "1e-9 0.1\n");
+    std::ostringstream out;
+    auto& correction = commands().at("correction");
+    CHECK_THROWS(correction.run({bad, "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({cut, "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({no_lc, "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({folder.path + "/missing.txt", "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "0", "2"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "ten", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "-2"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4"}, out));
 }
