@@ -11,13 +11,24 @@ MEAS_SOURCES := $(filter-out meas/src/hmeas.cpp,$(wildcard meas/src/*.cpp))
 TEST_SOURCES := $(wildcard meas/tests/*.cpp)
 HEADERS      := $(wildcard meas/src/*.hpp meas/tests/*.hpp)
 
-.PHONY: all loop plot-lock netlists tools unit test clean
+.PHONY: all loop loop-long plot-lock netlists tools unit bench-tests test clean
 
 # Main job: the closed loop at typical
 all: loop
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
+
+# Long loop run, outside CI: a copy of the project with its own loop settings
+LONG_RUN := $(BUILD)/loop-long
+CORNER   ?= tt
+loop-long: tools
+	rm -rf $(LONG_RUN) && mkdir -p $(LONG_RUN)/build
+	cp -r analog bench signoff $(LONG_RUN)/
+	ln -s $(abspath $(BUILD)/bin) $(LONG_RUN)/build/bin
+	sed -i -e 's/^settle_periods=[0-9]*/settle_periods=400/' \
+	  -e 's/^transistor_periods=[0-9]*/transistor_periods=60/' $(LONG_RUN)/bench/loop_settings.sh
+	cd $(LONG_RUN) && signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Lock transient plot from the last `make loop` run (needs gnuplot)
 LOOP_RUN := $(BUILD)/signoff/hammock.sim.loop/spec/loop/tt
@@ -47,8 +58,12 @@ $(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) meas/src/hmeas.cpp $(HE
 unit: $(BUILD)/bin/unit_tests
 	$(BUILD)/bin/unit_tests
 
+# A failing deck must stop the loop bench
+bench-tests: tools
+	bash tests/loop_failed_run.sh
+
 # What CI runs
-test: tools unit
+test: tools unit bench-tests
 	signoff run $(CONFIG)
 
 clean:

@@ -1,10 +1,8 @@
 * ----------------------------------------------------------------------------
 * loop.sp : closed loop from preset codes and a frequency error
 * ----------------------------------------------------------------------------
-* Preset lines come from bench/loop.sh: trim and band bits in volts, pump_on,
-* vctrl_start, lp_start, ln_start, and t_step, t_stop, window_start. The logic
-* is not built yet, so its outputs are held at the codes of TRACK: pump on, HI
-* low, PRE low, gate open (the open runs that find the trim hold the pump off).
+* The logic is not built yet, so its outputs are held at the codes of TRACK:
+* pump on, HI low, PRE low, gate open (the flip sweeps hold the pump off).
 
 * ----------------------------------------------------------------------------
 * Supply and pins
@@ -53,7 +51,7 @@ save v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) i(vdd)
 tran $&t_step $&t_stop 0 $&t_step
 wrdata loop_wave.txt v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth)
 meas tran loop_idd avg i(vdd) from=$&window_start to=$&t_stop
-let loop_power_mw = -loop_idd*$&vdd_value*1e3
-print loop_power_mw
+let analog_power_mw = -loop_idd*$&vdd_value*1e3
+print analog_power_mw
 rusage totaltime
 .endc
