@@ -372,6 +372,24 @@ static void run_flip(const Arguments& args, std::ostream& out) {
     print_figure(out, args[0] + "_width", flip.width());
 }
 
+// ramp-pair NAME FILE, rows "period up_first up_second"
+static void run_pair(const Arguments& args, std::ostream& out) {
+    if (args.size() != 2) usage_error(commands()["ramp-pair"].usage);
+    std::vector<Trial> first, second;
+    for (const auto& row : read_rows(args[1], 3)) {
+        for (int column : {1, 2})
+            if (row[column] != 0.0 && row[column] != 1.0) throw MeasureError(args[1] + ": decision not 0 or 1");
+        first.push_back({row[0], static_cast<int>(row[1])});
+        second.push_back({row[0], static_cast<int>(row[2])});
+    }
+    auto one = flip_from_trials(first);
+    auto two = flip_from_trials(second);
+    print_figure(out, args[0] + "_first", one.estimate());
+    print_figure(out, args[0] + "_second", two.estimate());
+    print_figure(out, args[0] + "_ps", std::fabs(one.estimate() - two.estimate()) * 1e12);
+    print_figure(out, args[0] + "_width_ps", std::max(one.width(), two.width()) * 1e12);
+}
+
 // ramp-curve NAME FILE, rows "period up_fraction"
 static void run_curve(const Arguments& args, std::ostream& out) {
     if (args.size() != 2) usage_error(commands()["ramp-curve"].usage);
@@ -407,6 +425,8 @@ static RegisterCommand steps_command("ramp-steps", run_steps,
                                     "ramp-steps NAME LEVEL_V TABLE_OUT FILE... (names hold code_N)");
 static RegisterCommand pick_command("ramp-pick", run_pick, "ramp-pick TABLE TARGET_S OFFSET_S");
 static RegisterCommand flip_command("ramp-flip", run_flip, "ramp-flip NAME TRIALS (rows: period up)");
+static RegisterCommand pair_command("ramp-pair", run_pair,
+                                    "ramp-pair NAME TRIALS (rows: period up_first up_second)");
 static RegisterCommand curve_command("ramp-curve", run_curve,
                                      "ramp-curve NAME POINTS (rows: period up_fraction)");
 static RegisterCommand tempco_command("ramp-tempco", run_tempco,

@@ -3,6 +3,9 @@
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <stdexcept>
 #include <fstream>
 #include <sstream>
 
@@ -40,8 +43,17 @@ void ramp_waves(double tau, double vth_level, std::vector<double>& t, std::vecto
     }
 }
 
+const std::string& temp_folder() {
+    static const std::string folder = [] {
+        std::string pattern = (std::filesystem::temp_directory_path() / "hammock_ramp_XXXXXX").string();
+        if (!mkdtemp(pattern.data())) throw std::runtime_error("no temporary folder");
+        return pattern;
+    }();
+    return folder;
+}
+
 std::string write_temp(const std::string& name, const std::string& text) {
-    std::string path = "/tmp/hammock_test_ramp_" + name;
+    std::string path = temp_folder() + "/" + name;
     std::ofstream(path) << text;
     return path;
 }
@@ -212,6 +224,38 @@ TEST(tempco_refuses_a_missing_reference) {
     CHECK_THROWS(tempco_report({}, 27, 1.8, 0.2));
 }
 
+TEST(pair_gives_the_flip_difference_in_either_order) {
+    // first flips between 10.000 and 10.002 ns, second between 10.006 and 10.008 ns
+    auto trials = write_temp("pair.txt", "# period first second\n"
+                                         "10.000e-9 0 0\n10.002e-9 1 0\n10.006e-9 1 0\n"
+                                         "10.008e-9 1 1\n10.020e-9 1 1\n9.9e-9 0 0\n");
+    std::ostringstream out;
+    commands()["ramp-pair"].run({"ab", trials}, out);
+    CHECK(out.str().find("ab_first = 1.0001e-08") != std::string::npos);
+    CHECK(out.str().find("ab_second = 1.0007e-08") != std::string::npos);
+    CHECK(out.str().find("ab_ps = 6\n") != std::string::npos);
+    CHECK(out.str().find("ab_width_ps = 2\n") != std::string::npos);
+    auto swapped = write_temp("pair_swapped.txt", "10.000e-9 0 0\n10.002e-9 0 1\n10.006e-9 0 1\n"
+                                                  "10.008e-9 1 1\n10.020e-9 1 1\n");
+    std::ostringstream back;
+    commands()["ramp-pair"].run({"ab", swapped}, back);
+    CHECK(back.str().find("ab_first = 1.0007e-08") != std::string::npos);
+    CHECK(back.str().find("ab_ps = 6\n") != std::string::npos);
+}
+
+TEST(pair_fails_on_a_stuck_decision) {
+    std::ostringstream sink;
+    auto stuck = write_temp("pair_stuck.txt", "10.000e-9 0 1\n10.002e-9 1 1\n10.004e-9 1 1\n");
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", stuck}, sink));
+    auto stuck_low = write_temp("pair_stuck_low.txt", "10.000e-9 0 0\n10.002e-9 1 0\n");
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", stuck_low}, sink));
+    auto garbled = write_temp("pair_garbled.txt", "10.000e-9 0 0\n10.002e-9 1 up\n");
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", garbled}, sink));
+    auto short_row = write_temp("pair_short.txt", "10.000e-9 0\n10.002e-9 1\n");
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", short_row}, sink));
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", "/nonexistent/pair.txt"}, sink));
+}
+
 TEST(ramp_commands_read_files_and_fail_on_garbage) {
     auto good = write_temp("flip.txt", "# period up\n10.0e-9 0\n10.2e-9 1\n10.1e-9 1\n");
     std::ostringstream out;
@@ -225,7 +269,7 @@ TEST(ramp_commands_read_files_and_fail_on_garbage) {
     CHECK_THROWS(commands()["ramp-flip"].run({"x", "/nonexistent/flip.txt"}, sink));
     auto empty = write_temp("empty.txt", "# nothing\n");
     CHECK_THROWS(commands()["ramp-tempco"].run({empty, "27", "1.8", "0.2"}, sink));
-    CHECK_THROWS(commands()["ramp-trim"].run({"10e-9", "0.9", "/tmp/hammock_test_ramp_table",
+    CHECK_THROWS(commands()["ramp-trim"].run({"10e-9", "0.9", temp_folder() + "/table.txt",
                                               "/nonexistent/a.txt", "/nonexistent/b.txt"},
                                              sink));
     std::remove(good.c_str());
