@@ -150,8 +150,8 @@ XMnrbnb   rb     mb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 * channel charge goes back to the held ramp and, through S, to the next one. A
 * half-size dummy on each ramp was tried: it shifted the frequency by 3.5% but
 * left its drift over temperature as it was, so it was dropped.
-XMsa      S      ga     A      VSS  sky130_fd_pr__nfet_01v8 w=82    l=0.15 nf=8  ad=23.78  as=23.78  pd=168.6  ps=168.6  ; 25 ohm at 0.6 V
-XMsb      S      gb     B      VSS  sky130_fd_pr__nfet_01v8 w=82    l=0.15 nf=8  ad=23.78  as=23.78  pd=168.6  ps=168.6
+XMsa      S      ga     A      VSS  sky130_fd_pr__nfet_01v8 w=82    l=0.15 nf=8  ad=11.89  as=14.86  pd=84.32  ps=105.4  ; 25 ohm at 0.6 V
+XMsb      S      gb     B      VSS  sky130_fd_pr__nfet_01v8 w=82    l=0.15 nf=8  ad=11.89  as=14.86  pd=84.32  ps=105.4
 XMra      A      ra     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  ; 200 ohm, empties 2 pF in 2 ns
 XMrb      B      rb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -266,14 +266,14 @@ XMsel7pc  pg7    TRIM6  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      
 XMsel7na  pg7    TRIM4  sel7x  VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMsel7nb  sel7x  TRIM5  sel7y  VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMsel7nc  sel7y  TRIM6  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMt0      T0     pg0    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3  ; 55 ohm at VRAMP
-XMt1      T1     pg1    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
-XMt2      T2     pg2    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
-XMt3      T3     pg3    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
-XMt4      T4     pg4    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
-XMt5      T5     pg5    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
-XMt6      T6     pg6    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
-XMt7      T7     pg7    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=17.4   as=17.4   pd=122.3  ps=122.3
+XMt0      T0     pg0    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74  ; 55 ohm at VRAMP
+XMt1      T1     pg1    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
+XMt2      T2     pg2    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
+XMt3      T3     pg3    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
+XMt4      T4     pg4    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
+XMt5      T5     pg5    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
+XMt6      T6     pg6    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
+XMt7      T7     pg7    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
 
 * R0, tap 0 to S (tap and steering switches counted)
 XRr0h0    T0     r01    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
@@ -428,5 +428,25 @@ XMmai     A      mb     RIDL   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15      
 XMmbi     B      ma     RIDL   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 * VTH leaves through a copy of the mux switch, so both latch inputs see one impedance
 XMmth     vthi   VDD    VTH    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* 0.1 fF per um of metal 1 or 2 over the lengths of the planned floor plan;
+* RACT and VTH run side by side to the sampler, so they carry equal loads.
+Cwa       A      VSS    6f
+Cwb       B      VSS    6f
+Cws       S      VSS    4f
+Cwract    RACT   VSS    8f
+Cwvth     VTH    VSS    8f
+Cwridl    RIDL   VSS    8f
+Cwvlo     VLO    VSS    8f
+Cwvthi    vthi   VSS    3f
+Cwckn     ckn    VSS    6f
+Cwckp     ckp    VSS    6f
+Cwga      ga     VSS    3f
+Cwgb      gb     VSS    3f
+Cwpha     pha    VSS    2f
+Cwphb     phb    VSS    2f
 
 .ends ramp

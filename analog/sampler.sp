@@ -136,4 +136,15 @@ XMab6     aqb    aq     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 XMaop     ALIVE  aqb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMaon     ALIVE  aqb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* 0.1 fF per um of metal 1 or 2 over the lengths of the planned floor plan;
+* the latch outputs run equal lengths to their Schmitt stages.
+Cwckn     ckn    VSS    1f
+Cwckp     ckp    VSS    1f
+Cwclb     clb    VSS    4f
+Cwlup     lup    VSS    1f
+Cwldn     ldn    VSS    1f
+
 .ends sampler

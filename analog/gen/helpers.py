@@ -4,15 +4,25 @@
 import sys, json
 out = []
 def emit(s=""): out.append(s)
+def wire(name, node, length, note=""):
+    line = f"{name:<9} {node:<6} VSS    {length * 0.1:g}f"
+    if note: line += "  ; " + note
+    emit(line)
+
 def title(t):
     emit("* " + "-" * 76); emit("* " + t); emit("* " + "-" * 76)
 
+# Junction areas follow the kit's symbols: nf fingers of w/nf share nf + 1
+# strips of 0.29 um diffusion, the drain taking int((nf+1)/2) of them and the
+# source int((nf+2)/2), each strip with its own perimeter.
 def mos(name, d, g, s, b, kind, w, l=0.15, nf=1, note=""):
-    ad = 0.29 * w
-    pd = 2 * (w + 0.29 * nf)
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    ad, as_ = drains * finger * 0.29, sources * finger * 0.29
+    pd, ps = 2 * drains * (finger + 0.29), 2 * sources * (finger + 0.29)
     model = {'n': 'sky130_fd_pr__nfet_01v8', 'p': 'sky130_fd_pr__pfet_01v8'}[kind]
     nfs = f"nf={nf}" if nf > 1 else ""
-    line = f"{name:<9} {d:<6} {g:<6} {s:<6} {b:<4} {model:<23} w={w:<5g} l={l:<5g}{nfs:<5} ad={ad:<6.4g} as={ad:<6.4g} pd={pd:<6.4g} ps={pd:.4g}"
+    line = f"{name:<9} {d:<6} {g:<6} {s:<6} {b:<4} {model:<23} w={w:<5g} l={l:<5g}{nfs:<5} ad={ad:<6.4g} as={as_:<6.4g} pd={pd:<6.4g} ps={ps:.4g}"
     if note: line = line + "  ; " + note
     emit(line)
 

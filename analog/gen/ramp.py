@@ -206,12 +206,20 @@ emit("* RACT follows the ramp released last and swaps on CKR falling. The NOR pa
 emit("* breaks before it makes, so the held ramp never shares charge with the new one.")
 nor2("nma", "pfb", "mb", "ma", 0.42, 0.84)
 nor2("nmb", "pfa", "ma", "mb", 0.42, 0.84)
-mos("XMmar", "A", "ma", "RACT", "VSS", 'n', 1, note="2 kohm, 20 ps into the latch input")
-mos("XMmbr", "B", "mb", "RACT", "VSS", 'n', 1)
+wm, fm = P['wmux'], P['nfmux']
+mos("XMmar", "A", "ma", "RACT", "VSS", 'n', wm, nf=fm, note=P['mux_note'])
+mos("XMmbr", "B", "mb", "RACT", "VSS", 'n', wm, nf=fm)
 mos("XMmai", "A", "mb", "RIDL", "VSS", 'n', 1)
 mos("XMmbi", "B", "ma", "RIDL", "VSS", 'n', 1)
 emit("* VTH leaves through a copy of the mux switch, so both latch inputs see one impedance")
-mos("XMmth", "vthi", "VDD", "VTH", "VSS", 'n', 1)
+mos("XMmth", "vthi", "VDD", "VTH", "VSS", 'n', wm, nf=fm)
+emit("")
+
+title("Wire loads")
+emit("* 0.1 fF per um of metal 1 or 2 over the lengths of the planned floor plan;")
+emit("* RACT and VTH run side by side to the sampler, so they carry equal loads.")
+for node, length in P['wires']:
+    wire(f"Cw{node.lower()}", node, length)
 emit("")
 emit(".ends ramp")
 open(sys.argv[2], 'w').write("\n".join(out) + "\n")
