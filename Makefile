@@ -44,8 +44,9 @@ $(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) meas/src/hmeas.cpp $(HE
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DHAMMOCK_UNIT_TEST -o $@ $(TEST_SOURCES) $(MEAS_SOURCES)
 
-unit: $(BUILD)/bin/unit_tests
+unit: $(BUILD)/bin/unit_tests tools
 	$(BUILD)/bin/unit_tests
+	bash tests/bench/errexit.sh
 
 # What CI runs
 test: tools unit

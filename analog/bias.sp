@@ -31,7 +31,7 @@ XMenn  enb  EN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as
 * ----------------------------------------------------------------------------
 * 4:1 NMOS pair over 9.3 kOhm for 10 uA, long L against supply error
 XMn1   ng   ng   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMn2   pg   ng   ns   VSS  sky130_fd_pr__nfet_01v8     w=16   l=2    nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMn2   pg   ng   ns   VSS  sky130_fd_pr__nfet_01v8     w=16   l=2    nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMp3   pg   pg   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMp4   ng   pg   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XRgm   ns   VSS  VSS       sky130_fd_pr__res_high_po   w=1.41 l=39
@@ -60,7 +60,7 @@ XMcn   VCN  VCN  cns  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as
 XRcn   cns  VSS  VSS       sky130_fd_pr__res_high_po   w=0.69 l=40
 
 XMn8   VCP  ng   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMcp   VCP  VCP  cps  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XMcp   VCP  VCP  cps  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 XRcp   VDD  cps  VSS       sky130_fd_pr__res_high_po   w=0.69 l=30
 
 * ----------------------------------------------------------------------------
@@ -79,9 +79,9 @@ XMbn   rn2  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as
 XMn6   vn6  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMr6   vk6  EN   vn6  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMk6   VBP  VCN  vk6  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMkp   rp1  VCP  VBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XMkp   rp1  VCP  VBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 XMrp   rp2  enb  rp1  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMbp   rp2  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMbp   rp2  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

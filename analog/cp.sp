@@ -62,17 +62,17 @@ XMhnd  gnh   hib   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 
 * the HI slice is a copy, so the gain step is 2x by construction. Between
 * decisions the current flows through the dump path, whose switch and
 * cascode match the output path, so xp stays where the output path needs it.
-XMps1  xp1   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 m=2 ; VBP unit
+XMps1  xp1   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=2 ; VBP unit
 XMso1  yo1   supo  xp1   VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2 ; 10 mV drop, copied in bias
 XMsd1  yd1   supd  xp1   VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
-XMco1  OUT   VCP   yo1   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 m=2 ; VCP unit, L 1 for output resistance
-XMcd1  VSS   VCP   yd1   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 m=2
+XMco1  OUT   VCP   yo1   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=2 ; VCP unit, L 1 for output resistance
+XMcd1  VSS   VCP   yd1   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=2
 
-XMps2  xp2   gph   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 m=2
+XMps2  xp2   gph   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=2
 XMso2  yo2   supo  xp2   VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
 XMsd2  yd2   supd  xp2   VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
-XMco2  OUT   VCP   yo2   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 m=2
-XMcd2  VSS   VCP   yd2   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 m=2
+XMco2  OUT   VCP   yo2   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=2
+XMcd2  VSS   VCP   yd2   VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 m=2
 
 * ----------------------------------------------------------------------------
 * Sink slices

@@ -22,7 +22,7 @@ XMpin  preb   PRE    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.
 * Both legs carry a switch, so the divider draws nothing while PRE is low.
 * The two switches are sized for equal on-resistance (about 450 Ohm at tt),
 * which keeps vmid within 20 mV of VDD / 2 at every corner.
-XMtop  dtop   preb   VDD    VDD  sky130_fd_pr__pfet_01v8     w=16   l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMtop  dtop   preb   VDD    VDD  sky130_fd_pr__pfet_01v8     w=16   l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XRtop  dtop   vmid   VSS         sky130_fd_pr__res_high_po   w=1    l=9                 ; 3.3 kOhm
 XRbot  vmid   dbot   VSS         sky130_fd_pr__res_high_po   w=1    l=9
 XMbot  dbot   PRE    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# div.sh : divider chain range, input capacitance and supply current
+# div.sh : divider chain count over the bank range
 # ----------------------------------------------------------------------------
 
 source bench/lib.sh
@@ -8,8 +8,11 @@ source bench/lib.sh
 VDD=${SIGNOFF_VDD:?run this bench through signoff}
 F0=3.2e9
 
-# Input frequencies around the bank range (2.9 to 3.5 GHz) and far beyond it
-FREQUENCIES=(0.002e9 0.005e9 0.01e9 0.02e9 0.05e9 0.1e9 0.2e9 0.5e9 1e9 2e9 2.9e9 3.2e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9)
+# The bank range in 100 MHz steps (band 0 reaches 3.72 GHz at ff_cold), then
+# two points beyond it for the headroom
+BANK=(2.9e9 3.0e9 3.1e9 3.2e9 3.3e9 3.4e9 3.5e9 3.6e9 3.7e9 3.8e9)
+BEYOND=(4.2e9 4.6e9)
+FREQUENCIES=("${BANK[@]}" "${BEYOND[@]}")
 
 wave_file() { echo "$SIGNOFF_DIR/div_$1.txt"; }
 
@@ -39,6 +42,10 @@ spice div bench/decks/div.sp ".include $CONTROL"
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+BANK_POINTS=()
+for f in "${BANK[@]}"; do BANK_POINTS+=("$f:$(wave_file "$f")"); done
+"$HMEAS" clock_miscount 32 "$VDD" "v(ck)" "v(ckr)" "${BANK_POINTS[@]}"
+
 POINTS=()
 for f in "${FREQUENCIES[@]}"; do POINTS+=("$f:$(wave_file "$f")"); done
 "$HMEAS" clock_range 32 "$VDD" "$F0" "v(ck)" "v(ckr)" "${POINTS[@]}"

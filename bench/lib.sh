@@ -5,6 +5,10 @@
 
 set -euo pipefail
 
+# bash drops errexit inside $( ... ) unless told otherwise, and a failed run
+# there would leave a stale wave file to be measured
+shopt -s inherit_errexit
+
 ROOT=$(pwd)
 HMEAS=$ROOT/build/bin/hmeas
 : "${SIGNOFF_DIR:?run this bench through signoff}"

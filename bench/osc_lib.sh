@@ -13,6 +13,9 @@ STOP=17n
 T_FROM=8e-9
 TABLE=$SIGNOFF_DIR/osc_bands.txt
 
+# Bank switch terminals, for the stress on the thin-oxide switches
+PLATES=$(for (( bit = 0; bit < 5; bit++ )); do printf 'v(xosc.a%d) v(xosc.n%d) v(b%d) ' "$bit" "$bit" "$bit"; done)
+
 # ----------------------------------------------------------------------------
 # Neighbour blocks, or bench stand-ins until they hold transistors
 # ----------------------------------------------------------------------------
@@ -46,7 +49,7 @@ write_control() {
             done
             echo "alter vctl dc = $vctrl"
             echo "tran $STEP $STOP $SETTLE"
-            echo "wrdata $(wave_file "$band" "$vctrl") v(oscp) v(lp) v(ln) i(vosc) i(vbuf)"
+            echo "wrdata $(wave_file "$band" "$vctrl") v(oscp) v(lp) v(ln) i(vosc) i(vbuf) $PLATES"
             echo "destroy all"
         done
         echo ".endc"

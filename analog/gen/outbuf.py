@@ -10,11 +10,11 @@ from netlist import Netlist, RULE, areas
 N = Netlist()
 def fet(kind, name, d, g, s, w, m=1):
     b = 'VSS' if kind == 'n' else 'VDD'
-    ad, pd = areas(w)
+    ad, as_, pd, ps = areas(w)
     model = 'sky130_fd_pr__%sfet_01v8' % kind
     mult = ('m=%d' % m) if m > 1 else ''
     N.lines.append('X%-5s %-5s %-5s %-4s %-4s %s  w=%-4g l=0.15  %-4s ad=%-6g as=%-6g pd=%-5g ps=%g' %
-                   (name, d, g, s, b, model, w, mult, ad, ad, pd, pd))
+                   (name, d, g, s, b, model, w, mult, ad, as_, pd, ps))
 
 R = N.raw
 R(RULE)

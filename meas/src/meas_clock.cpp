@@ -287,6 +287,37 @@ void run_range(const Arguments& args, std::ostream& out) {
     print_figure(out, "range_high_fail_ghz", high + 1 < points.size() ? points[high + 1].frequency * 1e-9 : 0.0);
 }
 
+// hmeas clock_miscount RATIO VDD IN OUT FREQ:FILE ...: the runs in which OUT
+// does not divide IN by RATIO, from the second OUT edge on; a run whose OUT
+// stops counts as a miscount
+void run_miscount(const Arguments& args, std::ostream& out) {
+    if (args.size() < 5) throw MeasureError("usage: hmeas clock_miscount RATIO VDD IN OUT FREQ:FILE ...");
+    double ratio = positive(args[0], "RATIO");
+    if (ratio != std::floor(ratio)) throw MeasureError("RATIO must be a whole number");
+    double vdd = positive(args[1], "VDD");
+    size_t miscounts = 0;
+    double lowest = 0.0, highest = 0.0;
+    for (size_t i = 4; i < args.size(); ++i) {
+        auto colon = args[i].find(':');
+        if (colon == std::string::npos) throw MeasureError("'" + args[i] + "' is not FREQ:FILE");
+        double frequency = positive(args[i].substr(0, colon), "FREQ");
+        auto table = read_table(args[i].substr(colon + 1));
+        const auto& t = table.time();
+        double begin = t.front() + 0.25 * (t.back() - t.front());
+        bool good = divides(t, table.column(args[2]), table.column(args[3]), vdd / 2.0, static_cast<int>(ratio),
+                            begin, t.back());
+        if (!good) {
+            ++miscounts;
+            std::cerr << "miscount at " << frequency * 1e-9 << " GHz\n";
+        }
+        lowest = i == 4 ? frequency : std::min(lowest, frequency);
+        highest = i == 4 ? frequency : std::max(highest, frequency);
+    }
+    print_figure(out, "miscount", static_cast<double>(miscounts));
+    print_figure(out, "sweep_low_ghz", lowest * 1e-9);
+    print_figure(out, "sweep_high_ghz", highest * 1e-9);
+}
+
 // hmeas clock_cin FILE COLUMN VDD FREQ BEGIN END: switched input capacitance in fF
 void run_cin(const Arguments& args, std::ostream& out) {
     if (args.size() != 6) throw MeasureError("usage: hmeas clock_cin FILE COLUMN VDD FREQ BEGIN END");
@@ -314,6 +345,7 @@ RegisterCommand duty_command("clock_duty", run_duty, "clock_duty FILE COLUMN VDD
 RegisterCommand setup_command("clock_setup", run_setup, "clock_setup FILE VDD BEGIN END CLOCK:NODE ...");
 RegisterCommand gated_command("clock_gated", run_gated, "clock_gated FILE OUT GATED VDD BEGIN END");
 RegisterCommand range_command("clock_range", run_range, "clock_range RATIO VDD F0 IN OUT FREQ:FILE ...");
+RegisterCommand miscount_command("clock_miscount", run_miscount, "clock_miscount RATIO VDD IN OUT FREQ:FILE ...");
 RegisterCommand cin_command("clock_cin", run_cin, "clock_cin FILE COLUMN VDD FREQ BEGIN END");
 RegisterCommand power_command("clock_power", run_power, "clock_power FILE VDD BEGIN END FIGURE COLUMN ...");
 

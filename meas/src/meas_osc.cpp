@@ -185,6 +185,28 @@ TuningFit tuning_fit(const BandTable& table, int band, double centre, double spa
     return fit;
 }
 
+SwitchStress switch_stress(const Table& table, int bits) {
+    if (bits < 1) throw MeasureError("no bank bits");
+    if (table.rows() < 2) throw MeasureError("trace too short for the switch stress");
+    SwitchStress stress;
+    for (int bit = 0; bit < bits; ++bit) {
+        std::string k = std::to_string(bit);
+        const auto& a = table.column("v(xosc.a" + k + ")");
+        const auto& n = table.column("v(xosc.n" + k + ")");
+        const auto& gate = table.column("v(b" + k + ")");
+        for (size_t i = 0; i < table.rows(); ++i) {
+            double terminals[] = {a[i], n[i], gate[i], 0.0};
+            for (int x = 0; x < 4; ++x)
+                for (int y = x + 1; y < 4; ++y) {
+                    double across = std::fabs(terminals[x] - terminals[y]);
+                    if (across > stress.worst) stress = {across, stress.plate_max, bit};
+                }
+            stress.plate_max = std::max({stress.plate_max, a[i], n[i]});
+        }
+    }
+    return stress;
+}
+
 double control_for(const BandTable& table, int band, double f) {
     auto found = table.find(band);
     if (found == table.end() || found->second.size() < 2) throw MeasureError("band has fewer than two points");
@@ -315,6 +337,28 @@ void run_fit(const Arguments& args, std::ostream& out) {
     out << text;
 }
 
+// hmeas osc_stress BITS FILE ...: the worst bank switch stress over the runs
+void run_stress(const Arguments& args, std::ostream& out) {
+    if (args.size() < 2) throw MeasureError("usage: hmeas osc_stress BITS FILE ...");
+    double bits = to_number(args[0]);
+    if (bits < 1 || bits != std::floor(bits)) throw MeasureError("BITS must be a whole number");
+    SwitchStress worst;
+    std::string where;
+    for (size_t i = 1; i < args.size(); ++i) {
+        auto stress = switch_stress(read_table(args[i]), static_cast<int>(bits));
+        if (i == 1 || stress.worst > worst.worst) {
+            where = args[i];
+            worst.worst = stress.worst;
+            worst.bit = stress.bit;
+        }
+        worst.plate_max = std::max(worst.plate_max, stress.plate_max);
+    }
+    std::cerr << "switch stress " << worst.worst << " V on bit " << worst.bit << " in " << where << "\n";
+    print_figure(out, "osc.switch_stress_v", worst.worst);
+    print_figure(out, "osc.plate_max_v", worst.plate_max);
+}
+
+RegisterCommand stress_command("osc_stress", run_stress, "osc_stress BITS FILE ...");
 RegisterCommand fit_command("osc_fit", run_fit, "osc_fit TABLE BAND");
 RegisterCommand nearest_command("osc_nearest", run_nearest, "osc_nearest TABLE VCTRL F");
 RegisterCommand control_command("osc_control", run_control, "osc_control TABLE BAND F");

@@ -86,6 +86,17 @@ std::vector<int> bands_holding(const std::vector<BandSpan>& spans, double f0);
 int nearest_band(const BandTable& table, double vctrl, double f);
 double control_for(const BandTable& table, int band, double f);
 
+// Largest voltage across any two terminals of the bank switches in one run.
+// Bit k's switch has its plates on v(xosc.aK) and v(xosc.nK), its gate on
+// v(bK) and its body on VSS (0 V).
+struct SwitchStress {
+    double worst = 0.0;       // largest difference of any two terminals
+    double plate_max = 0.0;   // highest plate voltage
+    int bit = -1;             // bit of the worst difference
+};
+
+SwitchStress switch_stress(const Table& table, int bits);
+
 // Quadratic f = f0 + k1 (v - centre) + k2 (v - centre)^2 through the band's
 // points at centre - span, centre and centre + span (the behavioural twin's law)
 struct TuningFit {

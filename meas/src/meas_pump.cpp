@@ -286,7 +286,6 @@ void run_pump(const Arguments& args, std::ostream& out) {
     const auto& high = nearest(results, true, nominal_vctrl);
     const auto& bottom = nearest(results, false, low_vctrl);
     const auto& top = nearest(results, false, high_vctrl);
-    double ratio = (high.run.up_current + high.run.dn_current) / (low.run.up_current + low.run.dn_current);
 
     print_figure(out, "vctrl_mv", spike * 1e3);
     print_figure(out, "vctrl_hi_mv", spike_high * 1e3);
@@ -297,7 +296,9 @@ void run_pump(const Arguments& args, std::ostream& out) {
     print_figure(out, "icp_dn_ua", low.run.dn_current * 1e6);
     print_figure(out, "icp_hi_up_ua", high.run.up_current * 1e6);
     print_figure(out, "icp_hi_dn_ua", high.run.dn_current * 1e6);
-    print_figure(out, "icp_hi_ratio", ratio);
+    // Each side on its own, so a step on one side cannot hide behind the other
+    print_figure(out, "icp_hi_up_ratio", high.run.up_current / low.run.up_current);
+    print_figure(out, "icp_hi_dn_ratio", high.run.dn_current / low.run.dn_current);
     print_figure(out, "icp_up_low_ua", bottom.run.up_current * 1e6);
     print_figure(out, "icp_dn_low_ua", bottom.run.dn_current * 1e6);
     print_figure(out, "icp_up_high_ua", top.run.up_current * 1e6);

@@ -3,10 +3,15 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <stdlib.h>
+
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -41,6 +46,38 @@ inline void fail(const std::string& what, const char* file, int line) {
     std::cerr << file << ":" << line << ": " << what << "\n";
     ++failures();
 }
+
+// Temporary folder of one test case, made by mkdtemp and removed with its files
+class Folder {
+public:
+    Folder() {
+        const char* base = std::getenv("TMPDIR");
+        std::string pattern = std::string(base && *base ? base : "/tmp") + "/hammock_test_XXXXXX";
+        std::vector<char> name(pattern.begin(), pattern.end());
+        name.push_back('\0');
+        if (!mkdtemp(name.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
+        root_ = name.data();
+    }
+    ~Folder() {
+        std::error_code ignored;
+        std::filesystem::remove_all(root_, ignored);
+    }
+    Folder(const Folder&) = delete;
+    Folder& operator=(const Folder&) = delete;
+
+    std::string path(const std::string& name) const { return root_ + "/" + name; }
+
+    std::string write(const std::string& name, const std::string& text) const {
+        std::string file = path(name);
+        std::ofstream out(file);
+        out << text;
+        if (!out) throw std::runtime_error("cannot write " + file);
+        return file;
+    }
+
+private:
+    std::string root_;
+};
 
 }  // namespace hammock::test
 

@@ -2,7 +2,6 @@
 // test_clock.cpp : clock high and low times, duty and setup margin
 // ----------------------------------------------------------------------------
 #include <cmath>
-#include <fstream>
 #include <sstream>
 
 #include "../src/command.hpp"
@@ -44,12 +43,6 @@ std::vector<std::pair<double, double>> clock(double first, double period, double
     std::vector<std::pair<double, double>> highs;
     for (int i = 0; i < count; ++i) highs.push_back({first + i * period, first + i * period + high});
     return highs;
-}
-
-std::string write(const std::string& name, const std::string& text) {
-    std::string path = "/tmp/hammock_test_clock_" + name + ".txt";
-    std::ofstream(path) << text;
-    return path;
 }
 
 std::string table_text(const Wave& wave, const std::string& column) {
@@ -214,6 +207,7 @@ TEST(switched_capacitance_of_a_known_charge) {
 }
 
 TEST(range_and_cin_commands) {
+    test::Folder folder;
     auto in = pulses(clock(0.5e-9, 1e-9, 0.5e-9, 40), 41e-9);
     auto good = pulses(clock(0.6e-9, 4e-9, 2e-9, 10), 41e-9);
     auto bad = pulses(clock(0.6e-9, 2e-9, 1e-9, 20), 41e-9);
@@ -223,7 +217,7 @@ TEST(range_and_cin_commands) {
         for (size_t k = 0; k < in.t.size(); ++k) text << in.t[k] << " " << in.v[k] << " " << output.v[k] << "\n";
         return text.str();
     };
-    auto ok = write("range_ok", table(good)), fail = write("range_fail", table(bad));
+    auto ok = folder.write("range_ok.txt", table(good)), fail = folder.write("range_fail.txt", table(bad));
     std::ostringstream out;
     // Labelled frequencies: 1 and 2 GHz divide, 3 GHz fails, 0.5 GHz fails
     commands().at("clock_range").run({"4", "1.8", "1e9", "v(ck)", "v(ckr)", "1e9:" + ok, "2e9:" + ok,
@@ -250,8 +244,9 @@ TEST(average_of_a_stepped_current) {
 }
 
 TEST(clock_commands_print_known_figures) {
+    test::Folder folder;
     auto wave = pulses(clock(1e-9, 2.5e-9, 1.2e-9, 8), 22e-9);
-    auto path = write("good", table_text(wave, "v(out)"));
+    auto path = folder.write("good.txt", table_text(wave, "v(out)"));
     std::ostringstream out;
     commands().at("clock_widths").run({path, "v(out)", "1.8", "0", "22e-9", "1.2"}, out);
     commands().at("clock_duty").run({path, "v(out)", "1.8", "0", "22e-9"}, out);
@@ -262,16 +257,17 @@ TEST(clock_commands_print_known_figures) {
     CHECK(text.find("period_ns = 2.5\n") != std::string::npos);
 
     std::ostringstream power;
-    auto supply = write("supply", "time i(vdd)\n0 -1e-3\n2e-9 -1e-3\n");
+    auto supply = folder.write("supply.txt", "time i(vdd)\n0 -1e-3\n2e-9 -1e-3\n");
     commands().at("clock_power").run({supply, "1.8", "0", "2e-9", "power_mw", "i(vdd)"}, power);
     CHECK(power.str() == "power_mw = 1.8\n");
 }
 
 TEST(clock_commands_refuse_missing_or_garbled_input) {
+    test::Folder folder;
     auto wave = pulses(clock(1e-9, 2.5e-9, 1.25e-9, 8), 22e-9);
-    auto path = write("refuse", table_text(wave, "v(out)"));
-    auto garbled = write("garbled", "time v(out)\n0 0\n1e-9 x\n");
-    auto flat = write("flat", "time v(out) v(clk)\n0 0 0\n1e-9 0 0\n2e-9 0 0\n");
+    auto path = folder.write("refuse.txt", table_text(wave, "v(out)"));
+    auto garbled = folder.write("garbled.txt", "time v(out)\n0 0\n1e-9 x\n");
+    auto flat = folder.write("flat.txt", "time v(out) v(clk)\n0 0 0\n1e-9 0 0\n2e-9 0 0\n");
     std::ostringstream out;
     auto& widths = commands().at("clock_widths");
     auto& setup = commands().at("clock_setup");

@@ -2,8 +2,6 @@
 // test_pump.cpp : pump charge, ripple and bias start
 // ----------------------------------------------------------------------------
 #include <cmath>
-#include <cstdio>
-#include <fstream>
 #include <map>
 #include <sstream>
 
@@ -67,20 +65,14 @@ std::vector<Decision> measured(const Staircase& s) {
     return decisions;
 }
 
-std::string write_file(const std::string& name, const std::string& text) {
-    std::string path = "/tmp/hammock_test_pump_" + name + ".txt";
-    std::ofstream(path) << text;
-    return path;
-}
-
 // A run as the ripple bench writes it, drawing 100 uA from 1.8 V
-std::string write_run(const std::string& name, const Staircase& s, double hi) {
+std::string write_run(const test::Folder& folder, const std::string& name, const Staircase& s, double hi) {
     std::ostringstream text;
     text << "time v(up) v(dn) v(vctrl) i(vsense) v(hi) i(vana) v(ana)\n";
     for (size_t i = 0; i < s.t.size(); ++i)
         text << s.t[i] << " " << s.up[i] << " " << s.dn[i] << " " << s.vctrl[i] << " " << s.current[i]
              << " " << hi << " -100e-6 1.8\n";
-    return write_file(name, text.str());
+    return folder.write(name + ".txt", text.str());
 }
 
 std::map<std::string, double> figures(const std::string& printed) {
@@ -233,12 +225,13 @@ TEST(pump_start_time_of_known_settling) {
 }
 
 TEST(pump_command_figures_of_runs) {
+    test::Folder folder;
     std::vector<bool> pattern{true, false, true, false, true, false};
     std::vector<std::string> files{
-        write_run("bottom", staircase(pattern, 21e-6, 19e-6, 2e-3, 1e-3, 1e-3, 0.3), 0.0),
-        write_run("middle", staircase(pattern, 20e-6, 19e-6, 2e-3, 1e-3, 1.2e-3), 0.0),
-        write_run("top", staircase(pattern, 18e-6, 19.5e-6, 2e-3, 1e-3, 1e-3, 1.5), 0.0),
-        write_run("high", staircase(pattern, 40e-6, 38e-6, 4e-3, 2e-3, 2.4e-3), vdd)};
+        write_run(folder, "bottom", staircase(pattern, 21e-6, 19e-6, 2e-3, 1e-3, 1e-3, 0.3), 0.0),
+        write_run(folder, "middle", staircase(pattern, 20e-6, 19e-6, 2e-3, 1e-3, 1.2e-3), 0.0),
+        write_run(folder, "top", staircase(pattern, 18e-6, 19.5e-6, 2e-3, 1e-3, 1e-3, 1.5), 0.0),
+        write_run(folder, "high", staircase(pattern, 40e-6, 38e-6, 4e-3, 2e-3, 2.4e-3), vdd)};
 
     // Same figures whichever order the runs come in
     for (bool reversed : {false, true}) {
@@ -248,11 +241,12 @@ TEST(pump_command_figures_of_runs) {
         std::ostringstream out;
         commands().at("pump").run(args, out);
         auto found = figures(out.str());
-        CHECK(found.size() == 18);
+        CHECK(found.size() == 19);
         CHECK_NEAR(found["icp_up_ua"], 20.0, 1e-3);
         CHECK_NEAR(found["icp_dn_ua"], 19.0, 1e-3);
         CHECK_NEAR(found["icp_hi_up_ua"], 40.0, 1e-3);
-        CHECK_NEAR(found["icp_hi_ratio"], 2.0, 1e-4);
+        CHECK_NEAR(found["icp_hi_up_ratio"], 2.0, 1e-4);
+        CHECK_NEAR(found["icp_hi_dn_ratio"], 2.0, 1e-4);
         CHECK_NEAR(found["icp_up_low_ua"], 21.0, 1e-3);
         CHECK_NEAR(found["icp_up_high_ua"], 18.0, 1e-3);
         CHECK_NEAR(found["icp_dn_high_ua"], 19.5, 1e-3);
@@ -270,10 +264,36 @@ TEST(pump_command_figures_of_runs) {
     std::ostringstream out;
     CHECK_THROWS(commands().at("pump").run({"0.9", "44e-12", files[1], files[3]}, out));
     CHECK_THROWS(commands().at("pump").run({"0.9", "44e-12", files[0], files[1], files[2]}, out));
-    for (const auto& file : files) std::remove(file.c_str());
+}
+
+TEST(gain_step_is_judged_on_each_side) {
+    // HI keeps UP at 20 uA and triples DN to 60 uA: the sum doubles, the sides do not
+    test::Folder folder;
+    std::vector<bool> pattern{true, false, true, false, true, false};
+    std::vector<std::string> args{
+        "0.9", "44e-12",
+        write_run(folder, "bottom", staircase(pattern, 20e-6, 20e-6, 2e-3, 1e-3, 1e-3, 0.3), 0.0),
+        write_run(folder, "middle", staircase(pattern, 20e-6, 20e-6, 2e-3, 1e-3, 1e-3), 0.0),
+        write_run(folder, "top", staircase(pattern, 20e-6, 20e-6, 2e-3, 1e-3, 1e-3, 1.5), 0.0),
+        write_run(folder, "high", staircase(pattern, 20e-6, 60e-6, 4e-3, 2e-3, 2e-3), vdd)};
+    std::ostringstream out;
+    commands().at("pump").run(args, out);
+    auto found = figures(out.str());
+    CHECK_NEAR(found["icp_hi_up_ratio"], 1.0, 1e-4);
+    CHECK_NEAR(found["icp_hi_dn_ratio"], 3.0, 1e-4);
+    CHECK(found.count("icp_hi_ratio") == 0);
+
+    // The same step on the UP side alone shows on that side
+    args[5] = write_run(folder, "high_up", staircase(pattern, 80e-6, 20e-6, 4e-3, 2e-3, 2e-3), vdd);
+    std::ostringstream swapped;
+    commands().at("pump").run(args, swapped);
+    found = figures(swapped.str());
+    CHECK_NEAR(found["icp_hi_up_ratio"], 4.0, 1e-4);
+    CHECK_NEAR(found["icp_hi_dn_ratio"], 1.0, 1e-4);
 }
 
 TEST(pump_hold_and_preset_known) {
+    test::Folder folder;
     std::ostringstream hold_text, preset_text;
     hold_text << "time v(vctrl)\n";
     preset_text << "time v(pre) v(vctrl) v(lvdd)\n";
@@ -283,8 +303,8 @@ TEST(pump_hold_and_preset_known) {
         double level = x < 10e-9 ? 0.3 : 0.9 - 0.6 * std::exp(-(x - 10e-9) / 100e-9);
         preset_text << x << " " << (x < 10e-9 ? 0.0 : vdd) << " " << level << " " << vdd << "\n";
     }
-    auto hold = write_file("hold", hold_text.str());
-    auto preset = write_file("preset", preset_text.str());
+    auto hold = folder.write("hold.txt", hold_text.str());
+    auto preset = folder.write("preset.txt", preset_text.str());
     std::ostringstream out;
     commands().at("pump_hold").run({hold, "44e-12", "0.5e-6", "1.5e-6"}, out);
     commands().at("pump_preset").run({preset, "0.9"}, out);
@@ -292,11 +312,10 @@ TEST(pump_hold_and_preset_known) {
     CHECK_NEAR(found["leak_na"], 44.0, 1e-6);                            // 1 mV/us on 44 pF
     CHECK_NEAR(found["preset_ns"], 100.0 * std::log(0.6 / 0.0018), 1.0);
     CHECK_NEAR(found["preset_error_mv"], 0.0, 1e-3);
-    std::remove(hold.c_str());
-    std::remove(preset.c_str());
 }
 
 TEST(pump_commands_refuse_missing_and_garbled_input) {
+    test::Folder folder;
     std::ostringstream out;
     auto& pump = commands().at("pump");
     auto& hold = commands().at("pump_hold");
@@ -306,14 +325,12 @@ TEST(pump_commands_refuse_missing_and_garbled_input) {
     CHECK_THROWS(pump.run({"0.9", "44e-12"}, out));
     CHECK_THROWS(pump.run({"0.9", "-1", "/nonexistent/ripple.txt"}, out));
 
-    auto no_current = write_file("no_current", "time v(up) v(dn) v(vctrl)\n0 0 0 0.9\n1e-9 0 0 0.9\n");
+    auto no_current = folder.write("no_current.txt", "time v(up) v(dn) v(vctrl)\n0 0 0 0.9\n1e-9 0 0 0.9\n");
     CHECK_THROWS(pump.run({"0.9", "44e-12", no_current}, out));
-    auto garbled = write_file("garbled", "time v(en) v(vbn)\n0 0 0\n1e-9 1.8 0.x\n");
+    auto garbled = folder.write("garbled.txt", "time v(en) v(vbn)\n0 0 0\n1e-9 1.8 0.x\n");
     CHECK_THROWS(start.run({garbled, "0.9", "0.3"}, out));
     CHECK_THROWS(hold.run({garbled, "44e-12", "0", "1e-9"}, out));
     CHECK_THROWS(preset.run({garbled, "0.9"}, out));
     CHECK_THROWS(hold.run({no_current, "44e-12", "0", "1e-9"}, out));     // two samples
     CHECK(out.str().empty());
-    std::remove(no_current.c_str());
-    std::remove(garbled.c_str());
 }

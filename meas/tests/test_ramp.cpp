@@ -2,8 +2,6 @@
 // test_ramp.cpp : ramp crossings, trim law, flip search and tempco
 // ----------------------------------------------------------------------------
 #include <cmath>
-#include <cstdio>
-#include <fstream>
 #include <sstream>
 
 #include "../src/command.hpp"
@@ -38,12 +36,6 @@ void ramp_waves(double tau, double vth_level, std::vector<double>& t, std::vecto
         ract.push_back(x < 6e-9 ? vth_level + 0.05 : fresh);
         vth.push_back(vth_level);
     }
-}
-
-std::string write_temp(const std::string& name, const std::string& text) {
-    std::string path = "/tmp/hammock_test_ramp_" + name;
-    std::ofstream(path) << text;
-    return path;
 }
 
 }  // namespace
@@ -213,23 +205,20 @@ TEST(tempco_refuses_a_missing_reference) {
 }
 
 TEST(ramp_commands_read_files_and_fail_on_garbage) {
-    auto good = write_temp("flip.txt", "# period up\n10.0e-9 0\n10.2e-9 1\n10.1e-9 1\n");
+    test::Folder folder;
+    auto good = folder.write("flip.txt", "# period up\n10.0e-9 0\n10.2e-9 1\n10.1e-9 1\n");
     std::ostringstream out;
     commands()["ramp-flip"].run({"tempco.flip", good}, out);
     CHECK(out.str().find("flip = 1.005e-08") != std::string::npos);
-    auto garbled = write_temp("garbled.txt", "10.0e-9 0\n10.2e-9 yes\n");
+    auto garbled = folder.write("garbled.txt", "10.0e-9 0\n10.2e-9 yes\n");
     std::ostringstream sink;
     CHECK_THROWS(commands()["ramp-flip"].run({"x", garbled}, sink));
-    auto short_row = write_temp("short.txt", "10.0e-9\n");
+    auto short_row = folder.write("short.txt", "10.0e-9\n");
     CHECK_THROWS(commands()["ramp-flip"].run({"x", short_row}, sink));
     CHECK_THROWS(commands()["ramp-flip"].run({"x", "/nonexistent/flip.txt"}, sink));
-    auto empty = write_temp("empty.txt", "# nothing\n");
+    auto empty = folder.write("empty.txt", "# nothing\n");
     CHECK_THROWS(commands()["ramp-tempco"].run({empty, "27", "1.8", "0.2"}, sink));
-    CHECK_THROWS(commands()["ramp-trim"].run({"10e-9", "0.9", "/tmp/hammock_test_ramp_table",
+    CHECK_THROWS(commands()["ramp-trim"].run({"10e-9", "0.9", folder.path("table.txt"),
                                               "/nonexistent/a.txt", "/nonexistent/b.txt"},
                                              sink));
-    std::remove(good.c_str());
-    std::remove(garbled.c_str());
-    std::remove(short_row.c_str());
-    std::remove(empty.c_str());
 }
