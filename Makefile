@@ -11,13 +11,24 @@ MEAS_SOURCES := $(filter-out meas/src/hmeas.cpp,$(wildcard meas/src/*.cpp))
 TEST_SOURCES := $(wildcard meas/tests/*.cpp)
 HEADERS      := $(wildcard meas/src/*.hpp meas/tests/*.hpp)
 
-.PHONY: all loop plot-lock netlists tools unit model model-unit logic-bench model-cases test clean
+.PHONY: all loop loop-long plot-lock netlists tools unit model model-unit logic-bench model-cases bench-tests test clean
 
 # Main job: the closed loop at typical
 all: loop
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
+
+# Long loop run, outside CI: a copy of the project with its own loop settings
+LONG_RUN := $(BUILD)/loop-long
+CORNER   ?= tt
+loop-long: tools
+	rm -rf $(LONG_RUN) && mkdir -p $(LONG_RUN)/build
+	cp -r analog bench signoff $(LONG_RUN)/
+	ln -s $(abspath $(BUILD)/bin) $(LONG_RUN)/build/bin
+	sed -i -e 's/^settle_periods=[0-9]*/settle_periods=400/' \
+	  -e 's/^transistor_periods=[0-9]*/transistor_periods=60/' $(LONG_RUN)/bench/loop_settings.sh
+	cd $(LONG_RUN) && signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Lock transient plot from the last `make loop` run (needs gnuplot)
 LOOP_RUN := $(BUILD)/signoff/hammock.sim.loop/spec/loop/tt
@@ -44,18 +55,19 @@ $(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) meas/src/hmeas.cpp $(HE
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DHAMMOCK_UNIT_TEST -o $@ $(TEST_SOURCES) $(MEAS_SOURCES)
 
-unit: $(BUILD)/bin/unit_tests
+unit: $(BUILD)/bin/unit_tests tools
 	$(BUILD)/bin/unit_tests
+	bash tests/bench/errexit.sh
 
 # ----------------------------------------------------------------------------
 # Loop model around the Verilated logic
 # ----------------------------------------------------------------------------
 VERILATOR      ?= verilator
-VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)
+VERILATOR_INC  := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)/include
 VERILATED      := $(BUILD)/verilated
 VERILATED_LIBS := $(VERILATED)/Vhammock_ctrl__ALL.a $(VERILATED)/libverilated.a
-MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
-                  -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_FLAGS    := $(CXXFLAGS) -Imodel/src -isystem $(VERILATED) -isystem $(VERILATOR_INC) \
+                  -isystem $(VERILATOR_INC)/vltstd
 MODEL_SOURCES  := $(wildcard model/src/*.cpp)
 MODEL_LIBRARY  := $(filter-out model/src/hammock_model.cpp,$(MODEL_SOURCES))
 MODEL_HEADERS  := $(wildcard model/src/*.hpp)
@@ -73,9 +85,11 @@ $(BUILD)/bin/hammock_model: $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -o $@ $(MODEL_SOURCES) $(VERILATED_LIBS) -pthread
 
-$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS)
+$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(MODEL_LIBRARY) $(MODEL_HEADERS) $(TEST_HEADERS) $(VERILATED_LIBS) \
+                          $(BUILD)/bin/hammock_model
 	@mkdir -p $(@D)
-	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' -o $@ \
+	$(CXX) $(MODEL_FLAGS) -Imeas/tests -DHAMMOCK_CASES='"$(CURDIR)/tests/cases"' \
+	  -DHAMMOCK_MODEL='"$(CURDIR)/$(BUILD)/bin/hammock_model"' -o $@ \
 	  $(MODEL_TESTS) $(MODEL_LIBRARY) $(VERILATED_LIBS) -pthread
 
 model-unit: $(BUILD)/bin/model_tests
@@ -93,8 +107,12 @@ $(BUILD)/bin/logic_bench: model/bench/logic_bench.cpp $(MODEL_LIBRARY) $(MODEL_H
 model-cases:
 	python3 tests/cases/model_params.py tests/cases
 
+# A failing deck must stop the loop bench
+bench-tests: tools
+	bash tests/loop_failed_run.sh
+
 # What CI runs
-test: tools unit model-unit
+test: tools unit model-unit bench-tests
 	signoff run $(CONFIG)
 
 clean:
