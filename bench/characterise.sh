@@ -35,15 +35,15 @@ code_bits() {
     for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
 }
 
-# crossings RUN CODE: crossing time of one trim code, as the ramp bench runs it
-crossings() {
+# ramp_crossings RUN CODE: crossing time of one trim code, as the ramp bench runs it
+ramp_crossings() {
     spice "$1" bench/decks/ramp_trim.sp ".csparam code_first = $2" ".csparam code_last = $2" \
         ".csparam msb_pairs = 0" ".csparam vdd_value = $SIGNOFF_VDD"
 }
 
-# flip_search RUN CODE JUDGE LOW HIGH: flip period of the ramp judged at edge
+# ramp_flip_search RUN CODE JUDGE LOW HIGH: flip period of the ramp judged at edge
 # JUDGE to 1 ps, printed with the PH level seen at that edge
-flip_search() {
+ramp_flip_search() {
     local run=$1 code=$2 judge=$3 low=$4 high=$5
     local -a bits
     mapfile -t bits < <(code_bits "$code")
@@ -63,11 +63,11 @@ flip_search() {
     echo "$flip $phase"
 }
 
-# flip_either RUN CODE JUDGE GUESS: a bracket of 1% about the guess, then 8%
-flip_either() {
+# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 1% about the guess, then 8%
+ramp_flip_either() {
     local run=$1 code=$2 judge=$3 guess=$4
-    flip_search "$run" "$code" "$judge" "$(calc "$guess * 0.99")" "$(calc "$guess * 1.01")" 2> /dev/null ||
-        flip_search "${run}_wide" "$code" "$judge" "$(calc "$guess * 0.92")" "$(calc "$guess * 1.08")"
+    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess * 0.99")" "$(calc "$guess * 1.01")" 2> /dev/null ||
+        ramp_flip_search "${run}_wide" "$code" "$judge" "$(calc "$guess * 0.92")" "$(calc "$guess * 1.08")"
 }
 
 # ----------------------------------------------------------------------------
@@ -78,9 +78,9 @@ flip_either() {
 # takes for every code. Ramp A is judged at edge 3 and ramp B at edge 4.
 characterise_ramp() {
     local status=0 pids=() pid
-    crossings model_ramp_0 0 &
+    ramp_crossings model_ramp_0 0 &
     pids+=($!)
-    crossings model_ramp_127 127 &
+    ramp_crossings model_ramp_127 127 &
     pids+=($!)
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
     [ $status -eq 0 ] || { echo "characterise: ramp crossings failed" >&2; return 1; }
@@ -90,7 +90,7 @@ characterise_ramp() {
     local code
     code=$(value code <("$HMEAS" ramp-pick "$RAMP_TABLE" "$LOCK_PERIOD" -0.8e-9)) || return 1
     if [ "$code" -ne 0 ] && [ "$code" -ne 127 ]; then
-        crossings "model_ramp_$code" "$code" || return 1
+        ramp_crossings "model_ramp_$code" "$code" || return 1
         "$HMEAS" model-crossings "$HALF_VDD" "$RAMP_TABLE" \
             "$SIGNOFF_DIR"/ramp_code_{0,127}.txt "$SIGNOFF_DIR/ramp_code_$code.txt" > /dev/null
     fi
@@ -102,9 +102,9 @@ characterise_ramp() {
     # Flips of both ramps
     local guess a_file=$SIGNOFF_DIR/model_flip_a.txt b_file=$SIGNOFF_DIR/model_flip_b.txt
     guess=$(calc "$crossing + 0.8e-9")
-    flip_either model_flip_a "$code" 3 "$guess" > "$a_file" &
+    ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" &
     pids=($!)
-    flip_either model_flip_b "$code" 4 "$guess" > "$b_file" &
+    ramp_flip_either model_flip_b "$code" 4 "$guess" > "$b_file" &
     pids+=($!)
     status=0
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
@@ -188,7 +188,11 @@ characterise_pump() {
 # ----------------------------------------------------------------------------
 # Every band at VCTRL 0.3, 0.9 and 1.5 V, and the bands that hold 3.2 GHz in
 # 0.2 V steps, so that the model finds the peak local gain there.
+# The runs are shorter than the osc bench's, which waits for the amplitude.
+# At tt the frequency comes out within 0.02% of the long run's, the same in
+# every point, so the gain is unchanged.
 characterise_osc() {
+    local STOP=11n SETTLE=4n T_FROM=4e-9
     rm -f "$SIGNOFF_DIR/osc_rows.txt"
     local band points=()
     for ((band = 0; band < BANDS; band++)); do points+=("$band:0.3" "$band:0.9" "$band:1.5"); done
@@ -217,8 +221,17 @@ characterise_start() {
     local cells=$SIGNOFF_DIR/model_start_cells.spice
     cp "$SIGNOFF_NETLIST" "$cells"
     echo ".include $ROOT/analog/hammock.sp" >> "$cells"
+    iverilog -g2012 -o "$SIGNOFF_DIR/hammock_cosim.vvp" bench/logic/cosim_top.sv rtl/hammock_ctrl.sv \
+        > "$SIGNOFF_DIR/hammock_cosim.log" 2>&1 || { echo "characterise: iverilog failed" >&2; return 1; }
     SIGNOFF_NETLIST=$cells spice coldstart bench/decks/coldstart.sp ".csparam t_stop = 300n" || return 1
-    "$HMEAS" start "$SIGNOFF_DIR/coldstart_wave.txt" "$SIGNOFF_VDD" 20e-9 > "$SIGNOFF_DIR/model_start.meas"
+
+    # ngspice carries on when d_cosim finds no logic, with the pins left open
+    if grep -q 'Unable to open\|mismatched XSPICE/co-simulator' "$SIGNOFF_DIR/coldstart.log"; then
+        echo "characterise: the logic did not load in the cold-start run" >&2
+        return 1
+    fi
+    "$HMEAS" start "$SIGNOFF_DIR/coldstart_wave.txt" "$SIGNOFF_VDD" 20e-9 "$LOCK_PERIOD" \
+        > "$SIGNOFF_DIR/model_start.meas" || return 1
     [ "$(value started "$SIGNOFF_DIR/model_start.meas")" = 1 ] || { echo "characterise: CKR never started" >&2; return 1; }
     record start_us "$(value start_us "$SIGNOFF_DIR/model_start.meas")"
 }

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. model.rst : block characterisation for the loop model
+.. characterisation.rst : block figures for the loop model
 .. ----------------------------------------------------------------------------
 
 =========================================
