@@ -65,17 +65,23 @@ StepResponse step_response(const Params& params, const StepSetup& setup) {
     return response;
 }
 
+// A response already past its 1 - 1/e point in the first period, or past its
+// final value by half the step where it first crosses that point, comes from a
+// pole 1 - g at or below zero. Its gain is taken as one, which puts the
+// bandwidth at the Nyquist frequency, because no finer figure can be fitted.
 double fitted_gain(const StepResponse& response) {
     double span = response.after - response.before;
     if (!(std::fabs(span) > 0.0) || response.mean_freq.size() < 2)
         throw ParamsError("the step moved the loop's frequency by nothing");
 
     const double target = 1.0 - std::exp(-1.0);
+    const double ringing = 1.5;
     double previous = 0.0;
     for (size_t n = 0; n < response.mean_freq.size(); ++n) {
         double settled = (response.mean_freq[n] - response.before) / span;
+        if (!std::isfinite(settled)) throw ParamsError("the step response holds a sample that is not a number");
         if (settled >= target) {
-            if (n == 0) throw ParamsError("the step response has no first sample below its 1 - 1/e point");
+            if (n == 0 || settled > ringing) return 1.0;
             double crossing = (n - 1) + (target - previous) / (settled - previous);
             return 1.0 - std::exp(-1.0 / crossing);
         }

@@ -63,6 +63,20 @@ TEST(fitted_gain_both_directions) {
     CHECK_NEAR(fitted_gain(synthetic(0.25, 3.2e9, 3.19e9, 200)), 0.25, 0.003);
 }
 
+// A pole at 1 - g = -0.6 rings about the final value from the first period,
+// and a response past its 1 - 1/e point before the first decision is one too
+TEST(fitted_gain_of_a_ringing_loop_is_one) {
+    CHECK_NEAR(fitted_gain(synthetic(1.6, 3.2e9, 3.2016e9, 200)), 1.0, 1e-12);
+    CHECK_NEAR(fitted_gain(synthetic(1.6, 3.2016e9, 3.2e9, 200)), 1.0, 1e-12);
+    StepResponse early = synthetic(0.1, 3.2e9, 3.2016e9, 200);
+    early.mean_freq[0] = 3.2012e9;
+    CHECK_NEAR(fitted_gain(early), 1.0, 1e-12);
+    CHECK_NEAR(discrete_bandwidth(fitted_gain(early), 10e-9) * 1e-6, 50.0, 1e-9);
+
+    // a gain just under one still fits from its first period
+    CHECK_NEAR(fitted_gain(synthetic(0.9, 3.2e9, 3.2016e9, 200)), 1.0 - std::exp(-0.9 / (1.0 - std::exp(-1.0))), 1e-9);
+}
+
 TEST(fitted_gain_rejects_bad_responses) {
     CHECK_THROWS(fitted_gain(synthetic(0.1, 3.2e9, 3.2e9, 200)));
     StepResponse never = synthetic(0.1, 3.2e9, 3.21e9, 200);
@@ -70,6 +84,9 @@ TEST(fitted_gain_rejects_bad_responses) {
     CHECK_THROWS(fitted_gain(never));
     StepResponse empty;
     CHECK_THROWS(fitted_gain(empty));
+    StepResponse garbled = synthetic(0.1, 3.2e9, 3.21e9, 200);
+    garbled.mean_freq[3] = std::nan("");
+    CHECK_THROWS(fitted_gain(garbled));
 }
 
 // ----------------------------------------------------------------------------
