@@ -192,7 +192,7 @@ characterise_pump() {
 # At tt the frequency comes out within 0.02% of the long run's, the same in
 # every point, so the gain is unchanged.
 characterise_osc() {
-    local STOP=11n SETTLE=4n T_FROM=4e-9
+    local STOP=12n SETTLE=4n T_FROM=4e-9
     rm -f "$SIGNOFF_DIR/osc_rows.txt"
     local band points=()
     for ((band = 0; band < BANDS; band++)); do points+=("$band:0.3" "$band:0.9" "$band:1.5"); done
