@@ -219,3 +219,29 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    At an sck period of 1 us a write frame lasts 17 us, and the logic bench counted that time into the lock
    after the TRIM write in FAIL (21.4 us against 20 us). The lock time now runs from the edge at which
    cal_fail clears (4.9 us).
+
+7.3 Bandwidth fit stopped on a ringing loop
+   With the loop filter's C1 a decade small, the linearised gain per period is 1.44 and the ensemble step
+   response swings about its final value from the first period. The fit of the 1 - 1/e point then threw,
+   and the whole model bench failed instead of printing a bandwidth. A response that passes that point in
+   its first period, or passes its final value by half the step where it crosses it, is now taken as a gain
+   of one, which gives the Nyquist frequency (56 MHz for band 0 at 1.2 V).
+
+8. Characterisation for the model
+=================================
+
+8.1 Cold start ran without its logic
+   The model bench ran coldstart.sp without compiling hammock_cosim.vvp into its own folder. d_cosim printed
+   "Unable to open input file" and the run went on with the logic's pins open, and the error filter of
+   bench/lib.sh does not match that line, so the run passed. The bench now compiles the logic first and
+   fails when the log shows that d_cosim loaded nothing.
+
+8.2 Oscillator runs too short for the lowest band
+   Runs of 11 ns with 4 ns of start-up gave 20 OSCP edges at band 31 and 0.3 V, one short of what
+   hmeas osc_wave needs. The runs are now 12 ns long, and their frequencies lie within 0.02% of the osc
+   bench's 17 ns runs at tt.
+
+8.3 Flip search named like the loop bench's
+   bench/flip.sh and the first characterisation script both defined flip_search with different arguments,
+   so a bench that sources both would call the wrong one. The characterisation's helpers are now named
+   ramp_crossings, ramp_flip_search and ramp_flip_either.

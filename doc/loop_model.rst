@@ -143,7 +143,9 @@ in any band are errors. The keys are given in the following table.
        steepest segment (kvco_peak_mhz_per_v, bandwidth_vctrl_v). The reference steps by half the window,
        up and down in turn, and the mean frequency of 1000 seeded runs gives the per-cycle gain g from its
        1 - 1/e point. The figure is the -3 dB frequency of g / (z - (1 - g)) at the reference period, the
-       larger of the two steps.
+       larger of the two steps. A response that passes that point in its first period, or passes its final
+       value by half the step where it crosses it, has its pole at or below zero, and g is taken as one
+       (the Nyquist frequency).
    * - stall_periods
      - From lock, each ramp alone stuck low and stuck high, the stall starting before either ramp's slot.
        CKR periods from the stall to the edge at which stall is high and cpen low, worst of the eight

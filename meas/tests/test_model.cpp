@@ -183,7 +183,7 @@ namespace {
 
 // CKR high from 1 to 6 ns; gate A falls at 1.4 ns and releases a ramp toward
 // 1.8 V with time constant tau, which RACT shows after the CKR fall
-std::string ramp_file(const test::Folder& folder, int code, double tau, double vth_level) {
+std::string ramp_file(const test::Folder& folder, int code, double tau, double vth_level, bool stalled = false) {
     auto edge = [](double x, double t0, double a, double b) {
         if (x <= t0) return a;
         if (x >= t0 + 20e-12) return b;
@@ -193,7 +193,7 @@ std::string ramp_file(const test::Folder& folder, int code, double tau, double v
     text << "time v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)\n";
     for (double x = 0.0; x <= 20e-9; x += 5e-12) {
         double ckr = x < 6e-9 ? edge(x, 1e-9, 0.0, 1.8) : edge(x, 6e-9, 1.8, 0.0);
-        double fresh = x > 1.41e-9 ? 1.8 * (1.0 - std::exp(-(x - 1.41e-9) / tau)) : 0.0;
+        double fresh = x > 1.41e-9 && !stalled ? 1.8 * (1.0 - std::exp(-(x - 1.41e-9) / tau)) : 0.0;
         double ract = x < 6e-9 ? vth_level + 0.05 : fresh;
         text << x << " " << ckr << " " << ract << " " << vth_level << " " << edge(x, 1.4e-9, 1.8, 0.0) << " "
              << edge(x, 1.45e-9, 0.0, 1.8) << "\n";
@@ -225,6 +225,9 @@ TEST(model_crossings_by_code_from_the_names) {
     CHECK_THROWS(run("model-crossings", {"0.9", table, slow, slow}));
     CHECK_THROWS(run("model-crossings", {"0.9", table, folder.path("ramp_code_3.txt")}));
     CHECK_THROWS(run("model-crossings", {"0.9", table, folder.write("ramp_code_4.txt", "time v(ckr)\n0 0\n")}));
+
+    // probe: a ramp that never leaves ground has no crossing
+    CHECK_THROWS(run("model-crossings", {"0.9", table, ramp_file(folder, 12, 20e-9, 0.6, true)}));
 }
 
 TEST(model_law_command_in_either_row_order) {

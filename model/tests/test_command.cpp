@@ -2,10 +2,13 @@
 // test_command.cpp : hammock_model command line
 // ----------------------------------------------------------------------------
 #include <cstdlib>
+#include <map>
 #include <sstream>
 #include <sys/wait.h>
 
 #include "check.hpp"
+#include "figures.hpp"
+#include "response.hpp"
 #include "scratch.hpp"
 
 using hammock::test::nominal_text;
@@ -65,4 +68,20 @@ TEST(command_figures_names) {
     std::string out = read_text(scratch.path("out.txt"));
     for (const char* name : {"lock_time_us = ", "bandwidth_mhz = ", "stall_periods = ", "pj_dither_ps = "})
         CHECK(out.find(std::string("\n") + name) != std::string::npos || out.rfind(name, 0) == 0);
+}
+
+// The printed figures are the library's, lock time and bandwidth to the digit
+TEST(command_figures_known_answers) {
+    Scratch scratch;
+    std::string params = scratch.write("params.txt", nominal_text());
+    CHECK(model(scratch, "figures " + params) == 0);
+    std::istringstream out(read_text(scratch.path("out.txt")));
+    std::map<std::string, double> printed;
+    std::string name, equals;
+    double value = 0.0;
+    while (out >> name >> equals >> value) printed[name] = value;
+    auto loaded = hammock::model::Params::load(params);
+    CHECK_NEAR(printed["lock_time_us"], hammock::model::lock_time_us(loaded), 1e-5 * printed["lock_time_us"]);
+    CHECK_NEAR(printed["bandwidth_mhz"], hammock::model::bandwidth(loaded).mhz, 1e-5 * printed["bandwidth_mhz"]);
+    CHECK_NEAR(printed["stall_periods"], static_cast<double>(hammock::model::stall_periods(loaded)), 1e-9);
 }

@@ -334,3 +334,16 @@ TEST(bandwidth_of_review_r9) {
         CHECK_NEAR(bandwidth(params).mhz, expected, 0.1 * expected);
     }
 }
+
+// ----------------------------------------------------------------------------
+// Probe of the bandwidth row
+// ----------------------------------------------------------------------------
+// C1 drawn a decade small leaves about 8 pF, so each decision moves VCTRL 5.4
+// times as far, and the nominal set must leave the 10 MHz row's limit
+TEST(small_filter_capacitor_breaks_the_bandwidth_row) {
+    Params healthy = nominal();
+    CHECK(bandwidth(healthy).mhz < 10.0);
+    Params small = healthy;
+    small.c_total_pf = healthy.c_total_pf / 5.4;
+    CHECK(bandwidth(small).mhz > 10.0);
+}
