@@ -188,11 +188,7 @@ characterise_pump() {
 # ----------------------------------------------------------------------------
 # Every band at VCTRL 0.3, 0.9 and 1.5 V, and the bands that hold 3.2 GHz in
 # 0.2 V steps, so that the model finds the peak local gain there.
-# The runs are shorter than the osc bench's, which waits for the amplitude.
-# At tt the frequency comes out within 0.02% of the long run's, the same in
-# every point, so the gain is unchanged.
 characterise_osc() {
-    local STOP=12n SETTLE=4n T_FROM=4e-9
     rm -f "$SIGNOFF_DIR/osc_rows.txt"
     local band points=()
     for ((band = 0; band < BANDS; band++)); do points+=("$band:0.3" "$band:0.9" "$band:1.5"); done

@@ -236,10 +236,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    bench/lib.sh does not match that line, so the run passed. The bench now compiles the logic first and
    fails when the log shows that d_cosim loaded nothing.
 
-8.2 Oscillator runs too short for the lowest band
-   Runs of 11 ns with 4 ns of start-up gave 20 OSCP edges at band 31 and 0.3 V, one short of what
-   hmeas osc_wave needs. The runs are now 12 ns long, and their frequencies lie within 0.02% of the osc
-   bench's 17 ns runs at tt.
+8.2 Shortened oscillator runs drifted at ss_hot
+   To save time the oscillator table was run for 12 ns with 4 ns of start-up instead of the osc bench's
+   17 ns and 8 ns. At tt the frequencies stayed within 0.02% of the long runs, but at ss_hot the period was
+   still drifting by 0.11% (the buffer's self-bias needs about 6.5 ns there, note 1.6), and hmeas stopped
+   the bench. The table now uses the osc bench's run lengths.
 
 8.3 Flip search named like the loop bench's
    bench/flip.sh and the first characterisation script both defined flip_search with different arguments,
