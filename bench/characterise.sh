@@ -63,10 +63,11 @@ ramp_flip_search() {
     echo "$flip $phase"
 }
 
-# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 1% about the guess, then 8%
+# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 2.5% about the guess,
+# which holds the sampler's offset at every corner so far, then 8%
 ramp_flip_either() {
     local run=$1 code=$2 judge=$3 guess=$4
-    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess * 0.99")" "$(calc "$guess * 1.01")" 2> /dev/null ||
+    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess * 0.975")" "$(calc "$guess * 1.025")" 2> /dev/null ||
         ramp_flip_search "${run}_wide" "$code" "$judge" "$(calc "$guess * 0.92")" "$(calc "$guess * 1.08")"
 }
 

@@ -63,7 +63,8 @@ the schematics with their estimated wire loads.
        that the model finds the peak local gain in 0.2 V steps.
    * - start_us
      - coldstart.sp
-     - Enable to the first of four steady CKR periods, 300 ns run with the logic's SETTLE codes.
+     - Enable to the first of four steady CKR periods in a 300 ns run of the analog core, with
+       hammock_ctrl compiled by Icarus into the run folder and driving its SETTLE codes through d_cosim.
 
 3. Decision window
 ==================
@@ -81,18 +82,19 @@ offset that the loop follows. Taking the whole resolution time as the integratio
 noise band, so the window errs small and the loop gain errs high, which is the safe side for the bandwidth
 row. The window is this noise divided by the slope of RACT at VTH for the picked code.
 
-4. Run time
+4. Results
+==========
+
+The block records and the loop figures of the model bench at each corner are given in the following
+table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
+wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
+
+RESULTS_TABLE
+
+5. Run time
 ===========
 
-The model bench's cost at tt (run model, schematic) is given in the following table.
+The cost of the same runs is given in the following table. CPU time counts every ngspice and
+measurement process of the bench, run two at a time on a machine shared with other runs.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Part
-     - Wall
-     - CPU
-   * - Whole bench
-     - WALL_TT
-     - CPU_TT
+TIME_TABLE
