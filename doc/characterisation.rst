@@ -31,9 +31,10 @@ the schematics with their estimated wire loads.
      - Method
    * - ramp_law, ramp_code
      - ramp_trim.sp, tempco_flip.sp
-     - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns. The flip of ramp A at that
-       code, found to 1 ps by bisection of the CKR period (judged at edge 3), minus its crossing is the
-       sampler's offset. The law is the least-squares geometric fit of crossing plus offset over the three
+     - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
+       0.8 ns. The flip of ramp A at that code, found to 1 ps by bisection of the CKR period (judged at
+       edge 3) in a bracket of 2.5% about the guess, or of 8% when that bracket holds no flip, minus its
+       crossing is the sampler's offset. The law is the least-squares geometric fit of crossing plus offset over the three
        codes, and the picked code's own flip is written as a measured point.
    * - ab_ps
      - tempco_flip.sp
@@ -59,8 +60,8 @@ the schematics with their estimated wire loads.
        to half its value at 0.9 V.
    * - osc
      - osc.sp (bench/osc_lib.sh)
-     - Every band at VCTRL 0.3, 0.9 and 1.5 V. The bands that hold 3.2 GHz add 0.5, 0.7, 1.1 and 1.3 V, so
-       that the model finds the peak local gain in 0.2 V steps.
+     - Every band at VCTRL 0.3, 0.9 and 1.5 V, with the osc bench's run lengths. The bands that hold
+       3.2 GHz add 0.5, 0.7, 1.1 and 1.3 V, so that the model finds the peak local gain in 0.2 V steps.
    * - start_us
      - coldstart.sp
      - Enable to the first of four steady CKR periods in a 300 ns run of the analog core, with
