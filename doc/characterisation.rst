@@ -89,8 +89,100 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
 wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
+Note that at tt and ff_cold this is band 0, which does not hold 3.2 GHz, so the bandwidth errs high by the
+ratio of its gain to that of the lock band (about 15% at tt). The period_jitter row reads model.pj_rms_ps,
+which is not printed until the random parts of the jitter are estimated, so only the dither and ripple
+share is given here.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Trim code picked
+     -
+     - 59
+     - 20
+     - 111
+   * - Flip at that code
+     - ns
+     - 10.014
+     - 10.122
+     - 10.147
+   * - Trim law ratio a code
+     -
+     - 1.00412
+     - 1.00415
+     - 1.00398
+   * - Flip A minus flip B
+     - ps
+     - -5.8
+     - -9.8
+     - 5.9
+   * - Decision window sigma
+     - ps
+     - 5.92
+     - 8.38
+     - 5.27
+   * - Charge up / down
+     - fC
+     - 90.3 / 87.2
+     - 92.1 / 89.1
+     - 94.9 / 91.1
+   * - Charge up / down with HI
+     - fC
+     - 180.2 / 174.1
+     - 183.5 / 178.0
+     - 189.3 / 182.0
+   * - Filter capacitance
+     - pF
+     - 44.2
+     - 49.5
+     - 39.2
+   * - Spike of one decision
+     - mV
+     - 0.92
+     - 0.90
+     - 1.05
+   * - Enable to steady CKR
+     - us
+     - 0.154
+     - 0.184
+     - 0.124
+   * - Lock time
+     - us
+     - 4.52
+     - 4.56
+     - 4.41
+   * - Loop bandwidth, HI on
+     - MHz
+     - 6.05
+     - 4.24
+     - 6.79
+   * - Band and VCTRL of that run
+     -
+     - 0, 1.2 V
+     - 7, 0.8 V
+     - 0, 1.2 V
+   * - Peak local Kvco
+     - MHz/V
+     - 204
+     - 215
+     - 196
+   * - Stall to flag
+     - periods
+     - 7
+     - 7
+     - 7
+   * - Period jitter, dither and ripple alone
+     - ps rms
+     - 0.50
+     - 0.68
+     - 0.45
 
 5. Run time
 ===========
@@ -98,4 +190,31 @@ RESULTS_TABLE
 The cost of the same runs is given in the following table. CPU time counts every ngspice and
 measurement process of the bench, run two at a time on a machine shared with other runs.
 
-TIME_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Wall (min)
+     - CPU (min)
+   * - tt
+     - 5.8
+     - 9.7
+   * - ss_hot
+     - 5.9
+     - 9.7
+   * - ff_cold
+     - 7.2
+     - 11.8
+
+The oscillator table takes about 55% of the CPU time (124 to 132 runs of 17 ns, four of them in each of
+the seven to nine bands that hold 3.2 GHz), the two flip searches
+about 20% and the cold start about 15%.
+
+6. Planted fault
+================
+
+tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
+tree, the bench at tt measured 8.1 pF of filter capacitance, the step response rang from its first period,
+and model.bandwidth_mhz came out at 56.3 MHz, so the loop_bandwidth row fails. Lock time and stall
+detection still passed in that run.
