@@ -208,8 +208,7 @@ measurement process of the bench, run two at a time on a machine shared with oth
      - 11.8
 
 The oscillator table takes about 55% of the CPU time (124 to 132 runs of 17 ns, four of them in each of
-the seven to nine bands that hold 3.2 GHz), the two flip searches
-about 20% and the cold start about 15%.
+the seven to nine bands that hold 3.2 GHz), the two flip searches about 20% and the cold start about 15%.
 
 6. Planted fault
 ================
