@@ -137,6 +137,13 @@ TEST(stall_flagged_for_each_ramp) {
             }
 }
 
+// Probe of the stall row: with both ramps healthy nothing is ever flagged, and
+// the count runs to its cap, far past the row's 16 periods
+TEST(unflagged_stall_reads_its_cap) {
+    Params params = nominal();
+    CHECK(stall_periods(params, {Ramp::a, RampFault::none, Ramp::a}) == kStallEdges);
+}
+
 // ----------------------------------------------------------------------------
 // Probes that must fail
 // ----------------------------------------------------------------------------
