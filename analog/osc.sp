@@ -50,11 +50,20 @@ Xcfix  LP   LN   sky130_fd_pr__cap_mim_m3_1  w=13   l=13
 * Switched MIM bank, B0 = LSB, a high bit adds capacitance
 * ----------------------------------------------------------------------------
 * Each bit is MIM, NMOS switch, MIM across the tank. Its plates sit at 0 V
-* when on and at VDD when off, through 37 kOhm from the inverted bit, so the
-* off switch stays reverse biased under the tank swing. The unit is a 34 fF
-* MIM per side (a step near 0.7% at 3.2 GHz) with 12 um of switch, which keeps
-* the bank's Q above 30 at ss_hot.
-Xi0p   B0N  B0   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* when on and at VMID when off, through 37 kOhm from the inverted bit. An off
+* plate follows the tank swing at about 0.87 of it, so from VDD it would reach
+* 2.5 V at ff_cold. From VDD / 2 it stays between about 0.35 and 1.55 V, inside
+* the thin-oxide rating and still reverse biased. The unit is a 34 fF MIM per
+* side (a step near 0.7% at 3.2 GHz) with 12 um of switch, which keeps the
+* bank's Q above 30 at ss_hot.
+
+* Off-plate bias at VDD / 2. About 10 uA through the divider; the off plates
+* draw no DC current, and the MIM holds VMID against the tank's feedthrough.
+Xrm1   VDD   VMID  VSS   sky130_fd_pr__res_high_po  w=0.35 l=100
+Xrm2   VMID  VSS   VSS   sky130_fd_pr__res_high_po  w=0.35 l=100
+Xcm    VMID  VSS   sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+
+Xi0p   B0N  B0   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi0n   B0N  B0   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 Xc0p   LP   A0   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=1
 Xc0n   LN   N0   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=1
@@ -62,7 +71,7 @@ Xs0    A0   B0   N0    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=4   ad=0.87 
 Xr0p   A0   B0N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr0n   N0   B0N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 
-Xi1p   B1N  B1   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xi1p   B1N  B1   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi1n   B1N  B1   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 Xc1p   LP   A1   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=2
 Xc1n   LN   N1   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=2
@@ -70,7 +79,7 @@ Xs1    A1   B1   N1    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=8   ad=0.87 
 Xr1p   A1   B1N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr1n   N1   B1N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 
-Xi2p   B2N  B2   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xi2p   B2N  B2   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi2n   B2N  B2   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 Xc2p   LP   A2   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=4
 Xc2n   LN   N2   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=4
@@ -78,7 +87,7 @@ Xs2    A2   B2   N2    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=16  ad=0.87 
 Xr2p   A2   B2N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr2n   N2   B2N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 
-Xi3p   B3N  B3   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xi3p   B3N  B3   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi3n   B3N  B3   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 Xc3p   LP   A3   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=8
 Xc3n   LN   N3   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=8
@@ -86,7 +95,7 @@ Xs3    A3   B3   N3    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=32  ad=0.87 
 Xr3p   A3   B3N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr3n   N3   B3N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 
-Xi4p   B4N  B4   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xi4p   B4N  B4   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi4n   B4N  B4   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 Xc4p   LP   A4   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=16
 Xc4n   LN   N4   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=16

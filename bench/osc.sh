@@ -35,7 +35,7 @@ write_table
 waves=()
 for point in "${ends[@]}" "${inner[@]}"; do waves+=("$(wave_file "${point%:*}" "${point#*:}")"); done
 "$HMEAS" osc_bands "$TABLE" "$F0" "$BANDS" | tee "$SIGNOFF_DIR/osc_bands.meas"
-"$HMEAS" osc_stress 5 "${waves[@]}"
+"$HMEAS" osc_stress "$VDD" 5 "${waves[@]}"
 lock=$(value lock_band "$SIGNOFF_DIR/osc_bands.meas")
 lock_wave=$(wave_file "$lock" 0.9)
 if [ ! -f "$lock_wave" ]; then

@@ -207,6 +207,20 @@ SwitchStress switch_stress(const Table& table, int bits) {
     return stress;
 }
 
+double tank_stress(const Table& table, double vdd) {
+    if (!(vdd > 0.0)) throw MeasureError("VDD must be positive");
+    if (table.rows() < 2) throw MeasureError("trace too short for the tank stress");
+    const auto& lp = table.column("v(lp)");
+    const auto& ln = table.column("v(ln)");
+    double worst = vdd;
+    for (size_t i = 0; i < table.rows(); ++i) {
+        double terminals[] = {lp[i], ln[i], vdd, 0.0};
+        for (int x = 0; x < 4; ++x)
+            for (int y = x + 1; y < 4; ++y) worst = std::max(worst, std::fabs(terminals[x] - terminals[y]));
+    }
+    return worst;
+}
+
 double control_for(const BandTable& table, int band, double f) {
     auto found = table.find(band);
     if (found == table.end() || found->second.size() < 2) throw MeasureError("band has fewer than two points");
@@ -337,28 +351,34 @@ void run_fit(const Arguments& args, std::ostream& out) {
     out << text;
 }
 
-// hmeas osc_stress BITS FILE ...: the worst bank switch stress over the runs
+// hmeas osc_stress VDD BITS FILE ...: the worst bank switch and tank device
+// stress over the runs
 void run_stress(const Arguments& args, std::ostream& out) {
-    if (args.size() < 2) throw MeasureError("usage: hmeas osc_stress BITS FILE ...");
-    double bits = to_number(args[0]);
+    if (args.size() < 3) throw MeasureError("usage: hmeas osc_stress VDD BITS FILE ...");
+    double vdd = to_number(args[0]);
+    double bits = to_number(args[1]);
     if (bits < 1 || bits != std::floor(bits)) throw MeasureError("BITS must be a whole number");
     SwitchStress worst;
+    double tank = 0.0;
     std::string where;
-    for (size_t i = 1; i < args.size(); ++i) {
-        auto stress = switch_stress(read_table(args[i]), static_cast<int>(bits));
-        if (i == 1 || stress.worst > worst.worst) {
+    for (size_t i = 2; i < args.size(); ++i) {
+        auto table = read_table(args[i]);
+        auto stress = switch_stress(table, static_cast<int>(bits));
+        if (i == 2 || stress.worst > worst.worst) {
             where = args[i];
             worst.worst = stress.worst;
             worst.bit = stress.bit;
         }
         worst.plate_max = std::max(worst.plate_max, stress.plate_max);
+        tank = std::max(tank, tank_stress(table, vdd));
     }
     std::cerr << "switch stress " << worst.worst << " V on bit " << worst.bit << " in " << where << "\n";
     print_figure(out, "osc.switch_stress_v", worst.worst);
     print_figure(out, "osc.plate_max_v", worst.plate_max);
+    print_figure(out, "osc.tank_stress_v", tank);
 }
 
-RegisterCommand stress_command("osc_stress", run_stress, "osc_stress BITS FILE ...");
+RegisterCommand stress_command("osc_stress", run_stress, "osc_stress VDD BITS FILE ...");
 RegisterCommand fit_command("osc_fit", run_fit, "osc_fit TABLE BAND");
 RegisterCommand nearest_command("osc_nearest", run_nearest, "osc_nearest TABLE VCTRL F");
 RegisterCommand control_command("osc_control", run_control, "osc_control TABLE BAND F");

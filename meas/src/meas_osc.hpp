@@ -97,6 +97,10 @@ struct SwitchStress {
 
 SwitchStress switch_stress(const Table& table, int bits);
 
+// Largest voltage across any two of LP, LN, VDD and VSS over one run: the
+// cross-coupled pairs, the tail and the varactors all sit between them
+double tank_stress(const Table& table, double vdd);
+
 // Quadratic f = f0 + k1 (v - centre) + k2 (v - centre)^2 through the band's
 // points at centre - span, centre and centre + span (the behavioural twin's law)
 struct TuningFit {

@@ -1,9 +1,12 @@
 // ----------------------------------------------------------------------------
 // test_osc.cpp : oscillator frequency, bands and gain
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
+#include <map>
 #include <sstream>
 
+#include "../src/command.hpp"
 #include "../src/meas_osc.hpp"
 #include "check.hpp"
 
@@ -183,4 +186,146 @@ TEST(tuning_fit_recovers_a_quadratic) {
     CHECK_NEAR(fit.k2, -40e6, 10.0);
     CHECK_THROWS(tuning_fit(table, 8, 0.9, 0.3));
     CHECK_THROWS(tuning_fit(table, 7, 0.9, 0.25));
+}
+
+namespace {
+
+std::map<std::string, double> figures(const std::string& printed) {
+    std::map<std::string, double> found;
+    std::istringstream lines(printed);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) found[name] = value;
+    return found;
+}
+
+// Band 2 holds 3.2 GHz with 1.5% margin and gets inner points. The worst
+// overlap is 0.625% between bands 2 and 3, or between bands 0 and 1 when
+// mirrored.
+std::vector<std::vector<double>> sweep(bool mirrored) {
+    std::vector<std::vector<double>> points = {
+        {0, 0.3, 3.36}, {0, 1.5, 3.50}, {1, 0.3, 3.25}, {1, 1.5, 3.40},
+        {2, 0.3, 3.12}, {2, 0.6, 3.14}, {2, 0.9, 3.19}, {2, 1.2, 3.25}, {2, 1.5, 3.28},
+        {3, 0.3, 3.00}, {3, 1.5, 3.14},
+    };
+    if (mirrored) {
+        points[0][2] = 3.38;   // bands 0 and 1 now overlap by 0.02 GHz
+        points[10][2] = 3.15;  // bands 2 and 3 by 0.03 GHz
+    }
+    return points;
+}
+
+// A run as the osc bench writes it, with the bank switch terminals of two bits
+std::string stress_run(double plate_swing_0, double plate_swing_1) {
+    std::ostringstream text;
+    text << "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0) v(xosc.a1) v(xosc.n1) v(b1)\n";
+    for (int i = 0; i <= 400; ++i) {
+        double x = i * 2.5e-12;
+        double s = std::sin(2.0 * M_PI * 1e9 * x);
+        // Bit 0 off: plates about 0.9 V, gate at 0 V. Bit 1 on: plates near 0 V, gate at 1.8 V.
+        // Tank at 1.2 V +- 0.7 V, so 1.9 V from VSS to its peak
+        text << x << " " << 1.2 + 0.7 * s << " " << 1.2 - 0.7 * s << " " << 0.9 + plate_swing_0 * s << " " << 0.9 - plate_swing_0 * s << " 0 "
+             << plate_swing_1 * s << " " << plate_swing_1 * s << " 1.8\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST(osc_bands_command_known_answer_in_either_order) {
+    test::Folder folder;
+    for (bool mirrored : {false, true}) {
+        auto points = sweep(mirrored);
+        auto forward = folder.write("forward.txt", rows(points));
+        // The band column is read as the table's axis, so only the control
+        // voltages within a band can come in the other order
+        std::stable_sort(points.begin(), points.end(),
+                         [](const auto& a, const auto& b) { return a[0] < b[0] || (a[0] == b[0] && a[1] > b[1]); });
+        auto backward = folder.write("backward.txt", rows(points));
+        for (const auto& table : {forward, backward}) {
+            std::ostringstream out;
+            commands().at("osc_bands").run({table, "3.2e9", "4"}, out);
+            auto found = figures(out.str());
+            CHECK(found.size() == 9);
+            CHECK_NEAR(found["band_margin_pct"], 1.5, 1e-9);
+            CHECK_NEAR(found["lock_band"], 2, 0);
+            CHECK_NEAR(found["band_overlap_pct"], 0.625, 1e-9);
+            CHECK_NEAR(found["worst_overlap_band"], mirrored ? 0 : 2, 0);
+            CHECK_NEAR(found["kvco_mhz_per_v"], 160.0 / 1.2, 1e-3);
+            CHECK_NEAR(found["kvco_peak_mhz_per_v"], 200.0, 1e-6);
+            CHECK_NEAR(found["bands_holding"], 1, 0);
+            CHECK_NEAR(found["fmin_ghz"], 3.0, 1e-12);
+            CHECK_NEAR(found["fmax_ghz"], 3.5, 1e-12);
+        }
+    }
+}
+
+TEST(osc_bands_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", rows(sweep(false)));
+    auto points = sweep(false);
+    points.pop_back();
+    auto no_end = folder.write("no_end.txt", rows(points));
+    points = sweep(false);
+    points[3][0] = 1.5;
+    auto fractional = folder.write("fractional.txt", rows(points));
+    points = sweep(false);
+    points[4][2] = -3.12;
+    auto negative = folder.write("negative.txt", rows(points));
+    auto garbled = folder.write("garbled.txt", "band vctrl freq_hz\n0 0.3 3.3e9\n0 1.5 fast\n");
+    std::ostringstream out;
+    auto& bands = commands().at("osc_bands");
+    CHECK_THROWS(bands.run({good, "3.2e9", "5"}, out));         // band 4 missing
+    CHECK_THROWS(bands.run({no_end, "3.2e9", "4"}, out));       // band 3 lacks 1.5 V
+    CHECK_THROWS(bands.run({fractional, "3.2e9", "4"}, out));
+    CHECK_THROWS(bands.run({negative, "3.2e9", "4"}, out));
+    CHECK_THROWS(bands.run({garbled, "3.2e9", "2"}, out));
+    CHECK_THROWS(bands.run({folder.path("missing.txt"), "3.2e9", "4"}, out));
+    CHECK_THROWS(bands.run({good, "3.2e9"}, out));
+    CHECK(out.str().empty());
+}
+
+TEST(switch_stress_known_answer_in_either_order) {
+    test::Folder folder;
+    // First run: the off bit's plates swing 0.9 +- 0.8 V (1.7 V to the gate), the on
+    // bit's +-0.05 V under its 1.8 V gate (1.85 V). Second run: 0.9 +- 0.7 V and
+    // +-0.2 V (2.0 V). The highest plate is in the first run, the worst stress in
+    // the second.
+    auto off_worst = folder.write("off.txt", stress_run(0.8, 0.05));
+    auto on_worst = folder.write("on.txt", stress_run(0.7, 0.2));
+    std::ostringstream out;
+    commands().at("osc_stress").run({"1.8", "2", off_worst}, out);
+    auto found = figures(out.str());
+    CHECK_NEAR(found["switch_stress_v"], 1.85, 1e-6);
+    CHECK_NEAR(found["plate_max_v"], 1.7, 1e-6);
+    CHECK_NEAR(found["tank_stress_v"], 1.9, 1e-6);
+    for (const auto& order : {std::vector<std::string>{"1.8", "2", off_worst, on_worst},
+                              std::vector<std::string>{"1.8", "2", on_worst, off_worst}}) {
+        std::ostringstream both;
+        commands().at("osc_stress").run(order, both);
+        found = figures(both.str());
+        CHECK_NEAR(found["switch_stress_v"], 2.0, 1e-6);
+        CHECK_NEAR(found["plate_max_v"], 1.7, 1e-6);
+    }
+}
+
+TEST(switch_stress_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", stress_run(0.7, 0.1));
+    auto one_bit = folder.write("one_bit.txt", "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0)\n"
+                                               "0 1.2 1.2 0.9 0.9 0\n1e-12 1.3 1.1 1 0.8 0\n");
+    auto garbled = folder.write("garbled.txt", "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0)\n"
+                                               "0 1.2 1.2 0.9 0.9 0\n1e-12 1.3 1.1 1 0,8 0\n");
+    auto no_tank = folder.write("no_tank.txt", "time v(xosc.a0) v(xosc.n0) v(b0)\n0 0.9 0.9 0\n1e-12 1 0.8 0\n");
+    std::ostringstream out;
+    auto& stress = commands().at("osc_stress");
+    CHECK_THROWS(stress.run({"1.8", "2", one_bit}, out));
+    CHECK_THROWS(stress.run({"1.8", "1", garbled}, out));
+    CHECK_THROWS(stress.run({"1.8", "1", no_tank}, out));
+    CHECK_THROWS(stress.run({"1.8", "0", good}, out));
+    CHECK_THROWS(stress.run({"1.8", "1.5", good}, out));
+    CHECK_THROWS(stress.run({"0", "2", good}, out));
+    CHECK_THROWS(stress.run({"1.8", "2"}, out));
+    CHECK_THROWS(stress.run({"1.8", "2", folder.path("missing.txt")}, out));
+    CHECK(out.str().empty());
 }

@@ -2,6 +2,8 @@
 // test_ramp.cpp : ramp crossings, trim law, flip search and tempco
 // ----------------------------------------------------------------------------
 #include <cmath>
+#include <cstdio>
+#include <map>
 #include <sstream>
 
 #include "../src/command.hpp"
@@ -221,4 +223,159 @@ TEST(ramp_commands_read_files_and_fail_on_garbage) {
     CHECK_THROWS(commands()["ramp-trim"].run({"10e-9", "0.9", folder.path("table.txt"),
                                               "/nonexistent/a.txt", "/nonexistent/b.txt"},
                                              sink));
+}
+
+namespace {
+
+// Printed figures by name, the last of a repeated name kept; '#' lines skipped
+std::map<std::string, double> figures(const std::string& printed) {
+    std::map<std::string, double> found;
+    std::istringstream lines(printed);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("#", 0) == 0) continue;
+        std::istringstream fields(line);
+        std::string name, equals;
+        double value;
+        if (fields >> name >> equals >> value && equals == "=") found[name] = value;
+    }
+    return found;
+}
+
+// A ramp run as the ramp bench writes it, crossing after tau ln(1.8 / 1.2)
+std::string ramp_run(double tau) {
+    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
+    ramp_waves(tau, 0.6, t, ckr, ract, vth, gate_a, gate_b);
+    std::ostringstream text;
+    text << "time v(ckr) v(xr.ga) v(xr.gb) v(ract) v(vth)\n";
+    for (size_t i = 0; i < t.size(); ++i)
+        text << t[i] << " " << ckr[i] << " " << gate_a[i] << " " << gate_b[i] << " " << ract[i] << " " << vth[i]
+             << "\n";
+    return text.str();
+}
+
+std::string lines_of(const std::vector<std::string>& rows, bool reversed) {
+    std::string text;
+    if (reversed)
+        for (auto row = rows.rbegin(); row != rows.rend(); ++row) text += *row + "\n";
+    else
+        for (const auto& row : rows) text += row + "\n";
+    return text;
+}
+
+}  // namespace
+
+TEST(ramp_tempco_command_known_answer_in_either_order) {
+    test::Folder folder;
+    // Reference 10 ns at 27 C and 1.8 V; -40 C runs 0.5% fast and 125 C 0.3% slow
+    std::vector<std::string> rows{"27 1.8 10e-9", "-40 1.8 9.950248756e-9", "125 1.71 10.03009027e-9"};
+    for (bool reversed : {false, true}) {
+        auto points = folder.write("points.txt", "# temp vdd period\n" + lines_of(rows, reversed));
+        std::ostringstream out;
+        commands().at("ramp-tempco").run({points, "27", "1.8", "0.25"}, out);
+        auto found = figures(out.str());
+        CHECK_NEAR(found["err_max_pct"], 0.75, 1e-5);
+        CHECK_NEAR(found["err_min_pct"], -0.55, 1e-5);
+        CHECK_NEAR(found["centre_offset_pct"], -0.1, 1e-5);
+        // Every point is printed with the half step either side
+        size_t printed = 0;
+        std::istringstream lines(out.str());
+        for (std::string line; std::getline(lines, line);) printed += line.rfind("err_pct = ", 0) == 0;
+        CHECK(printed == 6);
+    }
+}
+
+TEST(ramp_tempco_command_refuses_garbled_input) {
+    test::Folder folder;
+    auto two_columns = folder.write("two.txt", "27 10e-9\n-40 9.9e-9\n");
+    auto words = folder.write("words.txt", "27 1.8 ten\n");
+    auto no_reference = folder.write("no_reference.txt", "-40 1.8 9.9e-9\n125 1.8 10.1e-9\n");
+    auto twice = folder.write("twice.txt", "27 1.8 10e-9\n27 1.8 10.1e-9\n");
+    auto negative = folder.write("negative.txt", "27 1.8 10e-9\n-40 1.8 -9.9e-9\n");
+    std::ostringstream out;
+    auto& tempco = commands().at("ramp-tempco");
+    for (const auto& file : {two_columns, words, no_reference, twice, negative})
+        CHECK_THROWS(tempco.run({file, "27", "1.8", "0.25"}, out));
+    CHECK_THROWS(tempco.run({folder.path("missing.txt"), "27", "1.8", "0.25"}, out));
+    CHECK(out.str().empty());
+}
+
+TEST(ramp_steps_command_known_answer_in_either_order) {
+    test::Folder folder;
+    // Codes 10, 11 and 13 step by 0.4%; codes 40 and 41 by 0.99%, the worst pair
+    std::vector<std::string> files{folder.write("ramp_code_10.txt", ramp_run(25e-9)),
+                                   folder.write("ramp_code_11.txt", ramp_run(25.1e-9)),
+                                   folder.write("ramp_code_13.txt", ramp_run(26e-9)),
+                                   folder.write("ramp_code_40.txt", ramp_run(30e-9)),
+                                   folder.write("ramp_code_41.txt", ramp_run(30.3e-9))};
+    for (bool reversed : {false, true}) {
+        std::vector<std::string> args{"trim", "0.9", folder.path("table.txt")};
+        if (reversed) args.insert(args.end(), files.rbegin(), files.rend());
+        else args.insert(args.end(), files.begin(), files.end());
+        std::ostringstream out;
+        commands().at("ramp-steps").run(args, out);
+        auto found = figures(out.str());
+        CHECK(found.size() == 3);
+        CHECK_NEAR(found["trim_step_pct"], (1.0 - 30.0 / 30.3) * 100.0, 1e-3);
+        CHECK_NEAR(found["trim_step_code"], 40, 0);
+        CHECK_NEAR(found["trim_step_pairs"], 2, 0);
+    }
+    // The written table is the input of ramp-pick
+    char target[32];
+    std::snprintf(target, sizeof target, "%.9g", 30e-9 * std::log(1.5));
+    std::ostringstream pick;
+    commands().at("ramp-pick").run({folder.path("table.txt"), target, "0"}, pick);
+    CHECK(figures(pick.str())["code"] == 40);
+}
+
+TEST(ramp_steps_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto code_10 = folder.write("ramp_code_10.txt", ramp_run(25e-9));
+    auto code_12 = folder.write("ramp_code_12.txt", ramp_run(25.2e-9));
+    auto unnamed = folder.write("ramp_11.txt", ramp_run(25.1e-9));
+    auto garbled = folder.write("ramp_code_11.txt", "time v(ckr) v(xr.ga) v(xr.gb) v(ract) v(vth)\n0 0 0 0 0 zero\n");
+    auto table = folder.path("table.txt");
+    std::ostringstream out;
+    auto& steps = commands().at("ramp-steps");
+    CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, code_12}, out));   // no adjacent pair
+    CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, unnamed}, out));
+    CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, garbled}, out));
+    CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, folder.path("ramp_code_11.missing")}, out));
+    CHECK_THROWS(steps.run({"trim", "0.9", table}, out));
+    CHECK(out.str().empty());
+}
+
+TEST(ramp_pick_command_known_answer_in_either_order) {
+    test::Folder folder;
+    // A geometric law from 8 ns at code 0 to 8 ns x 1.005^127 at code 127: 10 ns
+    // falls at code 44.74, so 45; with 0.1 ns of offset 10.1 ns falls at 46.73, so 47
+    char top[64];
+    std::snprintf(top, sizeof top, "127 %.9g 1e8", 8e-9 * std::pow(1.005, 127));
+    std::vector<std::string> rows{"0 8e-9 1e8", top};
+    for (bool reversed : {false, true}) {
+        auto table = folder.write("table.txt", "# code crossing_s slope_v_per_s\n" + lines_of(rows, reversed));
+        std::ostringstream out;
+        commands().at("ramp-pick").run({table, "10e-9", "0"}, out);
+        auto found = figures(out.str());
+        CHECK_NEAR(found["code"], 45, 0);
+        CHECK_NEAR(found["crossing"], 8e-9 * std::pow(1.005, 45), 1e-13);
+        std::ostringstream offset;
+        commands().at("ramp-pick").run({table, "10e-9", "0.1e-9"}, offset);
+        CHECK_NEAR(figures(offset.str())["code"], 47, 0);
+    }
+}
+
+TEST(ramp_pick_command_refuses_garbled_input) {
+    test::Folder folder;
+    auto one_row = folder.write("one.txt", "0 8e-9 1e8\n");
+    auto fractional = folder.write("fractional.txt", "0 8e-9 1e8\n12.5 9e-9 1e8\n");
+    auto beyond = folder.write("beyond.txt", "0 8e-9 1e8\n128 15e-9 1e8\n");
+    auto short_row = folder.write("short.txt", "0 8e-9\n127 15e-9\n");
+    auto zero = folder.write("zero.txt", "0 0 1e8\n127 15e-9 1e8\n");
+    std::ostringstream out;
+    auto& pick = commands().at("ramp-pick");
+    for (const auto& file : {one_row, fractional, beyond, short_row, zero})
+        CHECK_THROWS(pick.run({file, "10e-9", "0"}, out));
+    CHECK_THROWS(pick.run({folder.path("missing.txt"), "10e-9", "0"}, out));
+    CHECK_THROWS(pick.run({one_row, "10e-9"}, out));
+    CHECK(out.str().empty());
 }
