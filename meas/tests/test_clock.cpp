@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // test_clock.cpp : clock high and low times, duty and setup margin
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -285,5 +286,120 @@ TEST(clock_commands_refuse_missing_or_garbled_input) {
     CHECK_THROWS(setup.run({flat, "1.8", "0", "2e-9", "v(clk)v(out)"}, out));
     CHECK_THROWS(setup.run({flat, "1.8", "0", "2e-9", "v(clk):v(out)"}, out));
     CHECK_THROWS(power.run({flat, "1.8", "0", "2e-9", "power_mw", "v(out)"}, out));
+    CHECK(out.str().empty());
+}
+
+namespace {
+
+// An input clock in v(ck) and a divided output in v(ckr), as the div bench writes them
+std::string divider_run(const Wave& in, const Wave& out) {
+    std::ostringstream text;
+    text << "time v(ck) v(ckr)\n";
+    for (size_t k = 0; k < in.t.size(); ++k) text << in.t[k] << " " << in.v[k] << " " << out.v[k] << "\n";
+    return text.str();
+}
+
+std::string figure_line(const std::string& name, double value) {
+    return name + " = " + test::text(value) + "\n";
+}
+
+}  // namespace
+
+TEST(miscount_command_counts_failed_points_in_either_order) {
+    test::Folder folder;
+    auto in = pulses(clock(0.5e-9, 1e-9, 0.5e-9, 40), 41e-9);
+    auto by4 = folder.write("by4.txt", divider_run(in, pulses(clock(0.6e-9, 4e-9, 2e-9, 10), 41e-9)));
+    auto by2 = folder.write("by2.txt", divider_run(in, pulses(clock(0.6e-9, 2e-9, 1e-9, 20), 41e-9)));
+    // The output stops after 12 ns: a stopped divider is a miscount too
+    auto stopped = folder.write("stopped.txt", divider_run(in, pulses(clock(0.6e-9, 4e-9, 2e-9, 3), 41e-9)));
+    for (bool reversed : {false, true}) {
+        std::vector<std::string> points{"2.9e9:" + by4, "3.3e9:" + by2, "3.8e9:" + stopped, "3.1e9:" + by4};
+        if (reversed) std::reverse(points.begin(), points.end());
+        std::vector<std::string> args{"4", "1.8", "v(ck)", "v(ckr)"};
+        args.insert(args.end(), points.begin(), points.end());
+        std::ostringstream out;
+        commands().at("clock_miscount").run(args, out);
+        CHECK(out.str() == figure_line("miscount", 2) + figure_line("sweep_low_ghz", 2.9) +
+                               figure_line("sweep_high_ghz", 3.8));
+    }
+    std::ostringstream clean;
+    commands().at("clock_miscount").run({"4", "1.8", "v(ck)", "v(ckr)", "3e9:" + by4}, clean);
+    CHECK(clean.str().find("miscount = 0\n") == 0);
+    // Judged against a ratio of 2, the divide-by-4 run is the miscount
+    std::ostringstream half;
+    commands().at("clock_miscount").run({"2", "1.8", "v(ck)", "v(ckr)", "3e9:" + by4, "3.1e9:" + by2}, half);
+    CHECK(half.str().find("miscount = 1\n") == 0);
+}
+
+TEST(miscount_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto in = pulses(clock(0.5e-9, 1e-9, 0.5e-9, 40), 41e-9);
+    auto good = folder.write("good.txt", divider_run(in, pulses(clock(0.6e-9, 4e-9, 2e-9, 10), 41e-9)));
+    auto garbled = folder.write("garbled.txt", "time v(ck) v(ckr)\n0 0 0\n1e-9 1.8 zero\n");
+    std::ostringstream out;
+    auto& miscount = commands().at("clock_miscount");
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(ckr)"}, out));
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(ckr)", "3e9" + good}, out));
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(ckr)", "fast:" + good}, out));
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(ckr)", "-3e9:" + good}, out));
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(ckr)", "3e9:" + garbled}, out));
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(ckr)", "3e9:" + folder.path("missing.txt")}, out));
+    CHECK_THROWS(miscount.run({"4", "1.8", "v(ck)", "v(out)", "3e9:" + good}, out));
+    CHECK_THROWS(miscount.run({"4.5", "1.8", "v(ck)", "v(ckr)", "3e9:" + good}, out));
+    CHECK_THROWS(miscount.run({"4", "0", "v(ck)", "v(ckr)", "3e9:" + good}, out));
+    CHECK(out.str().empty());
+}
+
+namespace {
+
+// Output and GATED in one run, as the outdiv bench writes them
+std::string gate_run(const Wave& out, const Wave& gated) {
+    std::ostringstream text;
+    text << "time v(out) v(gated)\n";
+    for (size_t k = 0; k < out.t.size(); ++k) text << out.t[k] << " " << out.v[k] << " " << gated.v[k] << "\n";
+    return text.str();
+}
+
+}  // namespace
+
+TEST(gated_command_known_answer_in_either_order) {
+    test::Folder folder;
+    // Two closes in one run. The first closes 0.3 ns after the last pulse and
+    // opens 0.4 ns before the next, the second 0.6 ns and 0.2 ns; the other run
+    // has them the other way round. The least gap of each side is printed.
+    auto gated = pulses({{6.5e-9, 12e-9}, {16.5e-9, 20e-9}}, 23e-9);
+    std::vector<std::pair<double, double>> highs{{1e-9, 2.2e-9},   {5e-9, 6.2e-9},   {12.4e-9, 13.6e-9},
+                                                 {15e-9, 15.9e-9}, {20.2e-9, 21.4e-9}};
+    auto forward = folder.write("forward.txt", gate_run(pulses(highs, 23e-9), gated));
+    highs = {{1e-9, 2.2e-9}, {5e-9, 5.9e-9}, {12.2e-9, 13.6e-9}, {15e-9, 16.2e-9}, {20.4e-9, 21.4e-9}};
+    auto backward = folder.write("backward.txt", gate_run(pulses(highs, 23e-9), gated));
+    for (const auto& run : {forward, backward}) {
+        std::ostringstream out;
+        commands().at("clock_gated").run({run, "v(out)", "v(gated)", "1.8", "0", "23e-9"}, out);
+        auto text = out.str();
+        CHECK(text.find("gated_after_ns = 0.3\n") == 0);
+        CHECK(text.find("\ngated_before_ns = 0.2\n") != std::string::npos);
+        CHECK(text.find("\ngate_closes = 2\n") != std::string::npos);
+    }
+}
+
+TEST(gated_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    std::vector<std::pair<double, double>> highs{{1e-9, 2.2e-9}, {5e-9, 6.2e-9}, {9e-9, 9.3e-9}, {12.4e-9, 13.6e-9}};
+    // A pulse while GATED is high, a GATED that never rises, a garbled number
+    auto stray = folder.write("stray.txt", gate_run(pulses(highs, 16e-9), pulses({{6.5e-9, 12e-9}}, 16e-9)));
+    auto never = folder.write("never.txt", gate_run(pulses(highs, 16e-9), pulses({}, 16e-9)));
+    auto garbled = folder.write("garbled.txt", "time v(out) v(gated)\n0 0 0\n1e-9 1.8 l.8\n");
+    auto good = folder.write("good.txt", gate_run(pulses({{1e-9, 2.2e-9}, {12.4e-9, 13.6e-9}}, 16e-9),
+                                                  pulses({{6.5e-9, 12e-9}}, 16e-9)));
+    std::ostringstream out;
+    auto& gated = commands().at("clock_gated");
+    CHECK_THROWS(gated.run({stray, "v(out)", "v(gated)", "1.8", "0", "16e-9"}, out));
+    CHECK_THROWS(gated.run({never, "v(out)", "v(gated)", "1.8", "0", "16e-9"}, out));
+    CHECK_THROWS(gated.run({garbled, "v(out)", "v(gated)", "1.8", "0", "1e-9"}, out));
+    CHECK_THROWS(gated.run({folder.path("missing.txt"), "v(out)", "v(gated)", "1.8", "0", "16e-9"}, out));
+    CHECK_THROWS(gated.run({good, "v(out)", "v(gate)", "1.8", "0", "16e-9"}, out));
+    CHECK_THROWS(gated.run({good, "v(out)", "v(gated)", "0", "0", "16e-9"}, out));
+    CHECK_THROWS(gated.run({good, "v(out)", "v(gated)", "1.8", "0"}, out));
     CHECK(out.str().empty());
 }
