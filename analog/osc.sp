@@ -56,6 +56,12 @@ Xcfix  LP   LN   sky130_fd_pr__cap_mim_m3_1  w=13   l=13
 * the thin-oxide rating and still reverse biased. The unit is a 34 fF MIM per
 * side (a step near 0.7% at 3.2 GHz) with 12 um of switch, which keeps the
 * bank's Q above 30 at ss_hot.
+*
+* An on bit also ties its plates to VSS through two small NMOS. The tank's
+* common mode drops as the swing grows, and through 37 kOhm alone an on plate
+* took about 30 ns to recover from that step, sitting up to 77 mV below VSS
+* with its gate at VDD (1.95 V across the oxide at ff, 125 C). The pull-downs
+* settle it within about 1 ns and add under 1 fF a plate when off.
 
 * Off-plate bias at VDD / 2. About 10 uA through the divider; the off plates
 * draw no DC current, and the MIM holds VMID against the tank's feedthrough.
@@ -70,6 +76,8 @@ Xc0n   LN   N0   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=1
 Xs0    A0   B0   N0    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=4   ad=0.87  as=0.87  pd=6.58  ps=6.58
 Xr0p   A0   B0N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr0n   N0   B0N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
+Xg0p   A0   B0   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xg0n   N0   B0   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 Xi1p   B1N  B1   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi1n   B1N  B1   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -78,6 +86,8 @@ Xc1n   LN   N1   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=2
 Xs1    A1   B1   N1    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=8   ad=0.87  as=0.87  pd=6.58  ps=6.58
 Xr1p   A1   B1N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr1n   N1   B1N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
+Xg1p   A1   B1   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xg1n   N1   B1   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 Xi2p   B2N  B2   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi2n   B2N  B2   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -86,6 +96,8 @@ Xc2n   LN   N2   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=4
 Xs2    A2   B2   N2    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=16  ad=0.87  as=0.87  pd=6.58  ps=6.58
 Xr2p   A2   B2N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr2n   N2   B2N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
+Xg2p   A2   B2   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xg2n   N2   B2   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 Xi3p   B3N  B3   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi3n   B3N  B3   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -94,6 +106,8 @@ Xc3n   LN   N3   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=8
 Xs3    A3   B3   N3    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=32  ad=0.87  as=0.87  pd=6.58  ps=6.58
 Xr3p   A3   B3N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr3n   N3   B3N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
+Xg3p   A3   B3   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xg3n   N3   B3   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 Xi4p   B4N  B4   VMID  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xi4n   B4N  B4   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -102,6 +116,8 @@ Xc4n   LN   N4   sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15  m=16
 Xs4    A4   B4   N4    VSS  sky130_fd_pr__nfet_01v8  w=3  l=0.15  m=64  ad=0.87  as=0.87  pd=6.58  ps=6.58
 Xr4p   A4   B4N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
 Xr4n   N4   B4N  VSS   sky130_fd_pr__res_high_po  w=0.35 l=40
+Xg4p   A4   B4   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xg4n   N4   B4   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Wire loads
