@@ -329,3 +329,69 @@ TEST(switch_stress_refuses_missing_or_garbled_input) {
     CHECK_THROWS(stress.run({"1.8", "2", folder.path("missing.txt")}, out));
     CHECK(out.str().empty());
 }
+
+namespace {
+
+// One osc bench run: OSCP at frequency, LP and LN swinging amplitude about
+// 1.2 V in antiphase, and the two supply currents
+std::string osc_run(double frequency, double amplitude, double core_amps, double buffer_amps) {
+    std::vector<double> t, oscp;
+    clock(frequency, 17e-9, 0.0, t, oscp);
+    std::ostringstream text;
+    text << "time v(oscp) v(lp) v(ln) i(vosc) i(vbuf)\n";
+    for (size_t i = 0; i < t.size(); ++i) {
+        double swing = amplitude * std::sin(2.0 * M_PI * frequency * t[i]);
+        text << t[i] << " " << oscp[i] << " " << 1.2 + swing << " " << 1.2 - swing << " " << -core_amps << " "
+             << -buffer_amps << "\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST(osc_wave_command_known_answer) {
+    test::Folder folder;
+    // 3.2 GHz with 0.8 V a side, 2.5 mA and 1 mA from 1.8 V
+    auto run = folder.write("run.txt", osc_run(3.2e9, 0.8, 2.5e-3, 1e-3));
+    std::ostringstream out;
+    commands().at("osc_wave").run({run, "1.8", "8e-9"}, out);
+    auto found = figures(out.str());
+    CHECK_NEAR(found["freq_hz"], 3.2e9, 3.2e9 * 1e-4);
+    CHECK_NEAR(found["amplitude_v"], 1.6, 1e-3);
+    CHECK_NEAR(found["core_mw"], 4.5, 1e-6);
+    CHECK_NEAR(found["lcbuf_mw"], 1.8, 1e-6);
+    CHECK_NEAR(found["power_mw"], 6.3, 1e-6);
+    CHECK(std::fabs(found["drift_pct"]) < 0.01);
+    // Half the frequency and a quarter of the swing are read as such
+    auto slow = folder.write("slow.txt", osc_run(1.6e9, 0.2, 2.5e-3, 1e-3));
+    std::ostringstream other;
+    commands().at("osc_wave").run({slow, "1.8", "4e-9"}, other);
+    found = figures(other.str());
+    CHECK_NEAR(found["freq_hz"], 1.6e9, 1.6e9 * 1e-4);
+    CHECK_NEAR(found["amplitude_v"], 0.4, 1e-3);
+}
+
+TEST(osc_wave_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", osc_run(3.2e9, 0.8, 2.5e-3, 1e-3));
+    // A clock still drifting, one too slow to give 20 cycles, a garbled number
+    std::vector<double> t, v;
+    clock(3.2e9, 17e-9, 0.02, t, v);
+    std::ostringstream chirp;
+    chirp << "time v(oscp) v(lp) v(ln)\n";
+    for (size_t i = 0; i < t.size(); ++i) chirp << t[i] << " " << v[i] << " 1.2 1.2\n";
+    auto drifting = folder.write("drifting.txt", chirp.str());
+    auto slow = folder.write("slow.txt", osc_run(1e9, 0.8, 2.5e-3, 1e-3));
+    auto garbled = folder.write("garbled.txt", "time v(oscp) v(lp) v(ln)\n0 0 1.2 1.2\n1e-12 O.1 1.2 1.2\n");
+    auto no_tank = folder.write("no_tank.txt", "time v(oscp)\n0 0\n1e-12 0.1\n");
+    std::ostringstream out;
+    auto& wave = commands().at("osc_wave");
+    CHECK_THROWS(wave.run({drifting, "1.8", "8e-9"}, out));
+    CHECK_THROWS(wave.run({slow, "1.8", "8e-9"}, out));
+    CHECK_THROWS(wave.run({garbled, "1.8", "0"}, out));
+    CHECK_THROWS(wave.run({no_tank, "1.8", "0"}, out));
+    CHECK_THROWS(wave.run({folder.path("missing.txt"), "1.8", "8e-9"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "20e-9"}, out));
+    CHECK_THROWS(wave.run({good, "1.8"}, out));
+    CHECK(out.str().empty());
+}

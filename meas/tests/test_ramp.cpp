@@ -413,3 +413,48 @@ TEST(ramp_pick_command_refuses_garbled_input) {
     CHECK_THROWS(pick.run({one_row, "10e-9"}, out));
     CHECK(out.str().empty());
 }
+
+TEST(ramp_trim_command_known_answer_in_either_order) {
+    test::Folder folder;
+    // Crossings grow with tau; the 0.99% step sits first in one run and last
+    // in the other, with a 0.4% step beside it
+    for (bool reversed : {false, true}) {
+        std::vector<double> taus = reversed ? std::vector<double>{25e-9, 25.1e-9, 25.35e-9}
+                                            : std::vector<double>{25e-9, 25.25e-9, 25.35e-9};
+        std::vector<std::string> args{"10e-9", "0.9", folder.path("table.txt")};
+        for (size_t code = 0; code < taus.size(); ++code)
+            args.push_back(folder.write("code_" + std::to_string(code) + ".txt", ramp_run(taus[code])));
+        std::ostringstream out;
+        commands().at("ramp-trim").run(args, out);
+        auto found = figures(out.str());
+        double worst = reversed ? 1.0 - 25.1 / 25.35 : 1.0 - 25.0 / 25.25;
+        CHECK_NEAR(found["trim_step_pct"], worst * 100.0, 2e-3);
+        CHECK_NEAR(found["worst_step_code"], reversed ? 1 : 0, 0);
+        CHECK_NEAR(found["crossing_span_ratio"], 25.35 / 25.0, 1e-4);
+        CHECK_NEAR(found["reversals"], 0, 0);
+        CHECK_NEAR(found["code_nominal"], 0, 0);
+        CHECK_NEAR(found["crossing_nominal_ns"], 25.0 * std::log(1.5), 0.02);
+    }
+    // A code that crosses earlier than the one below it is a reversal
+    std::vector<std::string> args{"10e-9", "0.9", folder.path("table.txt"),
+                                  folder.write("up.txt", ramp_run(25.2e-9)), folder.write("down.txt", ramp_run(25e-9))};
+    std::ostringstream out;
+    commands().at("ramp-trim").run(args, out);
+    CHECK_NEAR(figures(out.str())["reversals"], 1, 0);
+}
+
+TEST(ramp_trim_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", ramp_run(25e-9));
+    auto garbled = folder.write("garbled.txt", "time v(ckr) v(xr.ga) v(xr.gb) v(ract) v(vth)\n0 0 0 0 0 zero\n");
+    auto no_gate = folder.write("no_gate.txt", "time v(ckr) v(ract) v(vth)\n0 0 0 0.6\n1e-9 1.8 0.1 0.6\n");
+    auto table = folder.path("table.txt");
+    std::ostringstream out;
+    auto& trim = commands().at("ramp-trim");
+    CHECK_THROWS(trim.run({"10e-9", "0.9", table, good}, out));
+    CHECK_THROWS(trim.run({"10e-9", "0.9", table, good, garbled}, out));
+    CHECK_THROWS(trim.run({"10e-9", "0.9", table, good, no_gate}, out));
+    CHECK_THROWS(trim.run({"10e-9", "0.9", table, good, folder.path("missing.txt")}, out));
+    CHECK_THROWS(trim.run({"10e-9", "0.9", folder.path("no/such/folder/table.txt"), good, good}, out));
+    CHECK(out.str().empty());
+}
