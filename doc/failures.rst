@@ -42,6 +42,21 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    The measurement tool was rebuilt during a run and some figures came out empty without stopping the
    bench. Every value is now read before use, so a missing figure stops the bench.
 
+1.9 Off bank switches above the thin-oxide rating
+   The off plates were held at VDD through 37 kOhm and followed the tank swing, so at ff_cold (-40 C, band 0,
+   VCTRL 1.5 V) a plate reached 2.49 V with the switch's gate at 0 V, against 1.95 V (single osc deck, the
+   earlier netlist). The off plates are now biased from a VDD / 2 divider (VMID) and swing between about 0.35
+   and 1.55 V. The osc bench prints the largest voltage across any two terminals of a bank switch
+   (osc.switch_stress_v, row bank_switch_stress) and of the tank devices (osc.tank_stress_v).
+
+1.10 On bank switches 1.953 V across the oxide at ff, 125 C
+   With the VMID bias the osc bench at ff_cold failed bank_switch_stress at 125 C: 1.953 V across the bit-4
+   switch in band 16 at VCTRL 1.5 V. When the tank's swing grows its common mode drops by tens of mV, and an
+   on plate, tied to VSS through 37 kOhm alone, recovered with a time constant of about 30 ns. It sat up to
+   77 mV below VSS for the whole run with its gate at VDD. Two small NMOS per bit now tie an on bit's plates to
+   VSS, which settles them within about 1 ns. The same bench then gave 1.919 V at 125 C and 1.914 V at
+   -40 C.
+
 2. Bias, charge pump and loop filter
 ====================================
 
