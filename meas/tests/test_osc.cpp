@@ -395,3 +395,59 @@ TEST(osc_wave_command_refuses_missing_or_garbled_input) {
     CHECK_THROWS(wave.run({good, "1.8"}, out));
     CHECK(out.str().empty());
 }
+
+TEST(loop_preset_commands_known_answer_in_either_order) {
+    test::Folder folder;
+    auto points = sweep(false);
+    auto forward = folder.write("forward.txt", rows(points));
+    std::stable_sort(points.begin(), points.end(),
+                     [](const auto& a, const auto& b) { return a[0] < b[0] || (a[0] == b[0] && a[1] > b[1]); });
+    auto backward = folder.write("backward.txt", rows(points));
+    for (const auto& table : {forward, backward}) {
+        auto run = [&](const std::string& name, const std::vector<std::string>& args) {
+            std::ostringstream out;
+            std::vector<std::string> all{table};
+            all.insert(all.end(), args.begin(), args.end());
+            commands().at(name).run(all, out);
+            return out.str();
+        };
+        // Band 2 alone spans 3.2 GHz; 3.27 GHz lies in bands 1 and 2
+        CHECK(run("osc_pick", {"3.2e9"}) == "2\n");
+        CHECK(run("osc_pick", {"3.27e9"}) == "1\n2\n");
+        CHECK(run("osc_nearest", {"0.9", "3.2e9"}) == "2\n");
+        CHECK(run("osc_nearest", {"0.3", "3.26e9"}) == "1\n");
+        CHECK(run("osc_nearest", {"1.5", "3.2e9"}) == "3\n");
+        // Halfway between 3.19 GHz at 0.9 V and 3.25 GHz at 1.2 V
+        CHECK(run("osc_control", {"2", "3.22e9"}) == "1.0500\n");
+        CHECK(run("osc_control", {"2", "3.13e9"}) == "0.4500\n");
+        // Through 3.14, 3.19 and 3.25 GHz at 0.6, 0.9 and 1.2 V
+        std::istringstream fit(run("osc_fit", {"2"}));
+        std::string param, name, equals;
+        double f0 = 0, kvco = 0, k2 = 0;
+        fit >> param >> name >> equals >> f0 >> name >> equals >> kvco >> name >> equals >> k2;
+        CHECK(param == ".param");
+        CHECK_NEAR(f0, 3.19e9, 1.0);
+        CHECK_NEAR(kvco, 0.11e9 / 0.6, 10.0);
+        CHECK_NEAR(k2, 0.01e9 / 0.18, 10.0);
+    }
+}
+
+TEST(loop_preset_commands_refuse_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", rows(sweep(false)));
+    auto garbled = folder.write("garbled.txt", "band vctrl freq_hz\n0 0.3 3.3e9\n0 1.5 fast\n");
+    auto missing = folder.path("missing.txt");
+    std::ostringstream out;
+    CHECK_THROWS(commands().at("osc_pick").run({garbled, "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_pick").run({missing, "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_pick").run({good}, out));
+    CHECK_THROWS(commands().at("osc_nearest").run({good, "0.75", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_nearest").run({garbled, "0.3", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_control").run({good, "2", "3.4e9"}, out));
+    CHECK_THROWS(commands().at("osc_control").run({good, "2.5", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_control").run({missing, "2", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_fit").run({good, "1"}, out));                // no inner points
+    CHECK_THROWS(commands().at("osc_fit").run({good, "9"}, out));
+    CHECK_THROWS(commands().at("osc_fit").run({garbled, "0"}, out));
+    CHECK(out.str().empty());
+}
