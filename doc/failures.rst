@@ -55,7 +55,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    on plate, tied to VSS through 37 kOhm alone, recovered with a time constant of about 30 ns. It sat up to
    77 mV below VSS for the whole run with its gate at VDD. Two small NMOS per bit now tie an on bit's plates to
    VSS, which settles them within about 1 ns. The same bench then gave 1.919 V at 125 C and 1.914 V at
-   -40 C.
+   -40 C, and at most 1.823 V at tt and 1.732 V at ss_hot. The band rows still hold at all three corners
+   (least margin 0.90%, least overlap 3.28%, both ff_cold at -40 C).
 
 2. Bias, charge pump and loop filter
 ====================================
