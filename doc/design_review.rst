@@ -55,20 +55,29 @@ figure quoted in the tables comes from a schematic run of the bench named.
      - The logic powered the analog blocks down in reset, so CKR never ran and reset was never released.
      - blocks the design
      - Analog enables from en AND rst_n with no flop; the logic's outputs in reset equal SETTLE's.
-     - Bench coldstart (rows cold_start and cold_start_time): transistor start from en low through bias,
-       oscillator and dividers at every corner; bench ripple (row bias_start). The Icarus reset test and the
-       model bench wait for the logic and the model.
+     - Bench coldstart (rows cold_start, cold_start_time and cold_start_logic): transistor start from en
+       low through bias, oscillator and dividers at every corner, with hammock_ctrl in Icarus through
+       d_cosim leaving reset on the transistor CKR and entering SETTLE. Bench ripple (row bias_start). Bench
+       logic (rows logic_reset and reset_settle): the Icarus reset test with X on every input that reset
+       does not fix. The loop model starts CKR only while the bias is enabled (model test
+       ckr_only_while_bias_enabled).
    * - R6
      - One dead ramp of the pair was never flagged, because ALIVE alternated 1, 0, 1, 0.
      - misses stall_detect
      - ALIVE judged for each ramp by PH.
-     - Not covered yet: needs the logic bench and the model.
+     - Bench logic (row logic_bench): cases with ramp A and ramp B alone stuck low and stuck high, each
+       flagged with the pump tri-stated within 16 periods. Bench model (row stall_detect,
+       model.stall_periods). The planted fault stall_other_ramp (the judge compares the other ramp's slot)
+       fails logic_bench.
    * - R7
      - Loss of lock changed band and VCTRL before the output gate had closed, giving 1.18 ns high time at
        ff_cold.
      - misses high_time
      - Lock drops and the gate closes with band, PRE and pump held; SETTLE follows GATED.
-     - Not covered yet: needs the logic bench assertion and the outdiv bench with that band step.
+     - Bench logic (row logic_bench): case loss_of_lock asserts that band and PRE never change while the
+       gate is open. The outdiv bench runs no band step, because with band and PRE held while the
+       gate is open none reaches the output; its ratio changes and gate releases are held by rows
+       high_time and low_time.
    * - R8
      - Ripple taps of the output divider lagged by up to five stage delays, giving a 0.94 ns low time at a
        /32 to /8 change and a metastable retime flop.
@@ -80,7 +89,9 @@ figure quoted in the tables comes from a schematic run of the bench named.
      - A 4x gain step took the loop bandwidth to 9.5 to 10 MHz at ff_cold.
      - misses loop_bandwidth
      - 2x gain step (40 uA with HI); the osc bench reports the peak local Kvco.
-     - Partly covered: bench ripple holds the HI ratio to 2x (row gain_step). The bandwidth needs the model.
+     - Bench ripple holds each side's HI ratio to 2x (rows gain_step_up and gain_step_dn). Bench model
+       (row loop_bandwidth) simulates a small frequency step with HI on at the VCTRL of peak local Kvco at
+       every corner. Model test bandwidth_of_review_r9 gives 4.0 and 6.4 MHz for the finding's case.
    * - R10
      - Icp R plus Q / (C1 + C2) was 4.8 mV against the 3 mV ripple rule.
      - degrades margin
@@ -108,7 +119,8 @@ A second reading of the plan raised the cases below. Each was run or placed as s
      - misses the trim flow
      - A TRIM or CTRL write in FAIL clears cal_fail and the timeout count and restarts from SETTLE with the
        registers kept (a rule for hammock_ctrl).
-     - Not built yet: a logic-bench case that starts from an unreachable trim code.
+     - Bench logic (row logic_bench): case trim_write_in_fail starts from an unreachable trim code,
+       reaches FAIL, takes a TRIM write and locks.
    * - 2
      - The shared string's steering switch opens on the edge at which the latch judges the ramp, and its
        charge moves RACT while the decision is made.
