@@ -1,9 +1,12 @@
 // ----------------------------------------------------------------------------
 // test_osc.cpp : oscillator frequency, bands and gain
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
+#include <map>
 #include <sstream>
 
+#include "../src/command.hpp"
 #include "../src/meas_osc.hpp"
 #include "check.hpp"
 
@@ -183,4 +186,268 @@ TEST(tuning_fit_recovers_a_quadratic) {
     CHECK_NEAR(fit.k2, -40e6, 10.0);
     CHECK_THROWS(tuning_fit(table, 8, 0.9, 0.3));
     CHECK_THROWS(tuning_fit(table, 7, 0.9, 0.25));
+}
+
+namespace {
+
+std::map<std::string, double> figures(const std::string& printed) {
+    std::map<std::string, double> found;
+    std::istringstream lines(printed);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) found[name] = value;
+    return found;
+}
+
+// Band 2 holds 3.2 GHz with 1.5% margin and gets inner points. The worst
+// overlap is 0.625% between bands 2 and 3, or between bands 0 and 1 when
+// mirrored.
+std::vector<std::vector<double>> sweep(bool mirrored) {
+    std::vector<std::vector<double>> points = {
+        {0, 0.3, 3.36}, {0, 1.5, 3.50}, {1, 0.3, 3.25}, {1, 1.5, 3.40},
+        {2, 0.3, 3.12}, {2, 0.6, 3.14}, {2, 0.9, 3.19}, {2, 1.2, 3.25}, {2, 1.5, 3.28},
+        {3, 0.3, 3.00}, {3, 1.5, 3.14},
+    };
+    if (mirrored) {
+        points[0][2] = 3.38;   // bands 0 and 1 now overlap by 0.02 GHz
+        points[10][2] = 3.15;  // bands 2 and 3 by 0.03 GHz
+    }
+    return points;
+}
+
+// A run as the osc bench writes it, with the bank switch terminals of two bits
+std::string stress_run(double plate_swing_0, double plate_swing_1) {
+    std::ostringstream text;
+    text << "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0) v(xosc.a1) v(xosc.n1) v(b1)\n";
+    for (int i = 0; i <= 400; ++i) {
+        double x = i * 2.5e-12;
+        double s = std::sin(2.0 * M_PI * 1e9 * x);
+        // Bit 0 off: plates about 0.9 V, gate at 0 V. Bit 1 on: plates near 0 V, gate at 1.8 V.
+        // Tank at 1.2 V +- 0.7 V, so 1.9 V from VSS to its peak
+        text << x << " " << 1.2 + 0.7 * s << " " << 1.2 - 0.7 * s << " " << 0.9 + plate_swing_0 * s << " " << 0.9 - plate_swing_0 * s << " 0 "
+             << plate_swing_1 * s << " " << plate_swing_1 * s << " 1.8\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST(osc_bands_command_known_answer_in_either_order) {
+    test::Folder folder;
+    for (bool mirrored : {false, true}) {
+        auto points = sweep(mirrored);
+        auto forward = folder.write("forward.txt", rows(points));
+        // The band column is read as the table's axis, so only the control
+        // voltages within a band can come in the other order
+        std::stable_sort(points.begin(), points.end(),
+                         [](const auto& a, const auto& b) { return a[0] < b[0] || (a[0] == b[0] && a[1] > b[1]); });
+        auto backward = folder.write("backward.txt", rows(points));
+        for (const auto& table : {forward, backward}) {
+            std::ostringstream out;
+            commands().at("osc_bands").run({table, "3.2e9", "4"}, out);
+            auto found = figures(out.str());
+            CHECK(found.size() == 9);
+            CHECK_NEAR(found["band_margin_pct"], 1.5, 1e-9);
+            CHECK_NEAR(found["lock_band"], 2, 0);
+            CHECK_NEAR(found["band_overlap_pct"], 0.625, 1e-9);
+            CHECK_NEAR(found["worst_overlap_band"], mirrored ? 0 : 2, 0);
+            CHECK_NEAR(found["kvco_mhz_per_v"], 160.0 / 1.2, 1e-3);
+            CHECK_NEAR(found["kvco_peak_mhz_per_v"], 200.0, 1e-6);
+            CHECK_NEAR(found["bands_holding"], 1, 0);
+            CHECK_NEAR(found["fmin_ghz"], 3.0, 1e-12);
+            CHECK_NEAR(found["fmax_ghz"], 3.5, 1e-12);
+        }
+    }
+}
+
+TEST(osc_bands_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", rows(sweep(false)));
+    auto points = sweep(false);
+    points.pop_back();
+    auto no_end = folder.write("no_end.txt", rows(points));
+    points = sweep(false);
+    points[3][0] = 1.5;
+    auto fractional = folder.write("fractional.txt", rows(points));
+    points = sweep(false);
+    points[4][2] = -3.12;
+    auto negative = folder.write("negative.txt", rows(points));
+    auto garbled = folder.write("garbled.txt", "band vctrl freq_hz\n0 0.3 3.3e9\n0 1.5 fast\n");
+    std::ostringstream out;
+    auto& bands = commands().at("osc_bands");
+    CHECK_THROWS(bands.run({good, "3.2e9", "5"}, out));         // band 4 missing
+    CHECK_THROWS(bands.run({no_end, "3.2e9", "4"}, out));       // band 3 lacks 1.5 V
+    CHECK_THROWS(bands.run({fractional, "3.2e9", "4"}, out));
+    CHECK_THROWS(bands.run({negative, "3.2e9", "4"}, out));
+    CHECK_THROWS(bands.run({garbled, "3.2e9", "2"}, out));
+    CHECK_THROWS(bands.run({folder.path("missing.txt"), "3.2e9", "4"}, out));
+    CHECK_THROWS(bands.run({good, "3.2e9"}, out));
+    CHECK(out.str().empty());
+}
+
+TEST(switch_stress_known_answer_in_either_order) {
+    test::Folder folder;
+    // First run: the off bit's plates swing 0.9 +- 0.8 V (1.7 V to the gate), the on
+    // bit's +-0.05 V under its 1.8 V gate (1.85 V). Second run: 0.9 +- 0.7 V and
+    // +-0.2 V (2.0 V). The highest plate is in the first run, the worst stress in
+    // the second.
+    auto off_worst = folder.write("off.txt", stress_run(0.8, 0.05));
+    auto on_worst = folder.write("on.txt", stress_run(0.7, 0.2));
+    std::ostringstream out;
+    commands().at("osc_stress").run({"1.8", "2", off_worst}, out);
+    auto found = figures(out.str());
+    CHECK_NEAR(found["switch_stress_v"], 1.85, 1e-6);
+    CHECK_NEAR(found["plate_max_v"], 1.7, 1e-6);
+    CHECK_NEAR(found["tank_stress_v"], 1.9, 1e-6);
+    for (const auto& order : {std::vector<std::string>{"1.8", "2", off_worst, on_worst},
+                              std::vector<std::string>{"1.8", "2", on_worst, off_worst}}) {
+        std::ostringstream both;
+        commands().at("osc_stress").run(order, both);
+        found = figures(both.str());
+        CHECK_NEAR(found["switch_stress_v"], 2.0, 1e-6);
+        CHECK_NEAR(found["plate_max_v"], 1.7, 1e-6);
+    }
+}
+
+TEST(switch_stress_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", stress_run(0.7, 0.1));
+    auto one_bit = folder.write("one_bit.txt", "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0)\n"
+                                               "0 1.2 1.2 0.9 0.9 0\n1e-12 1.3 1.1 1 0.8 0\n");
+    auto garbled = folder.write("garbled.txt", "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0)\n"
+                                               "0 1.2 1.2 0.9 0.9 0\n1e-12 1.3 1.1 1 0,8 0\n");
+    auto no_tank = folder.write("no_tank.txt", "time v(xosc.a0) v(xosc.n0) v(b0)\n0 0.9 0.9 0\n1e-12 1 0.8 0\n");
+    std::ostringstream out;
+    auto& stress = commands().at("osc_stress");
+    CHECK_THROWS(stress.run({"1.8", "2", one_bit}, out));
+    CHECK_THROWS(stress.run({"1.8", "1", garbled}, out));
+    CHECK_THROWS(stress.run({"1.8", "1", no_tank}, out));
+    CHECK_THROWS(stress.run({"1.8", "0", good}, out));
+    CHECK_THROWS(stress.run({"1.8", "1.5", good}, out));
+    CHECK_THROWS(stress.run({"0", "2", good}, out));
+    CHECK_THROWS(stress.run({"1.8", "2"}, out));
+    CHECK_THROWS(stress.run({"1.8", "2", folder.path("missing.txt")}, out));
+    CHECK(out.str().empty());
+}
+
+namespace {
+
+// One osc bench run: OSCP at frequency, LP and LN swinging amplitude about
+// 1.2 V in antiphase, and the two supply currents
+std::string osc_run(double frequency, double amplitude, double core_amps, double buffer_amps) {
+    std::vector<double> t, oscp;
+    clock(frequency, 17e-9, 0.0, t, oscp);
+    std::ostringstream text;
+    text << "time v(oscp) v(lp) v(ln) i(vosc) i(vbuf)\n";
+    for (size_t i = 0; i < t.size(); ++i) {
+        double swing = amplitude * std::sin(2.0 * M_PI * frequency * t[i]);
+        text << t[i] << " " << oscp[i] << " " << 1.2 + swing << " " << 1.2 - swing << " " << -core_amps << " "
+             << -buffer_amps << "\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST(osc_wave_command_known_answer) {
+    test::Folder folder;
+    // 3.2 GHz with 0.8 V a side, 2.5 mA and 1 mA from 1.8 V
+    auto run = folder.write("run.txt", osc_run(3.2e9, 0.8, 2.5e-3, 1e-3));
+    std::ostringstream out;
+    commands().at("osc_wave").run({run, "1.8", "8e-9"}, out);
+    auto found = figures(out.str());
+    CHECK_NEAR(found["freq_hz"], 3.2e9, 3.2e9 * 1e-4);
+    CHECK_NEAR(found["amplitude_v"], 1.6, 1e-3);
+    CHECK_NEAR(found["core_mw"], 4.5, 1e-6);
+    CHECK_NEAR(found["lcbuf_mw"], 1.8, 1e-6);
+    CHECK_NEAR(found["power_mw"], 6.3, 1e-6);
+    CHECK(std::fabs(found["drift_pct"]) < 0.01);
+    // Half the frequency and a quarter of the swing are read as such
+    auto slow = folder.write("slow.txt", osc_run(1.6e9, 0.2, 2.5e-3, 1e-3));
+    std::ostringstream other;
+    commands().at("osc_wave").run({slow, "1.8", "4e-9"}, other);
+    found = figures(other.str());
+    CHECK_NEAR(found["freq_hz"], 1.6e9, 1.6e9 * 1e-4);
+    CHECK_NEAR(found["amplitude_v"], 0.4, 1e-3);
+}
+
+TEST(osc_wave_command_refuses_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", osc_run(3.2e9, 0.8, 2.5e-3, 1e-3));
+    // A clock still drifting, one too slow to give 20 cycles, a garbled number
+    std::vector<double> t, v;
+    clock(3.2e9, 17e-9, 0.02, t, v);
+    std::ostringstream chirp;
+    chirp << "time v(oscp) v(lp) v(ln)\n";
+    for (size_t i = 0; i < t.size(); ++i) chirp << t[i] << " " << v[i] << " 1.2 1.2\n";
+    auto drifting = folder.write("drifting.txt", chirp.str());
+    auto slow = folder.write("slow.txt", osc_run(1e9, 0.8, 2.5e-3, 1e-3));
+    auto garbled = folder.write("garbled.txt", "time v(oscp) v(lp) v(ln)\n0 0 1.2 1.2\n1e-12 O.1 1.2 1.2\n");
+    auto no_tank = folder.write("no_tank.txt", "time v(oscp)\n0 0\n1e-12 0.1\n");
+    std::ostringstream out;
+    auto& wave = commands().at("osc_wave");
+    CHECK_THROWS(wave.run({drifting, "1.8", "8e-9"}, out));
+    CHECK_THROWS(wave.run({slow, "1.8", "8e-9"}, out));
+    CHECK_THROWS(wave.run({garbled, "1.8", "0"}, out));
+    CHECK_THROWS(wave.run({no_tank, "1.8", "0"}, out));
+    CHECK_THROWS(wave.run({folder.path("missing.txt"), "1.8", "8e-9"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "20e-9"}, out));
+    CHECK_THROWS(wave.run({good, "1.8"}, out));
+    CHECK(out.str().empty());
+}
+
+TEST(loop_preset_commands_known_answer_in_either_order) {
+    test::Folder folder;
+    auto points = sweep(false);
+    auto forward = folder.write("forward.txt", rows(points));
+    std::stable_sort(points.begin(), points.end(),
+                     [](const auto& a, const auto& b) { return a[0] < b[0] || (a[0] == b[0] && a[1] > b[1]); });
+    auto backward = folder.write("backward.txt", rows(points));
+    for (const auto& table : {forward, backward}) {
+        auto run = [&](const std::string& name, const std::vector<std::string>& args) {
+            std::ostringstream out;
+            std::vector<std::string> all{table};
+            all.insert(all.end(), args.begin(), args.end());
+            commands().at(name).run(all, out);
+            return out.str();
+        };
+        // Band 2 alone spans 3.2 GHz; 3.27 GHz lies in bands 1 and 2
+        CHECK(run("osc_pick", {"3.2e9"}) == "2\n");
+        CHECK(run("osc_pick", {"3.27e9"}) == "1\n2\n");
+        CHECK(run("osc_nearest", {"0.9", "3.2e9"}) == "2\n");
+        CHECK(run("osc_nearest", {"0.3", "3.26e9"}) == "1\n");
+        CHECK(run("osc_nearest", {"1.5", "3.2e9"}) == "3\n");
+        // Halfway between 3.19 GHz at 0.9 V and 3.25 GHz at 1.2 V
+        CHECK(run("osc_control", {"2", "3.22e9"}) == "1.0500\n");
+        CHECK(run("osc_control", {"2", "3.13e9"}) == "0.4500\n");
+        // Through 3.14, 3.19 and 3.25 GHz at 0.6, 0.9 and 1.2 V
+        std::istringstream fit(run("osc_fit", {"2"}));
+        std::string param, name, equals;
+        double f0 = 0, kvco = 0, k2 = 0;
+        fit >> param >> name >> equals >> f0 >> name >> equals >> kvco >> name >> equals >> k2;
+        CHECK(param == ".param");
+        CHECK_NEAR(f0, 3.19e9, 1.0);
+        CHECK_NEAR(kvco, 0.11e9 / 0.6, 10.0);
+        CHECK_NEAR(k2, 0.01e9 / 0.18, 10.0);
+    }
+}
+
+TEST(loop_preset_commands_refuse_missing_or_garbled_input) {
+    test::Folder folder;
+    auto good = folder.write("good.txt", rows(sweep(false)));
+    auto garbled = folder.write("garbled.txt", "band vctrl freq_hz\n0 0.3 3.3e9\n0 1.5 fast\n");
+    auto missing = folder.path("missing.txt");
+    std::ostringstream out;
+    CHECK_THROWS(commands().at("osc_pick").run({garbled, "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_pick").run({missing, "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_pick").run({good}, out));
+    CHECK_THROWS(commands().at("osc_nearest").run({good, "0.75", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_nearest").run({garbled, "0.3", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_control").run({good, "2", "3.4e9"}, out));
+    CHECK_THROWS(commands().at("osc_control").run({good, "2.5", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_control").run({missing, "2", "3.2e9"}, out));
+    CHECK_THROWS(commands().at("osc_fit").run({good, "1"}, out));                // no inner points
+    CHECK_THROWS(commands().at("osc_fit").run({good, "9"}, out));
+    CHECK_THROWS(commands().at("osc_fit").run({garbled, "0"}, out));
+    CHECK(out.str().empty());
 }
