@@ -262,3 +262,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    bench/flip.sh and the first characterisation script both defined flip_search with different arguments,
    so a bench that sources both would call the wrong one. The characterisation's helpers are now named
    ramp_crossings, ramp_flip_search and ramp_flip_either.
+
+8.4 Flip bracket missed at ss_hot
+   The first flip search used a bracket of 1% about the code's crossing plus 0.8 ns. At ss_hot the
+   sampler's offset is 0.92 ns, so the flip lay 1.2% from the guess, and both ramps fell back to the 8%
+   search, which cost about 2.7 CPU minutes. The first bracket is now 2.5%, and the bench took 9.7 CPU
+   minutes at ss_hot instead of 13.2.
