@@ -90,9 +90,9 @@ The block records and the loop figures of the model bench at each corner are giv
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
 wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
 Note that at tt and ff_cold this is band 0, which does not hold 3.2 GHz, so the bandwidth errs high by the
-ratio of its gain to that of the lock band (about 15% at tt). The period_jitter row reads model.pj_rms_ps,
-which is not printed until the random parts of the jitter are estimated, so only the dither and ripple
-share is given here.
+ratio of its peak gain to that of the steepest band holding 3.2 GHz (11% at tt, 21% at ff_cold). The
+period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of the jitter are
+estimated, so only the dither and ripple share is given here.
 
 .. list-table::
    :header-rows: 1
@@ -155,24 +155,24 @@ share is given here.
      - 0.124
    * - Lock time
      - us
-     - 4.52
-     - 4.56
-     - 4.41
+     - 4.45
+     - 4.57
+     - 4.42
    * - Loop bandwidth, HI on
      - MHz
-     - 6.05
-     - 4.24
-     - 6.79
+     - 5.99
+     - 4.25
+     - 6.76
    * - Band and VCTRL of that run
      -
      - 0, 1.2 V
-     - 7, 0.8 V
+     - 6, 0.8 V
      - 0, 1.2 V
    * - Peak local Kvco
      - MHz/V
-     - 204
+     - 202
      - 215
-     - 196
+     - 194
    * - Stall to flag
      - periods
      - 7
@@ -180,9 +180,9 @@ share is given here.
      - 7
    * - Period jitter, dither and ripple alone
      - ps rms
-     - 0.50
+     - 0.51
      - 0.68
-     - 0.45
+     - 0.46
 
 5. Run time
 ===========
@@ -198,17 +198,17 @@ measurement process of the bench, run two at a time on a machine shared with oth
      - Wall (min)
      - CPU (min)
    * - tt
-     - 5.8
-     - 9.7
+     - 6.8
+     - 11.6
    * - ss_hot
-     - 5.9
-     - 9.7
+     - 6.0
+     - 10.4
    * - ff_cold
-     - 7.2
-     - 11.8
+     - 6.5
+     - 11.0
 
-The oscillator table takes about 55% of the CPU time (124 to 132 runs of 17 ns, four of them in each of
-the seven to nine bands that hold 3.2 GHz), the two flip searches about 20% and the cold start about 15%.
+The oscillator table takes about 55% of the CPU time (128 to 132 runs of 17 ns, four of them in each of
+the eight or nine bands that hold 3.2 GHz), the two flip searches about 20% and the cold start about 15%.
 
 6. Planted fault
 ================
