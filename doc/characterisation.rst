@@ -215,5 +215,5 @@ the eight or nine bands that hold 3.2 GHz), the two flip searches about 20% and 
 
 tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
 tree, the bench at tt measured 8.1 pF of filter capacitance, the step response rang from its first period,
-and model.bandwidth_mhz came out at 56.3 MHz, so the loop_bandwidth row fails. Lock time and stall
+and model.bandwidth_mhz came out at 55.9 MHz, so the loop_bandwidth row fails. Lock time and stall
 detection still passed in that run.

@@ -241,7 +241,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    response swings about its final value from the first period. The fit of the 1 - 1/e point then threw,
    and the whole model bench failed instead of printing a bandwidth. A response that passes that point in
    its first period, or passes its final value by half the step where it crosses it, is now taken as a gain
-   of one, which gives the Nyquist frequency (56 MHz for band 0 at 1.2 V).
+   of one, which gives the Nyquist frequency (56 MHz for band 0 at 1.2 V at tt).
 
 8. Characterisation for the model
 =================================
