@@ -42,7 +42,7 @@ spice() {
     # A failed gmin or source stepping is only a step of the operating point
     # search; its failure is caught by the lines that follow it.
     local errors
-    errors=$(grep -Ei '^ *error|fatal|failed|timestep too small|singular matrix|simulation interrupted' "$log" |
+    errors=$(grep -Ei '^ *error|fatal|failed|unable to open|timestep too small|singular matrix|simulation interrupted' "$log" |
         grep -Eiv '(gmin|source) stepping failed' || true)
     if [ -n "$errors" ]; then
         echo "ngspice reported an error on $run, see $log" >&2
