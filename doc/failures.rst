@@ -192,3 +192,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    crossing must land between 6 and 12 ns. At ss_hot code 96 crosses after 12 ns and at ff_cold code 32 crosses
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
    runs; it is not made yet, and lock_corners stays pending.
+
+5.9 Flip sweeps in place of the crossing runs
+   The loop bench now finds the trim code with two sweeps of the twin clock across the decision flip, which
+   closes 5.8. A wide pass at code 64 runs from 6.5 to 15 ns, and a fine pass of 5% either side runs at the code
+   that the trim law picks from it. A pass that sees only one kind of decision moves its window by its own
+   width toward the flip, up to three times, so the RC spread of a corner cannot put the flip outside every
+   window. The functions are in bench/flip.sh for the other benches that trim.
+
+5.10 A failed run inside a command substitution did not stop the bench
+   bash drops set -e inside $( ... ), so a sweep whose ngspice run failed still had its old wave file measured.
+   The loop bench sets inherit_errexit, and each of its functions returns on the first failed command, so it
+   stops either way. tests/loop_failed_run.sh (make bench-tests) runs the bench on a deck that fails, with a
+   stale wave file in place, and expects it to stop at that run with no figure printed.
