@@ -14,6 +14,7 @@
 #include <sstream>
 
 #include "../src/command.hpp"
+#include "../src/meas_agreement.hpp"
 #include "../src/meas_lock.hpp"
 #include "check.hpp"
 
@@ -526,4 +527,158 @@ TEST(correction_command_rejects_bad_input) {
     CHECK_THROWS(correction.run({path, "1.8", "ten", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "-2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4"}, out));
+}
+
+// ----------------------------------------------------------------------------
+// Model against transistors
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const double flip_hz = 3.2e9;
+
+// Frequencies of a run whose errors, in decision steps, are given
+std::vector<double> slew(const std::vector<double>& steps) {
+    std::vector<double> hz;
+    for (double step : steps) hz.push_back(flip_hz * (1.0 + step * decision_step));
+    return hz;
+}
+
+// A prediction listing of those frequencies
+std::string listing(const std::vector<double>& hz) {
+    std::ostringstream text;
+    text.precision(12);
+    for (size_t k = 0; k < hz.size(); ++k) text << "period " << k << " " << hz[k] << " " << (k % 2) << "\n";
+    return text.str();
+}
+
+const std::vector<double> transistor_steps = {5.5, 4.5, 3.5, 2.5, 1.5, 0.5, -0.5, 0.5, -0.5, 0.5};
+
+}  // namespace
+
+TEST(agreement_known_answers) {
+    auto same = compare_response(slew(transistor_steps), slew(transistor_steps), flip_hz);
+    CHECK(same.crossing == 6);
+    CHECK(same.compared == 6);
+    CHECK_NEAR(same.transistor_total, 5e-4 / 1.00055, 1e-12);
+    CHECK_NEAR(same.model_total, 5e-4 / 1.00055, 1e-12);
+    CHECK_NEAR(same.worst_err_pct, 0.0, 1e-9);
+
+    // a step 25% large: 1.25 steps a period against 1
+    auto large = compare_response(slew(transistor_steps),
+                                  slew({5.5, 4.25, 3.0, 1.75, 0.5, -0.75, 0.5, -0.75, 0.5, -0.75}), flip_hz);
+    CHECK_NEAR(large.worst_err_pct, 25.0, 1e-6);
+    CHECK_NEAR(large.total_err_pct, 25.0, 1e-6);
+
+    // a slow start mirrors it
+    std::vector<double> slow_steps, slow_model;
+    for (double step : transistor_steps) slow_steps.push_back(-step);
+    for (double step : {5.5, 4.25, 3.0, 1.75, 0.5, -0.75, 0.5, -0.75, 0.5, -0.75}) slow_model.push_back(-step);
+    auto slow = compare_response(slew(slow_steps), slew(slow_model), flip_hz);
+    CHECK(slow.compared == 6);
+    CHECK_NEAR(slow.worst_err_pct, 25.0, 1e-6);
+}
+
+TEST(agreement_probes_of_a_wrong_model_fail) {
+    auto truth = slew(transistor_steps);
+
+    // twice the step: the totals differ by 20%, the third period by 60%
+    auto doubled = compare_response(truth, slew({5.5, 3.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5}), flip_hz);
+    CHECK_NEAR(doubled.total_err_pct, 20.0, 1e-6);
+    CHECK_NEAR(doubled.worst_err_pct, 60.0, 1e-6);
+
+    // half the step, a model that never moves, and one that moves away
+    CHECK(compare_response(truth, slew({5.5, 5, 4.5, 4, 3.5, 3, 2.5, 2, 1.5, 1}), flip_hz).worst_err_pct > 20.0);
+    CHECK_NEAR(compare_response(truth, slew(std::vector<double>(10, 5.5)), flip_hz).worst_err_pct, 100.0, 1e-6);
+    CHECK(compare_response(truth, slew({5.5, 6.5, 7.5, 8.5, 9.5, 10.5, 11.5, 12.5, 13.5, 14.5}), flip_hz)
+              .worst_err_pct > 100.0);
+}
+
+TEST(agreement_worst_in_either_order) {
+    auto truth = slew(transistor_steps);
+    auto early = slew(transistor_steps);
+    early[1] = flip_hz * (1.0 + 3.5 * decision_step);
+    auto late = slew(transistor_steps);
+    late[4] = flip_hz * (1.0 + 3.5 * decision_step);
+    CHECK_NEAR(compare_response(truth, early, flip_hz).worst_err_pct, 20.0, 1e-6);
+    CHECK_NEAR(compare_response(truth, late, flip_hz).worst_err_pct, 40.0, 1e-6);
+    CHECK_NEAR(compare_response(truth, late, flip_hz).total_err_pct, 0.0, 1e-9);
+
+    auto both = slew(transistor_steps);
+    both[1] = early[1];
+    both[4] = late[4];
+    CHECK_NEAR(compare_response(truth, both, flip_hz).worst_err_pct, 40.0, 1e-6);
+    both[1] = flip_hz * (1.0 + 1.5 * decision_step);
+    CHECK_NEAR(compare_response(truth, both, flip_hz).worst_err_pct, 60.0, 1e-6);
+}
+
+TEST(agreement_rejects_what_it_cannot_compare) {
+    auto truth = slew(transistor_steps);
+    CHECK_THROWS(compare_response(truth, slew({5.5, 4.5, 3.5}), flip_hz));
+    CHECK_THROWS(compare_response(truth, truth, 0.0));
+    CHECK_THROWS(compare_response(slew({5.5, -0.5, 0.5, -0.5}), slew({5.5, 4.5, 3.5, 2.5}), flip_hz));
+    CHECK_THROWS(compare_response(slew({5.5, 5.5, 5.5}), slew({5.5, 4.5, 3.5}), flip_hz));
+    CHECK_THROWS(compare_response(slew({0.0, 1.0, 2.0}), slew({0.0, 1.0, 2.0}), flip_hz));
+    auto dead = truth;
+    dead[3] = 0.0;
+    CHECK_THROWS(compare_response(truth, dead, flip_hz));
+}
+
+TEST(agreement_reads_a_prediction) {
+    auto hz = predicted_frequencies("period 0 3.2e9 1\n\nperiod 1 3.19e9 0\n", "test");
+    CHECK(hz.size() == 2);
+    CHECK_NEAR(hz[1], 3.19e9, 1e-3);
+
+    CHECK_THROWS(predicted_frequencies("", "test"));
+    CHECK_THROWS(predicted_frequencies("period 1 3.2e9 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9 1\nperiod 0 3.2e9 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9x 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 -3.2e9 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9 2\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9\n", "test"));
+    CHECK_THROWS(predicted_frequencies("hammock_model: band out of 0..31\n", "test"));
+}
+
+TEST(agreement_command_known_answers) {
+    Folder folder;
+    std::string wave = folder.file("run.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
+
+    // judged errors in steps 3.5 2.5 1.5 0.5 -0.5, so the slew is three steps
+    std::vector<double> steps = {3.5, 2.5, 1.5, 0.5, -0.5, -1.5, -0.5, 0.5, 1.5, 0.5, -0.5, -1.5, -0.5};
+    auto found = figures("agreement", {wave, "1.8", "2", folder.file("same.txt", listing(slew(steps)))});
+    CHECK(found.at("model_compared_periods") == 4);
+    CHECK_NEAR(found.at("model_err_pct"), 0.0, 1e-3);
+    CHECK_NEAR(found.at("model_total_err_pct"), 0.0, 1e-3);
+    CHECK_NEAR(found.at("model_transistor_slew_pct"), 0.03 / 1.00035, 1e-7);
+
+    // twice the step
+    std::vector<double> doubled = {3.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5};
+    auto wrong = figures("agreement", {wave, "1.8", "2", folder.file("doubled.txt", listing(slew(doubled)))});
+    CHECK_NEAR(wrong.at("model_err_pct"), 200.0 / 3.0, 1e-3);
+    CHECK_NEAR(wrong.at("model_total_err_pct"), 100.0 / 3.0, 1e-3);
+    CHECK_NEAR(wrong.at("model_slew_pct"), 0.02 / 1.00035, 1e-7);
+}
+
+TEST(agreement_command_rejects_bad_input) {
+    Folder folder;
+    std::string good = wave_text(loop(16, 5.5, opposing), 10e-12, false);
+    std::string wave = folder.file("run.txt", good);
+    std::string garbled = good;
+    garbled.replace(garbled.find('\n', garbled.size() / 3) + 1, 2, "--");
+    std::string bad_wave = folder.file("garbled.txt", garbled);
+    std::vector<double> steps(13, 0.0);
+    std::string prediction = folder.file("good.txt", listing(slew(steps)));
+    std::string short_prediction = folder.file("short.txt", listing(slew({3.5, 2.5, 1.5})));
+    std::string bad_prediction = folder.file("bad.txt", "period 0 3.2e9 1\nperiod one 3.2e9 1\n");
+    std::string stuck = folder.file("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12, false));
+    std::ostringstream out;
+    auto& agreement = commands().at("agreement");
+    CHECK_THROWS(agreement.run({bad_wave, "1.8", "2", prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", short_prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", bad_prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", folder.path + "/missing.txt"}, out));
+    CHECK_THROWS(agreement.run({stuck, "1.8", "2", prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "two", prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2"}, out));
+    CHECK(out.str().empty());
 }

@@ -20,7 +20,8 @@ namespace {
 
 const char* kUsage =
     "usage: hammock_model figures PARAMS\n"
-    "       hammock_model predict PARAMS BAND TRIM VCTRL_V START_FREQ_HZ PERIODS\n";
+    "       hammock_model predict PARAMS BAND TRIM VCTRL_V START_FREQ_HZ PERIODS\n"
+    "       hammock_model flip PARAMS TRIM\n";
 
 double number(const std::string& text) {
     errno = 0;
@@ -68,13 +69,23 @@ int prediction(const Params& params, const std::vector<std::string>& args) {
     return 0;
 }
 
+// Flip period of a trim code, the mean of ramps A and B
+int flip(const Params& params, const std::string& code) {
+    int trim = whole(code);
+    if (trim < 0 || trim >= kTrimCodes) throw ParamsError("trim out of 0..127");
+    std::printf("flip_ns = %.9g\n", ramp_law_s(params, trim) * 1e9);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv, argv + argc);
     try {
         if (args.size() == 3 && args[1] == "figures") return figures(Params::load(args[2]));
-        if (args.size() == 8 && args[1] == "predict") return prediction(Params::load(args[2]), args);
+        if (args.size() == 8 && args[1] == "predict")
+            return prediction(Params::load(args[2], Scope::prediction), args);
+        if (args.size() == 4 && args[1] == "flip") return flip(Params::load(args[2], Scope::prediction), args[3]);
         std::cerr << kUsage;
         return 2;
     } catch (const std::exception& error) {

@@ -62,11 +62,17 @@ const std::map<std::string, size_t> kArity = {
 
 const std::set<std::string> kRepeated = {"ramp_code", "osc"};
 
-void check_osc_table(const Params& params, const std::string& source) {
+// Keys that a prediction may leave out
+const std::set<std::string> kFiguresOnly = {"window_ps", "q_up_hi_fc", "q_dn_hi_fc", "ripple_mv", "pre_v",
+                                            "start_us"};
+
+// Every band for the figures, the bands that are given for a prediction
+void check_osc_table(const Params& params, const std::string& source, Scope scope) {
     for (int band = 0; band < kBands; ++band) {
         size_t points = 0;
         for (const auto& point : params.osc)
             if (point.band == band) ++points;
+        if (scope == Scope::prediction && points == 0) continue;
         if (points < 3)
             throw ParamsError(source + ": band " + std::to_string(band) + " has " +
                               std::to_string(points) + " osc points, at least 3 are needed");
@@ -75,7 +81,7 @@ void check_osc_table(const Params& params, const std::string& source) {
 
 }  // namespace
 
-Params Params::parse(std::istream& in, const std::string& source) {
+Params Params::parse(std::istream& in, const std::string& source, Scope scope) {
     Params params;
     std::set<std::string> seen;
     std::set<std::pair<int, double>> osc_seen;
@@ -147,25 +153,27 @@ Params Params::parse(std::istream& in, const std::string& source) {
     if (in.bad()) throw ParamsError(source + ": read error");
 
     for (const auto& entry : kArity)
-        if (!seen.count(entry.first) && entry.first != "ramp_code")
+        if (!seen.count(entry.first) && entry.first != "ramp_code" &&
+            !(scope == Scope::prediction && kFiguresOnly.count(entry.first)))
             throw ParamsError(source + ": missing key '" + entry.first + "'");
 
     if (!(params.vctrl_min_v < params.vctrl_max_v))
         throw ParamsError(source + ": vctrl_min_v must lie below vctrl_max_v");
-    if (params.pre_v < params.vctrl_min_v || params.pre_v > params.vctrl_max_v)
+    bool preset = seen.count("pre_v") > 0;
+    if (preset && (params.pre_v < params.vctrl_min_v || params.pre_v > params.vctrl_max_v))
         throw ParamsError(source + ": pre_v lies outside the pump's rails");
 
     std::sort(params.osc.begin(), params.osc.end(), [](const OscPoint& a, const OscPoint& b) {
         return a.band != b.band ? a.band < b.band : a.vctrl < b.vctrl;
     });
-    check_osc_table(params, source);
+    check_osc_table(params, source, scope);
     return params;
 }
 
-Params Params::load(const std::string& path) {
+Params Params::load(const std::string& path, Scope scope) {
     std::ifstream file(path);
     if (!file) throw ParamsError(path + ": cannot open");
-    return parse(file, path);
+    return parse(file, path, scope);
 }
 
 }  // namespace hammock::model

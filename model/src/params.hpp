@@ -21,6 +21,10 @@ struct OscPoint {
     double freq = 0.0;      // Hz
 };
 
+// Keys that a file must hold. A prediction of the loop bench needs the ramp,
+// the tracking pump, the rails and the osc points of its own band.
+enum class Scope { figures, prediction };
+
 struct Params {
     std::string corner;
     double vdd_v = 0.0;
@@ -46,8 +50,8 @@ struct Params {
     std::vector<OscPoint> osc;              // sorted by band, then vctrl
     double start_us = 0.0;
 
-    static Params load(const std::string& path);
-    static Params parse(std::istream& in, const std::string& source);
+    static Params load(const std::string& path, Scope scope = Scope::figures);
+    static Params parse(std::istream& in, const std::string& source, Scope scope = Scope::figures);
 };
 
 constexpr int kBands = 32;

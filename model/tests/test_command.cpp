@@ -66,3 +66,27 @@ TEST(command_figures_names) {
     for (const char* name : {"lock_time_us = ", "bandwidth_mhz = ", "stall_periods = ", "pj_dither_ps = "})
         CHECK(out.find(std::string("\n") + name) != std::string::npos || out.rfind(name, 0) == 0);
 }
+
+TEST(command_flip_of_a_code) {
+    Scratch scratch;
+    std::string params = scratch.write("params.txt", nominal_text());
+    CHECK(model(scratch, "flip " + params + " 59") == 0);
+    CHECK(read_text(scratch.path("out.txt")) == "flip_ns = 10.025\n");
+    CHECK(model(scratch, "flip " + params + " 0") == 0);
+    CHECK(read_text(scratch.path("out.txt")) == "flip_ns = 7.70952\n");
+    CHECK(model(scratch, "flip " + params + " 128") != 0);
+    CHECK(model(scratch, "flip " + params + " 5x") != 0);
+    CHECK(model(scratch, "flip " + params) != 0);
+}
+
+TEST(command_predict_reads_a_prediction_set) {
+    Scratch scratch;
+    std::string text = nominal_text();
+    for (const char* key : {"window_ps", "q_up_hi_fc", "q_dn_hi_fc", "ripple_mv", "pre_v", "start_us", "osc"})
+        text = with_line(text, key, "");
+    text += "osc 16 0.6 3.18e9\nosc 16 0.9 3.2e9\nosc 16 1.2 3.22e9\n";
+    std::string params = scratch.write("params.txt", text);
+    CHECK(model(scratch, "predict " + params + " 16 59 0.9 3.2e9 4") == 0);
+    CHECK(model(scratch, "predict " + params + " 15 59 0.9 3.2e9 4") != 0);
+    CHECK(model(scratch, "figures " + params) != 0);
+}

@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // test_params.cpp : parameter file reader
 // ----------------------------------------------------------------------------
+#include <sstream>
+
 #include "check.hpp"
 #include "plant.hpp"
 #include "scratch.hpp"
@@ -88,4 +90,42 @@ TEST(params_rails_checked) {
     std::string text = nominal_text();
     CHECK_THROWS(parse_text(with_line(text, "pre_v", "pre_v 1.7")));
     CHECK_THROWS(parse_text(with_line(text, "vctrl_max_v", "vctrl_max_v 0.1")));
+}
+
+// ----------------------------------------------------------------------------
+// Prediction scope
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The nominal set cut to what a prediction in band 16 reads
+std::string prediction_text() {
+    std::string text = nominal_text();
+    for (const char* key : {"window_ps", "q_up_hi_fc", "q_dn_hi_fc", "ripple_mv", "pre_v", "start_us", "osc"})
+        text = with_line(text, key, "");
+    return text + "osc 16 0.6 3.18e9\nosc 16 0.9 3.2e9\nosc 16 1.2 3.22e9\n";
+}
+
+Params parse_prediction(const std::string& text) {
+    std::istringstream in(text);
+    return Params::parse(in, "test", Scope::prediction);
+}
+
+}  // namespace
+
+TEST(params_prediction_needs_its_own_keys_only) {
+    Params params = parse_prediction(prediction_text());
+    CHECK(params.osc.size() == 3);
+    CHECK_NEAR(osc_frequency(params, 16, 1.05), 3.21e9, 1.0);
+    CHECK_THROWS(parse_text(prediction_text()));
+    CHECK_THROWS(osc_frequency(params, 15, 0.9));
+}
+
+TEST(params_prediction_still_checks_its_keys) {
+    for (const char* key : {"q_up_fc", "q_dn_fc", "c_total_pf", "ramp_law", "ab_ps", "vctrl_max_v", "osc"})
+        CHECK_THROWS(parse_prediction(with_line(prediction_text(), key, "")));
+    CHECK_THROWS(parse_prediction(prediction_text() + "osc 17 0.9 3.18e9\n"));
+    CHECK_THROWS(parse_prediction(prediction_text() + "pre_v 1.7\n"));
+    CHECK_THROWS(parse_prediction(with_line(prediction_text(), "q_dn_fc", "q_dn_fc 88,1")));
+    CHECK_THROWS(parse_prediction(prediction_text() + "window_ps\n"));
 }
