@@ -12,6 +12,10 @@ shopt -s inherit_errexit
 source bench/loop_settings.sh
 source bench/flip.sh
 
+MODEL=$ROOT/build/bin/hammock_model
+[ -x "$MODEL" ] || { echo "missing $MODEL: run make tools" >&2; exit 1; }
+bench_start=$(date +%s)
+
 vdd=$SIGNOFF_VDD
 twins="osc coil lcbuf div2 div16 outdiv outbuf"
 twin_rest="twin_tau = 14.4e-9 twin_icp = 20e-6"
@@ -157,10 +161,41 @@ end=$(date +%s.%N)
     "$transistor_skip" > "$SIGNOFF_DIR/loop_transistor.meas"
 count_ok=$(value transistor_count_ok "$SIGNOFF_DIR/loop_transistor.meas")
 correction_ok=$(value transistor_correction_ok "$SIGNOFF_DIR/loop_transistor.meas")
+start_error_pct=$(value transistor_start_error_pct "$SIGNOFF_DIR/loop_transistor.meas")
+judged=$(value transistor_periods "$SIGNOFF_DIR/loop_transistor.meas")
 power=$(value analog_power_mw "$SIGNOFF_DIR/loop_transistor.log")
 cpu=$(awk -v s="$start" -v e="$end" -v n="$transistor_periods" 'BEGIN { printf "%.4g", (e - s) / (n * 10e-3) }')
 offset_pct=$(awk -v o="$settle_offset" 'BEGIN { print o * 100 }')
 step_ppm=$(awk -v s="$decision_step" 'BEGIN { printf "%.4g", s * 1e6 }')
+
+# ----------------------------------------------------------------------------
+# Model against the transistor run
+# ----------------------------------------------------------------------------
+# The model's parameters come from this run: ramp, latch pulse and pump from
+# bench/characterise.sh, and the oscillator from this bench's own points in
+# the band. characterise.sh has a flip_search of its own, so it is sourced in
+# a subshell, away from bench/flip.sh's.
+model_params=$SIGNOFF_DIR/model_params.txt
+model_start=$(date +%s)
+(
+    source bench/characterise.sh
+    [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
+    characterise_begin
+    characterise_ramp
+    characterise_window
+    characterise_pump
+)
+awk -v band="$band" 'NR > 1 && $1 == band && !seen[$2]++ { printf "osc         %s %s %s\n", $1, $2, $3 }' \
+    "$TABLE" >> "$model_params"
+
+# Same relative error against the model's own flip
+model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
+model_start_hz=$(awk -v p="$model_flip" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
+"$MODEL" predict "$model_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
+    > "$SIGNOFF_DIR/loop_model.txt"
+"$HMEAS" agreement "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "$transistor_skip" "$SIGNOFF_DIR/loop_model.txt" \
+    > "$SIGNOFF_DIR/loop_model.meas"
+model_cpu=$(( $(date +%s) - model_start ))
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -176,9 +211,16 @@ cat "$SIGNOFF_DIR/loop_transistor.meas"
 echo "transistor_vctrl_start_v = $vctrl_transistor"
 echo "transistor_osc_offset_pct = $osc_offset"
 echo "decision_step_ppm = $step_ppm"
+cat "$SIGNOFF_DIR/loop_model.meas"
+echo "model_flip_ns = $model_flip"
 echo "analog_power_mw = $power"
 echo "cpu_s_per_us = $cpu"
 echo "trim_code = $trim_code"
 echo "flip_code = $flip_code"
 echo "flip_ns = $flip_ns"
 echo "band = $band"
+times > "$SIGNOFF_DIR/loop_times.txt"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
+    "$SIGNOFF_DIR/loop_times.txt"
+echo "model_wall_s = $model_cpu"
+echo "wall_s = $(( $(date +%s) - bench_start ))"
