@@ -163,6 +163,42 @@ in any band are errors. The keys are given in the following table.
 conditions (pump on, HI low, PRE off) with the oscillator offset so that it starts at START_FREQ_HZ, and
 prints `period INDEX FREQ_HZ DECISION` for each reference period, with DECISION 1 for UP and 0 for DN.
 Its decisions carry no window noise, because the transistor run it is compared with has none.
+`hammock_model flip PARAMS TRIM` prints the flip period of a trim code (flip_ns), the mean of ramps A and B.
+Both commands read the file in its prediction scope, in which window_ps, q_up_hi_fc, q_dn_hi_fc,
+ripple_mv, pre_v and start_us may be left out and only the bands that are given need three osc points.
+
+5.1 Comparison with the transistor run
+--------------------------------------
+
+The loop bench compares the model with the transistor run of the same corner (model_agreement). The
+model's parameters come from that bench run: ramp, window and pump records from bench/characterise.sh,
+and the osc points of the run's band from the loop bench's own oscillator runs. The prediction starts in
+the same band, trim code and VCTRL, at the relative error of the transistor run's first judged period
+against that run's own flip, and lasts as many periods as were judged.
+
+The correction of judged period k is (f0 - fk) / f0, signed positive toward the flip. Both runs are
+compared over the periods before the transistor run first crosses its flip, because after that both
+dither about their own flip and their totals agree whatever the model's step. The figures are given in
+the following table (`hmeas agreement`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - model_err_pct
+     - largest difference of the two corrections over the compared periods, in percent of the transistor
+       run's correction at the last of them
+   * - model_total_err_pct
+     - the same at the last compared period alone, the difference in total correction
+   * - model_compared_periods
+     - judged periods before the transistor run's crossing
+   * - model_transistor_slew_pct, model_slew_pct
+     - correction at the last compared period, transistor and model, in percent
+
+A model with twice the transistor's step gives 60% on a slew of five steps, and one with a quarter more
+gives 25%. A transistor run that never turns, or that crosses in its first judged period, stops the bench.
 
 6. Faults
 =========
