@@ -1,14 +1,11 @@
 // ----------------------------------------------------------------------------
 // test_lock.cpp : lock, flip and correction on synthetic loop traces
 // ----------------------------------------------------------------------------
-#include <unistd.h>
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <functional>
 #include <map>
 #include <sstream>
@@ -19,6 +16,7 @@
 #include "check.hpp"
 
 using namespace hammock;
+using hammock::test::Folder;
 
 namespace {
 
@@ -82,22 +80,6 @@ CorrectionRules rules() {
 // ----------------------------------------------------------------------------
 // Traces and files
 // ----------------------------------------------------------------------------
-
-// Own folder under the system's temporary folder, removed at the end
-struct Folder {
-    std::string path;
-    Folder() {
-        std::string pattern = (std::filesystem::temp_directory_path() / "hammock_lock_XXXXXX").string();
-        if (!mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
-        path = pattern;
-    }
-    ~Folder() { std::filesystem::remove_all(path); }
-    std::string file(const std::string& name, const std::string& text) const {
-        std::string name_path = path + "/" + name;
-        std::ofstream(name_path) << text;
-        return name_path;
-    }
-};
 
 // CKR with linear 100 ps edges at each period's start and middle, one UP or
 // DN pulse a period, 32 LC cycles a period and VCTRL stepping mid-period
@@ -250,7 +232,7 @@ TEST(lock_command_known_answers) {
     auto periods = run(120, {1, -1}, 1e-3);
     for (size_t i = 0; i < 20; ++i) periods[i].length = 10.05e-9;
     for (size_t i = 1; i < periods.size(); ++i) periods[i].start = periods[i - 1].start + periods[i - 1].length;
-    std::string path = folder.file("lock.txt", wave_text(periods, 50e-12));
+    std::string path = folder.write("lock.txt", wave_text(periods, 50e-12));
 
     auto found = figures("lock", {path, "1.8"});
     CHECK(found.at("locked") == 1);
@@ -276,14 +258,14 @@ TEST(lock_command_rejects_bad_input) {
     std::string good = wave_text(run(120, {1, -1}), 50e-12);
     std::string garbled = good;
     garbled.replace(garbled.find('\n', garbled.size() / 2) + 1, 3, "x.y");
-    std::string path = folder.file("garbled.txt", garbled);
-    std::string short_run = folder.file("short.txt", wave_text(run(30, {1, -1}), 50e-12));
-    std::string no_lc = folder.file("no_lc.txt", wave_text(run(120, {1, -1}), 50e-12, false));
-    std::string empty = folder.file("empty.txt", "");
+    std::string path = folder.write("garbled.txt", garbled);
+    std::string short_run = folder.write("short.txt", wave_text(run(30, {1, -1}), 50e-12));
+    std::string no_lc = folder.write("no_lc.txt", wave_text(run(120, {1, -1}), 50e-12, false));
+    std::string empty = folder.write("empty.txt", "");
     std::ostringstream out;
     auto& lock = commands().at("lock");
     CHECK_THROWS(lock.run({path, "1.8"}, out));
-    CHECK_THROWS(lock.run({folder.path + "/missing.txt", "1.8"}, out));
+    CHECK_THROWS(lock.run({folder.path("missing.txt"), "1.8"}, out));
     CHECK_THROWS(lock.run({empty, "1.8"}, out));
     CHECK_THROWS(lock.run({short_run, "1.8"}, out));
     CHECK_THROWS(lock.run({no_lc, "1.8"}, out));
@@ -356,13 +338,13 @@ TEST(flip_command_known_answer) {
         start += period.length;
         periods.push_back(period);
     }
-    auto found = figures("flip", {folder.file("flip.txt", wave_text(periods, 10e-12, false)), "1.8", "2"});
+    auto found = figures("flip", {folder.write("flip.txt", wave_text(periods, 10e-12, false)), "1.8", "2"});
     CHECK(found.at("flip_side") == 0);
     CHECK(found.at("flip_ups") == 18);
     CHECK(found.at("flip_downs") == 19);
     CHECK_NEAR(found.at("flip_ns"), 10.005, 1e-6);
 
-    auto missed = figures("flip", {folder.file("up.txt", wave_text(run(20, {1}), 10e-12, false)), "1.8", "2"});
+    auto missed = figures("flip", {folder.write("up.txt", wave_text(run(20, {1}), 10e-12, false)), "1.8", "2"});
     CHECK(missed.at("flip_side") == -1);
     CHECK(missed.count("flip_ns") == 0);
 }
@@ -483,7 +465,7 @@ TEST(correction_needs_counts_and_length) {
 
 TEST(correction_command_known_answers) {
     Folder folder;
-    std::string path = folder.file("good.txt", wave_text(loop(16, 5.5, opposing), 10e-12));
+    std::string path = folder.write("good.txt", wave_text(loop(16, 5.5, opposing), 10e-12));
     auto found = figures("correction", {path, "1.8", "10e-9", "1e-4", "2"});
     CHECK(found.at("transistor_count_ok") == 1);
     CHECK(found.at("transistor_correction_ok") == 1);
@@ -504,7 +486,7 @@ TEST(correction_command_known_answers) {
     CHECK_NEAR(offset.at("transistor_worst_error_pct"), 0.135, 1e-4);
     CHECK(figures("correction", {path, "1.8", "10.1e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
 
-    std::string stuck = folder.file("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12));
+    std::string stuck = folder.write("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12));
     CHECK(figures("correction", {stuck, "1.8", "10e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
 }
 
@@ -513,16 +495,16 @@ TEST(correction_command_rejects_bad_input) {
     std::string good = wave_text(loop(16, 5.5, opposing), 10e-12);
     std::string garbled = good;
     garbled.replace(garbled.find('\n', garbled.size() / 3) + 1, 2, "--");
-    std::string path = folder.file("good.txt", good);
-    std::string bad = folder.file("garbled.txt", garbled);
-    std::string no_lc = folder.file("no_lc.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
-    std::string cut = folder.file("cut.txt", good.substr(0, good.size() / 2) + "1e-9 0.1\n");
+    std::string path = folder.write("good.txt", good);
+    std::string bad = folder.write("garbled.txt", garbled);
+    std::string no_lc = folder.write("no_lc.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
+    std::string cut = folder.write("cut.txt", good.substr(0, good.size() / 2) + "1e-9 0.1\n");
     std::ostringstream out;
     auto& correction = commands().at("correction");
     CHECK_THROWS(correction.run({bad, "1.8", "10e-9", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({cut, "1.8", "10e-9", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({no_lc, "1.8", "10e-9", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({folder.path + "/missing.txt", "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({folder.path("missing.txt"), "1.8", "10e-9", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "0", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "ten", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "-2"}, out));
@@ -641,11 +623,11 @@ TEST(agreement_reads_a_prediction) {
 
 TEST(agreement_command_known_answers) {
     Folder folder;
-    std::string wave = folder.file("run.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
+    std::string wave = folder.write("run.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
 
     // judged errors in steps 3.5 2.5 1.5 0.5 -0.5, so the slew is three steps
     std::vector<double> steps = {3.5, 2.5, 1.5, 0.5, -0.5, -1.5, -0.5, 0.5, 1.5, 0.5, -0.5, -1.5, -0.5};
-    auto found = figures("agreement", {wave, "1.8", "2", folder.file("same.txt", listing(slew(steps)))});
+    auto found = figures("agreement", {wave, "1.8", "2", folder.write("same.txt", listing(slew(steps)))});
     CHECK(found.at("model_compared_periods") == 4);
     CHECK_NEAR(found.at("model_err_pct"), 0.0, 1e-3);
     CHECK_NEAR(found.at("model_total_err_pct"), 0.0, 1e-3);
@@ -653,7 +635,7 @@ TEST(agreement_command_known_answers) {
 
     // twice the step
     std::vector<double> doubled = {3.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5};
-    auto wrong = figures("agreement", {wave, "1.8", "2", folder.file("doubled.txt", listing(slew(doubled)))});
+    auto wrong = figures("agreement", {wave, "1.8", "2", folder.write("doubled.txt", listing(slew(doubled)))});
     CHECK_NEAR(wrong.at("model_err_pct"), 200.0 / 3.0, 1e-3);
     CHECK_NEAR(wrong.at("model_total_err_pct"), 100.0 / 3.0, 1e-3);
     CHECK_NEAR(wrong.at("model_slew_pct"), 0.02 / 1.00035, 1e-7);
@@ -662,21 +644,21 @@ TEST(agreement_command_known_answers) {
 TEST(agreement_command_rejects_bad_input) {
     Folder folder;
     std::string good = wave_text(loop(16, 5.5, opposing), 10e-12, false);
-    std::string wave = folder.file("run.txt", good);
+    std::string wave = folder.write("run.txt", good);
     std::string garbled = good;
     garbled.replace(garbled.find('\n', garbled.size() / 3) + 1, 2, "--");
-    std::string bad_wave = folder.file("garbled.txt", garbled);
+    std::string bad_wave = folder.write("garbled.txt", garbled);
     std::vector<double> steps(13, 0.0);
-    std::string prediction = folder.file("good.txt", listing(slew(steps)));
-    std::string short_prediction = folder.file("short.txt", listing(slew({3.5, 2.5, 1.5})));
-    std::string bad_prediction = folder.file("bad.txt", "period 0 3.2e9 1\nperiod one 3.2e9 1\n");
-    std::string stuck = folder.file("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12, false));
+    std::string prediction = folder.write("good.txt", listing(slew(steps)));
+    std::string short_prediction = folder.write("short.txt", listing(slew({3.5, 2.5, 1.5})));
+    std::string bad_prediction = folder.write("bad.txt", "period 0 3.2e9 1\nperiod one 3.2e9 1\n");
+    std::string stuck = folder.write("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12, false));
     std::ostringstream out;
     auto& agreement = commands().at("agreement");
     CHECK_THROWS(agreement.run({bad_wave, "1.8", "2", prediction}, out));
     CHECK_THROWS(agreement.run({wave, "1.8", "2", short_prediction}, out));
     CHECK_THROWS(agreement.run({wave, "1.8", "2", bad_prediction}, out));
-    CHECK_THROWS(agreement.run({wave, "1.8", "2", folder.path + "/missing.txt"}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", folder.path("missing.txt")}, out));
     CHECK_THROWS(agreement.run({stuck, "1.8", "2", prediction}, out));
     CHECK_THROWS(agreement.run({wave, "1.8", "two", prediction}, out));
     CHECK_THROWS(agreement.run({wave, "1.8", "2"}, out));
