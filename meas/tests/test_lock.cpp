@@ -1,7 +1,6 @@
 // ----------------------------------------------------------------------------
-// test_lock.cpp : lock, flip and correction on synthetic loop traces
+// test_lock.cpp : lock, flip, correction and model agreement on loop traces
 // ----------------------------------------------------------------------------
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
