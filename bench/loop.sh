@@ -131,27 +131,63 @@ period_locked=$(value lock_period_ns "$SIGNOFF_DIR/loop_settle.meas")
 vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 
 # ----------------------------------------------------------------------------
+# Ramp, latch and pump figures for the model
+# ----------------------------------------------------------------------------
+# characterise.sh has a flip_search of its own, so it is sourced in a
+# subshell, away from bench/flip.sh's. The oscillator records are this
+# bench's own points in the band.
+model_params=$SIGNOFF_DIR/model_params.txt
+model_start=$(date +%s)
+oscillator loop_osc_locked "$band:$vctrl_locked"
+(
+    source bench/characterise.sh
+    [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
+    characterise_begin
+    characterise_ramp
+    characterise_window
+    characterise_pump
+)
+model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
+model_wall=$(( $(date +%s) - model_start ))
+
+# ----------------------------------------------------------------------------
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
-# One decision moves the frequency by Kvco times the VCTRL step of the settled
-# loop. The transistor oscillator is run once at the settled VCTRL, because the
-# twin's fitted law can miss it there by more than the whole offset.
-oscillator loop_osc_locked "$band:$vctrl_locked"
+# The start is counted from the flip of the ramp and sampler deck, because the
+# settling run's lock lies 0.2% faster than the transistor loop's (failure
+# note 5.11). One decision moves the frequency by Kvco times the VCTRL step of
+# the settled loop. The transistor oscillator was run at the settled VCTRL,
+# because the twin's fitted law can miss it there by more than the offset.
 locked_hz=$(frequency "$band" "$vctrl_locked")
-start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
-    -v measured="$locked_hz" -v n="$transistor_steps" '
+start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v flip="$model_flip" \
+    -v period="$period_locked" -v measured="$locked_hz" -v n="$transistor_steps" '
     BEGIN {
         count = split(law, field, " ")
         for (i = 1; i < count; i++) if (field[i + 1] == "=") value[field[i]] = field[i + 2]
         kvco = value["twin_kvco"] + 2 * value["twin_k2"] * (v - 0.9)
-        lock = 32 / (period * 1e-9)
+        lock = 32 / (flip * 1e-9)
         relative = kvco * step * 1e-3 / lock
         if (kvco <= 0 || relative <= 0) exit 1
         target = lock * (1 + n * relative)
-        printf "%.6g %.5f %.6g\n", relative, v + (target - measured) / kvco, (measured / lock - 1) * 100
+        printf "%.6g %.5f %.6g %.6g\n", relative, v + (target - measured) / kvco,
+            (measured / lock - 1) * 100, (period / flip - 1) * 100
     }')
-read -r decision_step vctrl_transistor osc_offset <<< "$start_values"
-[ -n "$vctrl_transistor" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+read -r decision_step vctrl_guess osc_offset settle_offset_pct <<< "$start_values"
+[ -n "$settle_offset_pct" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+
+# The law is a fit over 0.6 V, so the guess is run once and moved along the
+# secant through the settled point
+oscillator loop_osc_start "$band:$vctrl_guess"
+guess_hz=$(frequency "$band" "$vctrl_guess")
+vctrl_transistor=$(awk -v v0="$vctrl_locked" -v f0="$locked_hz" -v v1="$vctrl_guess" -v f1="$guess_hz" \
+    -v target="$(awk -v f="$model_flip" -v n="$transistor_steps" -v r="$decision_step" \
+        'BEGIN { printf "%.9g", 32 / (f * 1e-9) * (1 + n * r) }')" '
+    BEGIN {
+        if (v1 == v0 || f1 == f0) { printf "%.5f\n", v1; exit }
+        printf "%.5f\n", v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    }')
+awk -v band="$band" 'NR > 1 && $1 == band && !seen[$2]++ { printf "osc         %s %s %s\n", $1, $2, $3 }' \
+    "$TABLE" >> "$model_params"
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
@@ -169,36 +205,7 @@ offset_pct=$(awk -v o="$settle_offset" 'BEGIN { print o * 100 }')
 step_ppm=$(awk -v s="$decision_step" 'BEGIN { printf "%.4g", s * 1e6 }')
 
 # ----------------------------------------------------------------------------
-# Model against the transistor run
-# ----------------------------------------------------------------------------
-# The model's parameters come from this run: ramp, latch pulse and pump from
-# bench/characterise.sh, and the oscillator from this bench's own points in
-# the band. characterise.sh has a flip_search of its own, so it is sourced in
-# a subshell, away from bench/flip.sh's.
-model_params=$SIGNOFF_DIR/model_params.txt
-model_start=$(date +%s)
-(
-    source bench/characterise.sh
-    [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
-    characterise_begin
-    characterise_ramp
-    characterise_window
-    characterise_pump
-)
-awk -v band="$band" 'NR > 1 && $1 == band && !seen[$2]++ { printf "osc         %s %s %s\n", $1, $2, $3 }' \
-    "$TABLE" >> "$model_params"
-
-# Same relative error against the model's own flip
-model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
-model_start_hz=$(awk -v p="$model_flip" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
-"$MODEL" predict "$model_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
-    > "$SIGNOFF_DIR/loop_model.txt"
-"$HMEAS" agreement "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "$transistor_skip" "$SIGNOFF_DIR/loop_model.txt" \
-    > "$SIGNOFF_DIR/loop_model.meas"
-model_cpu=$(( $(date +%s) - model_start ))
-
-# ----------------------------------------------------------------------------
-# Figures
+# Lock figures
 # ----------------------------------------------------------------------------
 # locked: the settling run locked, and the transistor run held the count and
 # corrected both ways
@@ -207,20 +214,36 @@ echo "locked = $locked"
 sed 's/^/settling_/' "$SIGNOFF_DIR/loop_settle.meas"
 echo "settling_vctrl_start_v = $vctrl_start"
 echo "settling_start_offset_pct = $offset_pct"
+echo "settling_lock_from_flip_pct = $settle_offset_pct"
 cat "$SIGNOFF_DIR/loop_transistor.meas"
+echo "transistor_vctrl_guess_v = $vctrl_guess"
 echo "transistor_vctrl_start_v = $vctrl_transistor"
 echo "transistor_osc_offset_pct = $osc_offset"
 echo "decision_step_ppm = $step_ppm"
-cat "$SIGNOFF_DIR/loop_model.meas"
-echo "model_flip_ns = $model_flip"
 echo "analog_power_mw = $power"
 echo "cpu_s_per_us = $cpu"
 echo "trim_code = $trim_code"
 echo "flip_code = $flip_code"
 echo "flip_ns = $flip_ns"
 echo "band = $band"
+echo "model_flip_ns = $model_flip"
+
+# ----------------------------------------------------------------------------
+# Model against the transistor run
+# ----------------------------------------------------------------------------
+# Same band, trim code, VCTRL and relative error against the model's own flip
+model_start_hz=$(awk -v p="$model_flip" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
+"$MODEL" predict "$model_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
+    > "$SIGNOFF_DIR/loop_model.txt"
+"$HMEAS" agreement "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "$transistor_skip" "$SIGNOFF_DIR/loop_model.txt" \
+    > "$SIGNOFF_DIR/loop_model.meas"
+cat "$SIGNOFF_DIR/loop_model.meas"
+
+# ----------------------------------------------------------------------------
+# Run time
+# ----------------------------------------------------------------------------
 times > "$SIGNOFF_DIR/loop_times.txt"
 awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
     "$SIGNOFF_DIR/loop_times.txt"
-echo "model_wall_s = $model_cpu"
+echo "model_params_wall_s = $model_wall"
 echo "wall_s = $(( $(date +%s) - bench_start ))"
