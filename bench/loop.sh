@@ -153,11 +153,10 @@ model_wall=$(( $(date +%s) - model_start ))
 # ----------------------------------------------------------------------------
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
-# The start is counted from the flip of the ramp and sampler deck, because the
-# settling run's lock lies 0.2% faster than the transistor loop's (failure
-# note 5.11). One decision moves the frequency by Kvco times the VCTRL step of
-# the settled loop. The transistor oscillator was run at the settled VCTRL,
-# because the twin's fitted law can miss it there by more than the offset.
+# One decision moves the frequency by Kvco times the VCTRL step of the settled
+# loop. The transistor loop turns a few steps away from the settling run's
+# lock, on either side (failure note 5.11), so the run is long enough to
+# cross from a start that lands up to a dozen steps off.
 locked_hz=$(frequency "$band" "$vctrl_locked")
 start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v flip="$model_flip" \
     -v period="$period_locked" -v measured="$locked_hz" -v n="$transistor_steps" '
@@ -165,23 +164,22 @@ start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v f
         count = split(law, field, " ")
         for (i = 1; i < count; i++) if (field[i + 1] == "=") value[field[i]] = field[i + 2]
         kvco = value["twin_kvco"] + 2 * value["twin_k2"] * (v - 0.9)
-        lock = 32 / (flip * 1e-9)
+        lock = 32 / (period * 1e-9)
         relative = kvco * step * 1e-3 / lock
         if (kvco <= 0 || relative <= 0) exit 1
         target = lock * (1 + n * relative)
-        printf "%.6g %.5f %.6g %.6g\n", relative, v + (target - measured) / kvco,
-            (measured / lock - 1) * 100, (period / flip - 1) * 100
+        printf "%.6g %.5f %.6g %.6g %.9g\n", relative, v + (target - measured) / kvco,
+            (measured / lock - 1) * 100, (period / flip - 1) * 100, target
     }')
-read -r decision_step vctrl_guess osc_offset settle_offset_pct <<< "$start_values"
-[ -n "$settle_offset_pct" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+read -r decision_step vctrl_guess osc_offset settle_offset_pct target_hz <<< "$start_values"
+[ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
 
 # The law is a fit over 0.6 V, so the guess is run once and moved along the
 # secant through the settled point
 oscillator loop_osc_start "$band:$vctrl_guess"
 guess_hz=$(frequency "$band" "$vctrl_guess")
 vctrl_transistor=$(awk -v v0="$vctrl_locked" -v f0="$locked_hz" -v v1="$vctrl_guess" -v f1="$guess_hz" \
-    -v target="$(awk -v f="$model_flip" -v n="$transistor_steps" -v r="$decision_step" \
-        'BEGIN { printf "%.9g", 32 / (f * 1e-9) * (1 + n * r) }')" '
+    -v target="$target_hz" '
     BEGIN {
         if (v1 == v0 || f1 == f0) { printf "%.5f\n", v1; exit }
         printf "%.5f\n", v1 + (target - f1) * (v1 - v0) / (f1 - f0)
@@ -231,13 +229,18 @@ echo "model_flip_ns = $model_flip"
 # ----------------------------------------------------------------------------
 # Model against the transistor run
 # ----------------------------------------------------------------------------
-# Same band, trim code, VCTRL and relative error against the model's own flip
-model_start_hz=$(awk -v p="$model_flip" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
+# Same band, trim code, VCTRL and relative error, counted from the flip of the
+# ramp at which the model turns: the shorter one from a fast start
+model_flips=$("$MODEL" flip "$model_params" "$trim_code")
+model_turn=$(awk -v a="$(value flip_a_ns <(echo "$model_flips"))" -v b="$(value flip_b_ns <(echo "$model_flips"))" \
+    -v e="$start_error_pct" 'BEGIN { print (e > 0) == (a < b) ? a : b }')
+model_start_hz=$(awk -v p="$model_turn" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
 "$MODEL" predict "$model_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
     > "$SIGNOFF_DIR/loop_model.txt"
 "$HMEAS" agreement "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "$transistor_skip" "$SIGNOFF_DIR/loop_model.txt" \
     > "$SIGNOFF_DIR/loop_model.meas"
 cat "$SIGNOFF_DIR/loop_model.meas"
+echo "model_turn_ns = $model_turn"
 
 # ----------------------------------------------------------------------------
 # Run time

@@ -163,7 +163,8 @@ in any band are errors. The keys are given in the following table.
 conditions (pump on, HI low, PRE off) with the oscillator offset so that it starts at START_FREQ_HZ, and
 prints `period INDEX FREQ_HZ DECISION` for each reference period, with DECISION 1 for UP and 0 for DN.
 Its decisions carry no window noise, because the transistor run it is compared with has none.
-`hammock_model flip PARAMS TRIM` prints the flip period of a trim code (flip_ns), the mean of ramps A and B.
+`hammock_model flip PARAMS TRIM` prints the flip period of a trim code (flip_ns, the mean of ramps A and B)
+and that of each ramp (flip_a_ns, flip_b_ns).
 Both commands read the file in its prediction scope, in which window_ps, q_up_hi_fc, q_dn_hi_fc,
 ripple_mv, pre_v and start_us may be left out and only the bands that are given need three osc points.
 
@@ -174,7 +175,10 @@ The loop bench compares the model with the transistor run of the same corner (mo
 model's parameters come from that bench run: ramp, window and pump records from bench/characterise.sh,
 and the osc points of the run's band from the loop bench's own oscillator runs. The prediction starts in
 the same band, trim code and VCTRL, at the relative error of the transistor run's first judged period
-against that run's own flip, and lasts as many periods as were judged.
+against that run's own flip, and lasts as many periods as were judged. A loop that slews from fast first
+turns at the shorter of the two ramps' flips, and one from slow at the longer, so the model's error is
+counted from the flip of that ramp. From the mean of the two, a 6 ps A/B difference at ff_cold alone
+gave 52%.
 
 The correction of judged period k is (f0 - fk) / f0, signed positive toward the flip. Both runs are
 compared over the periods before the transistor run first crosses its flip, because after that both

@@ -69,11 +69,13 @@ int prediction(const Params& params, const std::vector<std::string>& args) {
     return 0;
 }
 
-// Flip period of a trim code, the mean of ramps A and B
+// Flip periods of a trim code, the mean and each ramp's own
 int flip(const Params& params, const std::string& code) {
     int trim = whole(code);
     if (trim < 0 || trim >= kTrimCodes) throw ParamsError("trim out of 0..127");
     std::printf("flip_ns = %.9g\n", ramp_law_s(params, trim) * 1e9);
+    std::printf("flip_a_ns = %.9g\n", flip_period_s(params, trim, Ramp::a) * 1e9);
+    std::printf("flip_b_ns = %.9g\n", flip_period_s(params, trim, Ramp::b) * 1e9);
     return 0;
 }
 
