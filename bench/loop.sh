@@ -135,7 +135,7 @@ vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 # ----------------------------------------------------------------------------
 # characterise.sh has a flip_search of its own, so it is sourced in a
 # subshell, away from bench/flip.sh's. The oscillator records are this
-# bench's own points in the band.
+# bench's own points in the band, one of them at the settled VCTRL.
 model_params=$SIGNOFF_DIR/model_params.txt
 model_start=$(date +%s)
 oscillator loop_osc_locked "$band:$vctrl_locked"
@@ -174,8 +174,9 @@ start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v f
 read -r decision_step vctrl_guess osc_offset settle_offset_pct target_hz <<< "$start_values"
 [ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
 
-# The law is a fit over 0.6 V, so the guess is run once and moved along the
-# secant through the settled point
+# The fitted law can miss the transistor oscillator by several MHz between its
+# points, so the guess is run once and moved along the secant through the
+# settled point
 oscillator loop_osc_start "$band:$vctrl_guess"
 guess_hz=$(frequency "$band" "$vctrl_guess")
 vctrl_transistor=$(awk -v v0="$vctrl_locked" -v f0="$locked_hz" -v v1="$vctrl_guess" -v f1="$guess_hz" \
