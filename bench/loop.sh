@@ -147,7 +147,6 @@ oscillator loop_osc_locked "$band:$vctrl_locked"
     characterise_window
     characterise_pump
 )
-model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
 model_wall=$(( $(date +%s) - model_start ))
 
 # ----------------------------------------------------------------------------
@@ -158,8 +157,8 @@ model_wall=$(( $(date +%s) - model_start ))
 # lock, on either side (failure note 5.11), so the run is long enough to
 # cross from a start that lands up to a dozen steps off.
 locked_hz=$(frequency "$band" "$vctrl_locked")
-start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v flip="$model_flip" \
-    -v period="$period_locked" -v measured="$locked_hz" -v n="$transistor_steps" '
+start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
+    -v measured="$locked_hz" -v n="$transistor_steps" '
     BEGIN {
         count = split(law, field, " ")
         for (i = 1; i < count; i++) if (field[i + 1] == "=") value[field[i]] = field[i + 2]
@@ -168,10 +167,9 @@ start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v f
         relative = kvco * step * 1e-3 / lock
         if (kvco <= 0 || relative <= 0) exit 1
         target = lock * (1 + n * relative)
-        printf "%.6g %.5f %.6g %.6g %.9g\n", relative, v + (target - measured) / kvco,
-            (measured / lock - 1) * 100, (period / flip - 1) * 100, target
+        printf "%.6g %.5f %.6g %.9g\n", relative, v + (target - measured) / kvco, (measured / lock - 1) * 100, target
     }')
-read -r decision_step vctrl_guess osc_offset settle_offset_pct target_hz <<< "$start_values"
+read -r decision_step vctrl_guess osc_offset target_hz <<< "$start_values"
 [ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
 
 # The fitted law can miss the transistor oscillator by several MHz between its
@@ -187,6 +185,8 @@ vctrl_transistor=$(awk -v v0="$vctrl_locked" -v f0="$locked_hz" -v v1="$vctrl_gu
     }')
 awk -v band="$band" 'NR > 1 && $1 == band && !seen[$2]++ { printf "osc         %s %s %s\n", $1, $2, $3 }' \
     "$TABLE" >> "$model_params"
+model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
+settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf "%.4g", (p / f - 1) * 100 }')
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
