@@ -206,6 +206,29 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    stops either way. tests/loop_failed_run.sh (make bench-tests) runs the bench on a deck that fails, with a
    stale wave file in place, and expects it to stop at that run with no figure printed.
 
+5.11 Transistor run that never turned
+   At tt and ss_hot the transistor run, started six decision steps above the settling run's lock, gave DN in
+   all 11 judged periods and failed its correction check. The settling run, with twin oscillator and
+   dividers, locked at 9.9948 ns at tt, and the transistor run still read DN at 9.9985 ns, so the transistor
+   loop turns at least four steps (0.04%) away from it. At ff_cold the same start crossed in period 9 of 11.
+   A start counted from the flip of the ramp and sampler deck of bench/characterise.sh was tried and dropped,
+   because that deck puts the flip 0.19% longer than the transistor run found it at ff_cold. The run now
+   starts two steps fast and lasts 20 periods, so that 16 judged periods cover a start that lands up to a
+   dozen steps off. Why the twin loop locks away from the transistor loop is not found.
+
+5.12 Transistor start missed by the fitted oscillator law
+   A tt transistor run aimed 35 mV below the settled VCTRL started 0.27% slow, because the law fitted through
+   0.6, 0.9 and 1.2 V put the oscillator 8 MHz too high at 0.722 V, as a run of the oscillator deck there
+   confirmed. The start VCTRL is now run once on the oscillator deck and moved along the secant through the
+   settled point.
+
+5.13 Model error counted from the mean flip
+   The first comparison of the model with the transistor run gave model_err_pct = 52% at ff_cold. The
+   prediction started at the transistor run's error counted from the mean flip of ramps A and B, but a loop
+   slewing from fast turns at the shorter of the two, 3.1 ps (3.5 decision steps) earlier at the 6.2 ps A/B
+   difference of that corner. Counted from that ramp's flip, the same transistor wave and parameters give
+   4.4%.
+
 6. Logic
 ========
 
