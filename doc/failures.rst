@@ -211,9 +211,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    all 11 judged periods and failed its correction check. The settling run, with twin oscillator and
    dividers, locked at 9.9948 ns at tt, and the transistor run still read DN at 9.9985 ns, so the transistor
    loop turns at least four steps (0.04%) away from it. At ff_cold the same start crossed in period 9 of 11.
-   A start counted from the flip of the ramp and sampler deck of bench/characterise.sh was tried and dropped,
-   because that deck puts the flip 0.19% longer than the transistor run found it at ff_cold. The run now
-   starts two steps fast and lasts 20 periods, so that 16 judged periods cover a start that lands up to a
+   A start counted from the flip of the ramp and sampler deck of bench/characterise.sh was tried at tt
+   (5.12) and dropped, because that deck puts the flip 0.19% longer than the transistor run found it at
+   ff_cold. The run now starts two steps fast and lasts 20 periods, so that 16 judged periods cover a start that lands up to a
    dozen steps off. Why the twin loop locks away from the transistor loop is not found.
 
 5.12 Transistor start missed by the fitted oscillator law
