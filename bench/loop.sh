@@ -135,10 +135,12 @@ vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 # ----------------------------------------------------------------------------
 # characterise.sh has a flip_search of its own, so it is sourced in a
 # subshell, away from bench/flip.sh's. The oscillator records are this
-# bench's own points in the band, one of them at the settled VCTRL.
+# bench's own points in the band, three of them within 30 mV of the settled
+# VCTRL, where the transistor run slews.
 model_params=$SIGNOFF_DIR/model_params.txt
 model_start=$(date +%s)
-oscillator loop_osc_locked "$band:$vctrl_locked"
+read -r vctrl_below vctrl_above < <(awk -v v="$vctrl_locked" 'BEGIN { printf "%.5f %.5f\n", v - 0.03, v + 0.03 }')
+oscillator loop_osc_locked "$band:$vctrl_locked" "$band:$vctrl_below" "$band:$vctrl_above"
 (
     source bench/characterise.sh
     [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }

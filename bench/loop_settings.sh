@@ -5,5 +5,5 @@
 settle_periods=120         # settling run, reference periods
 settle_offset=0.003        # settling run start above the flip frequency
 transistor_periods=20      # transistor run, reference periods
-transistor_skip=2          # periods left unjudged while the LC starts
+transistor_skip=4          # periods left unjudged while the LC and ramps leave the operating point
 transistor_steps=2         # transistor run start above lock, in decision steps
