@@ -229,6 +229,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    difference of that corner. Counted from that ramp's flip, the same transistor wave and parameters give
    4.4%.
 
+5.14 Threshold still settling in the transistor run at ff_cold (open)
+   In the ff_cold loop run with a 20-period transistor run, the loop turned UP after six judged periods and
+   then gave UP for eight periods while the LC rose from 3.1979 to 3.2004 GHz, past frequencies at which it
+   had given DN, so the correction check failed. VTH fell by 1.9 mV over the run (0.6571 V at 5 ns, 0.6553 V
+   at 195 ns), settling from its operating point toward its running level. At the ramp's slope of about
+   60 mV/ns that moves the flip by about 30 ps (0.3%), faster at first than the loop's slew of one step a
+   period. The fix is to start the transistor run with the ramp's divider and supply nodes at the levels
+   that the settling run reached with the same transistor ramp and sampler. It is not made yet, and
+   lock_corners stays unmet at ff_cold.
+
 6. Logic
 ========
 
