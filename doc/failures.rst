@@ -209,6 +209,52 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
    runs; it is not made yet, and lock_corners stays pending.
 
+5.9 Flip sweeps in place of the crossing runs
+   The loop bench now finds the trim code with two sweeps of the twin clock across the decision flip, which
+   closes 5.8. A wide pass at code 64 runs from 6.5 to 15 ns, and a fine pass of 5% either side runs at the code
+   that the trim law picks from it. A pass that sees only one kind of decision moves its window by its own
+   width toward the flip, up to three times, so the RC spread of a corner cannot put the flip outside every
+   window. The functions are in bench/flip.sh for the other benches that trim.
+
+5.10 A failed run inside a command substitution did not stop the bench
+   bash drops set -e inside $( ... ), so a sweep whose ngspice run failed still had its old wave file measured.
+   The loop bench sets inherit_errexit, and each of its functions returns on the first failed command, so it
+   stops either way. tests/loop_failed_run.sh (make bench-tests) runs the bench on a deck that fails, with a
+   stale wave file in place, and expects it to stop at that run with no figure printed.
+
+5.11 Transistor run that never turned
+   At tt and ss_hot the transistor run, started six decision steps above the settling run's lock, gave DN in
+   all 11 judged periods and failed its correction check. The settling run, with twin oscillator and
+   dividers, locked at 9.9948 ns at tt, and the transistor run still read DN at 9.9985 ns, so the transistor
+   loop turns at least four steps (0.04%) away from it. At ff_cold the same start crossed in period 9 of 11.
+   A start counted from the flip of the ramp and sampler deck of bench/characterise.sh was tried at tt
+   (5.12) and dropped, because that deck puts the flip 0.19% longer than the transistor run found it at
+   ff_cold. The run now starts two steps fast and lasts 20 periods, so that 16 judged periods cover a start that lands up to a
+   dozen steps off. Why the twin loop locks away from the transistor loop is not found.
+
+5.12 Transistor start missed by the fitted oscillator law
+   A tt transistor run aimed 35 mV below the settled VCTRL started 0.27% slow, because the law fitted through
+   0.6, 0.9 and 1.2 V put the oscillator 8 MHz too high at 0.722 V, as a run of the oscillator deck there
+   confirmed. The start VCTRL is now run once on the oscillator deck and moved along the secant through the
+   settled point.
+
+5.13 Model error counted from the mean flip
+   The first comparison of the model with the transistor run gave model_err_pct = 52% at ff_cold. The
+   prediction started at the transistor run's error counted from the mean flip of ramps A and B, but a loop
+   slewing from fast turns at the shorter of the two, 3.1 ps (3.5 decision steps) earlier at the 6.2 ps A/B
+   difference of that corner. Counted from that ramp's flip, the same transistor wave and parameters give
+   4.4%.
+
+5.14 Threshold still settling in the transistor run at ff_cold (open)
+   In the ff_cold loop run with a 20-period transistor run, the loop turned UP after six judged periods and
+   then gave UP for eight periods while the LC rose from 3.1979 to 3.2004 GHz, past frequencies at which it
+   had given DN, so the correction check failed. VTH fell by 1.9 mV over the run (0.6571 V at 5 ns, 0.6553 V
+   at 195 ns), settling from its operating point toward its running level. At the ramp's slope of about
+   60 mV/ns that moves the flip by about 30 ps (0.3%), faster at first than the loop's slew of one step a
+   period. The fix is to start the transistor run with the ramp's divider and supply nodes at the levels
+   that the settling run reached with the same transistor ramp and sampler. It is not made yet, and
+   lock_corners stays unmet at ff_cold.
+
 6. Logic
 ========
 

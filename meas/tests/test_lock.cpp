@@ -1,23 +1,21 @@
 // ----------------------------------------------------------------------------
-// test_lock.cpp : lock, flip and correction on synthetic loop traces
+// test_lock.cpp : lock, flip, correction and model agreement on loop traces
 // ----------------------------------------------------------------------------
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <functional>
 #include <map>
 #include <sstream>
 
 #include "../src/command.hpp"
+#include "../src/meas_agreement.hpp"
 #include "../src/meas_lock.hpp"
 #include "check.hpp"
 
 using namespace hammock;
+using hammock::test::Folder;
 
 namespace {
 
@@ -81,22 +79,6 @@ CorrectionRules rules() {
 // ----------------------------------------------------------------------------
 // Traces and files
 // ----------------------------------------------------------------------------
-
-// Own folder under the system's temporary folder, removed at the end
-struct Folder {
-    std::string path;
-    Folder() {
-        std::string pattern = (std::filesystem::temp_directory_path() / "hammock_lock_XXXXXX").string();
-        if (!mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
-        path = pattern;
-    }
-    ~Folder() { std::filesystem::remove_all(path); }
-    std::string file(const std::string& name, const std::string& text) const {
-        std::string name_path = path + "/" + name;
-        std::ofstream(name_path) << text;
-        return name_path;
-    }
-};
 
 // CKR with linear 100 ps edges at each period's start and middle, one UP or
 // DN pulse a period, 32 LC cycles a period and VCTRL stepping mid-period
@@ -249,7 +231,7 @@ TEST(lock_command_known_answers) {
     auto periods = run(120, {1, -1}, 1e-3);
     for (size_t i = 0; i < 20; ++i) periods[i].length = 10.05e-9;
     for (size_t i = 1; i < periods.size(); ++i) periods[i].start = periods[i - 1].start + periods[i - 1].length;
-    std::string path = folder.file("lock.txt", wave_text(periods, 50e-12));
+    std::string path = folder.write("lock.txt", wave_text(periods, 50e-12));
 
     auto found = figures("lock", {path, "1.8"});
     CHECK(found.at("locked") == 1);
@@ -275,14 +257,14 @@ TEST(lock_command_rejects_bad_input) {
     std::string good = wave_text(run(120, {1, -1}), 50e-12);
     std::string garbled = good;
     garbled.replace(garbled.find('\n', garbled.size() / 2) + 1, 3, "x.y");
-    std::string path = folder.file("garbled.txt", garbled);
-    std::string short_run = folder.file("short.txt", wave_text(run(30, {1, -1}), 50e-12));
-    std::string no_lc = folder.file("no_lc.txt", wave_text(run(120, {1, -1}), 50e-12, false));
-    std::string empty = folder.file("empty.txt", "");
+    std::string path = folder.write("garbled.txt", garbled);
+    std::string short_run = folder.write("short.txt", wave_text(run(30, {1, -1}), 50e-12));
+    std::string no_lc = folder.write("no_lc.txt", wave_text(run(120, {1, -1}), 50e-12, false));
+    std::string empty = folder.write("empty.txt", "");
     std::ostringstream out;
     auto& lock = commands().at("lock");
     CHECK_THROWS(lock.run({path, "1.8"}, out));
-    CHECK_THROWS(lock.run({folder.path + "/missing.txt", "1.8"}, out));
+    CHECK_THROWS(lock.run({folder.path("missing.txt"), "1.8"}, out));
     CHECK_THROWS(lock.run({empty, "1.8"}, out));
     CHECK_THROWS(lock.run({short_run, "1.8"}, out));
     CHECK_THROWS(lock.run({no_lc, "1.8"}, out));
@@ -355,13 +337,13 @@ TEST(flip_command_known_answer) {
         start += period.length;
         periods.push_back(period);
     }
-    auto found = figures("flip", {folder.file("flip.txt", wave_text(periods, 10e-12, false)), "1.8", "2"});
+    auto found = figures("flip", {folder.write("flip.txt", wave_text(periods, 10e-12, false)), "1.8", "2"});
     CHECK(found.at("flip_side") == 0);
     CHECK(found.at("flip_ups") == 18);
     CHECK(found.at("flip_downs") == 19);
     CHECK_NEAR(found.at("flip_ns"), 10.005, 1e-6);
 
-    auto missed = figures("flip", {folder.file("up.txt", wave_text(run(20, {1}), 10e-12, false)), "1.8", "2"});
+    auto missed = figures("flip", {folder.write("up.txt", wave_text(run(20, {1}), 10e-12, false)), "1.8", "2"});
     CHECK(missed.at("flip_side") == -1);
     CHECK(missed.count("flip_ns") == 0);
 }
@@ -482,7 +464,7 @@ TEST(correction_needs_counts_and_length) {
 
 TEST(correction_command_known_answers) {
     Folder folder;
-    std::string path = folder.file("good.txt", wave_text(loop(16, 5.5, opposing), 10e-12));
+    std::string path = folder.write("good.txt", wave_text(loop(16, 5.5, opposing), 10e-12));
     auto found = figures("correction", {path, "1.8", "10e-9", "1e-4", "2"});
     CHECK(found.at("transistor_count_ok") == 1);
     CHECK(found.at("transistor_correction_ok") == 1);
@@ -503,7 +485,7 @@ TEST(correction_command_known_answers) {
     CHECK_NEAR(offset.at("transistor_worst_error_pct"), 0.135, 1e-4);
     CHECK(figures("correction", {path, "1.8", "10.1e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
 
-    std::string stuck = folder.file("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12));
+    std::string stuck = folder.write("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12));
     CHECK(figures("correction", {stuck, "1.8", "10e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
 }
 
@@ -512,18 +494,172 @@ TEST(correction_command_rejects_bad_input) {
     std::string good = wave_text(loop(16, 5.5, opposing), 10e-12);
     std::string garbled = good;
     garbled.replace(garbled.find('\n', garbled.size() / 3) + 1, 2, "--");
-    std::string path = folder.file("good.txt", good);
-    std::string bad = folder.file("garbled.txt", garbled);
-    std::string no_lc = folder.file("no_lc.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
-    std::string cut = folder.file("cut.txt", good.substr(0, good.size() / 2) + "1e-9 0.1\n");
+    std::string path = folder.write("good.txt", good);
+    std::string bad = folder.write("garbled.txt", garbled);
+    std::string no_lc = folder.write("no_lc.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
+    std::string cut = folder.write("cut.txt", good.substr(0, good.size() / 2) + "1e-9 0.1\n");
     std::ostringstream out;
     auto& correction = commands().at("correction");
     CHECK_THROWS(correction.run({bad, "1.8", "10e-9", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({cut, "1.8", "10e-9", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({no_lc, "1.8", "10e-9", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({folder.path + "/missing.txt", "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({folder.path("missing.txt"), "1.8", "10e-9", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "0", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "ten", "1e-4", "2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "-2"}, out));
     CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4"}, out));
+}
+
+// ----------------------------------------------------------------------------
+// Model against transistors
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const double flip_hz = 3.2e9;
+
+// Frequencies of a run whose errors, in decision steps, are given
+std::vector<double> slew(const std::vector<double>& steps) {
+    std::vector<double> hz;
+    for (double step : steps) hz.push_back(flip_hz * (1.0 + step * decision_step));
+    return hz;
+}
+
+// A prediction listing of those frequencies
+std::string listing(const std::vector<double>& hz) {
+    std::ostringstream text;
+    text.precision(12);
+    for (size_t k = 0; k < hz.size(); ++k) text << "period " << k << " " << hz[k] << " " << (k % 2) << "\n";
+    return text.str();
+}
+
+const std::vector<double> transistor_steps = {5.5, 4.5, 3.5, 2.5, 1.5, 0.5, -0.5, 0.5, -0.5, 0.5};
+
+}  // namespace
+
+TEST(agreement_known_answers) {
+    auto same = compare_response(slew(transistor_steps), slew(transistor_steps), flip_hz);
+    CHECK(same.crossing == 6);
+    CHECK(same.compared == 6);
+    CHECK_NEAR(same.transistor_total, 5e-4 / 1.00055, 1e-12);
+    CHECK_NEAR(same.model_total, 5e-4 / 1.00055, 1e-12);
+    CHECK_NEAR(same.worst_err_pct, 0.0, 1e-9);
+
+    // a step 25% large: 1.25 steps a period against 1
+    auto large = compare_response(slew(transistor_steps),
+                                  slew({5.5, 4.25, 3.0, 1.75, 0.5, -0.75, 0.5, -0.75, 0.5, -0.75}), flip_hz);
+    CHECK_NEAR(large.worst_err_pct, 25.0, 1e-6);
+    CHECK_NEAR(large.total_err_pct, 25.0, 1e-6);
+
+    // a slow start mirrors it
+    std::vector<double> slow_steps, slow_model;
+    for (double step : transistor_steps) slow_steps.push_back(-step);
+    for (double step : {5.5, 4.25, 3.0, 1.75, 0.5, -0.75, 0.5, -0.75, 0.5, -0.75}) slow_model.push_back(-step);
+    auto slow = compare_response(slew(slow_steps), slew(slow_model), flip_hz);
+    CHECK(slow.compared == 6);
+    CHECK_NEAR(slow.worst_err_pct, 25.0, 1e-6);
+}
+
+TEST(agreement_probes_of_a_wrong_model_fail) {
+    auto truth = slew(transistor_steps);
+
+    // twice the step: the totals differ by 20%, the third period by 60%
+    auto doubled = compare_response(truth, slew({5.5, 3.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5}), flip_hz);
+    CHECK_NEAR(doubled.total_err_pct, 20.0, 1e-6);
+    CHECK_NEAR(doubled.worst_err_pct, 60.0, 1e-6);
+
+    // half the step, a model that never moves, and one that moves away
+    CHECK(compare_response(truth, slew({5.5, 5, 4.5, 4, 3.5, 3, 2.5, 2, 1.5, 1}), flip_hz).worst_err_pct > 20.0);
+    CHECK_NEAR(compare_response(truth, slew(std::vector<double>(10, 5.5)), flip_hz).worst_err_pct, 100.0, 1e-6);
+    CHECK(compare_response(truth, slew({5.5, 6.5, 7.5, 8.5, 9.5, 10.5, 11.5, 12.5, 13.5, 14.5}), flip_hz)
+              .worst_err_pct > 100.0);
+}
+
+TEST(agreement_worst_in_either_order) {
+    auto truth = slew(transistor_steps);
+    auto early = slew(transistor_steps);
+    early[1] = flip_hz * (1.0 + 3.5 * decision_step);
+    auto late = slew(transistor_steps);
+    late[4] = flip_hz * (1.0 + 3.5 * decision_step);
+    CHECK_NEAR(compare_response(truth, early, flip_hz).worst_err_pct, 20.0, 1e-6);
+    CHECK_NEAR(compare_response(truth, late, flip_hz).worst_err_pct, 40.0, 1e-6);
+    CHECK_NEAR(compare_response(truth, late, flip_hz).total_err_pct, 0.0, 1e-9);
+
+    auto both = slew(transistor_steps);
+    both[1] = early[1];
+    both[4] = late[4];
+    CHECK_NEAR(compare_response(truth, both, flip_hz).worst_err_pct, 40.0, 1e-6);
+    both[1] = flip_hz * (1.0 + 1.5 * decision_step);
+    CHECK_NEAR(compare_response(truth, both, flip_hz).worst_err_pct, 60.0, 1e-6);
+}
+
+TEST(agreement_rejects_what_it_cannot_compare) {
+    auto truth = slew(transistor_steps);
+    CHECK_THROWS(compare_response(truth, slew({5.5, 4.5, 3.5}), flip_hz));
+    CHECK_THROWS(compare_response(truth, truth, 0.0));
+    CHECK_THROWS(compare_response(slew({5.5, -0.5, 0.5, -0.5}), slew({5.5, 4.5, 3.5, 2.5}), flip_hz));
+    CHECK_THROWS(compare_response(slew({5.5, 5.5, 5.5}), slew({5.5, 4.5, 3.5}), flip_hz));
+    CHECK_THROWS(compare_response(slew({0.0, 1.0, 2.0}), slew({0.0, 1.0, 2.0}), flip_hz));
+    auto dead = truth;
+    dead[3] = 0.0;
+    CHECK_THROWS(compare_response(truth, dead, flip_hz));
+}
+
+TEST(agreement_reads_a_prediction) {
+    auto hz = predicted_frequencies("period 0 3.2e9 1\n\nperiod 1 3.19e9 0\n", "test");
+    CHECK(hz.size() == 2);
+    CHECK_NEAR(hz[1], 3.19e9, 1e-3);
+
+    CHECK_THROWS(predicted_frequencies("", "test"));
+    CHECK_THROWS(predicted_frequencies("period 1 3.2e9 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9 1\nperiod 0 3.2e9 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9x 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 -3.2e9 1\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9 2\n", "test"));
+    CHECK_THROWS(predicted_frequencies("period 0 3.2e9\n", "test"));
+    CHECK_THROWS(predicted_frequencies("hammock_model: band out of 0..31\n", "test"));
+}
+
+TEST(agreement_command_known_answers) {
+    Folder folder;
+    std::string wave = folder.write("run.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
+
+    // judged errors in steps 3.5 2.5 1.5 0.5 -0.5, so the slew is three steps
+    std::vector<double> steps = {3.5, 2.5, 1.5, 0.5, -0.5, -1.5, -0.5, 0.5, 1.5, 0.5, -0.5, -1.5, -0.5};
+    auto found = figures("agreement", {wave, "1.8", "2", folder.write("same.txt", listing(slew(steps)))});
+    CHECK(found.at("model_compared_periods") == 4);
+    CHECK_NEAR(found.at("model_err_pct"), 0.0, 1e-3);
+    CHECK_NEAR(found.at("model_total_err_pct"), 0.0, 1e-3);
+    CHECK_NEAR(found.at("model_transistor_slew_pct"), 0.03 / 1.00035, 1e-7);
+
+    // twice the step
+    std::vector<double> doubled = {3.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5};
+    auto wrong = figures("agreement", {wave, "1.8", "2", folder.write("doubled.txt", listing(slew(doubled)))});
+    CHECK_NEAR(wrong.at("model_err_pct"), 200.0 / 3.0, 1e-3);
+    CHECK_NEAR(wrong.at("model_total_err_pct"), 100.0 / 3.0, 1e-3);
+    CHECK_NEAR(wrong.at("model_slew_pct"), 0.02 / 1.00035, 1e-7);
+}
+
+TEST(agreement_command_rejects_bad_input) {
+    Folder folder;
+    std::string good = wave_text(loop(16, 5.5, opposing), 10e-12, false);
+    std::string wave = folder.write("run.txt", good);
+    std::string garbled = good;
+    garbled.replace(garbled.find('\n', garbled.size() / 3) + 1, 2, "--");
+    std::string bad_wave = folder.write("garbled.txt", garbled);
+    std::vector<double> steps(13, 0.0);
+    std::string prediction = folder.write("good.txt", listing(slew(steps)));
+    std::string short_prediction = folder.write("short.txt", listing(slew({3.5, 2.5, 1.5})));
+    std::string bad_prediction = folder.write("bad.txt", "period 0 3.2e9 1\nperiod one 3.2e9 1\n");
+    std::string stuck = folder.write("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12, false));
+    std::ostringstream out;
+    auto& agreement = commands().at("agreement");
+    CHECK_THROWS(agreement.run({bad_wave, "1.8", "2", prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", short_prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", bad_prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2", folder.path("missing.txt")}, out));
+    CHECK_THROWS(agreement.run({stuck, "1.8", "2", prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "two", prediction}, out));
+    CHECK_THROWS(agreement.run({wave, "1.8", "2"}, out));
+    CHECK(out.str().empty());
 }
