@@ -22,6 +22,10 @@ XMcb1p    ckn    CKR    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15      
 XMcb1n    ckn    CKR    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMcb2p    ckp    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15       ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 XMcb2n    ckp    ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+* ckc times both cut-offs; its edge must be sharp, because a slow edge turns
+* the threshold mismatch of the gates it drives into skew between the ramps
+XMccp     ckc    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  ; drives the two cut-off NANDs only
+XMccn     ckc    ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Phase toggle and retime
@@ -106,30 +110,40 @@ XMpd1n    phd    phb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 * ----------------------------------------------------------------------------
 * Steering drivers
 * ----------------------------------------------------------------------------
-* A steering switch opens two gates after its phase falls and closes four gates
-* after it rises, so the judged ramp is cut off before the next one is connected.
-* Both cut-off instants come from mirrored paths, so their delays cancel in the
-* charge time of every ramp. The string keeps charging S during the short gap.
-XMngapa   na     pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMngapb   na     pad    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMngana   na     pha    ngax   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMnganb   ngax   pad    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+* A ramp is cut off by ckc, gated by pfa (set half a period earlier), so both
+* cut-off instants share one clock path and differ only by the last three
+* gates, which are sized for matching. The phase reaches the steering NAND
+* only through pad, well after ckc, so the phase flops merely reconnect the
+* next ramp and their skew sets no charge time. The string keeps charging S
+* during the short gap.
+XMnkapa   ka     ckc    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58  ; low from ckc rising while A is judged
+XMnkapb   ka     pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMnkana   ka     ckc    nkax   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMnkanb   nkax   pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngapa   na     pad    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngapb   na     ka     VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngana   na     pad    ngax   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMnganb   ngax   ka     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMpad1p   pax    pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMpad1n   pax    pha    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMpad2p   pad    pax    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMpad2n   pad    pax    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMgadp    ga     na     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8     l=0.15       ad=2.32   as=2.32   pd=16.58  ps=16.58  ; drives the 82 um steering switch
-XMgadn    ga     na     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMngbpa   nb     phb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMngbpb   nb     pbd    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMngbna   nb     phb    ngbx   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMngbnb   ngbx   pbd    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMgadp    ga     na     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12    l=0.15       ad=3.48   as=3.48   pd=24.58  ps=24.58  ; drives the 82 um steering switch
+XMgadn    ga     na     VSS    VSS  sky130_fd_pr__nfet_01v8 w=6     l=0.15       ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMnkbpa   kb     ckc    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMnkbpb   kb     pfb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMnkbna   kb     ckc    nkbx   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMnkbnb   nkbx   pfb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngbpa   nb     pbd    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngbpb   nb     kb     VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngbna   nb     pbd    ngbx   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMngbnb   ngbx   kb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMpbd1p   pbx    phb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMpbd1n   pbx    phb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMpbd2p   pbd    pbx    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMpbd2n   pbd    pbx    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMgbdp    gb     nb     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8     l=0.15       ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMgbdn    gb     nb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMgbdp    gb     nb     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12    l=0.15       ad=3.48   as=3.48   pd=24.58  ps=24.58
+XMgbdn    gb     nb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=6     l=0.15       ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * Discharge waits until the mux has let go of the ramp, so RACT keeps the held
 * value and every new ramp receives the same charge from it.
@@ -422,12 +436,12 @@ XMnmbpa   nmbx   pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15      
 XMnmbpb   mb     ma     nmbx   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMnmbna   mb     pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMnmbnb   mb     ma     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMmar     A      ma     RACT   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58  ; 2 kohm, 20 ps into the latch input
-XMmbr     B      mb     RACT   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMmar     A      ma     RACT   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; 75 ohm, so the latch's kickback cannot tell A from B
+XMmbr     B      mb     RACT   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 XMmai     A      mb     RIDL   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMmbi     B      ma     RIDL   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 * VTH leaves through a copy of the mux switch, so both latch inputs see one impedance
-XMmth     vthi   VDD    VTH    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMmth     vthi   VDD    VTH    VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# decision.sh : decision curve, frozen-mux offset, A/B mismatch, latch speed
+# decision.sh : frozen-mux offset, A/B mismatch and latch speed
 # ----------------------------------------------------------------------------
 source bench/lib.sh
 
 vdd=$SIGNOFF_VDD
-samples=${DECISION_SAMPLES:-8}
+samples=8
 start=$(date +%s)
 
 # ----------------------------------------------------------------------------
@@ -21,25 +21,26 @@ code_bits() {
     for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
 }
 
-# flip RUN JUDGE FREEZE LOW HIGH TOL: flip period of the ramp judged at edge JUDGE
-flip() {
-    local run=$1 judge=$2 freeze=$3 low=$4 high=$5 tol=$6
-    local -a bits
-    mapfile -t bits < <(code_bits "$code")
-    spice "$run" bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
-        ".csparam vdd_value = $vdd" ".csparam p_lo = $low" ".csparam p_hi = $high" \
-        ".csparam p_tol = $tol" ".csparam judge = $judge" ".csparam freeze_on = $freeze" || return 1
-    awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
-        $1 == "trial" {
-            up = $3 > half; dn = $4 > half
-            if (up == dn) { print "undecided trial at " $2 > "/dev/stderr"; exit 1 }
-            print $2, up
-        }' "$SIGNOFF_DIR/$run.log" > "$SIGNOFF_DIR/$run.trials" || return 1
-    figure flip "$("$HMEAS" ramp-flip flip "$SIGNOFF_DIR/$run.trials")"
-}
-
 scale() { awk -v x="$1" -v f="$2" 'BEGIN { print x * f }'; }
 shift_ps() { awk -v x="$1" -v d="$2" 'BEGIN { print x + d * 1e-12 }'; }
+
+# pair RUN LOW HIGH TOL PAIR [LINE ...]: both searches of decision_pair.sp, trials kept in RUN.trials
+pair() {
+    local run=$1 low=$2 high=$3 tol=$4 pair=$5
+    shift 5
+    local -a bits
+    mapfile -t bits < <(code_bits "$code")
+    spice "$run" bench/decks/decision_pair.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ".csparam vdd_value = $vdd" ".csparam p_lo = $low" ".csparam p_hi = $high" \
+        ".csparam p_tol = $tol" ".csparam judge = 5" ".csparam pair = $pair" "$@" || return 1
+    awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
+        $1 == "trial" {
+            if (($3 > half) == ($4 > half) || ($5 > half) == ($6 > half)) {
+                print "undecided trial at " $2 > "/dev/stderr"; exit 1
+            }
+            print $2, ($3 > half), ($5 > half)
+        }' "$SIGNOFF_DIR/$run.log" > "$SIGNOFF_DIR/$run.trials"
+}
 
 # ----------------------------------------------------------------------------
 # Code nearest 10 ns at this corner
@@ -54,68 +55,72 @@ guess=$(awk -v c="$(figure crossing "$pick")" 'BEGIN { print c + 0.8e-9 }')
 echo "code = $code"
 
 # ----------------------------------------------------------------------------
-# Frozen against running, on one copy of the ramp
+# Frozen against running, two copies in one deck
 # ----------------------------------------------------------------------------
 # In the frozen copy FRZ keeps ramp B's steering switch open at the judging
 # edge, so ramp A is sampled and judged with nothing else switching: no B
 # release, no mux swap and no discharge (those two wait for CKR falling in
-# both copies). Both steering NANDs get a third input, A's tied high, so the
-# copy keeps the mirrored delays of the ramp.
+# both copies). Every steering NAND of both copies gets a third input, tied
+# high except B's in the frozen copy, so the copies differ only in FRZ.
 frozen_cells=$SIGNOFF_DIR/decision_frozen_cells.spice
-awk '
-    tolower($1) == ".subckt" && tolower($2) == "ramp" { inside = 1 }
-    inside && ($1 == "XMngapb" || $1 == "XMngbpb") {
-        side = substr($1, 5, 1); out = $2; third = side == "a" ? "VDD" : "frzb"
-        print
-        printf "XMng%spc   %s     %s   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n", side, out, third
-        next
-    }
-    inside && ($1 == "XMnganb" || $1 == "XMngbnb") {
-        side = substr($1, 5, 1); third = side == "a" ? "VDD" : "frzb"
-        $4 = "ng" side "y"; print
-        printf "XMng%snc   ng%sy   %s   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n", side, side, third
-        next
-    }
-    inside && tolower($1) == ".ends" {
-        print "XMfzip    frzb   frz    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-        print "XMfzin    frzb   frz    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-        inside = 0
-    }
-    { print }' "$SIGNOFF_NETLIST" > "$frozen_cells.body"
-{ echo ".global frz"; cat "$frozen_cells.body"; } > "$frozen_cells"
-[ "$(grep -c 'frzb' "$frozen_cells")" -eq 4 ] && [ "$(grep -c '^XMnga[pn]c' "$frozen_cells")" -eq 2 ] ||
+third_input() {
+    awk -v copy="$1" -v frozen="$2" '
+        tolower($1) == ".subckt" && tolower($2) == "ramp" { inside = 1; if (frozen) $2 = copy }
+        !inside && frozen { next }
+        inside && ($1 == "XMngapb" || $1 == "XMngbpb") {
+            side = substr($1, 5, 1); third = (frozen && side == "b") ? "frzb" : "VDD"
+            print; $1 = "XMng" side "pc"; $3 = third; print
+            next
+        }
+        inside && ($1 == "XMnganb" || $1 == "XMngbnb") {
+            side = substr($1, 5, 1); third = (frozen && side == "b") ? "frzb" : "VDD"
+            $4 = "ng" side "y"; print
+            $1 = "XMng" side "nc"; $2 = "ng" side "y"; $3 = third; $4 = "VSS"; print
+            next
+        }
+        inside && tolower($1) == ".ends" {
+            input = frozen ? "frz" : "VSS"
+            print "XMfzip    frzb   " input "    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+            print "XMfzin    frzb   " input "    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+            inside = 0
+            if (frozen) { print ".ends " copy; next }
+        }
+        { print }' "$SIGNOFF_NETLIST"
+}
+{
+    echo ".global frz"
+    third_input ramp 0
+    third_input ramp_frozen 1
+} > "$frozen_cells"
+[ "$(grep -c '^XMng[ab][pn]c' "$frozen_cells")" -eq 8 ] && [ "$(grep -c ' frzb ' "$frozen_cells")" -ge 4 ] ||
     { echo "decision: frozen copy not built" >&2; exit 1; }
 
-actual=$(flip decision_actual 5 0 "$(scale "$guess" 0.985)" "$(scale "$guess" 1.015)" 1e-12)
-running=$(SIGNOFF_NETLIST=$frozen_cells flip decision_copy_running 5 0 \
-    "$(shift_ps "$actual" -40)" "$(shift_ps "$actual" 40)" 0.5e-12)
-frozen=$(SIGNOFF_NETLIST=$frozen_cells flip decision_copy_frozen 5 1 \
-    "$(shift_ps "$running" -40)" "$(shift_ps "$running" 40)" 0.5e-12)
-echo "flip_actual_ns = $(scale "$actual" 1e9)"
+frozen_pair() {
+    local run=$1 low=$2 high=$3
+    SIGNOFF_NETLIST=$frozen_cells pair "$run" "$low" "$high" 0.25e-12 1 \
+        "Xrf   vddr 0 ckr t0 t1 t2 t3 t4 t5 t6 ractf ridlf vthf vlof phf ramp_frozen" \
+        "Xsf   vdds 0 ckr ractf vthf ridlf vlof upf dnf decf alivef sampler" \
+        "XMlfu lfu upf vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "XMlfd lfu upf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "XMlgu lfd dnf vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "XMlgd lfd dnf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "Cwfu  upf 0 5f" "Cwfd  dnf 0 5f" "Cwfph phf 0 5f" \
+        ".ic v(xrf.s)={0.317*vdd} v(xrf.qt)=0 v(xrf.qbt)={vdd} v(xrf.pha)={vdd} v(xrf.phb)=0" \
+        "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0"
+}
+# the crossing runs place the flip within a few tenths of a percent
+if frozen_pair decision_frozen "$(scale "$guess" 0.994)" "$(scale "$guess" 1.006)" &&
+    "$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials" > /dev/null 2>&1; then
+    :
+else
+    frozen_pair decision_frozen_wide "$(scale "$guess" 0.97)" "$(scale "$guess" 1.03)"
+    mv "$SIGNOFF_DIR/decision_frozen_wide.trials" "$SIGNOFF_DIR/decision_frozen.trials"
+fi
+frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")
+running=$(figure frozen_first "$frozen")
 echo "flip_running_ns = $(scale "$running" 1e9)"
-echo "flip_frozen_ns = $(scale "$frozen" 1e9)"
-
-# ----------------------------------------------------------------------------
-# Decision curve of the ramp as drawn, 2 ps steps
-# ----------------------------------------------------------------------------
-mapfile -t bits < <(code_bits "$code")
-spice decision_sweep bench/decks/decision_sweep.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
-    ".csparam vdd_value = $vdd" ".csparam p_start = $(shift_ps "$actual" -12)" \
-    ".csparam p_step = 2e-12" ".csparam p_count = 13" ".csparam freeze_on = 0"
-awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
-    $1 == "trial" {
-        a_up = $3 > half; a_dn = $4 > half; b_up = $5 > half; b_dn = $6 > half
-        if (a_up == a_dn || b_up == b_dn) { print "undecided trial at " $2 > "/dev/stderr"; exit 1 }
-        print $2, (a_up + b_up) / 2
-    }' "$SIGNOFF_DIR/decision_sweep.log" > "$SIGNOFF_DIR/decision_curve.txt"
-curve=$("$HMEAS" ramp-curve curve "$SIGNOFF_DIR/decision_curve.txt")
-half_point=$(figure curve_half "$curve")
-echo "half_ns = $(scale "$half_point" 1e9)"
-echo "offset_ps = $(awk -v h="$half_point" -v f="$frozen" 'BEGIN { d = (h - f) * 1e12; print d < 0 ? -d : d }')"
-echo "offset_copy_ps = $(awk -v r="$running" -v f="$frozen" 'BEGIN { d = (r - f) * 1e12; print d < 0 ? -d : d }')"
-# the simulation carries no device noise, so the curve is a step
-echo "window_ps = $(awk -v w="$(figure curve_window "$curve")" 'BEGIN { print w * 1e12 }')"
-echo "step = $(awk -v w="$(figure curve_window "$curve")" 'BEGIN { print w == 0 ? 1 : 0 }')"
+echo "flip_frozen_ns = $(scale "$(figure frozen_second "$frozen")" 1e9)"
+echo "frozen_ps = $(figure frozen_ps "$frozen")"
 
 # ----------------------------------------------------------------------------
 # Latch resolution time
@@ -132,11 +137,11 @@ awk '$1 == "resolve" {
 # A and B under mismatch
 # ----------------------------------------------------------------------------
 # Each sample is a header with the kit's mismatch switched on and its own seed.
-# Ramp A is judged at edge 5 and ramp B at edge 6; B is searched near A. The
-# first cycles after the initial state move a flip by a few picoseconds, which
-# edges 5 and 6 leave below one.
-sample_flips() {
-    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice a b
+# Ramp A is judged at edge 5 and ramp B at edge 6 of the same trial, so one
+# search finds both flips. The first cycles after the initial state move a
+# flip by a few picoseconds, which edges 5 and 6 leave below one.
+sample() {
+    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice
     if [ -n "${SIGNOFF_SEED:-}" ]; then
         header=$SIGNOFF_HEADER
     else
@@ -144,47 +149,32 @@ sample_flips() {
             "$SIGNOFF_HEADER" > "$header"
         grep -q '^\.param MC_MM_SWITCH=1' "$header" || { echo "decision: no mismatch switch in the header" >&2; return 1; }
     fi
-    # the latch and divider offsets of a sample move its flip by up to several percent
-    if ! a=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_a" 5 0 "$(scale "$actual" 0.96)" \
-        "$(scale "$actual" 1.04)" 0.5e-12 2> /dev/null); then
-        a=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_aw" 5 0 "$(scale "$actual" 0.85)" \
-            "$(scale "$actual" 1.15)" 0.5e-12) || return 1
-    fi
-    if ! b=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_b" 6 0 "$(shift_ps "$a" -15)" \
-        "$(shift_ps "$a" 15)" 0.5e-12 2> /dev/null); then
-        b=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_bw" 6 0 "$(scale "$a" 0.97)" \
-            "$(scale "$a" 1.03)" 0.5e-12) || return 1
-    fi
-    echo "$seed $a $b"
+    # the latch and divider offsets of a sample move its flips by a few percent
+    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$(scale "$running" 0.975)" "$(scale "$running" 1.025)" 1e-12 0 &&
+        "$HMEAS" ramp-pair ab "$SIGNOFF_DIR/decision_mc$seed.trials" > /dev/null 2>&1 && return 0
+    SIGNOFF_HEADER=$header pair "decision_mc${seed}_wide" "$(scale "$running" 0.9)" "$(scale "$running" 1.1)" 1e-12 0 &&
+        mv "$SIGNOFF_DIR/decision_mc${seed}_wide.trials" "$SIGNOFF_DIR/decision_mc$seed.trials"
 }
 
-mismatch=$SIGNOFF_DIR/decision_mismatch.txt
-: > "$mismatch"
 if [ -n "${SIGNOFF_SEED:-}" ]; then
-    sample_flips "$SIGNOFF_SEED" >> "$mismatch"
+    seeds=("$SIGNOFF_SEED")
 else
-    for ((seed = 1; seed <= samples; seed += 2)); do
-        sample_flips $seed > "$SIGNOFF_DIR/decision_mc_a.txt" &
-        first=$!
-        if (( seed + 1 <= samples )); then
-            sample_flips $((seed + 1)) > "$SIGNOFF_DIR/decision_mc_b.txt" &
-            second=$!
-        else
-            second=""
-            : > "$SIGNOFF_DIR/decision_mc_b.txt"
-        fi
-        wait $first || { echo "decision: mismatch sample $seed failed" >&2; exit 1; }
-        if [ -n "$second" ]; then wait $second || { echo "decision: mismatch sample $((seed + 1)) failed" >&2; exit 1; }; fi
-        cat "$SIGNOFF_DIR/decision_mc_a.txt" "$SIGNOFF_DIR/decision_mc_b.txt" >> "$mismatch"
-    done
+    mapfile -t seeds < <(seq 1 "$samples")
 fi
-awk '{ d = ($3 - $2) * 1e12; print "ab_ps_seed" $1 " = " d; if (d < 0) d = -d; if (d > worst) worst = d
-       s += $2; ss += $2 * $2; n++ }
-     END {
-       if (n == 0) exit 1
-       print "ab_mismatch_ps = " worst
-       print "shelf = " (worst > 2 ? 1 : 0)
-       m = s / n
-       print "flip_sigma_ps = " (n > 1 ? sqrt((ss - n * m * m) / (n - 1)) * 1e12 : 0)
-     }' "$mismatch" || { echo "decision: no mismatch samples" >&2; exit 1; }
+files=()
+for ((i = 0; i < ${#seeds[@]}; i += 2)); do
+    sample "${seeds[i]}" &
+    first=$!
+    second=""
+    if (( i + 1 < ${#seeds[@]} )); then
+        sample "${seeds[i + 1]}" &
+        second=$!
+    fi
+    wait $first || { echo "decision: mismatch sample ${seeds[i]} failed" >&2; exit 1; }
+    if [ -n "$second" ]; then wait $second || { echo "decision: mismatch sample ${seeds[i + 1]} failed" >&2; exit 1; }; fi
+done
+for seed in "${seeds[@]}"; do files+=("$SIGNOFF_DIR/decision_mc$seed.trials"); done
+ab=$("$HMEAS" ramp-pair ab "${files[@]}")
+awk '$1 ~ /^ab_diff_ps_/ { sub("ab_diff_ps_", "", $1); print "ab_ps_sample" $1 " = " $3 }' <<< "$ab"
+echo "ab_ps = $(figure ab_ps "$ab")"
 echo "wall_s = $(( $(date +%s) - start ))"

@@ -372,22 +372,33 @@ static void run_flip(const Arguments& args, std::ostream& out) {
     print_figure(out, args[0] + "_width", flip.width());
 }
 
-// ramp-pair NAME FILE, rows "period up_first up_second"
+// ramp-pair NAME FILE..., rows "period up_first up_second"; the worst pair over the files
 static void run_pair(const Arguments& args, std::ostream& out) {
-    if (args.size() != 2) usage_error(commands()["ramp-pair"].usage);
-    std::vector<Trial> first, second;
-    for (const auto& row : read_rows(args[1], 3)) {
-        for (int column : {1, 2})
-            if (row[column] != 0.0 && row[column] != 1.0) throw MeasureError(args[1] + ": decision not 0 or 1");
-        first.push_back({row[0], static_cast<int>(row[1])});
-        second.push_back({row[0], static_cast<int>(row[2])});
+    if (args.size() < 2) usage_error(commands()["ramp-pair"].usage);
+    double worst = -1.0, widest = 0.0;
+    for (size_t file = 1; file < args.size(); ++file) {
+        std::vector<Trial> first, second;
+        for (const auto& row : read_rows(args[file], 3)) {
+            for (int column : {1, 2})
+                if (row[column] != 0.0 && row[column] != 1.0)
+                    throw MeasureError(args[file] + ": decision not 0 or 1");
+            first.push_back({row[0], static_cast<int>(row[1])});
+            second.push_back({row[0], static_cast<int>(row[2])});
+        }
+        auto one = flip_from_trials(first);
+        auto two = flip_from_trials(second);
+        double difference = (one.estimate() - two.estimate()) * 1e12;
+        if (args.size() == 2) {
+            print_figure(out, args[0] + "_first", one.estimate());
+            print_figure(out, args[0] + "_second", two.estimate());
+        } else {
+            print_figure(out, args[0] + "_diff_ps_" + std::to_string(file), difference);
+        }
+        worst = std::max(worst, std::fabs(difference));
+        widest = std::max({widest, one.width() * 1e12, two.width() * 1e12});
     }
-    auto one = flip_from_trials(first);
-    auto two = flip_from_trials(second);
-    print_figure(out, args[0] + "_first", one.estimate());
-    print_figure(out, args[0] + "_second", two.estimate());
-    print_figure(out, args[0] + "_ps", std::fabs(one.estimate() - two.estimate()) * 1e12);
-    print_figure(out, args[0] + "_width_ps", std::max(one.width(), two.width()) * 1e12);
+    print_figure(out, args[0] + "_ps", worst);
+    print_figure(out, args[0] + "_width_ps", widest);
 }
 
 // ramp-curve NAME FILE, rows "period up_fraction"
@@ -426,7 +437,7 @@ static RegisterCommand steps_command("ramp-steps", run_steps,
 static RegisterCommand pick_command("ramp-pick", run_pick, "ramp-pick TABLE TARGET_S OFFSET_S");
 static RegisterCommand flip_command("ramp-flip", run_flip, "ramp-flip NAME TRIALS (rows: period up)");
 static RegisterCommand pair_command("ramp-pair", run_pair,
-                                    "ramp-pair NAME TRIALS (rows: period up_first up_second)");
+                                    "ramp-pair NAME TRIALS... (rows: period up_first up_second)");
 static RegisterCommand curve_command("ramp-curve", run_curve,
                                      "ramp-curve NAME POINTS (rows: period up_fraction)");
 static RegisterCommand tempco_command("ramp-tempco", run_tempco,

@@ -224,6 +224,30 @@ TEST(pair_gives_the_flip_difference_in_either_order) {
     CHECK(back.str().find("ab_ps = 6\n") != std::string::npos);
 }
 
+TEST(pair_picks_the_worst_sample_in_either_order) {
+    test::Folder folder;
+    // flips 6 ps apart in one sample and 3 ps apart, the other way, in the other
+    auto wide = folder.write("pair_wide.txt", "10.000e-9 0 0\n10.002e-9 1 0\n10.006e-9 1 0\n"
+                                              "10.008e-9 1 1\n");
+    auto narrow = folder.write("pair_narrow.txt", "10.000e-9 0 0\n10.001e-9 0 1\n10.003e-9 0 1\n"
+                                                  "10.004e-9 1 1\n");
+    std::ostringstream out;
+    commands()["ramp-pair"].run({"ab", wide, narrow}, out);
+    CHECK(out.str().find("ab_diff_ps_1 = -6\n") != std::string::npos);
+    CHECK(out.str().find("ab_diff_ps_2 = 3\n") != std::string::npos);
+    CHECK(out.str().find("ab_ps = 6\n") != std::string::npos);
+    CHECK(out.str().find("ab_first") == std::string::npos);
+    std::ostringstream back;
+    commands()["ramp-pair"].run({"ab", narrow, wide}, back);
+    CHECK(back.str().find("ab_diff_ps_1 = 3\n") != std::string::npos);
+    CHECK(back.str().find("ab_ps = 6\n") != std::string::npos);
+    auto garbled = folder.write("pair_garbled.txt", "10.000e-9 0 0\n10.002e-9 1 x\n");
+    std::ostringstream sink;
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", wide, garbled}, sink));
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", wide, "/nonexistent/pair.txt"}, sink));
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab"}, sink));
+}
+
 TEST(pair_fails_on_a_stuck_decision) {
     test::Folder folder;
     std::ostringstream sink;

@@ -1,0 +1,114 @@
+* ----------------------------------------------------------------------------
+* decision_pair.sp : flip periods of two decisions in one search
+* ----------------------------------------------------------------------------
+* From the bench script: .param per, high, b0..b6; .csparam p_lo, p_hi, p_tol,
+* judge, pair, vdd_value. With pair = 0 the two decisions are the ramp judged at
+* edge judge and the other ramp at the next edge; with pair = 1 they are the
+* running ramp and the frozen copy (its cell added by the bench), both at edge
+* judge. Each trial restarts from the same state and halves the wider of the
+* two brackets; a trial outside a bracket still prints its decisions. Prints
+* "trial PERIOD UP1 DN1 UP2 DN2" for each trial.
+
+.include ramp_cell.sp
+.options klu reltol=1e-4 chgtol=1e-15
+
+.ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0
++   v(xr.pfa)={vdd} v(xr.pfb)=0
+
+.control
+set num_threads=1
+let half = vdd_value/2
+let lo1 = p_lo
+let hi1 = p_hi
+let lo2 = p_lo
+let hi2 = p_hi
+let k = 0
+let done = 0
+while done lt 1
+
+  * midpoint of the wider bracket
+  let p = (lo2 + hi2)/2
+  if hi1 - lo1 ge hi2 - lo2
+    let p = (lo1 + hi1)/2
+  end
+
+  let width = p/2 - 30e-12
+  alter @vck[pulse] = [ 0 $&vdd_value 0.5e-9 30e-12 30e-12 $&width $&p ]
+  let freeze = 0.5e-9 + (judge - 1.3)*p
+  let frozen = freeze + 30e-12
+  let level = pair*vdd_value
+  alter @vfz[pwl] = [ 0 0 $&freeze 0 $&frozen $&level ]
+  let tjudge = 0.5e-9 + (judge - 1)*p
+  let tread1 = tjudge + 3e-9
+  let tread2 = tread1 + p*(1 - pair)
+  let tstop = tread2 + 0.1e-9
+
+  * one transient, both decisions
+  if pair eq 1
+    save v(up) v(dn) v(upf) v(dnf)
+  else
+    save v(up) v(dn)
+  end
+  tran 10p $&tstop 0 50p
+  set n1 = ua{$&k}
+  set n2 = da{$&k}
+  set n3 = ub{$&k}
+  set n4 = db{$&k}
+  meas tran $n1 find v(up) at=$&tread1
+  meas tran $n2 find v(dn) at=$&tread1
+  if pair eq 1
+    meas tran $n3 find v(upf) at=$&tread2
+    meas tran $n4 find v(dnf) at=$&tread2
+  else
+    meas tran $n3 find v(up) at=$&tread2
+    meas tran $n4 find v(dn) at=$&tread2
+  end
+  let u1 = $n1
+  let d1 = $n2
+  let u2 = $n3
+  let d2 = $n4
+  echo "trial $&p $&u1 $&d1 $&u2 $&d2"
+
+  * brackets
+  let up1 = u1 gt half
+  let up2 = u2 gt half
+  if up1 eq (d1 gt half)
+    echo "error: first decision at $&p s is neither UP nor DN"
+    let done = 1
+  end
+  if up2 eq (d2 gt half)
+    echo "error: second decision at $&p s is neither UP nor DN"
+    let done = 1
+  end
+  if p gt lo1
+    if p lt hi1
+      if up1
+        let hi1 = p
+      else
+        let lo1 = p
+      end
+    end
+  end
+  if p gt lo2
+    if p lt hi2
+      if up2
+        let hi2 = p
+      else
+        let lo2 = p
+      end
+    end
+  end
+  if hi1 - lo1 lt p_tol
+    if hi2 - lo2 lt p_tol
+      let done = 1
+    end
+  end
+  destroy all
+  let k = k + 1
+  if k ge 40
+    echo "error: search not finished after 40 trials"
+    let done = 1
+  end
+end
+rusage totaltime
+.endc
