@@ -8,9 +8,11 @@
 * ----------------------------------------------------------------------------
 * Ramp supply
 * ----------------------------------------------------------------------------
-* string and divider share VRAMP, so the threshold follows the ramp's own supply
-XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=8     l=4.12  ; 25 ohm: a ramp's release dips VRAMP by 1 mV
-XCf1      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30  ; 3.6 pF with XCf2, 90 ps
+* String and divider share VRAMP, so the threshold follows the ramp's own supply.
+* The next ramp's release draws about 40 uA more from VRAMP while the judged ramp
+* is held, so XRf stays small to keep that step off VTH before the latch fires.
+XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=40    l=2.06  ; 2.5 ohm: the next ramp's release dips VTH by 0.03 mV
+XCf1      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30  ; 3.6 pF with XCf2
 XCf2      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30
 
 * ----------------------------------------------------------------------------
@@ -81,7 +83,10 @@ XMxbqn    phbm   phb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 XMxbgn    phbm   ckn    xbs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMxbgp    phbm   ckp    xbs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* pfa: pha retimed on CKR falling; selects the mux and arms the discharge
+* pfa and pfb: the phases retimed on CKR falling; they select the mux, arm the
+* discharge and gate the cut-offs. A mirrored pair of flops swaps the mux at the
+* same instant for either ramp, because the 16 um mux dumps the charge of RACT
+* into the ramp it joins, and a later swap meets a higher ramp.
 XMxfin    qbt    ckp    xfm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMxfip    qbt    ckn    xfm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMxfmp    xfmb   xfm    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -94,10 +99,26 @@ XMxftn    xfmb   ckn    xfs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 XMxftp    xfmb   ckp    xfs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMxfsp    pfa    xfs    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMxfsn    pfa    xfs    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfqp    pfb    pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxfqn    pfb    pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfgn    pfb    ckp    xfs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfgp    pfb    ckn    xfs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxfqp    pfam   pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMxfqn    pfam   pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxfgn    pfam   ckp    xfs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxfgp    pfam   ckn    xfs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgin    qt     ckp    xgm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgip    qt     ckn    xgm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgmp    xgmb   xgm    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMxgmn    xgmb   xgm    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgkp    xgmk   xgmb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgkn    xgmk   xgmb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxghn    xgmk   ckn    xgm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxghp    xgmk   ckp    xgm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgtn    xgmb   ckn    xgs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgtp    xgmb   ckp    xgs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgsp    pfb    xgs    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMxgsn    pfb    xgs    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxgqp    pfbm   pfb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMxgqn    pfbm   pfb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxggn    pfbm   ckp    xgs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMxggp    pfbm   ckn    xgs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * PH for the logic, with a matching load on phb
 XMpo1p    phn    pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -166,8 +187,8 @@ XMnrbnb   rb     mb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 * left its drift over temperature as it was, so it was dropped.
 XMsa      S      ga     A      VSS  sky130_fd_pr__nfet_01v8 w=82    l=0.15 nf=8  ad=11.89  as=14.86  pd=84.32  ps=105.4  ; 25 ohm at 0.6 V
 XMsb      S      gb     B      VSS  sky130_fd_pr__nfet_01v8 w=82    l=0.15 nf=8  ad=11.89  as=14.86  pd=84.32  ps=105.4
-XMra      A      ra     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  ; 200 ohm, empties 2 pF in 2 ns
-XMrb      B      rb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMra      A      ra     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  ; 80 ohm, empties 2 pF in 1 ns
+XMrb      B      rb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 
 * ----------------------------------------------------------------------------
 * Ramp capacitors and LSB bank
@@ -428,14 +449,14 @@ XCld      VLO    VSS    sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 * ----------------------------------------------------------------------------
 * RACT follows the ramp released last and swaps on CKR falling. The NOR pair
 * breaks before it makes, so the held ramp never shares charge with the new one.
-XMnmapa   nmax   pfb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMnmapb   ma     mb     nmax   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMnmana   ma     pfb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMnmanb   ma     mb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMnmbpa   nmbx   pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMnmbpb   mb     ma     nmbx   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMnmbna   mb     pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMnmbnb   mb     ma     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMnmapa   nmax   pfb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  ; drives the 16 um mux switch
+XMnmapb   ma     mb     nmax   VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMnmana   ma     pfb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMnmanb   ma     mb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMnmbpa   nmbx   pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMnmbpb   mb     ma     nmbx   VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMnmbna   mb     pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMnmbnb   mb     ma     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMmar     A      ma     RACT   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; 75 ohm, so the latch's kickback cannot tell A from B
 XMmbr     B      mb     RACT   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 XMmai     A      mb     RIDL   VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
