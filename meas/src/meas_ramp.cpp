@@ -38,13 +38,15 @@ Crossing ramp_crossing(const std::vector<double>& t, const std::vector<double>& 
         if (x > edge) { fall = x; break; }
     if (fall < 0.0) throw MeasureError("no CKR fall after the release");
 
-    // Wait for the mux swap to settle before looking for the crossing
-    double start = fall + 0.3e-9;
-    if (start >= t.back()) throw MeasureError("waveform ends before the mux swap");
+    // RACT holds the judged ramp, above VTH, until the mux swaps after the CKR
+    // fall; the crossing is the first rise after the fresh ramp has appeared.
     std::vector<double> difference(t.size());
     for (size_t i = 0; i < t.size(); ++i) difference[i] = ract[i] - vth[i];
-    if (sample(t, difference, start) >= 0.0)
-        throw MeasureError("RACT already above VTH when the mux swaps");
+    double start = -1.0;
+    for (double x : crossings(t, difference, 0.0, Edge::fall))
+        if (x > fall) { start = x; break; }
+    if (start < 0.0 && fall < t.back() && sample(t, difference, fall) < 0.0) start = fall;
+    if (start < 0.0 || start > fall + 2e-9) throw MeasureError("mux shows no fresh ramp within 2 ns of the CKR fall");
 
     double cross = -1.0;
     for (double x : crossings(t, difference, 0.0, Edge::rise))

@@ -54,6 +54,21 @@ TEST(ramp_crossing_matches_the_rc_law) {
     CHECK_NEAR(swapped.time, expected, 0.5e-12);
 }
 
+TEST(ramp_crossing_waits_for_a_late_mux_swap) {
+    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
+    double tau = 25e-9, level = 0.6;
+    ramp_waves(tau, level, t, ckr, ract, vth, gate_a, gate_b);
+    // the held ramp stays on RACT for 0.8 ns after the CKR fall
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= 6e-9 && t[i] < 6.8e-9) ract[i] = level + 0.05;
+    auto result = ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9);
+    CHECK_NEAR(result.time, tau * std::log(1.8 / (1.8 - level)), 0.5e-12);
+    // a swap 2.5 ns late is refused
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= 6e-9 && t[i] < 8.5e-9) ract[i] = level + 0.05;
+    CHECK_THROWS(ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9));
+}
+
 TEST(ramp_crossing_refuses_bad_waves) {
     std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
     ramp_waves(25e-9, 0.6, t, ckr, ract, vth, gate_a, gate_b);
