@@ -106,9 +106,46 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    VTH took about 100 ns to settle, and decisions moved by 3 ps between runs. The divider taps now carry
    capacitors in their own resistive ratio, the decks precondition with .ic, and chgtol is 1e-15.
 
-3.7 A/B mismatch far above the estimate (open)
+3.7 A/B mismatch far above the estimate
    Five of eight mismatch samples at tt gave A minus B of -115 to +120 ps against an estimate of 2 to 3 ps, so
-   R3's shelf is back under mismatch. The cause is not found yet; start-up settling was ruled out.
+   R3's shelf was back under mismatch. Sample 1 (A minus B +85 ps from a flip search of both ramps) was split by
+   source outside the project, in a local copy of the kit's device models whose mismatch term takes a switch
+   for each instance, so one group of devices at a time carried its own draw of the full sample. Two causes
+   came out. The 1 um mux switches alone gave over +100 ps: the latch's kickback reaches RACT through the
+   judged ramp's own mux switch, and a threshold sigma near 36 mV makes their resistance differ by several
+   percent between A and B, which turns into millivolts at the latch input while it decides. The phase flops
+   alone made the two charge times differ by 25 ps, and the steering NANDs and drivers by 7 ps, since each
+   ramp was cut off through its own flop. The mux switches are now 16 um (about 75 ohm). Each ramp is now cut
+   off by one shared clock (ckc) through a NAND with the phase retimed on CKR falling, so only three sized
+   gates differ between the two cut-off paths, and the phase flops only reconnect the next ramp. Sample 1
+   went to +4 ps and sample 2 to below 0.5 ps (flip searches at tt, schematic). With the changes of 3.8 and
+   3.9 as well, the decision bench at tt gives 0.0 to 8.8 ps over its eight samples, every one with A later
+   than B, so about 5 ps of it is common to all samples and not mismatch (row decision_ab).
+
+3.8 Ramps not discharged at ss_hot
+   After the mux grew, the nominal A and B held voltages at ss_hot differed by 0.8 mV (13 ps) at the latch,
+   against 0.1 mV at tt. The 4 um discharge switch, whose discharge waits for the mux swap after the CKR fall,
+   left a residue of a few millivolts at ss_hot that differed between the ramps. The discharge switches are
+   now 10 um, and the difference is 0.13 mV (2 ps).
+
+3.9 Release of the next ramp moved VTH before the latch fired
+   Running and frozen flips differed by 4.4 ps at tt (R2). The next ramp's release raises the string current
+   by about 40 uA while the judged ramp is held, and the 25 ohm supply resistor turned that into a 1 mV step
+   on VRAMP, of which VTH follows about a third before the latch fires. The resistor is now 2.5 ohm, and the
+   flips differ by 0.25 ps at tt (row decision_frozen).
+
+3.10 Crossing measurement depended on the start state
+   The ramp bench looked for the crossing from 0.3 ns after the CKR fall and required RACT below VTH there.
+   The mux swap takes up to 0.9 ns at ss_hot, and the first netlist passed only because its falling-edge flop
+   settled into the other state at power-up, so RACT showed the fresh ramp from the start. The measurement now
+   waits for the fresh ramp to appear on RACT, up to 2 ns after the CKR fall.
+
+3.11 Trim step of 0.537% at ss_hot
+   The largest step was the wrap from code 15 to 16, where the LSB bank starts again on the next MSB tap. After
+   the changes of 3.7 to 3.9, with the LSB split untouched, the 128 crossing runs of the ramp deck give 0.489%
+   at ss_hot (the same wrap; largest LSB step 0.463%) and 0.466% at tt (largest wrap 0.396%). Which of those
+   changes moved the ss_hot wrap was not isolated. The margin at ss_hot is 0.011%; a 1.5% larger LSB unit
+   would even the wrap and LSB steps out at both corners, but it was not run.
 
 4. Dividers, output divider and buffer
 ======================================
