@@ -119,8 +119,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    off by one shared clock (ckc) through a NAND with the phase retimed on CKR falling, so only three sized
    gates differ between the two cut-off paths, and the phase flops only reconnect the next ramp. Sample 1
    went to +4 ps and sample 2 to below 0.5 ps (flip searches at tt, schematic). With the changes of 3.8 and
-   3.9 as well, the decision bench at tt gives 0.0 to 8.8 ps over its eight samples, every one with A later
-   than B, so about 5 ps of it is common to all samples and not mismatch (row decision_ab).
+   3.9 as well, the decision bench at tt gives 0 to 8.8 ps over its eight samples, and in none of them does B
+   flip at the longer period, so about 5 ps of it is common to all samples and not mismatch (row
+   decision_ab). That common part was not traced.
 
 3.8 Ramps not discharged at ss_hot
    After the mux grew, the nominal A and B held voltages at ss_hot differed by 0.8 mV (13 ps) at the latch,
