@@ -22,7 +22,6 @@ code_bits() {
 }
 
 scale() { awk -v x="$1" -v f="$2" 'BEGIN { print x * f }'; }
-shift_ps() { awk -v x="$1" -v d="$2" 'BEGIN { print x + d * 1e-12 }'; }
 
 # pair RUN LOW HIGH TOL PAIR [LINE ...]: both searches of decision_pair.sp, trials kept in RUN.trials
 pair() {
