@@ -144,9 +144,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 3.11 Trim step of 0.537% at ss_hot
    The largest step was the wrap from code 15 to 16, where the LSB bank starts again on the next MSB tap. After
    the changes of 3.7 to 3.9, with the LSB split untouched, the 128 crossing runs of the ramp deck give 0.489%
-   at ss_hot (the same wrap; largest LSB step 0.463%) and 0.466% at tt (largest wrap 0.396%). Which of those
-   changes moved the ss_hot wrap was not isolated. The margin at ss_hot is 0.011%; a 1.5% larger LSB unit
-   would even the wrap and LSB steps out at both corners, but it was not run.
+   at ss_hot (the same wrap; largest LSB step 0.463%), 0.466% at tt (an LSB step; largest wrap 0.396%) and
+   0.479% at ff_cold (an LSB step at code 64). Which of those changes moved the ss_hot wrap was not isolated.
+   The split is now limited from both sides: a larger LSB unit would shrink the ss_hot wrap but grow the
+   ff_cold LSB steps by the same fraction, so about 2% of margin is left at either end.
 
 4. Dividers, output divider and buffer
 ======================================
