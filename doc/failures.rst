@@ -141,9 +141,17 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    settled into the other state at power-up, so RACT showed the fresh ramp from the start. The measurement now
    waits for the fresh ramp to appear on RACT, up to 2 ns after the CKR fall.
 
-3.11 Trim step of 0.537% at ss_hot
+3.11 First judged ramp depended on the operating point
+   With the cut-offs gated by pfa and pfb from two flops, the tempco bench's flip at edge 3 came out 171 ps
+   late at 27 C and 1.89 V, while edge 5 was within 1 ps of nominal. The decks set the flops' outputs with
+   .ic but not their masters, whose state the operating point picks freely; when pfb started high, ramp B
+   could not be connected in the first CKR high phase, and the short ramp that followed passed the error on
+   through S to the ramp judged at edge 3. The decks now also set the masters (xfm, xgm), and edge 3 agrees
+   with edge 5 within 1.4 ps at 1.8 and 1.89 V.
+
+3.12 Trim step of 0.537% at ss_hot
    The largest step was the wrap from code 15 to 16, where the LSB bank starts again on the next MSB tap. After
-   the changes of 3.7 to 3.9, with the LSB split untouched, the 128 crossing runs of the ramp deck give 0.489%
+   the changes of 3.7 to 3.9, with the LSB split untouched, the 128 crossing runs (made before the fix of 3.11) of the ramp deck give 0.489%
    at ss_hot (the same wrap; largest LSB step 0.463%), 0.466% at tt (an LSB step; largest wrap 0.396%) and
    0.479% at ff_cold (an LSB step at code 64). Which of those changes moved the ss_hot wrap was not isolated.
    The split is now limited from both sides: a larger LSB unit would shrink the ss_hot wrap but grow the
