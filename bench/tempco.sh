@@ -64,8 +64,12 @@ pick=$("$HMEAS" ramp-pick "$table" "$target" -0.8e-9)
 code=$(figure code "$pick")
 predicted=$(figure crossing "$pick")
 guess=$(awk -v c="$predicted" 'BEGIN { print c + 0.8e-9 }')
-first=$(flip tempco_trim_a "$code" 27 1.8 \
-    "$(awk -v g="$guess" 'BEGIN { print g * 0.985 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.015 }')")
+# the offset runs to about 1 ns at ff, so a miss gets one wider search
+if ! first=$(flip tempco_trim_a "$code" 27 1.8 \
+    "$(awk -v g="$guess" 'BEGIN { print g * 0.985 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.015 }')" 2> /dev/null); then
+    first=$(flip tempco_trim_a_wide "$code" 27 1.8 \
+        "$(awk -v g="$guess" 'BEGIN { print g * 0.95 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.05 }')")
+fi
 offset=$(awk -v c="$predicted" -v f="$first" 'BEGIN { print c - f }')
 
 pick=$("$HMEAS" ramp-pick "$table" "$target" "$offset")
