@@ -64,7 +64,8 @@ pick=$("$HMEAS" ramp-pick "$table" "$target" -0.8e-9)
 code=$(figure code "$pick")
 predicted=$(figure crossing "$pick")
 guess=$(awk -v c="$predicted" 'BEGIN { print c + 0.8e-9 }')
-# the offset runs to about 1 ns at ff, so a miss gets one wider search
+# the offset runs to about 1 ns at ff and moves between codes, so a miss gets
+# one wider search
 if ! first=$(flip tempco_trim_a "$code" 27 1.8 \
     "$(awk -v g="$guess" 'BEGIN { print g * 0.985 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.015 }')" 2> /dev/null); then
     first=$(flip tempco_trim_a_wide "$code" 27 1.8 \
@@ -78,8 +79,11 @@ if [ "$better" != "$code" ]; then
     predicted=$(figure crossing "$pick")
     guess=$(awk -v c="$predicted" -v o="$offset" 'BEGIN { print c - o }')
     code=$better
-    first=$(flip tempco_trim_b "$code" 27 1.8 \
-        "$(awk -v g="$guess" 'BEGIN { print g * 0.995 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.005 }')")
+    if ! first=$(flip tempco_trim_b "$code" 27 1.8 \
+        "$(awk -v g="$guess" 'BEGIN { print g * 0.995 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.005 }')" 2> /dev/null); then
+        first=$(flip tempco_trim_b_wide "$code" 27 1.8 \
+            "$(awk -v g="$guess" 'BEGIN { print g * 0.97 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.03 }')")
+    fi
 fi
 
 # the neighbour on the far side of 10 ns
