@@ -56,6 +56,21 @@ TEST(ramp_crossing_matches_the_rc_law) {
     CHECK_NEAR(swapped.time, expected, 0.5e-12);
 }
 
+TEST(ramp_crossing_waits_for_a_late_mux_swap) {
+    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
+    double tau = 25e-9, level = 0.6;
+    ramp_waves(tau, level, t, ckr, ract, vth, gate_a, gate_b);
+    // the held ramp stays on RACT for 0.8 ns after the CKR fall
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= 6e-9 && t[i] < 6.8e-9) ract[i] = level + 0.05;
+    auto result = ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9);
+    CHECK_NEAR(result.time, tau * std::log(1.8 / (1.8 - level)), 0.5e-12);
+    // a swap 2.5 ns late is refused
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= 6e-9 && t[i] < 8.5e-9) ract[i] = level + 0.05;
+    CHECK_THROWS(ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9));
+}
+
 TEST(ramp_crossing_refuses_bad_waves) {
     std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
     ramp_waves(25e-9, 0.6, t, ckr, ract, vth, gate_a, gate_b);
@@ -224,6 +239,30 @@ TEST(pair_gives_the_flip_difference_in_either_order) {
     commands()["ramp-pair"].run({"ab", swapped}, back);
     CHECK(back.str().find("ab_first = 1.0007e-08") != std::string::npos);
     CHECK(back.str().find("ab_ps = 6\n") != std::string::npos);
+}
+
+TEST(pair_picks_the_worst_sample_in_either_order) {
+    test::Folder folder;
+    // flips 6 ps apart in one sample and 3 ps apart, the other way, in the other
+    auto wide = folder.write("pair_wide.txt", "10.000e-9 0 0\n10.002e-9 1 0\n10.006e-9 1 0\n"
+                                              "10.008e-9 1 1\n");
+    auto narrow = folder.write("pair_narrow.txt", "10.000e-9 0 0\n10.001e-9 0 1\n10.003e-9 0 1\n"
+                                                  "10.004e-9 1 1\n");
+    std::ostringstream out;
+    commands()["ramp-pair"].run({"ab", wide, narrow}, out);
+    CHECK(out.str().find("ab_diff_ps_1 = -6\n") != std::string::npos);
+    CHECK(out.str().find("ab_diff_ps_2 = 3\n") != std::string::npos);
+    CHECK(out.str().find("ab_ps = 6\n") != std::string::npos);
+    CHECK(out.str().find("ab_first") == std::string::npos);
+    std::ostringstream back;
+    commands()["ramp-pair"].run({"ab", narrow, wide}, back);
+    CHECK(back.str().find("ab_diff_ps_1 = 3\n") != std::string::npos);
+    CHECK(back.str().find("ab_ps = 6\n") != std::string::npos);
+    auto garbled = folder.write("pair_garbled.txt", "10.000e-9 0 0\n10.002e-9 1 x\n");
+    std::ostringstream sink;
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", wide, garbled}, sink));
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab", wide, "/nonexistent/pair.txt"}, sink));
+    CHECK_THROWS(commands()["ramp-pair"].run({"ab"}, sink));
 }
 
 TEST(pair_fails_on_a_stuck_decision) {
