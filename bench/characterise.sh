@@ -187,25 +187,31 @@ characterise_pump() {
 # ----------------------------------------------------------------------------
 # Oscillator table
 # ----------------------------------------------------------------------------
-# Every band at VCTRL 0.3, 0.9 and 1.5 V, and the bands that hold 3.2 GHz in
-# 0.2 V steps, so that the model finds the peak local gain there.
+# The band search reads every band at the preset VCTRL alone, so each band is
+# run at 0.9 V, which the model holds flat. The band nearest 3.2 GHz there and
+# its two neighbours, where the search ends, add 0.3 to 1.5 V in 0.2 V steps,
+# so that the model finds the peak local gain near lock.
 characterise_osc() {
     rm -f "$SIGNOFF_DIR/osc_rows.txt"
     local band points=()
-    for ((band = 0; band < BANDS; band++)); do points+=("$band:0.3" "$band:0.9" "$band:1.5"); done
+    for ((band = 0; band < BANDS; band++)); do points+=("$band:0.9"); done
     simulate model_osc_all "${points[@]}" || return 1
     measure "${points[@]}"
     write_table
 
-    local picked inner=()
-    picked=$("$HMEAS" osc_pick "$TABLE" "$F0")
-    [ -n "$picked" ] || { echo "characterise: no band holds $F0 Hz" >&2; return 1; }
-    for band in $picked; do inner+=("$band:0.5" "$band:0.7" "$band:1.1" "$band:1.3"); done
+    local nearest vctrl inner=()
+    nearest=$("$HMEAS" osc_nearest "$TABLE" 0.9 "$F0")
+    [ -n "$nearest" ] || { echo "characterise: no band nearest $F0 Hz" >&2; return 1; }
+    for ((band = nearest - 1; band <= nearest + 1; band++)); do
+        ((band >= 0 && band < BANDS)) || continue
+        for vctrl in 0.3 0.5 0.7 1.1 1.3 1.5; do inner+=("$band:$vctrl"); done
+    done
     simulate model_osc_near "${inner[@]}" || return 1
     measure "${inner[@]}"
     write_table
+    echo "characterise: full VCTRL grid in bands $((nearest - 1)) to $((nearest + 1))" >&2
 
-    local vctrl frequency amplitude
+    local frequency amplitude
     while read -r band vctrl frequency amplitude; do
         record osc "$band $vctrl $frequency"
     done < <(tail -n +2 "$TABLE")

@@ -67,9 +67,9 @@ void check_osc_table(const Params& params, const std::string& source) {
         size_t points = 0;
         for (const auto& point : params.osc)
             if (point.band == band) ++points;
-        if (points < 3)
+        if (points == 0 || points == 2)
             throw ParamsError(source + ": band " + std::to_string(band) + " has " +
-                              std::to_string(points) + " osc points, at least 3 are needed");
+                              std::to_string(points) + " osc points, one or at least 3 are needed");
     }
 }
 

@@ -21,7 +21,7 @@ BandPoints band_points(const Params& params, int band) {
     auto by_band = [](const OscPoint& point, int value) { return point.band < value; };
     auto begin = std::lower_bound(params.osc.begin(), params.osc.end(), band, by_band);
     auto end = std::lower_bound(begin, params.osc.end(), band + 1, by_band);
-    if (end - begin < 2) throw ParamsError("band " + std::to_string(band) + " has too few osc points");
+    if (end == begin) throw ParamsError("band " + std::to_string(band) + " has no osc points");
     return {&*begin, static_cast<size_t>(end - begin)};
 }
 
@@ -53,9 +53,10 @@ double flip_period_s(const Params& params, int code, Ramp ramp) {
 // ----------------------------------------------------------------------------
 // Oscillator
 // ----------------------------------------------------------------------------
-// f(band, v) linear between the band's table points
+// f(band, v) linear between the band's table points, flat in a band of one point
 double osc_frequency(const Params& params, int band, double vctrl) {
     BandPoints points = band_points(params, band);
+    if (points.count == 1) return points.first->freq;
     size_t i = segment(points, vctrl);
     const OscPoint& low = points.first[i];
     const OscPoint& high = points.first[i + 1];
@@ -66,6 +67,7 @@ double osc_frequency(const Params& params, int band, double vctrl) {
 // Kvco = df/dv of the segment that holds vctrl
 double osc_kvco(const Params& params, int band, double vctrl) {
     BandPoints points = band_points(params, band);
+    if (points.count == 1) return 0.0;
     size_t i = segment(points, vctrl);
     const OscPoint& low = points.first[i];
     const OscPoint& high = points.first[i + 1];

@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // test_params.cpp : parameter file reader
 // ----------------------------------------------------------------------------
+#include <vector>
+
 #include "check.hpp"
 #include "plant.hpp"
 #include "scratch.hpp"
@@ -82,6 +84,32 @@ TEST(params_bad_osc_table_fails) {
         if (row.rfind("osc         31 1.5", 0) != 0) cut += row + "\n";
     CHECK(cut.size() < text.size());
     CHECK_THROWS(parse_text(cut));
+
+    // Band 31 with no point at all
+    std::string none;
+    std::istringstream again(text);
+    for (std::string row; std::getline(again, row);)
+        if (row.rfind("osc         31 ", 0) != 0) none += row + "\n";
+    CHECK(none.size() < cut.size());
+    CHECK_THROWS(parse_text(none));
+}
+
+TEST(params_band_of_one_point_parses) {
+    std::string text = nominal_text();
+    std::string one;
+    std::istringstream in(text);
+    for (std::string row; std::getline(in, row);)
+        if (row.rfind("osc         31 ", 0) != 0 || row.rfind("osc         31 0.9 ", 0) == 0) one += row + "\n";
+    Params params = parse_text(one);
+    CHECK(params.osc.size() == 9 * 7 + 23 * 3 - 2);
+
+    // Given in either order
+    std::string reversed;
+    std::istringstream lines(one);
+    std::vector<std::string> rows;
+    for (std::string row; std::getline(lines, row);) rows.push_back(row);
+    for (auto row = rows.rbegin(); row != rows.rend(); ++row) reversed += *row + "\n";
+    CHECK(parse_text(reversed).osc.size() == params.osc.size());
 }
 
 TEST(params_rails_checked) {

@@ -5,6 +5,7 @@
 
 #include "check.hpp"
 #include "plant.hpp"
+#include "response.hpp"
 #include "scratch.hpp"
 
 using namespace hammock::model;
@@ -190,6 +191,34 @@ TEST(osc_interpolates_within_a_band) {
     // The end segments continue past the table
     CHECK_NEAR(osc_frequency(params, 16, 1.6), 3.2e9 * (1 + 0.035), 1.0);
     CHECK_NEAR(osc_frequency(params, 16, 0.2), 3.2e9 * (1 - 0.035), 1.0);
+}
+
+TEST(osc_band_of_one_point_is_flat) {
+    std::string text = with_line(nominal_text(), "osc", "");
+    std::string osc = linear_osc(3.2e9, 0.05, 0.0065);
+    std::string kept;
+    std::istringstream in(osc);
+    for (std::string row; std::getline(in, row);)
+        if (row.rfind("osc 3 ", 0) != 0 || row.rfind("osc 3 0.9 ", 0) == 0) kept += row + "\n";
+    Params params = parse_text(text + kept);
+    double f3 = 3.2e9 * std::pow(1.0065, 13);
+    CHECK_NEAR(osc_frequency(params, 3, 0.9), f3, 1.0);
+    CHECK_NEAR(osc_frequency(params, 3, 0.3), f3, 1.0);
+    CHECK_NEAR(osc_frequency(params, 3, 1.5), f3, 1.0);
+    CHECK_NEAR(osc_kvco(params, 3, 1.2), 0.0, 1e-9);
+    // Its neighbours keep their slope
+    CHECK_NEAR(osc_kvco(params, 4, 1.2), 3.2e9 * std::pow(1.0065, 12) * 0.05, 1.0);
+}
+
+TEST(osc_table_of_flat_bands_has_no_gain) {
+    std::string text = with_line(nominal_text(), "osc", "");
+    std::string kept;
+    std::istringstream in(linear_osc(3.2e9, 0.05, 0.0065));
+    for (std::string row; std::getline(in, row);)
+        if (row.find(" 0.9 ") != std::string::npos) kept += row + "\n";
+    Params params = parse_text(text + kept);
+    CHECK(params.osc.size() == 32);
+    CHECK_THROWS(peak_kvco(params));
 }
 
 TEST(osc_kvco_of_each_segment) {
