@@ -60,8 +60,10 @@ the schematics with their estimated wire loads.
        to half its value at 0.9 V.
    * - osc
      - osc.sp (bench/osc_lib.sh)
-     - Every band at VCTRL 0.3, 0.9 and 1.5 V, with the osc bench's run lengths. The bands that hold
-       3.2 GHz add 0.5, 0.7, 1.1 and 1.3 V, so that the model finds the peak local gain in 0.2 V steps.
+     - Every band at VCTRL 0.9 V, with the osc bench's run lengths. The band search reads only that point,
+       which the model holds flat across VCTRL. The band nearest 3.2 GHz at 0.9 V and its two neighbours
+       add 0.3 to 1.5 V in 0.2 V steps, so that the model locks on measured points and finds the peak
+       local gain near lock.
    * - start_us
      - coldstart.sp
      - Enable to the first of four steady CKR periods in a 300 ns run of the analog core, with
@@ -89,8 +91,9 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
 wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
-Note that at tt and ff_cold this is band 0, which does not hold 3.2 GHz, so the bandwidth errs high by the
-ratio of its peak gain to that of the steepest band holding 3.2 GHz (11% at tt, 21% at ff_cold). The
+Since the full VCTRL grid is run only in the band nearest 3.2 GHz at 0.9 V and its neighbours, this is the
+steepest segment near lock. The runs before that change read every band's segments and found the peak in
+band 0 at tt and ff_cold, which does not hold 3.2 GHz (5.99 MHz at tt, 6.76 MHz at ff_cold). The
 period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of the jitter are
 estimated, so only the dither and ripple share is given here.
 
@@ -160,17 +163,17 @@ estimated, so only the dither and ripple share is given here.
      - 4.42
    * - Loop bandwidth, HI on
      - MHz
-     - 5.99
+     - 5.62
      - 4.25
      - 6.76
    * - Band and VCTRL of that run
      -
-     - 0, 1.2 V
+     - 15, 1.2 V
      - 6, 0.8 V
      - 0, 1.2 V
    * - Peak local Kvco
      - MHz/V
-     - 202
+     - 177
      - 215
      - 194
    * - Stall to flag
@@ -187,28 +190,37 @@ estimated, so only the dither and ripple share is given here.
 5. Run time
 ===========
 
-The cost of the same runs is given in the following table. CPU time counts every ngspice and
-measurement process of the bench, run two at a time on a machine shared with other runs.
+The cost of the runs is given in the following table. CPU time counts every ngspice and measurement
+process of the bench, run two at a time on a machine shared with other runs. The runs with the full
+oscillator table were made before the table was cut to one point a band.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 28 18 18 18 18
 
    * - Corner
-     - Wall (min)
-     - CPU (min)
+     - Wall, full table (min)
+     - CPU, full table (min)
+     - Wall, cut table (min)
+     - CPU, cut table (min)
    * - tt
      - 6.8
      - 11.6
+     - 4.8
+     - 7.3
    * - ss_hot
      - 6.0
      - 10.4
+     - not run
+     - not run
    * - ff_cold
      - 6.5
      - 11.0
+     - not run
+     - not run
 
-The oscillator table takes about 55% of the CPU time (128 to 132 runs of 17 ns, four of them in each of
-the eight or nine bands that hold 3.2 GHz), the two flip searches about 20% and the cold start about 15%.
+With the cut table (50 runs of 17 ns instead of 128 to 132) the two flip searches and the cold start
+take most of the remaining time at tt, and the bench is still above 4 CPU minutes a corner.
 
 6. Planted fault
 ================
