@@ -159,22 +159,22 @@ estimated, so only the dither and ripple share is given here.
    * - Lock time
      - us
      - 4.45
-     - 4.57
+     - 4.56
      - 4.42
    * - Loop bandwidth, HI on
      - MHz
      - 5.62
-     - 4.25
+     - 4.18
      - 6.76
    * - Band and VCTRL of that run
      -
      - 15, 1.2 V
-     - 6, 0.8 V
+     - 9, 0.8 V
      - 0, 1.2 V
    * - Peak local Kvco
      - MHz/V
      - 177
-     - 215
+     - 210
      - 194
    * - Stall to flag
      - periods
@@ -211,8 +211,8 @@ oscillator table were made before the table was cut to one point a band.
    * - ss_hot
      - 6.0
      - 10.4
-     - not run
-     - not run
+     - 4.5
+     - 6.9
    * - ff_cold
      - 6.5
      - 11.0
@@ -220,7 +220,7 @@ oscillator table were made before the table was cut to one point a band.
      - not run
 
 With the cut table (50 runs of 17 ns instead of 128 to 132) the two flip searches and the cold start
-take most of the remaining time at tt, and the bench is still above 4 CPU minutes a corner.
+take most of the remaining time, and the bench is still above 4 CPU minutes a corner.
 
 6. Planted fault
 ================
