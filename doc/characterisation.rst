@@ -93,7 +93,8 @@ table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (sc
 wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
 Since the full VCTRL grid is run only in the band nearest 3.2 GHz at 0.9 V and its neighbours, this is the
 steepest segment near lock. The runs before that change read every band's segments and found the peak in
-band 0 at tt and ff_cold, which does not hold 3.2 GHz (5.99 MHz at tt, 6.76 MHz at ff_cold). The
+band 0 at tt and ff_cold, which does not hold 3.2 GHz (5.99 MHz at tt, 6.76 MHz at ff_cold). The ff_cold
+column is still from the run with the full table, so its bandwidth, band and Kvco are those of band 0. The
 period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of the jitter are
 estimated, so only the dither and ripple share is given here.
 
