@@ -228,5 +228,6 @@ take most of the remaining time, and the bench is still above 4 CPU minutes a co
 
 tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
 tree, the bench at tt measured 8.1 pF of filter capacitance, the step response rang from its first period,
-and model.bandwidth_mhz came out at 55.9 MHz, so the loop_bandwidth row fails. Lock time and stall
-detection still passed in that run.
+and model.bandwidth_mhz came out at 55.9 MHz with the full oscillator table and at 51.1 MHz with the cut
+table (band 15, 1.2 V), so the loop_bandwidth row fails. Lock time and stall detection still passed in both
+runs.
