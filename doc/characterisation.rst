@@ -93,8 +93,7 @@ table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (sc
 wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
 Since the full VCTRL grid is run only in the band nearest 3.2 GHz at 0.9 V and its neighbours, this is the
 steepest segment near lock. The runs before that change read every band's segments and found the peak in
-band 0 at tt and ff_cold, which does not hold 3.2 GHz (5.99 MHz at tt, 6.76 MHz at ff_cold). The ff_cold
-column is still from the run with the full table, so its bandwidth, band and Kvco are those of band 0. The
+band 0 at tt and ff_cold, which does not hold 3.2 GHz (5.99 MHz at tt, 6.76 MHz at ff_cold). The
 period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of the jitter are
 estimated, so only the dither and ripple share is given here.
 
@@ -166,17 +165,17 @@ estimated, so only the dither and ripple share is given here.
      - MHz
      - 5.62
      - 4.18
-     - 6.76
+     - 6.11
    * - Band and VCTRL of that run
      -
      - 15, 1.2 V
      - 9, 0.8 V
-     - 0, 1.2 V
+     - 21, 1.4 V
    * - Peak local Kvco
      - MHz/V
      - 177
      - 210
-     - 194
+     - 159
    * - Stall to flag
      - periods
      - 7
@@ -217,8 +216,8 @@ oscillator table were made before the table was cut to one point a band.
    * - ff_cold
      - 6.5
      - 11.0
-     - not run
-     - not run
+     - 5.6
+     - 8.1
 
 With the cut table (50 runs of 17 ns instead of 128 to 132) the two flip searches and the cold start
 take most of the remaining time, and the bench is still above 4 CPU minutes a corner.
