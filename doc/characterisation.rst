@@ -207,12 +207,12 @@ oscillator table were made before the table was cut to one point a band.
      - 6.8
      - 11.6
      - 4.8
-     - 7.3
+     - 7.4
    * - ss_hot
      - 6.0
      - 10.4
      - 4.5
-     - 6.9
+     - 7.0
    * - ff_cold
      - 6.5
      - 11.0
