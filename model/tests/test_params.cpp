@@ -151,7 +151,7 @@ TEST(params_prediction_needs_its_own_keys_only) {
 TEST(params_prediction_still_checks_its_keys) {
     for (const char* key : {"q_up_fc", "q_dn_fc", "c_total_pf", "ramp_law", "ab_ps", "vctrl_max_v", "osc"})
         CHECK_THROWS(parse_prediction(with_line(prediction_text(), key, "")));
-    CHECK_THROWS(parse_prediction(prediction_text() + "osc 17 0.9 3.18e9\n"));
+    CHECK_THROWS(parse_prediction(prediction_text() + "osc 17 0.9 3.18e9\nosc 17 1.1 3.19e9\n"));
     CHECK_THROWS(parse_prediction(prediction_text() + "pre_v 1.7\n"));
     CHECK_THROWS(parse_prediction(with_line(prediction_text(), "q_dn_fc", "q_dn_fc 88,1")));
     CHECK_THROWS(parse_prediction(prediction_text() + "window_ps\n"));
