@@ -159,7 +159,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 3.13 Frequency error margin after the A/B changes
    The tempco bench gives -0.73 to +0.38% at tt (before: -0.64 to +0.23%) and -0.95 to +0.60% at ss_hot
-   (before: -0.61 to +0.33%), so freq_error is still met but with 0.05% left at ss_hot. At 27 C the supply
+   (before: -0.61 to +0.33%) and -0.62 to +0.69% at ff_cold (before: -0.50 to +0.26%), so freq_error is
+   still met but with 0.05% left at ss_hot. At 27 C the supply
    now moves the flip by 0.2% at ss_hot over 1.71 to 1.89 V. A likely share is the channel charge of the
    16 um mux switch, which follows VDD and the threshold into the ramp it joins, but that was not split out.
    At ff the bench's first trim searches missed their brackets, because the flip runs about 0.96 ns after
