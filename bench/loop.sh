@@ -12,6 +12,10 @@ shopt -s inherit_errexit
 source bench/loop_settings.sh
 source bench/flip.sh
 
+MODEL=$ROOT/build/bin/hammock_model
+[ -x "$MODEL" ] || { echo "missing $MODEL: run make tools" >&2; exit 1; }
+bench_start=$(date +%s)
+
 vdd=$SIGNOFF_VDD
 twins="osc coil lcbuf div2 div16 outdiv outbuf"
 twin_rest="twin_tau = 14.4e-9 twin_icp = 20e-6"
@@ -127,12 +131,33 @@ period_locked=$(value lock_period_ns "$SIGNOFF_DIR/loop_settle.meas")
 vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 
 # ----------------------------------------------------------------------------
+# Ramp, latch and pump figures for the model
+# ----------------------------------------------------------------------------
+# characterise.sh has a flip_search of its own, so it is sourced in a
+# subshell, away from bench/flip.sh's. The oscillator records are this
+# bench's own points in the band, three of them within 30 mV of the settled
+# VCTRL, where the transistor run slews.
+model_params=$SIGNOFF_DIR/model_params.txt
+model_start=$(date +%s)
+read -r vctrl_below vctrl_above < <(awk -v v="$vctrl_locked" 'BEGIN { printf "%.5f %.5f\n", v - 0.03, v + 0.03 }')
+oscillator loop_osc_locked "$band:$vctrl_locked" "$band:$vctrl_below" "$band:$vctrl_above"
+(
+    source bench/characterise.sh
+    [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
+    characterise_begin
+    characterise_ramp
+    characterise_window
+    characterise_pump
+)
+model_wall=$(( $(date +%s) - model_start ))
+
+# ----------------------------------------------------------------------------
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
 # One decision moves the frequency by Kvco times the VCTRL step of the settled
-# loop. The transistor oscillator is run once at the settled VCTRL, because the
-# twin's fitted law can miss it there by more than the whole offset.
-oscillator loop_osc_locked "$band:$vctrl_locked"
+# loop. The transistor loop turns a few steps away from the settling run's
+# lock, on either side (failure note 5.11), so the run is long enough to
+# cross from a start that lands up to a dozen steps off.
 locked_hz=$(frequency "$band" "$vctrl_locked")
 start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
     -v measured="$locked_hz" -v n="$transistor_steps" '
@@ -144,10 +169,26 @@ start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v p
         relative = kvco * step * 1e-3 / lock
         if (kvco <= 0 || relative <= 0) exit 1
         target = lock * (1 + n * relative)
-        printf "%.6g %.5f %.6g\n", relative, v + (target - measured) / kvco, (measured / lock - 1) * 100
+        printf "%.6g %.5f %.6g %.9g\n", relative, v + (target - measured) / kvco, (measured / lock - 1) * 100, target
     }')
-read -r decision_step vctrl_transistor osc_offset <<< "$start_values"
-[ -n "$vctrl_transistor" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+read -r decision_step vctrl_guess osc_offset target_hz <<< "$start_values"
+[ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+
+# The fitted law can miss the transistor oscillator by several MHz between its
+# points, so the guess is run once and moved along the secant through the
+# settled point
+oscillator loop_osc_start "$band:$vctrl_guess"
+guess_hz=$(frequency "$band" "$vctrl_guess")
+vctrl_transistor=$(awk -v v0="$vctrl_locked" -v f0="$locked_hz" -v v1="$vctrl_guess" -v f1="$guess_hz" \
+    -v target="$target_hz" '
+    BEGIN {
+        if (v1 == v0 || f1 == f0) { printf "%.5f\n", v1; exit }
+        printf "%.5f\n", v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    }')
+awk -v band="$band" 'NR > 1 && $1 == band && !seen[$2]++ { printf "osc         %s %s %s\n", $1, $2, $3 }' \
+    "$TABLE" >> "$model_params"
+model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
+settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf "%.4g", (p / f - 1) * 100 }')
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
@@ -157,13 +198,15 @@ end=$(date +%s.%N)
     "$transistor_skip" > "$SIGNOFF_DIR/loop_transistor.meas"
 count_ok=$(value transistor_count_ok "$SIGNOFF_DIR/loop_transistor.meas")
 correction_ok=$(value transistor_correction_ok "$SIGNOFF_DIR/loop_transistor.meas")
+start_error_pct=$(value transistor_start_error_pct "$SIGNOFF_DIR/loop_transistor.meas")
+judged=$(value transistor_periods "$SIGNOFF_DIR/loop_transistor.meas")
 power=$(value analog_power_mw "$SIGNOFF_DIR/loop_transistor.log")
 cpu=$(awk -v s="$start" -v e="$end" -v n="$transistor_periods" 'BEGIN { printf "%.4g", (e - s) / (n * 10e-3) }')
 offset_pct=$(awk -v o="$settle_offset" 'BEGIN { print o * 100 }')
 step_ppm=$(awk -v s="$decision_step" 'BEGIN { printf "%.4g", s * 1e6 }')
 
 # ----------------------------------------------------------------------------
-# Figures
+# Lock figures
 # ----------------------------------------------------------------------------
 # locked: the settling run locked, and the transistor run held the count and
 # corrected both ways
@@ -172,7 +215,9 @@ echo "locked = $locked"
 sed 's/^/settling_/' "$SIGNOFF_DIR/loop_settle.meas"
 echo "settling_vctrl_start_v = $vctrl_start"
 echo "settling_start_offset_pct = $offset_pct"
+echo "settling_lock_from_flip_pct = $settle_offset_pct"
 cat "$SIGNOFF_DIR/loop_transistor.meas"
+echo "transistor_vctrl_guess_v = $vctrl_guess"
 echo "transistor_vctrl_start_v = $vctrl_transistor"
 echo "transistor_osc_offset_pct = $osc_offset"
 echo "decision_step_ppm = $step_ppm"
@@ -182,3 +227,29 @@ echo "trim_code = $trim_code"
 echo "flip_code = $flip_code"
 echo "flip_ns = $flip_ns"
 echo "band = $band"
+echo "model_flip_ns = $model_flip"
+
+# ----------------------------------------------------------------------------
+# Model against the transistor run
+# ----------------------------------------------------------------------------
+# Same band, trim code, VCTRL and relative error, counted from the flip of the
+# ramp at which the model turns: the shorter one from a fast start
+model_flips=$("$MODEL" flip "$model_params" "$trim_code")
+model_turn=$(awk -v a="$(value flip_a_ns <(echo "$model_flips"))" -v b="$(value flip_b_ns <(echo "$model_flips"))" \
+    -v e="$start_error_pct" 'BEGIN { print (e > 0) == (a < b) ? a : b }')
+model_start_hz=$(awk -v p="$model_turn" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
+"$MODEL" predict "$model_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
+    > "$SIGNOFF_DIR/loop_model.txt"
+"$HMEAS" agreement "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "$transistor_skip" "$SIGNOFF_DIR/loop_model.txt" \
+    > "$SIGNOFF_DIR/loop_model.meas"
+cat "$SIGNOFF_DIR/loop_model.meas"
+echo "model_turn_ns = $model_turn"
+
+# ----------------------------------------------------------------------------
+# Run time
+# ----------------------------------------------------------------------------
+times > "$SIGNOFF_DIR/loop_times.txt"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
+    "$SIGNOFF_DIR/loop_times.txt"
+echo "model_params_wall_s = $model_wall"
+echo "wall_s = $(( $(date +%s) - bench_start ))"

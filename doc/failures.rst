@@ -42,6 +42,22 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    The measurement tool was rebuilt during a run and some figures came out empty without stopping the
    bench. Every value is now read before use, so a missing figure stops the bench.
 
+1.9 Off bank switches above the thin-oxide rating
+   The off plates were held at VDD through 37 kOhm and followed the tank swing, so at ff_cold (-40 C, band 0,
+   VCTRL 1.5 V) a plate reached 2.49 V with the switch's gate at 0 V, against 1.95 V (single osc deck, the
+   earlier netlist). The off plates are now biased from a VDD / 2 divider (VMID) and swing between about 0.35
+   and 1.55 V. The osc bench prints the largest voltage across any two terminals of a bank switch
+   (osc.switch_stress_v, row bank_switch_stress) and of the tank devices (osc.tank_stress_v).
+
+1.10 On bank switches 1.953 V across the oxide at ff, 125 C
+   With the VMID bias the osc bench at ff_cold failed bank_switch_stress at 125 C: 1.953 V across the bit-4
+   switch in band 16 at VCTRL 1.5 V. When the tank's swing grows its common mode drops by tens of mV, and an
+   on plate, tied to VSS through 37 kOhm alone, recovered with a time constant of about 30 ns. It sat up to
+   77 mV below VSS for the whole run with its gate at VDD. Two small NMOS per bit now tie an on bit's plates to
+   VSS, which settles them within about 1 ns. The same bench then gave 1.919 V at 125 C and 1.914 V at
+   -40 C, and at most 1.823 V at tt and 1.732 V at ss_hot. The band rows still hold at all three corners
+   (least margin 0.90%, least overlap 3.28%, both ff_cold at -40 C).
+
 2. Bias, charge pump and loop filter
 ====================================
 
@@ -249,6 +265,52 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
    runs; it is not made yet, and lock_corners stays pending.
 
+5.9 Flip sweeps in place of the crossing runs
+   The loop bench now finds the trim code with two sweeps of the twin clock across the decision flip, which
+   closes 5.8. A wide pass at code 64 runs from 6.5 to 15 ns, and a fine pass of 5% either side runs at the code
+   that the trim law picks from it. A pass that sees only one kind of decision moves its window by its own
+   width toward the flip, up to three times, so the RC spread of a corner cannot put the flip outside every
+   window. The functions are in bench/flip.sh for the other benches that trim.
+
+5.10 A failed run inside a command substitution did not stop the bench
+   bash drops set -e inside $( ... ), so a sweep whose ngspice run failed still had its old wave file measured.
+   The loop bench sets inherit_errexit, and each of its functions returns on the first failed command, so it
+   stops either way. tests/loop_failed_run.sh (make bench-tests) runs the bench on a deck that fails, with a
+   stale wave file in place, and expects it to stop at that run with no figure printed.
+
+5.11 Transistor run that never turned
+   At tt and ss_hot the transistor run, started six decision steps above the settling run's lock, gave DN in
+   all 11 judged periods and failed its correction check. The settling run, with twin oscillator and
+   dividers, locked at 9.9948 ns at tt, and the transistor run still read DN at 9.9985 ns, so the transistor
+   loop turns at least four steps (0.04%) away from it. At ff_cold the same start crossed in period 9 of 11.
+   A start counted from the flip of the ramp and sampler deck of bench/characterise.sh was tried at tt
+   (5.12) and dropped, because that deck puts the flip 0.19% longer than the transistor run found it at
+   ff_cold. The run now starts two steps fast and lasts 20 periods, so that 16 judged periods cover a start that lands up to a
+   dozen steps off. Why the twin loop locks away from the transistor loop is not found.
+
+5.12 Transistor start missed by the fitted oscillator law
+   A tt transistor run aimed 35 mV below the settled VCTRL started 0.27% slow, because the law fitted through
+   0.6, 0.9 and 1.2 V put the oscillator 8 MHz too high at 0.722 V, as a run of the oscillator deck there
+   confirmed. The start VCTRL is now run once on the oscillator deck and moved along the secant through the
+   settled point.
+
+5.13 Model error counted from the mean flip
+   The first comparison of the model with the transistor run gave model_err_pct = 52% at ff_cold. The
+   prediction started at the transistor run's error counted from the mean flip of ramps A and B, but a loop
+   slewing from fast turns at the shorter of the two, 3.1 ps (3.5 decision steps) earlier at the 6.2 ps A/B
+   difference of that corner. Counted from that ramp's flip, the same transistor wave and parameters give
+   4.4%.
+
+5.14 Threshold still settling in the transistor run at ff_cold (open)
+   In the ff_cold loop run with a 20-period transistor run, the loop turned UP after six judged periods and
+   then gave UP for eight periods while the LC rose from 3.1979 to 3.2004 GHz, past frequencies at which it
+   had given DN, so the correction check failed. VTH fell by 1.9 mV over the run (0.6571 V at 5 ns, 0.6553 V
+   at 195 ns), settling from its operating point toward its running level. At the ramp's slope of about
+   60 mV/ns that moves the flip by about 30 ps (0.3%), faster at first than the loop's slew of one step a
+   period. The fix is to start the transistor run with the ramp's divider and supply nodes at the levels
+   that the settling run reached with the same transistor ramp and sampler. It is not made yet, and
+   lock_corners stays unmet at ff_cold.
+
 6. Logic
 ========
 
@@ -275,3 +337,36 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    At an sck period of 1 us a write frame lasts 17 us, and the logic bench counted that time into the lock
    after the TRIM write in FAIL (21.4 us against 20 us). The lock time now runs from the edge at which
    cal_fail clears (4.9 us).
+
+7.3 Bandwidth fit stopped on a ringing loop
+   With the loop filter's C1 a decade small, the linearised gain per period is 1.44 and the ensemble step
+   response swings about its final value from the first period. The fit of the 1 - 1/e point then threw,
+   and the whole model bench failed instead of printing a bandwidth. A response that passes that point in
+   its first period, or passes its final value by half the step where it crosses it, is now taken as a gain
+   of one, which gives the Nyquist frequency (56 MHz for band 0 at 1.2 V at tt).
+
+8. Characterisation for the model
+=================================
+
+8.1 Cold start ran without its logic
+   The model bench ran coldstart.sp without compiling hammock_cosim.vvp into its own folder. d_cosim printed
+   "Unable to open input file" and the run went on with the logic's pins open, and the error filter of
+   bench/lib.sh does not match that line, so the run passed. The bench now compiles the logic first and
+   fails when the log shows that d_cosim loaded nothing.
+
+8.2 Shortened oscillator runs drifted at ss_hot
+   To save time the oscillator table was run for 12 ns with 4 ns of start-up instead of the osc bench's
+   17 ns and 8 ns. At tt the frequencies stayed within 0.02% of the long runs, but at ss_hot the period was
+   still drifting by 0.11% (the buffer's self-bias needs about 6.5 ns there, note 1.6), and hmeas stopped
+   the bench. The table now uses the osc bench's run lengths.
+
+8.3 Flip search named like the loop bench's
+   bench/flip.sh and the first characterisation script both defined flip_search with different arguments,
+   so a bench that sources both would call the wrong one. The characterisation's helpers are now named
+   ramp_crossings, ramp_flip_search and ramp_flip_either.
+
+8.4 Flip bracket missed at ss_hot
+   The first flip search used a bracket of 1% about the code's crossing plus 0.8 ns. At ss_hot the
+   sampler's offset is 0.92 ns, so the flip lay 1.2% from the guess, and both ramps fell back to the 8%
+   search, which cost about 2.7 CPU minutes. The first bracket is now 2.5%, and the bench took 9.7 CPU
+   minutes at ss_hot instead of 13.2.

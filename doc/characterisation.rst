@@ -1,0 +1,219 @@
+.. ----------------------------------------------------------------------------
+.. characterisation.rst : block figures for the loop model
+.. ----------------------------------------------------------------------------
+
+=========================================
+hammock-clock: model parameter extraction
+=========================================
+
+1. Design
+=========
+
+The loop model takes every figure of its plant from transistor runs of the same corner and the same bench
+run. bench/characterise.sh holds one shell function for each part of the plant. Each runs short decks
+through the corner's header and the cells that signoff supplies, and appends its records to
+model_params.txt in the bench's run folder. bench/model.sh calls them all and then runs
+`hammock_model figures` on the file. Nothing is typed in and nothing is carried over from another bench,
+so a change to a block reaches the model's rows in the same CI run.
+
+2. Records
+==========
+
+The records, the decks that give them and the method are given in the following table. All decks run on
+the schematics with their estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Record
+     - Deck
+     - Method
+   * - ramp_law, ramp_code
+     - ramp_trim.sp, tempco_flip.sp
+     - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
+       0.8 ns. The flip of ramp A at that code, found to 1 ps by bisection of the CKR period (judged at
+       edge 3) in a bracket of 2.5% about the guess, or of 8% when that bracket holds no flip, minus its
+       crossing is the sampler's offset. The law is the least-squares geometric fit of crossing plus offset over the three
+       codes, and the picked code's own flip is written as a measured point.
+   * - ab_ps
+     - tempco_flip.sp
+     - Flip of ramp A (edge 3) minus that of ramp B (edge 4), both at the picked code. The bench checks
+       that the two edges saw opposite PH levels.
+   * - window_ps
+     - latch_noise.sp
+     - Input-referred noise of the decision latch from .noise, divided by the ramp's slope at VTH for the
+       picked code (section 3).
+   * - q_up_fc, q_dn_fc, q_up_hi_fc, q_dn_hi_fc, ripple_mv
+     - pump_charge.sp
+     - Alternating UP and DN pulses at VCTRL 0.9 V, as wide as the sampler's own pulses in latch_noise.sp,
+       into the pump and the filter. The charge per decision is the pump current integrated over each
+       decision's window, mean of four of each kind after the first. ripple_mv is the largest spike above
+       the new staircase with HI low.
+   * - c_total_pf, pre_v
+     - pump_charge.sp
+     - Capacitance of a second filter at 1 MHz from an AC run, and VCTRL at the operating point with PRE
+       high and the pump disabled.
+   * - vctrl_min_v, vctrl_max_v
+     - pump_rails.sp
+     - DC sweep of the pump output with DN or UP held. A rail is the VCTRL at which the held current falls
+       to half its value at 0.9 V.
+   * - osc
+     - osc.sp (bench/osc_lib.sh)
+     - Every band at VCTRL 0.3, 0.9 and 1.5 V, with the osc bench's run lengths. The bands that hold
+       3.2 GHz add 0.5, 0.7, 1.1 and 1.3 V, so that the model finds the peak local gain in 0.2 V steps.
+   * - start_us
+     - coldstart.sp
+     - Enable to the first of four steady CKR periods in a 300 ns run of the analog core, with
+       hammock_ctrl compiled by Icarus into the run folder and driving its SETTLE codes through d_cosim.
+
+3. Decision window
+==================
+
+A transient carries no device noise, so the window is computed from .noise with the default sparse solver.
+The sampler alone is driven by CKR through the usual inverter pair, with RACT and VTH from sources at the
+ramp's VTH level. A 1 mV transient decision gives the resolution time t_res from the latch clock to a
+split of half the supply between the latch outputs, and the mean level of the input pair's drains over
+that time. For the noise run CKR is held high, RACT equals VTH and both drains are held at that level
+through noiseless 100 ohm resistors. At the latch's own DC balance the input pair sits in triode with
+almost no gain, which reads as tens of millivolts of input noise.
+
+The input noise is integrated from 1 MHz to 1/(2 t_res). Noise below the loop bandwidth acts as a slow
+offset that the loop follows. Taking the whole resolution time as the integration time gives the narrowest
+noise band, so the window errs small and the loop gain errs high, which is the safe side for the bandwidth
+row. The window is this noise divided by the slope of RACT at VTH for the picked code.
+
+4. Results
+==========
+
+The block records and the loop figures of the model bench at each corner are given in the following
+table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
+wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
+Note that at tt and ff_cold this is band 0, which does not hold 3.2 GHz, so the bandwidth errs high by the
+ratio of its peak gain to that of the steepest band holding 3.2 GHz (11% at tt, 21% at ff_cold). The
+period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of the jitter are
+estimated, so only the dither and ripple share is given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Trim code picked
+     -
+     - 59
+     - 20
+     - 111
+   * - Flip at that code
+     - ns
+     - 10.014
+     - 10.122
+     - 10.147
+   * - Trim law ratio a code
+     -
+     - 1.00412
+     - 1.00415
+     - 1.00398
+   * - Flip A minus flip B
+     - ps
+     - -5.8
+     - -9.8
+     - 5.9
+   * - Decision window sigma
+     - ps
+     - 5.92
+     - 8.38
+     - 5.27
+   * - Charge up / down
+     - fC
+     - 90.3 / 87.2
+     - 92.1 / 89.1
+     - 94.9 / 91.1
+   * - Charge up / down with HI
+     - fC
+     - 180.2 / 174.1
+     - 183.5 / 178.0
+     - 189.3 / 182.0
+   * - Filter capacitance
+     - pF
+     - 44.2
+     - 49.5
+     - 39.2
+   * - Spike of one decision
+     - mV
+     - 0.92
+     - 0.90
+     - 1.05
+   * - Enable to steady CKR
+     - us
+     - 0.154
+     - 0.184
+     - 0.124
+   * - Lock time
+     - us
+     - 4.45
+     - 4.57
+     - 4.42
+   * - Loop bandwidth, HI on
+     - MHz
+     - 5.99
+     - 4.25
+     - 6.76
+   * - Band and VCTRL of that run
+     -
+     - 0, 1.2 V
+     - 6, 0.8 V
+     - 0, 1.2 V
+   * - Peak local Kvco
+     - MHz/V
+     - 202
+     - 215
+     - 194
+   * - Stall to flag
+     - periods
+     - 7
+     - 7
+     - 7
+   * - Period jitter, dither and ripple alone
+     - ps rms
+     - 0.51
+     - 0.68
+     - 0.46
+
+5. Run time
+===========
+
+The cost of the same runs is given in the following table. CPU time counts every ngspice and
+measurement process of the bench, run two at a time on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Wall (min)
+     - CPU (min)
+   * - tt
+     - 6.8
+     - 11.6
+   * - ss_hot
+     - 6.0
+     - 10.4
+   * - ff_cold
+     - 6.5
+     - 11.0
+
+The oscillator table takes about 55% of the CPU time (128 to 132 runs of 17 ns, four of them in each of
+the eight or nine bands that hold 3.2 GHz), the two flip searches about 20% and the cold start about 15%.
+
+6. Planted fault
+================
+
+tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
+tree, the bench at tt measured 8.1 pF of filter capacitance, the step response rang from its first period,
+and model.bandwidth_mhz came out at 55.9 MHz, so the loop_bandwidth row fails. Lock time and stall
+detection still passed in that run.
