@@ -183,17 +183,18 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the crossing there (0.8 ns assumed); each now gets one wider search.
 
 3.14 Decision bench over its share of the CI budget
-   The decision bench took 28.6 CPU minutes at tt against a target of 12 (review finding F14). Almost all of
-   it is spent in flip searches. A trial of one ramp pair takes about 14 s and a trial of the running and
-   frozen copies 33 s, and each search needs 9 bisection steps down to 1 ps (0.25 ps for the frozen row)
-   plus a few more once the A and B brackets separate. The latch sweep takes 3 s and the code pick about
-   1 minute. Three cheaper settings were tried on mismatch sample 2 against the bench's own search (A and B
-   both at 10.068 ns, 124 s). Judging at edges 3 and 4 moved A by 2.9 ps and B by 4.9 ps. A reltol of 1e-3
-   halved the trial time but moved A by 18 ps and B by 23 ps, giving 41 ps of A minus B. Gear integration
-   gave the same decisions and took longer. The first brackets save no step unless halved, and halved
-   brackets would miss sample 4 (1.6% above the running flip in the earlier run) and the frozen flip (0.5%
-   above its estimate). The bench was left as it was, and the target is not met with the same samples and
-   resolution.
+   The decision bench took 28.6 CPU minutes at tt, and 31.4 after the fix of 3.11, against a target of 12 (review
+   finding F14). Almost all of it is spent in flip searches. A trial of one ramp pair takes about 14 s and a
+   trial of the running and frozen copies 33 s, and each search needs 9 bisection steps down to 1 ps (0.25 ps for
+   the frozen row) plus a few more once the A and B brackets separate. The latch sweep takes 3 s and the code
+   pick about 1 minute. Three cheaper settings were tried on mismatch sample 2 at code 60 against the bench's own
+   search (A and B both at 10.068 ns, 124 s). Judging at edges 3 and 4 moved A by 2.9 ps and B by 4.9 ps. A
+   reltol of 1e-3 halved the trial time but moved A by 18 ps and B by 23 ps, giving 41 ps of A minus B. Gear
+   integration gave the same decisions and took longer. The first brackets save no step unless halved. A halved
+   A/B bracket would miss sample 4, which flipped 1.6% above the running flip in the earlier run. The frozen flip
+   came 0.52% and 0.24% above its estimate in the two runs, so a halved frozen bracket (0.3%) would save one 33 s
+   trial at the risk of a wider second search. The bench was left as it was, and the target is not met with the
+   same samples and resolution.
 
 4. Dividers, output divider and buffer
 ======================================
