@@ -35,16 +35,17 @@ figure quoted in the tables comes from a schematic run of the bench named.
      - blocks the design
      - Release on CKR rising, mux swap and discharge on CKR falling, latch clock and ramp release from one
        CKR buffer.
-     - Bench decision (run by hand; it has no row yet, so CI does not run it): decision curve against CKR
-       period in 2 ps steps, mux frozen and running. Running and frozen flips differ by 3.5 ps at tt, 0.5 ps
-       at ss_hot and 5.7 ps at ff_cold against 1 ps, so R2 is still open and listed.
+     - Bench decision, row decision_frozen (at most 1 ps): the running ramp's flip against a copy in which
+       nothing else switches at the judging edge. Before the ramp supply resistor went from 25 to 2.5 ohm
+       they differed by 3.5 ps at tt, 0.5 ps at ss_hot and 5.7 ps at ff_cold (failure note 3.9). The row
+       runs at tt only, and the other two corners are listed in signoff/pending.
    * - R3
      - Two separate 14 kOhm strings differ by 23 to 59 ps (1 sigma), so a dead zone wider than the
        decision window set the lock point.
      - misses freq_error
      - One resistor string steered to the charging MIM.
-     - Bench decision on 8 mismatch samples (run by hand, as for R2). Five of eight samples at tt gave A
-       minus B of -115 to +120 ps, far above the 2 to 3 ps estimate, so R3 is still open and listed.
+     - Bench decision, row decision_ab: A minus B flip on 8 fixed-seed mismatch samples at tt, at most
+       10 ps. Five of eight samples first gave -115 to +120 ps, which F7 below traces and fixes.
    * - R4
      - A reset switch of 1 kOhm tied the ramp to VRAMP in reset, moving the crossing by -1 ns and by +5%
        of frequency at 125 C.
@@ -138,3 +139,130 @@ A second reading of the plan raised the cases below. Each was run or placed as s
      - The tempco bench removes the residual at 27 C and widens each point by half the largest trim step
        that it measures.
      - Bench tempco.
+
+3. Findings on the first loop
+=============================
+
+A review of the first loop as it landed raised the findings below. Each is held by the test or run in the
+last column, and every figure there is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Decisions stuck at UP at the lock period, every decision UP with the LC 0.15% fast, and every decision
+       DN with the LC 5% fast all passed the transistor run's correction check.
+     - check cannot fail
+     - The transistor run starts a few decision steps fast, so its error changes sign inside the run. It needs
+       DN decisions while the error is above one step, an UP after the crossing, VCTRL stepping with each
+       decision, every judged period within 0.6% of the settled lock period and 32 LC cycles a period.
+     - Unit test correction_probes_of_a_broken_loop_fail keeps the three probes and decisions stuck at DN as
+       cases that must fail, and correction_needs_a_crossing_and_a_reversal and
+       correction_needs_vctrl_to_follow keep the other rules. Bench loop (rows lock_typical and
+       lock_corners) at every corner, with the transistor run started two decision steps fast for 20 periods,
+       the first four unjudged.
+   * - F2
+     - CKR running from 60 to 160 ns and then low until 400 ns gave coldstart.started = 1.
+     - check cannot fail
+     - The last CKR edge must fall within two periods of the run's end, and the period near 10 ns.
+     - Unit tests a_clock_that_stops_is_not_started, a_clock_far_from_its_expected_period_is_not_started and
+       start_command_known_answer_and_the_review_probe. Row cold_start at every corner.
+   * - F3
+     - HI that keeps UP at 20 uA and triples DN to 60 uA gave a summed ratio of exactly 2.
+     - check cannot fail
+     - Each side is judged alone.
+     - Rows gain_step_up and gain_step_dn (1.8 to 2.2). Unit test gain_step_is_judged_on_each_side. The planted
+       fault hi_sink_mirror (HI sink slice of six units) gives gain_step_dn = 3.70 at tt and fails its row.
+   * - F4
+     - A failed ngspice run inside a command substitution still had its old wave file measured, and LOOP_*,
+       COLDSTART_STOP and DECISION_SAMPLES changed a signed-off run from the environment.
+     - figure from a failed run
+     - Every bench sets inherit_errexit and returns on a failed command. The environment knobs are gone, and
+       run lengths are fixed in the benches.
+     - tests/loop_failed_run.sh (make bench-tests) runs the loop bench on a failing deck with a stale wave file
+       in place and expects it to stop. tests/bench/errexit.sh checks the bench library on a broken deck.
+   * - F5
+     - loop.power_mw held the transistor blocks alone while the power row states the whole IP.
+     - figure untrue
+     - The loop bench prints the transistor blocks as loop.analog_power_mw, and the power row stays pending
+       until the loop bench makes the logic's estimate in its own run.
+     - Bench loop prints loop.analog_power_mw. Row power is listed in signoff/pending with that figure.
+   * - F6
+     - lock, correction, crossing, flip, start, osc_bands, ramp-tempco, ramp-steps, ramp-pick and clock_gated
+       had no known-answer tests, and the tests wrote fixed files in the system's temporary folder.
+     - missing test
+     - Tests with known answers, both orders and garbled input, each in its own temporary folder (test::Folder).
+     - meas/tests: test_lock (lock, correction), test_flip (flip), test_start (start), test_osc (osc_bands,
+       osc_stress, osc_wave and the preset commands), test_ramp (ramp-tempco, ramp-steps, ramp-pick,
+       ramp-trim, ramp-pair), test_clock (clock_gated, clock_miscount). The crossing command was removed with
+       the loop bench's trim search.
+   * - F7
+     - A minus B flip of -115 to +120 ps in 5 of 8 mismatch samples at tt, a dead zone of up to +-0.6%.
+     - misses freq_error
+     - The mux switches are 16 um, since the latch's kickback reached RACT through the selected switch (over
+       100 ps alone in sample 1). Each ramp is cut off by one shared clock gated by its retimed phase, since
+       each ramp's own phase flop made 25 ps (failure note 3.7). The discharge switches are 10 um (note 3.8).
+       This changes the ramp's timing from the plan, and the plan's text in the ramp timing document follows
+       it, with the open points of its reading against the plan.
+     - Row decision_ab (decision.ab_ps, 8 fixed-seed mismatch samples at tt, at most 10 ps) and row
+       decision_frozen (decision.frozen_ps, at most 1 ps, R2) in bench decision. Unit tests of ramp-pair
+       with a stuck decision as a case that must fail.
+   * - F8
+     - The kit's res_high_po head has no tc, and the temperature cancellation leans on it. The earlier head
+       model's tc would move the frequency by an estimated +3.9% and -2.6%.
+     - risk to freq_error
+     - None yet. The cancellation is built from the heads' share (about half of the string and of the
+       divider's lower leg), so longer pieces alone would also remove the divider's temperature slope, and
+       the head share must fall below about 3% for the earlier tc to stay inside the row. The dependency is
+       stated beside freq_error in README.
+     - Sensitivity run outside CI (failure note 3.15): the tempco bench at tt, once on the kit and once with
+       the earlier head tc in a local copy of the resistor file. freq_error goes from -0.73 to +0.38% to
+       -8.22 to +0.34%. Listed in signoff/pending.
+   * - F9
+     - At ss, -40 C and 1.71 V the dividers gave CKR of 7.44 ns instead of 8.64 ns at 3.7 GHz.
+     - degrades margin
+     - Stronger TSPC precharge in div2 and div16.
+     - Row div_count (div.miscount, 0 allowed): every 100 MHz point from 2.9 to 3.8 GHz at every corner and at
+       -40 and 125 C. Unit tests of clock_miscount, where a divider that stops counts as a miscount.
+   * - F10
+     - An off bank plate held at VDD reached 2.49 V at ff_cold, -40 C, band 0 (one osc deck). With the plates
+       moved to mid-supply, an on plate 77 mV below VSS gave 1.953 V across the bit-4 switch at ff, 125 C.
+     - degrades reliability
+     - Off plates are biased at VDD / 2 from a divider, and two small NMOS per bit tie an on bit's plates to
+       VSS, so they recover from the tank's common-mode step in about 1 ns.
+     - Row bank_switch_stress (1.95 V), osc bench at every corner at -40 and 125 C: 1.919 V worst (ff_cold,
+       125 C). The osc bench prints the highest plate voltage (1.485 V at ff_cold). Unit tests
+       switch_stress_known_answer_in_either_order and switch_stress_refuses_missing_or_garbled_input.
+   * - F11
+     - Ramp and sampler carried no wire loads, and devices with nf carried single-finger junction areas.
+     - figure optimistic
+     - Estimated Cw capacitors on A, B, S, RACT, VTH, RIDL and the clock lines of ramp and sampler until they
+       are drawn, and junction areas that follow nf in every block.
+     - Every bench that uses ramp or sampler runs with these loads. They are replaced by extraction when the
+       two blocks are drawn (the layout's issue).
+   * - F12
+     - Four netlists are written by scripts, and the loop model had no folder of its own.
+     - style
+     - The measurement tool moved to meas/, and model/ holds the loop model alone. The hand-written ramp and
+       sampler proved equal by netgen come with their layout, and the output path last, so this part is
+       deferred to the layout's issue and the last issue.
+     - Not covered yet for the netlists (listed in signoff/pending).
+   * - F13
+     - The loop bench stopped at ss_hot and ff_cold, because its crossing runs left the 12 ns clock's window.
+     - misses lock_corners
+     - Flip sweeps of the twin clock that move their window toward the flip when they see one kind of decision
+       only, so no corner can leave every window.
+     - Bench loop at tt, ss_hot and ff_cold (row lock_corners). Unit tests flip_sides_when_the_sweep_misses
+       and flip_counts_misses.
+   * - F14
+     - CI took about 40 minutes before the logic, model, decision, spur and layout benches existed.
+     - degrades the project
+     - Each bench's and fault's wall time and CPU minutes are given in README, and faults are aimed at short
+       benches.
+     - README section 6 gives each bench's and each fault's wall time and CPU minutes from the CI run.

@@ -196,6 +196,18 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    trial at the risk of a wider second search. The bench was left as it was, and the target is not met with the
    same samples and resolution.
 
+3.15 Temperature cancellation rests on the resistor heads (F8, open)
+   The ramp's temperature cancellation depends on the contact head of res_high_po, which has no tc in the
+   kit's model. The tempco bench was run at tt on the schematic twice, outside CI, once on the kit as it is
+   and once with the kit's earlier head tc (tc1 = -4.3e-4/K, tc2 = 1.2e-5/K2, tnom 30 C) added to the head
+   model in a local copy of the resistor file, which a copy of the bench library put in the header's place.
+   The trim code was 59 in both runs. freq_error moved from -0.73 to +0.38% to -8.22 to +0.34%, with both
+   temperature ends slow (-7.9% at -40 C, -5.4% at 125 C). About half of the string and of the threshold
+   divider's lower leg is head resistance, so the period moves by 0.9 times the head's change, which the
+   runs confirm (0.89 to 0.94). No fix was made. The cancellation is built from the heads' share, so longer
+   pieces alone would also remove the divider's temperature slope, and the head share would have to fall
+   below about 3% for the earlier tc to stay inside the row.
+
 4. Dividers, output divider and buffer
 ======================================
 

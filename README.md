@@ -19,7 +19,7 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
       +--| sampler |<-------------|  ramp  |<--------------- CKR ------+---------------------------+
          +---------+  RIDL, VLO   +--------+
               | DEC, ALIVE             ^ trim[6:0], PH
-              +------------> hammock_ctrl (logic, not built yet; preset codes stand in)
+              +------------> hammock_ctrl (logic: band search, lock and stall judges, serial registers)
 ```
 
 ## 2. Results
@@ -54,61 +54,82 @@ specification's unless marked as the plan's.
 
 ## 3. Closed loop
 
-The whole transistor deck costs about 3400 CPU seconds a simulated microsecond at tt (loop, tt: cpu_s_per_us),
-so a run to lock (about 1.5 us) would take well over 30 minutes a corner, and the every-corner row needs the
-two-run form too. The loop bench therefore uses the specification's
-two-run form at every corner, and each figure names its run:
+The whole transistor deck costs about 2100 to 2300 CPU seconds a simulated microsecond (loop, transistor run
+at tt and ss_hot), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
+uses the specification's two-run form at every corner, and the loop model covers the rest.
 
-1. Trim and lock period. With the pump off and a behavioural clock, the bench measures the ramp's crossing time
-   at two codes, picks the code for 10 ns, sweeps the clock across the decision flip and moves the code once
-   more when the flip misses 10 ns (tt: code 59, flip at 10.025 ns).
-2. Band and oscillator law. The transistor oscillator runs at VCTRL 0.9 V in every band, then at 0.6 and
-   1.2 V in the band nearest 32 times the flip frequency plus 0.3%. A quadratic through those three points is
-   the law of the behavioural oscillator.
+1. Trim. Sweeps of a behavioural clock across the decision flip find the trim code nearest 10 ns: a wide pass
+   at code 64 from 6.5 to 15 ns, then a fine pass of 5% either side at the code that the trim law picks. A pass
+   that sees one kind of decision only moves its window toward the flip, up to three times.
+2. Band and oscillator law. The transistor oscillator runs in every band at 0.9 V, then around the settled
+   VCTRL in the band nearest 32 times the flip frequency.
 3. Settling run. Bias, ramp, sampler, pump and filter are transistors, the oscillator and dividers are the
-   fitted twin (bench/behav). The loop starts 0.3% above lock and runs 150 reference periods. It counts as
+   fitted twin (bench/behav). The loop starts 0.3% above lock and runs 120 reference periods. It counts as
    locked when, over the last 64 decisions, 16 to 48 are up, VCTRL stays inside 0.3 to 1.5 V and drifts less
    than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
    window's mean since before the window.
-4. Transistor run. Every block is a transistor, started at the settled VCTRL, for 15 reference periods (the
-   first two are not judged). Each judged period must hold exactly 32 LC cycles, VCTRL must step in the
-   direction of each decision, and each decision must oppose the frequency error of the period it judged
-   wherever that error exceeds 0.2% of the settled lock period.
+4. Transistor run. Every block is a transistor, started two decision steps fast from the settled VCTRL, with
+   the threshold divider at the levels the settling run ended with, for 20 reference periods (the first four
+   are not judged). Each judged period must hold exactly 32 LC cycles and lie within 0.6% of the settled lock
+   period. VCTRL must step in the direction of each decision, every decision must oppose an error larger than
+   one decision step, and at least one UP must follow the error's change of sign.
+5. Model agreement. From the same run's ramp, sampler and pump figures (bench/characterise.sh) and the
+   oscillator points of step 2, the loop model predicts the transistor run period by period from the same
+   band, trim, VCTRL and error. loop.model_err_pct is the largest difference in the frequency correction of
+   any judged period before the transistor run first crosses its flip, in percent of the transistor run's
+   correction over those periods. The difference in the total correction is printed as
+   loop.model_total_err_pct and is never larger.
 
-loop.locked is 1 only when the settling run locked and the transistor run passed both checks. The tt loop
-figures in section 2 were made with the first unit-size div2 and div16; the committed dividers (sized for the
-LC buffer's load and a 0.3% CKR duty error) replaced them while that run was under way, so the CI run is the
-first loop run with them. At tt the
-transistor run stayed within 0.2% of the settled lock period in every judged period, so its decisions had no
-error large enough to be judged and the sign test rested on the VCTRL steps. At ss_hot and ff_cold the bench
-stops in its trim search (doc/failures.rst, 5.8), so lock_corners is listed as pending. The lock
-transient plot below is the settling run at tt; `make plot-lock` draws it from the last `make` run.
+loop.locked is 1 only when the settling run locked and the transistor run passed every check. The bench prints
+the transistor blocks' supply power as loop.analog_power_mw. The lock transient plot below is the settling
+run at tt (`make plot-lock` draws it from the last `make` run), made before the ramp's timing change.
 
 ![Lock transient](doc/lock_transient.png)
 
-## 4. Use
+## 4. Logic and loop model
+
+hammock_ctrl (rtl/hammock_ctrl.sv, doc/logic.rst) is synthesisable SystemVerilog clocked by CKR. The logic
+bench closes it, Verilated, around the C++ loop model (model/, doc/loop_model.rst) with parameter sets of its
+own in tests/cases, and counts failed assertions: cold start to lock, each ramp alone stuck low and stuck
+high, an unreachable band, a TRIM write in FAIL, loss of lock with band and PRE held while the gate is open,
+a band write in TRACK, and serial writes and reads at a slow and a fast sck. The reset test runs the logic in
+Icarus with X on every input that reset does not fix. The coldstart bench runs the logic in Icarus through
+d_cosim on the transistor CKR.
+
+The model bench measures the ramp, sampler, pump, filter, oscillator and cold start of its own corner
+(doc/characterisation.rst) and runs the model from enable through band search, acquisition and tracking.
+
+## 5. Use
 
 `make` runs the main job: the closed loop at typical, printing its figures. `make test` runs what CI runs: the
-unit tests of the measurement code, then `signoff run signoff/hammock.toml`, whole. `make plot-lock` draws the
-lock transient (it needs gnuplot).
+unit tests of the measurement code and of the loop model, the bench error tests, then
+`signoff run signoff/hammock.toml`, whole. `make plot-lock` draws the lock transient (it needs gnuplot).
 
 The project needs these tools: `signoff`, the sign-off command of this machine, which judges every row of
 signoff/hammock.toml against the specification's locked limits, and whose last line is the verdict (only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending);
-ngspice 45; the SKY130 kit under $PDK_ROOT; g++ and make. .ci/run installs g++ and make where they are missing
-and stops if ngspice or signoff is not installed.
+ngspice 45 with d_cosim; the SKY130 kit under $PDK_ROOT; Icarus Verilog; Verilator; g++ and make. .ci/run
+installs g++, make, gawk, Icarus and Verilator where they are missing and stops if ngspice or signoff is not
+installed.
 
 Rows that are not met and parts that are not built yet are listed, with their reasons, in signoff/pending,
-which CI prints. The design review's findings and the tests that cover them are in doc/design_review.rst, and
-the failures met during bring-up in doc/failures.rst.
+which CI prints. The design review's findings and the tests that cover them are in doc/design_review.rst, the
+failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/ramp.rst.
 
-## 5. Files
+## 6. CI time
+
+CI_TIME_TEXT
+
+## 7. Files
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
 | analog/gen/ | the scripts that write ramp.sp, sampler.sp, outdiv.sp and outbuf.sp from their sizes (`make netlists`); those four files say so in their first lines |
-| bench/ | command benches (NAME.sh), their decks (decks/) and the behavioural twins used only by benches (behav/) |
+| rtl/ | hammock_ctrl, the control logic |
+| model/ | the C++ loop model around the Verilated logic, its logic bench and its unit tests |
+| bench/ | command benches (NAME.sh), their decks (decks/), the logic's test files (logic/) and the behavioural twins used only by benches (behav/) |
 | meas/ | C++ measurement code (hmeas) and its unit tests |
+| tests/ | the model's parameter sets (cases/, written by model_params.py), the planted faults (faults/) and the bench error tests |
 | signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited) and pending |
-| doc/ | design review table, failure notes, plot scripts and plots |
+| doc/ | datasheets of the logic, the loop model, the characterisation and the ramp timing, the design review table, failure notes, plot scripts and plots |
