@@ -11,6 +11,8 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -40,6 +42,16 @@ inline std::string text(double value) {
     char buffer[32];
     std::snprintf(buffer, sizeof buffer, "%.9g", value);
     return buffer;
+}
+
+// Figures printed as "name = number", by name
+inline std::map<std::string, double> figures(const std::string& printed) {
+    std::map<std::string, double> found;
+    std::istringstream lines(printed);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value) found[name] = value;
+    return found;
 }
 
 inline void fail(const std::string& what, const char* file, int line) {

@@ -24,14 +24,7 @@ double pulse(double x, double begin, double end) {
     return 1.0 - (x - end) / edge;
 }
 
-std::map<std::string, double> figures(const std::string& printed) {
-    std::map<std::string, double> found;
-    std::istringstream lines(printed);
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) found[name] = value;
-    return found;
-}
+using test::figures;
 
 // ----------------------------------------------------------------------------
 // Decision sweep as the loop bench writes it

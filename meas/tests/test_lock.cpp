@@ -119,12 +119,7 @@ std::string wave_text(const std::vector<Period>& periods, double dt, bool with_l
 std::map<std::string, double> figures(const std::string& command, const Arguments& args) {
     std::ostringstream out;
     commands().at(command).run(args, out);
-    std::map<std::string, double> found;
-    std::istringstream lines(out.str());
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) found[name] = value;
-    return found;
+    return test::figures(out.str());
 }
 
 }  // namespace

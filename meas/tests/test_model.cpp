@@ -17,12 +17,7 @@ namespace {
 std::map<std::string, double> run(const std::string& command, const Arguments& args) {
     std::ostringstream out;
     commands().at(command).run(args, out);
-    std::map<std::string, double> found;
-    std::istringstream lines(out.str());
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) found[name] = value;
-    return found;
+    return test::figures(out.str());
 }
 
 Decision decision(bool up, double start, double width, double charge, double spike) {

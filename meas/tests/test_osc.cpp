@@ -190,14 +190,7 @@ TEST(tuning_fit_recovers_a_quadratic) {
 
 namespace {
 
-std::map<std::string, double> figures(const std::string& printed) {
-    std::map<std::string, double> found;
-    std::istringstream lines(printed);
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) found[name] = value;
-    return found;
-}
+using test::figures;
 
 // Band 2 holds 3.2 GHz with 1.5% margin and gets inner points. The worst
 // overlap is 0.625% between bands 2 and 3, or between bands 0 and 1 when

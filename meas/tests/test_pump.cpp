@@ -75,14 +75,7 @@ std::string write_run(const test::Folder& folder, const std::string& name, const
     return folder.write(name + ".txt", text.str());
 }
 
-std::map<std::string, double> figures(const std::string& printed) {
-    std::map<std::string, double> found;
-    std::istringstream lines(printed);
-    std::string name, equals;
-    double value;
-    while (lines >> name >> equals >> value) found[name] = value;
-    return found;
-}
+using test::figures;
 
 }  // namespace
 
