@@ -117,11 +117,11 @@ characterise_ramp() {
     [ "$phase_a" != "$phase_b" ] || { echo "characterise: edges 3 and 4 judged the same ramp" >&2; return 1; }
 
     local offset law
-    offset=$(calc "$flip_a - $crossing")
+    offset=$(calc "($flip_a + $flip_b) / 2 - $crossing")
     law=$("$HMEAS" model-law "$RAMP_TABLE" "$offset")
     echo "$law" > "$SIGNOFF_DIR/model_ramp_law.txt"
     record ramp_law "$(value law_p0_ns <(echo "$law"))" "$(value law_ratio <(echo "$law"))"
-    record ramp_code "$code" "$(calc "$flip_a * 1e9")"
+    record ramp_code "$code" "$(calc "($flip_a + $flip_b) / 2 * 1e9")"
     record ab_ps "$(calc "($flip_a - $flip_b) * 1e12")"
 
     RAMP_CODE=$code

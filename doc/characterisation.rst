@@ -32,10 +32,11 @@ the schematics with their estimated wire loads.
    * - ramp_law, ramp_code
      - ramp_trim.sp, tempco_flip.sp
      - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
-       0.8 ns. The flip of ramp A at that code, found to 1 ps by bisection of the CKR period (judged at
-       edge 3) in a bracket of 2.5% about the guess, or of 8% when that bracket holds no flip, minus its
-       crossing is the sampler's offset. The law is the least-squares geometric fit of crossing plus offset over the three
-       codes, and the picked code's own flip is written as a measured point.
+       0.8 ns. The flips of ramps A and B at that code are each found to 1 ps by bisection of the CKR
+       period (judged at edges 3 and 4) in a bracket of 2.5% about the guess, or of 8% when that bracket
+       holds no flip. Their mean minus the crossing is the sampler's offset, because the model places A
+       and B half of ab_ps either side of the law. The law is the least-squares geometric fit of crossing
+       plus offset over the three codes, and the picked code's mean flip is written as a measured point.
    * - ab_ps
      - tempco_flip.sp
      - Flip of ramp A (edge 3) minus that of ramp B (edge 4), both at the picked code. The bench checks
