@@ -133,7 +133,7 @@ vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 
 # Threshold divider at the settling run's end. Once the ramps run, VTH settles
 # 1 to 2 mV away from its operating point over a few hundred ns, so the
-# transistor run starts the divider at these levels (failure notes 5.14, 5.15).
+# transistor run starts the divider at these levels (failure note 5.14).
 divider_ic=$SIGNOFF_DIR/loop_divider.ic
 grep -E '^\.ic v\(xcore\.(vth|vlo|xramp\.(vthi|du1|dl[0-9]+|xr[lu][0-9]+\.rb))\) = ' \
     "$SIGNOFF_DIR/loop_settle_state.ic" > "$divider_ic" || [ -f "$divider_ic" ]
