@@ -55,7 +55,6 @@ run() {
         ".csparam t_step = $step" ".csparam t_stop = $stop" \
         ".csparam window_start = $window" ".csparam vdd_value = $vdd" || return 1
     mv "$SIGNOFF_DIR/loop_wave.txt" "$SIGNOFF_DIR/${name}_wave.txt" || return 1
-    mv "$SIGNOFF_DIR/loop_state.ic" "$SIGNOFF_DIR/${name}_state.ic" || return 1
 }
 
 # ----------------------------------------------------------------------------
@@ -131,15 +130,6 @@ vctrl_locked=$(value vctrl_mean_v "$SIGNOFF_DIR/loop_settle.meas")
 period_locked=$(value lock_period_ns "$SIGNOFF_DIR/loop_settle.meas")
 vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 
-# Threshold divider at the settling run's end. Once the ramps run, VTH settles
-# 1 to 2 mV away from its operating point over a few hundred ns, so the
-# transistor run starts the divider at these levels (failure note 5.14).
-divider_ic=$SIGNOFF_DIR/loop_divider.ic
-grep -E '^\.ic v\(xcore\.(vth|vlo|xramp\.(vthi|du1|dl[0-9]+|xr[lu][0-9]+\.rb))\) = ' \
-    "$SIGNOFF_DIR/loop_settle_state.ic" > "$divider_ic" || [ -f "$divider_ic" ]
-divider_nodes=$(wc -l < "$divider_ic")
-(( divider_nodes >= 100 )) || { echo "loop: $divider_nodes divider nodes in loop_settle_state.ic" >&2; exit 1; }
-
 # ----------------------------------------------------------------------------
 # Ramp, latch and pump figures for the model
 # ----------------------------------------------------------------------------
@@ -202,8 +192,7 @@ settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
-run loop_transistor "$transistor_cells" "$trim_code" "$band" "$vctrl_transistor" 1 "$transistor_stop" 6.25p \
-    ".include $divider_ic"
+run loop_transistor "$transistor_cells" "$trim_code" "$band" "$vctrl_transistor" 1 "$transistor_stop" 6.25p
 end=$(date +%s.%N)
 "$HMEAS" correction "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "${period_locked}e-9" "$decision_step" \
     "$transistor_skip" > "$SIGNOFF_DIR/loop_transistor.meas"

@@ -49,7 +49,6 @@ set wr_singlescale
 option klu
 save v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) i(vdd)
 tran $&t_step $&t_stop 0 $&t_step
-wrnodev loop_state.ic
 wrdata loop_wave.txt v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth)
 meas tran loop_idd avg i(vdd) from=$&window_start to=$&t_stop
 let analog_power_mw = -loop_idd*$&vdd_value*1e3
