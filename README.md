@@ -68,9 +68,8 @@ uses the specification's two-run form at every corner, and the loop model covers
    locked when, over the last 64 decisions, 16 to 48 are up, VCTRL stays inside 0.3 to 1.5 V and drifts less
    than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
    window's mean since before the window.
-4. Transistor run. Every block is a transistor, started two decision steps fast from the settled VCTRL, with
-   the threshold divider at the levels the settling run ended with, for 20 reference periods (the first four
-   are not judged). Each judged period must hold exactly 32 LC cycles and lie within 0.6% of the settled lock
+4. Transistor run. Every block is a transistor, started two decision steps fast from the settled VCTRL, for
+   20 reference periods (the first four are not judged). Each judged period must hold exactly 32 LC cycles and lie within 0.6% of the settled lock
    period. VCTRL must step in the direction of each decision, every decision must oppose an error larger than
    one decision step, and at least one UP must follow the error's change of sign.
 5. Model agreement. From the same run's ramp, sampler and pump figures (bench/characterise.sh) and the
