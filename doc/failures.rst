@@ -310,30 +310,34 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    that the settling run reached with the same transistor ramp and sampler. It is not made yet, and
    lock_corners stays unmet at ff_cold.
 
-5.15 Threshold divider started from the settling run (5.14 partly closed)
-   The settling run now writes its node voltages at its end (ngspice wrnodev), and the transistor run starts
-   the 103 nodes of the threshold divider (VTH, VLO, the tap nodes and the resistors' internal nodes) at those
-   levels. The ramp supply is left to the operating point, because its time constant is a few picoseconds.
-   In loop runs at tt, ss_hot and ff_cold on the merged ramp (schematic, commit 1b5818f), VTH moved by 0.20
-   to 0.25 mV over the transistor run, against 1.9 mV before. It still starts about 0.3 mV above the settling
-   run's end level at every corner (ff_cold: 0.65741 V in the first full period, 0.65711 V in the settling
-   run's last) and falls toward it. The cause of that offset was not traced.
-   ss_hot locked. At ff_cold the loop crossed in judged period 4 and then dithered, until an UP in the last
-   judged period came 116 ppm (1.3 steps) above the run's own flip. At tt the first judged decision was DN at
-   144 ppm (1.5 steps) below it, while VTH was still 0.15 mV above its final level. Both runs failed the
-   correction check on that one decision, so lock_corners stays unmet at tt and ff_cold. At tt the transistor
-   loop also flipped 0.066% (7 steps) shorter than the settling run's lock period, more than the two steps
-   of the planned start. At ss_hot the frequency at which the loop dithered fell by about 16 ppm a period
-   while VTH fell slightly, which would raise it, so a second drift of the flip remains there. Its source
-   was not found, since the run saves only VTH and RACT of the ramp.
+5.15 Threshold divider started from the settling run (tried, taken out)
+   The settling run wrote its node voltages at its end (ngspice wrnodev), and the transistor run started the
+   103 nodes of the threshold divider (VTH, VLO, the tap nodes and the resistors' internal nodes) at those
+   levels. In loop runs at tt, ss_hot and ff_cold on the merged ramp (schematic, commit 1b5818f), VTH then
+   moved by only 0.20 to 0.25 mV over the transistor run, against 1.9 mV before. It still started about
+   0.3 mV above the settling run's end level at every corner (ff_cold: 0.65741 V in the first full period,
+   0.65711 V in the settling run's last) and fell toward it. The cause of that offset was not traced.
+   With the preset, ss_hot locked. At ff_cold the loop crossed in judged period 4 and then dithered, until an
+   UP in the last judged period came 116 ppm (1.3 steps) above the run's own flip. At tt the first judged
+   decision was DN at 144 ppm (1.5 steps) below it, while VTH was still 0.15 mV above its final level, and
+   the transistor loop flipped 0.066% (7 steps) shorter than the settling run's lock period. Both failed the
+   correction check on that one decision. At ss_hot the frequency at which the loop dithered fell by about
+   16 ppm a period while VTH fell slightly, which would raise it, so a second drift of the flip remains
+   there. Its source was not found, since the run saves only VTH and RACT of the ramp.
+   Without the preset, on the same tree, the bench locked at tt and ss_hot, with VTH falling by 1.3 mV and
+   1.2 mV over the transistor run. Those runs started 0.14% from their flip and crossed in judged periods 13
+   and 10, so the moving flip met few decisions after the crossing. The preset was taken out again because
+   it lost the lock at tt, and 5.14 stays open.
 
-5.16 Model error of 20.1% at ss_hot and 240% at tt
-   In the runs of 5.15, model_err_pct was 5.8% at ff_cold, 20.1% at ss_hot and 240% at tt. At ss_hot the
+5.16 Model error with and without the divider preset
+   With the preset of 5.15, model_err_pct was 5.8% at ff_cold, 20.1% at ss_hot and 240% at tt. At ss_hot the
    transistor run slewed 0.0597% over its four compared DN steps and the model 0.0477%. The transistor's DN
    steps averaged 478 kHz and its UP steps just before them about 340 kHz, against the model's 381 kHz either
-   way, which points to the same downward drift of the transistor loop as in 5.15 rather than to the model's
-   step. At tt the first judged period lay only 144 ppm from the run's flip, so the compared slew was 0.012%,
-   and the largest difference of the two corrections came to 2.4 times that (total error 9.9%).
+   way, which points to the drift of the transistor loop in 5.15 rather than to the model's step. At tt the
+   first judged period lay only 144 ppm from the run's flip, so the compared slew was 0.012%, and the largest
+   difference of the two corrections came to 2.4 times that (total error 9.9%). Without the preset the
+   errors were 17.2% at tt and 18.8% at ss_hot, both with ramp_code and the law's offset taken from the mean
+   of the A and B flips.
 
 6. Logic
 ========
