@@ -259,7 +259,9 @@ last column, and every figure there is from the schematic.
      - Flip sweeps of the twin clock that move their window toward the flip when they see one kind of decision
        only, so no corner can leave every window.
      - Bench loop at tt, ss_hot and ff_cold (row lock_corners). Unit tests flip_sides_when_the_sweep_misses
-       and flip_counts_misses.
+       and flip_counts_misses. The trim search no longer stops, and the loop locks at tt and ss_hot. At
+       ff_cold the transistor run still fails its correction check while the threshold divider settles
+       (failure notes 5.14 and 5.15), so lock_corners is listed in signoff/pending there.
    * - F14
      - CI took about 40 minutes before the logic, model, decision, spur and layout benches existed.
      - degrades the project
