@@ -24,33 +24,49 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet). Each names its bench and corner and the
-run that made it: "CI" is the partial `.ci/run` on a clean clone of this revision, stopped by the session's end
-after the osc, ramp and outdiv benches had finished; "sim" is `signoff sim signoff/hammock.toml BENCH
---corner CORNER`; "tempco runs" are signoff sim runs of the tempco bench at each corner. Limits are the
-specification's unless marked as the plan's.
+Every figure below comes from the schematic (no block is drawn yet) and from the CI run of this revision
+(`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), except where the last column names another
+run: "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by hand" is a run outside CI
+whose failure note gives the method. Model figures come from the loop model with parameters measured by the
+same bench run on the schematic. Limits are the specification's unless marked as the plan's or the
+project's. Corners are tt, ss_hot and ff_cold, in that order.
 
-| Figure | Value | Limit | Bench, corner, run |
+| Row (figure) | Value | Limit | Bench, run, view |
 |---|---|---|---|
-| lock_typical (loop.locked) | 1 | 1 | loop, tt, sim |
-| Settling run locked (twin oscillator and dividers) | 1, settled in 0.11 us from +0.11% | 1 | loop, tt, sim |
-| Transistor run: LC cycles in each of 11 judged periods | 32 in every period | 32 | loop, tt, sim |
-| Transistor run: VCTRL step follows each decision | every period | every period | loop, tt, sim |
-| Transistor power, logic not counted | 8.73 mW | 20 mW | loop, tt, sim |
-| CPU time of the whole transistor deck | 3400 to 4160 s a simulated us (the second on a loaded machine) | | loop, tt, sim |
-| lock_corners at ss_hot and ff_cold | not reached: the bench's trim search stops there | 1 | loop, sim (see signoff/pending) |
-| Band margin around 3.2 GHz +-1% | 1.00% worst (ff_cold at -40 C) | 0.5% min | osc, every corner at -40 and 125 C, CI |
-| Band overlap | 3.25% worst (ff_cold at -40 C) | 0.1% min | osc, every corner at -40 and 125 C, CI |
-| Peak local Kvco | 208 MHz/V (ss_hot at 125 C) | | osc, CI |
-| Largest trim step | 0.472% tt, 0.537% ss_hot, 0.477% ff_cold | 0.5% max | ramp, CI (ss_hot unmet) |
-| Trim span in RC | 1.76 | 1.75 min (plan) | ramp, tt, CI |
-| Frequency error after trim, step included | -0.64 to +0.23% tt, -0.61 to +0.33% ss_hot, -0.50 to +0.26% ff_cold | +-1.0% (+-0.5% stretch) | tempco, tempco runs |
-| Least output high and low time | 1.243 ns (ff_cold) | 1.19 ns min | outdiv, every corner, CI |
-| Output duty error under mismatch (stretch) | 0.29% (ff_cold) | 1% | outdiv, CI |
-| VCTRL spike plus step of one decision | 2.77 mV tt, 2.87 ss_hot, 2.97 ff_cold | 3 mV (plan, R10) | ripple, sim |
-| Pump current, tracking (up, down) | 19.3, 18.7 uA | 20 uA (plan) | ripple, tt, sim |
-| HI gain step | 1.997 | 2x (plan, R9) | ripple, sim |
-| Enable to steady CKR | 0.156 us tt, 0.183 us ss_hot, 0.127 us ff_cold | 2 us (R5) | coldstart, sim |
+| band_margin (osc.band_margin_pct) | 1.01, 1.43, 0.90% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
+| band_overlap (osc.band_overlap_pct) | 3.33, 3.44, 3.28% | 0.1% min | osc, CI, schematic |
+| bank_switch_stress (osc.switch_stress_v) | 1.823, 1.732, 1.919 V | 1.95 V max (project) | osc, CI, schematic |
+| Highest off-plate voltage (osc.plate_max_v) | 1.45, 1.43, 1.49 V | | osc, CI, schematic |
+| Peak local Kvco | 188, 209, 180 MHz/V (125 C) | | osc, CI, schematic |
+| trim_step (ramp.trim_step_pct) | 0.466, 0.491, 0.473% | 0.5% max | ramp, CI, schematic |
+| freq_error (tempco.err_pct) | -0.73 to +0.38, -0.95 to +0.60, -0.62 to +0.69% | +-1.0% | tempco, CI, schematic |
+| freq_error_stretch (tempco.err_pct) | missed at every corner (same figures) | +-0.5% (stretch) | tempco, CI, schematic |
+| decision_ab (decision.ab_ps) | 8.80 ps (8 mismatch samples, tt) | 10 ps max (project) | decision, CI, schematic |
+| decision_frozen (decision.frozen_ps) | 0 ps (tt) | 1 ps max (project) | decision, CI, schematic |
+| lock_typical (loop.locked) | 1 (tt) | 1 | loop, CI, schematic |
+| lock_corners (loop.locked) | 1, 1, not met (listed in signoff/pending) | 1 | loop, CI, schematic |
+| model_agreement (loop.model_err_pct) | 17.2, 18.8%, not measured at ff_cold | 20% max | loop, CI, schematic and model |
+| Transistor blocks' power (loop.analog_power_mw) | 8.74, 7.91 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| lock_time (model.lock_time_us) | 4.53, 4.56, 4.42 us | 20 us max | model, CI, model |
+| loop_bandwidth (model.bandwidth_mhz) | 5.49, 4.21, 6.02 MHz | 10 MHz max | model, CI, model |
+| stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
+| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.52, 0.67, 0.46 ps | period_jitter row pending | model, CI, model |
+| high_time (outdiv.high_min_ns) | 1.251, 1.246, 1.257 ns | 1.19 ns min | outdiv, CI, schematic |
+| low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.242 ns | 1.19 ns min | outdiv, CI, schematic |
+| duty_stretch (outdiv.duty_err_pct) | 0.29% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
+| div_count (div.miscount) | 0 at every corner, -40 and 125 C | 0 (project) | div, CI, schematic |
+| decision_ripple (ripple.swing_mv) | 2.77, 2.87, 2.97 mV | 3 mV (plan, R10) | ripple, CI, schematic |
+| gain_step_up, gain_step_dn (ripple.icp_hi_up_ratio, _dn_ratio) | 1.995 and 1.998, 1.995 and 1.999, 1.995 and 1.999 | 1.8 to 2.2 (plan, R9) | ripple, CI, schematic |
+| bias_start (ripple.bias_start_us) | 0.150, 0.178, 0.121 us | 1 us (plan, R5) | ripple, CI, schematic |
+| cold_start, cold_start_time (coldstart.started, start_us) | 1 and 0.154, 1 and 0.184, 1 and 0.124 us | 1, 2 us (R5) | coldstart, CI, schematic |
+| cold_start_logic (coldstart.logic_settle) | 1 at every corner | 1 (R5) | coldstart, CI, schematic and Icarus |
+| logic_bench, logic_reset, reset_settle | 0, 0, 0 | 0 | logic, CI, Verilator and Icarus |
+| Frequency error with the kit's earlier head tc (F8) | -8.22 to +0.34% (tt) | +-1.0% | tempco, by hand (failure note 3.15), schematic |
+
+The frequency error holds with the kit's res_high_po model, whose contact heads have no temperature
+coefficient. With the kit's earlier head coefficients put back (tc1 = -4.3e-4/K, tc2 = 1.2e-5/K2) it is
+-8.2 to +0.3% at tt, because about half of the ramp's string and of its threshold divider's lower leg is
+head resistance (failure note 3.15). The design depends on the kit's head model for this row.
 
 ## 3. Closed loop
 
@@ -117,7 +133,33 @@ failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/r
 
 ## 6. CI time
 
-CI_TIME_TEXT
+CI ran on a machine of 8 cores. The following table gives each bench's wall time at each corner from the
+CI run (from its run folders), and its CPU minutes. CPU minutes come from the bench's own cpu_s figure where
+it prints one (loop, model, ripple), and otherwise from a single `signoff sim` run of the same bench at that
+corner under /usr/bin/time, marked "sim". A fault reruns its row's bench at every corner.
+
+| Bench | Wall, tt / ss_hot / ff_cold (min) | CPU (min) |
+|---|---|---|
+| osc (-40 and 125 C runs at each corner) | 4.6 and 4.4 / 4.4 and 4.3 / 5.1 and 4.9 | 10.0 / 10.4 / 12.5 (sim) |
+| ramp | 7.8 / 7.2 / 6.5 | 8.7 / 6.3 (sim), ff_cold not timed |
+| tempco | 14.1 / 15.1 / 17.6 | 16.4 / 14.9 / 21.7 (sim) |
+| decision (tt only) | 15.0 | 31.4 (sim) |
+| outdiv (tt and 8 mismatch samples of about 3 min each) | 2.8 + 25.7 / 3.2 / 3.6 | 24.9 at tt with its samples (sim) |
+| div (-40 and 125 C runs) | 1.0 and 1.0 / 0.9 and 0.9 / 0.8 and 0.7 | 1.9 at tt (sim) |
+| ripple | 2.2 / 2.2 / 2.3 | 1.9 / 2.0 / 2.1 |
+| coldstart | 1.3 / 1.2 / 1.6 | 1.4 / 1.6 / 1.9 (sim) |
+| model | 6.1 / 6.2 / 6.8 | 6.7 / 6.6 / 7.7 |
+| loop | 15.8 / 15.7 / CI_LOOP_FF | 16.5 / 16.3 / CI_LOOP_FF_CPU |
+| logic (no corners) | 0.2 | 0.1 |
+| fault lpf_c1_small (model at every corner) | about 6 a corner | about 21 |
+| fault hi_sink_mirror (ripple at every corner) | about 2 a corner | about 6 |
+| fault stall_other_ramp (logic) | under 1 | under 1 |
+
+The whole CI run took CI_WALL minutes of wall time and CI_CPU CPU minutes. That is over the budget of 180 CPU
+minutes (review finding F14, listed in signoff/pending), so on a machine of 2 cores it would not end within
+CI's 120 minutes. The decision, tempco, loop, outdiv and osc benches carry most of it, and the cheaper
+settings tried on the decision bench moved its flips (failure note 3.14).
+
 
 ## 7. Files
 
