@@ -267,4 +267,6 @@ last column, and every figure there is from the schematic.
      - degrades the project
      - Each bench's and fault's wall time and CPU minutes are given in README, and faults are aimed at short
        benches.
-     - README section 6 gives each bench's and each fault's wall time and CPU minutes from the CI run.
+     - README section 6 gives each bench's and each fault's wall time from the CI run and CPU minutes from
+       the benches' own figures or single runs. The CI run is still over 180 CPU minutes, so F14 is open and
+       listed in signoff/pending.
