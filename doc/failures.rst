@@ -366,6 +366,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    errors were 17.2% at tt and 18.8% at ss_hot, both with ramp_code and the law's offset taken from the mean
    of the A and B flips.
 
+5.17 Transistor operating point at ff_cold without the divider preset
+   In the CI run of the merged tree, the ff_cold transistor run failed gmin and source stepping and fell back to
+   ngspice's transient operating point, which was still running after 30 CPU minutes, while tt and ss_hot went
+   through. The divider preset of 5.15 gave that run a quick operating point, so the .ic it wrote is the likely
+   fix, once it returns in a form that also passes tt. Until then the loop bench can reach its time limit at
+   ff_cold, where lock_corners and model_agreement are listed in signoff/pending.
+
 6. Logic
 ========
 

@@ -149,13 +149,16 @@ corner under /usr/bin/time, marked "sim". A fault reruns its row's bench at ever
 | ripple | 2.2 / 2.2 / 2.3 | 1.9 / 2.0 / 2.1 |
 | coldstart | 1.3 / 1.2 / 1.6 | 1.4 / 1.6 / 1.9 (sim) |
 | model | 6.1 / 6.2 / 6.8 | 6.7 / 6.6 / 7.7 |
-| loop | 15.8 / 15.7 / CI_LOOP_FF | 16.5 / 16.3 / CI_LOOP_FF_CPU |
+| loop | 15.8 / 15.7 / over 30, unfinished | 16.5 / 16.3 / over 30 |
 | logic (no corners) | 0.2 | 0.1 |
 | fault lpf_c1_small (model at every corner) | about 6 a corner | about 21 |
 | fault hi_sink_mirror (ripple at every corner) | about 2 a corner | about 6 |
 | fault stall_other_ramp (logic) | under 1 | under 1 |
 
-The whole CI run took CI_WALL minutes of wall time and CI_CPU CPU minutes. That is over the budget of 180 CPU
+The figures above add up to about 300 CPU minutes. At ff_cold the loop bench's transistor run failed its gmin
+and source stepping and fell back to a transient operating point, which was still running after 30 minutes
+when this table was written, so that bench can run to its 60-minute limit and fail there (lock_corners and
+model_agreement at ff_cold are listed in signoff/pending). The total is over the budget of 180 CPU
 minutes (review finding F14, listed in signoff/pending), so on a machine of 2 cores it would not end within
 CI's 120 minutes. The decision, tempco, loop, outdiv and osc benches carry most of it, and the cheaper
 settings tried on the decision bench moved its flips (failure note 3.14).
