@@ -70,8 +70,8 @@ head resistance (failure note 3.15). The design depends on the kit's head model 
 
 ## 3. Closed loop
 
-The whole transistor deck costs about 2100 to 2300 CPU seconds a simulated microsecond (loop, transistor run
-at tt and ss_hot), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
+The whole transistor deck costs about 1800 to 1900 CPU seconds a simulated microsecond (loop, transistor run
+at tt and ss_hot, CI), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
 uses the specification's two-run form at every corner, and the loop model covers the rest.
 
 1. Trim. Sweeps of a behavioural clock across the decision flip find the trim code nearest 10 ns: a wide pass
