@@ -270,3 +270,49 @@ last column, and every figure there is from the schematic.
      - README section 6 gives each bench's and each fault's wall time from the CI run and CPU minutes from
        the benches' own figures or single runs. The CI run is still over 180 CPU minutes, so F14 is open and
        listed in signoff/pending.
+
+4. Findings on the plan for the remaining work
+==============================================
+
+A reading of the plan for the logic, model and corner work raised the findings below before that work
+started. Each was folded into the work as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A transistor run started 0.4% off lock passed a latch stuck at DN, because 13 judged periods correct
+       only 0.09%.
+     - check cannot fail
+     - The run starts off lock so that its error changes sign, and it needs an UP after the crossing.
+     - Unit test correction_probes_of_a_broken_loop_fail (decisions stuck at DN from either side). Bench loop
+       starts two decision steps fast (failure note 5.11 gives why not five).
+   * - P2
+     - A decision window read from a noiseless transient is as sharp as its sweep.
+     - misses loop_bandwidth
+     - The window comes from .noise of the latch over the ramp's slope, and the decision curve gives only
+       the offset.
+     - Bench model (latch_noise.sp in the characterisation).
+   * - P3
+     - CI time was stated two ways.
+     - degrades the project
+     - One budget of 180 CPU minutes, CPU minutes reported per bench and per fault, faults on short benches.
+     - README section 6. The budget is not met yet (F14, signoff/pending).
+   * - P4
+     - Benches would have passed results to each other (logic estimate, model parameters).
+     - figure from another run
+     - The loop and model benches measure their own blocks, and the logic bench uses its own parameter sets
+       in tests/cases.
+     - Benches loop, model and logic. The power row stays pending until the loop bench makes the logic's
+       estimate in its own run.
+   * - P5
+     - The A/B limit was half the budget.
+     - misses a row
+     - decision_ab allows 10 ps, a dead zone of +-5 ps or 0.05%.
+     - Row decision_ab.
