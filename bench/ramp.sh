@@ -1,29 +1,69 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# ramp.sh : crossing time of every trim code, slope and power
+# ramp.sh : largest trim step, slope and power
 # ----------------------------------------------------------------------------
 source bench/lib.sh
 
 vdd=$SIGNOFF_VDD
 table=$SIGNOFF_DIR/ramp_table.txt
+start=$(date +%s)
 
 # ----------------------------------------------------------------------------
-# Trim table, 128 codes in two processes
+# Code pairs that can hold the largest step
 # ----------------------------------------------------------------------------
-start=$(date +%s)
-spice ramp_trim_low bench/decks/ramp_trim.sp ".csparam code_first = 0" \
-    ".csparam code_last = 63" ".csparam msb_pairs = 0" ".csparam vdd_value = $vdd" &
-low=$!
-spice ramp_trim_high bench/decks/ramp_trim.sp ".csparam code_first = 64" \
-    ".csparam code_last = 127" ".csparam msb_pairs = 0" ".csparam vdd_value = $vdd" &
-high=$!
-wait $low || { echo "ramp: trim table, codes 0-63, failed" >&2; exit 1; }
-wait $high || { echo "ramp: trim table, codes 64-127, failed" >&2; exit 1; }
+# Bits 0 to 3 switch the MIM bank and bits 4 to 6 pick the string tap. Within a
+# tap every step of one kind is largest where the bank is smallest, so each tap
+# runs 0/1 (bit 0 alone), 1/2, 3/4 and 7/8 (the carries), and each wrap 15/16
+# joins the next tap's run. Code 127 closes the span. 64 codes in 17 runs.
+ranges=("0 4" "7 8")
+for ((tap = 1; tap < 8; tap++)); do
+    ranges+=("$((16 * tap - 1)) $((16 * tap + 4))" "$((16 * tap + 7)) $((16 * tap + 8))")
+done
+ranges+=("127 127")
+
+# run_ranges "FIRST LAST" ...: one ngspice process for each range, in turn
+run_ranges() {
+    local range first last
+    for range in "$@"; do
+        read -r first last <<< "$range"
+        spice "ramp_trim_$first" bench/decks/ramp_trim.sp ".csparam code_first = $first" \
+            ".csparam code_last = $last" ".csparam msb_pairs = 0" ".csparam vdd_value = $vdd" || return 1
+    done
+}
+
+# ----------------------------------------------------------------------------
+# Crossing runs in two processes
+# ----------------------------------------------------------------------------
+# each range goes to the process with fewer codes so far
+first_ranges=() second_ranges=()
+first_codes=0 second_codes=0
+for range in "${ranges[@]}"; do
+    read -r first last <<< "$range"
+    if ((first_codes <= second_codes)); then
+        first_ranges+=("$range")
+        first_codes=$((first_codes + last - first + 1))
+    else
+        second_ranges+=("$range")
+        second_codes=$((second_codes + last - first + 1))
+    fi
+done
+run_ranges "${first_ranges[@]}" &
+first_lane=$!
+run_ranges "${second_ranges[@]}" &
+second_lane=$!
+wait $first_lane || { echo "ramp: crossing runs failed" >&2; exit 1; }
+wait $second_lane || { echo "ramp: crossing runs failed" >&2; exit 1; }
 
 files=()
-for ((code = 0; code < 128; code++)); do files+=("$SIGNOFF_DIR/ramp_code_$code.txt"); done
-summary=$("$HMEAS" ramp-trim 10e-9 "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" "$table" "${files[@]}")
-echo "$summary"
+for range in "${ranges[@]}"; do
+    read -r first last <<< "$range"
+    for ((code = first; code <= last; code++)); do files+=("$SIGNOFF_DIR/ramp_code_$code.txt"); done
+done
+"$HMEAS" ramp-steps trim "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" "$table" "${files[@]}" \
+    > "$SIGNOFF_DIR/ramp_steps.txt"
+cat "$SIGNOFF_DIR/ramp_steps.txt"
+pairs=$(value trim_step_pairs "$SIGNOFF_DIR/ramp_steps.txt")
+[ "$pairs" = 47 ] || { echo "ramp: $pairs adjacent pairs measured, 47 expected" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Power at 100 MHz near lock
@@ -42,4 +82,7 @@ spice ramp_power bench/decks/ramp_power.sp ".param per = 10n high = 4.97n" "${bi
 log=$SIGNOFF_DIR/ramp_power.log
 echo "power_mw = $(value ramp_mw "$log")"
 echo "sampler_power_mw = $(value sampler_mw "$log")"
+times > "$SIGNOFF_DIR/ramp_times.txt"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
+    "$SIGNOFF_DIR/ramp_times.txt"
 echo "wall_s = $(( $(date +%s) - start ))"
