@@ -100,20 +100,19 @@ characterise_ramp() {
     slope=$(awk -v c="$code" '$1 == c { print $3 }' "$RAMP_TABLE")
     [ -n "$crossing" ] && [ -n "$slope" ] || { echo "characterise: code $code missing from $RAMP_TABLE" >&2; return 1; }
 
-    # Flips of both ramps
+    # Flips of both ramps, B searched within 30 ps of A (6 trials instead of 9)
     local guess a_file=$SIGNOFF_DIR/model_flip_a.txt b_file=$SIGNOFF_DIR/model_flip_b.txt
     guess=$(calc "$crossing + 0.8e-9")
-    ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" &
-    pids=($!)
-    ramp_flip_either model_flip_b "$code" 4 "$guess" > "$b_file" &
-    pids+=($!)
-    status=0
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-    [ $status -eq 0 ] || { echo "characterise: flip search failed" >&2; return 1; }
+    ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" || { echo "characterise: flip search of A failed" >&2; return 1; }
     local flip_a flip_b phase_a phase_b
     read -r flip_a phase_a < "$a_file"
+    [ -n "$flip_a" ] || { echo "characterise: no flip found for A" >&2; return 1; }
+    ramp_flip_search model_flip_b "$code" 4 "$(calc "$flip_a - 30e-12")" "$(calc "$flip_a + 30e-12")" \
+        > "$b_file" 2> /dev/null ||
+        ramp_flip_either model_flip_b_far "$code" 4 "$guess" > "$b_file" ||
+        { echo "characterise: flip search of B failed" >&2; return 1; }
     read -r flip_b phase_b < "$b_file"
-    [ -n "$flip_a" ] && [ -n "$flip_b" ] || { echo "characterise: no flip found" >&2; return 1; }
+    [ -n "$flip_b" ] || { echo "characterise: no flip found for B" >&2; return 1; }
     [ "$phase_a" != "$phase_b" ] || { echo "characterise: edges 3 and 4 judged the same ramp" >&2; return 1; }
 
     local offset law
@@ -187,34 +186,71 @@ characterise_pump() {
 # ----------------------------------------------------------------------------
 # Oscillator table
 # ----------------------------------------------------------------------------
-# The band search reads every band at the preset VCTRL alone, so each band is
-# run at 0.9 V, which the model holds flat. The band nearest 3.2 GHz there and
-# its two neighbours, where the search ends, add 0.3 to 1.5 V in 0.2 V steps,
-# so that the model finds the peak local gain near lock.
-characterise_osc() {
-    rm -f "$SIGNOFF_DIR/osc_rows.txt"
-    local band points=()
-    for ((band = 0; band < BANDS; band++)); do points+=("$band:0.9"); done
-    simulate model_osc_all "${points[@]}" || return 1
-    measure "${points[@]}"
+# The band search reads a band at the preset VCTRL alone, which the model holds
+# flat, so a band gets its 0.9 V point only once the model reads it (model.sh
+# calls characterise_band for each). The band nearest 3.2 GHz at 0.9 V is found
+# by bisection, because the frequency falls as the band rises. It and its two
+# neighbours, where the search ends, add 0.3 to 1.5 V in 0.2 V steps, so that
+# the model finds the peak local gain near lock.
+
+# osc_row BAND VCTRL: the measured frequency of a point, empty when not run
+osc_row() {
+    awk -v b="$1" -v v="$2" '$1 == b && $2 == v { print $3 }' "$SIGNOFF_DIR/osc_rows.txt"
+}
+
+# osc_add NAME BAND:VCTRL ...: runs the points and records them
+osc_add() {
+    local name=$1 point
+    shift
+    simulate "$name" "$@" || return 1
+    measure "$@"
+    for point in "$@"; do record osc "${point%:*} ${point#*:} $(osc_row "${point%:*}" "${point#*:}")"; done
     write_table
 
+    # the bisection holds only while the frequency falls with the band
+    awk '$2 == 0.9 { if (seen && $3 >= last) bad = 1; last = $3; seen = 1 } END { exit bad }' \
+        <(tail -n +2 "$TABLE") || { echo "characterise: 0.9 V frequency does not fall with the band" >&2; return 1; }
+}
+
+# characterise_band BAND: the 0.9 V point of a band the model reads
+characterise_band() {
+    [ -z "$(osc_row "$1" 0.9)" ] || { echo "characterise: band $1 is in the table already" >&2; return 1; }
+    osc_add "model_osc_b$1" "$1:0.9"
+}
+
+characterise_osc() {
+    : > "$SIGNOFF_DIR/osc_rows.txt"
+
+    # First band below F0 at 0.9 V
+    local low=0 high=$BANDS middle
+    while ((low < high)); do
+        middle=$(( (low + high) / 2 ))
+        if [ -z "$(osc_row "$middle" 0.9)" ]; then characterise_band "$middle" || return 1; fi
+        if awk -v f="$(osc_row "$middle" 0.9)" -v f0="$F0" 'BEGIN { exit !(f < f0) }'; then
+            high=$middle
+        else
+            low=$((middle + 1))
+        fi
+    done
+    local band
+    for band in $((low - 1)) $low; do
+        if ((band >= 0 && band < BANDS)) && [ -z "$(osc_row "$band" 0.9)" ]; then
+            characterise_band "$band" || return 1
+        fi
+    done
+
+    # Full VCTRL grid about the nearest band
     local nearest vctrl inner=()
     nearest=$("$HMEAS" osc_nearest "$TABLE" 0.9 "$F0")
     [ -n "$nearest" ] || { echo "characterise: no band nearest $F0 Hz" >&2; return 1; }
     for ((band = nearest - 1; band <= nearest + 1; band++)); do
         ((band >= 0 && band < BANDS)) || continue
-        for vctrl in 0.3 0.5 0.7 1.1 1.3 1.5; do inner+=("$band:$vctrl"); done
+        for vctrl in 0.3 0.5 0.7 0.9 1.1 1.3 1.5; do
+            if [ -z "$(osc_row "$band" "$vctrl")" ]; then inner+=("$band:$vctrl"); fi
+        done
     done
-    simulate model_osc_near "${inner[@]}" || return 1
-    measure "${inner[@]}"
-    write_table
+    osc_add model_osc_near "${inner[@]}" || return 1
     echo "characterise: full VCTRL grid in bands $((nearest - 1)) to $((nearest + 1))" >&2
-
-    local frequency amplitude
-    while read -r band vctrl frequency amplitude; do
-        record osc "$band $vctrl $frequency"
-    done < <(tail -n +2 "$TABLE")
 }
 
 # ----------------------------------------------------------------------------

@@ -24,10 +24,23 @@ characterise_osc
 # ----------------------------------------------------------------------------
 # Loop figures
 # ----------------------------------------------------------------------------
-"$MODEL" figures "$MODEL_PARAMS" > "$SIGNOFF_DIR/model_figures.txt"
-cat "$SIGNOFF_DIR/model_figures.txt"
+# A band the model reads and the table lacks is run at 0.9 V (exit status 3
+# names it), and the model starts again.
+figures=$SIGNOFF_DIR/model_figures.txt
+for ((pass = 0; ; pass++)); do
+    ((pass <= BANDS)) || { echo "model: more passes than bands" >&2; exit 1; }
+    status=0
+    "$MODEL" figures "$MODEL_PARAMS" > "$figures" || status=$?
+    [ $status -ne 0 ] || break
+    [ $status -eq 3 ] || { echo "model: hammock_model failed" >&2; exit 1; }
+    band=$(value missing_band "$figures")
+    echo "model: band $band read by the model, running it" >&2
+    characterise_band "$band"
+done
+echo "osc_points = $(grep -c '^osc ' "$MODEL_PARAMS")"
+cat "$figures"
 for figure in lock_time_us bandwidth_mhz stall_periods pj_dither_ps; do
-    value "$figure" "$SIGNOFF_DIR/model_figures.txt" > /dev/null
+    value "$figure" "$figures" > /dev/null
 done
 times > "$SIGNOFF_DIR/model_times.txt"
 awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \

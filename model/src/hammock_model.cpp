@@ -90,6 +90,11 @@ int main(int argc, char** argv) {
         if (args.size() == 4 && args[1] == "flip") return flip(Params::load(args[2], Scope::prediction), args[3]);
         std::cerr << kUsage;
         return 2;
+    } catch (const MissingBand& error) {
+        // The bench runs the band and starts again
+        std::printf("missing_band = %d\n", error.band);
+        std::cerr << "hammock_model: " << error.what() << "\n";
+        return 3;
     } catch (const std::exception& error) {
         std::cerr << "hammock_model: " << error.what() << "\n";
         return 1;

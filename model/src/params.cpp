@@ -66,16 +66,15 @@ const std::set<std::string> kRepeated = {"ramp_code", "osc"};
 const std::set<std::string> kFiguresOnly = {"window_ps", "q_up_hi_fc", "q_dn_hi_fc", "ripple_mv", "pre_v",
                                             "start_us"};
 
-// Every band for the figures, the bands that are given for a prediction
-void check_osc_table(const Params& params, const std::string& source, Scope scope) {
+// A band holds no point, one point (flat) or a curve of three or more
+void check_osc_table(const Params& params, const std::string& source) {
     for (int band = 0; band < kBands; ++band) {
         size_t points = 0;
         for (const auto& point : params.osc)
             if (point.band == band) ++points;
-        if (scope == Scope::prediction && points == 0) continue;
-        if (points == 0 || points == 2)
-            throw ParamsError(source + ": band " + std::to_string(band) + " has " +
-                              std::to_string(points) + " osc points, one or at least 3 are needed");
+        if (points == 2)
+            throw ParamsError(source + ": band " + std::to_string(band) +
+                              " has 2 osc points, one or at least 3 are needed");
     }
 }
 
@@ -166,7 +165,7 @@ Params Params::parse(std::istream& in, const std::string& source, Scope scope) {
     std::sort(params.osc.begin(), params.osc.end(), [](const OscPoint& a, const OscPoint& b) {
         return a.band != b.band ? a.band < b.band : a.vctrl < b.vctrl;
     });
-    check_osc_table(params, source, scope);
+    check_osc_table(params, source);
     return params;
 }
 

@@ -15,6 +15,13 @@ struct ParamsError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// A band that the model reads and the file does not hold
+struct MissingBand : ParamsError {
+    explicit MissingBand(int missing)
+        : ParamsError("band " + std::to_string(missing) + " has no osc points"), band(missing) {}
+    int band;
+};
+
 struct OscPoint {
     int band = 0;
     double vctrl = 0.0;     // V
@@ -22,7 +29,8 @@ struct OscPoint {
 };
 
 // Keys that a file must hold. A prediction of the loop bench needs the ramp,
-// the tracking pump, the rails and the osc points of its own band.
+// the tracking pump, the rails and the osc points of its own band. In either
+// scope a band may be left out, and reading it throws MissingBand.
 enum class Scope { figures, prediction };
 
 struct Params {

@@ -21,7 +21,7 @@ BandPoints band_points(const Params& params, int band) {
     auto by_band = [](const OscPoint& point, int value) { return point.band < value; };
     auto begin = std::lower_bound(params.osc.begin(), params.osc.end(), band, by_band);
     auto end = std::lower_bound(begin, params.osc.end(), band + 1, by_band);
-    if (end == begin) throw ParamsError("band " + std::to_string(band) + " has no osc points");
+    if (end == begin) throw MissingBand(band);
     return {&*begin, static_cast<size_t>(end - begin)};
 }
 

@@ -86,13 +86,28 @@ TEST(params_bad_osc_table_fails) {
     CHECK(cut.size() < text.size());
     CHECK_THROWS(parse_text(cut));
 
-    // Band 31 with no point at all
+}
+
+// A band left out parses, and reading it names the band
+TEST(params_band_left_out_throws_when_read) {
+    std::string text = nominal_text();
     std::string none;
-    std::istringstream again(text);
-    for (std::string row; std::getline(again, row);)
+    std::istringstream in(text);
+    for (std::string row; std::getline(in, row);)
         if (row.rfind("osc         31 ", 0) != 0) none += row + "\n";
-    CHECK(none.size() < cut.size());
-    CHECK_THROWS(parse_text(none));
+    CHECK(none.size() < text.size());
+    Params params = parse_text(none);
+    Params full = parse_text(text);
+    CHECK_NEAR(osc_frequency(params, 30, 0.9), osc_frequency(full, 30, 0.9), 1.0);
+    int named = -1;
+    try {
+        osc_frequency(params, 31, 0.9);
+    } catch (const MissingBand& error) {
+        named = error.band;
+    }
+    CHECK(named == 31);
+    CHECK_THROWS(osc_kvco(params, 31, 0.9));
+    CHECK_THROWS(osc_frequency(params, 32, 0.9));
 }
 
 TEST(params_band_of_one_point_parses) {
