@@ -109,3 +109,30 @@ TEST(command_predict_reads_a_prediction_set) {
     CHECK(model(scratch, "predict " + params + " 15 59 0.9 3.2e9 4") != 0);
     CHECK(model(scratch, "figures " + params) != 0);
 }
+
+// Band 16, where the search starts, is read; bands 0 and 31 are not
+TEST(command_figures_name_a_missing_band) {
+    Scratch scratch;
+    std::string full = scratch.write("full.txt", nominal_text());
+    CHECK(model(scratch, "figures " + full) == 0);
+    std::string expected = read_text(scratch.path("out.txt"));
+
+    auto without = [&](int band) {
+        std::istringstream in(nominal_text());
+        std::string text;
+        for (std::string row; std::getline(in, row);) {
+            std::istringstream words(row);
+            std::string key, number;
+            words >> key >> number;
+            if (key != "osc" || number != std::to_string(band)) text += row + "\n";
+        }
+        return scratch.write("without_" + std::to_string(band) + ".txt", text);
+    };
+
+    CHECK(model(scratch, "figures " + without(16)) == 3);
+    CHECK(read_text(scratch.path("out.txt")) == "missing_band = 16\n");
+    for (int band : {0, 31}) {
+        CHECK(model(scratch, "figures " + without(band)) == 0);
+        CHECK(read_text(scratch.path("out.txt")) == expected);
+    }
+}
