@@ -63,11 +63,12 @@ ramp_flip_search() {
     echo "$flip $phase"
 }
 
-# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 2.5% about the guess,
-# which holds the sampler's offset at every corner so far, then 8%
+# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 254 ps about the guess,
+# which takes 8 trials to 1 ps and holds offsets of 0.72 to 0.98 ns with the
+# guess placed 0.85 ns after the crossing, then 8%
 ramp_flip_either() {
     local run=$1 code=$2 judge=$3 guess=$4
-    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess * 0.975")" "$(calc "$guess * 1.025")" 2> /dev/null ||
+    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess - 127e-12")" "$(calc "$guess + 127e-12")" 2> /dev/null ||
         ramp_flip_search "${run}_wide" "$code" "$judge" "$(calc "$guess * 0.92")" "$(calc "$guess * 1.08")"
 }
 
@@ -102,7 +103,7 @@ characterise_ramp() {
 
     # Flips of both ramps, B searched within 30 ps of A (6 trials instead of 9)
     local guess a_file=$SIGNOFF_DIR/model_flip_a.txt b_file=$SIGNOFF_DIR/model_flip_b.txt
-    guess=$(calc "$crossing + 0.8e-9")
+    guess=$(calc "$crossing + 0.85e-9")
     ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" || { echo "characterise: flip search of A failed" >&2; return 1; }
     local flip_a flip_b phase_a phase_b
     read -r flip_a phase_a < "$a_file"
