@@ -209,18 +209,18 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    below about 3% for the earlier tc to stay inside the row.
 
 3.16 Ramp bench over its share of the CI budget
-   The ramp bench ran all 128 codes and took 8.7, 6.3 and about 7 CPU minutes at tt, ss_hot and ff_cold
-   against a target of 5 (review finding F14). A code costs about 2.8 s of transient and each ngspice process
-   about 1.8 s more. In the 128-code tables of the CI run, each kind of step is largest where the MIM bank is
-   smallest. The bit 0 step falls from 0.465% at 0/1 to 0.436% at 14/15 at tt, the carries 1/2, 3/4 and 7/8
-   lie 0.001 to 0.011% below 0/1 in the same tap, and the later carries of each kind are smaller again.
-   Between taps a given step differs by at most 0.004% (ff_cold). The bench now runs, in every tap, codes 0
-   to 4 and 7 to 8 and the wrap into the next tap (15/16), plus code 127, which is 64 codes in 17 runs and 47
-   adjacent pairs. The largest step is held by 0/1 of tap 6 at tt and ff_cold and by the wrap 15/16 at ss_hot
-   (note 3.12), and both stay measured. The new bench gives the same trim_step_pct to the last digit at all
-   three corners (0.465656, 0.490737 and 0.472551%), the same lock code estimate and the same power, in 4.3,
-   4.0 and 4.2 CPU minutes (runs r1-tt, r1-ss_hot, r1-ff_cold, schematic). It no longer prints the span,
-   reversal and nominal-code figures of the whole table, which no row reads.
+   The ramp bench ran all 128 codes and took 8.7, 6.3 and about 7 CPU minutes at tt, ss_hot and ff_cold against
+   a target of 5 (review finding F14). A code costs about 2.8 s of transient and each ngspice process about 1.8
+   s more. In the 128-code tables of the CI run, each kind of step is largest where the MIM bank is smallest.
+   The bit 0 step falls from 0.465% at 0/1 to 0.436% at 14/15 at tt, the first carries 1/2, 3/4 and 7/8 come
+   within 0.011% of 0/1 (1/2 passes it by 0.001% in one tap at ff_cold), and the later carries of each kind are
+   smaller again. Between taps a given step differs by at most 0.004% (ff_cold). The bench now runs, in every
+   tap, codes 0 to 4 and 7 to 8 and the wrap into the next tap (15/16), plus code 127, which is 64 codes in 17
+   runs and 47 adjacent pairs. The largest step is held by 0/1 of tap 6 at tt and ff_cold and by the wrap 15/16
+   at ss_hot (note 3.12), and both stay measured. The new bench gives the same trim_step_pct to the last digit
+   at all three corners (0.465656, 0.490737 and 0.472551%), the same lock code estimate and the same power, in
+   4.3, 4.0 and 4.2 CPU minutes (signoff sim of the ramp bench at each corner, schematic). It no longer prints
+   the span, reversal and nominal-code figures of the whole table, which no row reads.
 
 4. Dividers, output divider and buffer
 ======================================
