@@ -70,10 +70,12 @@ model raises en and rst_n and drops them again before time zero.
 =================
 
 The parameter file is plain text with one record a line, and # starts a comment. An unknown key, a missing
-key, a key given twice, a value that is not a finite number and a band of the osc table with no point or
-with two points are errors. A band of three or more points is linear between them, and its end segments
-continue past the table. A band of one point is flat in VCTRL with no gain, so the band search can read it
-at the preset VCTRL, but a loop left in it never locks and lock_time reports the full run. The keys are given in the following table.
+key, a key given twice, a value that is not a finite number and a band of the osc table with two points
+are errors. A band of three or more points is linear between them, and its end segments continue past the
+table. A band of one point is flat in VCTRL with no gain, so the band search can read it at the preset
+VCTRL, but a loop left in it never locks and lock_time reports the full run. A band may be left out. A run
+that reads it stops, prints `missing_band = N` and exits with status 3, so that the model bench can run
+that band and start again. The keys are given in the following table.
 
 .. list-table::
    :header-rows: 1
