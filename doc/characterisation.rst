@@ -32,9 +32,10 @@ the schematics with their estimated wire loads.
    * - ramp_law, ramp_code
      - ramp_trim.sp, tempco_flip.sp
      - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
-       0.8 ns. The flips of ramps A and B at that code are each found to 1 ps by bisection of the CKR
-       period (judged at edges 3 and 4) in a bracket of 2.5% about the guess, or of 8% when that bracket
-       holds no flip. Their mean minus the crossing is the sampler's offset, because the model places A
+       0.8 ns. The flip of ramp A at that code (judged at edge 3) is found to 1 ps by bisection of the
+       CKR period in a bracket of 254 ps about the crossing plus 0.85 ns, or of 8% when that bracket holds
+       no flip. The flip of ramp B (edge 4) is then found in a bracket of 60 ps about A's, with the same
+       fallback. Their mean minus the crossing is the sampler's offset, because the model places A
        and B half of ab_ps either side of the law. The law is the least-squares geometric fit of crossing
        plus offset over the three codes, and the picked code's mean flip is written as a measured point.
    * - ab_ps
@@ -61,14 +62,22 @@ the schematics with their estimated wire loads.
        to half its value at 0.9 V.
    * - osc
      - osc.sp (bench/osc_lib.sh)
-     - Every band at VCTRL 0.9 V, with the osc bench's run lengths. The band search reads only that point,
-       which the model holds flat across VCTRL. The band nearest 3.2 GHz at 0.9 V and its two neighbours
-       add 0.3 to 1.5 V in 0.2 V steps, so that the model locks on measured points and finds the peak
-       local gain near lock.
+     - Runs of the osc bench's lengths. The band nearest 3.2 GHz at 0.9 V is found by bisection over
+       the bands at 0.9 V, because the frequency falls as the band rises, and the bench fails if the
+       measured points do not fall. That band and its two neighbours add 0.3 to 1.5 V in 0.2 V steps, so
+       that the model locks on measured points and finds the peak local gain near lock. Any other band
+       is run at 0.9 V only when the model reads it (below), and the model holds it flat across VCTRL.
    * - start_us
      - coldstart.sp
      - Enable to the first of four steady CKR periods in a 300 ns run of the analog core, with
        hammock_ctrl compiled by Icarus into the run folder and driving its SETTLE codes through d_cosim.
+
+The band search of the logic visits five bands, and the lock runs of the model end in or next to the
+nearest band, so most bands are never read. bench/model.sh runs `hammock_model figures` on the file, and
+a run that reads a band the file lacks exits with status 3 and names the band. The bench then runs that
+band at 0.9 V, adds its record and starts the model again. The figures are therefore those of a full
+table, and a band the model never reads is never run. The CI run's full tables, replayed this way at tt,
+ss_hot and ff_cold, gave the same figures to the last digit with 27, 24 and 24 of their 50 points.
 
 3. Decision window
 ==================
