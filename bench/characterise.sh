@@ -63,12 +63,11 @@ ramp_flip_search() {
     echo "$flip $phase"
 }
 
-# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 254 ps about the guess,
-# which takes 8 trials to 1 ps and holds offsets of 0.72 to 0.98 ns with the
-# guess placed 0.85 ns after the crossing, then 8%
+# ramp_flip_either RUN CODE JUDGE GUESS: a bracket of 2.5% about the guess,
+# which holds the sampler's offset at every corner so far, then 8%
 ramp_flip_either() {
     local run=$1 code=$2 judge=$3 guess=$4
-    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess - 127e-12")" "$(calc "$guess + 127e-12")" 2> /dev/null ||
+    ramp_flip_search "$run" "$code" "$judge" "$(calc "$guess * 0.975")" "$(calc "$guess * 1.025")" 2> /dev/null ||
         ramp_flip_search "${run}_wide" "$code" "$judge" "$(calc "$guess * 0.92")" "$(calc "$guess * 1.08")"
 }
 
@@ -101,19 +100,20 @@ characterise_ramp() {
     slope=$(awk -v c="$code" '$1 == c { print $3 }' "$RAMP_TABLE")
     [ -n "$crossing" ] && [ -n "$slope" ] || { echo "characterise: code $code missing from $RAMP_TABLE" >&2; return 1; }
 
-    # Flips of both ramps, B searched within 30 ps of A (6 trials instead of 9)
+    # Flips of both ramps
     local guess a_file=$SIGNOFF_DIR/model_flip_a.txt b_file=$SIGNOFF_DIR/model_flip_b.txt
-    guess=$(calc "$crossing + 0.85e-9")
-    ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" || { echo "characterise: flip search of A failed" >&2; return 1; }
+    guess=$(calc "$crossing + 0.8e-9")
+    ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" &
+    pids=($!)
+    ramp_flip_either model_flip_b "$code" 4 "$guess" > "$b_file" &
+    pids+=($!)
+    status=0
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    [ $status -eq 0 ] || { echo "characterise: flip search failed" >&2; return 1; }
     local flip_a flip_b phase_a phase_b
     read -r flip_a phase_a < "$a_file"
-    [ -n "$flip_a" ] || { echo "characterise: no flip found for A" >&2; return 1; }
-    ramp_flip_search model_flip_b "$code" 4 "$(calc "$flip_a - 30e-12")" "$(calc "$flip_a + 30e-12")" \
-        > "$b_file" 2> /dev/null ||
-        ramp_flip_either model_flip_b_far "$code" 4 "$guess" > "$b_file" ||
-        { echo "characterise: flip search of B failed" >&2; return 1; }
     read -r flip_b phase_b < "$b_file"
-    [ -n "$flip_b" ] || { echo "characterise: no flip found for B" >&2; return 1; }
+    [ -n "$flip_a" ] && [ -n "$flip_b" ] || { echo "characterise: no flip found" >&2; return 1; }
     [ "$phase_a" != "$phase_b" ] || { echo "characterise: edges 3 and 4 judged the same ramp" >&2; return 1; }
 
     local offset law

@@ -32,10 +32,9 @@ the schematics with their estimated wire loads.
    * - ramp_law, ramp_code
      - ramp_trim.sp, tempco_flip.sp
      - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
-       0.8 ns. The flip of ramp A at that code (judged at edge 3) is found to 1 ps by bisection of the
-       CKR period in a bracket of 254 ps about the crossing plus 0.85 ns, or of 8% when that bracket holds
-       no flip. The flip of ramp B (edge 4) is then found in a bracket of 60 ps about A's, with the same
-       fallback. Their mean minus the crossing is the sampler's offset, because the model places A
+       0.8 ns. The flips of ramps A and B at that code are each found to 1 ps by bisection of the CKR
+       period (judged at edges 3 and 4) in a bracket of 2.5% about the guess, or of 8% when that bracket
+       holds no flip. Their mean minus the crossing is the sampler's offset, because the model places A
        and B half of ab_ps either side of the law. The law is the least-squares geometric fit of crossing
        plus offset over the three codes, and the picked code's mean flip is written as a measured point.
    * - ab_ps
