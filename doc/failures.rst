@@ -446,3 +446,31 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    sampler's offset is 0.92 ns, so the flip lay 1.2% from the guess, and both ramps fell back to the 8%
    search, which cost about 2.7 CPU minutes. The first bracket is now 2.5%, and the bench took 9.7 CPU
    minutes at ss_hot instead of 13.2.
+
+8.5 Model bench over its share of the CI budget
+   The model bench took 6.7, 6.6 and 7.7 CPU minutes at tt, ss_hot and ff_cold in the CI run against a
+   target of 4.5 (review finding F14), and the planted fault lpf_c1_small runs it again at every corner. At
+   tt about 200 s went to the oscillator table, 130 s to the two flip searches and 85 s to the cold start.
+   The table held every band at 0.9 V, but the model reads only the bands of its band search and the three
+   bands about the nearest one. The model now names a band that its file lacks and exits with status 3,
+   and the bench runs that band and starts the model again. The nearest band is found by bisection. The
+   table fell from 50 points to 27, 24 and 24, and the figures stayed the same to the last digit.
+
+   Two cuts of the flip searches were tried and taken out again. A first bracket of 254 ps about the
+   crossing plus 0.85 ns saves one of nine trials, and a search of ramp B within 30 ps of ramp A's flip
+   saves three more. Both keep the 1 ps resolution and together saved about 30 s a corner, but they moved
+   ab_ps by 0.5 ps at tt and 1.1 ps at ff_cold, and loop_bandwidth then moved from 5.49 to 5.13 MHz at tt
+   and from 6.02 to 8.39 MHz at ff_cold (note 8.6), more than a tenth of its margin. The cold start was left
+   at 300 ns. At ss_hot CKR is steady from 204 ns, and the start measurement needs four steady periods and
+   an edge within two periods of the end, so a shorter run would save about 10 s with little to spare.
+
+8.6 Bandwidth fit lands on the A/B staircase (open)
+   The bandwidth run steps the reference by half the window (2.6 to 4.2 ps), and the two ramps answer in
+   alternate periods, so the mean response climbs in pairs of periods (0.30, 0.38, 0.64, 0.65 of the step
+   at tt) or zigzags when ab_ps is larger than the step (0.25, 0.03, 0.64, 0.28 at ff_cold, step down). The
+   1 - 1/e level (0.632) falls on one of those stairs at tt and ff_cold, so the fitted gain jumps when ab_ps
+   moves by a fraction of a picosecond. With the ff_cold parameter file and only ab_ps changed, the row
+   reads 5.82 MHz at 7.95 ps and 8.39 MHz at 8.0 ps, and at tt 5.12 MHz at 1.7 ps and 5.47 MHz at 1.8 ps.
+   Each flip is resolved to 1 ps, so the row's figure at ff_cold is uncertain by about 2.6 MHz, although
+   it stays under 10 MHz. No fix was made. A fit over the whole early response, or over each ramp's own
+   stairs, would remove the jump, but it moves the row at every corner.
