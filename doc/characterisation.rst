@@ -98,12 +98,12 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
-wire loads). The band and VCTRL of the bandwidth run are those of the osc table's steepest segment.
-Since the full VCTRL grid is run only in the band nearest 3.2 GHz at 0.9 V and its neighbours, this is the
-steepest segment near lock. The runs before that change read every band's segments and found the peak in
-band 0 at tt and ff_cold, which does not hold 3.2 GHz (5.99 MHz at tt, 6.76 MHz at ff_cold). The
-period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of the jitter are
-estimated, so only the dither and ripple share is given here.
+wire loads), and every figure equals that of the CI run with the whole 0.9 V table. The band and VCTRL
+of the bandwidth run are those of the osc table's steepest segment, which lies in the nearest band or a
+neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
+the jitter are estimated, so only the dither and ripple share is given here. At tt and ff_cold the
+bandwidth figure can jump by a sizeable fraction when ab_ps moves by a fraction of its 1 ps resolution
+(failure note 8.6).
 
 .. list-table::
    :header-rows: 1
@@ -114,41 +114,46 @@ estimated, so only the dither and ripple share is given here.
      - tt
      - ss_hot
      - ff_cold
+   * - Oscillator points run
+     -
+     - 27
+     - 24
+     - 24
    * - Trim code picked
      -
      - 59
-     - 20
-     - 111
+     - 19
+     - 110
    * - Flip at that code
      - ns
-     - 10.014
-     - 10.122
-     - 10.147
+     - 10.0057
+     - 10.0605
+     - 10.0757
    * - Trim law ratio a code
      -
-     - 1.00412
-     - 1.00415
-     - 1.00398
+     - 1.00413
+     - 1.00417
+     - 1.00402
    * - Flip A minus flip B
      - ps
-     - -5.8
-     - -9.8
-     - 5.9
+     - 1.9
+     - -11.7
+     - 6.9
    * - Decision window sigma
      - ps
-     - 5.92
-     - 8.38
-     - 5.27
+     - 6.02
+     - 8.44
+     - 5.35
    * - Charge up / down
      - fC
      - 90.3 / 87.2
      - 92.1 / 89.1
-     - 94.9 / 91.1
+     - 94.8 / 91.1
    * - Charge up / down with HI
      - fC
      - 180.2 / 174.1
      - 183.5 / 178.0
-     - 189.3 / 182.0
+     - 189.3 / 181.9
    * - Filter capacitance
      - pF
      - 44.2
@@ -166,14 +171,14 @@ estimated, so only the dither and ripple share is given here.
      - 0.124
    * - Lock time
      - us
-     - 4.45
+     - 4.53
      - 4.56
      - 4.42
    * - Loop bandwidth, HI on
      - MHz
-     - 5.62
-     - 4.18
-     - 6.11
+     - 5.49
+     - 4.21
+     - 6.02
    * - Band and VCTRL of that run
      -
      - 15, 1.2 V
@@ -191,50 +196,44 @@ estimated, so only the dither and ripple share is given here.
      - 7
    * - Period jitter, dither and ripple alone
      - ps rms
-     - 0.51
-     - 0.68
+     - 0.52
+     - 0.67
      - 0.46
 
 5. Run time
 ===========
 
-The cost of the runs is given in the following table. CPU time counts every ngspice and measurement
-process of the bench, run two at a time on a machine shared with other runs. The runs with the full
-oscillator table were made before the table was cut to one point a band.
+The cost of the bench is given in the following table. CPU time is the bench's own cpu_s, which counts
+every ngspice and measurement process, run two at a time. The runs of this bench were made on a machine
+of 8 cores that other runs kept at a load of about 6, and the CI run ran eight benches at once.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
    * - Corner
-     - Wall, full table (min)
-     - CPU, full table (min)
-     - Wall, cut table (min)
-     - CPU, cut table (min)
+     - Wall, CI run (min)
+     - CPU, CI run (min)
+     - Wall, points read (min)
+     - CPU, points read (min)
    * - tt
-     - 6.8
-     - 11.6
-     - 4.8
-     - 7.4
+     - 6.1
+     - 6.7
+     - 4.2
+     - 5.8
    * - ss_hot
-     - 6.0
-     - 10.4
-     - 4.5
-     - 7.0
+     - 6.2
+     - 6.6
+     - 3.4
+     - 4.8
    * - ff_cold
-     - 6.5
-     - 11.0
-     - 5.6
-     - 8.1
+     - 6.8
+     - 7.7
+     - 4.7
+     - 6.7
 
-With the cut table (50 runs of 17 ns instead of 128 to 132) the two flip searches and the cold start
-take most of the remaining time, and the bench is still above 4 CPU minutes a corner.
+The two flip searches and the cold start now take most of the time (at ff_cold about 190 s and 80 s of
+400 s), so the bench is still above 4.5 CPU minutes a corner. The flip searches keep the brackets of the
+CI run, because cheaper brackets moved loop_bandwidth by more than a tenth of its margin (failure note
+8.5).
 
-6. Planted fault
-================
-
-tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
-tree, the bench at tt measured 8.1 pF of filter capacitance, the step response rang from its first period,
-and model.bandwidth_mhz came out at 55.9 MHz with the full oscillator table and at 51.1 MHz with the cut
-table (band 15, 1.2 V), so the loop_bandwidth row fails. Lock time and stall detection still passed in both
-runs.

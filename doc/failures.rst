@@ -465,7 +465,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    an edge within two periods of the end, so a shorter run would save about 10 s with little to spare.
 
 8.6 Bandwidth fit lands on the A/B staircase (open)
-   The bandwidth run steps the reference by half the window (2.6 to 4.2 ps), and the two ramps answer in
+   The bandwidth run steps the reference by half the window (2.7 to 4.2 ps), and the two ramps answer in
    alternate periods, so the mean response climbs in pairs of periods (0.30, 0.38, 0.64, 0.65 of the step
    at tt) or zigzags when ab_ps is larger than the step (0.25, 0.03, 0.64, 0.28 at ff_cold, step down). The
    1 - 1/e level (0.632) falls on one of those stairs at tt and ff_cold, so the fitted gain jumps when ab_ps
