@@ -237,3 +237,11 @@ The two flip searches and the cold start now take most of the time (at ff_cold a
 CI run, because cheaper brackets moved loop_bandwidth by more than a tenth of its margin (failure note
 8.5).
 
+6. Planted fault
+================
+
+tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
+tree, the bench at tt measured 8.1 pF of filter capacitance, the step response rang from its first period,
+and model.bandwidth_mhz came out at 51.1 MHz (band 15, 1.2 V, schematic), so the loop_bandwidth row fails.
+The model read the same 27 oscillator points as without the fault. Lock time and stall detection still
+passed.
