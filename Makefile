@@ -58,6 +58,7 @@ $(BUILD)/bin/unit_tests: $(TEST_SOURCES) $(MEAS_SOURCES) meas/src/hmeas.cpp $(HE
 unit: $(BUILD)/bin/unit_tests tools
 	$(BUILD)/bin/unit_tests
 	bash tests/bench/errexit.sh
+	bash tests/bench/osc_search.sh
 
 # ----------------------------------------------------------------------------
 # Loop model around the Verilated logic
