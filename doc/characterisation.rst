@@ -71,11 +71,12 @@ the schematics with their estimated wire loads.
      - Enable to the first of four steady CKR periods in a 300 ns run of the analog core, with
        hammock_ctrl compiled by Icarus into the run folder and driving its SETTLE codes through d_cosim.
 
-The band search of the logic tries one band for each of the five bits, so most bands are never read. bench/model.sh runs `hammock_model figures` on the file, and
-a run that reads a band the file lacks exits with status 3 and names the band. The bench then runs that
-band at 0.9 V, adds its record and starts the model again. The figures are therefore those of a full
-table, and a band the model never reads is never run. The CI run's full tables, replayed this way at tt,
-ss_hot and ff_cold, gave the same figures to the last digit with 27, 24 and 24 of their 50 points.
+The band search of the logic tries one band for each of the five bits, so most bands are never read.
+bench/model.sh runs `hammock_model figures` on the file, and a run that reads a band the file lacks exits with
+status 3 and names the band. The bench then runs that band at 0.9 V, adds its record and starts the model
+again. The figures are therefore those of a full table, and a band the model never reads is never run. The CI
+run's full tables, replayed this way at tt, ss_hot and ff_cold, gave the same figures to the last digit with
+27, 24 and 24 of their 50 points, and the bench runs of section 4 read the same points.
 
 3. Decision window
 ==================
