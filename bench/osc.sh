@@ -9,6 +9,13 @@
 source bench/lib.sh
 source bench/osc_lib.sh
 
+# Shorter runs than the loop's: 4 ns to settle after the kick, then an even
+# count of at least 10 periods in 4 ns (failure note 1.11)
+SETTLE=4n
+STOP=8n
+T_FROM=4e-9
+MIN_CYCLES=10
+
 # ----------------------------------------------------------------------------
 # Every band at both ends of the control range
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ STEP=5p
 SETTLE=8n
 STOP=17n
 T_FROM=8e-9
+MIN_CYCLES=20
 TABLE=$SIGNOFF_DIR/osc_bands.txt
 
 # Bank switch terminals, for the stress on the thin-oxide switches
@@ -85,7 +86,7 @@ measure() {
         band=${point%:*}
         vctrl=${point#*:}
         wave=$(wave_file "$band" "$vctrl")
-        "$HMEAS" osc_wave "$wave" "$VDD" "$T_FROM" > "${wave%.txt}.meas"
+        "$HMEAS" osc_wave "$wave" "$VDD" "$T_FROM" "$MIN_CYCLES" > "${wave%.txt}.meas"
         frequency=$(value freq_hz "${wave%.txt}.meas")
         amplitude=$(value amplitude_v "${wave%.txt}.meas")
         echo "$band $vctrl $frequency $amplitude" >> "$SIGNOFF_DIR/osc_rows.txt"

@@ -23,13 +23,20 @@ Oscillation oscillation(const std::vector<double>& t, const std::vector<double>&
         throw MeasureError(std::to_string(edges.size()) + " clock edges after " + std::to_string(t_from) +
                            " s, " + std::to_string(min_cycles + 1) + " needed");
 
+    // div2 loads alternate rising edges, so odd and even periods differ
+    // slightly; an even count keeps that out of a short window's mean
+    if ((edges.size() - 1) % 2) edges.pop_back();
+    if (edges.size() < min_cycles + 1)
+        throw MeasureError(std::to_string(edges.size() - 1) + " periods in whole pairs after " +
+                           std::to_string(t_from) + " s, " + std::to_string(min_cycles) + " needed");
+
     Oscillation result;
     size_t periods = edges.size() - 1;
     result.cycles = static_cast<double>(periods);
     result.frequency = result.cycles / (edges.back() - edges.front());
 
-    // Settling: mean period of the second half against the first
-    size_t half = periods / 2;
+    // Settling: mean period of the last whole pairs against the first
+    size_t half = periods / 4 * 2;
     double first = (edges[half] - edges.front()) / static_cast<double>(half);
     double second = (edges.back() - edges[periods - half]) / static_cast<double>(half);
     result.drift = second / first - 1.0;
@@ -237,14 +244,16 @@ namespace {
 
 const double vctrl_low = 0.3, vctrl_high = 1.5;
 
-// hmeas osc_wave FILE VDD T_FROM: one run's frequency and tank amplitude, and
-// the supply power when the file holds i(vosc) and i(vbuf)
+// hmeas osc_wave FILE VDD T_FROM [MIN_CYCLES]: one run's frequency and tank
+// amplitude, and the supply power when the file holds i(vosc) and i(vbuf)
 void run_wave(const Arguments& args, std::ostream& out) {
-    if (args.size() != 3) throw MeasureError("usage: hmeas osc_wave FILE VDD T_FROM");
+    if (args.size() != 3 && args.size() != 4) throw MeasureError("usage: hmeas osc_wave FILE VDD T_FROM [MIN_CYCLES]");
     auto table = read_table(args[0]);
     double vdd = to_number(args[1]), t_from = to_number(args[2]);
+    size_t min_cycles = args.size() == 4 ? to_count(args[3]) : 20;
+    if (min_cycles < 2) throw MeasureError("MIN_CYCLES must be at least 2");
     const auto& t = table.time();
-    auto result = oscillation(t, table.column("v(oscp)"), vdd / 2.0, t_from, 20, 1e-3);
+    auto result = oscillation(t, table.column("v(oscp)"), vdd / 2.0, t_from, min_cycles, 1e-3);
     print_figure(out, "osc.freq_hz", result.frequency);
     print_figure(out, "osc.cycles", result.cycles);
     print_figure(out, "osc.drift_pct", result.drift * 100.0);
@@ -382,7 +391,7 @@ RegisterCommand stress_command("osc_stress", run_stress, "osc_stress VDD BITS FI
 RegisterCommand fit_command("osc_fit", run_fit, "osc_fit TABLE BAND");
 RegisterCommand nearest_command("osc_nearest", run_nearest, "osc_nearest TABLE VCTRL F");
 RegisterCommand control_command("osc_control", run_control, "osc_control TABLE BAND F");
-RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM");
+RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM [MIN_CYCLES]");
 RegisterCommand bands_command("osc_bands", run_bands, "osc_bands TABLE F0 BANDS");
 RegisterCommand pick_command("osc_pick", run_pick, "osc_pick TABLE F0");
 

@@ -19,8 +19,9 @@ struct Oscillation {
     double amplitude = 0.0;   // differential peak of the tank
 };
 
-// Frequency from rising edges at level, after t_from; fails with fewer than
-// min_cycles periods or with a period that still drifts by more than max_drift.
+// Frequency from rising edges at level, after t_from, over an even number of
+// periods; fails with fewer than min_cycles periods or with a period that
+// still drifts by more than max_drift.
 Oscillation oscillation(const std::vector<double>& t, const std::vector<double>& clock, double level,
                         double t_from, size_t min_cycles, double max_drift);
 

@@ -50,12 +50,60 @@ TEST(frequency_of_a_known_clock) {
     clock(3.2e9, 15e-9, 0.0, t, v);
     auto result = oscillation(t, v, 0.9, 6e-9, 20, 2e-3);
     CHECK_NEAR(result.frequency, 3.2e9, 1e5);
-    CHECK(result.cycles >= 27 && result.cycles <= 28);
+    CHECK(result.cycles == 26 || result.cycles == 28);
     CHECK_NEAR(result.drift, 0.0, 1e-5);
 
     std::vector<double> t2, v2;
     clock(1.6e9, 15e-9, 0.0, t2, v2);
     CHECK_NEAR(oscillation(t2, v2, 0.9, 1e-9, 20, 2e-3).frequency, 1.6e9, 1e5);
+}
+
+// Clock whose periods alternate between short and long, as a divide-by-2 load
+// makes them. Each edge is a 20 ps linear ramp, so the crossing at 0.9 V lies
+// 10 ps after the edge's start wherever the 1 ps samples fall.
+void alternating(double short_period, double long_period, double length, std::vector<double>& t,
+                 std::vector<double>& v) {
+    std::vector<double> rises;
+    double edge = 0.1e-9;
+    for (int k = 0; edge < length; ++k) {
+        rises.push_back(edge);
+        edge += k % 2 ? long_period : short_period;
+    }
+    const double ramp = 20e-12, high = 0.4 * short_period;
+    size_t next = 0;
+    double last = -1.0;
+    for (int i = 0; i * 1e-12 <= length; ++i) {
+        double x = i * 1e-12;
+        while (next < rises.size() && rises[next] <= x) last = rises[next++];
+        double level = 0.0;
+        if (last >= 0.0) {
+            double since = x - last;
+            if (since < ramp) level = since / ramp;
+            else if (since < high) level = 1.0;
+            else if (since < high + ramp) level = 1.0 - (since - high) / ramp;
+        }
+        t.push_back(x);
+        v.push_back(1.8 * level);
+    }
+}
+
+TEST(frequency_over_whole_pairs_of_alternating_periods) {
+    // 300 and 325 ps: 3.2 GHz on average, 3.333 or 3.077 GHz for one period.
+    // From 0.35 ns the first period is short; an odd count would read high.
+    std::vector<double> t, v;
+    alternating(300e-12, 325e-12, 4.5e-9, t, v);
+    auto result = oscillation(t, v, 0.9, 0.35e-9, 10, 1e-3);
+    CHECK(static_cast<int>(result.cycles) % 2 == 0);
+    CHECK_NEAR(result.frequency, 3.2e9, 3.2e9 * 1e-6);
+    CHECK_NEAR(result.drift, 0.0, 1e-6);
+
+    // The same clock starting on a long period
+    auto later = oscillation(t, v, 0.9, 0.45e-9, 10, 1e-3);
+    CHECK_NEAR(later.frequency, 3.2e9, 3.2e9 * 1e-6);
+
+    // Too few periods once the odd one is dropped: 11 edges give 10 periods
+    // but 10 edges give 8
+    CHECK_THROWS(oscillation(t, v, 0.9, 0.35e-9, 14, 1e-3));
 }
 
 TEST(frequency_refuses_short_or_drifting_runs) {
@@ -362,6 +410,14 @@ TEST(osc_wave_command_known_answer) {
     found = figures(other.str());
     CHECK_NEAR(found["freq_hz"], 1.6e9, 1.6e9 * 1e-4);
     CHECK_NEAR(found["amplitude_v"], 0.4, 1e-3);
+
+    // A short window with its own least count of periods: from 13 ns, 12 of
+    // the 3.2 GHz periods fit before 17 ns
+    std::ostringstream short_window;
+    commands().at("osc_wave").run({run, "1.8", "13e-9", "12"}, short_window);
+    found = figures(short_window.str());
+    CHECK_NEAR(found["freq_hz"], 3.2e9, 3.2e9 * 1e-4);
+    CHECK_NEAR(found["cycles"], 12, 1e-9);
 }
 
 TEST(osc_wave_command_refuses_missing_or_garbled_input) {
@@ -386,6 +442,13 @@ TEST(osc_wave_command_refuses_missing_or_garbled_input) {
     CHECK_THROWS(wave.run({folder.path("missing.txt"), "1.8", "8e-9"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "20e-9"}, out));
     CHECK_THROWS(wave.run({good, "1.8"}, out));
+    // 12 periods from 13 ns are fewer than the 20 asked for; a count must be whole
+    CHECK_THROWS(wave.run({good, "1.8", "13e-9", "20"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "13e-9"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "1O"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "-4"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "1"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "x"}, out));
     CHECK(out.str().empty());
 }
 
