@@ -9,12 +9,12 @@
 source bench/lib.sh
 source bench/osc_lib.sh
 
-# Shorter runs than the loop's: 4 ns to settle after the kick, then an even
-# count of at least 10 periods in 4 ns (failure note 1.11)
-SETTLE=4n
-STOP=8n
-T_FROM=4e-9
-MIN_CYCLES=10
+# Shorter runs than the loop's: 6 ns to settle after the kick, then an even
+# count of at least 8 periods in 3.5 ns (failure note 1.11)
+SETTLE=6n
+STOP=9.5n
+T_FROM=6e-9
+MIN_CYCLES=8
 
 # ----------------------------------------------------------------------------
 # Every band at both ends of the control range

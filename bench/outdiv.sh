@@ -14,7 +14,20 @@ STOP=258e-9
 STEADY_FROM=35e-9
 STEADY_TO=51e-9
 
-spice outdiv bench/decks/outdiv.sp
+# ----------------------------------------------------------------------------
+# Mismatch sample: the duty alone
+# ----------------------------------------------------------------------------
+# A sample run stops after the steady /8 window, because the samples' row
+# reads only the duty. The run up to 51 ns is the nominal run's, cut short,
+# and no other figure is printed.
+if [ -n "${SIGNOFF_SEED:-}" ]; then
+    echo "outdiv: mismatch sample $SIGNOFF_SEED, duty only, run to 52 ns" >&2
+    spice outdiv bench/decks/outdiv.sp ".csparam outdiv_stop = 52e-9"
+    "$HMEAS" clock_duty "$WAVE" "v(out)" "$VDD" "$STEADY_FROM" "$STEADY_TO"
+    exit 0
+fi
+
+spice outdiv bench/decks/outdiv.sp ".csparam outdiv_stop = $STOP"
 
 # ----------------------------------------------------------------------------
 # High and low times, duty, gate, power
