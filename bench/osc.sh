@@ -10,11 +10,44 @@ source bench/lib.sh
 source bench/osc_lib.sh
 
 # Shorter runs than the loop's: 6 ns to settle after the kick, then an even
-# count of at least 8 periods in 3.5 ns (failure note 1.11)
+# count of at least 8 periods in 3.5 ns. A point whose period still drifts by
+# more than 0.05% there is run again with the loop's settings (failure note 1.11).
+LONG_SETTLE=$SETTLE
+LONG_STOP=$STOP
+LONG_T_FROM=$T_FROM
+LONG_MIN_CYCLES=$MIN_CYCLES
 SETTLE=6n
 STOP=9.5n
 T_FROM=6e-9
 MIN_CYCLES=8
+SHORT_DRIFT_PCT=0.05
+
+# sweep NAME BAND:VCTRL ...: short runs, then long ones where needed
+sweep() {
+    local name=$1 point wave drift settled=() slow=()
+    shift
+    simulate "$name" "$@"
+
+    # Screening only: a drift up to 10% is read here so that it can be judged
+    for point in "$@"; do
+        wave=$(wave_file "${point%:*}" "${point#*:}")
+        "$HMEAS" osc_wave "$wave" "$VDD" "$T_FROM" "$MIN_CYCLES" 10 > "${wave%.txt}.meas"
+        drift=$(value drift_pct "${wave%.txt}.meas")
+        if awk -v d="$drift" -v limit="$SHORT_DRIFT_PCT" 'BEGIN { exit !(d > limit || d < -limit) }'; then
+            slow+=("$point")
+        else
+            settled+=("$point")
+        fi
+    done
+    if [ ${#settled[@]} -gt 0 ]; then measure "${settled[@]}"; fi
+
+    if [ ${#slow[@]} -gt 0 ]; then
+        echo "osc: ${slow[*]} still drifting after $SETTLE, run again to $LONG_STOP" >&2
+        SETTLE=$LONG_SETTLE STOP=$LONG_STOP simulate "${name}_long" "${slow[@]}"
+        T_FROM=$LONG_T_FROM MIN_CYCLES=$LONG_MIN_CYCLES measure "${slow[@]}"
+    fi
+    write_table
+}
 
 # ----------------------------------------------------------------------------
 # Every band at both ends of the control range
@@ -22,9 +55,7 @@ MIN_CYCLES=8
 rm -f "$SIGNOFF_DIR/osc_rows.txt"
 ends=()
 for (( band = 0; band < BANDS; band++ )); do ends+=("$band:0.3" "$band:1.5"); done
-simulate osc_ends "${ends[@]}"
-measure "${ends[@]}"
-write_table
+sweep osc_ends "${ends[@]}"
 
 # ----------------------------------------------------------------------------
 # Inner points of the bands that hold 3.2 GHz
@@ -32,9 +63,7 @@ write_table
 picked=$("$HMEAS" osc_pick "$TABLE" "$F0")
 inner=()
 for band in $picked; do inner+=("$band:0.6" "$band:0.9" "$band:1.2"); done
-simulate osc_inner "${inner[@]}"
-measure "${inner[@]}"
-write_table
+sweep osc_inner "${inner[@]}"
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -46,9 +75,7 @@ for point in "${ends[@]}" "${inner[@]}"; do waves+=("$(wave_file "${point%:*}" "
 lock=$(value lock_band "$SIGNOFF_DIR/osc_bands.meas")
 lock_wave=$(wave_file "$lock" 0.9)
 if [ ! -f "$lock_wave" ]; then
-    simulate osc_lock "$lock:0.9"
-    measure "$lock:0.9"
-    write_table
+    sweep osc_lock "$lock:0.9"
 fi
 for figure in power_mw core_mw lcbuf_mw amplitude_v; do
     number=$(value "$figure" "${lock_wave%.txt}.meas")

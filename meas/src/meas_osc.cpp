@@ -244,16 +244,20 @@ namespace {
 
 const double vctrl_low = 0.3, vctrl_high = 1.5;
 
-// hmeas osc_wave FILE VDD T_FROM [MIN_CYCLES]: one run's frequency and tank
-// amplitude, and the supply power when the file holds i(vosc) and i(vbuf)
+// hmeas osc_wave FILE VDD T_FROM [MIN_CYCLES [MAX_DRIFT_PCT]]: one run's
+// frequency and tank amplitude, and the supply power when the file holds
+// i(vosc) and i(vbuf)
 void run_wave(const Arguments& args, std::ostream& out) {
-    if (args.size() != 3 && args.size() != 4) throw MeasureError("usage: hmeas osc_wave FILE VDD T_FROM [MIN_CYCLES]");
+    if (args.size() < 3 || args.size() > 5)
+        throw MeasureError("usage: hmeas osc_wave FILE VDD T_FROM [MIN_CYCLES [MAX_DRIFT_PCT]]");
     auto table = read_table(args[0]);
     double vdd = to_number(args[1]), t_from = to_number(args[2]);
-    size_t min_cycles = args.size() == 4 ? to_count(args[3]) : 20;
+    size_t min_cycles = args.size() >= 4 ? to_count(args[3]) : 20;
     if (min_cycles < 2) throw MeasureError("MIN_CYCLES must be at least 2");
+    double max_drift = args.size() == 5 ? to_number(args[4]) / 100.0 : 1e-3;
+    if (!(max_drift > 0.0)) throw MeasureError("MAX_DRIFT_PCT must be positive");
     const auto& t = table.time();
-    auto result = oscillation(t, table.column("v(oscp)"), vdd / 2.0, t_from, min_cycles, 1e-3);
+    auto result = oscillation(t, table.column("v(oscp)"), vdd / 2.0, t_from, min_cycles, max_drift);
     print_figure(out, "osc.freq_hz", result.frequency);
     print_figure(out, "osc.cycles", result.cycles);
     print_figure(out, "osc.drift_pct", result.drift * 100.0);
@@ -391,7 +395,7 @@ RegisterCommand stress_command("osc_stress", run_stress, "osc_stress VDD BITS FI
 RegisterCommand fit_command("osc_fit", run_fit, "osc_fit TABLE BAND");
 RegisterCommand nearest_command("osc_nearest", run_nearest, "osc_nearest TABLE VCTRL F");
 RegisterCommand control_command("osc_control", run_control, "osc_control TABLE BAND F");
-RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM [MIN_CYCLES]");
+RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM [MIN_CYCLES [MAX_DRIFT_PCT]]");
 RegisterCommand bands_command("osc_bands", run_bands, "osc_bands TABLE F0 BANDS");
 RegisterCommand pick_command("osc_pick", run_pick, "osc_pick TABLE F0");
 

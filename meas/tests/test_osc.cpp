@@ -420,6 +420,27 @@ TEST(osc_wave_command_known_answer) {
     CHECK_NEAR(found["cycles"], 12, 1e-9);
 }
 
+TEST(osc_wave_command_drift_limit_in_either_direction) {
+    test::Folder folder;
+    // Periods stretching by 0.01% a ns, then shrinking: from 8 ns the halves
+    // of the window lie 4.5 ns apart, a drift near 0.045% either way
+    for (double chirp : {1e-4, -1e-4}) {
+        std::vector<double> t, v;
+        clock(3.2e9, 17e-9, chirp, t, v);
+        std::ostringstream text;
+        text << "time v(oscp) v(lp) v(ln)\n";
+        for (size_t i = 0; i < t.size(); ++i) text << t[i] << " " << v[i] << " 1.2 1.2\n";
+        auto run = folder.write(chirp > 0 ? "up.txt" : "down.txt", text.str());
+        std::ostringstream out;
+        commands().at("osc_wave").run({run, "1.8", "8e-9", "20", "0.1"}, out);
+        double drift = figures(out.str())["drift_pct"];
+        CHECK(std::fabs(drift) > 0.03 && std::fabs(drift) < 0.06);
+        CHECK(drift * chirp > 0.0);
+        std::ostringstream refused;
+        CHECK_THROWS(commands().at("osc_wave").run({run, "1.8", "8e-9", "20", "0.03"}, refused));
+    }
+}
+
 TEST(osc_wave_command_refuses_missing_or_garbled_input) {
     test::Folder folder;
     auto good = folder.write("good.txt", osc_run(3.2e9, 0.8, 2.5e-3, 1e-3));
@@ -449,6 +470,9 @@ TEST(osc_wave_command_refuses_missing_or_garbled_input) {
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "-4"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "1"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "x"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "0"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "-1"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "0.1", "x"}, out));
     CHECK(out.str().empty());
 }
 
