@@ -58,6 +58,42 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    -40 C, and at most 1.823 V at tt and 1.732 V at ss_hot. The band rows still hold at all three corners
    (least margin 0.90%, least overlap 3.28%, both ff_cold at -40 C).
 
+1.11 Band sweep over its share of the CI budget
+   The osc bench took 10.0, 10.4 and 12.5 CPU minutes at tt, ss_hot and ff_cold for its two temperatures,
+   against a target of 6 (review finding F14). Almost all of it went into 88 to 97 transients a temperature,
+   each 17 ns long, of which the first 8 ns grew the swing from a 50 fC kick and settled. The kick is now
+   1 pC, which starts the tank near its full swing, and the osc bench runs each point for 9.5 ns and measures
+   from 6 ns. The loop and model benches keep their 17 ns runs. The frequency is now taken over an even number
+   of periods, because div2 loads alternate rising edges, so odd and even periods differ slightly and a short
+   window with an odd count would read part of that difference. A point whose period drifts by more than 0.05% between the halves of its short window is run again
+   for 17 ns and measured from 8 ns. At ss_hot, -40 C, this reruns bands 28 to 31 at VCTRL 0.3 V, whose swing
+   rings for about 10 ns after the start.
+
+   A first cut to 4 ns of settling and a 4 ns window moved every ff_cold figure by under 0.01%. At tt, -40 C,
+   however, every frequency read up to 0.07% low and the band margin fell by 0.056%, more than a tenth of its
+   margin (0.051%), and at ss_hot, -40 C, band 1 at 1.5 V still drifted by 0.104% and stopped the bench.
+   After the swing has grown, the tail and the tank's common mode settle with a time constant of 1.5 to 2 ns,
+   which no kick size removed (0.5, 3, 5, 10 and 20 mA for 100 ps were tried in runs by hand at ss_hot and
+   ff_cold). Those runs by hand lacked the hsa compatibility mode that signoff sets for the kit, so only their
+   trends were used. A 10 mA kick settled fastest at both corners.
+
+   The following table compares the bench's figures with the CI run, each from `signoff sim` of the schematic
+   at one corner with both temperatures (runs osc3_tt, osc3_ss_hot and osc3_ff_cold).
+
+   ============  =========================  ===========================  ==========================
+   Corner        band_margin_pct, -40/125   band_overlap_pct, -40/125    switch_stress_v, -40/125
+   ============  =========================  ===========================  ==========================
+   tt, CI        1.0122 / 1.5256            3.3328 / 3.6650              1.8173 / 1.8229
+   tt            0.9934 / 1.5225            3.3369 / 3.6684              1.8171 / 1.8229
+   ss_hot, CI    1.4478 / 1.4291            3.4403 / 3.4425              1.7297 / 1.7323
+   ss_hot        1.4597 / 1.4222            3.4669 / 3.4469              1.7298 / 1.7323
+   ff_cold, CI   0.8953 / 1.2866            3.2819 / 3.8925              1.9142 / 1.9187
+   ff_cold       0.8988 / 1.2909            3.2863 / 3.8884              1.9142 / 1.9187
+   ============  =========================  ===========================  ==========================
+
+   No point's frequency moved by more than 0.03%. The bench then took 5.3, 5.5 and 6.7 CPU minutes, measured
+   while other benches kept six of the eight cores busy, so ff_cold is still above the target.
+
 2. Bias, charge pump and loop filter
 ====================================
 
