@@ -14,20 +14,26 @@ STOP=258e-9
 STEADY_FROM=35e-9
 STEADY_TO=51e-9
 
+# The nominal run steps at up to 20 ps, which moved its high and low times by
+# under 2 ps from 10 ps steps. The samples keep 10 ps, because their duty
+# moved by up to 0.06% at 20 ps (failure note 4.11).
+STEP=20p
+SAMPLE_STEP=10p
+
 # ----------------------------------------------------------------------------
 # Mismatch sample: the duty alone
 # ----------------------------------------------------------------------------
 # A sample run stops after the steady /8 window, because the samples' row
-# reads only the duty. The run up to 51 ns is the nominal run's, cut short,
-# and no other figure is printed.
+# reads only the duty, and prints no other figure. Its stimulus up to 52 ns
+# is the nominal run's.
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "outdiv: mismatch sample $SIGNOFF_SEED, duty only, run to 52 ns" >&2
-    spice outdiv bench/decks/outdiv.sp ".csparam outdiv_stop = 52e-9"
+    spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $SAMPLE_STEP" ".csparam outdiv_stop = 52e-9"
     "$HMEAS" clock_duty "$WAVE" "v(out)" "$VDD" "$STEADY_FROM" "$STEADY_TO"
     exit 0
 fi
 
-spice outdiv bench/decks/outdiv.sp ".csparam outdiv_stop = $STOP"
+spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $STEP" ".csparam outdiv_stop = $STOP"
 
 # ----------------------------------------------------------------------------
 # High and low times, duty, gate, power

@@ -69,7 +69,7 @@ Cload  out    0  200f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p $&outdiv_stop
+tran $&outdiv_step $&outdiv_stop
 wrdata outdiv_wave.txt v(out) v(gated) v(xdut.clk) v(xdut.gclk) v(xdut.ck8) v(xdut.ck16) v(xdut.cks) v(xdut.ckh)
 + v(xdut.j0a) v(xdut.j1a) v(xdut.j2a) v(xdut.j3a) v(xdut.p6a) v(xdut.e8a) v(xdut.e16a)
 + v(xdut.t16a) v(xdut.t32a) v(xdut.p2a) v(xdut.rtm2) v(xdut.h8a) v(xdut.h16a) v(xdut.h32a)
