@@ -286,6 +286,30 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    The test instance listed the pins in another order than the subcircuit, so the clock drove the supply pin.
    The pins now follow the block's port order (VDD VSS CK CK2).
 
+4.11 Output divider bench over its share of the CI budget
+   The outdiv bench took 24.9 CPU minutes at tt with its eight mismatch samples, and about 3.2 and 3.6 at
+   ss_hot and ff_cold, against a target of 12 in all (review finding F14). Each sample reran the whole 258 ns
+   sequence of ratio changes and gating releases at 10 ps steps, although the samples' row (duty_stretch)
+   reads only the duty of the steady /8 window from 35 to 51 ns. A sample run now stops at 52 ns and prints
+   the duty alone, and the eight samples' duty errors are those of the CI run to the last digit (0.0094 to
+   0.282%). The nominal run keeps every ratio change and gating release and now steps at up to 20 ps. A 15 ps
+   step at tt saved less than half as much time. The nominal duty error moved by 0.03 to 0.06% at 20 ps, so
+   the samples keep 10 ps.
+
+   The following table compares the nominal runs at 20 ps with the CI run at 10 ps (`signoff sim` of the
+   schematic, runs od4_tt, od5_ss_hot and od5_ff_cold).
+
+   ============  ===================  ===================  ===================  =====================
+   Corner        high_min_ns          low_min_ns           duty_err_pct         setup_margin_ps
+   ============  ===================  ===================  ===================  =====================
+   tt            1.2515 to 1.2499     1.2481 to 1.2484     0.075 to 0.044       103.6 to 102.8
+   ss_hot        1.2456 to 1.2445     1.2507 to 1.2505     0.144 to 0.181       60.2 to 58.6
+   ff_cold       1.2570 to 1.2556     1.2422 to 1.2431     0.291 to 0.234       120.3 to 118.9
+   ============  ===================  ===================  ===================  =====================
+
+   The bench then took 5.9 CPU minutes at tt with its samples, 1.6 at ss_hot and 2.1 at ff_cold, measured
+   while other benches kept most of the machine's cores busy.
+
 5. Closed loop and its benches
 ==============================
 
