@@ -293,7 +293,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    reads only the duty of the steady /8 window from 35 to 51 ns. A sample run now stops at 52 ns and prints
    the duty alone, and the eight samples' duty errors are those of the CI run to the last digit (0.0094 to
    0.282%). The nominal run keeps every ratio change and gating release and now steps at up to 20 ps. A 15 ps
-   step at tt saved less than half as much time. The nominal duty error moved by 0.03 to 0.06% at 20 ps, so
+   step at tt, run by hand with the header and settings that signoff writes, took 123 s against 111 s at
+   20 ps. The nominal duty error moved by 0.03 to 0.06% at 20 ps, so
    the samples keep 10 ps.
 
    The following table compares the nominal runs at 20 ps with the CI run at 10 ps (`signoff sim` of the
