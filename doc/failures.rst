@@ -63,14 +63,15 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    against a target of 6 (review finding F14). Almost all of it went into 88 to 97 transients a temperature,
    each 17 ns long, of which the first 8 ns grew the swing from a 50 fC kick and settled. The kick is now
    1 pC, which starts the tank near its full swing, and the osc bench runs each point for 9.5 ns and measures
-   from 6 ns. The loop and model benches keep their 17 ns runs. The frequency is now taken over an even number
-   of periods, because div2 loads alternate rising edges, so odd and even periods differ slightly and a short
-   window with an odd count would read part of that difference. A point whose period drifts by more than 0.05% between the halves of its short window is run again
-   for 17 ns and measured from 8 ns. At ss_hot, -40 C, this reruns bands 28 to 31 at VCTRL 0.3 V, whose swing
+   from 6 ns. The frequency is now taken over an even number of periods, because div2 loads alternate rising
+   edges, so odd and even periods differ slightly and a short window with an odd count would read part of
+   that difference. The loop and model benches keep their 17 ns runs, with the same kick and the even count.
+   A point whose period drifts by more than 0.05% between the halves of its short window is run again for
+   17 ns and measured from 8 ns. At ss_hot, -40 C, this reruns bands 28 to 31 at VCTRL 0.3 V, whose swing
    rings for about 10 ns after the start.
 
    A first cut to 4 ns of settling and a 4 ns window moved every ff_cold figure by under 0.01%. At tt, -40 C,
-   however, every frequency read up to 0.07% low and the band margin fell by 0.056%, more than a tenth of its
+   however, the frequencies read up to 0.07% low and the band margin fell by 0.056%, more than a tenth of its
    margin (0.051%), and at ss_hot, -40 C, band 1 at 1.5 V still drifted by 0.104% and stopped the bench.
    After the swing has grown, the tail and the tank's common mode settle with a time constant of 1.5 to 2 ns,
    which no kick size removed (0.5, 3, 5, 10 and 20 mA for 100 ps were tried in runs by hand at ss_hot and
