@@ -50,8 +50,8 @@ Xosc   vdd_osc  0  vctrl  b0 b1 b2 b3 b4  vbn  lp ln  osc
 Xcoil  lp ln 0  coil
 Xbuf   vdd_buf  0  lp ln  oscp oscn  lcbuf
 
-* A 1 pC kick starts the tank from its balanced operating point near its
-* full swing. The 50 fC kick used before left the swing growing for 5 ns.
+* A 1 pC kick takes the tank from its balanced operating point to near its
+* full swing, so the runs settle sooner (failure note 1.11)
 Ikick  lp  0  pulse(0 10m 0.1n 20p 20p 100p)
 
 * ----------------------------------------------------------------------------
