@@ -29,7 +29,7 @@ CONTROL=$SIGNOFF_DIR/div.ctl
     for f in "${FREQUENCIES[@]}"; do
         awk -v f="$f" 'BEGIN {
             period = 1 / f
-            printf "alterparam per=%.6g\nreset\ntran %.4g %.4g\n", period, period / 25, 0.6e-9 + 144 * period
+            printf "alterparam per=%.6g\nreset\ntran %.4g %.4g\n", period, period / 40, 0.6e-9 + 144 * period
         }'
         echo "wrdata $(wave_file "$f") v(ck) v(ckr) i(vsense) i(vd2) i(vd16)"
         echo "destroy all"
