@@ -312,6 +312,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    The bench then took 5.9 CPU minutes at tt with its samples, 1.6 at ss_hot and 2.1 at ff_cold, measured
    while other benches kept most of the machine's cores busy.
 
+4.12 Divider count bench at a coarser step (tried, taken out)
+   The div bench took about 1.9 CPU minutes a corner for its two temperatures. Steps of a 25th of the input
+   period instead of a 40th cut it to 1.2 CPU minutes at tt (`signoff sim`, run div_tt). The count figures
+   did not change (miscount 0 over 2.9 to 3.8 GHz, range 2.9 to 4.6 GHz at both temperatures), and the
+   supply powers and the CKR duty moved by under 1.4%. The input capacitance, which integrates the clock
+   current over four CKR periods, read 4.44 fF instead of 4.21 fF at -40 C, so the step went back to a 40th.
+
 5. Closed loop and its benches
 ==============================
 
