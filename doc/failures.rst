@@ -92,8 +92,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ff_cold       0.8988 / 1.2909            3.2863 / 3.8884              1.9142 / 1.9187
    ============  =========================  ===========================  ==========================
 
-   No point's frequency moved by more than 0.03%. The bench then took 5.3, 5.5 and 6.7 CPU minutes, measured
-   while other benches kept six of the eight cores busy, so ff_cold is still above the target.
+   No point's frequency moved by more than 0.03%. The bench then took 5.3, 5.5 and 6.7 CPU minutes, and 7.3
+   at ff_cold in a repeat with the same figures. Other benches kept six to eight of the machine's eight cores
+   busy during these runs, so the times are high, but ff_cold is above the target either way.
 
 2. Bias, charge pump and loop filter
 ====================================
