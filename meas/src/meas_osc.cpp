@@ -26,7 +26,7 @@ Oscillation oscillation(const std::vector<double>& t, const std::vector<double>&
     // div2 loads alternate rising edges, so odd and even periods differ
     // slightly; an even count keeps that out of a short window's mean
     if ((edges.size() - 1) % 2) edges.pop_back();
-    if (edges.size() < min_cycles + 1)
+    if (edges.size() < min_cycles + 1 || edges.size() < 5)
         throw MeasureError(std::to_string(edges.size() - 1) + " periods in whole pairs after " +
                            std::to_string(t_from) + " s, " + std::to_string(min_cycles) + " needed");
 
@@ -253,7 +253,7 @@ void run_wave(const Arguments& args, std::ostream& out) {
     auto table = read_table(args[0]);
     double vdd = to_number(args[1]), t_from = to_number(args[2]);
     size_t min_cycles = args.size() >= 4 ? to_count(args[3]) : 20;
-    if (min_cycles < 2) throw MeasureError("MIN_CYCLES must be at least 2");
+    if (min_cycles < 4) throw MeasureError("MIN_CYCLES must be at least 4");
     double max_drift = args.size() == 5 ? to_number(args[4]) / 100.0 : 1e-3;
     if (!(max_drift > 0.0)) throw MeasureError("MAX_DRIFT_PCT must be positive");
     const auto& t = table.time();

@@ -104,6 +104,9 @@ TEST(frequency_over_whole_pairs_of_alternating_periods) {
     // Too few periods once the odd one is dropped: 11 edges give 10 periods
     // but 10 edges give 8
     CHECK_THROWS(oscillation(t, v, 0.9, 0.35e-9, 14, 1e-3));
+
+    // Two periods leave no pair to judge the drift by, whatever count is asked
+    CHECK_THROWS(oscillation(t, v, 0.9, 3.6e-9, 0, 1e-3));
 }
 
 TEST(frequency_refuses_short_or_drifting_runs) {
@@ -469,6 +472,7 @@ TEST(osc_wave_command_refuses_missing_or_garbled_input) {
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "1O"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "-4"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "1"}, out));
+    CHECK_THROWS(wave.run({good, "1.8", "8e-9", "3"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "x"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "0"}, out));
     CHECK_THROWS(wave.run({good, "1.8", "8e-9", "10", "-1"}, out));
