@@ -58,6 +58,44 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    -40 C, and at most 1.823 V at tt and 1.732 V at ss_hot. The band rows still hold at all three corners
    (least margin 0.90%, least overlap 3.28%, both ff_cold at -40 C).
 
+1.11 Band sweep over its share of the CI budget
+   The osc bench took 10.0, 10.4 and 12.5 CPU minutes at tt, ss_hot and ff_cold for its two temperatures,
+   against a target of 6 (review finding F14). Almost all of it went into 88 to 97 transients a temperature,
+   each 17 ns long, of which the first 8 ns grew the swing from a 50 fC kick and settled. The kick is now
+   1 pC, which starts the tank near its full swing, and the osc bench runs each point for 9.5 ns and measures
+   from 6 ns. The frequency is now taken over an even number of periods, because div2 loads alternate rising
+   edges, so odd and even periods differ slightly and a short window with an odd count would read part of
+   that difference. The loop and model benches keep their 17 ns runs, with the same kick and the even count.
+   A point whose period drifts by more than 0.05% between the halves of its short window is run again for
+   17 ns and measured from 8 ns. At ss_hot, -40 C, this reruns bands 28 to 31 at VCTRL 0.3 V, whose swing
+   rings for about 10 ns after the start.
+
+   A first cut to 4 ns of settling and a 4 ns window moved every ff_cold figure by under 0.01%. At tt, -40 C,
+   however, the frequencies read up to 0.07% low and the band margin fell by 0.056%, more than a tenth of its
+   margin (0.051%), and at ss_hot, -40 C, band 1 at 1.5 V still drifted by 0.104% and stopped the bench.
+   After the swing has grown, the tail and the tank's common mode settle with a time constant of 1.5 to 2 ns,
+   which no kick size removed (0.5, 3, 5, 10 and 20 mA for 100 ps were tried in runs by hand at ss_hot and
+   ff_cold). Those runs by hand lacked the hsa compatibility mode that signoff sets for the kit, so only their
+   trends were used. A 10 mA kick settled fastest at both corners.
+
+   The following table compares the bench's figures with the CI run, each from `signoff sim` of the schematic
+   at one corner with both temperatures (runs osc3_tt, osc3_ss_hot and osc3_ff_cold).
+
+   ============  =========================  ===========================  ==========================
+   Corner        band_margin_pct, -40/125   band_overlap_pct, -40/125    switch_stress_v, -40/125
+   ============  =========================  ===========================  ==========================
+   tt, CI        1.0122 / 1.5256            3.3328 / 3.6650              1.8173 / 1.8229
+   tt            0.9934 / 1.5225            3.3369 / 3.6684              1.8171 / 1.8229
+   ss_hot, CI    1.4478 / 1.4291            3.4403 / 3.4425              1.7297 / 1.7323
+   ss_hot        1.4597 / 1.4222            3.4669 / 3.4469              1.7298 / 1.7323
+   ff_cold, CI   0.8953 / 1.2866            3.2819 / 3.8925              1.9142 / 1.9187
+   ff_cold       0.8988 / 1.2909            3.2863 / 3.8884              1.9142 / 1.9187
+   ============  =========================  ===========================  ==========================
+
+   No point's frequency moved by more than 0.03%. The bench then took 5.3, 5.5 and 6.7 CPU minutes, and 7.3
+   at ff_cold in a repeat with the same figures. Other benches kept six to eight of the machine's eight cores
+   busy during these runs, so the times are high, but ff_cold is above the target either way.
+
 2. Bias, charge pump and loop filter
 ====================================
 
@@ -263,6 +301,38 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 4.10 A first divide-by-2 of the loop never toggled
    The test instance listed the pins in another order than the subcircuit, so the clock drove the supply pin.
    The pins now follow the block's port order (VDD VSS CK CK2).
+
+4.11 Output divider bench over its share of the CI budget
+   The outdiv bench took 24.9 CPU minutes at tt with its eight mismatch samples, and about 3.2 and 3.6 at
+   ss_hot and ff_cold, against a target of 12 in all (review finding F14). Each sample reran the whole 258 ns
+   sequence of ratio changes and gating releases at 10 ps steps, although the samples' row (duty_stretch)
+   reads only the duty of the steady /8 window from 35 to 51 ns. A sample run now stops at 52 ns and prints
+   the duty alone, and the eight samples' duty errors are those of the CI run to the last digit (0.0094 to
+   0.282%). The nominal run keeps every ratio change and gating release and now steps at up to 20 ps. A 15 ps
+   step at tt, run by hand with the header and settings that signoff writes, took 123 s against 111 s at
+   20 ps. The nominal duty error moved by 0.03 to 0.06% at 20 ps, so
+   the samples keep 10 ps.
+
+   The following table compares the nominal runs at 20 ps with the CI run at 10 ps (`signoff sim` of the
+   schematic, runs od4_tt, od5_ss_hot and od5_ff_cold).
+
+   ============  ===================  ===================  ===================  =====================
+   Corner        high_min_ns          low_min_ns           duty_err_pct         setup_margin_ps
+   ============  ===================  ===================  ===================  =====================
+   tt            1.2515 to 1.2499     1.2481 to 1.2484     0.075 to 0.044       103.6 to 102.8
+   ss_hot        1.2456 to 1.2445     1.2507 to 1.2505     0.144 to 0.181       60.2 to 58.6
+   ff_cold       1.2570 to 1.2556     1.2422 to 1.2431     0.291 to 0.234       120.3 to 118.9
+   ============  ===================  ===================  ===================  =====================
+
+   The bench then took 5.9 CPU minutes at tt with its samples, 1.6 at ss_hot and 2.1 at ff_cold, measured
+   while other benches kept most of the machine's cores busy.
+
+4.12 Divider count bench at a coarser step (tried, taken out)
+   The div bench took about 1.9 CPU minutes a corner for its two temperatures. Steps of a 25th of the input
+   period instead of a 40th cut it to 1.2 CPU minutes at tt (`signoff sim`, run div_tt). The count figures
+   did not change (miscount 0 over 2.9 to 3.8 GHz, range 2.9 to 4.6 GHz at both temperatures), and the
+   supply powers and the CKR duty moved by under 1.4%. The input capacitance, which integrates the clock
+   current over four CKR periods, read 4.44 fF instead of 4.21 fF at -40 C, so the step went back to a 40th.
 
 5. Closed loop and its benches
 ==============================
