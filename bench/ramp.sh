@@ -82,6 +82,11 @@ spice ramp_power bench/decks/ramp_power.sp ".param per = 10n high = 4.97n" "${bi
 log=$SIGNOFF_DIR/ramp_power.log
 echo "power_mw = $(value ramp_mw "$log")"
 echo "sampler_power_mw = $(value sampler_mw "$log")"
+
+# ----------------------------------------------------------------------------
+# Cut-off gating over the averaged periods
+# ----------------------------------------------------------------------------
+"$HMEAS" ramp-gating "$SIGNOFF_DIR/ramp_gating.txt" "v(xr.ckc)" "$vdd" 60.5e-9 100.5e-9 "v(xr.pfa)" "v(xr.pfb)"
 times > "$SIGNOFF_DIR/ramp_times.txt"
 awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
     "$SIGNOFF_DIR/ramp_times.txt"
