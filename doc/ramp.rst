@@ -15,6 +15,41 @@ ramp's CKR buffer (ckc) opens its steering switch. That clock is gated by the ra
 previous CKR falling edge (pfa, pfb), so both ramps are cut off by the same clock edge, and only the last
 three sized gates of each cut-off path differ between them.
 
+The phase flops switch about one flop delay after ckc falls, so each cut-off NAND sees a steady phase for as
+long as ckc is high. A phase that moved while ckc was high would send a runt cut-off pulse to a steering
+switch. The ramp bench measures the margin in its power run near lock, over the four CKR periods that the
+power is averaged over. On the falling side it is the time from ckc crossing VDD/2 to the first of pfa and
+pfb leaving its rail (10% of the swing). On the rising side it is the time from a phase reaching its new
+rail (90%) to the next ckc rise, which is nearly half a CKR period. Row ckc_gating holds the least of both at
+every corner. The schematic runs of commit bf89d22 give the margins in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 30
+
+   * - Corner
+     - Falling side (ps)
+     - Rising side (ps)
+     - Run
+   * - tt
+     - 53.9
+     - 4682
+     - signoff sim of the ramp bench, schematic
+   * - ss_hot
+     - 78.5
+     - 4547
+     - signoff sim of the ramp bench, schematic
+   * - ff_cold
+     - 38.8
+     - 4735
+     - signoff sim of the ramp bench, schematic
+
+The margin is set by the ckc edge against the flops, and a wire on ckc slows only the former. In schematic
+trials of the power run with a capacitor added on ckc, 10 fF took 18 ps off the margin at tt and 15 ps at
+ff_cold, and 20 fF took 34 ps and 28 ps. The row's minimum of 25 ps leaves room for a ckc wire of about 12 fF,
+twice the 6 fF that ckn and ckp carry. A longer ckc wire in the layout needs a later retiming clock for the
+phase flops.
+
 The next ramp is connected a few gate delays after the judged ramp is cut off, so the string never drives
 both capacitors at once. During this gap the string charges only the common node, and that charge passes
 to the next ramp when it is connected. The release therefore enters the charge time with a weight of about
@@ -73,7 +108,8 @@ open points are given in the following table, with estimates from hand calculati
    * - ckc gating relies on pfa and pfb changing only while ckc is low (about one flop delay of margin), and
        no bench asserts it at the corners.
      - degrades margin
-     - Open, listed in signoff/pending.
+     - Met on the schematic by row ckc_gating at every corner, with 38.8 ps at ff_cold against 25 ps (section
+       1). The ckc wire is the layout's.
    * - The new timing nodes (ckc, ka, kb, pfa, pfb, ma, mb, na, nb) carry no estimated wire loads.
      - degrades margin
      - Open until the ramp is drawn (the layout's issue).
