@@ -261,14 +261,14 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the span, reversal and nominal-code figures of the whole table, which no row reads.
 
 3.17 Cut-off gating margin narrowest at ff_cold (open, layout)
-   The new row ckc_gating is met on the schematic at every corner, with 53.9 ps at tt, 78.5 ps at ss_hot and
-   38.8 ps at ff_cold against 25 ps (ramp bench, commit bf89d22). The margin is the phase flops' clock-to-output
-   delay less the delay of the ckc inverter, both counted from ckn, so it shrinks with the gate delays and is
-   least at ff_cold. A capacitor on ckc delays only
-   the ckc edge. In trials of the power run with 10 fF on ckc the margin fell to 35.8 ps at tt and 23.6 ps at
-   ff_cold, and with 20 fF to 20.3 and 10.4 ps, so a ckc wire much above 10 fF fails the row at ff_cold. No
-   change was made, because the schematic carries no ckc wire. If the drawn wire is longer, the phase flops
-   should be retimed on a later clock (ckc itself, or ckn through one more inverter) rather than ckp and ckn.
+   The new row ckc_gating is met on the schematic at every corner, with 53.9 ps at tt, 78.5 ps at ss_hot and 38.8
+   ps at ff_cold against 25 ps (ramp bench, commit bf89d22). The margin is the phase flops' clock-to-output delay
+   less the delay of the ckc inverter, both counted from ckn, so it shrinks with the gate delays and is least at
+   ff_cold. A capacitor on ckc delays only the ckc edge. In trials of the power run with 10 fF on ckc the margin
+   fell to 35.8 ps at tt and 23.6 ps at ff_cold, and with 20 fF to 20.3 and 10.4 ps, so a ckc wire much above 10
+   fF fails the row at ff_cold. No change was made, because the schematic carries no ckc wire. If the drawn wire
+   is longer, the phase flops should be clocked from a copy of ckc delayed by two inverters, so that they switch
+   after the ckc edge that the cut-off NANDs see.
 
 4. Dividers, output divider and buffer
 ======================================
