@@ -46,8 +46,8 @@ every corner. The schematic runs of commit bf89d22 give the margins in the follo
 
 The margin is set by the ckc edge against the flops, and a wire on ckc slows only the former. In schematic
 trials of the power run with a capacitor added on ckc, 10 fF took 18 ps off the margin at tt and 15 ps at
-ff_cold, and 20 fF took 34 ps and 28 ps. The row's minimum of 25 ps leaves room for a ckc wire of about 12 fF,
-twice the 6 fF that ckn and ckp carry. A longer ckc wire in the layout needs a later retiming clock for the
+ff_cold, and 20 fF took 34 ps and 28 ps. On the schematic, the row's minimum of 25 ps leaves room for a ckc
+wire of about 12 fF, twice the 6 fF that ckn and ckp carry. A longer ckc wire in the layout needs a later retiming clock for the
 phase flops.
 
 The next ramp is connected a few gate delays after the judged ramp is cut off, so the string never drives
