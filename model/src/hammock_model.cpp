@@ -20,6 +20,7 @@ namespace {
 
 const char* kUsage =
     "usage: hammock_model figures PARAMS\n"
+    "       hammock_model bandwidth PARAMS\n"
     "       hammock_model predict PARAMS BAND TRIM VCTRL_V START_FREQ_HZ PERIODS\n"
     "       hammock_model flip PARAMS TRIM\n";
 
@@ -43,17 +44,26 @@ void figure(const char* name, double value) { std::printf("%s = %.6g\n", name, v
 // ----------------------------------------------------------------------------
 // Figures of the model bench
 // ----------------------------------------------------------------------------
-int figures(const Params& params) {
-    double lock = lock_time_us(params);
-    figure("lock_time_us", lock);
-
+// The spread figure is the linearised loop's, printed beside the fitted one
+int bandwidth_figures(const Params& params) {
     Bandwidth loop = bandwidth(params);
+    double period = kDivide / osc_frequency(params, loop.peak.band, loop.peak.vctrl);
+    double spread = spread_gain(params, loop.peak.band, loop.peak.vctrl, period, true);
     figure("bandwidth_mhz", loop.mhz);
     figure("bandwidth_gain", loop.gain);
     figure("bandwidth_band", loop.peak.band);
     figure("bandwidth_vctrl_v", loop.peak.vctrl);
     figure("kvco_peak_mhz_per_v", loop.peak.kvco * 1e-6);
+    figure("bandwidth_spread_gain", spread);
+    figure("bandwidth_spread_mhz", discrete_bandwidth(spread, period) * 1e-6);
+    return 0;
+}
 
+int figures(const Params& params) {
+    double lock = lock_time_us(params);
+    figure("lock_time_us", lock);
+
+    bandwidth_figures(params);
     figure("stall_periods", static_cast<double>(stall_periods(params)));
     figure("pj_dither_ps", pj_dither_ps(params));
     figure("lock_split_pct", lock_split_pct(params));
@@ -85,6 +95,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> args(argv, argv + argc);
     try {
         if (args.size() == 3 && args[1] == "figures") return figures(Params::load(args[2]));
+        if (args.size() == 3 && args[1] == "bandwidth") return bandwidth_figures(Params::load(args[2]));
         if (args.size() == 8 && args[1] == "predict")
             return prediction(Params::load(args[2], Scope::prediction), args);
         if (args.size() == 4 && args[1] == "flip") return flip(Params::load(args[2], Scope::prediction), args[3]);

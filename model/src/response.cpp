@@ -29,13 +29,23 @@ KvcoPeak peak_kvco(const Params& params) {
 // ----------------------------------------------------------------------------
 // The reference is a ramp law of ratio (T + step) / T, so the step is a move
 // from code 0 to code 1 and goes through the plant's own flip equation.
+//
+// Ramps A and B answer in alternate periods, and with ab of the order of the
+// window the locked loop zigzags in step with them. Half of the runs therefore
+// take the step before an A period and half before a B period, and each run
+// is copied at the step into a twin that keeps the old reference and shares
+// its random draws. The response is the mean difference of the pair, so the
+// zigzag and the dither that both carry cancel, and what is left is the loop's
+// answer to the step alone.
 StepResponse step_response(const Params& params, const StepSetup& setup) {
+    if (setup.runs < 2 || setup.settle < 1 || setup.length < 2)
+        throw ParamsError("a step response needs two runs, a settling period and two periods after the step");
     Params stepped = params;
     stepped.ramp_code_ns.clear();
     stepped.ramp_p0_ns = setup.period * 1e9;
     stepped.ramp_ratio = (setup.period + setup.step) / setup.period;
 
-    const int tail = std::min(100, setup.length / 4);
+    const int tail = std::min(100, setup.settle);
     StepResponse response;
     response.mean_freq.assign(setup.length, 0.0);
     double before = 0.0;
@@ -44,48 +54,65 @@ StepResponse step_response(const Params& params, const StepSetup& setup) {
         Plant plant(stepped, 1 + run);
         plant.set_vctrl(setup.vctrl);
         plant.release_ramps();
-        Controls controls{setup.band, 0, true, setup.hi, false};
+        Controls held_controls{setup.band, 0, true, setup.hi, false};
 
-        for (int k = 0; k < setup.settle + setup.length; ++k) {
-            if (k == setup.settle) controls.trim = 1;
+        // Settling, odd runs one period longer
+        const int settle = setup.settle + run % 2;
+        for (int k = 0; k < settle; ++k) {
             double freq = plant.frequency(setup.band);
-            if (k >= setup.settle)
-                response.mean_freq[k - setup.settle] += freq;
-            else if (k >= setup.settle - tail)
-                before += freq;
+            if (k >= settle - tail) before += freq;
+            plant.pump(plant.judge(held_controls, kDivide / freq), held_controls);
+        }
+
+        // Stepped run against its twin
+        Plant held = plant;
+        Controls controls = held_controls;
+        controls.trim = 1;
+        for (int n = 0; n < setup.length; ++n) {
+            double freq = plant.frequency(setup.band);
+            double held_freq = held.frequency(setup.band);
+            response.mean_freq[n] += freq - held_freq;
             plant.pump(plant.judge(controls, kDivide / freq), controls);
+            held.pump(held.judge(held_controls, kDivide / held_freq), held_controls);
         }
     }
 
-    for (double& freq : response.mean_freq) freq /= setup.runs;
+    // Both flips move by the step, so the lock period does too
     response.before = before / (static_cast<double>(setup.runs) * tail);
-    double after = 0.0;
-    for (int n = setup.length - tail; n < setup.length; ++n) after += response.mean_freq[n];
-    response.after = after / tail;
+    for (double& freq : response.mean_freq) freq = response.before + freq / setup.runs;
+    response.after = kDivide / (kDivide / response.before + setup.step);
     return response;
 }
 
-// A response already past its 1 - 1/e point in the first period, or past its
-// final value by half the step where it first crosses that point, comes from a
+// The 1 - 1/e crossing is interpolated on log(1 - y), which is exact for a
+// first-order response and moves smoothly with the samples. A response that
+// reaches its final value in the period in which it crosses that point has a
 // pole 1 - g at or below zero. Its gain is taken as one, which puts the
 // bandwidth at the Nyquist frequency, because no finer figure can be fitted.
 double fitted_gain(const StepResponse& response) {
     double span = response.after - response.before;
-    if (!(std::fabs(span) > 0.0) || response.mean_freq.size() < 2)
-        throw ParamsError("the step moved the loop's frequency by nothing");
+    if (response.mean_freq.size() < 4) throw ParamsError("the step response is shorter than four periods");
+    if (!(std::fabs(span) > 0.0)) throw ParamsError("the step moved the loop's frequency by nothing");
+
+    std::vector<double> settled;
+    for (double freq : response.mean_freq) {
+        settled.push_back((freq - response.before) / span);
+        if (!std::isfinite(settled.back())) throw ParamsError("the step response holds a sample that is not a number");
+    }
+
+    // Settling over the last quarter
+    const double settle_band = 0.25;
+    for (size_t n = settled.size() - settled.size() / 4; n < settled.size(); ++n)
+        if (std::fabs(settled[n] - 1.0) > settle_band)
+            throw ParamsError("the step response did not settle to within a quarter of the step");
 
     const double target = 1.0 - std::exp(-1.0);
-    const double ringing = 1.5;
-    double previous = 0.0;
-    for (size_t n = 0; n < response.mean_freq.size(); ++n) {
-        double settled = (response.mean_freq[n] - response.before) / span;
-        if (!std::isfinite(settled)) throw ParamsError("the step response holds a sample that is not a number");
-        if (settled >= target) {
-            if (n == 0 || settled > ringing) return 1.0;
-            double crossing = (n - 1) + (target - previous) / (settled - previous);
-            return 1.0 - std::exp(-1.0 / crossing);
-        }
-        previous = settled;
+    for (size_t n = 0; n < settled.size(); ++n) {
+        if (settled[n] < target) continue;
+        if (n == 0 || settled[n] >= 1.0) return 1.0;
+        double last = std::log(1.0 - settled[n - 1]);
+        double crossing = (n - 1) + (1.0 + last) / (last - std::log(1.0 - settled[n]));
+        return 1.0 - std::exp(-1.0 / crossing);
     }
     throw ParamsError("the step response never reached its 1 - 1/e point");
 }
@@ -105,6 +132,24 @@ double linear_gain(const Params& params, int band, double vctrl, double period, 
     double step_hz = osc_kvco(params, band, vctrl) * step_v;
     double freq = kDivide / period;
     return step_hz * 2.0 * period / (freq * params.window_ps * 1e-12 * std::sqrt(2.0 * M_PI));
+}
+
+// The locked period wanders about its flip with a sigma of about dT / sqrt(2 g)
+// for a decision step dT, which widens the window the decisions see, and each
+// ramp is judged ab / 2 from the mean flip, where the Gaussian is flatter.
+double spread_gain(const Params& params, int band, double vctrl, double period, bool hi) {
+    double linear = linear_gain(params, band, vctrl, period, hi);
+    double step_v = 0.5 * (pump_step_v(params, true, hi) - pump_step_v(params, false, hi));
+    double step_s = period * osc_kvco(params, band, vctrl) * step_v / (kDivide / period);
+    double sigma = params.window_ps * 1e-12;
+    double half_ab = 0.5 * params.ab_ps * 1e-12;
+
+    double gain = linear;
+    for (int pass = 0; pass < 50; ++pass) {
+        double spread = std::sqrt(sigma * sigma + step_s * step_s / (2.0 * gain));
+        gain = linear * sigma / spread * std::exp(-0.5 * half_ab * half_ab / (spread * spread));
+    }
+    return gain;
 }
 
 // ----------------------------------------------------------------------------

@@ -22,11 +22,12 @@ struct KvcoPeak {
 
 KvcoPeak peak_kvco(const Params& params);
 
-// Ensemble step response of the plant alone with the pump on
+// Ensemble step response of the plant alone with the pump on, the mean of the
+// stepped runs minus their unstepped twins added to the frequency before
 struct StepResponse {
     std::vector<double> mean_freq;     // per period, the step judged first at index 0
     double before = 0.0;
-    double after = 0.0;
+    double after = 0.0;                // lock moved by exactly the step
 };
 
 struct StepSetup {
@@ -35,14 +36,14 @@ struct StepSetup {
     double period = kReferencePeriod;   // reference before the step
     double step = 0.0;                  // change of both flips, s
     bool hi = true;
-    int runs = 1000;
+    int runs = 8000;
     int settle = 300;
-    int length = 400;
+    int length = 64;
 };
 
 StepResponse step_response(const Params& params, const StepSetup& setup);
 
-// Per-cycle gain g from the 1 - 1/e point of 1 - (1 - g)^n
+// Per-cycle gain g = 1 - exp(-T / tau) from the 1 - 1/e point of the response
 double fitted_gain(const StepResponse& response);
 
 // -3 dB frequency of g / (z - (1 - g)) at the reference period
@@ -50,6 +51,10 @@ double discrete_bandwidth(double gain, double period);
 
 // Linearised gain per cycle, dF 2 T / (f sigma sqrt(2 pi))
 double linear_gain(const Params& params, int band, double vctrl, double period, bool hi);
+
+// The same with the locked wander and the A/B offset, sqrt(sigma^2 + dT^2 / 2g)
+// in place of sigma and exp(-ab^2 / 8 sigma^2) on top
+double spread_gain(const Params& params, int band, double vctrl, double period, bool hi);
 
 struct Bandwidth {
     KvcoPeak peak;

@@ -136,3 +136,29 @@ TEST(command_figures_name_a_missing_band) {
         CHECK(read_text(scratch.path("out.txt")) == expected);
     }
 }
+
+// The bandwidth command prints the figures' own bandwidth lines
+TEST(command_bandwidth_matches_figures) {
+    Scratch scratch;
+    std::string params = scratch.write("params.txt", nominal_text());
+    CHECK(model(scratch, "figures " + params) == 0);
+    std::string figures = read_text(scratch.path("out.txt"));
+    CHECK(model(scratch, "bandwidth " + params) == 0);
+    std::string bandwidth = read_text(scratch.path("out.txt"));
+    CHECK(bandwidth.rfind("bandwidth_mhz = ", 0) == 0);
+    CHECK(figures.find(bandwidth) != std::string::npos);
+    CHECK(bandwidth.find("bandwidth_spread_mhz = ") != std::string::npos);
+
+    // records in the opposite order
+    std::istringstream lines(nominal_text());
+    std::string reversed;
+    for (std::string line; std::getline(lines, line);) reversed = line + "\n" + reversed;
+    CHECK(model(scratch, "bandwidth " + scratch.write("reversed.txt", reversed)) == 0);
+    CHECK(read_text(scratch.path("out.txt")) == bandwidth);
+
+    std::string garbled = scratch.write("garbled.txt", with_line(nominal_text(), "ab_ps", "ab_ps 1.9ps"));
+    CHECK(model(scratch, "bandwidth " + garbled) != 0);
+    CHECK(model(scratch, "bandwidth " + scratch.path("absent.txt")) != 0);
+    CHECK(model(scratch, "bandwidth " + params + " 1.9") != 0);
+    CHECK(read_text(scratch.path("out.txt")).empty());
+}

@@ -2,6 +2,8 @@
 // test_response.cpp : step response, bandwidth, dither and prediction
 // ----------------------------------------------------------------------------
 #include <cmath>
+#include <complex>
+#include <utility>
 
 #include "check.hpp"
 #include "response.hpp"
@@ -57,10 +59,31 @@ TEST(discrete_bandwidth_known_answers) {
     CHECK_THROWS(discrete_bandwidth(-0.1, 10e-9));
 }
 
-TEST(fitted_gain_both_directions) {
-    CHECK_NEAR(fitted_gain(synthetic(0.10, 3.2e9, 3.2016e9, 200)), 0.10, 0.001);
-    CHECK_NEAR(fitted_gain(synthetic(0.10, 3.2016e9, 3.2e9, 200)), 0.10, 0.001);
-    CHECK_NEAR(fitted_gain(synthetic(0.25, 3.2e9, 3.19e9, 200)), 0.25, 0.003);
+// A first-order response of tau = 4 T, up and down, and g = 0.25
+TEST(fitted_gain_of_a_first_order_response) {
+    double gain = 1.0 - std::exp(-0.25);
+    CHECK_NEAR(fitted_gain(synthetic(gain, 3.2e9, 3.2016e9, 64)), gain, 1e-12);
+    CHECK_NEAR(fitted_gain(synthetic(gain, 3.2016e9, 3.2e9, 64)), gain, 1e-12);
+    CHECK_NEAR(fitted_gain(synthetic(0.25, 3.2e9, 3.19e9, 64)), 0.25, 1e-12);
+    CHECK_NEAR(discrete_bandwidth(gain, 10e-9) * 1e-6, 1e-6 / (2 * M_PI * 40e-9), 0.06);
+}
+
+// Remaining error (1 - a)(1 - b) every two periods, a and b in turn from
+// either ramp, is a first-order response at even periods with
+// 1 - g = sqrt((1 - a)(1 - b))
+TEST(fitted_gain_of_a_known_staircase) {
+    for (auto [first, second] : {std::pair{0.40, 0.10}, std::pair{0.10, 0.40}}) {
+        StepResponse stairs;
+        stairs.before = 3.2e9;
+        stairs.after = 3.2016e9;
+        double remaining = 1.0;
+        for (int n = 0; n < 64; ++n) {
+            stairs.mean_freq.push_back(stairs.before + (stairs.after - stairs.before) * (1.0 - remaining));
+            remaining *= 1.0 - (n % 2 ? second : first);
+        }
+        double equal = 1.0 - std::sqrt(0.6 * 0.9);
+        CHECK_NEAR(fitted_gain(stairs), equal, 0.15 * equal);
+    }
 }
 
 // A pole at 1 - g = -0.6 rings about the final value from the first period,
@@ -74,19 +97,46 @@ TEST(fitted_gain_of_a_ringing_loop_is_one) {
     CHECK_NEAR(discrete_bandwidth(fitted_gain(early), 10e-9) * 1e-6, 50.0, 1e-9);
 
     // a gain just under one still fits from its first period
-    CHECK_NEAR(fitted_gain(synthetic(0.9, 3.2e9, 3.2016e9, 200)), 1.0 - std::exp(-0.9 / (1.0 - std::exp(-1.0))), 1e-9);
+    CHECK_NEAR(fitted_gain(synthetic(0.9, 3.2e9, 3.2016e9, 200)), 0.9, 1e-9);
+}
+
+// The loop of failure note 7.3, C1 a decade small and a linearised gain above
+// one. Its wander is as wide as the window, so the fit reads 0.68, and the
+// figure must still come out far above the row's 10 MHz.
+TEST(ringing_plant_breaks_the_row) {
+    Params small = plan_loop();
+    small.c_total_pf /= 5.4;
+    small.window_ps = 5.0;
+    double period = kDivide / osc_frequency(small, 0, 0.6);
+    CHECK(linear_gain(small, 0, 0.6, period, true) > 1.0);
+    Bandwidth result = bandwidth(small);
+    CHECK(result.gain > 0.5);
+    CHECK(result.mhz > 20.0);
 }
 
 TEST(fitted_gain_rejects_bad_responses) {
     CHECK_THROWS(fitted_gain(synthetic(0.1, 3.2e9, 3.2e9, 200)));
-    StepResponse never = synthetic(0.1, 3.2e9, 3.21e9, 200);
-    for (double& freq : never.mean_freq) freq = 3.2e9;
-    CHECK_THROWS(fitted_gain(never));
+    StepResponse flat = synthetic(0.1, 3.2e9, 3.21e9, 200);
+    for (double& freq : flat.mean_freq) freq = 3.2e9;
+    CHECK_THROWS(fitted_gain(flat));
     StepResponse empty;
     CHECK_THROWS(fitted_gain(empty));
+    CHECK_THROWS(fitted_gain(synthetic(0.5, 3.2e9, 3.21e9, 3)));
     StepResponse garbled = synthetic(0.1, 3.2e9, 3.21e9, 200);
     garbled.mean_freq[3] = std::nan("");
     CHECK_THROWS(fitted_gain(garbled));
+}
+
+// A pole at -1 swings between 0 and twice the step for ever, and a drift
+// passes its final value and keeps going
+TEST(fitted_gain_rejects_a_response_that_never_settles) {
+    CHECK_THROWS(fitted_gain(synthetic(2.0, 3.2e9, 3.2016e9, 64)));
+    CHECK_THROWS(fitted_gain(synthetic(2.0, 3.2016e9, 3.2e9, 64)));
+    StepResponse drift = synthetic(0.1, 3.2e9, 3.2016e9, 64);
+    for (int n = 0; n < 64; ++n) drift.mean_freq[n] = 3.2e9 + 1.6e6 * 0.05 * n;
+    CHECK_THROWS(fitted_gain(drift));
+    StepResponse late = synthetic(0.01, 3.2e9, 3.2016e9, 64);
+    CHECK_THROWS(fitted_gain(late));
 }
 
 // ----------------------------------------------------------------------------
@@ -98,15 +148,131 @@ TEST(step_response_matches_linear_gain) {
     setup.band = 16;
     setup.vctrl = 0.9;
     setup.period = kDivide / osc_frequency(params, 16, 0.9);
-    setup.runs = 400;
+    setup.runs = 2000;
     for (bool hi : {false, true})
         for (double sign : {1.0, -1.0}) {
             setup.hi = hi;
             setup.step = sign * 4e-12;
-            double expected = linear_gain(params, 16, 0.9, setup.period, hi);
+            double linear = linear_gain(params, 16, 0.9, setup.period, hi);
+            double spread = spread_gain(params, 16, 0.9, setup.period, hi);
             double gain = fitted_gain(step_response(params, setup));
-            CHECK_NEAR(gain / expected, 1.0, 0.12);
+            CHECK(spread < linear);
+            CHECK_NEAR(gain / spread, 1.0, 0.06);
         }
+}
+
+// The plan's loop at sigma 5 ps with ramps A and B 0, 4 and 8 ps apart, each
+// judged ab / 2 from the mean flip
+TEST(step_response_with_a_known_ab_offset) {
+    Params params = plan_loop();
+    params.window_ps = 5.0;
+    StepSetup setup;
+    setup.band = 16;
+    setup.vctrl = 0.9;
+    setup.period = kDivide / osc_frequency(params, 16, 0.9);
+    setup.runs = 2000;
+    setup.step = 2.5e-12;
+    double previous = 1.0;
+    for (double ab : {0.0, 4.0, 8.0}) {
+        params.ab_ps = ab;
+        double spread = spread_gain(params, 16, 0.9, setup.period, true);
+        double gain = fitted_gain(step_response(params, setup));
+        CHECK_NEAR(gain / spread, 1.0, 0.08);
+        CHECK(gain < previous);
+        previous = gain;
+    }
+}
+
+// The old fit moved by a third where the 1 - 1/e level met a stair, here
+// between 7.95 and 8.0 ps at ff_cold. Neighbours 0.05 ps apart must stay
+// within the noise of 2000 runs.
+TEST(step_response_is_smooth_in_ab) {
+    Params params = plan_loop();
+    params.window_ps = 5.35;
+    StepSetup setup;
+    setup.band = 16;
+    setup.vctrl = 0.9;
+    setup.period = kDivide / osc_frequency(params, 16, 0.9);
+    setup.runs = 2000;
+    setup.step = 2.675e-12;
+    double previous = 0.0;
+    for (int i = 0; i <= 8; ++i) {
+        params.ab_ps = 7.8 + 0.05 * i;
+        double gain = fitted_gain(step_response(params, setup));
+        if (i > 0) CHECK_NEAR(gain / previous, 1.0, 0.04);
+        previous = gain;
+    }
+}
+
+// Both phases and the twin leave no step at index 0, whatever ab
+TEST(step_response_starts_from_zero) {
+    Params params = plan_loop();
+    params.ab_ps = 8.0;
+    params.window_ps = 5.0;
+    StepSetup setup;
+    setup.band = 16;
+    setup.vctrl = 0.9;
+    setup.period = kDivide / osc_frequency(params, 16, 0.9);
+    setup.runs = 200;
+    setup.step = 2.5e-12;
+    StepResponse response = step_response(params, setup);
+    CHECK_NEAR(response.mean_freq[0], response.before, 1e-3);
+    setup.runs = 1;
+    CHECK_THROWS(step_response(params, setup));
+}
+
+// The figure is the -3 dB point, so a sinusoidal reference at that frequency
+// must come through at 0.71 of its amplitude
+TEST(bandwidth_is_the_minus_3_db_point) {
+    Params params = plan_loop();
+    params.window_ps = 5.0;
+    params.ab_ps = 4.0;
+    Bandwidth result = bandwidth(params);
+    int band = result.peak.band;
+    double vctrl = result.peak.vctrl;
+    double freq = osc_frequency(params, band, vctrl);
+    double period = kDivide / freq;
+
+    Params flat = params;
+    flat.ramp_code_ns.clear();
+    flat.ramp_p0_ns = period * 1e9;
+    flat.ramp_ratio = 1.0;
+    const int length = 1024, settle = 300, runs = 400;
+    double omega = 2.0 * M_PI * std::round(result.mhz * 1e6 * period * length) / length;
+    double amplitude = freq * 0.5 * params.window_ps * 1e-12 / period;
+    std::complex<double> output = 0.0, input = 0.0;
+    for (int run = 0; run < runs; ++run) {
+        Plant plant(flat, 1 + run);
+        plant.set_vctrl(vctrl);
+        plant.release_ramps();
+        Controls controls{band, 0, true, true, false};
+        double phase = 2.0 * M_PI * run / runs;
+
+        // A disturbance d at the oscillator is cancelled by H d from VCTRL
+        for (int n = 0; n < settle + length; ++n) {
+            double angle = omega * (n - settle) + phase;
+            double disturbance = n >= settle ? amplitude * std::sin(angle) : 0.0;
+            double own = osc_frequency(flat, band, plant.vctrl());
+            plant.anchor(band, plant.vctrl(), own + disturbance);
+            if (n >= settle) {
+                std::complex<double> turn = std::polar(1.0, -angle);
+                output -= (own - freq) * turn;
+                input += disturbance * turn;
+            }
+            plant.pump(plant.judge(controls, kDivide / plant.frequency(band)), controls);
+        }
+    }
+    CHECK_NEAR(std::abs(output / input), std::sqrt(0.5), 0.06);
+}
+
+// A pump that only charges runs both twins to the rail together
+TEST(one_sided_pump_has_no_bandwidth) {
+    Params up_only = plan_loop();
+    up_only.q_dn_hi_fc = 1e-6;
+    CHECK_THROWS(bandwidth(up_only));
+    Params down_only = plan_loop();
+    down_only.q_up_hi_fc = 1e-6;
+    CHECK_THROWS(bandwidth(down_only));
 }
 
 // A longer period is a lower frequency
@@ -321,7 +487,9 @@ TEST(lock_split_closes_with_pump_mismatch) {
 // Review finding R9
 // ----------------------------------------------------------------------------
 // Sigma 5 ps with the 2x step: 4.0 MHz at 110 MHz/V and 6.4 MHz at 1.5 times
-// that, every band alike so that the run sits near 3.2 GHz
+// that from the linearised gain, every band alike so that the run sits near
+// 3.2 GHz. The locked wander widens the window, so the step response reads
+// the spread gain, 11% and 15% lower.
 TEST(bandwidth_of_review_r9) {
     for (double kvco : {110e6, 165e6}) {
         std::string text = with_line(nominal_text(), "osc", "");
@@ -330,8 +498,14 @@ TEST(bandwidth_of_review_r9) {
         text = with_line(text, "window_ps", "window_ps 5");
         text = with_line(text, "ab_ps", "ab_ps 0");
         Params params = parse_text(text + linear_osc(3.2e9, kvco / 3.2e9, 0.0));
-        double expected = kvco == 110e6 ? 4.0 : 6.4;
-        CHECK_NEAR(bandwidth(params).mhz, expected, 0.1 * expected);
+        Bandwidth result = bandwidth(params);
+        double period = kDivide / osc_frequency(params, result.peak.band, result.peak.vctrl);
+        double linear = discrete_bandwidth(linear_gain(params, result.peak.band, result.peak.vctrl, period, true), period);
+        double spread = discrete_bandwidth(spread_gain(params, result.peak.band, result.peak.vctrl, period, true), period);
+        double review = kvco == 110e6 ? 4.0 : 6.4;
+        CHECK_NEAR(linear * 1e-6, review, 0.05 * review);
+        CHECK_NEAR(result.mhz / (spread * 1e-6), 1.0, 0.06);
+        CHECK(result.mhz < review);
     }
 }
 
