@@ -474,3 +474,34 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    Each flip is resolved to 1 ps, so the row's figure at ff_cold is uncertain by about 2.6 MHz, although
    it stays under 10 MHz. No fix was made. A fit over the whole early response, or over each ramp's own
    stairs, would remove the jump, but it moves the row at every corner.
+
+8.7 Bandwidth fit on the A/B staircase fixed (closes note 8.6)
+   The zigzag of note 8.6 is there before the step. With ab near the window, the locked loop's mean
+   frequency alternates in step with PH (by 0.2 of the step at ff_cold), and every run took the step before
+   an A period, so the normalised response carried that pattern and its 1 - 1/e point jumped by whole
+   periods. The step response is now the mean of each run minus a twin copied at the step that keeps the
+   old reference and draws the same noise, half of the runs take the step before a B period, and the
+   crossing is interpolated on ln(1 - y) against the lock change the step makes (section 5.2 of the loop
+   model document). The runs went from 1000 to 8000 and from 400 periods to 64, and the model's figures
+   take about 1 s longer.
+
+   With the parameter files of the last model bench runs at tt, ss_hot and ff_cold and only ab_ps changed
+   from 0 to 10 ps in 0.05 ps steps (`hammock_model bandwidth`, no ngspice), the largest jump between
+   neighbouring steps fell from 1.19, 0.45 and 2.60 MHz to 0.056, 0.032 and 0.075 MHz. The figure now
+   falls smoothly as ab grows, from 4.81 to 3.22 MHz at tt, 3.73 to 3.12 MHz at ss_hot and 5.67 to
+   3.46 MHz at ff_cold, because each ramp is judged ab / 2 from the mean flip. The old fit stayed near
+   6 MHz at ff_cold whatever ab, because the zigzag lifted its early periods.
+
+   The row reads lower with the same parameter files, 4.70 against 5.49 MHz at tt, 2.85 against 4.21 MHz
+   at ss_hot and 4.41 against 6.02 MHz at ff_cold. As a check outside the repository, the same plant was
+   driven by a sinusoidal reference of half the window, and the frequency at which the loop's output fell
+   to 0.71 of it was 4.49, 2.84 and 4.32 MHz, 0.3 to 4.4% below the new figures. The new figure is
+   therefore the loop's -3 dB bandwidth, and the old one read 20 to 48% high. The fitted gain also lies
+   within 5% of the linearised gain once the locked wander and the A/B offset are included
+   (bandwidth_spread_gain).
+
+   A loop of note 7.3 now reads a gain of 0.87 at tt with C1 a decade small, because its wander is as wide
+   as the window, and the figure is still the Nyquist frequency, since a first-order loop with that gain
+   never falls 3 dB below it. The rule for a ringing response now takes a gain of one when the response
+   reaches its final value in the period in which it crosses 1 - 1/e, and a response whose last 16 periods
+   stray by more than a quarter of the step stops the model.

@@ -144,12 +144,8 @@ that band and start again. The keys are given in the following table.
        not lock within 20,000 CKR periods reports its full length.
    * - bandwidth_mhz
      - The plant alone with the pump on and HI high, in the band and at the VCTRL of the osc table's
-       steepest segment (kvco_peak_mhz_per_v, bandwidth_vctrl_v). The reference steps by half the window,
-       up and down in turn, and the mean frequency of 1000 seeded runs gives the per-cycle gain g from its
-       1 - 1/e point. The figure is the -3 dB frequency of g / (z - (1 - g)) at the reference period, the
-       larger of the two steps. A response that passes that point in its first period, or passes its final
-       value by half the step where it crosses it, has its pole at or below zero, and g is taken as one
-       (the Nyquist frequency).
+       steepest segment (kvco_peak_mhz_per_v, bandwidth_vctrl_v). Both flips step by half the window, up
+       and down in turn, and the figure is the larger of the two -3 dB frequencies of section 5.2.
    * - stall_periods
      - From lock, each ramp alone stuck low and stuck high, the stall starting before either ramp's slot.
        CKR periods from the stall to the edge at which stall is high and cpen low, worst of the eight
@@ -209,6 +205,46 @@ the following table (`hmeas agreement`).
 
 A model with twice the transistor's step gives 60% on a slew of five steps, and one with a quarter more
 gives 25%. A transistor run that never turns, or that crosses in its first judged period, stops the bench.
+
+5.2 Loop bandwidth
+------------------
+
+The loop bandwidth is the -3 dB frequency of a first-order loop whose step response reaches 1 - 1/e of
+its final value at the same time tau as the model's. The per-period gain of that loop is
+g = 1 - exp(-T / tau) at the reference period T, and the figure is the -3 dB frequency of g / (z - (1 - g)).
+It reads at most 2% above 1 / (2 pi tau) up to 8 MHz and 3% above it at 10 MHz. Its gain is printed as
+bandwidth_gain.
+
+The step response is the mean over 8000 seeded runs of the frequency after the step minus that of a twin
+run. The twin is a copy of the run at the step that keeps the old reference and draws the same window
+noise. Half of the runs take the step before an A period and half before a B period. The ramps answer in
+alternate periods, and with ab near the window the locked loop zigzags in step with PH, so a response
+taken from one phase alone climbs in stairs, and its 1 - 1/e point jumped by a whole period when ab moved
+by a fraction of a picosecond (failure note 8.6). The difference with the twin removes the zigzag and
+the dither, and the two phases average the stairs. The response y is normalised to the change of the
+lock frequency, because both flips move by exactly the step. It starts at zero, and tau is interpolated
+between periods on ln(1 - y), which is exact for a first-order response.
+
+A response that reaches its final value in the period in which it crosses 1 - 1/e has its pole at or
+below zero, and g is taken as one (the Nyquist frequency). A response that never reaches 1 - 1/e, or
+whose last quarter of 64 periods lies more than a quarter of the step from its final value, stops the
+model with an error.
+
+Linearised about the flip, the gain per period is g0 = 2 K dV T / (f sigma sqrt(2 pi)), with K the local
+Kvco, dV the mean of the up and down steps of VCTRL, f the LC frequency and sigma the window. Two effects
+hold the fitted gain below g0. In lock the period wanders about the flip by about dT / sqrt(2 g), where
+dT = T K dV / f is the period change of one decision, so the decisions see a window of
+sigma_s = sqrt(sigma^2 + dT^2 / (2 g)). Each ramp is also judged ab / 2 from the mean flip, where the
+Gaussian is flatter by exp(-ab^2 / (8 sigma_s^2)). The spread gain
+
+   g_s = g0 (sigma / sigma_s) exp(-ab^2 / (8 sigma_s^2))
+
+is solved by iteration and printed as bandwidth_spread_gain, with its -3 dB frequency as
+bandwidth_spread_mhz. With the parameter files of the three corners it lies within 5% of the fitted figure
+at each corner's own ab, and within 9% for any ab from 0 to 10 ps. The review's 4.0 and 6.4 MHz for R9
+are the -3 dB frequencies of g0, and the fitted figure for those loops is 11% and 17% lower.
+
+`hammock_model bandwidth PARAMS` prints the bandwidth figures alone, as the figures command does.
 
 6. Faults
 =========

@@ -489,7 +489,7 @@ TEST(lock_split_closes_with_pump_mismatch) {
 // Sigma 5 ps with the 2x step: 4.0 MHz at 110 MHz/V and 6.4 MHz at 1.5 times
 // that from the linearised gain, every band alike so that the run sits near
 // 3.2 GHz. The locked wander widens the window, so the step response reads
-// the spread gain, 11% and 15% lower.
+// the spread gain, 11% and 17% lower.
 TEST(bandwidth_of_review_r9) {
     for (double kvco : {110e6, 165e6}) {
         std::string text = with_line(nominal_text(), "osc", "");
