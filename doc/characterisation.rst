@@ -99,12 +99,15 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
-wire loads), and every figure equals that of the CI run with the whole 0.9 V table. The band and VCTRL
+wire loads), and every figure except the bandwidth equals that of the CI run with the whole 0.9 V table.
+The CI run's bandwidth, 5.49, 4.21 and 6.02 MHz, came from the fit of failure note 8.6 on the same
+records. The band and VCTRL
 of the bandwidth run are those of the osc table's steepest segment, which lies in the nearest band or a
 neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
-the jitter are estimated, so only the dither and ripple share is given here. At tt and ff_cold the
-bandwidth figure can jump by a sizeable fraction when ab_ps moves by a fraction of its 1 ps resolution
-(failure note 8.6).
+the jitter are estimated, so only the dither and ripple share is given here. The bandwidth figure falls
+smoothly as ab_ps grows, by about 0.36 MHz a picosecond at ff_cold and 0.08 MHz at tt, so the 1 ps
+resolution of each flip leaves it uncertain by about 0.2 MHz (failure note 8.7). The spread figure is the
+linearised loop's (section 5.2 of the loop model document).
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +180,14 @@ bandwidth figure can jump by a sizeable fraction when ab_ps moves by a fraction 
      - 4.42
    * - Loop bandwidth, HI on
      - MHz
-     - 5.49
-     - 4.21
-     - 6.02
+     - 4.70
+     - 2.85
+     - 4.41
+   * - Loop bandwidth, spread gain
+     - MHz
+     - 4.69
+     - 2.92
+     - 4.61
    * - Band and VCTRL of that run
      -
      - 15, 1.2 V
@@ -220,23 +228,25 @@ of 8 cores that other runs kept at a load of about 6, and the CI run ran eight b
    * - tt
      - 6.1
      - 6.7
-     - 4.2
-     - 5.8
+     - 4.5
+     - 6.2
    * - ss_hot
      - 6.2
      - 6.6
-     - 3.4
-     - 4.8
+     - 4.2
+     - 5.7
    * - ff_cold
      - 6.8
      - 7.7
-     - 4.7
-     - 6.7
+     - 4.9
+     - 6.8
 
-The two flip searches and the cold start now take most of the time (at ff_cold about 190 s and 80 s of
-400 s), so the bench is still above 4.5 CPU minutes a corner. The flip searches keep the brackets of the
-CI run, because cheaper brackets moved loop_bandwidth by more than a tenth of its margin (failure note
-8.5).
+The two flip searches and the cold start take most of the time (at ff_cold about 190 s and 80 s of 400 s),
+so the bench is still above 4.5 CPU minutes a corner. Each start of the model takes about 1 s. The flip
+searches keep the brackets of the CI run. With the bandwidth fit of failure note 8.7, the cuts of note 8.5
+would move loop_bandwidth by about 0.4 MHz at ff_cold, under a tenth of its margin, but the loop bench reads
+the same flips for its model_agreement row, whose margin at ss_hot is 1.2%, and that row was not run with
+them.
 
 6. Planted fault
 ================

@@ -495,8 +495,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    The row reads lower with the same parameter files, 4.70 against 5.49 MHz at tt, 2.85 against 4.21 MHz
    at ss_hot and 4.41 against 6.02 MHz at ff_cold. As a check outside the repository, the same plant was
    driven by a sinusoidal reference of half the window, and the frequency at which the loop's output fell
-   to 0.71 of it was 4.49, 2.84 and 4.32 MHz, 0.3 to 4.4% below the new figures. The new figure is
-   therefore the loop's -3 dB bandwidth, and the old one read 20 to 48% high. The fitted gain also lies
+   to 0.71 of it was 4.49, 2.84 and 4.32 MHz, 0.3 to 4.3% below the new figures. The new figure is
+   therefore the loop's -3 dB bandwidth, and the old one read 22 to 48% high. The fitted gain also lies
    within 5% of the linearised gain once the locked wander and the A/B offset are included
    (bandwidth_spread_gain).
 
