@@ -183,24 +183,58 @@ TEST(step_response_with_a_known_ab_offset) {
     }
 }
 
-// The old fit moved by a third where the 1 - 1/e level met a stair, here
-// between 7.95 and 8.0 ps at ff_cold. Neighbours 0.05 ps apart must stay
-// within the noise of 2000 runs.
-TEST(step_response_is_smooth_in_ab) {
-    Params params = plan_loop();
-    params.window_ps = 5.35;
-    StepSetup setup;
-    setup.band = 16;
-    setup.vctrl = 0.9;
-    setup.period = kDivide / osc_frequency(params, 16, 0.9);
-    setup.runs = 2000;
-    setup.step = 2.675e-12;
+// Records of the model bench at ff_cold (signoff sim, schematic), with which
+// the fit of failure note 8.6 read 5.82 MHz at ab 7.95 ps and 8.39 MHz at 8.0
+constexpr const char* kFfColdRecords =
+    "corner ff_cold\n"
+    "vdd_v 1.89\n"
+    "ramp_law 6.48643 1.004019956\n"
+    "ramp_code 110 10.07565\n"
+    "ab_ps 6.9\n"
+    "window_ps 5.3497\n"
+    "q_up_fc 94.8466\n"
+    "q_dn_fc 91.1096\n"
+    "q_up_hi_fc 189.262\n"
+    "q_dn_hi_fc 181.94\n"
+    "c_total_pf 39.2151\n"
+    "ripple_mv 1.04906\n"
+    "pre_v 0.928502\n"
+    "vctrl_min_v 0.0411479\n"
+    "vctrl_max_v 1.83252\n"
+    "start_us 0.123848\n"
+    "osc 16 0.9 3.29437e+09\n"
+    "osc 24 0.9 3.17326e+09\n"
+    "osc 20 0.9 3.23217e+09\n"
+    "osc 22 0.9 3.20234e+09\n"
+    "osc 23 0.9 3.18774e+09\n"
+    "osc 21 0.3 3.17397e+09\n"
+    "osc 21 0.5 3.18052e+09\n"
+    "osc 21 0.7 3.19443e+09\n"
+    "osc 21 0.9 3.21718e+09\n"
+    "osc 21 1.1 3.24499e+09\n"
+    "osc 21 1.3 3.27563e+09\n"
+    "osc 21 1.5 3.30739e+09\n"
+    "osc 22 0.3 3.15983e+09\n"
+    "osc 22 0.5 3.16628e+09\n"
+    "osc 22 0.7 3.1798e+09\n"
+    "osc 22 1.1 3.22988e+09\n"
+    "osc 22 1.3 3.26009e+09\n"
+    "osc 22 1.5 3.29147e+09\n"
+    "osc 23 0.3 3.1458e+09\n"
+    "osc 23 0.5 3.15213e+09\n"
+    "osc 23 0.7 3.16544e+09\n"
+    "osc 23 1.1 3.21497e+09\n"
+    "osc 23 1.3 3.24484e+09\n"
+    "osc 23 1.5 3.27577e+09\n";
+
+TEST(bandwidth_is_smooth_in_ab_at_ff_cold) {
+    Params params = parse_text(kFfColdRecords);
     double previous = 0.0;
-    for (int i = 0; i <= 8; ++i) {
-        params.ab_ps = 7.8 + 0.05 * i;
-        double gain = fitted_gain(step_response(params, setup));
-        if (i > 0) CHECK_NEAR(gain / previous, 1.0, 0.04);
-        previous = gain;
+    for (double ab : {7.9, 7.95, 8.0, 8.05}) {
+        params.ab_ps = ab;
+        double mhz = bandwidth(params).mhz;
+        if (previous > 0.0) CHECK_NEAR(mhz / previous, 1.0, 0.03);
+        previous = mhz;
     }
 }
 
