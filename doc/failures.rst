@@ -500,8 +500,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    within 5% of the linearised gain once the locked wander and the A/B offset are included
    (bandwidth_spread_gain).
 
-   A loop of note 7.3 now reads a gain of 0.87 at tt with C1 a decade small, because its wander is as wide
-   as the window, and the figure is still the Nyquist frequency, since a first-order loop with that gain
-   never falls 3 dB below it. The rule for a ringing response now takes a gain of one when the response
+   The loop of note 7.3 (tests/faults/lpf_c1_small.patch, bench at tt) now reads a gain of 0.86 instead of
+   one, because its wander is as wide as the window, and the figure is still 51.1 MHz, the Nyquist
+   frequency, since a first-order loop with that gain never falls 3 dB below it. The rule for a ringing response now takes a gain of one when the response
    reaches its final value in the period in which it crosses 1 - 1/e, and a response whose last 16 periods
    stray by more than a quarter of the step stops the model.
