@@ -502,6 +502,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
    The loop of note 7.3 (tests/faults/lpf_c1_small.patch, bench at tt) now reads a gain of 0.86 instead of
    one, because its wander is as wide as the window, and the figure is still 51.1 MHz, the Nyquist
-   frequency, since a first-order loop with that gain never falls 3 dB below it. The rule for a ringing response now takes a gain of one when the response
-   reaches its final value in the period in which it crosses 1 - 1/e, and a response whose last 16 periods
-   stray by more than a quarter of the step stops the model.
+   frequency, since a first-order loop with that gain never falls 3 dB below it. The rule for a ringing
+   response now takes a gain of one when the response reaches its final value in the period in which it
+   crosses 1 - 1/e. A response that crosses later and whose last 16 periods stray by more than a quarter of
+   the step stops the model. A first version also applied that test to responses that cross in their first
+   period, and with the tt file and C of 2.2 or 4.4 pF the wander swamped the step and the model stopped
+   instead of printing a bandwidth, so those responses are now read from their first period.

@@ -226,9 +226,10 @@ lock frequency, because both flips move by exactly the step. It starts at zero, 
 between periods on ln(1 - y), which is exact for a first-order response.
 
 A response that reaches its final value in the period in which it crosses 1 - 1/e has its pole at or
-below zero, and g is taken as one (the Nyquist frequency). A response that never reaches 1 - 1/e, or
-whose last quarter of 64 periods lies more than a quarter of the step from its final value, stops the
-model with an error.
+below zero, and g is taken as one (the Nyquist frequency). A response that crosses in its first period is
+read from that period alone, because the wander of such a loop can be far wider than the step. Any later
+crossing counts only when the last quarter of the 64 periods lies within a quarter of the step of the
+final value. A response that fails that test, or never reaches 1 - 1/e, stops the model with an error.
 
 Linearised about the flip, the gain per period is g0 = 2 K dV T / (f sigma sqrt(2 pi)), with K the local
 Kvco, dV the mean of the up and down steps of VCTRL, f the LC frequency and sigma the window. Two effects

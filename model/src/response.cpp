@@ -89,6 +89,9 @@ StepResponse step_response(const Params& params, const StepSetup& setup) {
 // reaches its final value in the period in which it crosses that point has a
 // pole 1 - g at or below zero. Its gain is taken as one, which puts the
 // bandwidth at the Nyquist frequency, because no finer figure can be fitted.
+// A response that crosses in its first period is read from that period alone,
+// because such a loop's wander can be far wider than the step, and its gain
+// of at least 0.63 is far outside the row anyway.
 double fitted_gain(const StepResponse& response) {
     double span = response.after - response.before;
     if (response.mean_freq.size() < 4) throw ParamsError("the step response is shorter than four periods");
@@ -100,21 +103,21 @@ double fitted_gain(const StepResponse& response) {
         if (!std::isfinite(settled.back())) throw ParamsError("the step response holds a sample that is not a number");
     }
 
+    const double target = 1.0 - std::exp(-1.0);
+    size_t n = 0;
+    while (n < settled.size() && settled[n] < target) ++n;
+    if (n == settled.size()) throw ParamsError("the step response never reached its 1 - 1/e point");
+    if (n == 0 || settled[n] >= 1.0) return 1.0;
+
     // Settling over the last quarter
     const double settle_band = 0.25;
-    for (size_t n = settled.size() - settled.size() / 4; n < settled.size(); ++n)
-        if (std::fabs(settled[n] - 1.0) > settle_band)
+    for (size_t k = settled.size() - settled.size() / 4; n > 1 && k < settled.size(); ++k)
+        if (std::fabs(settled[k] - 1.0) > settle_band)
             throw ParamsError("the step response did not settle to within a quarter of the step");
 
-    const double target = 1.0 - std::exp(-1.0);
-    for (size_t n = 0; n < settled.size(); ++n) {
-        if (settled[n] < target) continue;
-        if (n == 0 || settled[n] >= 1.0) return 1.0;
-        double last = std::log(1.0 - settled[n - 1]);
-        double crossing = (n - 1) + (1.0 + last) / (last - std::log(1.0 - settled[n]));
-        return 1.0 - std::exp(-1.0 / crossing);
-    }
-    throw ParamsError("the step response never reached its 1 - 1/e point");
+    double last = std::log(1.0 - settled[n - 1]);
+    double crossing = (n - 1) + (1.0 + last) / (last - std::log(1.0 - settled[n]));
+    return 1.0 - std::exp(-1.0 / crossing);
 }
 
 // |g / (e^jwT - (1 - g))|^2 = 1/2

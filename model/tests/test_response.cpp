@@ -87,10 +87,12 @@ TEST(fitted_gain_of_a_known_staircase) {
 }
 
 // A pole at 1 - g = -0.6 rings about the final value from the first period,
-// and a response past its 1 - 1/e point before the first decision is one too
+// one at -1 rings for ever, and a response past its 1 - 1/e point before the
+// first decision is one too
 TEST(fitted_gain_of_a_ringing_loop_is_one) {
     CHECK_NEAR(fitted_gain(synthetic(1.6, 3.2e9, 3.2016e9, 200)), 1.0, 1e-12);
     CHECK_NEAR(fitted_gain(synthetic(1.6, 3.2016e9, 3.2e9, 200)), 1.0, 1e-12);
+    CHECK_NEAR(fitted_gain(synthetic(2.0, 3.2e9, 3.2016e9, 64)), 1.0, 1e-12);
     StepResponse early = synthetic(0.1, 3.2e9, 3.2016e9, 200);
     early.mean_freq[0] = 3.2012e9;
     CHECK_NEAR(fitted_gain(early), 1.0, 1e-12);
@@ -102,7 +104,9 @@ TEST(fitted_gain_of_a_ringing_loop_is_one) {
 
 // The loop of failure note 7.3, C1 a decade small and a linearised gain above
 // one. Its wander is as wide as the window, so the fit reads 0.68, and the
-// figure must still come out far above the row's 10 MHz.
+// figure must still come out far above the row's 10 MHz. With the whole
+// capacitor a decade small the wander swamps the step, the response crosses
+// in its first period, and the figure is the Nyquist frequency.
 TEST(ringing_plant_breaks_the_row) {
     Params small = plan_loop();
     small.c_total_pf /= 5.4;
@@ -112,6 +116,11 @@ TEST(ringing_plant_breaks_the_row) {
     Bandwidth result = bandwidth(small);
     CHECK(result.gain > 0.5);
     CHECK(result.mhz > 20.0);
+
+    small.c_total_pf = plan_loop().c_total_pf / 10.0;
+    result = bandwidth(small);
+    CHECK(result.gain > 0.9);
+    CHECK_NEAR(result.mhz, 0.5e-6 / period, 0.01);
 }
 
 TEST(fitted_gain_rejects_bad_responses) {
@@ -127,11 +136,14 @@ TEST(fitted_gain_rejects_bad_responses) {
     CHECK_THROWS(fitted_gain(garbled));
 }
 
-// A pole at -1 swings between 0 and twice the step for ever, and a drift
-// passes its final value and keeps going
+// A swing of the whole step about the final value, 20 periods long, never
+// dies away, and a drift passes its final value and keeps going
 TEST(fitted_gain_rejects_a_response_that_never_settles) {
-    CHECK_THROWS(fitted_gain(synthetic(2.0, 3.2e9, 3.2016e9, 64)));
-    CHECK_THROWS(fitted_gain(synthetic(2.0, 3.2016e9, 3.2e9, 64)));
+    for (double after : {3.2016e9, 3.1984e9}) {
+        StepResponse swing = synthetic(0.1, 3.2e9, after, 64);
+        for (int n = 0; n < 64; ++n) swing.mean_freq[n] = 3.2e9 + (after - 3.2e9) * (1.0 - std::cos(M_PI * n / 10));
+        CHECK_THROWS(fitted_gain(swing));
+    }
     StepResponse drift = synthetic(0.1, 3.2e9, 3.2016e9, 64);
     for (int n = 0; n < 64; ++n) drift.mean_freq[n] = 3.2e9 + 1.6e6 * 0.05 * n;
     CHECK_THROWS(fitted_gain(drift));
