@@ -242,8 +242,10 @@ Gaussian is flatter by exp(-ab^2 / (8 sigma_s^2)). The spread gain
 
 is solved by iteration and printed as bandwidth_spread_gain, with its -3 dB frequency as
 bandwidth_spread_mhz. With the parameter files of the three corners it lies within 5% of the fitted figure
-at each corner's own ab, and within 9% for any ab from 0 to 10 ps. The review's 4.0 and 6.4 MHz for R9
-are the -3 dB frequencies of g0, and the fitted figure for those loops is 11% and 17% lower.
+at each corner's own ab, and within 9% at ab of 0, 2, 4, 6, 8 and 10 ps. The review's 4.0 and 6.4 MHz for
+R9 are the -3 dB frequencies of g0, and the fitted figure for those loops is 11% and 17% lower. For the
+plan's loop at a window of 5 ps and ab of 4 ps, a sinusoidal reference at the fitted frequency passes the
+model at 0.71 of its amplitude within 0.06.
 
 `hammock_model bandwidth PARAMS` prints the bandwidth figures alone, as the figures command does.
 
