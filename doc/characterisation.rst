@@ -229,17 +229,17 @@ of 8 cores that other runs kept at a load of about 6, and the CI run ran eight b
      - 6.1
      - 6.7
      - 4.5
-     - 6.2
+     - 6.1
    * - ss_hot
      - 6.2
      - 6.6
-     - 4.2
-     - 5.7
+     - 4.4
+     - 6.3
    * - ff_cold
      - 6.8
      - 7.7
-     - 4.9
-     - 6.8
+     - 4.8
+     - 6.5
 
 The two flip searches and the cold start take most of the time (at ff_cold about 190 s and 80 s of 400 s),
 so the bench is still above 4.5 CPU minutes a corner. Each start of the model takes about 1 s. The flip
