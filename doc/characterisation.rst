@@ -256,4 +256,4 @@ tree, the bench at tt measured 8.1 pF of filter capacitance. The step response r
 value in the first period, and model.bandwidth_mhz came out at 51.1 MHz, the Nyquist frequency (band 15,
 1.2 V, schematic), so the loop_bandwidth row fails. The model read the same 27 oscillator points as without
 the fault. Lock time and stall detection still passed. The run was made by hand on a copy of this revision
-with the patch applied (`signoff sim signoff/hammock.toml model --corner tt`, 6.1 CPU minutes).
+with the patch applied (`signoff sim signoff/hammock.toml model --corner tt`, 6.4 CPU minutes).
