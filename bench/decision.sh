@@ -3,43 +3,11 @@
 # decision.sh : frozen-mux offset, A/B mismatch and latch speed
 # ----------------------------------------------------------------------------
 source bench/lib.sh
+source bench/search.sh
 
 vdd=$SIGNOFF_VDD
 samples=8
 start=$(date +%s)
-
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
-
-figure() {
-    awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' <<< "$2"
-}
-
-code_bits() {
-    local i
-    for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
-}
-
-scale() { awk -v x="$1" -v f="$2" 'BEGIN { print x * f }'; }
-
-# pair RUN LOW HIGH TOL PAIR [LINE ...]: both searches of decision_pair.sp, trials kept in RUN.trials
-pair() {
-    local run=$1 low=$2 high=$3 tol=$4 pair=$5
-    shift 5
-    local -a bits
-    mapfile -t bits < <(code_bits "$code")
-    spice "$run" bench/decks/decision_pair.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
-        ".csparam vdd_value = $vdd" ".csparam p_lo = $low" ".csparam p_hi = $high" \
-        ".csparam p_tol = $tol" ".csparam judge = 5" ".csparam pair = $pair" "$@" || return 1
-    awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
-        $1 == "trial" {
-            if (($3 > half) == ($4 > half) || ($5 > half) == ($6 > half)) {
-                print "undecided trial at " $2 > "/dev/stderr"; exit 1
-            }
-            print $2, ($3 > half), ($5 > half)
-        }' "$SIGNOFF_DIR/$run.log" > "$SIGNOFF_DIR/$run.trials"
-}
 
 # ----------------------------------------------------------------------------
 # Code nearest 10 ns at this corner
@@ -48,9 +16,9 @@ spice decision_msb bench/decks/ramp_trim.sp ".csparam code_first = 0" ".csparam 
     ".csparam msb_pairs = 1" ".csparam vdd_value = $vdd"
 "$HMEAS" ramp-steps msb "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" "$SIGNOFF_DIR/decision_msb_table.txt" \
     "$SIGNOFF_DIR"/ramp_code_*.txt > /dev/null
-pick=$("$HMEAS" ramp-pick "$SIGNOFF_DIR/decision_msb_table.txt" 10e-9 -0.8e-9)
+pick=$("$HMEAS" ramp-pick "$SIGNOFF_DIR/decision_msb_table.txt" 10e-9 -0.85e-9)
 code=$(figure code "$pick")
-guess=$(awk -v c="$(figure crossing "$pick")" 'BEGIN { print c + 0.8e-9 }')
+guess=$(awk -v c="$(figure crossing "$pick")" 'BEGIN { print c + 0.85e-9 }')
 echo "code = $code"
 
 # ----------------------------------------------------------------------------
@@ -95,8 +63,8 @@ third_input() {
     { echo "decision: frozen copy not built" >&2; exit 1; }
 
 frozen_pair() {
-    local run=$1 low=$2 high=$3
-    SIGNOFF_NETLIST=$frozen_cells pair "$run" "$low" "$high" 0.25e-12 1 \
+    local run=$1 guess=$2 step=$3
+    SIGNOFF_NETLIST=$frozen_cells pair "$run" "$code" "$vdd" "$guess" "$step" 0.25e-12 5 1 \
         "Xrf   vddr 0 ckr t0 t1 t2 t3 t4 t5 t6 ractf ridlf vthf vlof phf ramp_frozen" \
         "Xsf   vdds 0 ckr ractf vthf ridlf vlof upf dnf decf alivef sampler" \
         "XMlfu lfu upf vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
@@ -107,15 +75,14 @@ frozen_pair() {
         ".ic v(xrf.s)={0.317*vdd} v(xrf.qt)=0 v(xrf.qbt)={vdd} v(xrf.pha)={vdd} v(xrf.phb)=0" \
         "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0 v(xrf.xfm)={vdd} v(xrf.xgm)=0"
 }
-# the crossing runs place the flip within a few tenths of a percent
-if frozen_pair decision_frozen "$(scale "$guess" 0.994)" "$(scale "$guess" 1.006)" &&
-    "$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials" > /dev/null 2>&1; then
-    :
-else
-    frozen_pair decision_frozen_wide "$(scale "$guess" 0.97)" "$(scale "$guess" 1.03)"
-    mv "$SIGNOFF_DIR/decision_frozen_wide.trials" "$SIGNOFF_DIR/decision_frozen.trials"
-fi
+
+# A trial of the two copies costs about twice one of the single deck, so the
+# single deck finds the running flip to 1 ps first.
+single=$(flip decision_running "$code" "$vdd" "$guess" 50e-12 1e-12 5)
+frozen_pair decision_frozen "$single" 0.98e-12
 frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")
+awk -v w="$(figure frozen_width_ps "$frozen")" 'BEGIN { exit !(w <= 0.25) }' ||
+    { echo "decision: frozen search ended wider than 0.25 ps" >&2; exit 1; }
 running=$(figure frozen_first "$frozen")
 echo "flip_running_ns = $(scale "$running" 1e9)"
 echo "flip_frozen_ns = $(scale "$(figure frozen_second "$frozen")" 1e9)"
@@ -140,7 +107,7 @@ awk '$1 == "resolve" {
 # search finds both flips. The first cycles after the initial state move a
 # flip by a few picoseconds, which edges 5 and 6 leave below one.
 sample() {
-    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice
+    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice coarse
     if [ -n "${SIGNOFF_SEED:-}" ]; then
         header=$SIGNOFF_HEADER
     else
@@ -148,11 +115,12 @@ sample() {
             "$SIGNOFF_HEADER" > "$header"
         grep -q '^\.param MC_MM_SWITCH=1' "$header" || { echo "decision: no mismatch switch in the header" >&2; return 1; }
     fi
-    # the latch and divider offsets of a sample move its flips by a few percent
-    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$(scale "$running" 0.975)" "$(scale "$running" 1.025)" 1e-12 0 &&
-        "$HMEAS" ramp-pair ab "$SIGNOFF_DIR/decision_mc$seed.trials" > /dev/null 2>&1 && return 0
-    SIGNOFF_HEADER=$header pair "decision_mc${seed}_wide" "$(scale "$running" 0.9)" "$(scale "$running" 1.1)" 1e-12 0 &&
-        mv "$SIGNOFF_DIR/decision_mc${seed}_wide.trials" "$SIGNOFF_DIR/decision_mc$seed.trials"
+    # The latch and divider offsets of a sample move its flips by up to 2%. The
+    # single deck judged at edge 3, at about 0.45 of a pair trial's cost, finds
+    # ramp A to 4 ps before the pair search.
+    coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$running" 31.36e-12 3.92e-12 3) ||
+        return 1
+    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" "$coarse" 3.92e-12 1e-12 5 0
 }
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
@@ -174,6 +142,8 @@ for ((i = 0; i < ${#seeds[@]}; i += 2)); do
 done
 for seed in "${seeds[@]}"; do files+=("$SIGNOFF_DIR/decision_mc$seed.trials"); done
 ab=$("$HMEAS" ramp-pair ab "${files[@]}")
+awk -v w="$(figure ab_width_ps "$ab")" 'BEGIN { exit !(w <= 1) }' ||
+    { echo "decision: a mismatch search ended wider than 1 ps" >&2; exit 1; }
 awk '$1 ~ /^ab_diff_ps_/ { sub("ab_diff_ps_", "", $1); print "ab_ps_sample" $1 " = " $3 }' <<< "$ab"
 echo "ab_ps = $(figure ab_ps "$ab")"
 echo "wall_s = $(( $(date +%s) - start ))"

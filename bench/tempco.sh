@@ -3,26 +3,28 @@
 # tempco.sh : trim at 27 C, then flip period over temperature and supply
 # ----------------------------------------------------------------------------
 source bench/lib.sh
+source bench/search.sh
 
-temps=(-40 10 27 70 125)
-supplies=(1.71 1.8 1.89)
 target=10e-9
+tolerance=0.5e-12
 start=$(date +%s)
+
+# Flip searches walk out from a guess and then halve; a step just under 2^n
+# tolerances ends after n halvings.
+step_fine=1.96e-12
+step_mid=3.92e-12
+step_wide=7.84e-12
+
+# Expected flip ratios, used only for guesses: -40 and 125 C against 27 C, and
+# 1.71 and 1.89 V against 1.8 V, means of the three corners' runs.
+expected_cold=1.0044
+expected_hot=0.9970
+expected_low=1.0007
+expected_high=0.9996
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-# code_bits CODE: the trim pins as .param lines
-code_bits() {
-    local i
-    for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
-}
-
-# figure NAME TEXT: the number printed as "NAME = number"
-figure() {
-    awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' <<< "$2"
-}
 
 # crossings RUN FIRST LAST MSB_PAIRS: crossing runs at 27 C and 1.8 V
 crossings() {
@@ -31,22 +33,9 @@ crossings() {
         ".csparam vdd_value = 1.8"
 }
 
-# flip RUN CODE TEMP VDD LOW HIGH: prints the flip period of the ramp judged at edge 3
-flip() {
-    local run=$1 code=$2 temp=$3 vdd=$4 low=$5 high=$6
-    local -a bits
-    mapfile -t bits < <(code_bits "$code")
-    spice "$run" bench/decks/tempco_flip.sp ".temp $temp" ".param vdd = $vdd" \
-        ".param per = 10n high = 4.97n" "${bits[@]}" ".csparam vdd_value = $vdd" \
-        ".csparam p_lo = $low" ".csparam p_hi = $high" ".csparam p_tol = 0.5e-12" \
-        ".csparam judge = 3" ".csparam freeze_on = 0" || return 1
-    awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
-        $1 == "trial" {
-            up = $3 > half; dn = $4 > half
-            if (up == dn) { print "undecided trial at " $2 > "/dev/stderr"; exit 1 }
-            print $2, up
-        }' "$SIGNOFF_DIR/$run.log" > "$SIGNOFF_DIR/$run.trials" || return 1
-    figure flip "$("$HMEAS" ramp-flip flip "$SIGNOFF_DIR/$run.trials")"
+# flip_at RUN CODE TEMP VDD GUESS STEP: flip period of the ramp judged at edge 3
+flip_at() {
+    flip "$1" "$2" "$4" "$5" "$6" "$tolerance" 3 ".temp $3" ".param vdd = $4"
 }
 
 # ----------------------------------------------------------------------------
@@ -54,42 +43,46 @@ flip() {
 # ----------------------------------------------------------------------------
 # The seven MSB transitions locate the code; the flip search then fixes the
 # offset between crossing and flip, and the nearest of two codes is kept. The
-# flip runs about 0.8 ns longer than the crossing: the steering switch hands
-# its channel charge back to the held ramp when it opens.
+# flip runs 0.79 to 0.96 ns longer than the crossing (tt, ss_hot, ff_cold): the
+# steering switch hands its channel charge back to the held ramp when it opens.
+# The offset holds within a picosecond between codes of one MSB segment but
+# moves by up to 60 ps across a segment wrap, so a second code gets a wider
+# first step than the neighbour does.
+lag=0.85e-9
 crossings tempco_msb 0 -1 1
 table=$SIGNOFF_DIR/tempco_msb_table.txt
-"$HMEAS" ramp-steps msb 0.9 "$table" "$SIGNOFF_DIR"/ramp_code_*.txt > /dev/null
+msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
+"$HMEAS" ramp-steps msb 0.9 "$table" "${msb_files[@]}" > /dev/null
 
-pick=$("$HMEAS" ramp-pick "$table" "$target" -0.8e-9)
+pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
 code=$(figure code "$pick")
 predicted=$(figure crossing "$pick")
-guess=$(awk -v c="$predicted" 'BEGIN { print c + 0.8e-9 }')
-# the offset runs to about 1 ns at ff and moves between codes, so a miss gets
-# one wider search
-if ! first=$(flip tempco_trim_a "$code" 27 1.8 \
-    "$(awk -v g="$guess" 'BEGIN { print g * 0.985 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.015 }')" 2> /dev/null); then
-    first=$(flip tempco_trim_a_wide "$code" 27 1.8 \
-        "$(awk -v g="$guess" 'BEGIN { print g * 0.95 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.05 }')")
-fi
+first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" 50e-12)
 offset=$(awk -v c="$predicted" -v f="$first" 'BEGIN { print c - f }')
 
 pick=$("$HMEAS" ramp-pick "$table" "$target" "$offset")
 better=$(figure code "$pick")
 if [ "$better" != "$code" ]; then
-    predicted=$(figure crossing "$pick")
-    guess=$(awk -v c="$predicted" -v o="$offset" 'BEGIN { print c - o }')
     code=$better
-    if ! first=$(flip tempco_trim_b "$code" 27 1.8 \
-        "$(awk -v g="$guess" 'BEGIN { print g * 0.995 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.005 }')" 2> /dev/null); then
-        first=$(flip tempco_trim_b_wide "$code" 27 1.8 \
-            "$(awk -v g="$guess" 'BEGIN { print g * 0.97 }')" "$(awk -v g="$guess" 'BEGIN { print g * 1.03 }')")
-    fi
+    first=$(flip_at tempco_trim_b "$code" 27 1.8 \
+        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" 30e-12)
 fi
+
+# Crossings of the code +-5, for the neighbour's guess and the trim step
+low=$(( code > 5 ? code - 5 : 0 ))
+high=$(( code < 122 ? code + 5 : 127 ))
+crossings tempco_near "$low" "$high" 0
+near_files=()
+for ((c = low; c <= high; c++)); do near_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
 
 # the neighbour on the far side of 10 ns
 neighbour=$(awk -v f="$first" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
-second=$(flip tempco_trim_c "$neighbour" 27 1.8 \
-    "$(awk -v g="$first" 'BEGIN { print g * 0.985 }')" "$(awk -v g="$first" 'BEGIN { print g * 1.015 }')")
+near_table=$SIGNOFF_DIR/tempco_near_table.txt
+"$HMEAS" ramp-steps near 0.9 "$near_table" "${near_files[@]}" > /dev/null
+guess=$(awk -v f="$first" -v a="$code" -v b="$neighbour" '
+    $1 == a { from = $2 } $1 == b { to = $2 }
+    END { if (from == "" || to == "") exit 1; print f + to - from }' "$near_table")
+second=$(flip_at tempco_trim_c "$neighbour" 27 1.8 "$guess" "$step_fine")
 read -r code period <<< "$(awk -v c1="$code" -v f1="$first" -v c2="$neighbour" -v f2="$second" -v t="$target" '
     function abs(x) { return x < 0 ? -x : x }
     BEGIN { if (abs(f2 - t) < abs(f1 - t)) print c2, f2; else print c1, f1 }')"
@@ -99,10 +92,11 @@ echo "period_ns_27c = $(awk -v p="$period" 'BEGIN { printf "%.6f", p * 1e9 }')"
 # ----------------------------------------------------------------------------
 # Trim steps: the code in use +-4 and the seven MSB transitions
 # ----------------------------------------------------------------------------
-low=$(( code > 4 ? code - 4 : 0 ))
-high=$(( code < 123 ? code + 4 : 127 ))
-crossings tempco_near "$low" "$high" 0
-steps=$("$HMEAS" ramp-steps trim 0.9 "$SIGNOFF_DIR/tempco_step_table.txt" "$SIGNOFF_DIR"/ramp_code_*.txt)
+step_files=("${msb_files[@]}")
+for ((c = (code > 4 ? code - 4 : 0); c <= (code < 123 ? code + 4 : 127); c++)); do
+    step_files+=("$SIGNOFF_DIR/ramp_code_$c.txt")
+done
+steps=$("$HMEAS" ramp-steps trim 0.9 "$SIGNOFF_DIR/tempco_step_table.txt" "${step_files[@]}")
 step=$(figure trim_step_pct "$steps")
 echo "trim_step_pct = $step"
 echo "trim_step_code = $(figure trim_step_code "$steps")"
@@ -110,49 +104,92 @@ echo "trim_step_code = $(figure trim_step_code "$steps")"
 # ----------------------------------------------------------------------------
 # Flip period over temperature and supply, two runs at a time
 # ----------------------------------------------------------------------------
+# The points are those of the earlier full grid (-40, 10, 27, 70 and 125 C at
+# 1.71, 1.8 and 1.89 V) that held or came within a picosecond of an extreme at
+# tt, ss_hot or ff_cold. The 10 C points lay between -40 and 27 C on a monotonic
+# curve at every corner. At -40 and 70 C the 1.8 V flip lay between those of
+# 1.71 and 1.89 V, or equal to one of them. 70 C is where the curve turns at tt,
+# and the 125 C points at 1.8 V held the fast extreme at ff_cold. Each round's
+# guesses come from the points already found.
+rounds=(
+    "27 1.71;27 1.89"
+    "-40 1.71;125 1.89"
+    "-40 1.89;125 1.71"
+    "125 1.8;70 1.71"
+    "70 1.89"
+)
 points=$SIGNOFF_DIR/tempco_points.txt
-: > "$points"
-jobs_file=$SIGNOFF_DIR/tempco_jobs.txt
-: > "$jobs_file"
-for temp in "${temps[@]}"; do
-    for vdd in "${supplies[@]}"; do echo "$temp $vdd" >> "$jobs_file"; done
-done
+echo "27 1.8 $period" > "$points"
+
+# predict TEMP VDD: a guess and a first step from the points in $points
+predict() {
+    awk -v temp="$1" -v vdd="$2" -v ref="$period" -v cold="$expected_cold" -v hot="$expected_hot" \
+        -v low="$expected_low" -v high="$expected_high" -v fine="$step_fine" -v mid="$step_mid" \
+        -v wide="$step_wide" '
+        function abs(x) { return x < 0 ? -x : x }
+        # quadratic through the three temperatures nearest t, from the arrays tk and pk
+        function quadratic(t, n,    i, j, used, best, pick, sum, term, m) {
+            for (m = 0; m < 3; m++) {
+                best = -1
+                for (i = 0; i < n; i++)
+                    if (!(i in used) && (best < 0 || abs(tk[i] - t) < abs(tk[best] - t))) best = i
+                used[best] = 1; pick[m] = best
+            }
+            sum = 0
+            for (i = 0; i < 3; i++) {
+                term = pk[pick[i]]
+                for (j = 0; j < 3; j++) if (j != i) term *= (t - tk[pick[j]]) / (tk[pick[i]] - tk[pick[j]])
+                sum += term
+            }
+            return sum
+        }
+        { period[$1 " " $2] = $3; temps[$1] = 1 }
+        END {
+            # another supply at this temperature: its ratio from the other temperatures
+            for (t in temps) if ((t " " vdd) in period)
+                for (other in period) {
+                    split(other, key, " ")
+                    if (key[1] == temp && key[2] != vdd && ((t " " key[2]) in period)) {
+                        ratio = period[t " " vdd] / period[t " " key[2]]
+                        if (!found || abs(t - temp) < abs(nearest - temp)) { found = 1; nearest = t; base = period[other]; best = ratio }
+                    }
+                }
+            if (found) { print base * best, mid; exit }
+
+            # else three or more temperatures at this supply: the curve through them
+            n = 0
+            for (t in temps) if ((t " " vdd) in period) { tk[n] = t + 0; pk[n] = period[t " " vdd]; n++ }
+            if (n >= 3) { print quadratic(temp, n), fine; exit }
+
+            # the expected curve through 27 C at this supply
+            if (("27 " vdd) in period) base = period["27 " vdd]
+            else base = ref * (vdd < 1.8 ? low : vdd > 1.8 ? high : 1)
+            tk[0] = -40; pk[0] = base * cold; tk[1] = 27; pk[1] = base; tk[2] = 125; pk[2] = base * hot
+            print quadratic(temp, 3), (temp == 27 ? mid : wide)
+        }' "$points"
+}
 
 run_point() {
-    local temp=$1 vdd=$2 run low high result
+    local temp=$1 vdd=$2 run guess step result
     run=tempco_t${temp}_v${vdd}
     run=${run//-/m}
     run=${run//./p}
-    if [ "$temp" = 27 ] && [ "$vdd" = 1.8 ]; then
-        echo "$temp $vdd $period"
-        return 0
-    fi
-    low=$(awk -v p="$period" 'BEGIN { print p * 0.994 }')
-    high=$(awk -v p="$period" 'BEGIN { print p * 1.006 }')
-    if ! result=$(flip "$run" "$code" "$temp" "$vdd" "$low" "$high" 2> /dev/null); then
-        # outside +-0.6%: search the wider bracket
-        low=$(awk -v p="$period" 'BEGIN { print p * 0.95 }')
-        high=$(awk -v p="$period" 'BEGIN { print p * 1.05 }')
-        result=$(flip "${run}_wide" "$code" "$temp" "$vdd" "$low" "$high") || return 1
-    fi
+    read -r guess step <<< "$(predict "$temp" "$vdd")"
+    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "$step") || return 1
     echo "$temp $vdd $result"
 }
 
-mapfile -t jobs < "$jobs_file"
-for ((i = 0; i < ${#jobs[@]}; i += 2)); do
-    run_point ${jobs[i]} > "$SIGNOFF_DIR/tempco_point_a.txt" &
-    a=$!
-    b=""
-    if (( i + 1 < ${#jobs[@]} )); then
-        run_point ${jobs[i + 1]} > "$SIGNOFF_DIR/tempco_point_b.txt" &
-        b=$!
-    fi
-    wait $a || { echo "tempco: flip search failed at ${jobs[i]}" >&2; exit 1; }
-    cat "$SIGNOFF_DIR/tempco_point_a.txt" >> "$points"
-    if [ -n "$b" ]; then
-        wait $b || { echo "tempco: flip search failed at ${jobs[i + 1]}" >&2; exit 1; }
-        cat "$SIGNOFF_DIR/tempco_point_b.txt" >> "$points"
-    fi
+for round in "${rounds[@]}"; do
+    IFS=';' read -r -a pair_points <<< "$round"
+    pids=()
+    for ((i = 0; i < ${#pair_points[@]}; i++)); do
+        run_point ${pair_points[i]} > "$SIGNOFF_DIR/tempco_point_$i.txt" &
+        pids+=($!)
+    done
+    for ((i = 0; i < ${#pair_points[@]}; i++)); do
+        wait "${pids[i]}" || { echo "tempco: flip search failed at ${pair_points[i]}" >&2; exit 1; }
+    done
+    for ((i = 0; i < ${#pair_points[@]}; i++)); do cat "$SIGNOFF_DIR/tempco_point_$i.txt" >> "$points"; done
 done
 
 half=$(awk -v s="$step" 'BEGIN { print s / 2 }')

@@ -1,13 +1,15 @@
 * ----------------------------------------------------------------------------
 * decision_pair.sp : flip periods of two decisions in one search
 * ----------------------------------------------------------------------------
-* From the bench script: .param per, high, b0..b6; .csparam p_lo, p_hi, p_tol,
-* judge, pair, vdd_value. With pair = 0 the two decisions are the ramp judged at
-* edge judge and the other ramp at the next edge; with pair = 1 they are the
-* running ramp and the frozen copy (its cell added by the bench), both at edge
-* judge. Each trial restarts from the same state and halves the wider of the
-* two brackets; a trial outside a bracket still prints its decisions. Prints
-* "trial PERIOD UP1 DN1 UP2 DN2" for each trial.
+* From the bench script: .param per, high, b0..b6; .csparam p_guess, p_step,
+* p_tol, judge, pair, vdd_value. With pair = 0 the two decisions are the ramp
+* judged at edge judge and the other ramp at the next edge; with pair = 1 they
+* are the running ramp and the frozen copy (its cell added by the bench), both
+* at edge judge. Each trial restarts from the same state. The first trial is at
+* p_guess; while a decision has been seen on one side only, the next trial steps
+* past its furthest trial by p_step, doubling each time, and once both are
+* bracketed the wider bracket is halved. Prints "trial PERIOD UP1 DN1 UP2 DN2"
+* for each trial.
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
@@ -18,19 +20,20 @@
 .control
 set num_threads=1
 let half = vdd_value/2
-let lo1 = p_lo
-let hi1 = p_hi
-let lo2 = p_lo
-let hi2 = p_hi
+let lo1 = 0
+let hi1 = 0
+let lo2 = 0
+let hi2 = 0
+let seen_lo1 = 0
+let seen_hi1 = 0
+let seen_lo2 = 0
+let seen_hi2 = 0
+let step1 = p_step
+let step2 = p_step
+let p = p_guess
 let k = 0
 let done = 0
 while done lt 1
-
-  * midpoint of the wider bracket
-  let p = (lo2 + hi2)/2
-  if hi1 - lo1 ge hi2 - lo2
-    let p = (lo1 + hi1)/2
-  end
 
   let width = p/2 - 30e-12
   alter @vck[pulse] = [ 0 $&vdd_value 0.5e-9 30e-12 30e-12 $&width $&p ]
@@ -69,7 +72,7 @@ while done lt 1
   let d2 = $n4
   echo "trial $&p $&u1 $&d1 $&u2 $&d2"
 
-  * brackets
+  * brackets, each end kept only while it tightens
   let up1 = u1 gt half
   let up2 = u2 gt half
   if up1 eq (d1 gt half)
@@ -80,27 +83,57 @@ while done lt 1
     echo "error: second decision at $&p s is neither UP nor DN"
     let done = 1
   end
-  if p gt lo1
-    if p lt hi1
-      if up1
-        let hi1 = p
-      else
-        let lo1 = p
-      end
+  if up1
+    if (seen_hi1 eq 0) or (p lt hi1)
+      let hi1 = p
+      let seen_hi1 = 1
+    end
+  else
+    if (seen_lo1 eq 0) or (p gt lo1)
+      let lo1 = p
+      let seen_lo1 = 1
     end
   end
-  if p gt lo2
-    if p lt hi2
-      if up2
-        let hi2 = p
-      else
-        let lo2 = p
-      end
+  if up2
+    if (seen_hi2 eq 0) or (p lt hi2)
+      let hi2 = p
+      let seen_hi2 = 1
+    end
+  else
+    if (seen_lo2 eq 0) or (p gt lo2)
+      let lo2 = p
+      let seen_lo2 = 1
     end
   end
-  if hi1 - lo1 lt p_tol
-    if hi2 - lo2 lt p_tol
-      let done = 1
+
+  * next period: walk out on an open side, else halve the wider bracket
+  let open1 = (seen_lo1 + seen_hi1) lt 2
+  let open2 = (seen_lo2 + seen_hi2) lt 2
+  if open1
+    if seen_hi1
+      let p = hi1 - step1
+    else
+      let p = lo1 + step1
+    end
+    let step1 = 2*step1
+  else
+    if open2
+      if seen_hi2
+        let p = hi2 - step2
+      else
+        let p = lo2 + step2
+      end
+      let step2 = 2*step2
+    else
+      let p = (lo2 + hi2)/2
+      if hi1 - lo1 ge hi2 - lo2
+        let p = (lo1 + hi1)/2
+      end
+      if hi1 - lo1 lt p_tol
+        if hi2 - lo2 lt p_tol
+          let done = 1
+        end
+      end
     end
   end
   destroy all

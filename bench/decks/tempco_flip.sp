@@ -5,9 +5,12 @@
 * judge (the CKR edge whose decision is read), freeze_on (1 raises FRZ before
 * that edge, for the decision bench) and vdd_value. Each trial restarts
 * from the same state; the ramp judged at edge 3 was released at edge 2, after
-* a full cycle of the other ramp. The search halves the bracket without testing
-* its ends; a flip outside it is reported as an error once the bracket is spent.
-* Prints one "trial PERIOD UP DN PH" line each.
+* a full cycle of the other ramp. With p_lo below p_hi the search halves that
+* bracket without testing its ends, and a flip outside it is reported as an
+* error once the bracket is spent. With p_lo equal to p_hi the first trial is
+* at that period, and the search steps outward by p_step, doubling each time,
+* until the decision changes, then halves. Prints one "trial PERIOD UP DN PH"
+* line each.
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
@@ -19,12 +22,19 @@
 set num_threads=1
 let lo = p_lo
 let hi = p_hi
+let walk = 0
+if hi le lo
+  let walk = 1
+  let step = p_step
+end
 let k = 0
 let seen_up = 0
 let seen_dn = 0
 let done = 0
+let p = (lo + hi)/2
 while done lt 1
-  let p = (lo + hi)/2
+
+  * one trial
   let width = p/2 - 30e-12
   alter @vck[pulse] = [ 0 $&vdd_value 0.5e-9 30e-12 30e-12 $&width $&p ]
   let freeze = 0.5e-9 + (judge - 1.3)*p
@@ -59,17 +69,39 @@ while done lt 1
     let lo = p
     let seen_dn = 1
   end
-  if hi - lo lt p_tol
-    let done = 1
-    if seen_up eq 0
-      echo "error: flip above the bracket"
+
+  * next period
+  if walk
+    if seen_up
+      if seen_dn
+        let walk = 0
+      else
+        let p = hi - step
+        let step = 2*step
+      end
+    else
+      let p = lo + step
+      let step = 2*step
     end
-    if seen_dn eq 0
-      echo "error: flip below the bracket"
+  end
+  if walk eq 0
+    let p = (lo + hi)/2
+    if hi - lo lt p_tol
+      let done = 1
+      if seen_up eq 0
+        echo "error: flip above the bracket"
+      end
+      if seen_dn eq 0
+        echo "error: flip below the bracket"
+      end
     end
   end
   destroy all
   let k = k + 1
+  if k ge 40
+    echo "error: search not finished after 40 trials"
+    let done = 1
+  end
 end
 rusage totaltime
 .endc
