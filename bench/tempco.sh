@@ -46,8 +46,8 @@ flip_at() {
 # flip runs 0.79 to 0.96 ns longer than the crossing (tt, ss_hot, ff_cold): the
 # steering switch hands its channel charge back to the held ramp when it opens.
 # The offset holds within a picosecond between codes of one MSB segment but
-# moves by up to 60 ps across a segment wrap, so a second code gets a wider
-# first step than the neighbour does.
+# moves by up to 60 ps across a segment wrap (ff_cold, codes 108 and 112), so
+# a second code in another segment gets a wider first step.
 lag=0.85e-9
 crossings tempco_msb 0 -1 1
 table=$SIGNOFF_DIR/tempco_msb_table.txt
@@ -57,15 +57,19 @@ msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
 pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
 code=$(figure code "$pick")
 predicted=$(figure crossing "$pick")
-first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" 50e-12)
+first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" 62.72e-12)
 offset=$(awk -v c="$predicted" -v f="$first" 'BEGIN { print c - f }')
+declare -A found=([$code]=$first)
 
 pick=$("$HMEAS" ramp-pick "$table" "$target" "$offset")
 better=$(figure code "$pick")
 if [ "$better" != "$code" ]; then
+    first_step=$step_fine
+    (( better / 16 == code / 16 )) || first_step=31.36e-12
     code=$better
     first=$(flip_at tempco_trim_b "$code" 27 1.8 \
-        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" 30e-12)
+        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" "$first_step")
+    found[$code]=$first
 fi
 
 # Crossings of the code +-5, for the neighbour's guess and the trim step
@@ -82,7 +86,11 @@ near_table=$SIGNOFF_DIR/tempco_near_table.txt
 guess=$(awk -v f="$first" -v a="$code" -v b="$neighbour" '
     $1 == a { from = $2 } $1 == b { to = $2 }
     END { if (from == "" || to == "") exit 1; print f + to - from }' "$near_table")
-second=$(flip_at tempco_trim_c "$neighbour" 27 1.8 "$guess" "$step_fine")
+if [ -n "${found[$neighbour]:-}" ]; then
+    second=${found[$neighbour]}
+else
+    second=$(flip_at tempco_trim_c "$neighbour" 27 1.8 "$guess" "$step_fine")
+fi
 read -r code period <<< "$(awk -v c1="$code" -v f1="$first" -v c2="$neighbour" -v f2="$second" -v t="$target" '
     function abs(x) { return x < 0 ? -x : x }
     BEGIN { if (abs(f2 - t) < abs(f1 - t)) print c2, f2; else print c1, f1 }')"
@@ -179,18 +187,53 @@ run_point() {
     echo "$temp $vdd $result"
 }
 
-for round in "${rounds[@]}"; do
-    IFS=';' read -r -a pair_points <<< "$round"
-    pids=()
-    for ((i = 0; i < ${#pair_points[@]}; i++)); do
-        run_point ${pair_points[i]} > "$SIGNOFF_DIR/tempco_point_$i.txt" &
+# run_round "TEMP VDD;TEMP VDD": the points of one round side by side
+run_round() {
+    local -a round_points pids=()
+    local i
+    IFS=';' read -r -a round_points <<< "$1"
+    for ((i = 0; i < ${#round_points[@]}; i++)); do
+        run_point ${round_points[i]} > "$SIGNOFF_DIR/tempco_point_$i.txt" &
         pids+=($!)
     done
-    for ((i = 0; i < ${#pair_points[@]}; i++)); do
-        wait "${pids[i]}" || { echo "tempco: flip search failed at ${pair_points[i]}" >&2; exit 1; }
+    for ((i = 0; i < ${#round_points[@]}; i++)); do
+        wait "${pids[i]}" || { echo "tempco: flip search failed at ${round_points[i]}" >&2; return 1; }
     done
-    for ((i = 0; i < ${#pair_points[@]}; i++)); do cat "$SIGNOFF_DIR/tempco_point_$i.txt" >> "$points"; done
-done
+    for ((i = 0; i < ${#round_points[@]}; i++)); do cat "$SIGNOFF_DIR/tempco_point_$i.txt" >> "$points"; done
+}
+
+# turn T1 T2 T3 VDD KIND: the temperature where the parabola through the three
+# points turns, when it lies inside their span away from the middle one and is
+# a minimum (KIND 1) or a maximum (KIND -1) of the period
+turn() {
+    awk -v t1="$1" -v t2="$2" -v t3="$3" -v vdd="$4" -v kind="$5" '
+        function abs(x) { return x < 0 ? -x : x }
+        { period[$1 " " $2] = $3 }
+        END {
+            y1 = period[t1 " " vdd]; y2 = period[t2 " " vdd]; y3 = period[t3 " " vdd]
+            if (y1 == "" || y2 == "" || y3 == "") exit 1
+            d1 = (y2 - y1) / (t2 - t1); d2 = (y3 - y2) / (t3 - t2)
+            a = (d2 - d1) / (t3 - t1); b = d1 - a * (t1 + t2)
+            if (a * kind <= 0) exit
+            vertex = int(-b / (2 * a) + 0.5)
+            if (vertex > t1 + 5 && vertex < t3 - 5 && abs(vertex - t2) > 5) print vertex
+        }' "$points"
+}
+
+for round in "${rounds[@]}"; do run_round "$round" || exit 1; done
+
+# The fast extreme was at 1.89 V and the slow one at 1.71 V at every corner
+# except the flat 125 C end of ff_cold. At tt the curve turns near 96 C at 1.89
+# V, about 2 ps below the 70 C point, so a turn that falls between the grid's
+# temperatures gets its own point.
+extra=()
+hot=$(turn 27 70 125 1.89 1) || exit 1
+[ -z "$hot" ] || extra+=("$hot 1.89")
+cold=$(turn -40 27 70 1.71 -1) || exit 1
+[ -z "$cold" ] || extra+=("$cold 1.71")
+if (( ${#extra[@]} > 0 )); then
+    run_round "$(IFS=';'; echo "${extra[*]}")" || exit 1
+fi
 
 half=$(awk -v s="$step" 'BEGIN { print s / 2 }')
 "$HMEAS" ramp-tempco "$points" 27 1.8 "$half"
