@@ -78,7 +78,7 @@ frozen_pair() {
 
 # A trial of the two copies costs about twice one of the single deck, so the
 # single deck finds the running flip to 1 ps first.
-single=$(flip decision_running "$code" "$vdd" "$guess" 50e-12 1e-12 5)
+single=$(flip decision_running "$code" "$vdd" "$guess" 62.72e-12 1e-12 5)
 frozen_pair decision_frozen "$single" 0.98e-12
 frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")
 awk -v w="$(figure frozen_width_ps "$frozen")" 'BEGIN { exit !(w <= 0.25) }' ||
@@ -118,7 +118,7 @@ sample() {
     # The latch and divider offsets of a sample move its flips by up to 2%. The
     # single deck judged at edge 3, at about 0.45 of a pair trial's cost, finds
     # ramp A to 4 ps before the pair search.
-    coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$running" 31.36e-12 3.92e-12 3) ||
+    coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$running" 31.36e-12 4e-12 3) ||
         return 1
     SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" "$coarse" 3.92e-12 1e-12 5 0
 }
