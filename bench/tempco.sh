@@ -48,7 +48,7 @@ flip_at() {
 # The offset holds within a picosecond between codes of one MSB segment but
 # moves by up to 60 ps across a segment wrap (ff_cold, codes 108 and 112), so
 # a second code in another segment gets a wider first step.
-lag=0.85e-9
+lag=0.8e-9
 crossings tempco_msb 0 -1 1
 table=$SIGNOFF_DIR/tempco_msb_table.txt
 msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
@@ -203,11 +203,10 @@ run_round() {
 }
 
 # turn T1 T2 T3 VDD KIND: the temperature where the parabola through the three
-# points turns, when it lies inside their span away from the middle one and is
-# a minimum (KIND 1) or a maximum (KIND -1) of the period
+# points turns, a minimum (KIND 1) or maximum (KIND -1) of the period, when it
+# lies inside their span and beyond every point by more than 1 ps
 turn() {
     awk -v t1="$1" -v t2="$2" -v t3="$3" -v vdd="$4" -v kind="$5" '
-        function abs(x) { return x < 0 ? -x : x }
         { period[$1 " " $2] = $3 }
         END {
             y1 = period[t1 " " vdd]; y2 = period[t2 " " vdd]; y3 = period[t3 " " vdd]
@@ -216,7 +215,10 @@ turn() {
             a = (d2 - d1) / (t3 - t1); b = d1 - a * (t1 + t2)
             if (a * kind <= 0) exit
             vertex = int(-b / (2 * a) + 0.5)
-            if (vertex > t1 + 5 && vertex < t3 - 5 && abs(vertex - t2) > 5) print vertex
+            if (vertex <= t1 || vertex >= t3) exit
+            y = y2 + (vertex - t2) * (d1 + a * (vertex - t1))
+            for (t in period) if (kind * (period[t] - y) < 1e-12) exit
+            print vertex
         }' "$points"
 }
 
@@ -224,7 +226,7 @@ for round in "${rounds[@]}"; do run_round "$round" || exit 1; done
 
 # The fast extreme was at 1.89 V and the slow one at 1.71 V at every corner
 # except the flat 125 C end of ff_cold. At tt the curve turns near 96 C at 1.89
-# V, about 2 ps below the 70 C point, so a turn that falls between the grid's
+# V, 1.7 ps below the 70 C point, so a turn that falls between the grid's
 # temperatures gets its own point.
 extra=()
 hot=$(turn 27 70 125 1.89 1) || exit 1
