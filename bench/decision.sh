@@ -16,9 +16,9 @@ spice decision_msb bench/decks/ramp_trim.sp ".csparam code_first = 0" ".csparam 
     ".csparam msb_pairs = 1" ".csparam vdd_value = $vdd"
 "$HMEAS" ramp-steps msb "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" "$SIGNOFF_DIR/decision_msb_table.txt" \
     "$SIGNOFF_DIR"/ramp_code_*.txt > /dev/null
-pick=$("$HMEAS" ramp-pick "$SIGNOFF_DIR/decision_msb_table.txt" 10e-9 -0.85e-9)
+pick=$("$HMEAS" ramp-pick "$SIGNOFF_DIR/decision_msb_table.txt" 10e-9 -0.8e-9)
 code=$(figure code "$pick")
-guess=$(awk -v c="$(figure crossing "$pick")" 'BEGIN { print c + 0.85e-9 }')
+guess=$(awk -v c="$(figure crossing "$pick")" 'BEGIN { print c + 0.8e-9 }')
 echo "code = $code"
 
 # ----------------------------------------------------------------------------
