@@ -76,10 +76,13 @@ frozen_pair() {
         "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0 v(xrf.xfm)={vdd} v(xrf.xgm)=0"
 }
 
-# A trial of the two copies costs about twice one of the single deck, so the
-# single deck finds the running flip to 1 ps first.
+# A trial of the two copies costs about 2.5 of the single deck's, so the single
+# deck finds the running flip to 1 ps first. The frozen copy also loads CKR,
+# which delays the running flip by 4.6 ps at tt (10.0035 ns alone, 10.0081 ns
+# with the copy), and the pair search starts that much later.
+clock_load=4.6e-12
 single=$(flip decision_running "$code" "$vdd" "$guess" 62.72e-12 1e-12 5)
-frozen_pair decision_frozen "$single" 0.98e-12
+frozen_pair decision_frozen "$(awk -v s="$single" -v d="$clock_load" 'BEGIN { print s + d }')" 0.98e-12
 frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")
 awk -v w="$(figure frozen_width_ps "$frozen")" 'BEGIN { exit !(w <= 0.25) }' ||
     { echo "decision: frozen search ended wider than 0.25 ps" >&2; exit 1; }

@@ -16,12 +16,14 @@ figure() {
 
 scale() { awk -v x="$1" -v f="$2" 'BEGIN { print x * f }'; }
 
-# decisions RUN VDD COUNT: RUN.trials from RUN.log, a row a trial with the
-# period and COUNT decisions (1 for UP)
+# decisions RUN VDD COUNT FIELDS: RUN.trials from RUN.log, a row a trial with
+# the period and COUNT decisions (1 for UP); the period is rebuilt from the
+# last two of the line's FIELDS, its whole picoseconds and the rest
 decisions() {
-    awk -v half="$(scale "$2" 0.5)" -v count="$3" '
+    awk -v half="$(scale "$2" 0.5)" -v count="$3" -v fields="$4" '
         $1 == "trial" {
-            row = $2
+            if (NF != fields) { print "garbled trial line: " $0 > "/dev/stderr"; exit 1 }
+            row = sprintf("%.12e", ($(NF - 1) + $NF) * 1e-12)
             for (i = 0; i < count; i++) {
                 up = $(3 + 2 * i) > half; dn = $(4 + 2 * i) > half
                 if (up == dn) { print "undecided trial at " $2 > "/dev/stderr"; exit 1 }
@@ -42,7 +44,7 @@ flip() {
         ".csparam vdd_value = $vdd" ".csparam p_lo = $guess" ".csparam p_hi = $guess" \
         ".csparam p_step = $step" ".csparam p_tol = $tol" ".csparam judge = $judge" \
         ".csparam freeze_on = 0" "$@" || return 1
-    decisions "$run" "$vdd" 1 || return 1
+    decisions "$run" "$vdd" 1 7 || return 1
     result=$("$HMEAS" ramp-flip flip "$SIGNOFF_DIR/$run.trials") || return 1
     awk -v w="$(figure flip_width "$result")" -v t="$tol" 'BEGIN { exit !(w <= t) }' ||
         { echo "flip: $run ended wider than $tol s" >&2; return 1; }
@@ -59,5 +61,5 @@ pair() {
     spice "$run" bench/decks/decision_pair.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
         ".csparam vdd_value = $vdd" ".csparam p_guess = $guess" ".csparam p_step = $step" \
         ".csparam p_tol = $tol" ".csparam judge = $judge" ".csparam pair = $pair" "$@" || return 1
-    decisions "$run" "$vdd" 2
+    decisions "$run" "$vdd" 2 8
 }

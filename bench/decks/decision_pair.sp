@@ -8,8 +8,9 @@
 * at edge judge. Each trial restarts from the same state. The first trial is at
 * p_guess; while a decision has been seen on one side only, the next trial steps
 * past its furthest trial by p_step, doubling each time, and once both are
-* bracketed the wider bracket is halved. Prints "trial PERIOD UP1 DN1 UP2 DN2"
-* for each trial.
+* bracketed the wider bracket is halved. Prints "trial PERIOD UP1 DN1 UP2 DN2
+* PS FRACTION" for each trial, the last two the period in whole picoseconds and
+* the rest, because echo keeps six digits (0.1 ps at 10 ns).
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
@@ -70,7 +71,9 @@ while done lt 1
   let d1 = $n2
   let u2 = $n3
   let d2 = $n4
-  echo "trial $&p $&u1 $&d1 $&u2 $&d2"
+  let whole = floor(p*1e12)
+  let fraction = p*1e12 - whole
+  echo "trial $&p $&u1 $&d1 $&u2 $&d2 $&whole $&fraction"
 
   * brackets, each end kept only while it tightens
   let up1 = u1 gt half

@@ -9,8 +9,9 @@
 * bracket without testing its ends, and a flip outside it is reported as an
 * error once the bracket is spent. With p_lo equal to p_hi the first trial is
 * at that period, and the search steps outward by p_step, doubling each time,
-* until the decision changes, then halves. Prints one "trial PERIOD UP DN PH"
-* line each.
+* until the decision changes, then halves. Prints one "trial PERIOD UP DN PH
+* PS FRACTION" line each, the last two the period in whole picoseconds and the
+* rest, because echo keeps six digits (0.1 ps at 10 ns).
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
@@ -55,7 +56,9 @@ while done lt 1
   let vu = $nu
   let vd = $nd
   let vp = $np
-  echo "trial $&p $&vu $&vd $&vp"
+  let whole = floor(p*1e12)
+  let fraction = p*1e12 - whole
+  echo "trial $&p $&vu $&vd $&vp $&whole $&fraction"
   let isup = vu gt 0.5*vdd_value
   let isdn = vd gt 0.5*vdd_value
   if isup eq isdn
