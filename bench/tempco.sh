@@ -112,13 +112,13 @@ echo "trim_step_code = $(figure trim_step_code "$steps")"
 # ----------------------------------------------------------------------------
 # Flip period over temperature and supply, two runs at a time
 # ----------------------------------------------------------------------------
-# The points are those of the earlier full grid (-40, 10, 27, 70 and 125 C at
-# 1.71, 1.8 and 1.89 V) that held or came within a picosecond of an extreme at
-# tt, ss_hot or ff_cold. The 10 C points lay between -40 and 27 C on a monotonic
-# curve at every corner. At -40 and 70 C the 1.8 V flip lay between those of
-# 1.71 and 1.89 V, or equal to one of them. 70 C is where the curve turns at tt,
-# and the 125 C points at 1.8 V held the fast extreme at ff_cold. Each round's
-# guesses come from the points already found.
+# The grid is the earlier one (-40, 10, 27, 70 and 125 C at 1.71, 1.8 and
+# 1.89 V) less points that never held an extreme in its runs at tt, ss_hot and
+# ff_cold. The 10 C flips lay between those of -40 and 27 C on a monotonic curve
+# at every corner and supply. At -40 and 70 C the 1.8 V flip lay between those of
+# 1.71 and 1.89 V, or equal to the 1.89 V one (70 C, ff_cold). 70 C is the grid
+# point nearest the turn at tt, and 125 C at 1.8 V held the fast extreme at
+# ff_cold by 0.46 ps. Each round's guesses come from the points already found.
 rounds=(
     "27 1.71;27 1.89"
     "-40 1.71;125 1.89"
