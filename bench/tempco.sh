@@ -115,15 +115,16 @@ echo "trim_step_code = $(figure trim_step_code "$steps")"
 # The grid is the earlier one (-40, 10, 27, 70 and 125 C at 1.71, 1.8 and
 # 1.89 V) less points that never held an extreme in its runs at tt, ss_hot and
 # ff_cold. The 10 C flips lay between those of -40 and 27 C on a monotonic curve
-# at every corner and supply. At -40 and 70 C the 1.8 V flip lay between those of
-# 1.71 and 1.89 V, or equal to the 1.89 V one (70 C, ff_cold). 70 C is the grid
-# point nearest the turn at tt, and 125 C at 1.8 V held the fast extreme at
-# ff_cold by 0.46 ps. Each round's guesses come from the points already found.
+# at every corner and supply. At -40 C every flip was at least 0.37% longer than
+# any at 70 or 125 C, and 1.71 V gave the longest, so 1.8 and 1.89 V go. At 70 C
+# 1.71 V was 6 to 18 ps slower than 1.89 V and 1.8 V lay between them or equal
+# to 1.89 V. 70 C is the grid point nearest the turn at tt, and at 125 C the
+# three supplies lay within 0.5 ps at ff_cold, so all three stay. Each round's
+# guesses come from the points already found.
 rounds=(
     "27 1.71;27 1.89"
     "-40 1.71;125 1.89"
-    "-40 1.89;125 1.71"
-    "125 1.8;70 1.71"
+    "125 1.71;125 1.8"
     "70 1.89"
 )
 points=$SIGNOFF_DIR/tempco_points.txt
@@ -168,6 +169,16 @@ predict() {
             n = 0
             for (t in temps) if ((t " " vdd) in period) { tk[n] = t + 0; pk[n] = period[t " " vdd]; n++ }
             if (n >= 3) { print quadratic(temp, n), fine; exit }
+
+            # else the curve of another supply with three temperatures, scaled at 27 C
+            if (("27 " vdd) in period)
+                for (other in period) {
+                    split(other, key, " ")
+                    if (key[2] == vdd || !(("27 " key[2]) in period)) continue
+                    n = 0
+                    for (t in temps) if ((t " " key[2]) in period) { tk[n] = t + 0; pk[n] = period[t " " key[2]]; n++ }
+                    if (n >= 3) { print quadratic(temp, n) * period["27 " vdd] / period["27 " key[2]], mid; exit }
+                }
 
             # the expected curve through 27 C at this supply
             if (("27 " vdd) in period) base = period["27 " vdd]

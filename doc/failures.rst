@@ -208,6 +208,62 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    pieces alone would also remove the divider's temperature slope, and the head share would have to fall
    below about 3% for the earlier tc to stay inside the row.
 
+3.16 Tempco bench over its share of the CI budget
+   The tempco bench took 16.4, 14.9 and 21.7 CPU minutes at tt, ss_hot and ff_cold against a target of 8
+   (review finding F14). Each of its 14 flip points bisected a fixed bracket of +-0.6% about the 27 C flip, 8
+   trials of about 5 s, and a flip outside it was found only after the bracket was spent, by a second search
+   over +-5%. At ff_cold, where the flip runs 0.96 ns after the crossing instead of 0.8 ns, the trim missed the
+   brackets of its first two codes and searched both again over +-5% and +-3% (50 trials for the trim alone).
+   The neighbour code was searched over +-1.5% although its flip lies one trim step away.
+   The searches now start from a guess and step outward, doubling, until the decision changes, then halve to
+   the same 0.5 ps. The first step is just under a power of two of the tolerance, so a guess within it costs
+   one walk trial and no more halvings than needed. The guesses come from the points already found: the supply
+   ratio at another temperature, a parabola through three temperatures at the same supply, or, for the first
+   points, an expected curve (+0.44% at -40 C and -0.30% at 125 C against 27 C). The neighbour's guess is
+   its crossing step from the near crossing runs, and a flip that was already found is reused. The grid drops
+   the 10 C points and the 1.8 V points at -40 and 70 C, none of which held an extreme in the full-grid runs
+   at any corner (the comment in bench/tempco.sh gives the reason for each). A turn of the curve between the
+   grid's temperatures now gets its own point when a parabola through 27, 70 and 125 C puts it more than
+   1 ps beyond every point. At tt that is 96 C at 1.89 V, whose flip is 1.7 ps shorter than that at 70 C, so
+   err_max_pct at tt rose by 0.02%.
+   The search is one function in bench/search.sh for both flip decks, in place of the copies in the tempco and
+   decision benches. The decks now also print the trial period in whole picoseconds and the rest, because
+   echo keeps six digits, which is 0.1 ps at 10 ns. tempco_flip.sp keeps its bisection of a given bracket for
+   the model bench's characterisation, which still calls it that way.
+   The figures before (CI run) and after, on the schematic, are given in the following table.
+
+   ========= ======================= ======================= ========== ==========
+   Corner    err_pct before (%)      err_pct after (%)       CPU before CPU after
+   ========= ======================= ======================= ========== ==========
+   tt        TT_BEFORE               TT_AFTER                16.4       TT_CPU
+   ss_hot    SS_BEFORE               SS_AFTER                14.9       SS_CPU
+   ff_cold   FF_BEFORE               FF_AFTER                21.7       FF_CPU
+   ========= ======================= ======================= ========== ==========
+
+   Two cheaper trial settings were tried at tt on the 70 C, 1.8 V point. A largest time step of 100 ps
+   instead of 50 ps gave 12% fewer time points and 7% less CPU and moved the flip by +0.1 ps. Reading the
+   decision 1.2 ns after the judging edge instead of 4 ns left the first trial with neither UP nor DN, while
+   2.5 ns gave the same decisions and saved 6%. Neither was taken, since the deck also serves the model
+   bench's characterisation and each saves under a tenth.
+
+3.17 Decision bench over its share of the CI budget
+   After note 3.14 the bench took 31.4 CPU minutes at tt against a target of 14. Its searches now use the
+   walk of note 3.16 with the same eight seeds and the same resolution (0.25 ps for the frozen pair, 1 ps for
+   A and B). The running flip is found to 1 ps first by the single deck, judged at edge 5, at 12 s a trial
+   against 27 s for the running and frozen copies together. The frozen copy also loads CKR, which delays the
+   running flip by 4.6 ps (10.0035 ns alone, 10.0081 ns with the copy), and the pair search starts that much
+   later. Each mismatch sample is first located to 4 ps by the single deck judged at edge 3 (about 6 s a
+   trial), then searched as a pair from there, in 4 to 9 trials of 14 s against 9 to 15 before.
+   The bench now takes 23.7 CPU minutes at tt (15.5 minutes of wall time, run decision_tt5), so the target is
+   not met. Most of it is the pair searches of the eight samples. A and B of one sample lie up to 9 ps apart,
+   so each needs its own walk and halvings to 1 ps, and about 7 pair trials remain even from a good guess.
+   The frozen pair needs 7 trials of 27 s for the same reason, because its two flips straddle the first trial.
+   frozen_ps went from 0 to 0.245 ps and ab_ps from 8.795 to 7.84 ps (sample 2 in both). Those moves come from
+   where the brackets fall, not from the circuit. A difference of two flips, each known to a 1 ps bracket, is
+   known to +-1 ps, and the A minus B intervals of the two runs overlap for every sample (sample 2: 7.82 to
+   9.77 ps before, 6.86 to 8.82 ps now). The margin of decision_ab (1.2 ps before) is of the order of that
+   resolution.
+
 4. Dividers, output divider and buffer
 ======================================
 
