@@ -76,7 +76,7 @@ frozen_pair() {
         "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0 v(xrf.xfm)={vdd} v(xrf.xgm)=0"
 }
 
-# A trial of the two copies costs about 2.5 of the single deck's, so the single
+# A trial of the two copies costs about twice one of the single deck, so the single
 # deck finds the running flip to 1 ps first. The frozen copy also loads CKR,
 # which delays the running flip by 4.6 ps at tt (10.0035 ns alone, 10.0081 ns
 # with the copy), and the pair search starts that much later.

@@ -221,8 +221,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ratio at another temperature, a parabola through three temperatures at the same supply, or, for the first
    points, an expected curve (+0.44% at -40 C and -0.30% at 125 C against 27 C). The neighbour's guess is
    its crossing step from the near crossing runs, and a flip that was already found is reused. The grid drops
-   the 10 C points and the 1.8 V points at -40 and 70 C, none of which held an extreme in the full-grid runs
-   at any corner (the comment in bench/tempco.sh gives the reason for each). A turn of the curve between the
+   the 10 C points, 1.8 and 1.89 V at -40 C and 1.71 and 1.8 V at 70 C, none of which held an extreme in the
+   full-grid runs at any corner (the comment in bench/tempco.sh gives the reason for each), and keeps 1.71
+   and 1.89 V at 27 C and all three supplies at 125 C. A turn of the curve between the
    grid's temperatures now gets its own point when a parabola through 27, 70 and 125 C puts it more than
    1 ps beyond every point. At tt that is 96 C at 1.89 V, whose flip is 1.7 ps shorter than that at 70 C, so
    err_max_pct at tt rose by 0.02%.
