@@ -240,9 +240,9 @@ for round in "${rounds[@]}"; do run_round "$round" || exit 1; done
 # V, 1.7 ps below the 70 C point, so a turn that falls between the grid's
 # temperatures gets its own point.
 extra=()
-hot=$(turn 27 70 125 1.89 1) || exit 1
+hot=$(turn 27 70 125 1.89 1) || { echo "tempco: a point of the hot turn is missing" >&2; exit 1; }
 [ -z "$hot" ] || extra+=("$hot 1.89")
-cold=$(turn -40 27 70 1.71 -1) || exit 1
+cold=$(turn -40 27 125 1.71 -1) || { echo "tempco: a point of the cold turn is missing" >&2; exit 1; }
 [ -z "$cold" ] || extra+=("$cold 1.71")
 if (( ${#extra[@]} > 0 )); then
     run_round "$(IFS=';'; echo "${extra[*]}")" || exit 1
