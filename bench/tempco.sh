@@ -237,7 +237,7 @@ for round in "${rounds[@]}"; do run_round "$round" || exit 1; done
 
 # The fast extreme was at 1.89 V and the slow one at 1.71 V at every corner
 # except the flat 125 C end of ff_cold. At tt the curve turns near 96 C at 1.89
-# V, 1.7 ps below the 70 C point, so a turn that falls between the grid's
+# V, about 2 ps below the 70 C point, so a turn that falls between the grid's
 # temperatures gets its own point.
 extra=()
 hot=$(turn 27 70 125 1.89 1) || { echo "tempco: a point of the hot turn is missing" >&2; exit 1; }

@@ -225,21 +225,29 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    full-grid runs at any corner (the comment in bench/tempco.sh gives the reason for each), and keeps 1.71
    and 1.89 V at 27 C and all three supplies at 125 C. A turn of the curve between the
    grid's temperatures now gets its own point when a parabola through 27, 70 and 125 C puts it more than
-   1 ps beyond every point. At tt that is 96 C at 1.89 V, whose flip is 1.7 ps shorter than that at 70 C, so
-   err_max_pct at tt rose by 0.02%.
+   1 ps beyond every point. At tt that is 96 to 97 C at 1.89 V, whose flip is 1.7 to 2.4 ps shorter than that
+   at 70 C, so err_max_pct at tt rose by 0.02%.
    The search is one function in bench/search.sh for both flip decks, in place of the copies in the tempco and
    decision benches. The decks now also print the trial period in whole picoseconds and the rest, because
    echo keeps six digits, which is 0.1 ps at 10 ns. tempco_flip.sp keeps its bisection of a given bracket for
    the model bench's characterisation, which still calls it that way.
-   The figures before (CI run) and after, on the schematic, are given in the following table.
+   The following table gives the figures (err_min_pct and err_max_pct, schematic) and CPU minutes of the CI
+   run before and of one `signoff sim` run of the bench at each corner after, on a machine of 8 cores that
+   other runs kept at a load of 5 to 6. Every flip is known to 0.5 ps as before, so a point can move by about
+   that much (0.005%) with where its bracket falls.
 
-   ========= ======================= ======================= ========== ==========
-   Corner    err_pct before (%)      err_pct after (%)       CPU before CPU after
-   ========= ======================= ======================= ========== ==========
-   tt        TT_BEFORE               TT_AFTER                16.4       TT_CPU
-   ss_hot    SS_BEFORE               SS_AFTER                14.9       SS_CPU
-   ff_cold   FF_BEFORE               FF_AFTER                21.7       FF_CPU
-   ========= ======================= ======================= ========== ==========
+   ========= ================== ================== ========== ========== ======== =======
+   Corner    Error before (%)   Error after (%)    CPU before CPU after  Trials   Wall
+   ========= ================== ================== ========== ========== ======== =======
+   tt        -0.729 to +0.385   -0.731 to +0.409   16.4       7.9        58       6.2 min
+   ss_hot    -0.947 to +0.603   -0.944 to +0.608   14.9       9.2        58       6.8 min
+   ff_cold   -0.624 to +0.689   -0.621 to +0.694   21.7       9.4        68       7.5 min
+   ========= ================== ================== ========== ========== ======== =======
+
+   The target of 8 CPU minutes is met at tt only. At ss_hot the first points' guesses come from the expected
+   curve and miss by up to 14 ps, and at ff_cold the trim's first code lies in another MSB segment than the
+   final one, so the trim takes 25 trials. Each trial cost 7 to 8 s of CPU at that load against about
+   4.6 s on an idle machine, and the 25 crossing runs about 75 s.
 
    Two cheaper trial settings were tried at tt on the 70 C, 1.8 V point. A largest time step of 100 ps
    instead of 50 ps gave 12% fewer time points and 7% less CPU and moved the flip by +0.1 ps. Reading the
@@ -255,8 +263,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    running flip by 4.6 ps (10.0035 ns alone, 10.0081 ns with the copy), and the pair search starts that much
    later. Each mismatch sample is first located to 4 ps by the single deck judged at edge 3 (about 6 s a
    trial), then searched as a pair from there, in 4 to 9 trials of 14 s against 9 to 15 before.
-   The bench now takes 23.7 CPU minutes at tt (15.5 minutes of wall time, run decision_tt5), so the target is
-   not met. Most of it is the pair searches of the eight samples. A and B of one sample lie up to 9 ps apart,
+   One `signoff sim` run of the bench at tt took 23.7 CPU minutes and 15.5 minutes of wall time at a load of 5
+   to 6 on 8 cores, so the target is not met. Most of it is the pair searches of the eight samples. A and B of one sample lie up to 9 ps apart,
    so each needs its own walk and halvings to 1 ps, and about 7 pair trials remain even from a good guess.
    The frozen pair needs 7 trials of 27 s for the same reason, because its two flips straddle the first trial.
    frozen_ps went from 0 to 0.245 ps and ab_ps from 8.795 to 7.84 ps (sample 2 in both). Those moves come from
