@@ -272,6 +272,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    known to +-1 ps, and the A minus B intervals of the two runs overlap for every sample (sample 2: 7.82 to
    9.77 ps before, 6.86 to 8.82 ps now). The margin of decision_ab (1.2 ps before) is of the order of that
    resolution.
+   Outside CI, the frozen part of the bench alone (a copy that stops before the latch runs) was run once at
+   ss_hot and once at ff_cold on the schematic. The running and frozen flips differ by 0.735 ps at ss_hot
+   (code 19, 10.0677 and 10.0685 ns) and by 0 ps at ff_cold (code 110, both 10.0744 ns), against 1 ps. Each
+   took about 7 CPU minutes.
 
 4. Dividers, output divider and buffer
 ======================================
