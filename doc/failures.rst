@@ -270,6 +270,75 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    is longer, the phase flops should be clocked from a copy of ckc delayed by two inverters, so that they switch
    after the ckc edge that the cut-off NANDs see.
 
+3.18 Tempco bench over its share of the CI budget
+   The tempco bench took 16.4, 14.9 and 21.7 CPU minutes at tt, ss_hot and ff_cold against a target of 8
+   (review finding F14). Each of its 14 flip points bisected a fixed bracket of +-0.6% about the 27 C flip, 8
+   trials of about 5 s, and a flip outside it was found only after the bracket was spent, by a second search
+   over +-5%. At ff_cold, where the flip runs 0.96 ns after the crossing instead of 0.8 ns, the trim missed the
+   brackets of its first two codes and searched both again over +-5% and +-3% (50 trials for the trim alone).
+   The neighbour code was searched over +-1.5% although its flip lies one trim step away.
+   The searches now start from a guess and step outward, doubling, until the decision changes, then halve to
+   the same 0.5 ps. The first step is just under a power of two of the tolerance, so a guess within it costs
+   one walk trial and no more halvings than needed. The guesses come from the points already found: the supply
+   ratio at another temperature, a parabola through three temperatures at the same supply, or, for the first
+   points, an expected curve (+0.44% at -40 C and -0.30% at 125 C against 27 C). The neighbour's guess is
+   its crossing step from the near crossing runs, and a flip that was already found is reused. The grid drops
+   the 10 C points, 1.8 and 1.89 V at -40 C and 1.71 and 1.8 V at 70 C, none of which held an extreme in the
+   full-grid runs at any corner (the comment in bench/tempco.sh gives the reason for each), and keeps 1.71
+   and 1.89 V at 27 C and all three supplies at 125 C. A turn of the curve between the
+   grid's temperatures now gets its own point when a parabola through 27, 70 and 125 C puts it more than
+   1 ps beyond every point. At tt that is 96 to 97 C at 1.89 V, whose flip is 1.7 to 2.4 ps shorter than that
+   at 70 C, so err_max_pct at tt rose by 0.02%.
+   The search is one function in bench/search.sh for both flip decks, in place of the copies in the tempco and
+   decision benches. The decks now also print the trial period in whole picoseconds and the rest, because
+   echo keeps six digits, which is 0.1 ps at 10 ns. tempco_flip.sp keeps its bisection of a given bracket for
+   the model bench's characterisation, which still calls it that way.
+   The following table gives the figures (err_min_pct and err_max_pct, schematic) and CPU minutes of the CI
+   run before and of one `signoff sim` run of the bench at each corner after, on a machine of 8 cores that
+   other runs kept at a load of 5 to 6. Every flip is known to 0.5 ps as before, so a point can move by about
+   that much (0.005%) with where its bracket falls.
+
+   ========= ================== ================== ========== ========== ======== =======
+   Corner    Error before (%)   Error after (%)    CPU before CPU after  Trials   Wall
+   ========= ================== ================== ========== ========== ======== =======
+   tt        -0.729 to +0.385   -0.731 to +0.409   16.4       7.9        58       6.2 min
+   ss_hot    -0.947 to +0.603   -0.944 to +0.608   14.9       9.2        58       6.8 min
+   ff_cold   -0.624 to +0.689   -0.621 to +0.694   21.7       9.4        68       7.5 min
+   ========= ================== ================== ========== ========== ======== =======
+
+   The target of 8 CPU minutes is met at tt only. At ss_hot the first points' guesses come from the expected
+   curve and miss by up to 14 ps, and at ff_cold the trim's first code lies in another MSB segment than the
+   final one, so the trim takes 25 trials. Each trial cost 7 to 8 s of CPU at that load against about
+   4.6 s on an idle machine, and the 25 crossing runs about 75 s.
+
+   Two cheaper trial settings were tried at tt on the 70 C, 1.8 V point. A largest time step of 100 ps
+   instead of 50 ps gave 12% fewer time points and 7% less CPU and moved the flip by +0.1 ps. Reading the
+   decision 1.2 ns after the judging edge instead of 4 ns left the first trial with neither UP nor DN, while
+   2.5 ns gave the same decisions and saved 6%. Neither was taken, since the deck also serves the model
+   bench's characterisation and each saves under a tenth.
+
+3.19 Decision bench over its share of the CI budget
+   After note 3.14 the bench took 31.4 CPU minutes at tt against a target of 14. Its searches now use the
+   walk of note 3.18 with the same eight seeds and the same resolution (0.25 ps for the frozen pair, 1 ps for
+   A and B). The running flip is found to 1 ps first by the single deck, judged at edge 5, at 12 s a trial
+   against 27 s for the running and frozen copies together. The frozen copy also loads CKR, which delays the
+   running flip by 4.6 ps (10.0035 ns alone, 10.0081 ns with the copy), and the pair search starts that much
+   later. Each mismatch sample is first located to 4 ps by the single deck judged at edge 3 (about 6 s a
+   trial), then searched as a pair from there, in 4 to 9 trials of 14 s against 9 to 15 before.
+   One `signoff sim` run of the bench at tt took 23.7 CPU minutes and 15.5 minutes of wall time at a load of 5
+   to 6 on 8 cores, so the target is not met. Most of it is the pair searches of the eight samples. A and B of one sample lie up to 9 ps apart,
+   so each needs its own walk and halvings to 1 ps, and about 7 pair trials remain even from a good guess.
+   The frozen pair needs 7 trials of 27 s for the same reason, because its two flips straddle the first trial.
+   frozen_ps went from 0 to 0.245 ps and ab_ps from 8.795 to 7.84 ps (sample 2 in both). Those moves come from
+   where the brackets fall, not from the circuit. A difference of two flips, each known to a 1 ps bracket, is
+   known to +-1 ps, and the A minus B intervals of the two runs overlap for every sample (sample 2: 7.82 to
+   9.77 ps before, 6.86 to 8.82 ps now). The margin of decision_ab (1.2 ps before) is of the order of that
+   resolution.
+   Outside CI, the frozen part of the bench alone (a copy that stops before the latch runs) was run once at
+   ss_hot and once at ff_cold on the schematic. The running and frozen flips differ by 0.735 ps at ss_hot
+   (code 19, 10.0677 and 10.0685 ns) and by 0 ps at ff_cold (code 110, both 10.0744 ns), against 1 ps. Each
+   took about 7 CPU minutes.
+
 4. Dividers, output divider and buffer
 ======================================
 
