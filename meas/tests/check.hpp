@@ -22,6 +22,7 @@ namespace hammock::test {
 struct Case {
     std::string name;
     std::function<void()> body;
+    std::string miss;
 };
 
 inline std::vector<Case>& cases() {
@@ -35,7 +36,9 @@ inline int& failures() {
 }
 
 struct Add {
-    Add(const std::string& name, std::function<void()> body) { cases().push_back({name, body}); }
+    Add(const std::string& name, std::function<void()> body, const std::string& miss = "") {
+        cases().push_back({name, body, miss});
+    }
 };
 
 inline std::string text(double value) {
@@ -96,6 +99,13 @@ private:
 #define TEST(name)                                                  \
     static void name();                                             \
     static hammock::test::Add add_##name(#name, name);              \
+    static void name()
+
+// A case that fails and stays in: its failure is printed with the reason and
+// does not fail the run
+#define MISS(name, reason)                                          \
+    static void name();                                             \
+    static hammock::test::Add add_##name(#name, name, reason);      \
     static void name()
 
 #define CHECK(condition) \

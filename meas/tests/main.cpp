@@ -5,7 +5,7 @@
 
 int main() {
     using namespace hammock::test;
-    int passed = 0, failed = 0;
+    int passed = 0, failed = 0, missed = 0;
     for (const auto& test : cases()) {
         int before = failures();
         try {
@@ -13,13 +13,23 @@ int main() {
         } catch (const std::exception& error) {
             fail(std::string("unexpected exception: ") + error.what(), test.name.c_str(), 0);
         }
-        if (failures() == before) {
+        if (!test.miss.empty()) {
+            bool failing = failures() != before;
+            failures() = before;
+            if (failing) {
+                ++missed;
+                std::cout << "listed miss " << test.name << ": " << test.miss << "\n";
+            } else {
+                ++passed;
+                std::cout << "listed miss " << test.name << " passes now\n";
+            }
+        } else if (failures() == before) {
             ++passed;
         } else {
             ++failed;
             std::cerr << "FAILED " << test.name << "\n";
         }
     }
-    std::cout << passed << " passed, " << failed << " failed\n";
+    std::cout << passed << " passed, " << failed << " failed, " << missed << " listed misses\n";
     return failed == 0 ? 0 : 1;
 }

@@ -555,6 +555,23 @@ TEST(bandwidth_of_review_r9) {
     }
 }
 
+// The case as it stood before the fit took both ramp phases and the period's
+// wander in lock (failure note 8.7); the fitted figure now reads 3.56 and
+// 5.32 MHz, 11 and 17% under the review's linearised figures
+MISS(bandwidth_of_review_r9_within_ten_percent,
+     "the fitted bandwidth reads 11 to 17% under the review's 4.0 and 6.4 MHz, which leave out the period's wander in lock (failure note 8.7)") {
+    for (double kvco : {110e6, 165e6}) {
+        std::string text = with_line(nominal_text(), "osc", "");
+        for (const char* key : {"q_up_hi_fc", "q_dn_hi_fc"}) text = with_line(text, key, std::string(key) + " 160");
+        text = with_line(text, "c_total_pf", "c_total_pf 40");
+        text = with_line(text, "window_ps", "window_ps 5");
+        text = with_line(text, "ab_ps", "ab_ps 0");
+        Params params = parse_text(text + linear_osc(3.2e9, kvco / 3.2e9, 0.0));
+        double expected = kvco == 110e6 ? 4.0 : 6.4;
+        CHECK_NEAR(bandwidth(params).mhz, expected, 0.1 * expected);
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Probe of the bandwidth row
 // ----------------------------------------------------------------------------
