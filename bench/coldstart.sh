@@ -25,3 +25,4 @@ SIGNOFF_NETLIST=$cells spice coldstart bench/decks/coldstart.sp ".csparam t_stop
 
 # Logic released and counting SETTLE, with SETTLE's codes on the pins
 awk -v vdd="$SIGNOFF_VDD" -f bench/logic/settle_check.awk "$SIGNOFF_DIR/coldstart_logic.txt"
+bench_time

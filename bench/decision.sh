@@ -7,7 +7,6 @@ source bench/search.sh
 
 vdd=$SIGNOFF_VDD
 samples=8
-start=$(date +%s)
 
 # ----------------------------------------------------------------------------
 # Code nearest 10 ns at this corner
@@ -149,4 +148,4 @@ awk -v w="$(figure ab_width_ps "$ab")" 'BEGIN { exit !(w <= 1) }' ||
     { echo "decision: a mismatch search ended wider than 1 ps" >&2; exit 1; }
 awk '$1 ~ /^ab_diff_ps_/ { sub("ab_diff_ps_", "", $1); print "ab_ps_sample" $1 " = " $3 }' <<< "$ab"
 echo "ab_ps = $(figure ab_ps "$ab")"
-echo "wall_s = $(( $(date +%s) - start ))"
+bench_time

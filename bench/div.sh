@@ -56,3 +56,4 @@ NOMINAL=$(wave_file "$F0")
 "$HMEAS" clock_power "$NOMINAL" "$VDD" 5e-9 45e-9 div2_mw "i(vd2)"
 "$HMEAS" clock_power "$NOMINAL" "$VDD" 5e-9 45e-9 div16_mw "i(vd16)"
 "$HMEAS" clock_duty "$NOMINAL" "v(ckr)" "$VDD" 5e-9 45.6e-9
+bench_time

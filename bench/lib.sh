@@ -10,6 +10,7 @@ set -euo pipefail
 shopt -s inherit_errexit
 
 ROOT=$(pwd)
+BENCH_START=$(date +%s)
 HMEAS=$ROOT/build/bin/hmeas
 : "${SIGNOFF_DIR:?run this bench through signoff}"
 : "${SIGNOFF_HEADER:?run this bench through signoff}"
@@ -57,4 +58,12 @@ value() {
     found=$(awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { if (v != "") print v }' "$2")
     [ -n "$found" ] || { echo "no value '$1' in $2" >&2; return 1; }
     echo "$found"
+}
+
+# bench_time: CPU seconds of the bench's finished runs and its wall time
+bench_time() {
+    times > "$SIGNOFF_DIR/bench_times.txt"
+    awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
+        "$SIGNOFF_DIR/bench_times.txt"
+    echo "wall_s = $(( $(date +%s) - BENCH_START ))"
 }

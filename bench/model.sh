@@ -9,7 +9,6 @@ source bench/characterise.sh
 
 MODEL=$ROOT/build/bin/hammock_model
 [ -x "$MODEL" ] || { echo "missing $MODEL: run make tools" >&2; exit 1; }
-start=$(date +%s)
 
 # ----------------------------------------------------------------------------
 # Block figures
@@ -42,7 +41,4 @@ cat "$figures"
 for figure in lock_time_us bandwidth_mhz stall_periods pj_dither_ps; do
     value "$figure" "$figures" > /dev/null
 done
-times > "$SIGNOFF_DIR/model_times.txt"
-awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
-    "$SIGNOFF_DIR/model_times.txt"
-echo "wall_s = $(( $(date +%s) - start ))"
+bench_time

@@ -81,3 +81,4 @@ for figure in power_mw core_mw lcbuf_mw amplitude_v; do
     number=$(value "$figure" "${lock_wave%.txt}.meas")
     echo "$figure = $number"
 done
+bench_time

@@ -60,3 +60,4 @@ FLOPS+=("v(xdut.ck8):v(xdut.t16a)" "v(xdut.ck16):v(xdut.t32a)" "v(xdut.gclk):v(x
 for node in h8a h16a h32a; do FLOPS+=("v(xdut.ckh):v(xdut.$node)"); done
 for node in g2a r02a r12a; do FLOPS+=("v(xdut.cks):v(xdut.$node)"); done
 "$HMEAS" clock_setup "$WAVE" "$VDD" "$FROM" "$STOP" "${FLOPS[@]}"
+bench_time

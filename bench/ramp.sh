@@ -6,7 +6,6 @@ source bench/lib.sh
 
 vdd=$SIGNOFF_VDD
 table=$SIGNOFF_DIR/ramp_table.txt
-start=$(date +%s)
 
 # ----------------------------------------------------------------------------
 # Code pairs that can hold the largest step
@@ -87,7 +86,4 @@ echo "sampler_power_mw = $(value sampler_mw "$log")"
 # Cut-off gating over the averaged periods
 # ----------------------------------------------------------------------------
 "$HMEAS" ramp-gating "$SIGNOFF_DIR/ramp_gating.txt" "v(xr.ckc)" "$vdd" 60.5e-9 100.5e-9 "v(xr.pfa)" "v(xr.pfb)"
-times > "$SIGNOFF_DIR/ramp_times.txt"
-awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
-    "$SIGNOFF_DIR/ramp_times.txt"
-echo "wall_s = $(( $(date +%s) - start ))"
+bench_time

@@ -80,5 +80,4 @@ spice bias_start bench/decks/bias_start.sp
 "$HMEAS" pump_preset "$SIGNOFF_DIR/ripple_preset_wave.txt" "$level"
 "$HMEAS" pump_start "$SIGNOFF_DIR/bias_start_wave.txt" "$level" 0.3
 echo "cap_pf = $(awk -v c="$capacitance" 'BEGIN { printf "%.6g", c * 1e12 }')"
-times > "$SIGNOFF_DIR/ripple_times.txt"
-awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/ripple_times.txt"
+bench_time

@@ -7,7 +7,6 @@ source bench/search.sh
 
 target=10e-9
 tolerance=0.5e-12
-start=$(date +%s)
 
 # Flip searches walk out from a guess and then halve; a step just under 2^n
 # tolerances ends after n halvings.
@@ -250,4 +249,4 @@ fi
 
 half=$(awk -v s="$step" 'BEGIN { print s / 2 }')
 "$HMEAS" ramp-tempco "$points" 27 1.8 "$half"
-echo "wall_s = $(( $(date +%s) - start ))"
+bench_time
