@@ -112,9 +112,9 @@ model-cases:
 bench-tests: tools
 	bash tests/loop_failed_run.sh
 
-# What CI runs
+# What CI runs; the CPU total counts every bench and fault run
 test: tools unit model-unit bench-tests
-	signoff run $(CONFIG)
+	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)
