@@ -38,7 +38,9 @@ figure quoted in the tables comes from a schematic run of the bench named.
      - Bench decision, row decision_frozen (at most 1 ps): the running ramp's flip against a copy in which
        nothing else switches at the judging edge. Before the ramp supply resistor went from 25 to 2.5 ohm
        they differed by 3.5 ps at tt, 0.5 ps at ss_hot and 5.7 ps at ff_cold (failure note 3.9). The row
-       runs at tt only, and the other two corners are listed in signoff/pending.
+       runs at tt only (0.245 ps). The frozen part of the bench, run once outside CI on the present ramp,
+       gave 0.735 ps at ss_hot and 0 ps at ff_cold (failure note 3.19). Those two corners stay listed in
+       signoff/pending until CI can afford them.
    * - R3
      - Two separate 14 kOhm strings differ by 23 to 59 ps (1 sigma), so a dead zone wider than the
        decision window set the lock point.
@@ -92,7 +94,10 @@ figure quoted in the tables comes from a schematic run of the bench named.
      - 2x gain step (40 uA with HI); the osc bench reports the peak local Kvco.
      - Bench ripple holds each side's HI ratio to 2x (rows gain_step_up and gain_step_dn). Bench model
        (row loop_bandwidth) simulates a small frequency step with HI on at the VCTRL of peak local Kvco at
-       every corner. Model test bandwidth_of_review_r9 gives 4.0 and 6.4 MHz for the finding's case.
+       every corner. Model test bandwidth_of_review_r9 gives 4.0 and 6.4 MHz for the finding's case from
+       the linearised gain, and 3.56 and 5.32 MHz from the fitted step response, which includes the
+       period's wander in lock (failure note 8.7). The older case that held the fitted figure within 10% of
+       the review's stays in as a listed miss.
    * - R10
      - Icp R plus Q / (C1 + C2) was 4.8 mV against the 3 mV ripple rule.
      - degrades margin
@@ -316,3 +321,37 @@ started. Each was folded into the work as stated.
      - misses a row
      - decision_ab allows 10 ps, a dead zone of +-5 ps or 0.05%.
      - Row decision_ab.
+
+5. Findings during the work
+===========================
+
+The work on the corners and the CI budget raised the findings below. Each is held by the test or run in
+the last column, and every figure there is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The bandwidth fit landed on the staircase of the two ramps' answers. With only ab_ps changed in the
+       ff_cold parameter file, 7.95 ps gave 5.82 MHz and 8.0 ps gave 8.39 MHz, and the figure read 22 to
+       48% above the -3 dB point of a sinusoidal reference.
+     - check misreads
+     - The step response is the mean over both ramp phases, each run against an unstepped copy of itself,
+       and the 1 - 1/e crossing is interpolated on ln(1 - y) (failure notes 8.6 and 8.7).
+     - Model tests bandwidth_is_smooth_in_ab_at_ff_cold and bandwidth_is_the_minus_3_db_point. Bench model
+       at tt, ss_hot and ff_cold (4.70, 2.85 and 4.41 MHz in single sim runs).
+   * - W2
+     - The ramps' shared cut-off clock ckc is gated by pfa and pfb, and a phase that moves while ckc is
+       high would send a runt cut-off pulse to a steering switch. No bench measured the margin.
+     - degrades margin
+     - None needed on the schematic. The margin is 53.9, 78.5 and 38.8 ps at tt, ss_hot and ff_cold, which
+       leaves room for about 12 fF of ckc wire (failure note 3.17).
+     - Row ckc_gating (ramp.ckc_margin_ps, at least 25 ps) in bench ramp at every corner. Unit tests of
+       hmeas ramp-gating keep a phase moving while ckc is high, a stopped ckc and phases that never move as
+       cases that must fail.
