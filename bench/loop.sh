@@ -50,11 +50,15 @@ run() {
     for ((i = 0; i < 7; i++)); do lines+=(".param trim$i = $(( (trim >> i) & 1 ))*$vdd"); done
     for ((i = 0; i < 5; i++)); do lines+=(".param band$i = $(( (band >> i) & 1 ))*$vdd"); done
     lines+=(".param vctrl_start = $vctrl pump_on = $pump lp_start = 0.95 ln_start = 0.85")
+    lines+=(".csparam write_op = 0")
     window=$(awk -v t="$stop" 'BEGIN { printf "%.6g", t / 2 }') || return 1
     SIGNOFF_NETLIST=$cells spice "$name" bench/decks/loop.sp "${lines[@]}" "$@" \
         ".csparam t_step = $step" ".csparam t_stop = $stop" \
         ".csparam window_start = $window" ".csparam vdd_value = $vdd" || return 1
     mv "$SIGNOFF_DIR/loop_wave.txt" "$SIGNOFF_DIR/${name}_wave.txt" || return 1
+    if [ -f "$SIGNOFF_DIR/loop_op.ic" ]; then
+        mv "$SIGNOFF_DIR/loop_op.ic" "$SIGNOFF_DIR/${name}_op.ic" || return 1
+    fi
 }
 
 # ----------------------------------------------------------------------------
@@ -123,12 +127,42 @@ vctrl_start=$("$HMEAS" osc_control "$TABLE" "$band" "$start_hz")
 # ----------------------------------------------------------------------------
 settle_stop=$(awk -v n="$settle_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 run loop_settle "$twin_cells" "$trim_code" "$band" "$vctrl_start" 1 "$settle_stop" 20p \
-    "$law twin_chirp = 0 $twin_rest"
+    "$law twin_chirp = 0 $twin_rest" ".csparam write_op = 1"
 "$HMEAS" lock "$SIGNOFF_DIR/loop_settle_wave.txt" "$vdd" nocount > "$SIGNOFF_DIR/loop_settle.meas"
 settled=$(value locked "$SIGNOFF_DIR/loop_settle.meas")
 vctrl_locked=$(value vctrl_mean_v "$SIGNOFF_DIR/loop_settle.meas")
 period_locked=$(value lock_period_ns "$SIGNOFF_DIR/loop_settle.meas")
 vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
+
+# Threshold divider start for the transistor run. When the ramps start, the
+# latch's kickback and the ramps' supply current move VTH and VLO by about
+# 2 mV, which then settles with the divider's 80 ns, far longer than the run.
+# VTHI and VLO start offset from their operating point by the settling run's
+# own excursion, so that its free decay cancels the one that follows, and
+# every other divider node gets its share (failure note 5.18). The whole
+# divider is set because a preset of the two taps alone sent the ff_cold
+# operating point into ngspice's transient op.
+"$HMEAS" preset "$SIGNOFF_DIR/loop_settle_wave.txt" "$vdd" "v(xcore.xramp.vthi)" > "$SIGNOFF_DIR/loop_preset_vthi.meas"
+"$HMEAS" preset "$SIGNOFF_DIR/loop_settle_wave.txt" "$vdd" "v(xcore.vlo)" > "$SIGNOFF_DIR/loop_preset_vlo.meas"
+divider_ic=$SIGNOFF_DIR/loop_divider.ic
+awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
+    -v vlo="$(value preset_v "$SIGNOFF_DIR/loop_preset_vlo.meas")" '
+    $1 == ".ic" && $2 ~ /^v\(xcore\.(vth|vlo|xramp\.(vthi|vramp|du1|dl[0-9]+|xr[lu][0-9]+\.rb))\)$/ { op[$2] = $4 }
+    END {
+        top = op["v(xcore.xramp.vthi)"]; low = op["v(xcore.vlo)"]; supply = op["v(xcore.xramp.vramp)"]
+        if (top == "" || low == "" || supply == "" || length(op) < 100) exit 1
+        for (name in op) {
+            if (name == "v(xcore.xramp.vramp)") continue
+            v = op[name]
+
+            # Offsets fall linearly along each leg to VRAMP and VSS
+            if (name == "v(xcore.vth)" || v == top) d = vthi - top
+            else if (v > top) d = (vthi - top) * (supply - v) / (supply - top)
+            else if (v >= low) d = vlo - low + (vthi - top - vlo + low) * (v - low) / (top - low)
+            else d = (vlo - low) * v / low
+            printf ".ic %s = %.9g\n", name, v + d
+        }
+    }' "$SIGNOFF_DIR/loop_settle_op.ic" > "$divider_ic"
 
 # ----------------------------------------------------------------------------
 # Ramp, latch and pump figures for the model
@@ -192,7 +226,8 @@ settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
-run loop_transistor "$transistor_cells" "$trim_code" "$band" "$vctrl_transistor" 1 "$transistor_stop" 6.25p
+run loop_transistor "$transistor_cells" "$trim_code" "$band" "$vctrl_transistor" 1 "$transistor_stop" 6.25p \
+    ".include $divider_ic"
 end=$(date +%s.%N)
 "$HMEAS" correction "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "${period_locked}e-9" "$decision_step" \
     "$transistor_skip" > "$SIGNOFF_DIR/loop_transistor.meas"
@@ -228,6 +263,8 @@ echo "flip_code = $flip_code"
 echo "flip_ns = $flip_ns"
 echo "band = $band"
 echo "model_flip_ns = $model_flip"
+sed 's/^/vthi_/' "$SIGNOFF_DIR/loop_preset_vthi.meas"
+sed 's/^/vlo_/' "$SIGNOFF_DIR/loop_preset_vlo.meas"
 
 # ----------------------------------------------------------------------------
 # Model against the transistor run

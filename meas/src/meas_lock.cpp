@@ -227,6 +227,63 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
 
 namespace {
 
+// Time-weighted mean of v between two times inside the trace
+double window_mean(const std::vector<double>& t, const std::vector<double>& v, double begin, double end) {
+    double area = 0.0;
+    for (size_t i = 1; i < t.size(); ++i) {
+        double low = std::max(t[i - 1], begin), high = std::min(t[i], end);
+        if (high <= low) continue;
+        double a = sample(t, v, low), b = sample(t, v, high);
+        area += 0.5 * (a + b) * (high - low);
+    }
+    return area / (end - begin);
+}
+
+}  // namespace
+
+PresetReport divider_preset(const std::vector<double>& t, const std::vector<double>& ckr,
+                            const std::vector<double>& node, double level, const PresetRules& rules) {
+    if (t.size() != node.size() || t.size() != ckr.size() || t.size() < 2)
+        throw MeasureError("preset: columns of unequal length");
+    auto edges = crossings(t, ckr, level, Edge::rise, 0.1 * level);
+    size_t needed = rules.later + rules.span + 2 * rules.end + 1;
+    if (edges.size() < needed)
+        throw MeasureError("preset: " + std::to_string(edges.size()) + " CKR edges, " + std::to_string(needed) +
+                           " needed");
+    if (rules.early + rules.span > rules.later) throw MeasureError("preset: early and later windows overlap");
+
+    PresetReport report;
+    report.start = node.front();
+    size_t last = edges.size() - 1;
+    report.level = window_mean(t, node, edges[last - rules.end], edges[last]);
+    double before = window_mean(t, node, edges[last - 2 * rules.end], edges[last - rules.end]);
+    double early_begin = edges[rules.early], early_end = edges[rules.early + rules.span];
+    double later_begin = edges[rules.later], later_end = edges[rules.later + rules.span];
+    report.early = window_mean(t, node, early_begin, early_end) - report.level;
+    report.later = window_mean(t, node, later_begin, later_end) - report.level;
+
+    // One pole: the offset keeps its sign and shrinks
+    if (std::fabs(report.level - before) > 0.01 * std::fabs(report.early))
+        throw MeasureError("preset: the node still moves at the end of the run (" +
+                           std::to_string((report.level - before) * 1e6) + " uV over its last windows)");
+    double ratio = report.later / report.early;
+    if (!(ratio > 0.0 && ratio < 1.0))
+        throw MeasureError("preset: the node does not settle as one pole (offsets " +
+                           std::to_string(report.early * 1e3) + " and " + std::to_string(report.later * 1e3) +
+                           " mV)");
+    double early_time = 0.5 * (early_begin + early_end) - t.front();
+    double later_time = 0.5 * (later_begin + later_end) - t.front();
+    report.tau = (later_time - early_time) / -std::log(ratio);
+
+    // The window mean of an exponential exceeds its centre value by sinh(x) / x
+    double x = 0.5 * (early_end - early_begin) / report.tau;
+    double offset = report.early * std::exp(early_time / report.tau) * x / std::sinh(x);
+    report.preset = report.start - offset;
+    return report;
+}
+
+namespace {
+
 // hmeas correction FILE VDD LOCK_PERIOD STEP SKIP
 void run_correction(const Arguments& args, std::ostream& out) {
     if (args.size() != 5) throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD STEP SKIP");
@@ -322,6 +379,23 @@ void run_periods(const Arguments& args, std::ostream& out) {
 }
 
 RegisterCommand periods_command("periods", run_periods, "periods FILE VDD");
+
+// hmeas preset FILE VDD COLUMN: start level of a slow node, from a run that
+// started at its operating point
+void run_preset(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas preset FILE VDD COLUMN");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    auto report = divider_preset(table.time(), table.column("v(ckr)"), table.column(args[2]), level, PresetRules{});
+    print_figure(out, "loop.preset_start_v", report.start);
+    print_figure(out, "loop.preset_level_v", report.level);
+    print_figure(out, "loop.preset_early_mv", report.early * 1e3);
+    print_figure(out, "loop.preset_later_mv", report.later * 1e3);
+    print_figure(out, "loop.preset_tau_ns", report.tau * 1e9);
+    print_figure(out, "loop.preset_v", report.preset);
+}
+
+RegisterCommand preset_command("preset", run_preset, "preset FILE VDD COLUMN");
 
 }  // namespace
 }  // namespace hammock

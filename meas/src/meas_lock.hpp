@@ -97,4 +97,27 @@ struct CorrectionReport {
 CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period,
                                   const CorrectionRules& rules);
 
+// Start level of a slow node for a run that starts from the operating point.
+// A node that leaves its operating point when the ramps start and then
+// settles as one pole is started where the free decay of the offset cancels
+// the run's own settling, as measured on an earlier run of the same blocks.
+struct PresetRules {
+    size_t early = 2;              // first of the early whole periods
+    size_t later = 6;              // first of the later whole periods
+    size_t span = 2;               // periods in each of those windows
+    size_t end = 4;                // last whole periods, the running level
+};
+
+struct PresetReport {
+    double start = 0.0;            // operating point, first sample
+    double level = 0.0;            // running level at the end
+    double early = 0.0;            // offsets from the running level
+    double later = 0.0;
+    double tau = 0.0;              // settling time constant
+    double preset = 0.0;           // start level for the next run
+};
+
+PresetReport divider_preset(const std::vector<double>& t, const std::vector<double>& ckr,
+                            const std::vector<double>& node, double level, const PresetRules& rules);
+
 }  // namespace hammock

@@ -658,3 +658,73 @@ TEST(agreement_command_rejects_bad_input) {
     CHECK_THROWS(agreement.run({wave, "1.8", "2"}, out));
     CHECK(out.str().empty());
 }
+
+// ----------------------------------------------------------------------------
+// hmeas preset
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// CKR of 10 ns and a node at its operating point until the first edge, then
+// at level + offset exp(-t / tau) with a ripple that averages out each period
+std::string settling_text(double offset, double tau, double growth = 0.0) {
+    const double period = 10e-9, dt = 20e-12, end = 1.2e-6, start = 0.657136, level = 0.65633;
+    std::ostringstream text;
+    text.precision(12);
+    text << "time v(ckr) v(xcore.xramp.vthi)\n";
+    for (long n = 0; n * dt <= end; ++n) {
+        double t = n * dt;
+        double phase = std::fmod(t + 5e-9, period) / period;
+        double ckr = phase < 0.5 ? 1.8 : 0.0;
+        double node = t < 5e-9 ? start
+                               : level + offset * std::exp(-t / tau) + growth * t + 2e-3 * std::sin(2 * M_PI * phase);
+        text << t << " " << ckr << " " << node << "\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST(preset_known_answers) {
+    Folder folder;
+    for (double offset : {1.5e-3, -1.5e-3}) {
+        std::string path = folder.write("settling.txt", settling_text(offset, 80e-9));
+        auto found = figures("preset", {path, "1.8", "v(xcore.xramp.vthi)"});
+        CHECK_NEAR(found.at("preset_start_v"), 0.657136, 1e-9);
+        CHECK_NEAR(found.at("preset_level_v"), 0.65633, 1e-6);
+        CHECK_NEAR(found.at("preset_tau_ns"), 80.0, 0.1);
+        CHECK_NEAR(found.at("preset_v"), 0.657136 - offset, 2e-6);
+        CHECK(found.at("preset_early_mv") * offset > 0.0);
+        CHECK(std::fabs(found.at("preset_later_mv")) < std::fabs(found.at("preset_early_mv")));
+    }
+}
+
+TEST(preset_probes_that_do_not_settle_fail) {
+    Folder folder;
+    std::ostringstream out;
+    auto& preset = commands().at("preset");
+    std::string growing = folder.write("growing.txt", settling_text(1.5e-3, -80e-9));
+    std::string drifting = folder.write("drifting.txt", settling_text(0.0, 80e-9, 2e3));
+    std::string flat = folder.write("flat.txt", settling_text(0.0, 80e-9));
+    CHECK_THROWS(preset.run({growing, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({drifting, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({flat, "1.8", "v(xcore.xramp.vthi)"}, out));
+}
+
+TEST(preset_rejects_bad_input) {
+    Folder folder;
+    std::ostringstream out;
+    auto& preset = commands().at("preset");
+    std::string good = settling_text(1.5e-3, 80e-9);
+    std::string garbled = good;
+    garbled.replace(garbled.find('\n', garbled.size() / 2) + 1, 3, "x.y");
+    std::string short_text = good.substr(0, 4000);
+    std::string path = folder.write("garbled.txt", garbled);
+    std::string short_run = folder.write("short.txt", short_text.substr(0, short_text.rfind('\n') + 1));
+    std::string fine = folder.write("good.txt", good);
+    CHECK_THROWS(preset.run({path, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({short_run, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({fine, "1.8", "v(xcore.vlo)"}, out));
+    CHECK_THROWS(preset.run({folder.path("missing.txt"), "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({fine, "1.8"}, out));
+}
