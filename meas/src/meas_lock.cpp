@@ -162,14 +162,20 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
 
     // The run's own flip is the zero of its error. The settling run's lock
     // period is known only to a few ps against this run's CKR, which is more
-    // than one decision step, so it serves as the bound alone.
-    std::vector<std::pair<double, int>> judged;
+    // than one decision step, so it serves as the bound alone. Ramps A and B
+    // judge alternate periods and flip about a step apart at ff_cold, so
+    // each gets its own flip and the zero lies midway between them.
+    std::vector<std::pair<double, int>> ramp_judged[2];
     for (size_t i = rules.skip + 1; i < periods.size(); ++i)
         if (periods[i].decision == 1 || periods[i].decision == -1)
-            judged.emplace_back(periods[i - 1].length, periods[i].decision);
-    auto flip = split(judged);
-    report.flip = flip.side == 0 ? flip.flip : 0.0;
-    double zero = flip.side == 0 ? flip.flip : lock_period;
+            ramp_judged[i % 2].emplace_back(periods[i - 1].length, periods[i].decision);
+    auto even = split(ramp_judged[0]), odd = split(ramp_judged[1]);
+    bool turned = even.side == 0 && odd.side == 0;
+    if (turned) {
+        report.flip = 0.5 * (even.flip + odd.flip);
+        report.flip_spread = even.flip - odd.flip;
+    }
+    double zero = turned ? report.flip : lock_period;
 
     // Decision i against the error of period i - 1
     int start_sign = 0;
@@ -211,7 +217,7 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     report.count_ok = reasons.empty();
     size_t count_reasons = reasons.size();
 
-    if (flip.side != 0) reasons.push_back("the decisions never turned");
+    if (!turned) reasons.push_back("the decisions of a ramp never turned");
     if (report.judged && std::fabs(report.start_error) <= rules.step)
         reasons.push_back("first judged period within one decision step of lock");
     if (report.beyond_bound) reasons.push_back(std::to_string(report.beyond_bound) + " periods beyond the bound");
@@ -303,6 +309,7 @@ void run_correction(const Arguments& args, std::ostream& out) {
     if (report.flip > 0.0) {
         print_figure(out, "loop.transistor_flip_ns", report.flip * 1e9);
         print_figure(out, "loop.transistor_flip_offset_pct", (to_number(args[2]) / report.flip - 1.0) * 100.0);
+        print_figure(out, "loop.transistor_flip_spread_ps", report.flip_spread * 1e12);
     }
     print_figure(out, "loop.transistor_worst_error_pct", report.worst_error * 100.0);
     print_figure(out, "loop.transistor_crossing_period", static_cast<double>(report.crossing));

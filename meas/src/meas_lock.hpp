@@ -84,7 +84,8 @@ struct CorrectionReport {
     size_t bad_steps = 0;          // VCTRL not moving the decision's way
     size_t beyond_bound = 0;
     size_t corrections = 0;        // decisions judged against an error beyond one step
-    double flip = 0.0;             // judged length where decisions turn, 0 when they never do
+    double flip = 0.0;             // mean of the two ramps' flips, 0 when either never turns
+    double flip_spread = 0.0;      // flip of the even periods' ramp less the odd ones'
     double start_error = 0.0;      // first judged period against the flip, + fast
     double worst_error = 0.0;      // largest against the lock period, signed
     long crossing = -1;            // first judged period past zero, counted from the first judged

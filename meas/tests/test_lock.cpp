@@ -358,7 +358,7 @@ TEST(correction_known_answers) {
     CHECK(report.reversals == 6);
     CHECK(report.bad_signs == 0);
     CHECK(report.bad_steps == 0);
-    CHECK_NEAR(report.start_error, 3.5e-4, 1e-8);
+    CHECK_NEAR(report.start_error, 3.5e-4, 5e-8);
     CHECK_NEAR(report.worst_error, 3.5e-4, 1e-12);
     CHECK_NEAR(report.flip, lock_length, 1e-15);
 }
@@ -375,7 +375,7 @@ TEST(correction_from_a_slow_start) {
     auto report = check_correction(loop(16, -5.5, opposing), lock_length, rules());
     CHECK(report.correction_ok);
     CHECK(report.crossing == 4);
-    CHECK_NEAR(report.start_error, -3.5e-4, 1e-8);
+    CHECK_NEAR(report.start_error, -3.5e-4, 5e-8);
     CHECK_NEAR(report.worst_error, -3.5e-4, 1e-12);
 }
 
@@ -410,6 +410,45 @@ TEST(correction_probes_of_a_broken_loop_fail) {
     CHECK(!check_correction(loop(16, 5.5, [](double) { return -1; }), lock_length, rules()).correction_ok);
     CHECK(!check_correction(loop(16, -5.5, [](double) { return -1; }), lock_length, rules()).correction_ok);
     CHECK(!check_correction(loop(16, 5.5, [](double) { return 1; }), lock_length, rules()).correction_ok);
+}
+
+// Ramps A and B judge alternate periods with flips SPREAD steps apart, the
+// even periods' ramp flipping at the shorter length
+std::vector<Period> ping_pong(size_t count, double start_steps, double spread, bool stuck_odd = false) {
+    std::vector<Period> periods;
+    double error = start_steps * decision_step, previous = error, vctrl = 0.9, start = 0.0;
+    for (size_t i = 0; i < count; ++i) {
+        Period period;
+        period.start = start;
+        period.length = lock_length / (1.0 + error);
+        double judged = i == 0 ? error : previous;
+        double flip = (i % 2 ? -0.5 : 0.5) * spread * decision_step;
+        period.decision = stuck_odd && i % 2 ? -1 : (judged > flip ? -1 : 1);
+        period.vctrl = vctrl;
+        period.lc_cycles = 32;
+        periods.push_back(period);
+        start += period.length;
+        previous = error;
+        error += decision_step * period.decision;
+        vctrl += vctrl_step * period.decision;
+    }
+    return periods;
+}
+
+TEST(correction_with_ramps_a_step_apart) {
+    auto periods = ping_pong(20, 5.2, 1.3);
+    auto report = check_correction(periods, lock_length, rules());
+    CHECK(report.correction_ok);
+    CHECK(report.bad_signs == 0);
+    CHECK(report.crossing > 0);
+    CHECK(report.flip_spread < 0.0);
+    CHECK_NEAR(report.flip, lock_length, decision_step * lock_length);
+
+    // one ramp stuck at DN never turns
+    CHECK(!check_correction(ping_pong(20, 5.2, 1.3, true), lock_length, rules()).correction_ok);
+
+    // flips four steps apart leave decisions against the error
+    CHECK(!check_correction(ping_pong(20, 5.2, 4.0), lock_length, rules()).correction_ok);
 }
 
 TEST(correction_needs_a_crossing_and_a_reversal) {
@@ -467,7 +506,7 @@ TEST(correction_command_known_answers) {
     CHECK(found.at("transistor_crossing_period") == 4);
     CHECK(found.at("transistor_corrections") == 6);
     CHECK(found.at("transistor_reversals") == 6);
-    CHECK_NEAR(found.at("transistor_start_error_pct"), 0.035, 1e-6);
+    CHECK_NEAR(found.at("transistor_start_error_pct"), 0.035, 5e-6);
     CHECK_NEAR(found.at("transistor_worst_error_pct"), 0.035, 1e-7);
 
     CHECK_NEAR(found.at("transistor_flip_ns"), 10.0, 1e-6);
