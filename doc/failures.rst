@@ -373,6 +373,49 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    fix, once it returns in a form that also passes tt. Until then the loop bench can reach its time limit at
    ff_cold, where lock_corners and model_agreement are listed in signoff/pending.
 
+5.18 Threshold divider traced, and started against its own excursion
+   Probe runs at ff_cold (schematic, the loop deck with VTHI, VLO, VRAMP and two divider taps saved, run by
+   hand without signoff's ngspice settings) traced the settling of 5.14. VRAMP fell from 1.8898 V at the
+   operating point to a running mean of 1.8875 V, because the ramps draw about 0.9 mA through the 2.5 ohm
+   supply resistor against 85 uA at rest. The divider's running mean follows its resistor ratio (VTHI was
+   0.34773 of VRAMP within 1 uV at the end of the settling run), and its capacitors carry that step at once,
+   except for 0.04 mV from their ratio (0.331 against 0.348 for the resistors at -40 C). The slow part is a
+   charge put onto the divider when the ramps and the latch start. In the first period VTHI rose 1.7 mV
+   above its running level and VLO 1.4 mV, and both offsets then decayed as one pole of 82 ns, with VLO at
+   0.81 of VTHI throughout. That ratio is close to the 0.76 of a charge put in at VTHI alone, which points
+   to the latch's kickback through the VTH pass switch, starting from an operating point where the latch is
+   idle. No run with the sampler taken out was made, so the share of the ramps' release is not measured.
+   This is the circuit, not the bench. In the part the SETTLE state lasts 64 reference periods, which is
+   5.8 time constants at tt (110 ns), so the excursion is under 5 uV when the band search starts.
+   The preset of 5.15 took node levels at the settling run's last time point, where VTHI ripples by about
+   2 mV within a period, and the excursion after the start came on top of them, which can account for its
+   0.3 mV offset. The transistor run now starts from its operating point offset by the settling run's own
+   excursion, since both runs start the same ramp and sampler from the same operating point. hmeas preset
+   reads each node's offset from its running level in periods 2 and 3 and in periods 6 and 7 of the
+   settling run, fits the decay and gives the start level whose free decay cancels the excursion. VTHI and
+   VLO start there, and the other 101 divider nodes take the offsets spread along their legs. A preset of
+   the two taps alone sent the ff_cold operating point into ngspice's transient op in a probe, so the whole
+   divider is set. In the loop bench at commit af4d60e the settling runs gave time constants of 83 ns at
+   ff_cold and 110 ns at tt, and over the judged periods of the transistor runs VTHI moved by 43 uV at
+   ff_cold and 18 uV at tt (1.9 mV before), 10 to 55 uV above the settling run's level. Both operating
+   points went through true gmin stepping. tt locked, and ff_cold failed its correction check on one
+   decision (5.19).
+
+5.19 Correction check against the flips of ramps A and B
+   In the ff_cold run of 5.18 one DN came 106 ppm slow of the run's flip, beyond one decision step (87 ppm),
+   and failed the correction check. Taken apart by ramp, the decisions of the even and the odd periods turned
+   1.1 ps apart at tt and at ff_cold (ramps A and B, which judge alternate periods), and the check's single
+   threshold had fallen at the flip of one ramp, so correct decisions of the other counted against the
+   error. The check now finds each ramp's flip from its own decisions and puts the zero midway between
+   them. Every rule of the check stays as it was, and a ramp whose decisions never turn fails it. On the
+   waves of 5.18, tt and ff_cold pass. Unit tests cover ramps 1.3 steps apart (passes), one ramp stuck at DN
+   and ramps 4 steps apart (both fail).
+   The same runs put the transistor loop's flip 2.8 decision steps (0.024 to 0.026%) short of the settling
+   run's lock at both corners. The first three decisions after the operating point were UP while the LC
+   amplitude built up, and the LC rose by about 6 steps between the first two periods, so a start aimed
+   0.8 steps slow of the run's own flip was judged 7 steps fast at tt and 1.6 steps fast at ff_cold. The
+   start is now 5 steps fast of the settling run's lock, so that every corner starts fast of its own flip.
+
 6. Logic
 ========
 

@@ -179,7 +179,8 @@ The loop bench compares the model with the transistor run of the same corner (mo
 model's parameters come from that bench run: ramp, window and pump records from bench/characterise.sh,
 and the osc points of the run's band from the loop bench's own oscillator runs. The prediction starts in
 the same band, trim code and VCTRL, at the relative error of the transistor run's first judged period
-against that run's own flip, and lasts as many periods as were judged. A loop that slews from fast first
+against that run's own flip, and lasts as many periods as were judged. That flip lies midway between the
+flips of ramps A and B, each found from the decisions of the periods that its ramp judges. A loop that slews from fast first
 turns at the shorter of the two ramps' flips, and one from slow at the longer, so the model's error is
 counted from the flip of that ramp. From the mean of the two, a 6 ps A/B difference at ff_cold alone
 gave 52%.
