@@ -385,8 +385,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    0.81 of VTHI throughout. That ratio is close to the 0.76 of a charge put in at VTHI alone, which points
    to the latch's kickback through the VTH pass switch, starting from an operating point where the latch is
    idle. No run with the sampler taken out was made, so the share of the ramps' release is not measured.
-   This is the circuit, not the bench. In the part the SETTLE state lasts 64 reference periods, which is
-   5.8 time constants at tt (110 ns), so the excursion is under 5 uV when the band search starts.
+   This is the circuit, not the bench. In the part the SETTLE state lasts 64 reference periods (640 ns),
+   which is 4.3 time constants at ss_hot (148 ns, the slowest corner), so about 25 uV of the excursion, under
+   half a decision step, is left when the band search starts.
    The preset of 5.15 took node levels at the settling run's last time point, where VTHI ripples by about
    2 mV within a period, and the excursion after the start came on top of them, which can account for its
    0.3 mV offset. The transistor run now starts from its operating point offset by the settling run's own
@@ -396,7 +397,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    VLO start there, and the other 101 divider nodes take the offsets spread along their legs. A preset of
    the two taps alone sent the ff_cold operating point into ngspice's transient op in a probe, so the whole
    divider is set. In the loop bench at commit af4d60e the settling runs gave time constants of 83 ns at
-   ff_cold and 110 ns at tt, and over the judged periods of the transistor runs VTHI moved by 43 uV at
+   ff_cold and 110 ns at tt (148 ns at ss_hot in a later run), and over the judged periods of the transistor runs VTHI moved by 43 uV at
    ff_cold and 18 uV at tt (1.9 mV before), 10 to 55 uV above the settling run's level. Both operating
    points went through true gmin stepping. tt locked, and ff_cold failed its correction check on one
    decision (5.19).
@@ -415,6 +416,20 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    amplitude built up, and the LC rose by about 6 steps between the first two periods, so a start aimed
    0.8 steps slow of the run's own flip was judged 7 steps fast at tt and 1.6 steps fast at ff_cold. The
    start is now 5 steps fast of the settling run's lock, so that every corner starts fast of its own flip.
+   With both changes (commit 23f4bf8) ff_cold and ss_hot locked. Their first judged periods lay 4.5 and 5.6
+   steps fast of their own flips, the loops crossed in judged period 5, and ramps A and B flipped 1.4 ps
+   apart. model_err_pct was 6.2% at ff_cold and 17.2% at ss_hot.
+
+5.20 Loop bench CPU time above its 11-minute aim
+   The loop bench took 19 to 20 CPU minutes a corner on a shared machine (commits af4d60e and 23f4bf8,
+   1144 s at tt, 1155 s at ss_hot, 1214 s at ff_cold). At tt the parts were the 20-period transistor run
+   (486 s, 40 CPU minutes a simulated microsecond), the 120-period settling run (280 s), the two flip sweeps
+   (153 s), the characterisation of bench/characterise.sh with the oscillator point at the settled VCTRL
+   (about 180 s) and seven oscillator runs (37 s). The divider preset added about 4 s. None of these was
+   shortened. The transistor run must cover a start judged up to about 10 steps from its flip (5.19) and
+   ten judged periods, and the settling run's lock window of 64 periods starts after up to 32 periods of
+   settling from its 0.3% start. The transistor run's operating point at ff_cold no longer falls back to
+   the transient op of 5.17, which had made that corner the longest.
 
 6. Logic
 ========
