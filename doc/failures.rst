@@ -426,10 +426,20 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (486 s, 40 CPU minutes a simulated microsecond), the 120-period settling run (280 s), the two flip sweeps
    (153 s), the characterisation of bench/characterise.sh with the oscillator point at the settled VCTRL
    (about 180 s) and seven oscillator runs (37 s). The divider preset added about 4 s. None of these was
-   shortened. The transistor run must cover a start judged up to about 10 steps from its flip (5.19) and
-   ten judged periods, and the settling run's lock window of 64 periods starts after up to 32 periods of
+   shortened. The transistor run must cover a start judged up to about 10 steps from its flip (5.21) and
+   ten judged periods (24 periods since 5.21), and the settling run's lock window of 64 periods starts after up to 32 periods of
    settling from its 0.3% start. The transistor run's operating point at ff_cold no longer falls back to
    the transient op of 5.17, which had made that corner the longest.
+
+5.21 Transistor run too short for the five-step start at tt
+   In the tt run at commit fde1513 the first judged period lay 12.9 steps fast of the settling run's lock
+   (about 10 steps fast of the transistor loop's own flip), because the LC rose by 6 steps between its first
+   two periods and the first four decisions were UP. The loop had not crossed its flip by the last of 14
+   judged periods, so lock_typical and lock_corners failed at tt, while ff_cold locked in the same batch.
+   The same start aimed 2 steps fast had been judged 7 steps fast at tt in run af4d60e, and 1.6 steps fast
+   at ff_cold, so the startup adds 8 steps at tt and 2.4 at ff_cold. The transistor run now lasts 24
+   periods (18 judged), which covers a crossing in judged period 13 and the reversal after it. It costs
+   about 100 CPU seconds a corner more.
 
 6. Logic
 ========
