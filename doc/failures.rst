@@ -426,10 +426,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (486 s, 40 CPU minutes a simulated microsecond), the 120-period settling run (280 s), the two flip sweeps
    (153 s), the characterisation of bench/characterise.sh with the oscillator point at the settled VCTRL
    (about 180 s) and seven oscillator runs (37 s). The divider preset added about 4 s. None of these was
-   shortened. The transistor run must cover a start judged up to about 10 steps from its flip (5.21) and
-   ten judged periods (24 periods since 5.21), and the settling run's lock window of 64 periods starts after up to 32 periods of
-   settling from its 0.3% start. The transistor run's operating point at ff_cold no longer falls back to
-   the transient op of 5.17, which had made that corner the longest.
+   shortened. The transistor run must cover a start judged up to about 10 steps from its own flip, its
+   crossing and a reversal, which takes 24 periods since 5.21. The settling run's lock window of 64 periods
+   starts after up to 32 periods of settling from its 0.3% start. The transistor run's operating point at
+   ff_cold no longer falls back to the transient op of 5.17, which had made that corner the longest.
 
 5.21 Transistor run too short for the five-step start at tt
    In the tt run at commit fde1513 the first judged period lay 12.9 steps fast of the settling run's lock
@@ -438,8 +438,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    judged periods, so lock_typical and lock_corners failed at tt, while ff_cold locked in the same batch.
    The same start aimed 2 steps fast had been judged 7 steps fast at tt in run af4d60e, and 1.6 steps fast
    at ff_cold, so the startup adds 8 steps at tt and 2.4 at ff_cold. The transistor run now lasts 24
-   periods (18 judged), which covers a crossing in judged period 13 and the reversal after it. It costs
-   about 100 CPU seconds a corner more.
+   periods (18 judged), which covers a crossing in judged period 13 and the reversal after it. At commit
+   977f28e tt locked (judged 10.5 steps fast of its own flip, crossing in judged period 9, 6 reversals,
+   model_err_pct 16.4%) and so did ff_cold (crossing in period 5, model_err_pct 6.2%). The two runs took
+   1526 and 1533 CPU seconds and 24.5 minutes of wall time each, on a machine with a load near 8.
 
 6. Logic
 ========
