@@ -536,6 +536,76 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    fix, once it returns in a form that also passes tt. Until then the loop bench can reach its time limit at
    ff_cold, where lock_corners and model_agreement are listed in signoff/pending.
 
+5.18 Threshold divider traced, and started against its own excursion
+   Probe runs at ff_cold (schematic, the loop deck with VTHI, VLO, VRAMP and two divider taps saved, run by
+   hand without signoff's ngspice settings) traced the settling of 5.14. VRAMP fell from 1.8898 V at the
+   operating point to a running mean of 1.8875 V, because the ramps draw about 0.9 mA through the 2.5 ohm
+   supply resistor against 85 uA at rest. The divider's running mean follows its resistor ratio (VTHI was
+   0.34773 of VRAMP within 1 uV at the end of the settling run), and its capacitors carry that step at once,
+   except for 0.04 mV from their ratio (0.331 against 0.348 for the resistors at -40 C). The slow part is a
+   charge put onto the divider when the ramps and the latch start. In the first period VTHI rose 1.7 mV
+   above its running level and VLO 1.4 mV, and both offsets then decayed as one pole of 82 ns, with VLO at
+   0.81 of VTHI throughout. That ratio is close to the 0.76 of a charge put in at VTHI alone, which points
+   to the latch's kickback through the VTH pass switch, starting from an operating point where the latch is
+   idle. No run with the sampler taken out was made, so the share of the ramps' release is not measured.
+   This is the circuit, not the bench. In the part the SETTLE state lasts 64 reference periods (640 ns),
+   which is 4.3 time constants at ss_hot (148 ns, the slowest corner), so about 25 uV of the excursion, under
+   half a decision step, is left when the band search starts.
+   The preset of 5.15 took node levels at the settling run's last time point, where VTHI ripples by about
+   2 mV within a period, and the excursion after the start came on top of them, which can account for its
+   0.3 mV offset. The transistor run now starts from its operating point offset by the settling run's own
+   excursion, since both runs start the same ramp and sampler from the same operating point. hmeas preset
+   reads each node's offset from its running level in periods 2 and 3 and in periods 6 and 7 of the
+   settling run, fits the decay and gives the start level whose free decay cancels the excursion. VTHI and
+   VLO start there, and the other 101 divider nodes take the offsets spread along their legs. A preset of
+   the two taps alone sent the ff_cold operating point into ngspice's transient op in a probe, so the whole
+   divider is set. In the loop bench at commit af4d60e the settling runs gave time constants of 83 ns at
+   ff_cold and 110 ns at tt (148 ns at ss_hot in a later run), and over the judged periods of the transistor runs VTHI moved by 43 uV at
+   ff_cold and 18 uV at tt (1.9 mV before), 10 to 55 uV above the settling run's level. Both operating
+   points went through true gmin stepping. tt locked, and ff_cold failed its correction check on one
+   decision (5.19).
+
+5.19 Correction check against the flips of ramps A and B
+   In the ff_cold run of 5.18 one DN came 106 ppm slow of the run's flip, beyond one decision step (87 ppm),
+   and failed the correction check. Taken apart by ramp, the decisions of the even and the odd periods turned
+   1.1 ps apart at tt and at ff_cold (ramps A and B, which judge alternate periods), and the check's single
+   threshold had fallen at the flip of one ramp, so correct decisions of the other counted against the
+   error. The check now finds each ramp's flip from its own decisions and puts the zero midway between
+   them. Every rule of the check stays as it was, and a ramp whose decisions never turn fails it. On the
+   waves of 5.18, tt and ff_cold pass. Unit tests cover ramps 1.3 steps apart (passes), one ramp stuck at DN
+   and ramps 4 steps apart (both fail).
+   The same runs put the transistor loop's flip 2.8 decision steps (0.024 to 0.026%) short of the settling
+   run's lock at both corners. The first three decisions after the operating point were UP while the LC
+   amplitude built up, and the LC rose by about 6 steps between the first two periods, so a start aimed
+   0.8 steps slow of the run's own flip was judged 7 steps fast at tt and 1.6 steps fast at ff_cold. The
+   start is now 5 steps fast of the settling run's lock, so that every corner starts fast of its own flip.
+   With both changes (commit 23f4bf8) ff_cold and ss_hot locked. Their first judged periods lay 4.5 and 5.6
+   steps fast of their own flips, the loops crossed in judged period 5, and ramps A and B flipped 1.4 ps
+   apart. model_err_pct was 6.2% at ff_cold and 17.2% at ss_hot.
+
+5.20 Loop bench CPU time above its 11-minute aim
+   The loop bench took 19 to 20 CPU minutes a corner on a shared machine (commits af4d60e and 23f4bf8,
+   1144 s at tt, 1155 s at ss_hot, 1214 s at ff_cold). At tt the parts were the 20-period transistor run
+   (486 s, 40 CPU minutes a simulated microsecond), the 120-period settling run (280 s), the two flip sweeps
+   (153 s), the characterisation of bench/characterise.sh with the oscillator point at the settled VCTRL
+   (about 180 s) and seven oscillator runs (37 s). The divider preset added about 4 s. None of these was
+   shortened. The transistor run must cover a start judged up to about 10 steps from its own flip, its
+   crossing and a reversal, which takes 24 periods since 5.21. The settling run's lock window of 64 periods
+   starts after up to 32 periods of settling from its 0.3% start. The transistor run's operating point at
+   ff_cold no longer falls back to the transient op of 5.17, which had made that corner the longest.
+
+5.21 Transistor run too short for the five-step start at tt
+   In the tt run at commit fde1513 the first judged period lay 12.9 steps fast of the settling run's lock
+   (about 10 steps fast of the transistor loop's own flip), because the LC rose by 6 steps between its first
+   two periods and the first four decisions were UP. The loop had not crossed its flip by the last of 14
+   judged periods, so lock_typical and lock_corners failed at tt, while ff_cold locked in the same batch.
+   The same start aimed 2 steps fast had been judged 7 steps fast at tt in run af4d60e, and 1.6 steps fast
+   at ff_cold, so the startup adds 8 steps at tt and 2.4 at ff_cold. The transistor run now lasts 24
+   periods (18 judged), which covers a crossing in judged period 13 and the reversal after it. At commit
+   977f28e tt locked (judged 10.5 steps fast of its own flip, crossing in judged period 9, 6 reversals,
+   model_err_pct 16.4%) and so did ff_cold (crossing in period 5, model_err_pct 6.2%). The two runs took
+   1526 and 1533 CPU seconds and 24.5 minutes of wall time each, on a machine with a load near 8.
+
 6. Logic
 ========
 

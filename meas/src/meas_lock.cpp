@@ -162,14 +162,20 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
 
     // The run's own flip is the zero of its error. The settling run's lock
     // period is known only to a few ps against this run's CKR, which is more
-    // than one decision step, so it serves as the bound alone.
-    std::vector<std::pair<double, int>> judged;
+    // than one decision step, so it serves as the bound alone. Ramps A and B
+    // judge alternate periods and flip about a step apart at ff_cold, so
+    // each gets its own flip and the zero lies midway between them.
+    std::vector<std::pair<double, int>> ramp_judged[2];
     for (size_t i = rules.skip + 1; i < periods.size(); ++i)
         if (periods[i].decision == 1 || periods[i].decision == -1)
-            judged.emplace_back(periods[i - 1].length, periods[i].decision);
-    auto flip = split(judged);
-    report.flip = flip.side == 0 ? flip.flip : 0.0;
-    double zero = flip.side == 0 ? flip.flip : lock_period;
+            ramp_judged[i % 2].emplace_back(periods[i - 1].length, periods[i].decision);
+    auto even = split(ramp_judged[0]), odd = split(ramp_judged[1]);
+    bool turned = even.side == 0 && odd.side == 0;
+    if (turned) {
+        report.flip = 0.5 * (even.flip + odd.flip);
+        report.flip_spread = even.flip - odd.flip;
+    }
+    double zero = turned ? report.flip : lock_period;
 
     // Decision i against the error of period i - 1
     int start_sign = 0;
@@ -211,7 +217,7 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     report.count_ok = reasons.empty();
     size_t count_reasons = reasons.size();
 
-    if (flip.side != 0) reasons.push_back("the decisions never turned");
+    if (!turned) reasons.push_back("the decisions of a ramp never turned");
     if (report.judged && std::fabs(report.start_error) <= rules.step)
         reasons.push_back("first judged period within one decision step of lock");
     if (report.beyond_bound) reasons.push_back(std::to_string(report.beyond_bound) + " periods beyond the bound");
@@ -222,6 +228,63 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     if (report.crossing < 0) reasons.push_back("the error never changed sign");
     else if (report.reversals == 0) reasons.push_back("no decision turned back after the error changed sign");
     report.correction_ok = reasons.size() == count_reasons;
+    return report;
+}
+
+namespace {
+
+// Time-weighted mean of v between two times inside the trace
+double window_mean(const std::vector<double>& t, const std::vector<double>& v, double begin, double end) {
+    double area = 0.0;
+    for (size_t i = 1; i < t.size(); ++i) {
+        double low = std::max(t[i - 1], begin), high = std::min(t[i], end);
+        if (high <= low) continue;
+        double a = sample(t, v, low), b = sample(t, v, high);
+        area += 0.5 * (a + b) * (high - low);
+    }
+    return area / (end - begin);
+}
+
+}  // namespace
+
+PresetReport divider_preset(const std::vector<double>& t, const std::vector<double>& ckr,
+                            const std::vector<double>& node, double level, const PresetRules& rules) {
+    if (t.size() != node.size() || t.size() != ckr.size() || t.size() < 2)
+        throw MeasureError("preset: columns of unequal length");
+    auto edges = crossings(t, ckr, level, Edge::rise, 0.1 * level);
+    size_t needed = rules.later + rules.span + 2 * rules.end + 1;
+    if (edges.size() < needed)
+        throw MeasureError("preset: " + std::to_string(edges.size()) + " CKR edges, " + std::to_string(needed) +
+                           " needed");
+    if (rules.early + rules.span > rules.later) throw MeasureError("preset: early and later windows overlap");
+
+    PresetReport report;
+    report.start = node.front();
+    size_t last = edges.size() - 1;
+    report.level = window_mean(t, node, edges[last - rules.end], edges[last]);
+    double before = window_mean(t, node, edges[last - 2 * rules.end], edges[last - rules.end]);
+    double early_begin = edges[rules.early], early_end = edges[rules.early + rules.span];
+    double later_begin = edges[rules.later], later_end = edges[rules.later + rules.span];
+    report.early = window_mean(t, node, early_begin, early_end) - report.level;
+    report.later = window_mean(t, node, later_begin, later_end) - report.level;
+
+    // One pole: the offset keeps its sign and shrinks
+    if (std::fabs(report.level - before) > 0.01 * std::fabs(report.early))
+        throw MeasureError("preset: the node still moves at the end of the run (" +
+                           std::to_string((report.level - before) * 1e6) + " uV over its last windows)");
+    double ratio = report.later / report.early;
+    if (!(ratio > 0.0 && ratio < 1.0))
+        throw MeasureError("preset: the node does not settle as one pole (offsets " +
+                           std::to_string(report.early * 1e3) + " and " + std::to_string(report.later * 1e3) +
+                           " mV)");
+    double early_time = 0.5 * (early_begin + early_end) - t.front();
+    double later_time = 0.5 * (later_begin + later_end) - t.front();
+    report.tau = (later_time - early_time) / -std::log(ratio);
+
+    // The window mean of an exponential exceeds its centre value by sinh(x) / x
+    double x = 0.5 * (early_end - early_begin) / report.tau;
+    double offset = report.early * std::exp(early_time / report.tau) * x / std::sinh(x);
+    report.preset = report.start - offset;
     return report;
 }
 
@@ -246,6 +309,7 @@ void run_correction(const Arguments& args, std::ostream& out) {
     if (report.flip > 0.0) {
         print_figure(out, "loop.transistor_flip_ns", report.flip * 1e9);
         print_figure(out, "loop.transistor_flip_offset_pct", (to_number(args[2]) / report.flip - 1.0) * 100.0);
+        print_figure(out, "loop.transistor_flip_spread_ps", report.flip_spread * 1e12);
     }
     print_figure(out, "loop.transistor_worst_error_pct", report.worst_error * 100.0);
     print_figure(out, "loop.transistor_crossing_period", static_cast<double>(report.crossing));
@@ -322,6 +386,23 @@ void run_periods(const Arguments& args, std::ostream& out) {
 }
 
 RegisterCommand periods_command("periods", run_periods, "periods FILE VDD");
+
+// hmeas preset FILE VDD COLUMN: start level of a slow node, from a run that
+// started at its operating point
+void run_preset(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas preset FILE VDD COLUMN");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    auto report = divider_preset(table.time(), table.column("v(ckr)"), table.column(args[2]), level, PresetRules{});
+    print_figure(out, "loop.preset_start_v", report.start);
+    print_figure(out, "loop.preset_level_v", report.level);
+    print_figure(out, "loop.preset_early_mv", report.early * 1e3);
+    print_figure(out, "loop.preset_later_mv", report.later * 1e3);
+    print_figure(out, "loop.preset_tau_ns", report.tau * 1e9);
+    print_figure(out, "loop.preset_v", report.preset);
+}
+
+RegisterCommand preset_command("preset", run_preset, "preset FILE VDD COLUMN");
 
 }  // namespace
 }  // namespace hammock

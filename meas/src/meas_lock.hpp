@@ -84,7 +84,8 @@ struct CorrectionReport {
     size_t bad_steps = 0;          // VCTRL not moving the decision's way
     size_t beyond_bound = 0;
     size_t corrections = 0;        // decisions judged against an error beyond one step
-    double flip = 0.0;             // judged length where decisions turn, 0 when they never do
+    double flip = 0.0;             // mean of the two ramps' flips, 0 when either never turns
+    double flip_spread = 0.0;      // flip of the even periods' ramp less the odd ones'
     double start_error = 0.0;      // first judged period against the flip, + fast
     double worst_error = 0.0;      // largest against the lock period, signed
     long crossing = -1;            // first judged period past zero, counted from the first judged
@@ -96,5 +97,28 @@ struct CorrectionReport {
 
 CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period,
                                   const CorrectionRules& rules);
+
+// Start level of a slow node for a run that starts from the operating point.
+// A node that leaves its operating point when the ramps start and then
+// settles as one pole is started where the free decay of the offset cancels
+// the run's own settling, as measured on an earlier run of the same blocks.
+struct PresetRules {
+    size_t early = 2;              // first of the early whole periods
+    size_t later = 6;              // first of the later whole periods
+    size_t span = 2;               // periods in each of those windows
+    size_t end = 4;                // last whole periods, the running level
+};
+
+struct PresetReport {
+    double start = 0.0;            // operating point, first sample
+    double level = 0.0;            // running level at the end
+    double early = 0.0;            // offsets from the running level
+    double later = 0.0;
+    double tau = 0.0;              // settling time constant
+    double preset = 0.0;           // start level for the next run
+};
+
+PresetReport divider_preset(const std::vector<double>& t, const std::vector<double>& ckr,
+                            const std::vector<double>& node, double level, const PresetRules& rules);
 
 }  // namespace hammock

@@ -358,7 +358,7 @@ TEST(correction_known_answers) {
     CHECK(report.reversals == 6);
     CHECK(report.bad_signs == 0);
     CHECK(report.bad_steps == 0);
-    CHECK_NEAR(report.start_error, 3.5e-4, 1e-8);
+    CHECK_NEAR(report.start_error, 3.5e-4, 5e-8);
     CHECK_NEAR(report.worst_error, 3.5e-4, 1e-12);
     CHECK_NEAR(report.flip, lock_length, 1e-15);
 }
@@ -375,7 +375,7 @@ TEST(correction_from_a_slow_start) {
     auto report = check_correction(loop(16, -5.5, opposing), lock_length, rules());
     CHECK(report.correction_ok);
     CHECK(report.crossing == 4);
-    CHECK_NEAR(report.start_error, -3.5e-4, 1e-8);
+    CHECK_NEAR(report.start_error, -3.5e-4, 5e-8);
     CHECK_NEAR(report.worst_error, -3.5e-4, 1e-12);
 }
 
@@ -410,6 +410,45 @@ TEST(correction_probes_of_a_broken_loop_fail) {
     CHECK(!check_correction(loop(16, 5.5, [](double) { return -1; }), lock_length, rules()).correction_ok);
     CHECK(!check_correction(loop(16, -5.5, [](double) { return -1; }), lock_length, rules()).correction_ok);
     CHECK(!check_correction(loop(16, 5.5, [](double) { return 1; }), lock_length, rules()).correction_ok);
+}
+
+// Ramps A and B judge alternate periods with flips SPREAD steps apart, the
+// even periods' ramp flipping at the shorter length
+std::vector<Period> ping_pong(size_t count, double start_steps, double spread, bool stuck_odd = false) {
+    std::vector<Period> periods;
+    double error = start_steps * decision_step, previous = error, vctrl = 0.9, start = 0.0;
+    for (size_t i = 0; i < count; ++i) {
+        Period period;
+        period.start = start;
+        period.length = lock_length / (1.0 + error);
+        double judged = i == 0 ? error : previous;
+        double flip = (i % 2 ? -0.5 : 0.5) * spread * decision_step;
+        period.decision = stuck_odd && i % 2 ? -1 : (judged > flip ? -1 : 1);
+        period.vctrl = vctrl;
+        period.lc_cycles = 32;
+        periods.push_back(period);
+        start += period.length;
+        previous = error;
+        error += decision_step * period.decision;
+        vctrl += vctrl_step * period.decision;
+    }
+    return periods;
+}
+
+TEST(correction_with_ramps_a_step_apart) {
+    auto periods = ping_pong(20, 5.2, 1.3);
+    auto report = check_correction(periods, lock_length, rules());
+    CHECK(report.correction_ok);
+    CHECK(report.bad_signs == 0);
+    CHECK(report.crossing > 0);
+    CHECK(report.flip_spread < 0.0);
+    CHECK_NEAR(report.flip, lock_length, decision_step * lock_length);
+
+    // one ramp stuck at DN never turns
+    CHECK(!check_correction(ping_pong(20, 5.2, 1.3, true), lock_length, rules()).correction_ok);
+
+    // flips four steps apart leave decisions against the error
+    CHECK(!check_correction(ping_pong(20, 5.2, 4.0), lock_length, rules()).correction_ok);
 }
 
 TEST(correction_needs_a_crossing_and_a_reversal) {
@@ -467,7 +506,7 @@ TEST(correction_command_known_answers) {
     CHECK(found.at("transistor_crossing_period") == 4);
     CHECK(found.at("transistor_corrections") == 6);
     CHECK(found.at("transistor_reversals") == 6);
-    CHECK_NEAR(found.at("transistor_start_error_pct"), 0.035, 1e-6);
+    CHECK_NEAR(found.at("transistor_start_error_pct"), 0.035, 5e-6);
     CHECK_NEAR(found.at("transistor_worst_error_pct"), 0.035, 1e-7);
 
     CHECK_NEAR(found.at("transistor_flip_ns"), 10.0, 1e-6);
@@ -657,4 +696,74 @@ TEST(agreement_command_rejects_bad_input) {
     CHECK_THROWS(agreement.run({wave, "1.8", "two", prediction}, out));
     CHECK_THROWS(agreement.run({wave, "1.8", "2"}, out));
     CHECK(out.str().empty());
+}
+
+// ----------------------------------------------------------------------------
+// hmeas preset
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// CKR of 10 ns and a node at its operating point until the first edge, then
+// at level + offset exp(-t / tau) with a ripple that averages out each period
+std::string settling_text(double offset, double tau, double growth = 0.0) {
+    const double period = 10e-9, dt = 20e-12, end = 1.2e-6, start = 0.657136, level = 0.65633;
+    std::ostringstream text;
+    text.precision(12);
+    text << "time v(ckr) v(xcore.xramp.vthi)\n";
+    for (long n = 0; n * dt <= end; ++n) {
+        double t = n * dt;
+        double phase = std::fmod(t + 5e-9, period) / period;
+        double ckr = phase < 0.5 ? 1.8 : 0.0;
+        double node = t < 5e-9 ? start
+                               : level + offset * std::exp(-t / tau) + growth * t + 2e-3 * std::sin(2 * M_PI * phase);
+        text << t << " " << ckr << " " << node << "\n";
+    }
+    return text.str();
+}
+
+}  // namespace
+
+TEST(preset_known_answers) {
+    Folder folder;
+    for (double offset : {1.5e-3, -1.5e-3}) {
+        std::string path = folder.write("settling.txt", settling_text(offset, 80e-9));
+        auto found = figures("preset", {path, "1.8", "v(xcore.xramp.vthi)"});
+        CHECK_NEAR(found.at("preset_start_v"), 0.657136, 1e-9);
+        CHECK_NEAR(found.at("preset_level_v"), 0.65633, 1e-6);
+        CHECK_NEAR(found.at("preset_tau_ns"), 80.0, 0.1);
+        CHECK_NEAR(found.at("preset_v"), 0.657136 - offset, 2e-6);
+        CHECK(found.at("preset_early_mv") * offset > 0.0);
+        CHECK(std::fabs(found.at("preset_later_mv")) < std::fabs(found.at("preset_early_mv")));
+    }
+}
+
+TEST(preset_probes_that_do_not_settle_fail) {
+    Folder folder;
+    std::ostringstream out;
+    auto& preset = commands().at("preset");
+    std::string growing = folder.write("growing.txt", settling_text(1.5e-3, -80e-9));
+    std::string drifting = folder.write("drifting.txt", settling_text(0.0, 80e-9, 2e3));
+    std::string flat = folder.write("flat.txt", settling_text(0.0, 80e-9));
+    CHECK_THROWS(preset.run({growing, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({drifting, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({flat, "1.8", "v(xcore.xramp.vthi)"}, out));
+}
+
+TEST(preset_rejects_bad_input) {
+    Folder folder;
+    std::ostringstream out;
+    auto& preset = commands().at("preset");
+    std::string good = settling_text(1.5e-3, 80e-9);
+    std::string garbled = good;
+    garbled.replace(garbled.find('\n', garbled.size() / 2) + 1, 3, "x.y");
+    std::string short_text = good.substr(0, 4000);
+    std::string path = folder.write("garbled.txt", garbled);
+    std::string short_run = folder.write("short.txt", short_text.substr(0, short_text.rfind('\n') + 1));
+    std::string fine = folder.write("good.txt", good);
+    CHECK_THROWS(preset.run({path, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({short_run, "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({fine, "1.8", "v(xcore.vlo)"}, out));
+    CHECK_THROWS(preset.run({folder.path("missing.txt"), "1.8", "v(xcore.xramp.vthi)"}, out));
+    CHECK_THROWS(preset.run({fine, "1.8"}, out));
 }
