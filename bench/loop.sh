@@ -14,7 +14,6 @@ source bench/flip.sh
 
 MODEL=$ROOT/build/bin/hammock_model
 [ -x "$MODEL" ] || { echo "missing $MODEL: run make tools" >&2; exit 1; }
-bench_start=$(date +%s)
 
 vdd=$SIGNOFF_VDD
 twins="osc coil lcbuf div2 div16 outdiv outbuf"
@@ -287,8 +286,5 @@ echo "model_turn_ns = $model_turn"
 # ----------------------------------------------------------------------------
 # Run time
 # ----------------------------------------------------------------------------
-times > "$SIGNOFF_DIR/loop_times.txt"
-awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.4g\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' \
-    "$SIGNOFF_DIR/loop_times.txt"
 echo "model_params_wall_s = $model_wall"
-echo "wall_s = $(( $(date +%s) - bench_start ))"
+bench_time
