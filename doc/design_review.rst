@@ -169,9 +169,11 @@ last column, and every figure there is from the schematic.
        decision, every judged period within 0.6% of the settled lock period and 32 LC cycles a period.
      - Unit test correction_probes_of_a_broken_loop_fail keeps the three probes and decisions stuck at DN as
        cases that must fail, and correction_needs_a_crossing_and_a_reversal and
-       correction_needs_vctrl_to_follow keep the other rules. Bench loop (rows lock_typical and
-       lock_corners) at every corner, with the transistor run started two decision steps fast for 20 periods,
-       the first four unjudged.
+       correction_needs_vctrl_to_follow keep the other rules, and the cases of one ramp stuck at DN and of
+       ramps four steps apart fail too. Bench loop (rows lock_typical and lock_corners) at every corner, with
+       the transistor run started five decision steps fast of the settling run's lock for 24 periods, the
+       first four unjudged, and its error counted from the midpoint of the two ramps' own flips (failure
+       notes 5.19 and 5.21).
    * - F2
      - CKR running from 60 to 160 ns and then low until 400 ns gave coldstart.started = 1.
      - check cannot fail
@@ -264,16 +266,19 @@ last column, and every figure there is from the schematic.
      - Flip sweeps of the twin clock that move their window toward the flip when they see one kind of decision
        only, so no corner can leave every window.
      - Bench loop at tt, ss_hot and ff_cold (row lock_corners). Unit tests flip_sides_when_the_sweep_misses
-       and flip_counts_misses. The trim search no longer stops, and the loop locks at tt and ss_hot. At
-       ff_cold the transistor run still fails its correction check while the threshold divider settles
-       (failure notes 5.14 and 5.15), so lock_corners is listed in signoff/pending there.
+       and flip_counts_misses. The trim search no longer stops. The threshold divider's start-up excursion,
+       traced to a charge put onto the divider when the ramps and the latch start, is cancelled by starting
+       the divider from the settling run's own fitted excursion (failure note 5.18), and the loop locks at
+       tt, ss_hot and ff_cold in single sim runs (model_err_pct 16.4, 17.2 and 6.2%).
    * - F14
      - CI took about 40 minutes before the logic, model, decision, spur and layout benches existed.
      - degrades the project
      - Each bench's and fault's wall time and CPU minutes are given in README, and faults are aimed at short
        benches.
-     - README section 6 gives each bench's and each fault's wall time from the CI run and CPU minutes from
-       the benches' own figures or single runs. The CI run is still over 180 CPU minutes, so F14 is open and
+     - README section 6 gives each bench's wall time and CPU minutes from the CI run, where every bench
+       prints its own cpu_s, and the run's total from /usr/bin/time. The ramp, osc, outdiv, tempco, decision
+       and model benches were cut (failure notes 1.11, 3.16, 3.18, 3.19, 4.11, 8.5), but the loop bench grew
+       with its longer transistor run, and the total is still over 180 CPU minutes, so F14 is open and
        listed in signoff/pending.
 
 4. Findings on the plan for the remaining work
@@ -297,7 +302,7 @@ started. Each was folded into the work as stated.
      - check cannot fail
      - The run starts off lock so that its error changes sign, and it needs an UP after the crossing.
      - Unit test correction_probes_of_a_broken_loop_fail (decisions stuck at DN from either side). Bench loop
-       starts two decision steps fast (failure note 5.11 gives why not five).
+       starts five decision steps fast of the settling run's lock (failure notes 5.19 and 5.21).
    * - P2
      - A decision window read from a noiseless transient is as sharp as its sweep.
      - misses loop_bandwidth
