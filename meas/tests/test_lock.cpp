@@ -415,24 +415,12 @@ TEST(correction_probes_of_a_broken_loop_fail) {
 // Ramps A and B judge alternate periods with flips SPREAD steps apart, the
 // even periods' ramp flipping at the shorter length
 std::vector<Period> ping_pong(size_t count, double start_steps, double spread, bool stuck_odd = false) {
-    std::vector<Period> periods;
-    double error = start_steps * decision_step, previous = error, vctrl = 0.9, start = 0.0;
-    for (size_t i = 0; i < count; ++i) {
-        Period period;
-        period.start = start;
-        period.length = lock_length / (1.0 + error);
-        double judged = i == 0 ? error : previous;
+    size_t index = 0;
+    return loop(count, start_steps, [&](double judged) {
+        size_t i = index++;
         double flip = (i % 2 ? -0.5 : 0.5) * spread * decision_step;
-        period.decision = stuck_odd && i % 2 ? -1 : (judged > flip ? -1 : 1);
-        period.vctrl = vctrl;
-        period.lc_cycles = 32;
-        periods.push_back(period);
-        start += period.length;
-        previous = error;
-        error += decision_step * period.decision;
-        vctrl += vctrl_step * period.decision;
-    }
-    return periods;
+        return stuck_odd && i % 2 ? -1 : (judged > flip ? -1 : 1);
+    });
 }
 
 TEST(correction_with_ramps_a_step_apart) {

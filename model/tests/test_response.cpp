@@ -151,16 +151,22 @@ TEST(fitted_gain_rejects_a_response_that_never_settles) {
     CHECK_THROWS(fitted_gain(late));
 }
 
+// Step setup in band 16 at 0.9 V
+StepSetup band_16(const Params& params, int runs) {
+    StepSetup setup;
+    setup.band = 16;
+    setup.vctrl = 0.9;
+    setup.period = kDivide / osc_frequency(params, 16, 0.9);
+    setup.runs = runs;
+    return setup;
+}
+
 // ----------------------------------------------------------------------------
 // Simulated step response against the linear gain
 // ----------------------------------------------------------------------------
 TEST(step_response_matches_linear_gain) {
     Params params = plan_loop();
-    StepSetup setup;
-    setup.band = 16;
-    setup.vctrl = 0.9;
-    setup.period = kDivide / osc_frequency(params, 16, 0.9);
-    setup.runs = 2000;
+    StepSetup setup = band_16(params, 2000);
     for (bool hi : {false, true})
         for (double sign : {1.0, -1.0}) {
             setup.hi = hi;
@@ -178,11 +184,7 @@ TEST(step_response_matches_linear_gain) {
 TEST(step_response_with_a_known_ab_offset) {
     Params params = plan_loop();
     params.window_ps = 5.0;
-    StepSetup setup;
-    setup.band = 16;
-    setup.vctrl = 0.9;
-    setup.period = kDivide / osc_frequency(params, 16, 0.9);
-    setup.runs = 2000;
+    StepSetup setup = band_16(params, 2000);
     setup.step = 2.5e-12;
     double previous = 1.0;
     for (double ab : {0.0, 4.0, 8.0}) {
@@ -255,11 +257,7 @@ TEST(step_response_starts_from_zero) {
     Params params = plan_loop();
     params.ab_ps = 8.0;
     params.window_ps = 5.0;
-    StepSetup setup;
-    setup.band = 16;
-    setup.vctrl = 0.9;
-    setup.period = kDivide / osc_frequency(params, 16, 0.9);
-    setup.runs = 200;
+    StepSetup setup = band_16(params, 200);
     setup.step = 2.5e-12;
     StepResponse response = step_response(params, setup);
     CHECK_NEAR(response.mean_freq[0], response.before, 1e-3);
@@ -324,11 +322,7 @@ TEST(one_sided_pump_has_no_bandwidth) {
 // A longer period is a lower frequency
 TEST(step_response_sign) {
     Params params = plan_loop();
-    StepSetup setup;
-    setup.band = 16;
-    setup.vctrl = 0.9;
-    setup.period = kDivide / osc_frequency(params, 16, 0.9);
-    setup.runs = 50;
+    StepSetup setup = band_16(params, 50);
     setup.step = 4e-12;
     StepResponse slower = step_response(params, setup);
     CHECK(slower.after < slower.before);
