@@ -84,10 +84,14 @@ uses the specification's two-run form at every corner, and the loop model covers
    locked when, over the last 64 decisions, 16 to 48 are up, VCTRL stays inside 0.3 to 1.5 V and drifts less
    than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
    window's mean since before the window.
-4. Transistor run. Every block is a transistor, started two decision steps fast from the settled VCTRL, for
-   20 reference periods (the first four are not judged). Each judged period must hold exactly 32 LC cycles and lie within 0.6% of the settled lock
-   period. VCTRL must step in the direction of each decision, every decision must oppose an error larger than
-   one decision step, and at least one UP must follow the error's change of sign.
+4. Transistor run. Every block is a transistor, started five decision steps fast of the settling run's lock,
+   for 24 reference periods (the first four are not judged). The threshold divider starts from its operating
+   point offset against the start-up excursion that the settling run showed, so that VTH holds within a few
+   tens of uV while the run is judged (failure note 5.18). Each judged period must hold exactly 32 LC cycles
+   and lie within 0.6% of the settled lock period. VCTRL must step in the direction of each decision, every
+   decision must oppose an error larger than one decision step, and at least one UP must follow the error's
+   change of sign. The error is counted from the midpoint of the flips of ramps A and B, each found from its
+   own decisions in the run.
 5. Model agreement. From the same run's ramp, sampler and pump figures (bench/characterise.sh) and the
    oscillator points of step 2, the loop model predicts the transistor run period by period from the same
    band, trim, VCTRL and error. loop.model_err_pct is the largest difference in the frequency correction of
@@ -118,14 +122,15 @@ The model bench measures the ramp, sampler, pump, filter, oscillator and cold st
 
 `make` runs the main job: the closed loop at typical, printing its figures. `make test` runs what CI runs: the
 unit tests of the measurement code and of the loop model, the bench error tests, then
-`signoff run signoff/hammock.toml`, whole. `make plot-lock` draws the lock transient (it needs gnuplot).
+`signoff run signoff/hammock.toml`, whole, under /usr/bin/time. A unit test case that fails and stays in
+is printed as a listed miss with its reason, and is listed in signoff/pending. `make plot-lock` draws the lock transient (it needs gnuplot).
 
 The project needs these tools: `signoff`, the sign-off command of this machine, which judges every row of
 signoff/hammock.toml against the specification's locked limits, and whose last line is the verdict (only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending);
 ngspice 45 with d_cosim; the SKY130 kit under $PDK_ROOT; Icarus Verilog; Verilator; g++ and make. .ci/run
-installs g++, make, gawk, Icarus and Verilator where they are missing and stops if ngspice or signoff is not
-installed.
+installs g++, make, gawk, GNU time, Icarus and Verilator where they are missing and stops if ngspice or
+signoff is not installed.
 
 Rows that are not met and parts that are not built yet are listed, with their reasons, in signoff/pending,
 which CI prints. The design review's findings and the tests that cover them are in doc/design_review.rst, the
