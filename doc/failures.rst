@@ -448,7 +448,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ngspice reports a failed gmin stepping before it succeeds with another method, and the bench library took
    that line for a failure. Those lines are now ignored; a real failure still stops the run.
 
-5.8 Trim search of the loop bench stops at ss_hot and ff_cold (open)
+5.8 Trim search of the loop bench stops at ss_hot and ff_cold (fixed by note 5.9)
    The crossing runs at codes 32 and 96 use a 12 ns clock, and the mux shows a ramp only after CKR falls, so a
    crossing must land between 6 and 12 ns. At ss_hot code 96 crosses after 12 ns and at ff_cold code 32 crosses
    before 6 ns, and the bench stops. The fix is a wide flip sweep at one code in place of the two crossing
@@ -490,7 +490,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    difference of that corner. Counted from that ramp's flip, the same transistor wave and parameters give
    4.4%.
 
-5.14 Threshold still settling in the transistor run at ff_cold (open)
+5.14 Threshold still settling in the transistor run at ff_cold (fixed by note 5.18)
    In the ff_cold loop run with a 20-period transistor run, the loop turned UP after six judged periods and
    then gave UP for eight periods while the LC rose from 3.1979 to 3.2004 GHz, past frequencies at which it
    had given DN, so the correction check failed. VTH fell by 1.9 mV over the run (0.6571 V at 5 ns, 0.6553 V
@@ -683,7 +683,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    at 300 ns. At ss_hot CKR is steady from 204 ns, and the start measurement needs four steady periods and
    an edge within two periods of the end, so a shorter run would save about 10 s with little to spare.
 
-8.6 Bandwidth fit lands on the A/B staircase (open)
+8.6 Bandwidth fit lands on the A/B staircase (fixed by note 8.7)
    The bandwidth run steps the reference by half the window (2.7 to 4.2 ps), and the two ramps answer in
    alternate periods, so the mean response climbs in pairs of periods (0.30, 0.38, 0.64, 0.65 of the step
    at tt) or zigzags when ab_ps is larger than the step (0.25, 0.03, 0.64, 0.28 at ff_cold, step down). The
