@@ -24,12 +24,13 @@ SAMPLE_STEP=10p
 # Mismatch sample: the duty alone
 # ----------------------------------------------------------------------------
 # A sample run stops after the steady /8 window, because the samples' row
-# reads only the duty, and prints no other figure. Its stimulus up to 52 ns
-# is the nominal run's.
+# reads only the duty, and prints no other measured figure. Its stimulus up
+# to 52 ns is the nominal run's.
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "outdiv: mismatch sample $SIGNOFF_SEED, duty only, run to 52 ns" >&2
     spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $SAMPLE_STEP" ".csparam outdiv_stop = 52e-9"
     "$HMEAS" clock_duty "$WAVE" "v(out)" "$VDD" "$STEADY_FROM" "$STEADY_TO"
+    bench_time
     exit 0
 fi
 
