@@ -33,27 +33,28 @@ project's. Corners are tt, ss_hot and ff_cold, in that order.
 
 | Row (figure) | Value | Limit | Bench, run, view |
 |---|---|---|---|
-| band_margin (osc.band_margin_pct) | 1.01, 1.43, 0.90% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
-| band_overlap (osc.band_overlap_pct) | 3.33, 3.44, 3.28% | 0.1% min | osc, CI, schematic |
+| band_margin (osc.band_margin_pct) | 0.99, 1.42, 0.90% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
+| band_overlap (osc.band_overlap_pct) | 3.34, 3.45, 3.29% | 0.1% min | osc, CI, schematic |
 | bank_switch_stress (osc.switch_stress_v) | 1.823, 1.732, 1.919 V | 1.95 V max (project) | osc, CI, schematic |
-| Highest off-plate voltage (osc.plate_max_v) | 1.45, 1.43, 1.49 V | | osc, CI, schematic |
-| Peak local Kvco | 188, 209, 180 MHz/V (125 C) | | osc, CI, schematic |
+| Highest off-plate voltage (osc.plate_max_v) | 1.45, 1.43, 1.48 V | | osc, CI, schematic |
+| Peak local Kvco | 188, 208, 180 MHz/V (125 C) | | osc, CI, schematic |
 | trim_step (ramp.trim_step_pct) | 0.466, 0.491, 0.473% | 0.5% max | ramp, CI, schematic |
-| freq_error (tempco.err_pct) | -0.73 to +0.38, -0.95 to +0.60, -0.62 to +0.69% | +-1.0% | tempco, CI, schematic |
+| freq_error (tempco.err_pct) | -0.73 to +0.41, -0.94 to +0.61, -0.62 to +0.69% | +-1.0% | tempco, CI, schematic |
 | freq_error_stretch (tempco.err_pct) | missed at every corner (same figures) | +-0.5% (stretch) | tempco, CI, schematic |
-| decision_ab (decision.ab_ps) | 8.80 ps (8 mismatch samples, tt) | 10 ps max (project) | decision, CI, schematic |
-| decision_frozen (decision.frozen_ps) | 0 ps (tt) | 1 ps max (project) | decision, CI, schematic |
+| decision_ab (decision.ab_ps) | 7.84 ps (8 mismatch samples, tt; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
+| decision_frozen (decision.frozen_ps) | 0.245 ps (tt) | 1 ps max (project) | decision, CI, schematic |
+| ckc_gating (ramp.ckc_margin_ps) | 53.9, 78.5, 38.8 ps | 25 ps min (project) | ramp, CI, schematic |
 | lock_typical (loop.locked) | 1 (tt) | 1 | loop, CI, schematic |
-| lock_corners (loop.locked) | 1, 1, not met (listed in signoff/pending) | 1 | loop, CI, schematic |
-| model_agreement (loop.model_err_pct) | 17.2, 18.8%, not measured at ff_cold | 20% max | loop, CI, schematic and model |
-| Transistor blocks' power (loop.analog_power_mw) | 8.74, 7.91 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| lock_corners (loop.locked) | 1, 1, 1 | 1 | loop, CI, schematic |
+| model_agreement (loop.model_err_pct) | 16.7, 17.7, 2.7% | 20% max | loop, CI, schematic and model |
+| Transistor blocks' power (loop.analog_power_mw) | 8.76, 7.93, 9.92 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
 | lock_time (model.lock_time_us) | 4.53, 4.56, 4.42 us | 20 us max | model, CI, model |
-| loop_bandwidth (model.bandwidth_mhz) | 5.49, 4.21, 6.02 MHz | 10 MHz max | model, CI, model |
+| loop_bandwidth (model.bandwidth_mhz) | 4.69, 2.85, 4.41 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
-| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.52, 0.67, 0.46 ps | period_jitter row pending | model, CI, model |
-| high_time (outdiv.high_min_ns) | 1.251, 1.246, 1.257 ns | 1.19 ns min | outdiv, CI, schematic |
-| low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.242 ns | 1.19 ns min | outdiv, CI, schematic |
-| duty_stretch (outdiv.duty_err_pct) | 0.29% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
+| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.51, 0.67, 0.46 ps | period_jitter row pending | model, CI, model |
+| high_time (outdiv.high_min_ns) | 1.250, 1.245, 1.256 ns | 1.19 ns min | outdiv, CI, schematic |
+| low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.243 ns | 1.19 ns min | outdiv, CI, schematic |
+| duty_stretch (outdiv.duty_err_pct) | 0.28% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
 | div_count (div.miscount) | 0 at every corner, -40 and 125 C | 0 (project) | div, CI, schematic |
 | decision_ripple (ripple.swing_mv) | 2.77, 2.87, 2.97 mV | 3 mV (plan, R10) | ripple, CI, schematic |
 | gain_step_up, gain_step_dn (ripple.icp_hi_up_ratio, _dn_ratio) | 1.995 and 1.998, 1.995 and 1.999, 1.995 and 1.999 | 1.8 to 2.2 (plan, R9) | ripple, CI, schematic |
@@ -70,8 +71,8 @@ head resistance (failure note 3.15). The design depends on the kit's head model 
 
 ## 3. Closed loop
 
-The whole transistor deck costs about 1800 to 1900 CPU seconds a simulated microsecond (loop, transistor run
-at tt and ss_hot, CI), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
+The whole transistor deck costs about 3100 to 3300 CPU seconds a simulated microsecond with every core
+busy (loop, transistor run at each corner, CI), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
 uses the specification's two-run form at every corner, and the loop model covers the rest.
 
 1. Trim. Sweeps of a behavioural clock across the decision flip find the trim code nearest 10 ns: a wide pass
@@ -138,35 +139,37 @@ failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/r
 
 ## 6. CI time
 
-CI ran on a machine of 8 cores. The following table gives each bench's wall time at each corner from the
-CI run (from its run folders), and its CPU minutes. CPU minutes come from the bench's own cpu_s figure where
-it prints one (loop, model, ripple), and otherwise from a single `signoff sim` run of the same bench at that
-corner under /usr/bin/time, marked "sim". A fault reruns its row's bench at every corner.
+CI ran on a machine of 8 cores. The table below gives each bench's wall time and CPU minutes at each corner
+from the CI run of this revision, from the cpu_s and wall_s that every bench prints (the mismatch samples of
+outdiv and the logic bench print none, so their folders' times are given). A fault reruns its row's bench at
+every corner. The CPU minutes were taken with all 8 cores busy, and a bench takes less CPU time on a
+quieter machine.
 
-| Bench | Wall, tt / ss_hot / ff_cold (min) | CPU (min) |
+| Bench | Wall, tt / ss_hot / ff_cold (min) | CPU, tt / ss_hot / ff_cold (min) |
 |---|---|---|
-| osc (-40 and 125 C runs at each corner) | 4.6 and 4.4 / 4.4 and 4.3 / 5.1 and 4.9 | 10.0 / 10.4 / 12.5 (sim) |
-| ramp | 7.8 / 7.2 / 6.5 | 8.7 / 6.3 (sim), ff_cold not timed |
-| tempco | 14.1 / 15.1 / 17.6 | 16.4 / 14.9 / 21.7 (sim) |
-| decision (tt only) | 15.0 | 31.4 (sim) |
-| outdiv (tt and 8 mismatch samples of about 3 min each) | 2.8 + 25.7 / 3.2 / 3.6 | 24.9 at tt with its samples (sim) |
-| div (-40 and 125 C runs) | 1.0 and 1.0 / 0.9 and 0.9 / 0.8 and 0.7 | 1.9 at tt (sim) |
-| ripple | 2.2 / 2.2 / 2.3 | 1.9 / 2.0 / 2.1 |
-| coldstart | 1.3 / 1.2 / 1.6 | 1.4 / 1.6 / 1.9 (sim) |
-| model | 6.1 / 6.2 / 6.8 | 6.7 / 6.6 / 7.7 |
-| loop | 15.8 / 15.7 / over 30, unfinished | 16.5 / 16.3 / over 30 |
-| logic (no corners) | 0.2 | 0.1 |
-| fault lpf_c1_small (model at every corner) | about 6 a corner | about 21 |
-| fault hi_sink_mirror (ripple at every corner) | about 2 a corner | about 6 |
+| osc (-40 and 125 C runs at each corner) | 3.6 and 3.5 / 3.7 and 3.4 / 3.9 and 4.1 | 7.0 / 7.0 / 7.8 |
+| ramp | 6.1 / 5.7 / 4.8 | 6.2 / 5.6 / 6.3 |
+| tempco | 9.8 / 9.7 / 10.7 | 9.8 / 10.0 / 10.9 |
+| decision (tt only) | 20.1 | 30.6 |
+| outdiv (tt and 8 mismatch samples of about 0.9 min each) | 3.0 + 7.0 / 2.9 / 4.0 | 2.6 + about 7 / 2.1 / 3.0 |
+| div (-40 and 125 C runs) | 0.8 and 1.0 / 1.1 and 1.1 / 1.2 and 1.1 | 1.7 / 2.1 / 2.3 |
+| ripple | 2.5 / 2.5 / 2.4 | 2.4 / 2.4 / 2.3 |
+| coldstart | 2.3 / 2.1 / 2.5 | 2.1 / 1.9 / 2.4 |
+| model | 6.4 / 6.2 / 7.6 | 6.8 / 6.3 / 8.0 |
+| loop | 26.6 / 25.2 / 26.6 | 27.7 / 26.3 / 27.9 |
+| logic (no corners) | under 1 | under 1 |
+| fault lpf_c1_small (model at every corner) | 4.4 / 3.9 / 4.8 | 5.8 / 5.4 / 6.5 |
+| fault hi_sink_mirror (ripple at every corner) | 2.2 / 2.1 / 2.5 | 2.2 / 2.1 / 2.5 |
 | fault stall_other_ramp (logic) | under 1 | under 1 |
 
-The figures above add up to about 300 CPU minutes. At ff_cold the loop bench's transistor run failed its gmin
-and source stepping and fell back to a transient operating point, which was still running after 30 minutes
-when this table was written, so that bench can run to its 60-minute limit and fail there (lock_corners and
-model_agreement at ff_cold are listed in signoff/pending). The total is over the budget of 180 CPU
-minutes (review finding F14, listed in signoff/pending), so on a machine of 2 cores it would not end within
-CI's 120 minutes. The decision, tempco, loop, outdiv and osc benches carry most of it, and the cheaper
-settings tried on the decision bench moved its flips (failure note 3.14).
+`signoff run` took 48.3 minutes of wall time and 262.7 CPU minutes (15600 s user and 164 s system, from
+/usr/bin/time in the CI log). The benches' own figures add up to 231.6 CPU minutes, the outdiv samples to
+about 7 and the faults to about 25. The total is over the budget of 180 CPU minutes (review finding F14,
+listed in signoff/pending), so on a machine of 2 cores the run would take about 130 minutes, over CI's 120.
+The loop bench carries almost a third of it, with its 24-period transistor run at about 55 CPU minutes a
+simulated microsecond under full load, then the decision and tempco benches. The cuts made to the ramp, osc,
+outdiv, tempco, decision and model benches are described in failure notes 1.11, 3.16, 3.18, 3.19, 4.11 and
+8.5.
 
 
 ## 7. Files
