@@ -278,8 +278,8 @@ last column, and every figure there is from the schematic.
      - README section 6 gives each bench's wall time and CPU minutes from the CI run, where every bench
        prints its own cpu_s, and the run's total from /usr/bin/time. The ramp, osc, outdiv, tempco, decision
        and model benches were cut (failure notes 1.11, 3.16, 3.18, 3.19, 4.11, 8.5), but the loop bench grew
-       with its longer transistor run, and the total is still over 180 CPU minutes, so F14 is open and
-       listed in signoff/pending.
+       with its longer transistor run, and the CI run took 262.7 CPU minutes, so F14 is open and listed in
+       signoff/pending.
 
 4. Findings on the plan for the remaining work
 ==============================================
