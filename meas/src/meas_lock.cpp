@@ -9,6 +9,7 @@
 #include <iostream>
 
 #include "command.hpp"
+#include "meas_osc.hpp"
 
 namespace hammock {
 
@@ -231,22 +232,6 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     return report;
 }
 
-namespace {
-
-// Time-weighted mean of v between two times inside the trace
-double window_mean(const std::vector<double>& t, const std::vector<double>& v, double begin, double end) {
-    double area = 0.0;
-    for (size_t i = 1; i < t.size(); ++i) {
-        double low = std::max(t[i - 1], begin), high = std::min(t[i], end);
-        if (high <= low) continue;
-        double a = sample(t, v, low), b = sample(t, v, high);
-        area += 0.5 * (a + b) * (high - low);
-    }
-    return area / (end - begin);
-}
-
-}  // namespace
-
 PresetReport divider_preset(const std::vector<double>& t, const std::vector<double>& ckr,
                             const std::vector<double>& node, double level, const PresetRules& rules) {
     if (t.size() != node.size() || t.size() != ckr.size() || t.size() < 2)
@@ -261,12 +246,12 @@ PresetReport divider_preset(const std::vector<double>& t, const std::vector<doub
     PresetReport report;
     report.start = node.front();
     size_t last = edges.size() - 1;
-    report.level = window_mean(t, node, edges[last - rules.end], edges[last]);
-    double before = window_mean(t, node, edges[last - 2 * rules.end], edges[last - rules.end]);
+    report.level = mean_between(t, node, edges[last - rules.end], edges[last]);
+    double before = mean_between(t, node, edges[last - 2 * rules.end], edges[last - rules.end]);
     double early_begin = edges[rules.early], early_end = edges[rules.early + rules.span];
     double later_begin = edges[rules.later], later_end = edges[rules.later + rules.span];
-    report.early = window_mean(t, node, early_begin, early_end) - report.level;
-    report.later = window_mean(t, node, later_begin, later_end) - report.level;
+    report.early = mean_between(t, node, early_begin, early_end) - report.level;
+    report.later = mean_between(t, node, later_begin, later_end) - report.level;
 
     // One pole: the offset keeps its sign and shrinks
     if (std::fabs(report.level - before) > 0.01 * std::fabs(report.early))
