@@ -100,8 +100,8 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
 wire loads), and every figure except the bandwidth equals that of the CI run with the whole 0.9 V table.
-The CI run's bandwidth, 5.49, 4.21 and 6.02 MHz, came from the fit of failure note 8.6 on the same
-records. The band and VCTRL
+The CI run before the fit of failure note 8.7 gave 5.49, 4.21 and 6.02 MHz from the fit of note 8.6 on
+the same records, and the CI run of this revision gives 4.69, 2.85 and 4.41 MHz. The band and VCTRL
 of the bandwidth run are those of the osc table's steepest segment, which lies in the nearest band or a
 neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
 the jitter are estimated, so only the dither and ripple share is given here. The bandwidth figure falls
