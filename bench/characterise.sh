@@ -30,11 +30,6 @@ characterise_begin() {
 
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
 
-code_bits() {
-    local i
-    for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
-}
-
 # ramp_crossings RUN CODE: crossing time of one trim code, as the ramp bench runs it
 ramp_crossings() {
     spice "$1" bench/decks/ramp_trim.sp ".csparam code_first = $2" ".csparam code_last = $2" \

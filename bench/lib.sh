@@ -52,6 +52,12 @@ spice() {
     fi
 }
 
+# code_bits CODE: the trim pins b0 to b6 as .param lines
+code_bits() {
+    local i
+    for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
+}
+
 # value NAME LOG: the number that a deck printed as "NAME = number"
 value() {
     local found

@@ -73,8 +73,7 @@ pick=$("$HMEAS" ramp-pick "$table" 10e-9 -0.8e-9)
 lock=$(awk '$1 == "code" { print $3 }' <<< "$pick")
 [ -n "$lock" ] || { echo "ramp: no code near lock" >&2; exit 1; }
 echo "code_lock_estimate = $lock"
-bits=()
-for ((i = 0; i < 7; i++)); do bits+=(".param b$i = $(( (lock >> i) & 1 ))"); done
+mapfile -t bits < <(code_bits "$lock")
 spice ramp_power bench/decks/ramp_power.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
     ".csparam vdd_value = $vdd" \
     ".ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0 v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xfm)={vdd} v(xr.xgm)=0"

@@ -3,12 +3,6 @@
 # ----------------------------------------------------------------------------
 # Sourced after bench/lib.sh.
 
-# code_bits CODE: the trim pins as .param lines
-code_bits() {
-    local i
-    for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
-}
-
 # figure NAME TEXT: the number printed as "NAME = number"
 figure() {
     awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' <<< "$2"
