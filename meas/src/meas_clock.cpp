@@ -11,19 +11,6 @@
 
 namespace hammock {
 
-static void check_window(const std::vector<double>& t, double begin, double end) {
-    if (t.empty()) throw MeasureError("empty trace");
-    if (!(end > begin)) throw MeasureError("empty window");
-    if (begin < t.front() || end > t.back()) throw MeasureError("window outside the trace");
-}
-
-static std::vector<double> inside(const std::vector<double>& edges, double begin, double end) {
-    std::vector<double> kept;
-    for (double edge : edges)
-        if (edge >= begin && edge <= end) kept.push_back(edge);
-    return kept;
-}
-
 Widths clock_widths(const std::vector<double>& t, const std::vector<double>& v, double level, double begin,
                     double end) {
     check_window(t, begin, end);

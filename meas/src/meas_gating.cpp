@@ -43,20 +43,11 @@ double after(const std::vector<double>& edges, double x, double fallback) {
     return next == edges.end() ? fallback : *next;
 }
 
-std::vector<double> inside(const std::vector<double>& edges, double begin, double end) {
-    std::vector<double> kept;
-    for (double edge : edges)
-        if (edge >= begin && edge <= end) kept.push_back(edge);
-    return kept;
-}
-
 }  // namespace
 
 GatingMargin gating_margin(const std::vector<double>& t, const std::vector<double>& clock,
                            const std::vector<std::vector<double>>& phases, double vdd, double begin, double end) {
-    if (t.empty()) throw MeasureError("empty trace");
-    if (!(end > begin)) throw MeasureError("empty window");
-    if (begin < t.front() || end > t.back()) throw MeasureError("window outside the trace");
+    check_window(t, begin, end);
     if (phases.empty()) throw MeasureError("no phase to check");
 
     double level = vdd / 2.0, hysteresis = 0.2 * level;

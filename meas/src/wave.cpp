@@ -115,6 +115,19 @@ std::vector<double> differences(const std::vector<double>& times) {
     return out;
 }
 
+void check_window(const std::vector<double>& t, double begin, double end) {
+    if (t.empty()) throw MeasureError("empty trace");
+    if (!(end > begin)) throw MeasureError("empty window");
+    if (begin < t.front() || end > t.back()) throw MeasureError("window outside the trace");
+}
+
+std::vector<double> inside(const std::vector<double>& edges, double begin, double end) {
+    std::vector<double> kept;
+    for (double edge : edges)
+        if (edge >= begin && edge <= end) kept.push_back(edge);
+    return kept;
+}
+
 size_t count_between(const std::vector<double>& edges, double begin, double end) {
     auto first = std::lower_bound(edges.begin(), edges.end(), begin);
     auto last = std::lower_bound(edges.begin(), edges.end(), end);

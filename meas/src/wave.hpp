@@ -43,6 +43,12 @@ Pulses pulse_widths(const std::vector<double>& t, const std::vector<double>& v, 
 
 std::vector<double> differences(const std::vector<double>& times);
 
+// Throws unless begin < end lies inside the trace
+void check_window(const std::vector<double>& t, double begin, double end);
+
+// Edges with begin <= time <= end
+std::vector<double> inside(const std::vector<double>& edges, double begin, double end);
+
 // Edges with begin <= time < end
 size_t count_between(const std::vector<double>& edges, double begin, double end);
 
