@@ -8,18 +8,24 @@ source bench/search.sh
 target=10e-9
 tolerance=0.5e-12
 
-# Flip searches walk out from a guess and then halve; a step just under 2^n
-# tolerances ends after n halvings.
-step_fine=1.96e-12
-step_mid=3.92e-12
-step_wide=7.84e-12
+# Walk steps just under 2^n tolerances, so a walk that brackets the flip at
+# its first step ends after n halvings
+step_fine=0.49e-12
+step_mid=0.98e-12
 
-# Expected flip ratios, used only for guesses: -40 and 125 C against 27 C, and
-# 1.71 and 1.89 V against 1.8 V, means of the three corners' runs.
-expected_cold=1.0044
-expected_hot=0.9970
-expected_low=1.0007
-expected_high=0.9996
+# Held difference at the flip (RACT - VTH at the latch's clock edge), used only
+# to place trials: at 27 C and 1.8 V, its change per volt at 27 C, and its
+# change per kelvin below and above 27 C at one supply. Means of the runs at
+# tt, ss_hot and ff_cold (failure note 3.30).
+offset_start=-0.16e-3
+offset_per_volt=-0.3e-3
+offset_per_kelvin_cold=-1.3e-6
+offset_per_kelvin_hot=-1.55e-6
+
+# Lag from the crossing to the flip, the middle of 0.79 to 0.96 ns (tt,
+# ss_hot, ff_cold): the steering switch hands its channel charge back to the
+# held ramp when it opens
+lag=0.875e-9
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -32,22 +38,42 @@ crossings() {
         ".csparam vdd_value = 1.8"
 }
 
-# flip_at RUN CODE TEMP VDD GUESS STEP: flip period of the ramp judged at edge 3
+# flip_at RUN CODE TEMP VDD GUESS STEP OFFSET: flip period of the ramp judged
+# at edge 3, the walk guided by the expected held difference OFFSET; the held
+# difference found at the flip goes to RUN.offset
 flip_at() {
-    flip "$1" "$2" "$4" "$5" "$6" "$tolerance" 3 ".temp $3" ".param vdd = $4"
+    local run=$1 result
+    result=$(flip "$run" "$2" "$4" "$5" "$6" "$tolerance" 3 ".temp $3" ".param vdd = $4" \
+        ".control" "set flip_offset = $7" ".endc") || return 1
+    value held_offset "$SIGNOFF_DIR/$run.log" > "$SIGNOFF_DIR/$run.offset" || return 1
+    echo "$result"
+}
+
+# decide RUN CODE PERIOD: 1 when CODE's ramp at 27 C and 1.8 V is judged UP at
+# PERIOD, 0 when DN
+decide() {
+    local run=$1 code=$2 period=$3
+    local -a bits
+    mapfile -t bits < <(code_bits "$code")
+    spice "$run" bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ".csparam vdd_value = 1.8" ".csparam p_lo = $period" ".csparam p_hi = $period" \
+        ".csparam p_step = $tolerance" ".csparam p_tol = $tolerance" ".csparam judge = 3" \
+        ".csparam freeze_on = 0" ".temp 27" ".param vdd = 1.8" \
+        ".control" "set flip_once" ".endc" || return 1
+    decisions "$run" 1.8 1 7 || return 1
+    awk 'NR == 1 { print $2 } END { if (NR != 1) exit 1 }' "$SIGNOFF_DIR/$run.trials"
 }
 
 # ----------------------------------------------------------------------------
 # Trim at 27 C and 1.8 V
 # ----------------------------------------------------------------------------
-# The seven MSB transitions locate the code; the flip search then fixes the
-# offset between crossing and flip, and the nearest of two codes is kept. The
-# flip runs 0.79 to 0.96 ns longer than the crossing (tt, ss_hot, ff_cold): the
-# steering switch hands its channel charge back to the held ramp when it opens.
-# The offset holds within a picosecond between codes of one MSB segment but
-# moves by up to 60 ps across a segment wrap (ff_cold, codes 108 and 112), so
-# a second code in another segment gets a wider first step.
-lag=0.8e-9
+# The seven MSB transitions and the lag locate a first code, whose flip fixes
+# the offset between crossing and flip. The offset holds within a picosecond
+# between codes of one MSB segment but moves by up to 60 ps across a segment
+# wrap (ff_cold, codes 108 and 112), so a code picked from it is searched as
+# well. One trial of the neighbour on the far side of 10 ns, at the period as
+# far beyond 10 ns as the code's flip is short of it, tells which of the two
+# lies nearer.
 crossings tempco_msb 0 -1 1
 table=$SIGNOFF_DIR/tempco_msb_table.txt
 msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
@@ -56,53 +82,55 @@ msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
 pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
 code=$(figure code "$pick")
 predicted=$(figure crossing "$pick")
-first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" 62.72e-12)
+first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" \
+    "$step_fine" "$offset_start")
 offset=$(awk -v c="$predicted" -v f="$first" 'BEGIN { print c - f }')
+held=$(cat "$SIGNOFF_DIR/tempco_trim_a.offset")
 declare -A found=([$code]=$first)
 
 pick=$("$HMEAS" ramp-pick "$table" "$target" "$offset")
 better=$(figure code "$pick")
 if [ "$better" != "$code" ]; then
-    first_step=$step_fine
-    (( better / 16 == code / 16 )) || first_step=31.36e-12
     code=$better
     first=$(flip_at tempco_trim_b "$code" 27 1.8 \
-        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" "$first_step")
+        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" "$step_fine" "$held")
+    held=$(cat "$SIGNOFF_DIR/tempco_trim_b.offset")
     found[$code]=$first
 fi
 
-# Crossings of the code +-5, for the neighbour's guess and the trim step
-low=$(( code > 5 ? code - 5 : 0 ))
-high=$(( code < 122 ? code + 5 : 127 ))
-crossings tempco_near "$low" "$high" 0
-near_files=()
-for ((c = low; c <= high; c++)); do near_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
-
-# the neighbour on the far side of 10 ns
 neighbour=$(awk -v f="$first" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
-near_table=$SIGNOFF_DIR/tempco_near_table.txt
-"$HMEAS" ramp-steps near 0.9 "$near_table" "${near_files[@]}" > /dev/null
-guess=$(awk -v f="$first" -v a="$code" -v b="$neighbour" '
-    $1 == a { from = $2 } $1 == b { to = $2 }
-    END { if (from == "" || to == "") exit 1; print f + to - from }' "$near_table")
+mirror=$(awk -v f="$first" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
+period=$first
 if [ -n "${found[$neighbour]:-}" ]; then
-    second=${found[$neighbour]}
+    nearer=$(awk -v f1="$first" -v f2="${found[$neighbour]}" -v t="$target" '
+        function abs(x) { return x < 0 ? -x : x }
+        BEGIN { print (abs(f2 - t) < abs(f1 - t)) }')
 else
-    second=$(flip_at tempco_trim_c "$neighbour" 27 1.8 "$guess" "$step_fine")
+    # the neighbour is nearer when its flip lies between the mirror and the
+    # code's flip, that is when the mirror period is judged UP (code + 1) or DN
+    # (code - 1)
+    up=$(decide tempco_trim_c "$neighbour" "$mirror")
+    nearer=$(( neighbour > code ? up : 1 - up ))
+    if (( nearer )); then
+        found[$neighbour]=$(flip_at tempco_trim_d "$neighbour" 27 1.8 "$mirror" "$step_fine" "$held")
+        held=$(cat "$SIGNOFF_DIR/tempco_trim_d.offset")
+    fi
 fi
-read -r code period <<< "$(awk -v c1="$code" -v f1="$first" -v c2="$neighbour" -v f2="$second" -v t="$target" '
-    function abs(x) { return x < 0 ? -x : x }
-    BEGIN { if (abs(f2 - t) < abs(f1 - t)) print c2, f2; else print c1, f1 }')"
+if (( nearer )); then
+    code=$neighbour
+    period=${found[$neighbour]}
+fi
 echo "code = $code"
 echo "period_ns_27c = $(awk -v p="$period" 'BEGIN { printf "%.6f", p * 1e9 }')"
 
 # ----------------------------------------------------------------------------
 # Trim steps: the code in use +-4 and the seven MSB transitions
 # ----------------------------------------------------------------------------
+low=$(( code > 4 ? code - 4 : 0 ))
+high=$(( code < 123 ? code + 4 : 127 ))
+crossings tempco_near "$low" "$high" 0
 step_files=("${msb_files[@]}")
-for ((c = (code > 4 ? code - 4 : 0); c <= (code < 123 ? code + 4 : 127); c++)); do
-    step_files+=("$SIGNOFF_DIR/ramp_code_$c.txt")
-done
+for ((c = low; c <= high; c++)); do step_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
 steps=$("$HMEAS" ramp-steps trim 0.9 "$SIGNOFF_DIR/tempco_step_table.txt" "${step_files[@]}")
 step=$(figure trim_step_pct "$steps")
 echo "trim_step_pct = $step"
@@ -119,21 +147,21 @@ echo "trim_step_code = $(figure trim_step_code "$steps")"
 # 1.71 V was 6 to 18 ps slower than 1.89 V and 1.8 V lay between them or equal
 # to 1.89 V. 70 C is the grid point nearest the turn at tt, and at 125 C the
 # three supplies lay within 0.5 ps at ff_cold, so all three stay. Each round's
-# guesses come from the points already found.
+# guesses come from the points already found, and 125 C at 1.8 V comes last so
+# that its held difference lies between two known supplies.
 rounds=(
     "27 1.71;27 1.89"
     "-40 1.71;125 1.89"
-    "125 1.71;125 1.8"
-    "70 1.89"
+    "70 1.89;125 1.71"
 )
 points=$SIGNOFF_DIR/tempco_points.txt
+offsets=$SIGNOFF_DIR/tempco_offsets.txt
 echo "27 1.8 $period" > "$points"
+echo "27 1.8 $held" > "$offsets"
 
-# predict TEMP VDD: a guess and a first step from the points in $points
+# predict TEMP VDD: a guess of the flip from the points in $points
 predict() {
-    awk -v temp="$1" -v vdd="$2" -v ref="$period" -v cold="$expected_cold" -v hot="$expected_hot" \
-        -v low="$expected_low" -v high="$expected_high" -v fine="$step_fine" -v mid="$step_mid" \
-        -v wide="$step_wide" '
+    awk -v temp="$1" -v vdd="$2" -v ref="$period" '
         function abs(x) { return x < 0 ? -x : x }
         # quadratic through the three temperatures nearest t, from the arrays tk and pk
         function quadratic(t, n,    i, j, used, best, pick, sum, term, m) {
@@ -162,12 +190,12 @@ predict() {
                         if (!found || abs(t - temp) < abs(nearest - temp)) { found = 1; nearest = t; base = period[other]; best = ratio }
                     }
                 }
-            if (found) { print base * best, mid; exit }
+            if (found) { print base * best; exit }
 
             # else three or more temperatures at this supply: the curve through them
             n = 0
             for (t in temps) if ((t " " vdd) in period) { tk[n] = t + 0; pk[n] = period[t " " vdd]; n++ }
-            if (n >= 3) { print quadratic(temp, n), fine; exit }
+            if (n >= 3) { print quadratic(temp, n); exit }
 
             # else the curve of another supply with three temperatures, scaled at 27 C
             if (("27 " vdd) in period)
@@ -176,25 +204,77 @@ predict() {
                     if (key[2] == vdd || !(("27 " key[2]) in period)) continue
                     n = 0
                     for (t in temps) if ((t " " key[2]) in period) { tk[n] = t + 0; pk[n] = period[t " " key[2]]; n++ }
-                    if (n >= 3) { print quadratic(temp, n) * period["27 " vdd] / period["27 " key[2]], mid; exit }
+                    if (n >= 3) { print quadratic(temp, n) * period["27 " vdd] / period["27 " key[2]]; exit }
                 }
 
-            # the expected curve through 27 C at this supply
+            # the expected curve through 27 C at this supply, +0.44% at -40 C
+            # and -0.30% at 125 C, means of the three corners
             if (("27 " vdd) in period) base = period["27 " vdd]
-            else base = ref * (vdd < 1.8 ? low : vdd > 1.8 ? high : 1)
-            tk[0] = -40; pk[0] = base * cold; tk[1] = 27; pk[1] = base; tk[2] = 125; pk[2] = base * hot
-            print quadratic(temp, 3), (temp == 27 ? mid : wide)
+            else base = ref * (vdd < 1.8 ? 1.0007 : vdd > 1.8 ? 0.9996 : 1)
+            tk[0] = -40; pk[0] = base * 1.0044; tk[1] = 27; pk[1] = base; tk[2] = 125; pk[2] = base * 0.9970
+            print quadratic(temp, 3)
         }' "$points"
 }
 
+# predict_offset TEMP VDD: the held difference expected at the flip, from the
+# points in $offsets, and the walk's first step. The finer step goes with a
+# value between two found points and with a supply's change at 27 C, where
+# the three corners lay within 0.02 mV (0.4 ps) of the mean change.
+predict_offset() {
+    awk -v temp="$1" -v vdd="$2" -v per_volt="$offset_per_volt" -v cold="$offset_per_kelvin_cold" \
+        -v hot="$offset_per_kelvin_hot" -v fine="$step_fine" -v mid="$step_mid" '
+        function abs(x) { return x < 0 ? -x : x }
+        # the line through the two entries of x[] nearest u, with y[] its values;
+        # sets between when they lie either side of u
+        function line(u, n,    i, a, b) {
+            a = -1; b = -1
+            for (i = 0; i < n; i++) if (a < 0 || abs(x[i] - u) < abs(x[a] - u)) a = i
+            for (i = 0; i < n; i++) if (i != a && (b < 0 || abs(x[i] - u) < abs(x[b] - u))) b = i
+            between = (x[a] - u) * (x[b] - u) < 0
+            return y[a] + (u - x[a]) * (y[b] - y[a]) / (x[b] - x[a])
+        }
+        { held[$1 " " $2] = $3; temps[$1] = 1; supplies[$2] = 1 }
+        END {
+            # supplies found at this temperature
+            n = 0
+            for (v in supplies) if ((temp " " v) in held) { x[n] = v + 0; y[n] = held[temp " " v]; n++ }
+            if (n >= 2) { value = line(vdd, n); print value, between ? fine : mid; exit }
+            if (n == 1) {
+                # the change per volt across the supplies of the nearest
+                # temperature that has two
+                slope = per_volt; nearest = ""
+                for (t in temps) {
+                    low = ""; high = ""
+                    for (v in supplies) if ((t " " v) in held) {
+                        if (low == "" || v + 0 < low) low = v + 0
+                        if (high == "" || v + 0 > high) high = v + 0
+                    }
+                    if (high > low && (nearest == "" || abs(t - temp) < abs(nearest - temp))) {
+                        nearest = t; slope = (held[t " " high] - held[t " " low]) / (high - low)
+                    }
+                }
+                print y[0] + slope * (vdd - x[0]), nearest == "" ? fine : mid
+                exit
+            }
+
+            # else temperatures found at this supply
+            for (t in temps) if ((t " " vdd) in held) { x[n] = t + 0; y[n] = held[t " " vdd]; n++ }
+            if (n >= 2) { value = line(temp, n); print value, between ? fine : mid; exit }
+            if (n == 1) { print y[0] + (temp < x[0] ? cold : hot) * (temp - x[0]), mid; exit }
+            exit 1
+        }' "$offsets"
+}
+
 run_point() {
-    local temp=$1 vdd=$2 run guess step result
+    local temp=$1 vdd=$2 run guess expected step result
     run=tempco_t${temp}_v${vdd}
     run=${run//-/m}
     run=${run//./p}
-    read -r guess step <<< "$(predict "$temp" "$vdd")"
-    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "$step") || return 1
-    echo "$temp $vdd $result"
+    guess=$(predict "$temp" "$vdd") || return 1
+    read -r expected step <<< "$(predict_offset "$temp" "$vdd")"
+    [ -n "$step" ] || { echo "tempco: no held difference to guide $temp C $vdd V" >&2; return 1; }
+    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "$step" "$expected") || return 1
+    echo "$temp $vdd $result $(cat "$SIGNOFF_DIR/$run.offset")"
 }
 
 # run_round "TEMP VDD;TEMP VDD": the points of one round side by side
@@ -209,7 +289,10 @@ run_round() {
     for ((i = 0; i < ${#round_points[@]}; i++)); do
         wait "${pids[i]}" || { echo "tempco: flip search failed at ${round_points[i]}" >&2; return 1; }
     done
-    for ((i = 0; i < ${#round_points[@]}; i++)); do cat "$SIGNOFF_DIR/tempco_point_$i.txt" >> "$points"; done
+    for ((i = 0; i < ${#round_points[@]}; i++)); do
+        awk '{ print $1, $2, $3 }' "$SIGNOFF_DIR/tempco_point_$i.txt" >> "$points"
+        awk '{ print $1, $2, $4 }' "$SIGNOFF_DIR/tempco_point_$i.txt" >> "$offsets"
+    done
 }
 
 # turn T1 T2 T3 VDD KIND: the temperature where the parabola through the three
@@ -238,14 +321,13 @@ for round in "${rounds[@]}"; do run_round "$round" || exit 1; done
 # except the flat 125 C end of ff_cold. At tt the curve turns near 96 C at 1.89
 # V, about 2 ps below the 70 C point, so a turn that falls between the grid's
 # temperatures gets its own point.
-extra=()
+last=("125 1.8")
 hot=$(turn 27 70 125 1.89 1) || { echo "tempco: a point of the hot turn is missing" >&2; exit 1; }
-[ -z "$hot" ] || extra+=("$hot 1.89")
+[ -z "$hot" ] || last+=("$hot 1.89")
 cold=$(turn -40 27 125 1.71 -1) || { echo "tempco: a point of the cold turn is missing" >&2; exit 1; }
-[ -z "$cold" ] || extra+=("$cold 1.71")
-if (( ${#extra[@]} > 0 )); then
-    run_round "$(IFS=';'; echo "${extra[*]}")" || exit 1
-fi
+[ -z "$cold" ] || last+=("$cold 1.71")
+run_round "$(IFS=';'; echo "${last[*]:0:2}")" || exit 1
+if (( ${#last[@]} > 2 )); then run_round "${last[2]}" || exit 1; fi
 
 half=$(awk -v s="$step" 'BEGIN { print s / 2 }')
 "$HMEAS" ramp-tempco "$points" 27 1.8 "$half"
