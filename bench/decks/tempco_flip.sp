@@ -47,8 +47,12 @@ end
 if $?flip_once
   let once = 1
 end
+* vectors kept from trial to trial are made here, since destroy removes
+* those made while a transient's plot is current
 let held_lo = 0
 let held_hi = 0
+let held_last = 0
+let p_last = 0
 let jumps = 0
 let k = 0
 let seen_up = 0
