@@ -8,10 +8,9 @@ source bench/search.sh
 target=10e-9
 tolerance=0.5e-12
 
-# Walk steps just under 2^n tolerances, so a walk that brackets the flip at
-# its first step ends after n halvings
-step_fine=0.49e-12
-step_mid=0.98e-12
+# First walk step just under the tolerance, so a walk that brackets the flip
+# at its first step needs no halving
+walk_step=0.49e-12
 
 # Held difference at the flip (RACT - VTH at the latch's clock edge), used only
 # to place trials: at 27 C and 1.8 V, its change per volt at 27 C, and its
@@ -83,7 +82,7 @@ pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
 code=$(figure code "$pick")
 predicted=$(figure crossing "$pick")
 first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" \
-    "$step_fine" "$offset_start")
+    "$walk_step" "$offset_start")
 offset=$(awk -v c="$predicted" -v f="$first" 'BEGIN { print c - f }')
 held=$(cat "$SIGNOFF_DIR/tempco_trim_a.offset")
 declare -A found=([$code]=$first)
@@ -93,7 +92,7 @@ better=$(figure code "$pick")
 if [ "$better" != "$code" ]; then
     code=$better
     first=$(flip_at tempco_trim_b "$code" 27 1.8 \
-        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" "$step_fine" "$held")
+        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" "$walk_step" "$held")
     held=$(cat "$SIGNOFF_DIR/tempco_trim_b.offset")
     found[$code]=$first
 fi
@@ -112,7 +111,7 @@ else
     up=$(decide tempco_trim_c "$neighbour" "$mirror")
     nearer=$(( neighbour > code ? up : 1 - up ))
     if (( nearer )); then
-        found[$neighbour]=$(flip_at tempco_trim_d "$neighbour" 27 1.8 "$mirror" "$step_fine" "$held")
+        found[$neighbour]=$(flip_at tempco_trim_d "$neighbour" 27 1.8 "$mirror" "$walk_step" "$held")
         held=$(cat "$SIGNOFF_DIR/tempco_trim_d.offset")
     fi
 fi
@@ -217,20 +216,16 @@ predict() {
 }
 
 # predict_offset TEMP VDD: the held difference expected at the flip, from the
-# points in $offsets, and the walk's first step. The finer step goes with a
-# value between two found points and with a supply's change at 27 C, where
-# the three corners lay within 0.02 mV (0.4 ps) of the mean change.
+# points in $offsets
 predict_offset() {
     awk -v temp="$1" -v vdd="$2" -v per_volt="$offset_per_volt" -v cold="$offset_per_kelvin_cold" \
-        -v hot="$offset_per_kelvin_hot" -v fine="$step_fine" -v mid="$step_mid" '
+        -v hot="$offset_per_kelvin_hot" '
         function abs(x) { return x < 0 ? -x : x }
-        # the line through the two entries of x[] nearest u, with y[] its values;
-        # sets between when they lie either side of u
+        # the line through the two entries of x[] nearest u, with y[] its values
         function line(u, n,    i, a, b) {
             a = -1; b = -1
             for (i = 0; i < n; i++) if (a < 0 || abs(x[i] - u) < abs(x[a] - u)) a = i
             for (i = 0; i < n; i++) if (i != a && (b < 0 || abs(x[i] - u) < abs(x[b] - u))) b = i
-            between = (x[a] - u) * (x[b] - u) < 0
             return y[a] + (u - x[a]) * (y[b] - y[a]) / (x[b] - x[a])
         }
         { held[$1 " " $2] = $3; temps[$1] = 1; supplies[$2] = 1 }
@@ -238,7 +233,7 @@ predict_offset() {
             # supplies found at this temperature
             n = 0
             for (v in supplies) if ((temp " " v) in held) { x[n] = v + 0; y[n] = held[temp " " v]; n++ }
-            if (n >= 2) { value = line(vdd, n); print value, between ? fine : mid; exit }
+            if (n >= 2) { print line(vdd, n); exit }
             if (n == 1) {
                 # the change per volt across the supplies of the nearest
                 # temperature that has two
@@ -253,27 +248,26 @@ predict_offset() {
                         nearest = t; slope = (held[t " " high] - held[t " " low]) / (high - low)
                     }
                 }
-                print y[0] + slope * (vdd - x[0]), nearest == "" ? fine : mid
+                print y[0] + slope * (vdd - x[0])
                 exit
             }
 
             # else temperatures found at this supply
             for (t in temps) if ((t " " vdd) in held) { x[n] = t + 0; y[n] = held[t " " vdd]; n++ }
-            if (n >= 2) { value = line(temp, n); print value, between ? fine : mid; exit }
-            if (n == 1) { print y[0] + (temp < x[0] ? cold : hot) * (temp - x[0]), mid; exit }
+            if (n >= 2) { print line(temp, n); exit }
+            if (n == 1) { print y[0] + (temp < x[0] ? cold : hot) * (temp - x[0]); exit }
             exit 1
         }' "$offsets"
 }
 
 run_point() {
-    local temp=$1 vdd=$2 run guess expected step result
+    local temp=$1 vdd=$2 run guess expected result
     run=tempco_t${temp}_v${vdd}
     run=${run//-/m}
     run=${run//./p}
     guess=$(predict "$temp" "$vdd") || return 1
-    read -r expected step <<< "$(predict_offset "$temp" "$vdd")"
-    [ -n "$step" ] || { echo "tempco: no held difference to guide $temp C $vdd V" >&2; return 1; }
-    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "$step" "$expected") || return 1
+    expected=$(predict_offset "$temp" "$vdd") || return 1
+    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "$walk_step" "$expected") || return 1
     echo "$temp $vdd $result $(cat "$SIGNOFF_DIR/$run.offset")"
 }
 
