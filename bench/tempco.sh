@@ -48,77 +48,94 @@ flip_at() {
     echo "$result"
 }
 
-# decide RUN CODE PERIOD: 1 when CODE's ramp at 27 C and 1.8 V is judged UP at
-# PERIOD, 0 when DN
-decide() {
-    local run=$1 code=$2 period=$3
-    local -a bits
+# probe RUN CODE PERIOD [OFFSET]: one trial of CODE at 27 C and 1.8 V, printed
+# as its decision (1 for UP) and, given the held difference OFFSET expected at
+# the flip, the flip estimated from the trial's held difference (0 without)
+probe() {
+    local run=$1 code=$2 period=$3 estimate=0
+    local -a bits guide=()
+    [ -z "${4:-}" ] || guide=("set flip_offset = $4")
     mapfile -t bits < <(code_bits "$code")
     spice "$run" bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
         ".csparam vdd_value = 1.8" ".csparam p_lo = $period" ".csparam p_hi = $period" \
-        ".csparam p_step = $tolerance" ".csparam p_tol = $tolerance" ".csparam judge = 3" \
+        ".csparam p_step = $walk_step" ".csparam p_tol = $tolerance" ".csparam judge = 3" \
         ".csparam freeze_on = 0" ".temp 27" ".param vdd = 1.8" \
-        ".control" "set flip_once" ".endc" || return 1
+        ".control" "set flip_once" "${guide[@]}" ".endc" || return 1
     decisions "$run" 1.8 1 7 || return 1
-    awk 'NR == 1 { print $2 } END { if (NR != 1) exit 1 }' "$SIGNOFF_DIR/$run.trials"
+    if [ -n "${4:-}" ]; then
+        estimate=$(value flip_estimate_ps "$SIGNOFF_DIR/$run.log") || return 1
+    fi
+    awk -v e="$estimate" 'NR == 1 { printf "%d %.12e\n", $2, e * 1e-12 } END { if (NR != 1) exit 1 }' \
+        "$SIGNOFF_DIR/$run.trials"
 }
 
 # ----------------------------------------------------------------------------
 # Trim at 27 C and 1.8 V
 # ----------------------------------------------------------------------------
-# The seven MSB transitions and the lag locate a first code, whose flip fixes
-# the offset between crossing and flip. The offset holds within a picosecond
-# between codes of one MSB segment but moves by up to 60 ps across a segment
-# wrap (ff_cold, codes 108 and 112), so a code picked from it is searched as
-# well. One trial of the neighbour on the far side of 10 ns, at the period as
-# far beyond 10 ns as the code's flip is short of it, tells which of the two
-# lies nearer.
+# The seven MSB transitions and the lag locate a first code. One trial of it
+# estimates its flip to about 2 ps from the held difference, and so the offset
+# between crossing and flip. The offset holds within a picosecond between codes
+# of one MSB segment (codes 16k to 16k + 15) but moves by up to 60 ps across a
+# segment wrap (ff_cold, codes 108 and 112), so a code picked in a segment not
+# yet tried gets a trial of its own. The code picked in a tried segment is then
+# searched, and the neighbour on the far side of 10 ns is judged against it.
 crossings tempco_msb 0 -1 1
 table=$SIGNOFF_DIR/tempco_msb_table.txt
 msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
 "$HMEAS" ramp-steps msb 0.9 "$table" "${msb_files[@]}" > /dev/null
 
+declare -A estimates=() segment_offset=()
 pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
 code=$(figure code "$pick")
-predicted=$(figure crossing "$pick")
-first=$(flip_at tempco_trim_a "$code" 27 1.8 "$(awk -v c="$predicted" -v l="$lag" 'BEGIN { print c + l }')" \
-    "$walk_step" "$offset_start")
-offset=$(awk -v c="$predicted" -v f="$first" 'BEGIN { print c - f }')
-held=$(cat "$SIGNOFF_DIR/tempco_trim_a.offset")
-declare -A found=([$code]=$first)
-
-pick=$("$HMEAS" ramp-pick "$table" "$target" "$offset")
-better=$(figure code "$pick")
-if [ "$better" != "$code" ]; then
-    code=$better
-    first=$(flip_at tempco_trim_b "$code" 27 1.8 \
-        "$(awk -v c="$(figure crossing "$pick")" -v o="$offset" 'BEGIN { print c - o }')" "$walk_step" "$held")
-    held=$(cat "$SIGNOFF_DIR/tempco_trim_b.offset")
-    found[$code]=$first
-fi
-
-neighbour=$(awk -v f="$first" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
-mirror=$(awk -v f="$first" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
-period=$first
-if [ -n "${found[$neighbour]:-}" ]; then
-    nearer=$(awk -v f1="$first" -v f2="${found[$neighbour]}" -v t="$target" '
-        function abs(x) { return x < 0 ? -x : x }
-        BEGIN { print (abs(f2 - t) < abs(f1 - t)) }')
-else
-    # the neighbour is nearer when its flip lies between the mirror and the
-    # code's flip, that is when the mirror period is judged UP (code + 1) or DN
-    # (code - 1)
-    up=$(decide tempco_trim_c "$neighbour" "$mirror")
-    nearer=$(( neighbour > code ? up : 1 - up ))
-    if (( nearer )); then
-        found[$neighbour]=$(flip_at tempco_trim_d "$neighbour" 27 1.8 "$mirror" "$walk_step" "$held")
-        held=$(cat "$SIGNOFF_DIR/tempco_trim_d.offset")
+crossing=$(figure crossing "$pick")
+guess=$(awk -v c="$crossing" -v l="$lag" 'BEGIN { print c + l }')
+settled=0
+for attempt in 1 2 3; do
+    result=$(probe "tempco_probe_$code" "$code" "$guess" "$offset_start")
+    estimates[$code]=${result#* }
+    tried=$(( code / 16 ))
+    segment_offset[$tried]=$(awk -v c="$crossing" -v f="${estimates[$code]}" 'BEGIN { print c - f }')
+    pick=$("$HMEAS" ramp-pick "$table" "$target" "${segment_offset[$tried]}")
+    code=$(figure code "$pick")
+    if [ -n "${segment_offset[$(( code / 16 ))]:-}" ]; then
+        # a code in a tried segment is picked again with that segment's offset
+        pick=$("$HMEAS" ramp-pick "$table" "$target" "${segment_offset[$(( code / 16 ))]}")
+        code=$(figure code "$pick")
+        settled=1
     fi
+    offset=${segment_offset[$(( code / 16 ))]:-${segment_offset[$tried]}}
+    crossing=$(figure crossing "$pick")
+    guess=$(awk -v c="$crossing" -v o="$offset" 'BEGIN { print c - o }')
+    (( settled )) && break
+done
+(( settled )) || { echo "tempco: no trim code settled after three segments" >&2; exit 1; }
+period=$(flip_at tempco_trim "$code" 27 1.8 "$guess" "$walk_step" "$offset_start")
+held=$(cat "$SIGNOFF_DIR/tempco_trim.offset")
+
+# The neighbour is nearer when its flip lies between the code's flip and the
+# mirror period, as far beyond 10 ns as the code's flip is short of it. An
+# estimate more than 3 ps either way decides, and otherwise one trial at the
+# mirror period does: UP for code + 1, or DN for code - 1, makes it nearer.
+neighbour=$(awk -v f="$period" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
+mirror=$(awk -v f="$period" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
+nearer=""
+if [ -n "${estimates[$neighbour]:-}" ]; then
+    nearer=$(awk -v f1="$period" -v f2="${estimates[$neighbour]}" -v t="$target" '
+        function abs(x) { return x < 0 ? -x : x }
+        BEGIN { gap = abs(f2 - t) - abs(f1 - t); if (gap > 3e-12) print 0; else if (gap < -3e-12) print 1 }')
+fi
+if [ -z "$nearer" ]; then
+    result=$(probe tempco_mirror "$neighbour" "$mirror")
+    up=${result%% *}
+    nearer=$(( neighbour > code ? up : 1 - up ))
 fi
 if (( nearer )); then
     code=$neighbour
-    period=${found[$neighbour]}
+    period=$(flip_at tempco_trim_neighbour "$code" 27 1.8 "$mirror" "$walk_step" "$held")
+    held=$(cat "$SIGNOFF_DIR/tempco_trim_neighbour.offset")
 fi
+awk -v f="$period" -v t="$target" 'BEGIN { exit !(f > 0.99 * t && f < 1.01 * t) }' ||
+    { echo "tempco: code $code flips at $period s, over 1% from $target s" >&2; exit 1; }
 echo "code = $code"
 echo "period_ns_27c = $(awk -v p="$period" 'BEGIN { printf "%.6f", p * 1e9 }')"
 

@@ -20,8 +20,9 @@
 * would reach it, and the walk starts there; a second jump, on the slope
 * between two trials, follows while the flip lies more than a step away.
 * flip_once stops after the first trial. Either adds a "held PS FRACTION DIFF"
-* line after each trial line, and flip_offset adds "held_offset = V" at the
-* end, the mean held difference of the last DN and UP trials.
+* line after each trial line. flip_offset adds "held_offset = V" at the end,
+* the mean held difference of the last DN and UP trials, or with flip_once
+* "flip_estimate_ps = PS", the period of the first jump.
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
@@ -53,6 +54,7 @@ let held_lo = 0
 let held_hi = 0
 let held_last = 0
 let p_last = 0
+let target = 0
 let jumps = 0
 let k = 0
 let seen_up = 0
@@ -196,7 +198,11 @@ while done lt 1
     let done = 1
   end
 end
-if guided
+if guided*once
+  let estimate = target*1e12
+  echo "flip_estimate_ps = $&estimate"
+end
+if guided*(1 - once)
   let offset = (held_lo + held_hi)/2
   echo "held_offset = $&offset"
 end
