@@ -8,9 +8,10 @@ source bench/search.sh
 target=10e-9
 tolerance=0.5e-12
 
-# First walk step just under the tolerance, so a walk that brackets the flip
-# at its first step needs no halving
+# First walk steps just under 2^n tolerances, so a walk that brackets the
+# flip at its first step ends after n halvings
 walk_step=0.49e-12
+walk_step_wide=0.98e-12
 
 # Held difference at the flip (RACT - VTH at the latch's clock edge), used only
 # to place trials: at 27 C and 1.8 V, its change per volt at 27 C, and its
@@ -233,10 +234,13 @@ predict() {
 }
 
 # predict_offset TEMP VDD: the held difference expected at the flip, from the
-# points in $offsets
+# points in $offsets, and the walk's first step. The wider step goes with the
+# two guesses that missed by up to 0.04 mV (0.8 ps) in the runs at the three
+# corners: 125 C from 27 C at one supply, and a supply's change at 27 C taken
+# over to 125 C.
 predict_offset() {
     awk -v temp="$1" -v vdd="$2" -v per_volt="$offset_per_volt" -v cold="$offset_per_kelvin_cold" \
-        -v hot="$offset_per_kelvin_hot" '
+        -v hot="$offset_per_kelvin_hot" -v fine="$walk_step" -v wide="$walk_step_wide" '
         function abs(x) { return x < 0 ? -x : x }
         # the line through the two entries of x[] nearest u, with y[] its values
         function line(u, n,    i, a, b) {
@@ -250,7 +254,7 @@ predict_offset() {
             # supplies found at this temperature
             n = 0
             for (v in supplies) if ((temp " " v) in held) { x[n] = v + 0; y[n] = held[temp " " v]; n++ }
-            if (n >= 2) { print line(vdd, n); exit }
+            if (n >= 2) { print line(vdd, n), fine; exit }
             if (n == 1) {
                 # the change per volt across the supplies of the nearest
                 # temperature that has two
@@ -265,14 +269,15 @@ predict_offset() {
                         nearest = t; slope = (held[t " " high] - held[t " " low]) / (high - low)
                     }
                 }
-                print y[0] + slope * (vdd - x[0])
+                print y[0] + slope * (vdd - x[0]), nearest == "" ? fine : wide
                 exit
             }
 
             # else temperatures found at this supply
             for (t in temps) if ((t " " vdd) in held) { x[n] = t + 0; y[n] = held[t " " vdd]; n++ }
-            if (n >= 2) { print line(temp, n); exit }
-            if (n == 1) { print y[0] + (temp < x[0] ? cold : hot) * (temp - x[0]); exit }
+            if (n >= 2) { print line(temp, n), fine; exit }
+            if (n == 1 && temp < x[0]) { print y[0] + cold * (temp - x[0]), fine; exit }
+            if (n == 1) { print y[0] + hot * (temp - x[0]), wide; exit }
             exit 1
         }' "$offsets"
 }
@@ -284,7 +289,7 @@ run_point() {
     run=${run//./p}
     guess=$(predict "$temp" "$vdd") || return 1
     expected=$(predict_offset "$temp" "$vdd") || return 1
-    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "$walk_step" "$expected") || return 1
+    result=$(flip_at "$run" "$code" "$temp" "$vdd" "$guess" "${expected#* }" "${expected% *}") || return 1
     echo "$temp $vdd $result $(cat "$SIGNOFF_DIR/$run.offset")"
 }
 
