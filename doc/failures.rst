@@ -339,6 +339,60 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (code 19, 10.0677 and 10.0685 ns) and by 0 ps at ff_cold (code 110, both 10.0744 ns), against 1 ps. Each
    took about 7 CPU minutes.
 
+3.30 Tempco bench over its share of the CI budget (second cut)
+   After note 3.18 the bench took 9.8, 10.0 and 10.9 CPU minutes at tt, ss_hot and ff_cold in the CI run of
+   commit 654241e, against a target of 6 (review finding F14). It ran 58, 58 and 68 flip trials and 25 crossing
+   runs. A trial's decision only tells on which side of the flip its period lies, so each point took four to
+   eight trials, and the trim searched up to three codes to 0.5 ps.
+   Each trial of the tempco bench now also reads RACT - VTH at the falling edge of the latch's clock (the held
+   difference). At tt, 27 C, it grows by 0.048 mV a picosecond of period, 7% faster than the ramp before the
+   cut-off because the other ramp's period grows too, and stays within 0.1 ps of a line over 40 ps either
+   side of the flip. At the flip it is a small offset of the latch that moves slowly with temperature and
+   supply, from -0.03 to -0.39 mV over the grid at the three corners. The bench passes the offset it expects,
+   and the deck moves the second trial to the period where the first trial's held difference would reach
+   it, with a second jump when the flip still lies more than a step away. The walk then starts from there at
+   0.49 ps, or 0.98 ps for the two guesses that missed by up to 0.8 ps (125 C from 27 C, and 125 C at 1.71 V
+   from the supply change at 27 C), and halves as before. The held difference only places trials. The flip is
+   still the middle of a bracket under 0.5 ps wide between a DN and an UP trial, so every point is known to
+   the same tolerance. The expected offsets come from the points already found, and the first ones from the
+   means of probe runs at the CI run's flips. The jumps landed within 0.25 ps of the flip in most searches
+   and within 0.8 ps in all.
+   The trim now estimates a code's flip from a single trial, within 1 ps in these runs even from 130 ps
+   away, and only the code picked in an MSB segment already tried is searched. The neighbour on the far side
+   of 10 ns is judged by its estimate when that is more than 3 ps clear, and otherwise by one trial at the
+   period as far beyond 10 ns as the code's flip is short of it. The near crossing runs cover the final code
+   +-4 (9 codes instead of 11), which are the codes that the trim step reads.
+   Without the two new control variables the deck runs as before. The CI run's first trim search at each
+   corner (a walk of 9, 9 and 11 trials) and the model bench's bisection at each corner (9 trials) were run
+   again on the new deck and gave the same trials and decisions to the last printed digit.
+   The following table gives the figures (err_min_pct and err_max_pct, schematic) and CPU minutes of the CI
+   run before and of one `signoff sim` run of the bench at each corner after (commit cbc6464, run folders
+   /tmp/hc-charz/tc/f-tt, f-ss_hot and f-ff_cold), with the one-minute load of the 8-core machine during
+   each run after. The code and trim_step_pct come out as before, the turn point at tt moved from 97 to 96 C
+   at 1.89 V, and no figure moved by more than 0.008%.
+
+   ========= ================== ================== ========== ========== ========== ======= =======
+   Corner    Error before (%)   Error after (%)    CPU before CPU after  Trials     Wall    Load
+   ========= ================== ================== ========== ========== ========== ======= =======
+   tt        -0.731 to +0.409   -0.730 to +0.406   9.8        4.8        58 / 28    3.5 min 4.8-6.5
+   ss_hot    -0.944 to +0.608   -0.943 to +0.604   10.0       4.9        58 / 28    3.9 min 5.9-7.6
+   ff_cold   -0.621 to +0.694   -0.621 to +0.686   10.9       5.6        68 / 29    4.3 min 3.8-7.5
+   ========= ================== ================== ========== ========== ========== ======= =======
+
+   The CI run had all 8 cores busy. The same bench before the change took 8.2 CPU minutes at tt at a load of
+   about 6 (run before-tt), so at the CI run's load the figures above are likely about a fifth higher, and
+   ff_cold may stay above 6. The 23 crossing runs now take about 27% of the bench, and the rest is about 28
+   trials of 7 to 9 s.
+   Two other first steps were tried. A step of 0.98 ps wherever the offset was extrapolated cost a trial
+   more at -40 C and at 125 C, 1.71 V, where the jump had landed within 0.25 ps (run a2-tt). A step of 0.49
+   ps everywhere cost a trial more at 125 C, 1.71 and 1.89 V, at ss_hot (run a3-ss_hot). Stopping each trial
+   once the decision is out, with ngspice's stop command, was tried on a small test deck and dropped, because
+   ngspice then reports the transient as interrupted, which the bench library reads as an error, and the time
+   points after the decision are only a few percent of a trial's.
+   Decks run by hand outside signoff must get the .spiceinit that signoff writes (ngbehavior=hsa among
+   others). Without it the flip at tt, code 59, came about 1.7 ps earlier and the held differences about
+   0.1 mV higher, and the offsets above are from runs with it.
+
 4. Dividers, output divider and buffer
 ======================================
 
