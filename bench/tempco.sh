@@ -120,7 +120,9 @@ held=$(cat "$SIGNOFF_DIR/tempco_trim.offset")
 neighbour=$(awk -v f="$period" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
 mirror=$(awk -v f="$period" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
 nearer=""
-if [ -n "${estimates[$neighbour]:-}" ]; then
+if (( neighbour < 0 || neighbour > 127 )); then
+    nearer=0
+elif [ -n "${estimates[$neighbour]:-}" ]; then
     nearer=$(awk -v f1="$period" -v f2="${estimates[$neighbour]}" -v t="$target" '
         function abs(x) { return x < 0 ? -x : x }
         BEGIN { gap = abs(f2 - t) - abs(f1 - t); if (gap > 3e-12) print 0; else if (gap < -3e-12) print 1 }')
