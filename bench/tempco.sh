@@ -113,19 +113,38 @@ done
 period=$(flip_at tempco_trim "$code" 27 1.8 "$guess" "$walk_step" "$offset_start")
 held=$(cat "$SIGNOFF_DIR/tempco_trim.offset")
 
+# Crossings of the code +-4, for the trim step and the neighbour's estimate
+low=$(( code > 4 ? code - 4 : 0 ))
+high=$(( code < 123 ? code + 4 : 127 ))
+crossings tempco_near "$low" "$high" 0
+near_table=$SIGNOFF_DIR/tempco_near_table.txt
+near_files=()
+for ((c = low; c <= high; c++)); do near_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
+"$HMEAS" ramp-steps near 0.9 "$near_table" "${near_files[@]}" > /dev/null
+
 # The neighbour is nearer when its flip lies between the code's flip and the
 # mirror period, as far beyond 10 ns as the code's flip is short of it. An
-# estimate more than 3 ps either way decides, and otherwise one trial at the
-# mirror period does: UP for code + 1, or DN for code - 1, makes it nearer.
+# estimate more than 3 ps either way decides: the code's flip plus the
+# crossing step in one MSB segment, or the neighbour's own trial. Otherwise
+# one trial at the mirror period does: UP for code + 1, or DN for code - 1,
+# makes it nearer.
 neighbour=$(awk -v f="$period" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
 mirror=$(awk -v f="$period" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
 nearer=""
 if (( neighbour < 0 || neighbour > 127 )); then
     nearer=0
-elif [ -n "${estimates[$neighbour]:-}" ]; then
-    nearer=$(awk -v f1="$period" -v f2="${estimates[$neighbour]}" -v t="$target" '
-        function abs(x) { return x < 0 ? -x : x }
-        BEGIN { gap = abs(f2 - t) - abs(f1 - t); if (gap > 3e-12) print 0; else if (gap < -3e-12) print 1 }')
+else
+    estimate=${estimates[$neighbour]:-}
+    if (( neighbour / 16 == code / 16 )); then
+        estimate=$(awk -v f="$period" -v a="$code" -v b="$neighbour" '
+            $1 == a { from = $2 } $1 == b { to = $2 }
+            END { if (from == "" || to == "") exit 1; print f + to - from }' "$near_table")
+    fi
+    if [ -n "$estimate" ]; then
+        nearer=$(awk -v f1="$period" -v f2="$estimate" -v t="$target" '
+            function abs(x) { return x < 0 ? -x : x }
+            BEGIN { gap = abs(f2 - t) - abs(f1 - t); if (gap > 3e-12) print 0; else if (gap < -3e-12) print 1 }')
+    fi
 fi
 if [ -z "$nearer" ]; then
     result=$(probe tempco_mirror "$neighbour" "$mirror")
@@ -136,6 +155,15 @@ if (( nearer )); then
     code=$neighbour
     period=$(flip_at tempco_trim_neighbour "$code" 27 1.8 "$mirror" "$walk_step" "$held")
     held=$(cat "$SIGNOFF_DIR/tempco_trim_neighbour.offset")
+
+    # the code in use moved by one, so its +-4 needs one crossing run more
+    if (( code < low + 4 && low > 0 )); then
+        low=$(( low - 1 ))
+        crossings tempco_near_extra "$low" "$low" 0
+    elif (( code > high - 4 && high < 127 )); then
+        high=$(( high + 1 ))
+        crossings tempco_near_extra "$high" "$high" 0
+    fi
 fi
 awk -v f="$period" -v t="$target" 'BEGIN { exit !(f > 0.99 * t && f < 1.01 * t) }' ||
     { echo "tempco: code $code flips at $period s, over 1% from $target s" >&2; exit 1; }
@@ -145,11 +173,10 @@ echo "period_ns_27c = $(awk -v p="$period" 'BEGIN { printf "%.6f", p * 1e9 }')"
 # ----------------------------------------------------------------------------
 # Trim steps: the code in use +-4 and the seven MSB transitions
 # ----------------------------------------------------------------------------
-low=$(( code > 4 ? code - 4 : 0 ))
-high=$(( code < 123 ? code + 4 : 127 ))
-crossings tempco_near "$low" "$high" 0
 step_files=("${msb_files[@]}")
-for ((c = low; c <= high; c++)); do step_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
+for ((c = (code > 4 ? code - 4 : 0); c <= (code < 123 ? code + 4 : 127); c++)); do
+    step_files+=("$SIGNOFF_DIR/ramp_code_$c.txt")
+done
 steps=$("$HMEAS" ramp-steps trim 0.9 "$SIGNOFF_DIR/tempco_step_table.txt" "${step_files[@]}")
 step=$(figure trim_step_pct "$steps")
 echo "trim_step_pct = $step"
