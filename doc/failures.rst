@@ -359,30 +359,33 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    and within 0.8 ps in all.
    The trim now estimates a code's flip from a single trial, within 1 ps in these runs even from 130 ps
    away, and only the code picked in an MSB segment already tried is searched. The neighbour on the far side
-   of 10 ns is judged by its estimate when that is more than 3 ps clear, and otherwise by one trial at the
-   period as far beyond 10 ns as the code's flip is short of it. The near crossing runs cover the final code
-   +-4 (9 codes instead of 11), which are the codes that the trim step reads.
+   of 10 ns is judged by an estimate when that is more than 3 ps clear, and otherwise by one trial at the
+   period as far beyond 10 ns as the code's flip is short of it. The estimate is the code's flip plus the
+   crossing step when both lie in one MSB segment, or else the neighbour's own trial. The near crossing runs
+   cover the searched code +-4 (9 codes instead of 11), which are the codes that the trim step reads, and one
+   code more when the neighbour wins.
    Without the two new control variables the deck runs as before. The CI run's first trim search at each
    corner (a walk of 9, 9 and 11 trials) and the model bench's bisection at each corner (9 trials) were run
    again on the new deck and gave the same trials and decisions to the last printed digit.
    The following table gives the figures (err_min_pct and err_max_pct, schematic) and CPU minutes of the CI
-   run before and of one `signoff sim` run of the bench at each corner after (commit cbc6464, run folders
-   /tmp/hc-charz/tc/f-tt, f-ss_hot and f-ff_cold), with the one-minute load of the 8-core machine during
+   run before and of one `signoff sim` run of the bench at each corner after (commit ccee956, run folders
+   /tmp/hc-charz/tc/g-tt, g-ss_hot and g-ff_cold), with the one-minute load of the 8-core machine during
    each run after. The code and trim_step_pct come out as before, the turn point at tt moved from 97 to 96 C
    at 1.89 V, and no figure moved by more than 0.008%.
 
    ========= ================== ================== ========== ========== ========== ======= =======
    Corner    Error before (%)   Error after (%)    CPU before CPU after  Trials     Wall    Load
    ========= ================== ================== ========== ========== ========== ======= =======
-   tt        -0.731 to +0.409   -0.730 to +0.406   9.8        4.8        58 / 28    3.5 min 4.8-6.5
-   ss_hot    -0.944 to +0.608   -0.943 to +0.604   10.0       4.9        58 / 28    3.9 min 5.9-7.6
-   ff_cold   -0.621 to +0.694   -0.621 to +0.686   10.9       5.6        68 / 29    4.3 min 3.8-7.5
+   tt        -0.731 to +0.409   -0.730 to +0.406   9.8        3.2        58 / 28    2.4 min 6.0-6.8
+   ss_hot    -0.944 to +0.608   -0.943 to +0.604   10.0       5.1        58 / 28    4.1 min 6.6-7.6
+   ff_cold   -0.621 to +0.694   -0.621 to +0.686   10.9       4.8        68 / 28    3.9 min 6.6-7.5
    ========= ================== ================== ========== ========== ========== ======= =======
 
-   The CI run had all 8 cores busy. The same bench before the change took 8.2 CPU minutes at tt at a load of
-   about 6 (run before-tt), so at the CI run's load the figures above are likely about a fifth higher, and
-   ff_cold may stay above 6. The 23 crossing runs now take about 27% of the bench, and the rest is about 28
-   trials of 7 to 9 s.
+   CPU time moves a lot with what else runs. The same bench before the change took 8.2 CPU minutes at tt
+   at a load of about 6 (run before-tt). Commit cbc6464, which judged the neighbour by a trial where the
+   crossing step now serves, gave the same figures at every corner and took 4.8, 4.9 and 5.6 CPU minutes
+   (runs f-tt, f-ss_hot and f-ff_cold, loads 4.8 to 7.6), although tt ran the same 28 trials as above. The 23 crossing runs now take
+   about a quarter of the bench, and the rest is 28 trials.
    Two other first steps were tried. A step of 0.98 ps wherever the offset was extrapolated cost a trial
    more at -40 C and at 125 C, 1.71 V, where the jump had landed within 0.25 ps (run a2-tt). A step of 0.49
    ps everywhere cost a trial more at 125 C, 1.71 and 1.89 V, at ss_hot (run a3-ss_hot). Stopping each trial
