@@ -356,7 +356,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    still the middle of a bracket under 0.5 ps wide between a DN and an UP trial, so every point is known to
    the same tolerance. The expected offsets come from the points already found, and the first ones from the
    means of probe runs at the CI run's flips. The jumps landed within 0.25 ps of the flip in most searches
-   and within 0.8 ps in all.
+   and within 0.8 ps in all. A wrong expectation costs trials only: searches at tt, 27 C, with the expected
+   offset 2.2 mV above and 2.8 mV below the flip's (about 45 and 60 ps) took 15 trials each and ended on
+   the same flip within their 0.5 ps brackets.
    The trim now estimates a code's flip from a single trial, within 1 ps in these runs even from 130 ps
    away, and only the code picked in an MSB segment already tried is searched. The neighbour on the far side
    of 10 ns is judged by an estimate when that is more than 3 ps clear, and otherwise by one trial at the
