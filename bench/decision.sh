@@ -63,7 +63,7 @@ third_input() {
 
 frozen_pair() {
     local run=$1 guess=$2 step=$3
-    SIGNOFF_NETLIST=$frozen_cells pair "$run" "$code" "$vdd" "$guess" "$step" 0.25e-12 5 1 \
+    SIGNOFF_NETLIST=$frozen_cells pair "$run" "$code" "$vdd" "$guess" "$step" 0 0.25e-12 5 1 \
         "Xrf   vddr 0 ckr t0 t1 t2 t3 t4 t5 t6 ractf ridlf vthf vlof phf ramp_frozen" \
         "Xsf   vdds 0 ckr ractf vthf ridlf vlof upf dnf decf alivef sampler" \
         "XMlfu lfu upf vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
@@ -75,13 +75,18 @@ frozen_pair() {
         "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0 v(xrf.xfm)={vdd} v(xrf.xgm)=0"
 }
 
-# A trial of the two copies costs about twice one of the single deck, so the single
-# deck finds the running flip to 1 ps first. The frozen copy also loads CKR,
-# which delays the running flip by 4.6 ps at tt (10.0035 ns alone, 10.0081 ns
-# with the copy), and the pair search starts that much later.
+# A trial of the two copies costs about three times one of the single deck, so
+# the single deck finds the running flip to 1 ps first. The flip lies 0.82 ns
+# after the predicted crossing at tt, so that walk starts 19.6 ps after the
+# 0.8 ns guess, a whole number of its 0.98 ps steps to keep its brackets where
+# they were. The frozen copy also loads CKR, which delays the running flip by
+# 4.6 ps at tt (10.0035 ns alone, 10.0081 ns with the copy). The pair search
+# starts that much later, with a step just under its tolerance, because both
+# of its flips usually lie within one step of the start.
 clock_load=4.6e-12
-single=$(flip decision_running "$code" "$vdd" "$guess" 62.72e-12 1e-12 5)
-frozen_pair decision_frozen "$(awk -v s="$single" -v d="$clock_load" 'BEGIN { print s + d }')" 0.98e-12
+single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" 'BEGIN { printf "%.10g", g + 19.6e-12 }')" \
+    0.98e-12 1e-12 5)
+frozen_pair decision_frozen "$(awk -v s="$single" -v d="$clock_load" 'BEGIN { print s + d }')" 0.245e-12
 frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")
 awk -v w="$(figure frozen_width_ps "$frozen")" 'BEGIN { exit !(w <= 0.25) }' ||
     { echo "decision: frozen search ended wider than 0.25 ps" >&2; exit 1; }
@@ -119,10 +124,15 @@ sample() {
     fi
     # The latch and divider offsets of a sample move its flips by up to 2%. The
     # single deck judged at edge 3, at about 0.45 of a pair trial's cost, finds
-    # ramp A to 4 ps before the pair search.
+    # ramp A to 4 ps before the pair search. Its brackets lie on 3.92 ps steps
+    # from the running flip and the pair search keeps to 0.98 ps steps from
+    # there, so where a walk starts does not move the final brackets. A at edge
+    # 5 came 1.5 to 3.5 ps below the coarse flip in earlier runs, and B 0 to 8 ps
+    # below A, so A's walk starts 1.96 ps lower and B's 4.9 ps below A's bracket.
     coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$running" 31.36e-12 4e-12 3) ||
         return 1
-    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" "$coarse" 3.92e-12 1e-12 5 0
+    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" \
+        "$(awk -v c="$coarse" 'BEGIN { printf "%.10g", c - 1.96e-12 }')" 0.98e-12 4.9e-12 1e-12 5 0
 }
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
@@ -130,18 +140,20 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
 else
     mapfile -t seeds < <(seq 1 "$samples")
 fi
-files=()
-for ((i = 0; i < ${#seeds[@]}; i += 2)); do
-    sample "${seeds[i]}" &
-    first=$!
-    second=""
-    if (( i + 1 < ${#seeds[@]} )); then
-        sample "${seeds[i + 1]}" &
-        second=$!
-    fi
-    wait $first || { echo "decision: mismatch sample ${seeds[i]} failed" >&2; exit 1; }
-    if [ -n "$second" ]; then wait $second || { echo "decision: mismatch sample ${seeds[i + 1]} failed" >&2; exit 1; }; fi
+# two samples at a time, the next as soon as either ends
+declare -A active=()
+finish_one() {
+    local ended
+    wait -n -p ended "${!active[@]}" || { echo "decision: mismatch sample ${active[$ended]} failed" >&2; exit 1; }
+    unset "active[$ended]"
+}
+for seed in "${seeds[@]}"; do
+    (( ${#active[@]} < 2 )) || finish_one
+    sample "$seed" &
+    active[$!]=$seed
 done
+while (( ${#active[@]} > 0 )); do finish_one; done
+files=()
 for seed in "${seeds[@]}"; do files+=("$SIGNOFF_DIR/decision_mc$seed.trials"); done
 ab=$("$HMEAS" ramp-pair ab "${files[@]}")
 awk -v w="$(figure ab_width_ps "$ab")" 'BEGIN { exit !(w <= 1) }' ||

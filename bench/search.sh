@@ -45,15 +45,17 @@ flip() {
     figure flip "$result"
 }
 
-# pair RUN CODE VDD GUESS STEP TOL JUDGE PAIR [LINE ...]: both flips of
-# decision_pair.sp in one search, trials kept in RUN.trials
+# pair RUN CODE VDD GUESS STEP APART TOL JUDGE PAIR [LINE ...]: both flips of
+# decision_pair.sp in one search, the second walked from APART below the first,
+# trials kept in RUN.trials
 pair() {
-    local run=$1 code=$2 vdd=$3 guess=$4 step=$5 tol=$6 judge=$7 pair=$8
-    shift 8
+    local run=$1 code=$2 vdd=$3 guess=$4 step=$5 apart=$6 tol=$7 judge=$8 pair=$9
+    shift 9
     local -a bits
     mapfile -t bits < <(code_bits "$code")
     spice "$run" bench/decks/decision_pair.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
         ".csparam vdd_value = $vdd" ".csparam p_guess = $guess" ".csparam p_step = $step" \
-        ".csparam p_tol = $tol" ".csparam judge = $judge" ".csparam pair = $pair" "$@" || return 1
+        ".csparam p_apart = $apart" ".csparam p_tol = $tol" ".csparam judge = $judge" \
+        ".csparam pair = $pair" "$@" || return 1
     decisions "$run" "$vdd" 2 8
 }

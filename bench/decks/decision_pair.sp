@@ -2,15 +2,19 @@
 * decision_pair.sp : flip periods of two decisions in one search
 * ----------------------------------------------------------------------------
 * From the bench script: .param per, high, b0..b6; .csparam p_guess, p_step,
-* p_tol, judge, pair, vdd_value. With pair = 0 the two decisions are the ramp
-* judged at edge judge and the other ramp at the next edge; with pair = 1 they
-* are the running ramp and the frozen copy (its cell added by the bench), both
-* at edge judge. Each trial restarts from the same state. The first trial is at
-* p_guess; while a decision has been seen on one side only, the next trial steps
-* past its furthest trial by p_step, doubling each time, and once both are
-* bracketed the wider bracket is halved. Prints "trial PERIOD UP1 DN1 UP2 DN2
-* PS FRACTION" for each trial, the last two the period in whole picoseconds and
-* the rest, because echo keeps six digits (0.1 ps at 10 ns).
+* p_apart, p_tol, judge, pair, vdd_value. With pair = 0 the two decisions are
+* the ramp judged at edge judge and the other ramp at the next edge; with pair =
+* 1 they are the running ramp and the frozen copy (its cell added by the bench),
+* both at edge judge. Each trial restarts from the same state. The first trial
+* is at p_guess; while a decision has been seen on one side only, the next trial
+* steps past its furthest trial by p_step, doubling each time, and once both are
+* bracketed the wider bracket is halved. The second decision's own walk starts
+* p_apart below the first one's lower end when that period is still open for it.
+* Every trial lies on whole steps from p_guess, so the final brackets do not
+* depend on the path.
+* Prints "trial PERIOD UP1 DN1 UP2 DN2 PS FRACTION" for each trial, the last two
+* the period in whole picoseconds and the rest, because echo keeps six digits
+* (0.1 ps at 10 ns).
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
@@ -32,6 +36,7 @@ let seen_hi2 = 0
 let step1 = p_step
 let step2 = p_step
 let p = p_guess
+let jumped = 0
 let k = 0
 let done = 0
 while done lt 1
@@ -121,17 +126,39 @@ while done lt 1
     let step1 = 2*step1
   else
     if open2
-      if seen_hi2
-        let p = hi2 - step2
-      else
-        let p = lo2 + step2
+      * second walk, from below the first bracket at first
+      let target = lo1 - p_apart
+      let inside = 0
+      if jumped eq 0
+        let inside = 1
+        if seen_hi2
+          if target ge hi2
+            let inside = 0
+          end
+        end
+        if seen_lo2
+          if target le lo2
+            let inside = 0
+          end
+        end
       end
-      let step2 = 2*step2
+      let jumped = 1
+      if inside
+        let p = target
+      else
+        if seen_hi2
+          let p = hi2 - step2
+        else
+          let p = lo2 + step2
+        end
+        let step2 = 2*step2
+      end
     else
       let p = (lo2 + hi2)/2
       if hi1 - lo1 ge hi2 - lo2
         let p = (lo1 + hi1)/2
       end
+      let p = p_guess + p_step*floor((p - p_guess)/p_step + 0.5)
       if hi1 - lo1 lt p_tol
         if hi2 - lo2 lt p_tol
           let done = 1
