@@ -8,14 +8,8 @@
 * both at edge judge. Each trial restarts from the same state. The first trial
 * is at p_guess; while a decision has been seen on one side only, the next trial
 * steps past its furthest trial by p_step, doubling each time, and once both are
-* bracketed the wider bracket is halved. Once the first flip is bracketed, the
-* second gets one trial at a guess and a walk out from it. Both decisions go
-* through one latch, whose split 150 ps after its clock is near linear in the
-* period away from the flip and carries the same offset for both, so the two
-* splits of the first bracket's lower trial, over the second's slope between
-* the bracket's trials, give the distance between the flips to about 1 ps. With
-* pair = 1, or no slope, the guess is p_apart below the first bracket. A guess
-* or walk step that falls outside the second's open interval is dropped.
+* bracketed the wider bracket is halved. The second decision's own walk starts
+* p_apart below the first one's lower end when that period is still open for it.
 * Every trial lies on whole steps from p_guess, so the final brackets do not
 * depend on the path.
 * Prints "trial PERIOD UP1 DN1 UP2 DN2 PS FRACTION" for each trial, the last two
@@ -43,10 +37,6 @@ let step1 = p_step
 let step2 = p_step
 let p = p_guess
 let jumped = 0
-let split_lo1 = 0
-let split_lo2 = 0
-let split_hi2 = 0
-let walk2 = 0
 let k = 0
 let done = 0
 while done lt 1
@@ -66,7 +56,7 @@ while done lt 1
   if pair eq 1
     save v(up) v(dn) v(upf) v(dnf)
   else
-    save v(up) v(dn) v(xs.clb) v(xs.lup) v(xs.ldn)
+    save v(up) v(dn)
   end
   tran 10p $&tstop 0 50p
   set n1 = ua{$&k}
@@ -86,26 +76,6 @@ while done lt 1
   let d1 = $n2
   let u2 = $n3
   let d2 = $n4
-
-  * latch split 150 ps into each decision, which is near linear in the period
-  let split1 = 0
-  let split2 = 0
-  if pair eq 0
-    let edge = judge + 1
-    set n5 = ca{$&k}
-    set n6 = cb{$&k}
-    set n7 = sa{$&k}
-    set n8 = sb{$&k}
-    meas tran $n5 when v(xs.clb)=half fall=$&judge
-    meas tran $n6 when v(xs.clb)=half fall=$&edge
-    let split = v(xs.lup) - v(xs.ldn)
-    let tsplit1 = $n5 + 150e-12
-    let tsplit2 = $n6 + 150e-12
-    meas tran $n7 find split at=$&tsplit1
-    meas tran $n8 find split at=$&tsplit2
-    let split1 = $n7
-    let split2 = $n8
-  end
   let whole = floor(p*1e12)
   let fraction = p*1e12 - whole
   echo "trial $&p $&u1 $&d1 $&u2 $&d2 $&whole $&fraction"
@@ -125,14 +95,11 @@ while done lt 1
     if (seen_hi1 eq 0) or (p lt hi1)
       let hi1 = p
       let seen_hi1 = 1
-      let split_hi2 = split2
     end
   else
     if (seen_lo1 eq 0) or (p gt lo1)
       let lo1 = p
       let seen_lo1 = 1
-      let split_lo1 = split1
-      let split_lo2 = split2
     end
   end
   if up2
@@ -150,7 +117,6 @@ while done lt 1
   * next period: walk out on an open side, else halve the wider bracket
   let open1 = (seen_lo1 + seen_hi1) lt 2
   let open2 = (seen_lo2 + seen_hi2) lt 2
-  let chosen = 0
   if open1
     if seen_hi1
       let p = hi1 - step1
@@ -158,72 +124,35 @@ while done lt 1
       let p = lo1 + step1
     end
     let step1 = 2*step1
-    let chosen = 1
-  end
-
-  * second flip: one guess, then a walk out from it
-  if chosen eq 0
-    let wide2 = 1
-    if open2 eq 0
-      let wide2 = (hi2 - lo2) ge p_tol
-    end
-    let trying = 0
-    let candidate = 0
-    if wide2
-      if jumped eq 0
-        let jumped = 1
-        let trying = 1
-        let walk2 = 1
-        let step2 = p_step
-        let candidate = lo1 - p_apart
-        if pair eq 0
-          let slope = (split_hi2 - split_lo2)/(hi1 - lo1)
-          if slope gt 0
-            let guess2 = (lo1 + hi1)/2 + (split_lo1 - split_lo2)/slope
-            let candidate = p_guess + p_step*floor((guess2 - p_guess)/p_step)
-            echo "second flip guessed at $&guess2"
-          end
-        end
-      else
-        if walk2
-          let trying = 1
-          if up2
-            let candidate = hi2 - step2
-          else
-            let candidate = lo2 + step2
-          end
-          let step2 = 2*step2
-        end
-      end
-    end
-    if trying
-      if seen_hi2
-        if candidate ge hi2
-          let trying = 0
-        end
-      end
-      if seen_lo2
-        if candidate le lo2
-          let trying = 0
-        end
-      end
-    end
-    if trying
-      let p = candidate
-      let chosen = 1
-    else
-      let walk2 = 0
-    end
-  end
-
-  if chosen eq 0
+  else
     if open2
-      if seen_hi2
-        let p = hi2 - step2
-      else
-        let p = lo2 + step2
+      * second walk, from below the first bracket at first
+      let target = lo1 - p_apart
+      let inside = 0
+      if jumped eq 0
+        let inside = 1
+        if seen_hi2
+          if target ge hi2
+            let inside = 0
+          end
+        end
+        if seen_lo2
+          if target le lo2
+            let inside = 0
+          end
+        end
       end
-      let step2 = 2*step2
+      let jumped = 1
+      if inside
+        let p = target
+      else
+        if seen_hi2
+          let p = hi2 - step2
+        else
+          let p = lo2 + step2
+        end
+        let step2 = 2*step2
+      end
     else
       let p = (lo2 + hi2)/2
       if hi1 - lo1 ge hi2 - lo2
