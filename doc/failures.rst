@@ -339,6 +339,72 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (code 19, 10.0677 and 10.0685 ns) and by 0 ps at ff_cold (code 110, both 10.0744 ns), against 1 ps. Each
    took about 7 CPU minutes.
 
+3.20 Decision bench over its share of the CI budget, search paths
+   The CI run of commit 654241e took 30.6 CPU minutes at tt against a target of 16 (review finding F14), with
+   all 8 cores busy. Of its 1839 s of ngspice runs, the pair searches of the eight samples took 941 s (58 trials
+   of about 16 s), their coarse single-deck searches 446 s (56 trials of about 8 s), the frozen pair 291 s (7
+   trials of about 41 s), the running flip 95 s (8 trials), the code pick 63 s and the latch sweep 3 s.
+   Every trial restarts from the same state, so its decisions depend on its period alone. A period of the CI
+   run's sample 1 search, run again as the first trial of a new deck, gave the same latch voltages to every
+   printed digit. A search whose trials stay on one lattice of periods therefore ends in the same bracket
+   whatever path it takes. The bench's searches already kept to such lattices: 0.98 ps steps from the first
+   guess for the running flip, 0.245 ps steps from its guess for the frozen pair, and for each sample 3.92 ps
+   steps and then 0.98 ps steps from the rounded running flip. The walks now start nearer the flips and keep
+   to the same lattices. The running flip lies 0.82 ns after the predicted crossing at tt, so its walk starts
+   19.6 ps (20 steps) after the earlier guess and takes 2 trials instead of 8. The frozen pair walks in 0.245
+   ps steps, because both of its flips lie within one step of its guess, and takes 3 trials instead of 7. A
+   sample's pair search starts 1.96 ps below its coarse flip, since A at edge 5 came 1.5 to 3.5 ps below the
+   coarse flip at edge 3, and walks in 0.98 ps steps. Once A is bracketed, B's first trial is 4.9 ps below A's
+   bracket (B came 0 to 8 ps below A), and a halving that would leave the lattice takes the nearest lattice
+   period. The eight pair searches now take 40 trials. The samples also run two at a time with the next
+   started as soon as either ends, which saves wall time only. The coarse searches and the code pick are
+   unchanged.
+   The following table compares the CI run with one `signoff sim` run of the bench at tt on commit e567a61
+   (run folder /tmp/hc-ramp/run1, schematic, load average 4.5 to 7.8 on 8 cores). A trial cost the same in
+   both runs (16.4 s against 16.2 s a pair trial, 8.1 s against 8.0 s a coarse trial).
+
+   ======================== ================================== ==================================
+   Figure                   CI run, 654241e                    After, e567a61
+   ======================== ================================== ==================================
+   ab_ps                    7.84                               7.84
+   ab_ps_sample1 to 8       3.92 7.84 6.86 6.86 2.94 6.86 0 0  3.92 7.84 6.86 6.86 2.94 6.86 0 0
+   frozen_ps                0.245                              0.245
+   flip_running_ns          10.008                             10.008
+   flip_frozen_ns           10.0082                            10.0082
+   resolve_ps_1000uv        406.01                             406.01
+   Trials (run, frozen)     8, 7                               2, 3
+   Trials (coarse, pair)    56, 58                             56, 40
+   cpu_s                    1833                               1323
+   wall_s                   1204                               826
+   ======================== ================================== ==================================
+
+   Every bracket, and so every figure, is the same, including the code and the ten latch figures. Of the
+   ngspice time, 59 s were saved on the running flip, 150 s on the frozen pair and 286 s on the pair
+   searches (1338 s against 1839 s). The bench
+   still takes 22 CPU minutes against 16, so the target is not met. About 450 s go to the coarse searches,
+   which must place an offset of up to 1.7% to 3.92 ps, about 6.6 bits at one bit a trial, and about 650 s to
+   the pair trials, of which each flip needs at least two unless B shares A's bracket.
+
+3.21 Guesses of a sample's flip that did not pay
+   Three cheaper guesses of a sample's flip were tried. The first two ran outside CI, on the CI run's netlist
+   and mismatch headers with signoff's start-up file (note 3.22). The crossing time of code 59 under each sample's mismatch
+   (ramp_trim.sp, 6 s a sample) did not follow the flips. The crossings moved by -109 to +112 ps and the flips
+   by -106 to +164 ps, in no common order, so the spread of the flips comes from the sampler. The latch
+   split (lup minus ldn) 150 ps after the latch clock falls is close to linear in the period over +-200 ps of
+   a flip, with 0.195 to 0.201 mV/ps at edge 3 in all eight samples, but a line through two such trials missed
+   the coarse flip by -27 to +62 ps, because the regenerating stage adds its own offset, so it saved no coarse
+   trial. In the pair deck, B's first trial was taken from the two splits at A's bracket (commit e2141ef). The
+   split is not linear within a few picoseconds of a flip, so that guess missed B by up to 5 steps, and the
+   pair searches took 42 trials and the bench 1454 CPU seconds against 40 and 1323, with the same figures
+   (run folder /tmp/hc-ramp/run2). None of the three was kept.
+
+3.22 Mismatch samples differ outside signoff
+   A decision deck of the CI run, run again outside signoff with the same header and netlist, decided sample
+   1 the other way at 10.0335 ns, and even nominal trials differed in the last digits. signoff starts ngspice with
+   a start-up file of its own (SPICE_USERINIT_DIR, holding set ngbehavior=hsa among others), and without it
+   the kit's mismatch draws come out differently. Runs outside signoff must use the same start-up file. With
+   it, trials run outside signoff matched the bench's to every printed digit.
+
 4. Dividers, output divider and buffer
 ======================================
 

@@ -10,8 +10,8 @@
 * steps past its furthest trial by p_step, doubling each time, and once both are
 * bracketed the wider bracket is halved. The second decision's own walk starts
 * p_apart below the first one's lower end when that period is still open for it.
-* Every trial lies on whole steps from p_guess, so the final brackets do not
-* depend on the path.
+* With p_apart a whole number of steps, every trial lies on whole steps from
+* p_guess, so the final brackets do not depend on the path.
 * Prints "trial PERIOD UP1 DN1 UP2 DN2 PS FRACTION" for each trial, the last two
 * the period in whole picoseconds and the rest, because echo keeps six digits
 * (0.1 ps at 10 ns).
@@ -126,7 +126,7 @@ while done lt 1
     let step1 = 2*step1
   else
     if open2
-      * second walk, from below the first bracket at first
+      * second walk, its first trial p_apart below the first bracket
       let target = lo1 - p_apart
       let inside = 0
       if jumped eq 0
