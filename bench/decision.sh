@@ -79,10 +79,12 @@ frozen_pair() {
 # the single deck finds the running flip to 1 ps first. The flip lies 0.82 ns
 # after the predicted crossing at tt, so that walk starts 19.6 ps after the
 # 0.8 ns guess, a whole number of its 0.98 ps steps to keep its brackets where
-# they were. The frozen copy also loads CKR, which delays the running flip by
-# 4.6 ps at tt (10.0035 ns alone, 10.0081 ns with the copy). The pair search
-# starts that much later, with a step just under its tolerance, because both
-# of its flips usually lie within one step of the start.
+# they were. At ff_cold, where the flip lies 0.96 ns after the crossing, the
+# walk would take about 15 trials instead of 2. The frozen copy also loads CKR,
+# which delays the running flip by 4.6 ps at tt (10.0035 ns alone, 10.0081 ns
+# with the copy). The pair search starts that much later, with a step just
+# under its tolerance, because both of its flips usually lie within one step of
+# the start.
 clock_load=4.6e-12
 single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" 'BEGIN { printf "%.10g", g + 19.6e-12 }')" \
     0.98e-12 1e-12 5)
