@@ -380,8 +380,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
    Every bracket, and so every figure, is the same, including the code and the ten latch figures. Of the
    ngspice time, 59 s were saved on the running flip, 150 s on the frozen pair and 286 s on the pair
-   searches (1338 s against 1839 s). The bench
-   still takes 22 CPU minutes against 16, so the target is not met. About 450 s go to the coarse searches,
+   searches (1338 s against 1839 s). Two later runs of the same bench code, on commits d62713a and 8b2e0fd
+   (run folders /tmp/hc-ramp/run3 and run4), gave the same figures in 1213 and 1008 CPU seconds, with a pair
+   trial at 15.8 and 14.0 s, so the machine was less loaded then. At the CI run's cost of a trial the bench
+   still takes 20 to 22 CPU minutes against 16, so the target is not met. About 450 s go to the coarse searches,
    which must place an offset of up to 1.7% to 3.92 ps, about 6.6 bits at one bit a trial, and about 650 s to
    the pair trials, of which each flip needs at least two unless B shares A's bracket.
 
