@@ -407,7 +407,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the kit's mismatch draws come out differently. Runs outside signoff must use the same start-up file. With
    it, trials run outside signoff matched the bench's to every printed digit.
 
-3.30 Tempco bench over its share of the CI budget (second cut)
+3.23 Tempco bench over its share of the CI budget (second cut)
    After note 3.18 the bench took 9.8, 10.0 and 10.9 CPU minutes at tt, ss_hot and ff_cold in the CI run of
    commit 654241e, against a target of 6 (review finding F14). It ran 58, 58 and 68 flip trials and 25 crossing
    runs. A trial's decision only tells on which side of the flip its period lies, so each point took four to
