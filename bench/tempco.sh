@@ -16,7 +16,7 @@ walk_step_wide=0.98e-12
 # Held difference at the flip (RACT - VTH at the latch's clock edge), used only
 # to place trials: at 27 C and 1.8 V, its change per volt at 27 C, and its
 # change per kelvin below and above 27 C at one supply. Means of the runs at
-# tt, ss_hot and ff_cold (failure note 3.30).
+# tt, ss_hot and ff_cold (failure note 3.23).
 offset_start=-0.16e-3
 offset_per_volt=-0.3e-3
 offset_per_kelvin_cold=-1.3e-6
