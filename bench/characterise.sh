@@ -66,6 +66,28 @@ ramp_flip_either() {
         ramp_flip_search "${run}_wide" "$code" "$judge" "$(calc "$guess * 0.92")" "$(calc "$guess * 1.08")"
 }
 
+# ramp_flip_pair RUN CODE GUESS SLOPE: flips of ramp A (edge 3) and ramp B
+# (edge 4) to 1 ps from one set of trials, which starts at the guess and stays
+# within 2.5% of it
+ramp_flip_pair() {
+    local run=$1 code=$2 guess=$3 slope=$4
+    local -a bits
+    mapfile -t bits < <(code_bits "$code")
+    spice "$run" bench/decks/ramp_flip_pair.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ".csparam vdd_value = $SIGNOFF_VDD" ".csparam p_guess = $guess" ".csparam p_tol = 1e-12" \
+        ".csparam p_span = 0.025" ".csparam slope = $slope" || return 1
+    awk -v half="$HALF_VDD" '
+        $1 == "pair" {
+            up_a = $4 > half; dn_a = $5 > half; up_b = $7 > half; dn_b = $8 > half
+            if (up_a == dn_a || up_b == dn_b) { print "undecided trial at " $2 " ps" > "/dev/stderr"; exit 1 }
+            if (($6 > half) == ($9 > half)) { print "edges 3 and 4 judged the same ramp at " $2 " ps" > "/dev/stderr"; exit 1 }
+            printf "%.9e %d %d\n", ($2 + $3) * 1e-12, up_a, up_b
+        }' "$SIGNOFF_DIR/$run.log" > "$SIGNOFF_DIR/$run.trials" || return 1
+    local flips
+    flips=$("$HMEAS" ramp-pair flip "$SIGNOFF_DIR/$run.trials") || return 1
+    echo "$(value flip_first <(echo "$flips")) $(value flip_second <(echo "$flips"))"
+}
+
 # ----------------------------------------------------------------------------
 # Ramp: trim law, sampler offset and A/B difference
 # ----------------------------------------------------------------------------
@@ -95,21 +117,27 @@ characterise_ramp() {
     slope=$(awk -v c="$code" '$1 == c { print $3 }' "$RAMP_TABLE")
     [ -n "$crossing" ] && [ -n "$slope" ] || { echo "characterise: code $code missing from $RAMP_TABLE" >&2; return 1; }
 
-    # Flips of both ramps
-    local guess a_file=$SIGNOFF_DIR/model_flip_a.txt b_file=$SIGNOFF_DIR/model_flip_b.txt
+    # Flips of both ramps, each on its own when the pair search fails
+    local guess flip_a flip_b pair_file=$SIGNOFF_DIR/model_flip.txt
     guess=$(calc "$crossing + 0.8e-9")
-    ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" &
-    pids=($!)
-    ramp_flip_either model_flip_b "$code" 4 "$guess" > "$b_file" &
-    pids+=($!)
-    status=0
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-    [ $status -eq 0 ] || { echo "characterise: flip search failed" >&2; return 1; }
-    local flip_a flip_b phase_a phase_b
-    read -r flip_a phase_a < "$a_file"
-    read -r flip_b phase_b < "$b_file"
+    if ramp_flip_pair model_flip "$code" "$guess" "$slope" > "$pair_file"; then
+        read -r flip_a flip_b < "$pair_file"
+    else
+        echo "characterise: pair search failed, searching each ramp on its own" >&2
+        local a_file=$SIGNOFF_DIR/model_flip_a.txt b_file=$SIGNOFF_DIR/model_flip_b.txt
+        ramp_flip_either model_flip_a "$code" 3 "$guess" > "$a_file" &
+        pids=($!)
+        ramp_flip_either model_flip_b "$code" 4 "$guess" > "$b_file" &
+        pids+=($!)
+        status=0
+        for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+        [ $status -eq 0 ] || { echo "characterise: flip search failed" >&2; return 1; }
+        local phase_a phase_b
+        read -r flip_a phase_a < "$a_file"
+        read -r flip_b phase_b < "$b_file"
+        [ "$phase_a" != "$phase_b" ] || { echo "characterise: edges 3 and 4 judged the same ramp" >&2; return 1; }
+    fi
     [ -n "$flip_a" ] && [ -n "$flip_b" ] || { echo "characterise: no flip found" >&2; return 1; }
-    [ "$phase_a" != "$phase_b" ] || { echo "characterise: edges 3 and 4 judged the same ramp" >&2; return 1; }
 
     local offset law
     offset=$(calc "($flip_a + $flip_b) / 2 - $crossing")
