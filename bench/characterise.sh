@@ -217,6 +217,13 @@ characterise_pump() {
 # neighbours, where the search ends, add 0.3 to 1.5 V in 0.2 V steps, so that
 # the model finds the peak local gain near lock.
 
+# Each point settles 6 ns and is measured over the next 8 ns, 21 cycles at the
+# lowest band of any corner (2.73 GHz), where the osc bench takes 8 and 9 ns
+# (failure note 8.9).
+OSC_SETTLE=6n
+OSC_STOP=14n
+OSC_FROM=6e-9
+
 # osc_row BAND VCTRL: the measured frequency of a point, empty when not run
 osc_row() {
     awk -v b="$1" -v v="$2" '$1 == b && $2 == v { print $3 }' "$SIGNOFF_DIR/osc_rows.txt"
@@ -226,8 +233,8 @@ osc_row() {
 osc_add() {
     local name=$1 point
     shift
-    simulate "$name" "$@" || return 1
-    measure "$@"
+    SETTLE=$OSC_SETTLE STOP=$OSC_STOP simulate "$name" "$@" || return 1
+    T_FROM=$OSC_FROM measure "$@"
     for point in "$@"; do record osc "${point%:*} ${point#*:} $(osc_row "${point%:*}" "${point#*:}")"; done
     write_table
 
