@@ -30,21 +30,22 @@ the schematics with their estimated wire loads.
      - Deck
      - Method
    * - ramp_law, ramp_code
-     - ramp_trim.sp, tempco_flip.sp
+     - ramp_trim.sp, ramp_flip_pair.sp
      - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
-       0.8 ns. The flips of ramps A and B at that code are each found to 1 ps by bisection of the CKR
-       period (judged at edges 3 and 4) in a bracket of 2.5% about the guess, or of 8% when that bracket
-       holds no flip. Their mean minus the crossing is the sampler's offset, because the model places A
-       and B half of ab_ps either side of the law. The law is the least-squares geometric fit of crossing
-       plus offset over the three codes, and the picked code's mean flip is written as a measured point.
+       0.8 ns. The flips of ramps A and B at that code are both found to 1 ps from one set of trials of
+       the CKR period, each trial judging A at edge 3 and B at edge 4 (section 3). Should that search
+       fail, each ramp is bisected on its own in tempco_flip.sp over 2.5% about the guess, then 8%. The
+       mean flip minus the crossing is the sampler's offset, because the model places A and B half of
+       ab_ps either side of the law. The law is the least-squares geometric fit of crossing plus offset
+       over the three codes, and the picked code's mean flip is written as a measured point.
    * - ab_ps
-     - tempco_flip.sp
+     - ramp_flip_pair.sp
      - Flip of ramp A (edge 3) minus that of ramp B (edge 4), both at the picked code. The bench checks
-       that the two edges saw opposite PH levels.
+       that the two edges saw opposite PH levels in every trial.
    * - window_ps
      - latch_noise.sp
      - Input-referred noise of the decision latch from .noise, divided by the ramp's slope at VTH for the
-       picked code (section 3).
+       picked code (section 4).
    * - q_up_fc, q_dn_fc, q_up_hi_fc, q_dn_hi_fc, ripple_mv
      - pump_charge.sp
      - Alternating UP and DN pulses at VCTRL 0.9 V, as wide as the sampler's own pulses in latch_noise.sp,
@@ -61,7 +62,8 @@ the schematics with their estimated wire loads.
        to half its value at 0.9 V.
    * - osc
      - osc.sp (bench/osc_lib.sh)
-     - Runs of the osc bench's lengths. The band nearest 3.2 GHz at 0.9 V is found by bisection over
+     - Runs of the osc bench, each settled for 6 ns and measured over the next 8 ns (at least 21
+       cycles) where that bench takes 8 ns and 9 ns. The band nearest 3.2 GHz at 0.9 V is found by bisection over
        the bands at 0.9 V, because the frequency falls as the band rises, and the bench fails if the
        measured points do not fall. That band and its two neighbours add 0.3 to 1.5 V in 0.2 V steps, so
        that the model locks on measured points and finds the peak local gain near lock. Any other band
@@ -76,9 +78,32 @@ bench/model.sh runs `hammock_model figures` on the file, and a run that reads a 
 status 3 and names the band. The bench then runs that band at 0.9 V, adds its record and starts the model
 again. The figures are therefore those of a full table, and a band the model never reads is never run. The CI
 run's full tables, replayed this way at tt, ss_hot and ff_cold, gave the same figures to the last digit with
-27, 24 and 24 of their 50 points, and the bench runs of section 4 read the same points.
+27, 24 and 24 of their 50 points, and the bench runs of section 5 read the same points.
 
-3. Decision window
+3. Flips of both ramps
+======================
+
+Each trial of ramp_flip_pair.sp sets one CKR period, starts from the state that tempco_flip.sp uses, and
+reads the decision on ramp A at edge 3 and on ramp B at edge 4 of the same transient. A trial also reads
+how far RACT leads VTH when the latch clock starts to fall, which is after the judged ramp has been cut
+off, so RACT is held there. That lead grows by the ramp's slope for each second of period, so each trial
+gives an estimate of both flips.
+
+The first trial is at the crossing plus 0.8 ns. The estimates then follow the secant of each ramp's lead
+from the first trial to the second, and the latch's own lead at the flip is taken as -0.1 mV until the
+first ramp's bracket is closed, after which the mean lead of that bracket is used. The latch flips with
+RACT 0.12 mV, 0.25 mV and 0.06 mV below VTH at tt, ss_hot and ff_cold, the same for both ramps within
+0.02 mV. A ramp known on one side only steps just past its estimate, or by a step that doubles from 0.9 ps,
+whichever is further. A bracket takes the nearest of the estimate plus or minus 0.45, 1.35, 3.15 ps and so
+on that lies inside it, and is halved when none does. The narrower bracket is searched first, and every
+trial narrows both. The search stops when both brackets are under 1 ps, and each flip is the middle of its
+bracket. It fails on a trial with neither UP nor DN, on decisions that are not monotonic in the period, on
+edges 3 and 4 that saw the same PH level, and on a trial beyond 2.5% of the first.
+
+The searches of the bench runs in section 5 took 6 trials at tt, 10 at ss_hot and 8 at ff_cold. The
+separate bisections took 9 trials for each ramp, and a trial of ramp A alone ends at edge 3, 30% shorter.
+
+4. Decision window
 ==================
 
 A transient carries no device noise, so the window is computed from .noise with the default sparse solver.
@@ -94,7 +119,7 @@ offset that the loop follows. Taking the whole resolution time as the integratio
 noise band, so the window errs small and the loop gain errs high, which is the safe side for the bandwidth
 row. The window is this noise divided by the slope of RACT at VTH for the picked code.
 
-4. Results
+5. Results
 ==========
 
 The block records and the loop figures of the model bench at each corner are given in the following
@@ -209,7 +234,7 @@ linearised loop's (section 5.2 of the loop model document).
      - 0.67
      - 0.46
 
-5. Run time
+6. Run time
 ===========
 
 The cost of the bench is given in the following table. CPU time is the bench's own cpu_s, which counts
@@ -248,7 +273,7 @@ would move loop_bandwidth by about 0.4 MHz at ff_cold, under a tenth of its marg
 the same flips for its model_agreement row, whose margin at ss_hot is 1.2%, and that row was not run with
 them.
 
-6. Planted fault
+7. Planted fault
 ================
 
 tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the

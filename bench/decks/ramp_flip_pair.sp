@@ -178,19 +178,12 @@ while finished lt 1
   * ----------------------------------------------------------------------------
   * Estimates
   * ----------------------------------------------------------------------------
-  * The latch flips at a small lead of its own, common to both ramps: about
-  * -0.1 mV at first (2.6, 6.1 and 1.2 ps at tt, ss_hot and ff_cold), then the
-  * mean lead of the first bracket closed. The estimates follow the secant from
-  * the first trial to the second, and again once the offset is known, and
-  * stay put in between so that the steps about them double.
-  let width_a = far
-  if up_a and dn_a
-    let width_a = hi_a - lo_a
-  end
-  let width_b = far
-  if up_b and dn_b
-    let width_b = hi_b - lo_b
-  end
+  * The latch flips at a small lead of its own, common to both ramps, which
+  * put the flips 2.6, 6.1 and 1.2 ps short of zero lead at tt, ss_hot and
+  * ff_cold. It is taken as 3 ps of slope until the first bracket closes, then
+  * as that bracket's mean lead. The estimates follow the secant from the first
+  * trial to the second, and again once the offset is known, and stay put in
+  * between so that the steps about them double.
   let renew = k le 1
   if width_a lt p_tol and width_a le width_b and calibrated eq 0
     let offset = (lead_lo_a + lead_hi_a)/2
