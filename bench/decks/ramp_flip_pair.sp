@@ -184,6 +184,14 @@ while finished lt 1
   * as that bracket's mean lead. The estimates follow the secant from the first
   * trial to the second, and again once the offset is known, and stay put in
   * between so that the steps about them double.
+  let width_a = far
+  if up_a and dn_a
+    let width_a = hi_a - lo_a
+  end
+  let width_b = far
+  if up_b and dn_b
+    let width_b = hi_b - lo_b
+  end
   let renew = k le 1
   if width_a lt p_tol and width_a le width_b and calibrated eq 0
     let offset = (lead_lo_a + lead_hi_a)/2
