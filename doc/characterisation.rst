@@ -90,10 +90,10 @@ off, so RACT is held there. That lead grows by the ramp's slope for each second 
 gives an estimate of both flips.
 
 The first trial is at the crossing plus 0.8 ns. The estimates then follow the secant of each ramp's lead
-from the first trial to the second, and the latch's own lead at the flip is taken as -0.1 mV until the
-first ramp's bracket is closed, after which the mean lead of that bracket is used. The latch flips with
-RACT 0.12 mV, 0.25 mV and 0.06 mV below VTH at tt, ss_hot and ff_cold, the same for both ramps within
-0.02 mV. A ramp known on one side only steps just past its estimate, or by a step that doubles from 0.9 ps,
+from the first trial to the second. The latch flips with RACT 0.135 mV, 0.25 mV and 0.05 mV below VTH at
+tt, ss_hot and ff_cold (3.0, 6.1 and 1.1 ps of ramp), the same for both ramps within 0.02 mV, so the
+search takes that lead as 3 ps of slope until the first ramp's bracket is closed, and as the mean lead of
+that bracket after. A ramp known on one side only steps just past its estimate, or by a step that doubles from 0.9 ps,
 whichever is further. A bracket takes the nearest of the estimate plus or minus 0.45, 1.35, 3.15 ps and so
 on that lies inside it, and is halved when none does. The narrower bracket is searched first, and every
 trial narrows both. The search stops when both brackets are under 1 ps, and each flip is the middle of its
@@ -124,11 +124,10 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
-wire loads), and every figure except the bandwidth equals that of the CI run with the whole 0.9 V table.
-The CI run before the fit of failure note 8.7 gave 5.49, 4.21 and 6.02 MHz from the fit of note 8.6 on
-the same records, and the CI run of this revision gives 4.69, 2.85 and 4.41 MHz. The band and VCTRL
-of the bandwidth run are those of the osc table's steepest segment, which lies in the nearest band or a
-neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
+wire loads) at commit 31c8884 for tt and ff_cold and 5825a44 for ss_hot, which differ in comments only.
+Failure note 8.8 compares them with the CI run of commit 654241e, made before the pair search and the
+shorter oscillator points. The band and VCTRL of the bandwidth run are those of the osc table's steepest
+segment, which lies in the nearest band or a neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
 the jitter are estimated, so only the dither and ripple share is given here. The bandwidth figure falls
 smoothly as ab_ps grows, by about 0.36 MHz a picosecond at ff_cold and 0.08 MHz at tt, so the 1 ps
 resolution of each flip leaves it uncertain by about 0.2 MHz (failure note 8.7). The spread figure is the
@@ -145,7 +144,7 @@ linearised loop's (section 5.2 of the loop model document).
      - ff_cold
    * - Oscillator points run
      -
-     - 27
+     - 24
      - 24
      - 24
    * - Trim code picked
@@ -155,9 +154,9 @@ linearised loop's (section 5.2 of the loop model document).
      - 110
    * - Flip at that code
      - ns
-     - 10.0057
-     - 10.0605
-     - 10.0757
+     - 10.0056
+     - 10.0602
+     - 10.0759
    * - Trim law ratio a code
      -
      - 1.00413
@@ -165,9 +164,9 @@ linearised loop's (section 5.2 of the loop model document).
      - 1.00402
    * - Flip A minus flip B
      - ps
-     - 1.9
-     - -11.7
-     - 6.9
+     - 1.3
+     - -11.8
+     - 7.2
    * - Decision window sigma
      - ps
      - 6.02
@@ -200,19 +199,19 @@ linearised loop's (section 5.2 of the loop model document).
      - 0.124
    * - Lock time
      - us
-     - 4.53
+     - 4.45
      - 4.56
      - 4.42
    * - Loop bandwidth, HI on
      - MHz
-     - 4.70
+     - 4.74
      - 2.85
-     - 4.41
+     - 4.28
    * - Loop bandwidth, spread gain
      - MHz
-     - 4.69
-     - 2.92
-     - 4.61
+     - 4.72
+     - 2.91
+     - 4.51
    * - Band and VCTRL of that run
      -
      - 15, 1.2 V
@@ -222,7 +221,7 @@ linearised loop's (section 5.2 of the loop model document).
      - MHz/V
      - 177
      - 210
-     - 159
+     - 158
    * - Stall to flag
      - periods
      - 7
@@ -230,16 +229,17 @@ linearised loop's (section 5.2 of the loop model document).
      - 7
    * - Period jitter, dither and ripple alone
      - ps rms
-     - 0.52
+     - 0.51
      - 0.67
-     - 0.46
+     - 0.45
 
 6. Run time
 ===========
 
 The cost of the bench is given in the following table. CPU time is the bench's own cpu_s, which counts
-every ngspice and measurement process, run two at a time. The runs of this bench were made on a machine
-of 8 cores that other runs kept at a load of about 6, and the CI run ran eight benches at once.
+every ngspice and measurement process, run at most two at a time. The CI run of commit 654241e ran eight
+benches at once on a machine of 8 cores, and the runs of section 5 were made while other runs kept the
+same machine at a load of 6 to 7.
 
 .. list-table::
    :header-rows: 1
@@ -248,30 +248,29 @@ of 8 cores that other runs kept at a load of about 6, and the CI run ran eight b
    * - Corner
      - Wall, CI run (min)
      - CPU, CI run (min)
-     - Wall, points read (min)
-     - CPU, points read (min)
+     - Wall, section 5 (min)
+     - CPU, section 5 (min)
    * - tt
-     - 6.1
-     - 6.7
-     - 4.5
-     - 6.1
+     - 6.4
+     - 6.8
+     - 3.7
+     - 4.2
    * - ss_hot
      - 6.2
-     - 6.6
-     - 4.4
      - 6.3
+     - 4.3
+     - 4.9
    * - ff_cold
-     - 6.8
-     - 7.7
-     - 4.8
-     - 6.5
+     - 7.6
+     - 8.0
+     - 4.3
+     - 4.9
 
-The two flip searches and the cold start take most of the time (at ff_cold about 190 s and 80 s of 400 s),
-so the bench is still above 4.5 CPU minutes a corner. Each start of the model takes about 1 s. The flip
-searches keep the brackets of the CI run. With the bandwidth fit of failure note 8.7, the cuts of note 8.5
-would move loop_bandwidth by about 0.4 MHz at ff_cold, under a tenth of its margin, but the loop bench reads
-the same flips for its model_agreement row, whose margin at ss_hot is 1.2%, and that row was not run with
-them.
+The bench before the pair search took 6.0 CPU minutes at tt at a load of 5 to 6. In the runs of section 5
+the cold start took 77 s of wall time at tt and 107 s at ff_cold, the oscillator points about 65 s and
+105 s, the flip search 66 s and 56 s, and the crossing, latch, pump and rail runs about 40 s. Each start of
+the model takes about 1 s. The bench stays above the target of 3.5 CPU minutes a corner (failure notes 8.8
+to 8.10).
 
 7. Planted fault
 ================

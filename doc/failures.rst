@@ -727,3 +727,70 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the step stops the model. A first version also applied that test to responses that cross in their first
    period, and with the tt file and C of 2.2 or 4.4 pF the wander swamped the step and the model stopped
    instead of printing a bandwidth, so those responses are now read from their first period.
+
+8.8 Flip searches over their share of the CI budget
+   The model bench took 6.8, 6.3 and 8.0 CPU minutes at tt, ss_hot and ff_cold in the CI run of commit
+   654241e against a target of 3.5, and the loop bench runs the same characterisation. The two flip
+   searches were the largest part, 108 s and 143 s of ngspice wall time at tt. Each bisected a bracket of
+   2.5% about the crossing plus 0.8 ns down to 1 ps, 9 trials a ramp, and a trial of ramp B runs to edge 4,
+   40% longer than one of ramp A. A scratch run of the two searches at tt took 68.8 and 96.1 CPU seconds at
+   a load of 6.
+   Both flips now come from one set of trials in ramp_flip_pair.sp, each trial judging A at edge 3 and B at
+   edge 4 of one transient, so ramp A sees the time steps of tempco_flip.sp up to its read. Each trial also
+   reads the lead of the held RACT over VTH at the latch clock, which gives a Newton estimate of both flips,
+   and the search steps about that estimate (characterisation document, section 3). The bisections of
+   tempco_flip.sp stay as the fallback when the pair search fails. The searches took 6, 9 and 8 trials at
+   tt, ss_hot and ff_cold in place of 18, and the ngspice run 66 s, 95 s and 56 s of wall time. At tt the
+   decision of every pair trial is consistent with the CI run's bisections, so each flip moved only with
+   where its 1 ps bracket fell.
+   The following table gives the figures before (CI run of 654241e, every core busy) and after
+   (`signoff sim` of the model bench at commit 31c8884 for tt and ff_cold and 5825a44 for ss_hot, which
+   differ in comments only, at a load of 6 to 7 on 8 cores), all on the schematic. A run of the bench
+   before this change at tt, at a load of 5 to 6, took 357 CPU seconds and 271 s of wall time.
+
+   ======================== ================ ================ ================
+   Figure                   tt               ss_hot           ff_cold
+   ======================== ================ ================ ================
+   ab_ps                    1.9 / 1.3        -11.7 / -11.8    6.9 / 7.2
+   lock_time_us             4.525 / 4.448    4.559 / 4.559    4.421 / 4.421
+   bandwidth_mhz            4.694 / 4.743    2.852 / 2.846    4.411 / 4.284
+   stall_periods            7 / 7            7 / 7            7 / 7
+   pj_dither_ps             0.513 / 0.514    0.673 / 0.668    0.459 / 0.447
+   osc_points               27 / 24          24 / 24          24 / 24
+   cpu_s                    406 / 253        381 / 293        480 / 296
+   wall_s                   381 / 220        373 / 259        454 / 259
+   ======================== ================ ================ ================
+
+   Every row's figure moves by under a tenth of its margin. At tt the smaller ab_ps changed the band
+   search's path, so the model read three bands fewer and locked 0.08 us sooner. At ff_cold the bandwidth
+   fell by 0.13 MHz, as the larger ab_ps predicts (note 8.7). The target of 3.5 CPU minutes is not met. The
+   cold start (77 s at tt and 107 s at ff_cold), the oscillator table (about 65 s at tt and 105 s at ff_cold),
+   the flips and about 40 s of crossing, pump, rail and latch runs remain. The loop bench reads the same
+   flips for model_agreement, and it was not run with this change.
+
+8.9 Oscillator points shortened
+   The oscillator points of the model bench used the osc bench's lengths, 8 ns of settling and a 9 ns
+   window. They now settle for 6 ns and are measured over 8 ns, which still holds 21 cycles at 2.73 GHz,
+   the lowest band of any corner. On two points a corner (the bandwidth run's band at 0.3 V and the next at
+   1.5 V) the frequencies moved by -2.5e-5 at tt, +3.7e-5 at ss_hot and +1.5e-5 at ff_cold, and the drift
+   within the window stayed under 0.008% against the 0.1% that hmeas allows. That is under 0.1 MHz a point
+   and under 1 MHz/V of Kvco. The transient is 18% shorter. A largest step of 6.25 ps instead of 5 ps was
+   also tried on one point at tt and left out, because it moved the frequency by -0.05% against the osc
+   bench's points.
+
+8.10 Cold start cuts tried and left out
+   The cold start is the largest run left in the bench. A largest time step of 12.5 ps instead of 6.25 ps
+   saved 12% (92 against 105 CPU seconds at ff_cold, in a scratch run outside signoff), because most steps
+   are set by the dividers' edges rather than the largest step. It was not taken, since the deck is shared
+   with the coldstart bench and would need a second step setting for so small a saving. A shorter run was
+   not taken either. At ss_hot CKR is steady from 204 ns, and the start measurement needs four steady
+   periods and an edge within two periods of the run's end, so 260 ns is the shortest run that passes, and
+   the bench would then fail for a start 0.03 us later than today's.
+
+8.11 Flips of scratch runs 2 ps below the bench's
+   The first trials of the pair search were run outside signoff with the same header and cells, and their
+   flips lay about 2 ps below the signoff runs' at tt and ss_hot and 4 ps below at ff_cold. signoff's
+   .spiceinit sets ngbehavior=hsa and numdgt=10, and a fresh trial at 10006.16 ps at tt reads DN with it, as
+   the CI run's bisection did, and UP without it. The later scratch runs (the CPU time of the old searches
+   in note 8.8 and the oscillator points of note 8.9) used a copy of that .spiceinit and gave the CI run's
+   frequencies to the last digit. The cold start runs of note 8.10 did not, and give CPU time only.

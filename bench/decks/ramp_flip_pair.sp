@@ -179,7 +179,7 @@ while finished lt 1
   * Estimates
   * ----------------------------------------------------------------------------
   * The latch flips at a small lead of its own, common to both ramps, which
-  * put the flips 2.6, 6.1 and 1.2 ps short of zero lead at tt, ss_hot and
+  * put the flips 3.0, 6.1 and 1.1 ps short of zero lead at tt, ss_hot and
   * ff_cold. It is taken as 3 ps of slope until the first bracket closes, then
   * as that bracket's mean lead. The estimates follow the secant from the first
   * trial to the second, and again once the offset is known, and stay put in
