@@ -124,7 +124,7 @@ row. The window is this noise divided by the slope of RACT at VTH for the picked
 
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
-wire loads) at commit 31c8884 for tt and ff_cold and 5825a44 for ss_hot, which differ in comments only.
+wire loads) at commit 9693296. Earlier runs of the same code at 31c8884 and 5825a44 gave the same figures.
 Failure note 8.8 compares them with the CI run of commit 654241e, made before the pair search and the
 shorter oscillator points. The band and VCTRL of the bandwidth run are those of the osc table's steepest
 segment, which lies in the nearest band or a neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
@@ -239,7 +239,7 @@ linearised loop's (section 5.2 of the loop model document).
 The cost of the bench is given in the following table. CPU time is the bench's own cpu_s, which counts
 every ngspice and measurement process, run at most two at a time. The CI run of commit 654241e ran eight
 benches at once on a machine of 8 cores, and the runs of section 5 were made while other runs kept the
-same machine at a load of 6 to 7.
+same machine at a load of 5 to 7.
 
 .. list-table::
    :header-rows: 1
@@ -253,31 +253,34 @@ same machine at a load of 6 to 7.
    * - tt
      - 6.4
      - 6.8
-     - 3.7
-     - 4.2
+     - 3.6
+     - 4.0
    * - ss_hot
      - 6.2
      - 6.3
-     - 4.3
-     - 4.9
+     - 3.1
+     - 3.5
    * - ff_cold
      - 7.6
      - 8.0
-     - 4.3
-     - 4.9
+     - 4.1
+     - 4.7
 
-The bench before the pair search took 6.0 CPU minutes at tt at a load of 5 to 6. In the runs of section 5
-the cold start took 77 s of wall time at tt and 107 s at ff_cold, the oscillator points about 65 s and
-105 s, the flip search 66 s and 56 s, and the crossing, latch, pump and rail runs about 40 s. Each start of
-the model takes about 1 s. The bench stays above the target of 3.5 CPU minutes a corner (failure notes 8.8
-to 8.10).
+The bench before the pair search took 6.0 CPU minutes at tt at a load of 5 to 6. Earlier runs of the
+same code at a load of 6 to 7 took 4.2, 4.9 and 4.9 CPU minutes. In the runs of section 5 the cold start
+took 96, 53 and 79 s of wall time at tt, ss_hot and ff_cold, the oscillator points 93, 51 and 69 s, the
+flip search 40, 72 and 92 s, and the crossing, latch, pump and rail runs 24, 37 and 42 s. Each start of the model takes about 1 s. The bench stays above the target of 3.5 CPU minutes
+a corner except at ss_hot (failure notes 8.8 to 8.10).
 
 7. Planted fault
 ================
 
 tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
-tree, the bench at tt measured 8.1 pF of filter capacitance. The step response reached 0.86 of its final
-value in the first period, and model.bandwidth_mhz came out at 51.1 MHz, the Nyquist frequency (band 15,
-1.2 V, schematic), so the loop_bandwidth row fails. The model read the same 27 oscillator points as without
-the fault. Lock time and stall detection still passed. The run was made by hand on a copy of this revision
-with the patch applied (`signoff sim signoff/hammock.toml model --corner tt`, 6.4 CPU minutes).
+tree at commit 31c8884, the bench at tt measured 8.1 pF of filter capacitance. The step response reached
+0.86 of its final value in the first period, and model.bandwidth_mhz came out at 51.1 MHz, the Nyquist
+frequency (band 15, 1.2 V, schematic), so the loop_bandwidth row fails, as it did at tt in the CI run of
+commit 654241e (51.1 MHz). The model read the same 24 oscillator points as without the fault. Lock time
+and stall detection still passed. The run took 3.4 CPU minutes and 2.9 minutes of wall time
+(`signoff sim signoff/hammock.toml model --corner tt` on the patched copy). The other corners were not run
+with the patch on this revision, and in the CI run of 654241e the fault gave 42.6 MHz at ss_hot and
+51.4 MHz at ff_cold.

@@ -740,13 +740,14 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    reads the lead of the held RACT over VTH at the latch clock, which gives a Newton estimate of both flips,
    and the search steps about that estimate (characterisation document, section 3). The bisections of
    tempco_flip.sp stay as the fallback when the pair search fails. The searches took 6, 9 and 8 trials at
-   tt, ss_hot and ff_cold in place of 18, and the ngspice run 66 s, 95 s and 56 s of wall time. At tt the
+   tt, ss_hot and ff_cold in place of 18, and the ngspice run 40 to 95 s of wall time. At tt the
    decision of every pair trial is consistent with the CI run's bisections, so each flip moved only with
    where its 1 ps bracket fell.
    The following table gives the figures before (CI run of 654241e, every core busy) and after
-   (`signoff sim` of the model bench at commit 31c8884 for tt and ff_cold and 5825a44 for ss_hot, which
-   differ in comments only, at a load of 6 to 7 on 8 cores), all on the schematic. A run of the bench
-   before this change at tt, at a load of 5 to 6, took 357 CPU seconds and 271 s of wall time.
+   (`signoff sim` of the model bench at commit 9693296, at a load of 5 to 7 on 8 cores), all on the
+   schematic. Earlier runs of the same code (31c8884 for tt and ff_cold, 5825a44 for ss_hot) gave the same
+   figures in 253, 293 and 296 CPU seconds at a load of 6 to 7. A run of the bench before this change at
+   tt, at a load of 5 to 6, took 357 CPU seconds and 271 s of wall time.
 
    ======================== ================ ================ ================
    Figure                   tt               ss_hot           ff_cold
@@ -757,16 +758,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    stall_periods            7 / 7            7 / 7            7 / 7
    pj_dither_ps             0.513 / 0.514    0.673 / 0.668    0.459 / 0.447
    osc_points               27 / 24          24 / 24          24 / 24
-   cpu_s                    406 / 253        381 / 293        480 / 296
-   wall_s                   381 / 220        373 / 259        454 / 259
+   cpu_s                    406 / 242        381 / 209        480 / 281
+   wall_s                   381 / 218        373 / 185        454 / 248
    ======================== ================ ================ ================
 
    Every row's figure moves by under a tenth of its margin. At tt the smaller ab_ps changed the band
    search's path, so the model read three bands fewer and locked 0.08 us sooner. At ff_cold the bandwidth
-   fell by 0.13 MHz, as the larger ab_ps predicts (note 8.7). The target of 3.5 CPU minutes is not met. The
-   cold start (77 s at tt and 107 s at ff_cold), the oscillator table (about 65 s at tt and 105 s at ff_cold),
-   the flips and about 40 s of crossing, pump, rail and latch runs remain. The loop bench reads the same
-   flips for model_agreement, and it was not run with this change.
+   fell by 0.13 MHz, as the larger ab_ps predicts (note 8.7). The target of 3.5 CPU minutes is met at
+   ss_hot alone, and only at a load of 5. The cold start (53 to 107 s of wall time), the oscillator table
+   (51 to 107 s), the flips and 24 to 42 s of crossing, pump, rail and latch runs remain. The loop bench
+   reads the same flips for model_agreement, and it was not run with this change.
 
 8.9 Oscillator points shortened
    The oscillator points of the model bench used the osc bench's lengths, 8 ns of settling and a 9 ns
