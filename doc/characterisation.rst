@@ -30,21 +30,22 @@ the schematics with their estimated wire loads.
      - Deck
      - Method
    * - ramp_law, ramp_code
-     - ramp_trim.sp, tempco_flip.sp
+     - ramp_trim.sp, ramp_flip_pair.sp
      - Crossing times of codes 0 and 127 and of the code picked nearest 10 ns with an assumed offset of
-       0.8 ns. The flips of ramps A and B at that code are each found to 1 ps by bisection of the CKR
-       period (judged at edges 3 and 4) in a bracket of 2.5% about the guess, or of 8% when that bracket
-       holds no flip. Their mean minus the crossing is the sampler's offset, because the model places A
-       and B half of ab_ps either side of the law. The law is the least-squares geometric fit of crossing
-       plus offset over the three codes, and the picked code's mean flip is written as a measured point.
+       0.8 ns. The flips of ramps A and B at that code are both found to 1 ps from one set of trials of
+       the CKR period, each trial judging A at edge 3 and B at edge 4 (section 3). Should that search
+       fail, each ramp is bisected on its own in tempco_flip.sp over 2.5% about the guess, then 8%. The
+       mean flip minus the crossing is the sampler's offset, because the model places A and B half of
+       ab_ps either side of the law. The law is the least-squares geometric fit of crossing plus offset
+       over the three codes, and the picked code's mean flip is written as a measured point.
    * - ab_ps
-     - tempco_flip.sp
+     - ramp_flip_pair.sp
      - Flip of ramp A (edge 3) minus that of ramp B (edge 4), both at the picked code. The bench checks
-       that the two edges saw opposite PH levels.
+       that the two edges saw opposite PH levels in every trial.
    * - window_ps
      - latch_noise.sp
      - Input-referred noise of the decision latch from .noise, divided by the ramp's slope at VTH for the
-       picked code (section 3).
+       picked code (section 4).
    * - q_up_fc, q_dn_fc, q_up_hi_fc, q_dn_hi_fc, ripple_mv
      - pump_charge.sp
      - Alternating UP and DN pulses at VCTRL 0.9 V, as wide as the sampler's own pulses in latch_noise.sp,
@@ -61,7 +62,8 @@ the schematics with their estimated wire loads.
        to half its value at 0.9 V.
    * - osc
      - osc.sp (bench/osc_lib.sh)
-     - Runs of the osc bench's lengths. The band nearest 3.2 GHz at 0.9 V is found by bisection over
+     - Runs of the osc bench, each settled for 6 ns and measured over the next 8 ns (at least 21
+       cycles) where that bench takes 8 ns and 9 ns. The band nearest 3.2 GHz at 0.9 V is found by bisection over
        the bands at 0.9 V, because the frequency falls as the band rises, and the bench fails if the
        measured points do not fall. That band and its two neighbours add 0.3 to 1.5 V in 0.2 V steps, so
        that the model locks on measured points and finds the peak local gain near lock. Any other band
@@ -76,9 +78,33 @@ bench/model.sh runs `hammock_model figures` on the file, and a run that reads a 
 status 3 and names the band. The bench then runs that band at 0.9 V, adds its record and starts the model
 again. The figures are therefore those of a full table, and a band the model never reads is never run. The CI
 run's full tables, replayed this way at tt, ss_hot and ff_cold, gave the same figures to the last digit with
-27, 24 and 24 of their 50 points, and the bench runs of section 4 read the same points.
+27, 24 and 24 of their 50 points, and the bench runs of section 5 read the same points.
 
-3. Decision window
+3. Flips of both ramps
+======================
+
+Each trial of ramp_flip_pair.sp sets one CKR period, starts from the state that tempco_flip.sp uses, and
+reads the decision on ramp A at edge 3 and on ramp B at edge 4 of the same transient. A trial also reads
+how far RACT leads VTH when the latch clock starts to fall. The judged ramp has been cut off by then, so
+RACT is held, and the lead grows with the period at about the ramp's slope. Each trial therefore gives an
+estimate of both flips as well as a decision on each.
+
+The first trial is at the crossing plus 0.8 ns. The estimates then follow the secant of each ramp's lead
+from the first trial to the second. The latch flips with RACT 0.135 mV, 0.25 mV and 0.05 mV below VTH at
+tt, ss_hot and ff_cold (3.0, 6.1 and 1.1 ps of ramp), the same for both ramps within 0.02 mV. The search
+takes that lead as 3 ps of slope until the first bracket is closed, and as the mean lead of that bracket
+after. A ramp known on one side only steps just past its estimate, or by a step that doubles from 0.9 ps,
+whichever is further. A bracket takes the nearest of the estimate plus or minus 0.45, 1.35, 3.15 ps and so
+on that lies inside it, and is halved when none does. The narrower bracket is searched first, and each
+trial narrows every bracket that it falls in. The search stops when both brackets are under 1 ps, and each
+flip is the middle of its bracket. It fails on a trial with neither UP nor DN, on decisions that are not
+monotonic in the period, on edges 3 and 4 that saw the same PH level, on a trial beyond 2.5% of the first,
+and after 40 trials.
+
+The searches of the bench runs in section 5 took 6 trials at tt, 9 at ss_hot and 8 at ff_cold. The
+separate bisections took 9 trials for each ramp, and a trial of ramp A alone ends at edge 3, 30% shorter.
+
+4. Decision window
 ==================
 
 A transient carries no device noise, so the window is computed from .noise with the default sparse solver.
@@ -94,16 +120,15 @@ offset that the loop follows. Taking the whole resolution time as the integratio
 noise band, so the window errs small and the loop gain errs high, which is the safe side for the bandwidth
 row. The window is this noise divided by the slope of RACT at VTH for the picked code.
 
-4. Results
+5. Results
 ==========
 
 The block records and the loop figures of the model bench at each corner are given in the following
 table. They come from `signoff sim signoff/hammock.toml model --corner NAME` (schematic, with estimated
-wire loads), and every figure except the bandwidth equals that of the CI run with the whole 0.9 V table.
-The CI run before the fit of failure note 8.7 gave 5.49, 4.21 and 6.02 MHz from the fit of note 8.6 on
-the same records, and the CI run of this revision gives 4.69, 2.85 and 4.41 MHz. The band and VCTRL
-of the bandwidth run are those of the osc table's steepest segment, which lies in the nearest band or a
-neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
+wire loads) at commit 9693296. Earlier runs of the same code at 31c8884 and 5825a44 gave the same figures.
+Failure note 8.8 compares them with the CI run of commit 654241e, made before the pair search and the
+shorter oscillator points. The band and VCTRL of the bandwidth run are those of the osc table's steepest
+segment, which lies in the nearest band or a neighbour. The period_jitter row reads model.pj_rms_ps, which is not printed until the random parts of
 the jitter are estimated, so only the dither and ripple share is given here. The bandwidth figure falls
 smoothly as ab_ps grows, by about 0.36 MHz a picosecond at ff_cold and 0.08 MHz at tt, so the 1 ps
 resolution of each flip leaves it uncertain by about 0.2 MHz (failure note 8.7). The spread figure is the
@@ -120,7 +145,7 @@ linearised loop's (section 5.2 of the loop model document).
      - ff_cold
    * - Oscillator points run
      -
-     - 27
+     - 24
      - 24
      - 24
    * - Trim code picked
@@ -130,9 +155,9 @@ linearised loop's (section 5.2 of the loop model document).
      - 110
    * - Flip at that code
      - ns
-     - 10.0057
-     - 10.0605
-     - 10.0757
+     - 10.0056
+     - 10.0602
+     - 10.0759
    * - Trim law ratio a code
      -
      - 1.00413
@@ -140,9 +165,9 @@ linearised loop's (section 5.2 of the loop model document).
      - 1.00402
    * - Flip A minus flip B
      - ps
-     - 1.9
-     - -11.7
-     - 6.9
+     - 1.3
+     - -11.8
+     - 7.2
    * - Decision window sigma
      - ps
      - 6.02
@@ -175,19 +200,19 @@ linearised loop's (section 5.2 of the loop model document).
      - 0.124
    * - Lock time
      - us
-     - 4.53
+     - 4.45
      - 4.56
      - 4.42
    * - Loop bandwidth, HI on
      - MHz
-     - 4.70
+     - 4.74
      - 2.85
-     - 4.41
+     - 4.28
    * - Loop bandwidth, spread gain
      - MHz
-     - 4.69
-     - 2.92
-     - 4.61
+     - 4.72
+     - 2.91
+     - 4.51
    * - Band and VCTRL of that run
      -
      - 15, 1.2 V
@@ -197,7 +222,7 @@ linearised loop's (section 5.2 of the loop model document).
      - MHz/V
      - 177
      - 210
-     - 159
+     - 158
    * - Stall to flag
      - periods
      - 7
@@ -205,16 +230,17 @@ linearised loop's (section 5.2 of the loop model document).
      - 7
    * - Period jitter, dither and ripple alone
      - ps rms
-     - 0.52
+     - 0.51
      - 0.67
-     - 0.46
+     - 0.45
 
-5. Run time
+6. Run time
 ===========
 
 The cost of the bench is given in the following table. CPU time is the bench's own cpu_s, which counts
-every ngspice and measurement process, run two at a time. The runs of this bench were made on a machine
-of 8 cores that other runs kept at a load of about 6, and the CI run ran eight benches at once.
+every ngspice and measurement process, run at most two at a time. The CI run of commit 654241e ran eight
+benches at once on a machine of 8 cores, and the runs of section 5 were made while other runs kept the
+same machine at a load of 5 to 7.
 
 .. list-table::
    :header-rows: 1
@@ -223,37 +249,39 @@ of 8 cores that other runs kept at a load of about 6, and the CI run ran eight b
    * - Corner
      - Wall, CI run (min)
      - CPU, CI run (min)
-     - Wall, points read (min)
-     - CPU, points read (min)
+     - Wall, section 5 (min)
+     - CPU, section 5 (min)
    * - tt
-     - 6.1
-     - 6.7
-     - 4.5
-     - 6.1
+     - 6.4
+     - 6.8
+     - 3.6
+     - 4.0
    * - ss_hot
      - 6.2
-     - 6.6
-     - 4.4
      - 6.3
+     - 3.1
+     - 3.5
    * - ff_cold
-     - 6.8
-     - 7.7
-     - 4.8
-     - 6.5
+     - 7.6
+     - 8.0
+     - 4.1
+     - 4.7
 
-The two flip searches and the cold start take most of the time (at ff_cold about 190 s and 80 s of 400 s),
-so the bench is still above 4.5 CPU minutes a corner. Each start of the model takes about 1 s. The flip
-searches keep the brackets of the CI run. With the bandwidth fit of failure note 8.7, the cuts of note 8.5
-would move loop_bandwidth by about 0.4 MHz at ff_cold, under a tenth of its margin, but the loop bench reads
-the same flips for its model_agreement row, whose margin at ss_hot is 1.2%, and that row was not run with
-them.
+The bench before the pair search took 6.0 CPU minutes at tt at a load of 5 to 6. Earlier runs of the
+same code at a load of 6 to 7 took 4.2, 4.9 and 4.9 CPU minutes. In the runs of section 5 the cold start
+took 96, 53 and 79 s of wall time at tt, ss_hot and ff_cold, the oscillator points 93, 51 and 69 s, the
+flip search 40, 72 and 92 s, and the crossing, latch, pump and rail runs 24, 37 and 42 s. Each start of the model takes about 1 s. The bench stays above the target of 3.5 CPU minutes
+a corner except at ss_hot (failure notes 8.8 to 8.10).
 
-6. Planted fault
+7. Planted fault
 ================
 
 tests/faults/lpf_c1_small.patch draws the filter's C1 at 4 pF for 40 pF. With it applied to a copy of the
-tree, the bench at tt measured 8.1 pF of filter capacitance. The step response reached 0.86 of its final
-value in the first period, and model.bandwidth_mhz came out at 51.1 MHz, the Nyquist frequency (band 15,
-1.2 V, schematic), so the loop_bandwidth row fails. The model read the same 27 oscillator points as without
-the fault. Lock time and stall detection still passed. The run was made by hand on a copy of this revision
-with the patch applied (`signoff sim signoff/hammock.toml model --corner tt`, 6.4 CPU minutes).
+tree at commit 31c8884, the bench at tt measured 8.1 pF of filter capacitance. The step response reached
+0.86 of its final value in the first period, and model.bandwidth_mhz came out at 51.1 MHz, the Nyquist
+frequency (band 15, 1.2 V, schematic), so the loop_bandwidth row fails, as it did at tt in the CI run of
+commit 654241e (51.1 MHz). The model read the same 24 oscillator points as without the fault. Lock time
+and stall detection still passed. The run took 3.4 CPU minutes and 2.9 minutes of wall time
+(`signoff sim signoff/hammock.toml model --corner tt` on the patched copy). The other corners were not run
+with the patch on this revision, and in the CI run of 654241e the fault gave 42.6 MHz at ss_hot and
+51.4 MHz at ff_cold.
