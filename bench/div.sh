@@ -19,7 +19,10 @@ wave_file() { echo "$SIGNOFF_DIR/div_$1.txt"; }
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# 144 input periods each: 4.5 periods of CKR, the first quarter left to settle
+# 144 input periods each: 4.5 periods of CKR, the first quarter left to settle.
+# Only the count is read away from 3.2 GHz, so those runs step at a 25th of
+# the input period. The run at 3.2 GHz keeps a 40th, because its input
+# capacitance moves by 5% at a 25th (failure notes 4.12 and 4.20).
 CONTROL=$SIGNOFF_DIR/div.ctl
 {
     echo ".control"
@@ -27,9 +30,10 @@ CONTROL=$SIGNOFF_DIR/div.ctl
     echo "set wr_vecnames"
     echo "set wr_singlescale"
     for f in "${FREQUENCIES[@]}"; do
-        awk -v f="$f" 'BEGIN {
+        awk -v f="$f" -v f0="$F0" 'BEGIN {
             period = 1 / f
-            printf "alterparam per=%.6g\nreset\ntran %.4g %.4g\n", period, period / 40, 0.6e-9 + 144 * period
+            steps = f == f0 ? 40 : 25
+            printf "alterparam per=%.6g\nreset\ntran %.4g %.4g\n", period, period / steps, 0.6e-9 + 144 * period
         }'
         echo "wrdata $(wave_file "$f") v(ck) v(ckr) i(vsense) i(vd2) i(vd16)"
         echo "destroy all"

@@ -34,28 +34,33 @@ pattern_sources() {
 alternating=UDUDUDUDUDUD
 ups=UUUUUUUUUU
 downs=DDDDDDDDDD
-t_stop=$(awk -v f="$first" -v p="$period" -v n=32 'BEGIN { printf "%.6g", f + n * p }')
 
 # ----------------------------------------------------------------------------
 # Pulse runs
 # ----------------------------------------------------------------------------
 # Runs move VCTRL by about 20 mV (40 mV with HI), so near a rail the run
 # away from it goes first and VCTRL stays inside 0.3 to 1.5 V.
+#
+# The largest swing is the last DN of a DN burst, at 0.3 V at tt and ss_hot
+# and at 1.5 V at ff_cold, so every tracking run keeps its DN burst. The UP
+# burst stays only where it lifts VCTRL off the 0.3 V rail, and the HI runs
+# are kept at 0.9 V alone, where the gain step is read (failure note 2.10).
+runs=(
+    "0.3 0 $alternating$ups$downs"
+    "0.9 0 $alternating$downs"
+    "0.9 1 $alternating$downs"
+    "1.5 0 $alternating$downs"
+)
 files=()
-for vset in 0.3 0.9 1.5; do
-    if awk -v v="$vset" 'BEGIN { exit !(v > 0.9) }'; then
-        pattern=$alternating$downs$ups
-    else
-        pattern=$alternating$ups$downs
-    fi
+for entry in "${runs[@]}"; do
+    read -r vset hi pattern <<< "$entry"
     mapfile -t sources < <(pattern_sources "$pattern")
-    for hi in 0 1; do
-        run=ripple_v${vset/./p}_hi$hi
-        spice "$run" bench/decks/ripple.sp ".param vset = $vset" ".param hion = $hi" \
-            "${sources[@]}" ".csparam t_stop = $t_stop"
-        mv "$SIGNOFF_DIR/ripple_wave.txt" "$SIGNOFF_DIR/$run.txt"
-        files+=("$SIGNOFF_DIR/$run.txt")
-    done
+    t_stop=$(awk -v f="$first" -v p="$period" -v n="${#pattern}" 'BEGIN { printf "%.6g", f + n * p }')
+    run=ripple_v${vset/./p}_hi$hi
+    spice "$run" bench/decks/ripple.sp ".param vset = $vset" ".param hion = $hi" \
+        "${sources[@]}" ".csparam t_stop = $t_stop"
+    mv "$SIGNOFF_DIR/ripple_wave.txt" "$SIGNOFF_DIR/$run.txt"
+    files+=("$SIGNOFF_DIR/$run.txt")
 done
 
 # ----------------------------------------------------------------------------
