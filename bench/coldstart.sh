@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 source bench/lib.sh
 
-t_stop=400n
+# CKR starts last at ss_hot, where the ninth edge after enable, the least
+# that the start check takes, comes at about 289 ns (failure note 2.11)
+t_stop=300n
 
 # Band 16 with VCTRL preset to 0.9 V puts the LC near 3.2 GHz at every corner
 ckr_period=10e-9
