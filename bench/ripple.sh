@@ -10,9 +10,9 @@ level=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 # ----------------------------------------------------------------------------
 # Decision pattern
 # ----------------------------------------------------------------------------
-# One decision every 10 ns from 40 ns. The source pulse is 4.4 ns flat with
+# One decision every 10 ns from 10 ns. The source pulse is 4.4 ns flat with
 # 100 ps edges, about 4.5 ns wide at mid-swing after the inverter pair.
-first=40e-9
+first=10e-9
 period=10e-9
 
 # pattern_sources PATTERN: the two PWL sources for a string of U and D

@@ -55,7 +55,7 @@ ac lin 1 1meg 1meg
 let cap_total = -imag(i(vac))/(2*pi*1e6)
 print cap_total
 option klu method=trap reltol=1e-5 abstol=1e-15 vntol=1e-9
-tran 20p $&t_stop 0 100p
+tran 20p $&t_stop 0 400p
 set wr_vecnames
 set wr_singlescale
 wrdata ripple_hold_wave.txt v(vctrl)
