@@ -134,6 +134,75 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    PRE landed 84 mV low because the divider's two switches had unequal on-resistance, and was 28 mV short
    at 640 ns. The switches now match, the legs are 3.3 kOhm and the transmission gate is larger.
 
+2.10 Ripple bench over its share of the CI budget
+   The ripple bench took 2.3 to 2.4 CPU minutes a corner in CI, and as much again in the fault hi_sink_mirror,
+   which reruns it at every corner (review finding F14). Six pulse runs of 32 decisions, 360 ns each at steps of
+   up to 20 ps, took about 13 s each, and the 2.5 us hold run about 40 s. Preset and bias start took about 1 s
+   each. The largest swing is always the last DN of a ten-decision DN burst, at 0.3 V at tt (2.77065 mV) and
+   ss_hot (2.86872 mV) and at 1.5 V at ff_cold (2.96979 mV). At ff_cold the 0.9 V burst and the alternating
+   part at 1.5 V both come within 9 uV of it, which is three times the tenth of that row's margin, so every
+   tracking run keeps its DN burst. The gain steps read the two runs at 0.9 V, which must share a pattern.
+
+   Four changes were made. The HI runs at 0.3 and 1.5 V are gone, since only vctrl_hi_mv and mismatch_pct read
+   them and no row reads either. The UP burst is gone at 0.9 V, where it only lifted VCTRL by 20 mV before the
+   DN burst, and at 1.5 V, where it came after the DN burst. The decisions start at 10 ns instead of 40 ns,
+   because VCTRL moved by at most 0.22 uV over the first 40 ns of any run (ss_hot, and under 10 nV at tt and
+   ff_cold). The hold run steps at up to 400 ps instead of 100 ps. In runs of the hold deck by hand with the
+   header and .spiceinit that signoff wrote, this moved leak_na by under 0.1% at every corner, and the bench
+   runs after the change agree (0.0098605 against 0.0098609 nA at tt, 0.54788 against 0.54803 nA at ss_hot,
+   0.00020392 against 0.00020400 nA at ff_cold).
+
+   A hold window of 0.5 to 1.5 us, taken from the same waves cut short, was rejected. It read 0.850 nA at
+   ss_hot instead of 0.548 nA, because the pump's nodes are still settling there, so the hold run keeps its
+   2.5 us.
+
+   The following table compares the rows' figures and the CPU seconds of `signoff sim` of the bench at each
+   corner on the schematic, before (runs b0_ripple_CORNER under /tmp/hc-small) and after the change (runs
+   f_ripple_CORNER), with the load average of the machine at the start of each run.
+
+   ========= ================= ================== ================== =============== ===================
+   Corner    swing_mv          icp_hi_up_ratio    icp_hi_dn_ratio    bias_start_us   CPU s (load)
+   ========= ================= ================== ================== =============== ===================
+   tt        2.77065, 2.77065  1.99523, 1.99459   1.99841, 1.99845   0.150289, same  124 (4.7), 85 (5.2)
+   ss_hot    2.86872, 2.86872  1.99492, 1.99240   1.99919, 1.99932   0.178313, same  114 (4.5), 95 (6.1)
+   ff_cold   2.96979, 2.96979  1.99481, 1.99540   1.99933, 1.99921   0.121106, same  111 (5.1), 85 (6.0)
+   ========= ================= ================== ================== =============== ===================
+
+   The largest move of a gain step is 0.0025 at ss_hot, against a tenth of the margin of 0.0195. The CPU time of
+   a run rose with the load, so both benches were also run at the same time at tt (runs p_before_ripple_tt and
+   p_after_ripple_tt), which took 158 and 93 s at a load of 6.9 to 7.8. In earlier runs of the same bench at
+   loads of 4.8 to 5.7 (t2_ripple_tt and t2_ripple_ff_cold) it took 55 s at tt and at ff_cold. The fault
+   hi_sink_mirror still fails gain_step_dn, with 3.6922 at tt against 3.6951 before (a copy of each commit with
+   the patch applied, runs f_fault_ripple_tt and b0_fault_ripple_tt).
+
+   Figures that no row reads moved with the runs that were dropped. vctrl_hi_mv now comes from 0.9 V alone
+   (1.648 to 1.525 mV at tt), and the mean UP currents at 0.9 and 1.5 V now count five decisions instead of
+   fifteen.
+
+2.11 Cold-start bench over its share of the CI budget
+   The coldstart bench took 1.9 to 2.4 CPU minutes a corner in CI (review finding F14). Its one run steps at
+   a fixed 6.25 ps, so its cost follows its length of 400 ns. CKR starts at 174, 204 and 144 ns at tt,
+   ss_hot and ff_cold, and the logic counts SETTLE from 226, 258 and 194 ns. The start check needs nine CKR
+   edges after enable, and at ss_hot the ninth comes at 289 ns. The run now stops at 300 ns, as the cold
+   start of the model bench already does. A stop at 280 ns, tried on the waves of the 400 ns runs cut short,
+   left eight edges at ss_hot and gave started = 0, so a third of the time cannot be saved this way.
+
+   The following table compares the figures and the CPU seconds of `signoff sim` of the bench on the
+   schematic, before (runs b0_coldstart_CORNER under /tmp/hc-small) and after (runs f_coldstart_CORNER), with
+   the load average at the start of each run.
+
+   ========= ========= ================= ============== ================== ===================
+   Corner    started   start_us          logic_settle   ckr_mhz (no row)   CPU s (load)
+   ========= ========= ================= ============== ================== ===================
+   tt        1, 1      0.154208, same    1, 1           99.648, 99.428     89 (4.7), 83 (5.2)
+   ss_hot    1, 1      0.184219, same    1, 1           95.209, 94.826     71 (5.1), 82 (6.1)
+   ff_cold   1, 1      0.123848, same    1, 1           102.972, 102.877   97 (5.1), 88 (5.9)
+   ========= ========= ================= ============== ================== ===================
+
+   ckr_mhz is the mean of the last four periods, which now lie earlier in the clock's settling. The run writes
+   48,090 time points instead of 64,142, but the later runs were made at a higher load. Run at the same time at
+   tt (p_before_coldstart_tt and p_after_coldstart_tt), the bench took 98 and 72 s at a load of 6.8 to 7.6.
+
 3. Ramp and sampler
 ===================
 
@@ -539,6 +608,29 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    did not change (miscount 0 over 2.9 to 3.8 GHz, range 2.9 to 4.6 GHz at both temperatures), and the
    supply powers and the CKR duty moved by under 1.4%. The input capacitance, which integrates the clock
    current over four CKR periods, read 4.44 fF instead of 4.21 fF at -40 C, so the step went back to a 40th.
+
+4.20 Divider count bench over its share of the CI budget
+   The div bench took 1.7, 2.1 and 2.3 CPU minutes at tt, ss_hot and ff_cold in CI for its two temperatures
+   (review finding F14). Each of its twelve runs is 144 input periods at a step of a 40th of the input
+   period. Only the count is read from the eleven runs away from 3.2 GHz, and note 4.12 found the count
+   unchanged at a 25th. Those runs now step at a 25th. The run at 3.2 GHz keeps a 40th, so its input
+   capacitance, supply powers and CKR duty are those of the earlier bench to the last digit.
+
+   The following table compares the figures at -40 and 125 C and the CPU seconds of both temperatures
+   together, from `signoff sim` of the bench on the schematic before (runs b0_div_CORNER under /tmp/hc-small)
+   and after the change (runs f_div_CORNER), with the load average at the start of each run.
+
+   ========= =============== =================== ========================== ===================
+   Corner    miscount        range_high_ghz      cin_ff, -40 and 125 C      CPU s (load)
+   ========= =============== =================== ========================== ===================
+   tt        0 and 0, same   4.6 and 4.6, same   4.2069 and 4.2085, same    124 (4.6), 76 (6.5)
+   ss_hot    0 and 0, same   4.6 and 4.6, same   4.0289 and 4.0042, same    126 (4.6), 68 (7.5)
+   ff_cold   0 and 0, same   4.6 and 4.6, same   4.4266 and 4.3417, same    102 (4.4), 78 (7.0)
+   ========= =============== =================== ========================== ===================
+
+   range_low_mhz stayed at 2900 in every run. Run at the same time at tt (p_before_div_tt and p_after_div_tt),
+   the bench took 75 and 57 s at a load of 4.8 to 6.8. The eleven count runs write 28% fewer time points, and
+   each point costs a little more.
 
 5. Closed loop and its benches
 ==============================
