@@ -6,6 +6,7 @@ source bench/lib.sh
 
 vdd=$SIGNOFF_VDD
 table=$SIGNOFF_DIR/ramp_table.txt
+level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # ----------------------------------------------------------------------------
 # Code pairs that can hold the largest step
@@ -13,52 +14,92 @@ table=$SIGNOFF_DIR/ramp_table.txt
 # Bits 0 to 3 switch the MIM bank and bits 4 to 6 pick the string tap. Within a
 # tap every step of one kind is largest where the bank is smallest, so each tap
 # runs 0/1 (bit 0 alone), 1/2, 3/4 and 7/8 (the carries), and each wrap 15/16
-# joins the next tap's run. Code 127 closes the span. 64 codes in 17 runs.
+# joins the next tap's run. Code 127 closes the span, 64 codes in all.
 ranges=("0 4" "7 8")
 for ((tap = 1; tap < 8; tap++)); do
     ranges+=("$((16 * tap - 1)) $((16 * tap + 4))" "$((16 * tap + 7)) $((16 * tap + 8))")
 done
 ranges+=("127 127")
+codes=()
+for range in "${ranges[@]}"; do
+    read -r first last <<< "$range"
+    for ((code = first; code <= last; code++)); do codes+=("$code"); done
+done
 
-# run_ranges "FIRST LAST" ...: one ngspice process for each range, in turn
-run_ranges() {
-    local range first last
-    for range in "$@"; do
-        read -r first last <<< "$range"
-        spice "ramp_trim_$first" bench/decks/ramp_trim.sp ".csparam code_first = $first" \
-            ".csparam code_last = $last" ".csparam msb_pairs = 0" ".csparam vdd_value = $vdd" || return 1
-    done
+# run_codes RUN CODE:STOP ...: the codes in turn in one ngspice process, each
+# run to its own stop time
+run_codes() {
+    local run=$1 point code bit
+    shift
+    local control=$SIGNOFF_DIR/$run.ctl
+    {
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_vecnames"
+        echo "set wr_singlescale"
+        for point in "$@"; do
+            code=${point%:*}
+            for ((bit = 0; bit < 7; bit++)); do
+                if (( (code >> bit) & 1 )); then echo "alter vb$bit = $vdd"; else echo "alter vb$bit = 0"; fi
+            done
+            echo "save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
+            echo "tran 5p ${point#*:} 0 50p"
+            echo "wrdata ramp_code_$code.txt v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
+            echo "destroy all"
+        done
+        echo ".endc"
+    } > "$control"
+    spice "$run" bench/decks/ramp_codes.sp ".include $control"
+}
+
+# run_lanes RUN "CODE:STOP ..." RUN "CODE:STOP ...": two processes side by side
+run_lanes() {
+    local first second status=0
+    run_codes "$1" $2 &
+    first=$!
+    run_codes "$3" $4 &
+    second=$!
+    wait $first || status=1
+    wait $second || status=1
+    [ $status = 0 ] || { echo "ramp: crossing runs failed" >&2; exit 1; }
 }
 
 # ----------------------------------------------------------------------------
-# Crossing runs in two processes
+# Both ends of the trim range, run to 19.5 ns
 # ----------------------------------------------------------------------------
-# each range goes to the process with fewer codes so far
-first_ranges=() second_ranges=()
-first_codes=0 second_codes=0
-for range in "${ranges[@]}"; do
-    read -r first last <<< "$range"
-    if ((first_codes <= second_codes)); then
-        first_ranges+=("$range")
-        first_codes=$((first_codes + last - first + 1))
+run_lanes ramp_low "0:19.5n 1:19.5n" ramp_high "127:19.5n"
+"$HMEAS" ramp-steps ends "$level" "$SIGNOFF_DIR/ramp_ends.txt" "$SIGNOFF_DIR"/ramp_code_{0,1,127}.txt > /dev/null
+lowest=$(awk '$1 == 0 { print $2 }' "$SIGNOFF_DIR/ramp_ends.txt")
+highest=$(awk '$1 == 127 { print $2 }' "$SIGNOFF_DIR/ramp_ends.txt")
+[ -n "$lowest" ] && [ -n "$highest" ] || { echo "ramp: no crossing for code 0 or 127" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# The other codes, each stopped soon after its crossing
+# ----------------------------------------------------------------------------
+# The crossing grows faster than linearly with the code (0.52 ns from code 0
+# to 16 and 0.81 ns from 96 to 112 at tt), so the line through codes 0 and 127
+# lies above every code's crossing. The 1.5 ns past that line hold the release
+# after the CKR edge (0.9 ns at tt) and the 0.2 ns read after the crossing. A
+# code that still crosses later fails its measurement and stops the bench.
+# Each code goes to the lane with less simulated time so far.
+first_lane="" second_lane=""
+first_time=0 second_time=0
+for code in "${codes[@]}"; do
+    case $code in 0 | 1 | 127) continue ;; esac
+    stop=$(awk -v a="$lowest" -v b="$highest" -v c="$code" 'BEGIN { printf "%.4g", a + (b - a) * c / 127 + 1.5e-9 }')
+    if awk -v a="$first_time" -v b="$second_time" 'BEGIN { exit !(a <= b) }'; then
+        first_lane+=" $code:$stop"
+        first_time=$(awk -v a="$first_time" -v s="$stop" 'BEGIN { print a + s }')
     else
-        second_ranges+=("$range")
-        second_codes=$((second_codes + last - first + 1))
+        second_lane+=" $code:$stop"
+        second_time=$(awk -v a="$second_time" -v s="$stop" 'BEGIN { print a + s }')
     fi
 done
-run_ranges "${first_ranges[@]}" &
-first_lane=$!
-run_ranges "${second_ranges[@]}" &
-second_lane=$!
-wait $first_lane || { echo "ramp: crossing runs failed" >&2; exit 1; }
-wait $second_lane || { echo "ramp: crossing runs failed" >&2; exit 1; }
+run_lanes ramp_codes_a "$first_lane" ramp_codes_b "$second_lane"
 
 files=()
-for range in "${ranges[@]}"; do
-    read -r first last <<< "$range"
-    for ((code = first; code <= last; code++)); do files+=("$SIGNOFF_DIR/ramp_code_$code.txt"); done
-done
-"$HMEAS" ramp-steps trim "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" "$table" "${files[@]}" \
+for code in "${codes[@]}"; do files+=("$SIGNOFF_DIR/ramp_code_$code.txt"); done
+"$HMEAS" ramp-steps trim "$level" "$table" "${files[@]}" \
     > "$SIGNOFF_DIR/ramp_steps.txt"
 cat "$SIGNOFF_DIR/ramp_steps.txt"
 pairs=$(value trim_step_pairs "$SIGNOFF_DIR/ramp_steps.txt")
