@@ -9,73 +9,161 @@
 source bench/lib.sh
 source bench/osc_lib.sh
 
-# Shorter runs than the loop's: 6 ns to settle after the kick, then an even
-# count of at least 8 periods in 3.5 ns. A point whose period still drifts by
-# more than 0.05% there is run again with the loop's settings (failure note 1.11).
+# Shorter runs than the loop's. The tail is held at its running voltage until
+# the kick (bench/decks/osc_hold.sp), then the run settles for 3.5 ns and an
+# even count of at least 8 periods is read over the next 3.5 ns. A point whose
+# period still drifts by more than 0.05% there is run again with the loop's
+# settings (failure notes 1.11 and 1.12).
 LONG_SETTLE=$SETTLE
 LONG_STOP=$STOP
 LONG_T_FROM=$T_FROM
 LONG_MIN_CYCLES=$MIN_CYCLES
-SETTLE=6n
-STOP=9.5n
-T_FROM=6e-9
+SETTLE=3.5n
+STOP=7n
+T_FROM=3.5e-9
 MIN_CYCLES=8
 SHORT_DRIFT_PCT=0.05
 
-# sweep NAME BAND:VCTRL ...: short runs, then long ones where needed
-sweep() {
-    local name=$1 point wave drift settled=() slow=()
-    shift
-    simulate "$name" "$@"
+# The first point of a chain has no tail voltage to start from, so it runs
+# free from the operating point for 6 ns before its 3.5 ns window
+FREE_SETTLE=6n
+FREE_STOP=9.5n
+FREE_T_FROM=6e-9
 
-    # Screening only: a drift up to 10% is read here so that it can be judged
+# ----------------------------------------------------------------------------
+# Held runs
+# ----------------------------------------------------------------------------
+# lane RUN BAND:VCTRL:TAIL ...: one ngspice process for the points in turn.
+# TAIL is the held tail voltage, "free" for a run from the operating point, or
+# "chain" for the tail voltage measured in the point before.
+lane() {
+    local run=$1 point band vctrl tail bit level settle stop name
+    shift
+    local control=$SIGNOFF_DIR/$run.ctl
+    {
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_vecnames"
+        echo "set wr_singlescale"
+        for point in "$@"; do
+            IFS=: read -r band vctrl tail <<< "$point"
+            for bit in 0 1 2 3 4; do
+                if (( (band >> bit) & 1 )); then level=0; else level=$VDD; fi
+                echo "alter vbit$bit dc = $level"
+            done
+            echo "alter vctl dc = $vctrl"
+            settle=$SETTLE stop=$STOP
+            case $tail in
+                free) echo "alter vhold dc = 0"; settle=$FREE_SETTLE stop=$FREE_STOP ;;
+                chain) echo "alter vhold dc = 1" ;;
+                *) echo "alter vhold dc = 1"; echo "alter vtail dc = $tail" ;;
+            esac
+            echo "tran $STEP $stop $settle"
+            echo "wrdata $(wave_file "$band" "$vctrl") v(oscp) v(lp) v(ln) i(vosc) i(vbuf) $PLATES"
+            name=$(tail_name "$band" "$vctrl")
+            echo "meas tran $name avg v(xosc.tail) from=$settle to=$stop"
+            echo "alter vtail dc = \$&$name"
+            echo "destroy all"
+        done
+        echo ".endc"
+    } > "$control"
+    spice "$run" bench/decks/osc.sp ".include $ROOT/$BIAS" ".include $ROOT/$DIV2" \
+        ".include $ROOT/bench/decks/osc_hold.sp" ".include $control"
+}
+
+tail_name() { printf 'tail_b%02d_%s' "$1" "${2/./p}"; }
+
+# lanes NAME "POINT ..." "POINT ...": two lanes side by side
+lanes() {
+    local part points pid pids=() status=0
+    for part in a b; do
+        if [ $part = a ]; then points=$2; else points=$3; fi
+        [ -n "$points" ] || continue
+        lane "${1}_$part" $points &
+        pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    return $status
+}
+
+# screen POINT ...: measures the settled points and runs the others again
+# with the loop's settings
+screen() {
+    local point band vctrl tail wave drift from slow=()
     for point in "$@"; do
-        wave=$(wave_file "${point%:*}" "${point#*:}")
-        "$HMEAS" osc_wave "$wave" "$VDD" "$T_FROM" "$MIN_CYCLES" 10 > "${wave%.txt}.meas"
+        IFS=: read -r band vctrl tail <<< "$point"
+        from=$T_FROM
+        if [ "$tail" = free ]; then from=$FREE_T_FROM; fi
+        # Screening only: a drift up to 10% is read here so that it can be judged
+        wave=$(wave_file "$band" "$vctrl")
+        "$HMEAS" osc_wave "$wave" "$VDD" "$from" "$MIN_CYCLES" 10 > "${wave%.txt}.meas"
         drift=$(value drift_pct "${wave%.txt}.meas")
         if awk -v d="$drift" -v limit="$SHORT_DRIFT_PCT" 'BEGIN { exit !(d > limit || d < -limit) }'; then
-            slow+=("$point")
+            slow+=("$band:$vctrl")
         else
-            settled+=("$point")
+            T_FROM=$from measure "$band:$vctrl"
         fi
     done
-    if [ ${#settled[@]} -gt 0 ]; then measure "${settled[@]}"; fi
 
     if [ ${#slow[@]} -gt 0 ]; then
-        echo "osc: ${slow[*]} still drifting after $SETTLE, run again to $LONG_STOP" >&2
-        SETTLE=$LONG_SETTLE STOP=$LONG_STOP simulate "${name}_long" "${slow[@]}"
+        echo "osc: ${slow[*]} still drifting, run again to $LONG_STOP" >&2
+        SETTLE=$LONG_SETTLE STOP=$LONG_STOP simulate osc_long_$((++long_runs)) "${slow[@]}"
         T_FROM=$LONG_T_FROM MIN_CYCLES=$LONG_MIN_CYCLES measure "${slow[@]}"
     fi
     write_table
+}
+long_runs=0
+
+# held_tail BAND VCTRL: tail voltage for a point between the band's ends, on
+# the line through the tails measured there
+held_tail() {
+    local low high
+    low=$(value "$(tail_name "$1" 0.3)" "$SIGNOFF_DIR/osc_ends_a.log")
+    high=$(value "$(tail_name "$1" 1.5)" "$SIGNOFF_DIR/osc_ends_b.log")
+    awk -v a="$low" -v b="$high" -v v="$2" 'BEGIN { printf "%.4f", a + (b - a) * (v - 0.3) / 1.2 }'
 }
 
 # ----------------------------------------------------------------------------
 # Every band at both ends of the control range
 # ----------------------------------------------------------------------------
+# One lane walks the bands at 0.3 V and the other at 1.5 V, each point held at
+# the tail voltage of the band before
 rm -f "$SIGNOFF_DIR/osc_rows.txt"
-ends=()
-for (( band = 0; band < BANDS; band++ )); do ends+=("$band:0.3" "$band:1.5"); done
-sweep osc_ends "${ends[@]}"
+low=("0:0.3:free") high=("0:1.5:free")
+for (( band = 1; band < BANDS; band++ )); do low+=("$band:0.3:chain"); high+=("$band:1.5:chain"); done
+lanes osc_ends "${low[*]}" "${high[*]}"
+screen "${low[@]}" "${high[@]}"
 
 # ----------------------------------------------------------------------------
 # Inner points of the bands that hold 3.2 GHz
 # ----------------------------------------------------------------------------
 picked=$("$HMEAS" osc_pick "$TABLE" "$F0")
 inner=()
-for band in $picked; do inner+=("$band:0.6" "$band:0.9" "$band:1.2"); done
-sweep osc_inner "${inner[@]}"
+for band in $picked; do
+    for vctrl in 0.6 0.9 1.2; do inner+=("$band:$vctrl:$(held_tail "$band" "$vctrl")"); done
+done
+first=() second=()
+for (( i = 0; i < ${#inner[@]}; i++ )); do
+    if (( i % 2 )); then second+=("${inner[i]}"); else first+=("${inner[i]}"); fi
+done
+lanes osc_inner "${first[*]}" "${second[*]+"${second[*]}"}"
+screen "${inner[@]}"
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 waves=()
-for point in "${ends[@]}" "${inner[@]}"; do waves+=("$(wave_file "${point%:*}" "${point#*:}")"); done
+for point in "${low[@]}" "${high[@]}" "${inner[@]}"; do
+    IFS=: read -r band vctrl tail <<< "$point"
+    waves+=("$(wave_file "$band" "$vctrl")")
+done
 "$HMEAS" osc_bands "$TABLE" "$F0" "$BANDS" | tee "$SIGNOFF_DIR/osc_bands.meas"
 "$HMEAS" osc_stress "$VDD" 5 "${waves[@]}"
 lock=$(value lock_band "$SIGNOFF_DIR/osc_bands.meas")
 lock_wave=$(wave_file "$lock" 0.9)
 if [ ! -f "$lock_wave" ]; then
-    sweep osc_lock "$lock:0.9"
+    lane osc_lock "$lock:0.9:$(held_tail "$lock" 0.9)"
+    screen "$lock:0.9:held"
 fi
 for figure in power_mw core_mw lcbuf_mw amplitude_v; do
     number=$(value "$figure" "${lock_wave%.txt}.meas")
