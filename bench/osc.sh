@@ -62,7 +62,7 @@ lane() {
             echo "wrdata $(wave_file "$band" "$vctrl") v(oscp) v(lp) v(ln) i(vosc) i(vbuf) $PLATES"
             name=$(tail_name "$band" "$vctrl")
             echo "meas tran $name avg v(xosc.tail) from=$settle to=$stop"
-            echo "alter vtail dc = \$&$name"
+            echo "alter vtail dc = $name"
             echo "destroy all"
         done
         echo ".endc"
