@@ -9,9 +9,10 @@
 source bench/lib.sh
 source bench/osc_lib.sh
 
-# Shorter runs than the loop's. The tail is held at its running voltage until
-# the kick (bench/decks/osc_hold.sp), then the run settles for 3.5 ns and an
-# even count of at least 8 periods is read over the next 3.5 ns. A point whose
+# Shorter runs than the loop's. The tail and the tank's common mode are held at
+# their running voltages until the kick (bench/decks/osc_hold.sp), then the run
+# settles for 3.5 ns and an even count of at least 8 periods is read over the
+# next 3.5 ns. A point whose
 # period still drifts by more than 0.05% there is run again with the loop's
 # settings (failure notes 1.11 and 1.12).
 LONG_SETTLE=$SETTLE
@@ -24,8 +25,8 @@ T_FROM=3.5e-9
 MIN_CYCLES=8
 SHORT_DRIFT_PCT=0.05
 
-# The first point of a chain has no tail voltage to start from, so it runs
-# free from the operating point for 6 ns before its 3.5 ns window
+# The first point of a chain has no running voltages to start from, so it
+# runs free from the operating point for 6 ns before its 3.5 ns window
 FREE_SETTLE=6n
 FREE_STOP=9.5n
 FREE_T_FROM=6e-9
@@ -33,11 +34,11 @@ FREE_T_FROM=6e-9
 # ----------------------------------------------------------------------------
 # Held runs
 # ----------------------------------------------------------------------------
-# lane RUN BAND:VCTRL:TAIL ...: one ngspice process for the points in turn.
-# TAIL is the held tail voltage, "free" for a run from the operating point, or
-# "chain" for the tail voltage measured in the point before.
+# lane RUN BAND:VCTRL:HOLD ...: one ngspice process for the points in turn.
+# HOLD is "free" for a run from the operating point, "chain" for the running
+# voltages measured in the point before, or TAIL/CM in volts.
 lane() {
-    local run=$1 point band vctrl tail bit level settle stop name
+    local run=$1 point band vctrl hold bit level settle stop name
     shift
     local control=$SIGNOFF_DIR/$run.ctl
     {
@@ -46,23 +47,31 @@ lane() {
         echo "set wr_vecnames"
         echo "set wr_singlescale"
         for point in "$@"; do
-            IFS=: read -r band vctrl tail <<< "$point"
+            IFS=: read -r band vctrl hold <<< "$point"
             for bit in 0 1 2 3 4; do
                 if (( (band >> bit) & 1 )); then level=0; else level=$VDD; fi
                 echo "alter vbit$bit dc = $level"
             done
             echo "alter vctl dc = $vctrl"
             settle=$SETTLE stop=$STOP
-            case $tail in
+            case $hold in
                 free) echo "alter vhold dc = 0"; settle=$FREE_SETTLE stop=$FREE_STOP ;;
                 chain) echo "alter vhold dc = 1" ;;
-                *) echo "alter vhold dc = 1"; echo "alter vtail dc = $tail" ;;
+                *) echo "alter vhold dc = 1"; echo "alter vtail dc = ${hold%/*}"; echo "alter vcm dc = ${hold#*/}" ;;
             esac
             echo "tran $STEP $stop $settle"
             echo "wrdata $(wave_file "$band" "$vctrl") v(oscp) v(lp) v(ln) i(vosc) i(vbuf) $PLATES"
-            name=$(tail_name "$band" "$vctrl")
-            echo "meas tran $name avg v(xosc.tail) from=$settle to=$stop"
-            echo "alter vtail dc = $name"
+
+            # Running voltages for the next point. alter is given the vector
+            # itself, because a $& substitution fails in alter after a transient.
+            name=$(point_name "$band" "$vctrl")
+            echo "meas tran tail_$name avg v(xosc.tail) from=$settle to=$stop"
+            echo "meas tran lp_$name avg v(lp) from=$settle to=$stop"
+            echo "meas tran ln_$name avg v(ln) from=$settle to=$stop"
+            echo "let cm_$name = (lp_$name + ln_$name) / 2"
+            echo "print cm_$name"
+            echo "alter vtail dc = tail_$name"
+            echo "alter vcm dc = cm_$name"
             echo "destroy all"
         done
         echo ".endc"
@@ -71,7 +80,7 @@ lane() {
         ".include $ROOT/bench/decks/osc_hold.sp" ".include $control"
 }
 
-tail_name() { printf 'tail_b%02d_%s' "$1" "${2/./p}"; }
+point_name() { printf 'b%02d_%s' "$1" "${2/./p}"; }
 
 # lanes NAME "POINT ..." "POINT ...": two lanes side by side
 lanes() {
@@ -89,11 +98,11 @@ lanes() {
 # screen POINT ...: measures the settled points and runs the others again
 # with the loop's settings
 screen() {
-    local point band vctrl tail wave drift from slow=()
+    local point band vctrl hold wave drift from slow=()
     for point in "$@"; do
-        IFS=: read -r band vctrl tail <<< "$point"
+        IFS=: read -r band vctrl hold <<< "$point"
         from=$T_FROM
-        if [ "$tail" = free ]; then from=$FREE_T_FROM; fi
+        if [ "$hold" = free ]; then from=$FREE_T_FROM; fi
         # Screening only: a drift up to 10% is read here so that it can be judged
         wave=$(wave_file "$band" "$vctrl")
         "$HMEAS" osc_wave "$wave" "$VDD" "$from" "$MIN_CYCLES" 10 > "${wave%.txt}.meas"
@@ -114,20 +123,23 @@ screen() {
 }
 long_runs=0
 
-# held_tail BAND VCTRL: tail voltage for a point between the band's ends, on
-# the line through the tails measured there
-held_tail() {
-    local low high
-    low=$(value "$(tail_name "$1" 0.3)" "$SIGNOFF_DIR/osc_ends_a.log")
-    high=$(value "$(tail_name "$1" 1.5)" "$SIGNOFF_DIR/osc_ends_b.log")
-    awk -v a="$low" -v b="$high" -v v="$2" 'BEGIN { printf "%.4f", a + (b - a) * (v - 0.3) / 1.2 }'
+# held BAND VCTRL: TAIL/CM for a point between the band's ends, on the lines
+# through the voltages measured there
+held() {
+    local node low high voltages=()
+    for node in tail cm; do
+        low=$(value "${node}_$(point_name "$1" 0.3)" "$SIGNOFF_DIR/osc_ends_a.log")
+        high=$(value "${node}_$(point_name "$1" 1.5)" "$SIGNOFF_DIR/osc_ends_b.log")
+        voltages+=("$(awk -v a="$low" -v b="$high" -v v="$2" 'BEGIN { printf "%.4f", a + (b - a) * (v - 0.3) / 1.2 }')")
+    done
+    echo "${voltages[0]}/${voltages[1]}"
 }
 
 # ----------------------------------------------------------------------------
 # Every band at both ends of the control range
 # ----------------------------------------------------------------------------
 # One lane walks the bands at 0.3 V and the other at 1.5 V, each point held at
-# the tail voltage of the band before
+# the running voltages of the band before
 rm -f "$SIGNOFF_DIR/osc_rows.txt"
 low=("0:0.3:free") high=("0:1.5:free")
 for (( band = 1; band < BANDS; band++ )); do low+=("$band:0.3:chain"); high+=("$band:1.5:chain"); done
@@ -140,7 +152,7 @@ screen "${low[@]}" "${high[@]}"
 picked=$("$HMEAS" osc_pick "$TABLE" "$F0")
 inner=()
 for band in $picked; do
-    for vctrl in 0.6 0.9 1.2; do inner+=("$band:$vctrl:$(held_tail "$band" "$vctrl")"); done
+    for vctrl in 0.6 0.9 1.2; do inner+=("$band:$vctrl:$(held "$band" "$vctrl")"); done
 done
 first=() second=()
 for (( i = 0; i < ${#inner[@]}; i++ )); do
@@ -154,7 +166,7 @@ screen "${inner[@]}"
 # ----------------------------------------------------------------------------
 waves=()
 for point in "${low[@]}" "${high[@]}" "${inner[@]}"; do
-    IFS=: read -r band vctrl tail <<< "$point"
+    IFS=: read -r band vctrl hold <<< "$point"
     waves+=("$(wave_file "$band" "$vctrl")")
 done
 "$HMEAS" osc_bands "$TABLE" "$F0" "$BANDS" | tee "$SIGNOFF_DIR/osc_bands.meas"
@@ -162,7 +174,7 @@ done
 lock=$(value lock_band "$SIGNOFF_DIR/osc_bands.meas")
 lock_wave=$(wave_file "$lock" 0.9)
 if [ ! -f "$lock_wave" ]; then
-    lane osc_lock "$lock:0.9:$(held_tail "$lock" 0.9)"
+    lane osc_lock "$lock:0.9:$(held "$lock" 0.9)"
     screen "$lock:0.9:held"
 fi
 for figure in power_mw core_mw lcbuf_mw amplitude_v; do
