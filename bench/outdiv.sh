@@ -24,17 +24,24 @@ SAMPLE_STEP=10p
 # Mismatch sample: the duty alone
 # ----------------------------------------------------------------------------
 # A sample run stops after the steady /8 window, because the samples' row
-# reads only the duty, and prints no other measured figure. Its stimulus up
-# to 52 ns is the nominal run's.
+# reads only the duty, and prints no other measured figure. Its stimulus is
+# the nominal run's up to 52 ns, moved 10 ns earlier, one /32 frame, so that
+# every change keeps its phase (failure note 4.13). The divider then counts
+# from 1 to 8.3 ns before the gate opens instead of to 18.3 ns.
+SAMPLE_SHIFT=10n
+SAMPLE_STOP=42e-9
+SAMPLE_FROM=25e-9
+SAMPLE_TO=41e-9
 if [ -n "${SIGNOFF_SEED:-}" ]; then
-    echo "outdiv: mismatch sample $SIGNOFF_SEED, duty only, run to 52 ns" >&2
-    spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $SAMPLE_STEP" ".csparam outdiv_stop = 52e-9"
-    "$HMEAS" clock_duty "$WAVE" "v(out)" "$VDD" "$STEADY_FROM" "$STEADY_TO"
+    echo "outdiv: mismatch sample $SIGNOFF_SEED, duty only, stimulus 10 ns earlier" >&2
+    spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $SAMPLE_STEP" ".csparam outdiv_stop = $SAMPLE_STOP" \
+        ".param shift = $SAMPLE_SHIFT"
+    "$HMEAS" clock_duty "$WAVE" "v(out)" "$VDD" "$SAMPLE_FROM" "$SAMPLE_TO"
     bench_time
     exit 0
 fi
 
-spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $STEP" ".csparam outdiv_stop = $STOP"
+spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $STEP" ".csparam outdiv_stop = $STOP" ".param shift = 0"
 
 # ----------------------------------------------------------------------------
 # High and low times, duty, gate, power

@@ -30,13 +30,16 @@ Cwck   ck      0  10f
 *  101.9 close           118.2 open         134.7 to /32     153.0 close
 *  167.3 open            185.8 to /8        201.4 to /32     219.9 to /16
 *  238.1 to /8
-vgs    gate_src  0  pwl(0 0  18.3n 0  18.35n {vdd}  52.1n {vdd}  52.15n 0  68.6n 0  68.65n {vdd}
-+                   101.9n {vdd}  101.95n 0  118.2n 0  118.25n {vdd}  153.0n {vdd}  153.05n 0
-+                   167.3n 0  167.35n {vdd})
-vr0s   r0_src    0  pwl(0 0  85.4n 0  85.45n {vdd}  134.7n {vdd}  134.75n 0  219.9n 0  219.95n {vdd}
-+                   238.1n {vdd}  238.15n 0)
-vr1s   r1_src    0  pwl(0 0  134.7n 0  134.75n {vdd}  185.8n {vdd}  185.85n 0  201.4n 0  201.45n {vdd}
-+                   219.9n {vdd}  219.95n 0)
+* The bench sets shift, which moves every change earlier: 10 ns, one /32 frame,
+* for a mismatch sample, which then reaches the same steady /8 window 10 ns
+* sooner.
+vgs    gate_src  0  pwl(0 0  {18.3n-shift} 0  {18.35n-shift} {vdd}  {52.1n-shift} {vdd}  {52.15n-shift} 0  {68.6n-shift} 0  {68.65n-shift} {vdd}
++                   {101.9n-shift} {vdd}  {101.95n-shift} 0  {118.2n-shift} 0  {118.25n-shift} {vdd}  {153.0n-shift} {vdd}  {153.05n-shift} 0
++                   {167.3n-shift} 0  {167.35n-shift} {vdd})
+vr0s   r0_src    0  pwl(0 0  {85.4n-shift} 0  {85.45n-shift} {vdd}  {134.7n-shift} {vdd}  {134.75n-shift} 0  {219.9n-shift} 0  {219.95n-shift} {vdd}
++                   {238.1n-shift} {vdd}  {238.15n-shift} 0)
+vr1s   r1_src    0  pwl(0 0  {134.7n-shift} 0  {134.75n-shift} {vdd}  {185.8n-shift} {vdd}  {185.85n-shift} 0  {201.4n-shift} 0  {201.45n-shift} {vdd}
++                   {219.9n-shift} {vdd}  {219.95n-shift} 0)
 
 * two minimum inverters per pin, like a logic flop's output
 Xg1p   gate_mid  gate_src  vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
