@@ -12,9 +12,8 @@ source bench/osc_lib.sh
 # Shorter runs than the loop's. The tail and the tank's common mode are held at
 # their running voltages until the kick (bench/decks/osc_hold.sp), then the run
 # settles for 3.5 ns and an even count of at least 8 periods is read over the
-# next 3.5 ns. A point whose
-# period still drifts by more than 0.05% there is run again with the loop's
-# settings (failure notes 1.11 and 1.12).
+# next 3.5 ns. A point whose period still drifts by more than 0.05% there is
+# run again with the loop's settings (failure notes 1.11 and 1.12).
 LONG_SETTLE=$SETTLE
 LONG_STOP=$STOP
 LONG_T_FROM=$T_FROM
@@ -174,8 +173,9 @@ done
 lock=$(value lock_band "$SIGNOFF_DIR/osc_bands.meas")
 lock_wave=$(wave_file "$lock" 0.9)
 if [ ! -f "$lock_wave" ]; then
-    lane osc_lock "$lock:0.9:$(held "$lock" 0.9)"
-    screen "$lock:0.9:held"
+    point="$lock:0.9:$(held "$lock" 0.9)"
+    lane osc_lock "$point"
+    screen "$point"
 fi
 for figure in power_mw core_mw lcbuf_mw amplitude_v; do
     number=$(value "$figure" "${lock_wave%.txt}.meas")
