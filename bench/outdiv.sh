@@ -23,15 +23,16 @@ SAMPLE_STEP=10p
 # ----------------------------------------------------------------------------
 # Mismatch sample: the duty alone
 # ----------------------------------------------------------------------------
-# A sample run stops after the steady /8 window, because the samples' row
+# A sample run stops after its steady /8 window, because the samples' row
 # reads only the duty, and prints no other measured figure. Its stimulus is
-# the nominal run's up to 52 ns, moved 10 ns earlier, one /32 frame, so that
-# every change keeps its phase (failure note 4.13). The divider then counts
-# from 1 to 8.3 ns before the gate opens instead of to 18.3 ns.
+# the nominal run's, moved 10 ns earlier, one /32 frame, so that every change
+# keeps its phase. Its window is as long as the nominal run's but starts three
+# /8 periods sooner after the gate opens, which gave every sample the same
+# duty to the last digit at tt (failure note 4.13).
 SAMPLE_SHIFT=10n
-SAMPLE_STOP=42e-9
-SAMPLE_FROM=25e-9
-SAMPLE_TO=41e-9
+SAMPLE_STOP=34.5e-9
+SAMPLE_FROM=17.5e-9
+SAMPLE_TO=33.5e-9
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "outdiv: mismatch sample $SIGNOFF_SEED, duty only, stimulus 10 ns earlier" >&2
     spice outdiv bench/decks/outdiv.sp ".csparam outdiv_step = $SAMPLE_STEP" ".csparam outdiv_stop = $SAMPLE_STOP" \
