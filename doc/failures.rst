@@ -96,6 +96,45 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    at ff_cold in a repeat with the same figures. Other benches kept six to eight of the machine's eight cores
    busy during these runs, so the times are high, but ff_cold is above the target either way.
 
+1.12 Band sweep at a held start (tried, taken out)
+   The osc bench took 7.0, 7.0 and 7.8 CPU minutes at tt, ss_hot and ff_cold in the CI run of commit 654241e,
+   against a target of 4 (review finding F14). A point costs its 9.5 ns of transient at the 5 ps step, which
+   the frequency needs, and 6 ns of that is settling. Two ways to shorten the settling were tried and neither
+   was kept, so the bench runs as in note 1.11.
+
+   Stepping VCTRL within one run, so that a band's second point starts from a running tank, was tried by hand
+   on band 16 at tt, -40 C. After the step from 0.3 to 1.5 V the period was still 0.2% off after 1.9 ns and
+   0.01% after 6 ns, as slow as after a kick, because the swing changes with VCTRL and the tail node of the
+   cross-coupled pairs follows it with a time constant of about 1.5 ns.
+
+   Holding that tail node at its running voltage until the kick, through 1 S that carries no current from
+   then on, settled the same point to 0.01% in about 4 ns instead of 7.5 ns. Each lane walked the bands at one
+   control voltage and held every point at the voltages measured in the band before, and the runs settled
+   for 3.5 ns and read 3.5 ns. Holding the tail alone (run osc2_tt) read the frequencies 0.025% low on average
+   and up to 0.064% low, and raised the switch stress of inner points by up to 3.6 mV at 125 C. The held tail
+   lifted the operating point's tank common mode by 150 mV, and its step down at the kick pushed charge
+   through the off plates into VMID, which then sat 4 mV lower than after a free start for the rest of the
+   run, because its divider and 1.8 pF give a time constant of 84 ns. Band 1 at VCTRL 0.3 V, tt, -40 C,
+   settled at 3.45686 GHz held and at 3.45966 GHz free over 12 to 20 ns. Holding the tank's common mode at
+   its running voltage as well kept VMID within 0.1 mV of 0.9 V. At tt that version (run osc3_tt) moved no
+   point's frequency by more than 0.043% and no point's switch stress by more than 0.07 mV, and the row
+   figures by at most 0.017%. Its runs of the 0.3 V ends took 64 s of CPU against 83 s for the free runs,
+   both repeated side by side at a load of 6.
+   At ss_hot (run osc4_ss_hot), however, 130 of the 169 held points still drifted by more than 0.05% after
+   3.5 ns and were run again for 17 ns, and the bench took 13.8 CPU minutes against 6.1 for the free runs
+   (run osc0_ss_hot). There the swing grows more slowly after the kick and sets the settling. Band 13 at
+   0.9 V, ss_hot, 125 C, was 0.07% off after 4 ns held and 0.08% free, and 0.018% and 0.037% off after
+   5.2 ns. A held start with 5 ns of settling would save about a tenth and was not tried.
+
+   Note that VMID also moves after a free start (by 2 mV in 20 ns for band 1 above), so each frequency of the
+   band sweep carries a few hundredths of a percent that depend on how the run starts.
+
+   The bench as kept gave the same figures as the runs of note 1.11 at all three corners (runs fin_osc_tt,
+   fin_osc_ss_hot and fin_osc_ff_cold, commit 29ebee1) in 5.7, 5.8 and 4.8 CPU minutes. The same bench had
+   taken 6.9, 6.1 and 8.1 CPU minutes an hour earlier (runs osc0_tt, osc0_ss_hot and osc0_ff_cold), also with
+   other runs keeping the load at 5 to 7, so a bench's CPU time on this machine varies by more than a third
+   from run to run.
+
 2. Bias, charge pump and loop filter
 ====================================
 
@@ -339,6 +378,45 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (code 19, 10.0677 and 10.0685 ns) and by 0 ps at ff_cold (code 110, both 10.0744 ns), against 1 ps. Each
    took about 7 CPU minutes.
 
+3.40 Ramp bench over its share of the CI budget
+   After note 3.16 the ramp bench took 6.2, 5.6 and 6.3 CPU minutes at tt, ss_hot and ff_cold in the CI run of
+   commit 654241e, against a target of 4 (review finding F14). Its 64 codes ran to 19.5 ns in 17 ngspice
+   processes, although a code crosses 7.0 to 12.5 ns after its release at tt, and each process loaded the
+   kit's models again (1 to 3 s of CPU). The bench now runs codes 0, 1 and 127 to 19.5 ns, then every other
+   code to 1.5 ns past the line through the crossings of codes 0 and 127, in two processes of its own deck
+   (bench/decks/ramp_codes.sp, which has ramp_trim.sp's circuit, options and start state). The crossing
+   grows faster than linearly with the code, so the line lies above it (by up to 0.38 ns near code 64 at
+   tt). The 1.5 ns hold the release after the CKR edge (0.9 ns at tt) and the 0.2 ns that the measurement
+   reads after the crossing. A code that crossed later would stop the bench: a code 127 wave cut 0.15 ns
+   after its crossing was refused by hmeas ramp-steps (crossing too close to the end), and one cut before it
+   as well (RACT never crosses VTH). ngspice's steps up to a stop do not depend on the stop, so every
+   crossing of the table is the same to the last written digit, and trim_step_pct, the lock code estimate,
+   the power and the gating margin are unchanged.
+
+   The saving is smaller than the run lengths suggest. A code's time points gather at the CKR edges, the
+   release and the mux swap, so the shorter runs hold 22% fewer points (36530 against 46687 written at
+   tt). The power run of 100.5 ns takes about 27 s of CPU, as much as nine codes. The time step and the
+   tolerances were left alone, because the margin of trim_step at ss_hot is 0.009%, about 0.9 ps of a
+   10 ns crossing.
+
+   The following table compares the bench before (runs ramp0_tt, ramp0_ss_hot and ramp0_ff_cold, commit
+   d1d1ef8) and after (runs fin_ramp_tt, fin_ramp_ss_hot and fin_ramp_ff_cold, commits 767f86b and 29ebee1,
+   whose ramp files are the same), each a `signoff sim` of the schematic while other runs kept the load of
+   the 8 cores at 4 to 8. The 64 crossings and the gating margins are the same to the last digit at every
+   corner.
+
+   =========  ==================  ============  ============  ==========  ==========
+   Corner     trim_step_pct, both ckc_margin    CPU before    CPU after   Wall after
+   =========  ==================  ============  ============  ==========  ==========
+   tt         0.465656            53.878 ps     289 s         271 s       156 s
+   ss_hot     0.490737            78.476 ps     263 s         222 s       133 s
+   ff_cold    0.472551            38.849 ps     267 s         193 s       114 s
+   =========  ==================  ============  ============  ==========  ==========
+
+   Because the bench's own times follow the load, the crossing runs of tt were also repeated alone, the 17
+   decks before and the 4 after side by side at a load of 5. They took 196 and 159 CPU seconds, 19% less.
+   The target of 4 CPU minutes is met at ss_hot and ff_cold in these runs and missed at tt.
+
 4. Dividers, output divider and buffer
 ======================================
 
@@ -412,6 +490,38 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    did not change (miscount 0 over 2.9 to 3.8 GHz, range 2.9 to 4.6 GHz at both temperatures), and the
    supply powers and the CKR duty moved by under 1.4%. The input capacitance, which integrates the clock
    current over four CKR periods, read 4.44 fF instead of 4.21 fF at -40 C, so the step went back to a 40th.
+
+4.13 Output divider samples started one frame earlier
+   The eight mismatch samples of the outdiv bench took about 7 CPU minutes in the CI run of commit 654241e
+   (review finding F14). Each ran the nominal stimulus to 52 ns at 10 ps steps for the duty of the steady /8
+   window from 35 to 51 ns, and the gate opened only at 18.3 ns, 17.3 ns after the supplies. The samples now
+   run the same stimulus 10 ns earlier, one /32 frame, so that every change keeps its phase against the
+   divider's counters and its 2.5 ns synchroniser clock. The divider and buffer hold no bias or other slow
+   node, and the counters, which run on the 3.2 GHz clock from the supply ramp on, have counted 7.3 ns when
+   the gate opens. The nominal run is unchanged.
+
+   With the shift alone, the samples stopped at 42 ns and read the duty from 25 to 41 ns. In two `signoff
+   sim` runs of the bench at tt, at a load of 4 to 6 on 8 cores (runs od0_tt before and od4_tt after), the
+   eight duty errors were the same to the last digit (0.0094 to 0.2821%, worst sample 5), and the samples
+   took 204 CPU seconds against 233. Read from the same waves, a window three /8
+   periods sooner after the gate (17.5 to 33.5 ns) gave every sample the same duty to the last digit again,
+   and one five periods sooner (12.5 to 28.5 ns) moved it by up to 0.0013%. The samples now read the
+   earlier of the two 16 ns windows and stop at 34.5 ns.
+
+   The following table gives the duty errors and CPU times of the samples before and after (`signoff sim` of
+   the schematic at tt, runs od0_tt and fin_od_tt, commit 29ebee1). The samples' own times follow the load,
+   which other runs moved between 4 and 7.4, so the deck of sample 5 from each run was also run alone, twice
+   each with before and after in turn, at a load of 6.7. It took 36% less CPU, about as much as its
+   simulated time fell.
+
+   ==========================  ====================  ====================
+   Figure                      Before                After
+   ==========================  ====================  ====================
+   duty_err_pct, 8 samples     0.0094 to 0.2821      0.0094 to 0.2821
+   Worst sample                5, 0.282057           5, 0.282057
+   CPU of the 8 samples        233 s                 208 s
+   Sample 5 alone, twice       26.4 and 24.7 s       17.0 and 15.5 s
+   ==========================  ====================  ====================
 
 5. Closed loop and its benches
 ==============================
