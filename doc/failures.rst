@@ -378,6 +378,133 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (code 19, 10.0677 and 10.0685 ns) and by 0 ps at ff_cold (code 110, both 10.0744 ns), against 1 ps. Each
    took about 7 CPU minutes.
 
+3.20 Decision bench over its share of the CI budget, search paths
+   The CI run of commit 654241e took 30.6 CPU minutes at tt against a target of 16 (review finding F14), with
+   all 8 cores busy. Of its 1839 s of ngspice runs, the pair searches of the eight samples took 941 s (58 trials
+   of about 16 s), their coarse single-deck searches 446 s (56 trials of about 8 s), the frozen pair 291 s (7
+   trials of about 41 s), the running flip 95 s (8 trials), the code pick 63 s and the latch sweep 3 s.
+   Every trial restarts from the same state, so its decisions depend on its period alone. A period of the CI
+   run's sample 1 search, run again as the first trial of a new deck, gave the same latch voltages to every
+   printed digit. A search whose trials stay on one lattice of periods therefore ends in the same bracket
+   whatever path it takes. The bench's searches already kept to such lattices: 0.98 ps steps from the first
+   guess for the running flip, 0.245 ps steps from its guess for the frozen pair, and for each sample 3.92 ps
+   steps and then 0.98 ps steps from the rounded running flip. The walks now start nearer the flips and keep
+   to the same lattices. The running flip lies 0.82 ns after the predicted crossing at tt, so its walk starts
+   19.6 ps (20 steps) after the earlier guess and takes 2 trials instead of 8. The frozen pair walks in 0.245
+   ps steps, because both of its flips lie within one step of its guess, and takes 3 trials instead of 7. A
+   sample's pair search starts 1.96 ps below its coarse flip, since A at edge 5 came 1.5 to 3.5 ps below the
+   coarse flip at edge 3, and walks in 0.98 ps steps. Once A is bracketed, B's first trial is 4.9 ps below A's
+   bracket (B came 0 to 8 ps below A), and a halving that would leave the lattice takes the nearest lattice
+   period. The eight pair searches now take 40 trials. The samples also run two at a time with the next
+   started as soon as either ends, which saves wall time only. The coarse searches and the code pick are
+   unchanged.
+   The following table compares the CI run with one `signoff sim` run of the bench at tt on commit e567a61
+   (run folder /tmp/hc-ramp/run1, schematic, load average 4.5 to 7.8 on 8 cores). A trial cost the same in
+   both runs (16.4 s against 16.2 s a pair trial, 8.1 s against 8.0 s a coarse trial).
+
+   ======================== ================================== ==================================
+   Figure                   CI run, 654241e                    After, e567a61
+   ======================== ================================== ==================================
+   ab_ps                    7.84                               7.84
+   ab_ps_sample1 to 8       3.92 7.84 6.86 6.86 2.94 6.86 0 0  3.92 7.84 6.86 6.86 2.94 6.86 0 0
+   frozen_ps                0.245                              0.245
+   flip_running_ns          10.008                             10.008
+   flip_frozen_ns           10.0082                            10.0082
+   resolve_ps_1000uv        406.01                             406.01
+   Trials (run, frozen)     8, 7                               2, 3
+   Trials (coarse, pair)    56, 58                             56, 40
+   cpu_s                    1833                               1323
+   wall_s                   1204                               826
+   ======================== ================================== ==================================
+
+   Every bracket, and so every figure, is the same, including the code and the ten latch figures. Of the
+   ngspice time, 59 s were saved on the running flip, 150 s on the frozen pair and 286 s on the pair
+   searches (1338 s against 1839 s). Two later runs of the same bench code, on commits d62713a and 8b2e0fd
+   (run folders /tmp/hc-ramp/run3 and run4), gave the same figures in 1213 and 1008 CPU seconds, with a pair
+   trial at 15.8 and 14.0 s, so the machine was less loaded then. At the CI run's cost of a trial the bench
+   still takes 20 to 22 CPU minutes against 16, so the target is not met. About 450 s go to the coarse searches,
+   which must place an offset of up to 1.7% to 3.92 ps, about 6.6 bits at one bit a trial, and about 650 s to
+   the pair trials, of which each flip needs at least two unless B shares A's bracket.
+
+3.21 Guesses of a sample's flip that did not pay
+   Three cheaper guesses of a sample's flip were tried. The first two ran outside CI, on the CI run's netlist
+   and mismatch headers with signoff's start-up file (note 3.22). The crossing time of code 59 under each sample's mismatch
+   (ramp_trim.sp, 6 s a sample) did not follow the flips. The crossings moved by -109 to +112 ps and the flips
+   by -106 to +164 ps, in no common order, so the spread of the flips comes from the sampler. The latch
+   split (lup minus ldn) 150 ps after the latch clock falls is close to linear in the period over +-200 ps of
+   a flip, with 0.195 to 0.201 mV/ps at edge 3 in all eight samples, but a line through two such trials missed
+   the coarse flip by -27 to +62 ps, because the regenerating stage adds its own offset, so it saved no coarse
+   trial. In the pair deck, B's first trial was taken from the two splits at A's bracket (commit e2141ef). The
+   split is not linear within a few picoseconds of a flip, so that guess missed B by up to 5 steps, and the
+   pair searches took 42 trials and the bench 1454 CPU seconds against 40 and 1323, with the same figures
+   (run folder /tmp/hc-ramp/run2). None of the three was kept.
+
+3.22 Mismatch samples differ outside signoff
+   A decision deck of the CI run, run again outside signoff with the same header and netlist, decided sample
+   1 the other way at 10.0335 ns, and even nominal trials differed in the last digits. signoff starts ngspice with
+   a start-up file of its own (SPICE_USERINIT_DIR, holding set ngbehavior=hsa among others), and without it
+   the kit's mismatch draws come out differently. Runs outside signoff must use the same start-up file. With
+   it, trials run outside signoff matched the bench's to every printed digit.
+
+3.23 Tempco bench over its share of the CI budget (second cut)
+   After note 3.18 the bench took 9.8, 10.0 and 10.9 CPU minutes at tt, ss_hot and ff_cold in the CI run of
+   commit 654241e, against a target of 6 (review finding F14). It ran 58, 58 and 68 flip trials and 25 crossing
+   runs. A trial's decision only tells on which side of the flip its period lies, so each point took four to
+   eight trials, and the trim searched up to three codes to 0.5 ps.
+   Each trial of the tempco bench now also reads RACT - VTH at the falling edge of the latch's clock (the held
+   difference). At tt, 27 C, it grows by 0.048 mV a picosecond of period, 7% faster than the ramp before the
+   cut-off because the other ramp's period grows too, and stays within 0.1 ps of a line over 40 ps either
+   side of the flip. At the flip it is a small offset of the latch that moves slowly with temperature and
+   supply, from -0.03 to -0.39 mV over the grid at the three corners. The bench passes the offset it expects,
+   and the deck moves the second trial to the period where the first trial's held difference would reach
+   it, with a second jump when the flip still lies more than a step away. The walk then starts from there at
+   0.49 ps, or 0.98 ps for the two guesses that missed by up to 0.8 ps (125 C from 27 C, and 125 C at 1.71 V
+   from the supply change at 27 C), and halves as before. The held difference only places trials. The flip is
+   still the middle of a bracket under 0.5 ps wide between a DN and an UP trial, so every point is known to
+   the same tolerance. The expected offsets come from the points already found, and the first ones from the
+   means of probe runs at the CI run's flips. The jumps landed within 0.25 ps of the flip in most searches
+   and within 0.8 ps in all. A wrong expectation costs trials only: searches at tt, 27 C, with the expected
+   offset 2.2 mV above and 2.8 mV below the flip's (about 45 and 60 ps) took 15 trials each and ended on
+   the same flip within their 0.5 ps brackets.
+   The trim now estimates a code's flip from a single trial, within 1 ps in these runs even from 130 ps
+   away, and only the code picked in an MSB segment already tried is searched. The neighbour on the far side
+   of 10 ns is judged by an estimate when that is more than 3 ps clear, and otherwise by one trial at the
+   period as far beyond 10 ns as the code's flip is short of it. The estimate is the code's flip plus the
+   crossing step when both lie in one MSB segment, or else the neighbour's own trial. The near crossing runs
+   cover the searched code +-4 (9 codes instead of 11), which are the codes that the trim step reads, and one
+   code more when the neighbour wins.
+   Without the two new control variables the deck runs as before. The CI run's first trim search at each
+   corner (a walk of 9, 9 and 11 trials) and the model bench's bisection at each corner (9 trials) were run
+   again on the new deck and gave the same trials and decisions to the last printed digit.
+   The following table gives the figures (err_min_pct and err_max_pct, schematic) and CPU minutes of the CI
+   run before and of one `signoff sim` run of the bench at each corner after (commit ccee956, run folders
+   /tmp/hc-charz/tc/g-tt, g-ss_hot and g-ff_cold), with the one-minute load of the 8-core machine during
+   each run after. The code and trim_step_pct come out as before, the turn point at tt moved from 97 to 96 C
+   at 1.89 V, and no figure moved by more than 0.008%.
+
+   ========= ================== ================== ========== ========== ========== ======= =======
+   Corner    Error before (%)   Error after (%)    CPU before CPU after  Trials     Wall    Load
+   ========= ================== ================== ========== ========== ========== ======= =======
+   tt        -0.731 to +0.409   -0.730 to +0.406   9.8        3.2        58 / 28    2.4 min 6.0-6.8
+   ss_hot    -0.944 to +0.608   -0.943 to +0.604   10.0       5.1        58 / 28    4.1 min 6.6-7.6
+   ff_cold   -0.621 to +0.694   -0.621 to +0.686   10.9       4.8        68 / 28    3.9 min 6.6-7.5
+   ========= ================== ================== ========== ========== ========== ======= =======
+
+   CPU time moves a lot with what else runs. The same bench before the change took 8.2 CPU minutes at tt
+   at a load of about 6 (run before-tt). Commit cbc6464, which judged the neighbour by a trial where the
+   crossing step now serves, gave the same figures at every corner and took 4.8, 4.9 and 5.6 CPU minutes
+   (runs f-tt, f-ss_hot and f-ff_cold, loads 4.8 to 7.6), although tt ran the same 28 trials as above. The 23 crossing runs now take
+   about a quarter of the bench, and the rest is 28 trials.
+   Two other first steps were tried. A step of 0.98 ps wherever the offset was extrapolated cost a trial
+   more at -40 C and at 125 C, 1.71 V, where the jump had landed within 0.25 ps (run a2-tt). A step of 0.49
+   ps everywhere cost a trial more at 125 C, 1.71 and 1.89 V, at ss_hot (run a3-ss_hot). Stopping each trial
+   once the decision is out, with ngspice's stop command, was tried on a small test deck and dropped, because
+   ngspice then reports the transient as interrupted, which the bench library reads as an error, and the time
+   points after the decision are only a few percent of a trial's.
+   Decks run by hand outside signoff must get the .spiceinit that signoff writes (ngbehavior=hsa among
+   others). Without it the flip at tt, code 59, came about 1.7 ps earlier and the held differences about
+   0.1 mV higher, and the offsets above are from runs with it.
+
 3.40 Ramp bench over its share of the CI budget
    After note 3.16 the ramp bench took 6.2, 5.6 and 6.3 CPU minutes at tt, ss_hot and ff_cold in the CI run of
    commit 654241e, against a target of 4 (review finding F14). Its 64 codes ran to 19.5 ns in 17 ngspice
@@ -837,3 +964,71 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the step stops the model. A first version also applied that test to responses that cross in their first
    period, and with the tt file and C of 2.2 or 4.4 pF the wander swamped the step and the model stopped
    instead of printing a bandwidth, so those responses are now read from their first period.
+
+8.8 Flip searches over their share of the CI budget
+   The model bench took 6.8, 6.3 and 8.0 CPU minutes at tt, ss_hot and ff_cold in the CI run of commit
+   654241e against a target of 3.5, and the loop bench runs the same characterisation. The two flip
+   searches were the largest part, 108 s and 143 s of ngspice wall time at tt. Each bisected a bracket of
+   2.5% about the crossing plus 0.8 ns down to 1 ps, 9 trials a ramp, and a trial of ramp B runs to edge 4,
+   40% longer than one of ramp A. A scratch run of the two searches at tt took 68.8 and 96.1 CPU seconds at
+   a load of 6.
+   Both flips now come from one set of trials in ramp_flip_pair.sp, each trial judging A at edge 3 and B at
+   edge 4 of one transient, so ramp A sees the time steps of tempco_flip.sp up to its read. Each trial also
+   reads the lead of the held RACT over VTH at the latch clock, which gives a Newton estimate of both flips,
+   and the search steps about that estimate (characterisation document, section 3). The bisections of
+   tempco_flip.sp stay as the fallback when the pair search fails. The searches took 6, 9 and 8 trials at
+   tt, ss_hot and ff_cold in place of 18, and the ngspice run 40 to 95 s of wall time. At tt the
+   decision of every pair trial is consistent with the CI run's bisections, so each flip moved only with
+   where its 1 ps bracket fell.
+   The following table gives the figures before (CI run of 654241e, every core busy) and after
+   (`signoff sim` of the model bench at commit 9693296, at a load of 5 to 7 on 8 cores), all on the
+   schematic. Earlier runs of the same code (31c8884 for tt and ff_cold, 5825a44 for ss_hot) gave the same
+   figures in 253, 293 and 296 CPU seconds at a load of 6 to 7. A run of the bench before this change at
+   tt, at a load of 5 to 6, took 357 CPU seconds and 271 s of wall time.
+
+   ======================== ================ ================ ================
+   Figure                   tt               ss_hot           ff_cold
+   ======================== ================ ================ ================
+   ab_ps                    1.9 / 1.3        -11.7 / -11.8    6.9 / 7.2
+   lock_time_us             4.525 / 4.448    4.559 / 4.559    4.421 / 4.421
+   bandwidth_mhz            4.694 / 4.743    2.852 / 2.846    4.411 / 4.284
+   stall_periods            7 / 7            7 / 7            7 / 7
+   pj_dither_ps             0.513 / 0.514    0.673 / 0.668    0.459 / 0.447
+   osc_points               27 / 24          24 / 24          24 / 24
+   cpu_s                    406 / 242        381 / 209        480 / 281
+   wall_s                   381 / 218        373 / 185        454 / 248
+   ======================== ================ ================ ================
+
+   Every row's figure moves by under a tenth of its margin. At tt the smaller ab_ps changed the band
+   search's path, so the model read three bands fewer and locked 0.08 us sooner. At ff_cold the bandwidth
+   fell by 0.13 MHz, as the larger ab_ps predicts (note 8.7). The target of 3.5 CPU minutes is met at
+   ss_hot alone, and only at a load of 5. The cold start (53 to 107 s of wall time), the oscillator table
+   (51 to 107 s), the flips and 24 to 42 s of crossing, pump, rail and latch runs remain. The loop bench
+   reads the same flips for model_agreement, and it was not run with this change.
+
+8.9 Oscillator points shortened
+   The oscillator points of the model bench used the osc bench's lengths, 8 ns of settling and a 9 ns
+   window. They now settle for 6 ns and are measured over 8 ns, which still holds 21 cycles at 2.73 GHz,
+   the lowest band of any corner. On two points a corner (the bandwidth run's band at 0.3 V and the next at
+   1.5 V) the frequencies moved by -2.5e-5 at tt, +3.7e-5 at ss_hot and +1.5e-5 at ff_cold, and the drift
+   within the window stayed under 0.008% against the 0.1% that hmeas allows. That is under 0.1 MHz a point
+   and under 1 MHz/V of Kvco. The transient is 18% shorter. A largest step of 6.25 ps instead of 5 ps was
+   also tried on one point at tt and left out, because it moved the frequency by -0.05% against the osc
+   bench's points.
+
+8.10 Cold start cuts tried and left out
+   The cold start is the largest run left in the bench. A largest time step of 12.5 ps instead of 6.25 ps
+   saved 12% (92 against 105 CPU seconds at ff_cold, in a scratch run outside signoff), because most steps
+   are set by the dividers' edges rather than the largest step. It was not taken, since the deck is shared
+   with the coldstart bench and would need a second step setting for so small a saving. A shorter run was
+   not taken either. At ss_hot CKR is steady from 204 ns, and the start measurement needs four steady
+   periods and an edge within two periods of the run's end, so 260 ns is the shortest run that passes, and
+   the bench would then fail for a start 0.03 us later than today's.
+
+8.11 Flips of scratch runs 2 ps below the bench's
+   The first trials of the pair search were run outside signoff with the same header and cells, and their
+   flips lay about 2 ps below the signoff runs' at tt and ss_hot and 4 ps below at ff_cold. signoff's
+   .spiceinit sets ngbehavior=hsa and numdgt=10, and a fresh trial at 10006.16 ps at tt reads DN with it, as
+   the CI run's bisection did, and UP without it. The later scratch runs (the CPU time of the old searches
+   in note 8.8 and the oscillator points of note 8.9) used a copy of that .spiceinit and gave the CI run's
+   frequencies to the last digit. The cold start runs of note 8.10 did not, and give CPU time only.
