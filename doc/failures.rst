@@ -133,7 +133,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    fin_osc_ss_hot and fin_osc_ff_cold, commit 29ebee1) in 5.7, 5.8 and 4.8 CPU minutes. The same bench had
    taken 6.9, 6.1 and 8.1 CPU minutes an hour earlier (runs osc0_tt, osc0_ss_hot and osc0_ff_cold), also with
    other runs keeping the load at 5 to 7, so a bench's CPU time on this machine varies by more than a third
-   from run to run.
+   from run to run. On the final commit 4b6edd2 it took 5.3, 4.1 and 6.0 CPU minutes (runs f7_osc_tt,
+   f7_osc_ss_hot and f7_osc_ff_cold), again with the same figures.
 
 2. Bias, charge pump and loop filter
 ====================================
@@ -542,7 +543,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
    Because the bench's own times follow the load, the crossing runs of tt were also repeated alone, the 17
    decks before and the 4 after side by side at a load of 5. They took 196 and 159 CPU seconds, 19% less.
-   The target of 4 CPU minutes is met at ss_hot and ff_cold in these runs and missed at tt.
+   The target of 4 CPU minutes is met at ss_hot and ff_cold in these runs and missed at tt. On the final
+   commit 4b6edd2 the bench gave the same figures again in 192, 255 and 304 CPU seconds (runs f7_ramp_tt,
+   f7_ramp_ss_hot and f7_ramp_ff_cold), at a load of 5 to 7.5, which shows how far the load alone moves it.
 
 4. Dividers, output divider and buffer
 ======================================
@@ -649,6 +652,12 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    CPU of the 8 samples        233 s                 208 s
    Sample 5 alone, twice       26.4 and 24.7 s       17.0 and 15.5 s
    ==========================  ====================  ====================
+
+   CI draws the samples at tt only, but `signoff sim` with another corner draws them there too. On the final
+   commit 4b6edd2 (runs f7_od_ss_hot and f7_od_ff_cold against od0_ss_hot and od0_ff_cold on commit d1d1ef8)
+   the eight duty errors were again the same to the last digit at ss_hot (0.1788 to 0.7348%) and ff_cold
+   (0.0689 to 0.3715%), and the samples took 159 and 167 CPU seconds against 206 and 293. At tt the final
+   commit's samples took 137 s (run f7_od_tt).
 
 5. Closed loop and its benches
 ==============================
