@@ -22,7 +22,7 @@ wave_file() { echo "$SIGNOFF_DIR/div_$1.txt"; }
 # 144 input periods each: 4.5 periods of CKR, the first quarter left to settle.
 # Only the count is read away from 3.2 GHz, so those runs step at a 25th of
 # the input period. The run at 3.2 GHz keeps a 40th, because its input
-# capacitance moves by 5% at a 25th (failure notes 4.12 and 4.20).
+# capacitance moves by 5% at a 25th (failure notes 4.12 and 4.14).
 CONTROL=$SIGNOFF_DIR/div.ctl
 {
     echo ".control"
