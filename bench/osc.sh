@@ -3,7 +3,8 @@
 # osc.sh : band sweep of the LC oscillator
 # ----------------------------------------------------------------------------
 # Every band at VCTRL 0.3 and 1.5 V, then 0.6, 0.9 and 1.2 V in the bands that
-# hold 3.2 GHz for the local gain. Writes osc_bands.txt (band, vctrl, freq_hz,
+# hold 3.2 GHz for the local gain, and each bank bit on and off at 0.9 V for
+# the switch stress. Writes osc_bands.txt (band, vctrl, freq_hz,
 # amplitude_v) in $SIGNOFF_DIR for the loop design.
 
 source bench/lib.sh
@@ -66,10 +67,21 @@ for band in $picked; do inner+=("$band:0.6" "$band:0.9" "$band:1.2"); done
 sweep osc_inner "${inner[@]}"
 
 # ----------------------------------------------------------------------------
+# Mid-range points for the switch stress
+# ----------------------------------------------------------------------------
+# The swing, and with it the stress on the bank switches, peaks near the
+# middle of the control range, so every bit is also run on and off there.
+stress=()
+for band in 0 1 2 4 8 16 31; do
+    [ -f "$(wave_file "$band" 0.9)" ] || stress+=("$band:0.9")
+done
+if [ ${#stress[@]} -gt 0 ]; then sweep osc_stress "${stress[@]}"; fi
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 waves=()
-for point in "${ends[@]}" "${inner[@]}"; do waves+=("$(wave_file "${point%:*}" "${point#*:}")"); done
+for point in "${ends[@]}" "${inner[@]}" "${stress[@]}"; do waves+=("$(wave_file "${point%:*}" "${point#*:}")"); done
 "$HMEAS" osc_bands "$TABLE" "$F0" "$BANDS" | tee "$SIGNOFF_DIR/osc_bands.meas"
 "$HMEAS" osc_stress "$VDD" 5 "${waves[@]}"
 lock=$(value lock_band "$SIGNOFF_DIR/osc_bands.meas")
