@@ -136,6 +136,15 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    from run to run. On the final commit 4b6edd2 it took 5.3, 4.1 and 6.0 CPU minutes (runs f7_osc_tt,
    f7_osc_ss_hot and f7_osc_ff_cold), again with the same figures.
 
+1.13 Switch stress read where the swing is smallest
+   Row bank_switch_stress read every band at VCTRL 0.3 and 1.5 V, and 0.9 V only in the bands that hold
+   3.2 GHz. The swing peaks near the middle of the control range, so the bands outside that set were judged
+   below their worst (ff_cold, 125 C: band 16 at 0.9 V gave 1.91874 V against 1.91492 V at the range ends).
+   The osc bench now also runs bands 0, 1, 2, 4, 8, 16 and 31 at 0.9 V, so that every bank bit is judged on
+   and off at mid-range. In sim run osc_ff at commit 5166814 the row read 1.9142 V at -40 C and 1.91958 V at
+   125 C (bit 3, band 8 at 0.9 V), against 1.9187 V before, with 1.95 V allowed. The new points cost about
+   7 runs of 9.5 ns a temperature.
+
 2. Bias, charge pump and loop filter
 ====================================
 
