@@ -360,3 +360,12 @@ the last column, and every figure there is from the schematic.
      - Row ckc_gating (ramp.ckc_margin_ps, at least 25 ps) in bench ramp at every corner. Unit tests of
        hmeas ramp-gating keep a phase moving while ckc is high, a stopped ckc and phases that never move as
        cases that must fail.
+   * - W3
+     - Row bank_switch_stress was read at VCTRL 0.3 and 1.5 V in every band and at 0.9 V only in the bands
+       holding 3.2 GHz, while the swing, and the stress with it, peaks mid-range (ff_cold, 125 C: band 16
+       gave 1.91874 V at 0.9 V against 1.91492 V at the range ends).
+     - check misreads
+     - The osc bench also runs bands 0, 1, 2, 4, 8, 16 and 31 at 0.9 V, so that every bank bit is judged on
+       and off at mid-range (failure note 1.13).
+     - Row bank_switch_stress in bench osc at every corner, -40 and 125 C: 1.91958 V at ff_cold, 125 C
+       (band 8 at 0.9 V) in sim run osc_ff against 1.95 V.
