@@ -10,7 +10,7 @@ source bench/lib.sh
 # A failed run inside a command substitution must stop the bench too
 shopt -s inherit_errexit
 source bench/loop_settings.sh
-source bench/osc_lib.sh
+source bench/flip.sh
 
 MODEL=$ROOT/build/bin/hammock_model
 [ -x "$MODEL" ] || { echo "missing $MODEL: run make tools" >&2; exit 1; }
@@ -61,46 +61,26 @@ run() {
 }
 
 # ----------------------------------------------------------------------------
-# Ramp, latch and pump figures for the model, and the trim code
+# Trim and lock period: pump off, swept twin clock
 # ----------------------------------------------------------------------------
-# characterise.sh has helpers of its own, so it is sourced in a subshell.
-model_params=$SIGNOFF_DIR/model_params.txt
-model_start=$(date +%s)
-(
-    source bench/characterise.sh
-    [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
-    characterise_begin
-    characterise_ramp
-    characterise_window
-    characterise_pump
-)
-model_wall=$(( $(date +%s) - model_start ))
+# flip_sweep RUN CODE LOW_NS HIGH_NS PERIODS, for bench/flip.sh
+flip_sweep() {
+    local name=$1 code=$2 low=$3 high=$4 periods=$5 law stop
+    law=$(sweep_law "$low" "$high" "$periods") || return 1
+    stop=$(sweep_time "$low" "$high" "$periods") || return 1
+    run "$name" "$twin_cells" "$code" 16 0.9 0 "$stop" 20p \
+        ".param $law twin_kvco = 0 twin_k2 = 0 $twin_rest" || return 1
+    "$HMEAS" flip "$SIGNOFF_DIR/${name}_wave.txt" "$vdd" "$FLIP_SKIP" > "$SIGNOFF_DIR/$name.meas" || return 1
+}
 
-# The trim code is the one whose flip lies nearest 10 ns, as the model picks
-# it: the ramp law, with the measured flip in place at its own code.
-trim_values=$(awk '
-    $1 == "ramp_law" { p0 = $2; ratio = $3 }
-    $1 == "ramp_code" { code = $2; measured = $3 }
-    END {
-        if (p0 <= 0 || ratio <= 1 || code == "") exit 1
-        for (k = 0; k < 128; k++) {
-            t = k == code ? measured : p0 * ratio ^ k
-            d = t > 10 ? t - 10 : 10 - t
-            if (best == "" || d < best) { best = d; trim = k; flip = t }
-        }
-        printf "%d %.6g %d %.6g\n", trim, flip, code, measured
-    }' "$model_params") || { echo "loop: no ramp records in $model_params" >&2; exit 1; }
-read -r trim_code trim_ns flip_code flip_ns <<< "$trim_values"
-
-# The ramp and sampler deck finds each flip 0.17 to 0.31% longer than the
-# loop locks, so the settling run's start is counted from it with an offset
-# that leaves 0.2 to 0.35% to settle (failure note 5.22).
+flip_trim 10
 lock_hz=$(awk -v p="$trim_ns" 'BEGIN { printf "%.6g", 32 / (p * 1e-9) }')
 start_hz=$(awk -v f="$lock_hz" -v o="$settle_offset" 'BEGIN { printf "%.6g", f * (1 + o) }')
 
 # ----------------------------------------------------------------------------
 # Band and oscillator law: transistor oscillator runs at this corner
 # ----------------------------------------------------------------------------
+source bench/osc_lib.sh
 rm -f "$SIGNOFF_DIR/osc_rows.txt"
 
 # oscillator RUN BAND:VCTRL ...: transistor oscillator runs in one process
@@ -187,13 +167,25 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
     }' "$SIGNOFF_DIR/loop_settle_op.ic" > "$divider_ic"
 
 # ----------------------------------------------------------------------------
-# Oscillator points near lock for the model
+# Ramp, latch and pump figures for the model
 # ----------------------------------------------------------------------------
-# The model's oscillator records are this bench's own points in the band,
-# three of them within 30 mV of the settled VCTRL, where the transistor run
-# slews.
+# characterise.sh has a flip_search of its own, so it is sourced in a
+# subshell, away from bench/flip.sh's. The oscillator records are this
+# bench's own points in the band, three of them within 30 mV of the settled
+# VCTRL, where the transistor run slews.
+model_params=$SIGNOFF_DIR/model_params.txt
+model_start=$(date +%s)
 read -r vctrl_below vctrl_above < <(awk -v v="$vctrl_locked" 'BEGIN { printf "%.5f %.5f\n", v - 0.03, v + 0.03 }')
 oscillator loop_osc_locked "$band:$vctrl_locked" "$band:$vctrl_below" "$band:$vctrl_above"
+(
+    source bench/characterise.sh
+    [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
+    characterise_begin
+    characterise_ramp
+    characterise_window
+    characterise_pump
+)
+model_wall=$(( $(date +%s) - model_start ))
 
 # ----------------------------------------------------------------------------
 # Transistor run: every block, started a few decision steps fast
@@ -271,7 +263,6 @@ echo "decision_step_ppm = $step_ppm"
 echo "analog_power_mw = $power"
 echo "cpu_s_per_us = $cpu"
 echo "trim_code = $trim_code"
-echo "trim_ns = $trim_ns"
 echo "flip_code = $flip_code"
 echo "flip_ns = $flip_ns"
 echo "band = $band"

@@ -2,8 +2,8 @@
 # loop_settings.sh : run lengths and start offsets of the loop bench
 # ----------------------------------------------------------------------------
 
-settle_periods=108         # settling run, reference periods
-settle_offset=0.005        # settling run start above the trim code's flip frequency
+settle_periods=104         # settling run, reference periods
+settle_offset=0.003        # settling run start above the flip frequency
 transistor_periods=24      # transistor run, reference periods
 transistor_skip=4          # periods left unjudged while the LC and ramps leave the operating point
 transistor_steps=5         # transistor run start above the settling run's lock, in decision steps

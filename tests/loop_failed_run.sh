@@ -9,10 +9,10 @@ folder=$(mktemp -d "${TMPDIR:-/tmp}/hammock_loop_XXXXXX")
 trap 'rm -rf "$folder"' EXIT
 
 # Broken deck and a stale wave
-# The header names a model file that does not exist, so the first ngspice run
-# of the bench (a ramp run of the characterisation) fails. A wave file left by
-# an earlier run lies where the loop runs write their own, so a bench that
-# carried on to them would measure it.
+# The header names a model file that does not exist, so the first flip sweep
+# fails inside a command substitution. A wave file left by an earlier run lies
+# where that sweep would write its own, so a bench that carried on would
+# measure it.
 echo ".include $folder/missing_models.spice" > "$folder/header.spice"
 echo "* no cells" > "$folder/cells.spice"
 printf 'time v(ckr)\n0 0\n1e-9 1.8\n' > "$folder/loop_wave.txt"
@@ -26,12 +26,12 @@ status=0
 failures=0
 fail() { echo "loop_failed_run: $1" >&2; failures=$((failures + 1)); }
 [ "$status" -ne 0 ] || fail "the bench exited 0"
-grep -q "ngspice .* on " "$folder/err.txt" || fail "no ngspice failure reported"
-[ ! -f "$folder/loop_settle.sp" ] || fail "the bench went on to the settling run"
-[ -f "$folder/loop_wave.txt" ] || fail "the stale wave was moved as if it were a loop run's"
+[ -f "$folder/flip_wide_0.sp" ] || fail "the first flip sweep never ran"
+grep -q "ngspice .* on flip_wide_0" "$folder/err.txt" || fail "no ngspice failure reported for the first sweep"
+[ -f "$folder/loop_wave.txt" ] || fail "the stale wave was moved as if it were the sweep's"
 ! grep -q " = " "$folder/out.txt" || fail "figures printed: $(grep -c ' = ' "$folder/out.txt")"
 if [ "$failures" -ne 0 ]; then
     sed 's/^/  bench: /' "$folder/err.txt" >&2
     exit 1
 fi
-echo "loop_failed_run: the bench stopped at the failed run (exit $status)"
+echo "loop_failed_run: the bench stopped at the failed sweep (exit $status)"

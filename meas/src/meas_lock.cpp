@@ -303,6 +303,23 @@ void run_correction(const Arguments& args, std::ostream& out) {
     for (const auto& reason : report.reasons) std::cerr << "transistor run: " << reason << "\n";
 }
 
+// hmeas flip FILE VDD SKIP: the reference period at which decisions turn
+void run_flip(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas flip FILE VDD SKIP");
+    auto table = read_table(args[0]);
+    double level = to_number(args[1]) / 2.0;
+    size_t skip = to_count(args[2]);
+    auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
+                                     table.column("v(dn)"), table.column("v(vctrl)"), nullptr, level);
+    auto report = find_flip(periods, skip);
+    print_figure(out, "loop.flip_ups", static_cast<double>(report.ups));
+    print_figure(out, "loop.flip_downs", static_cast<double>(report.downs));
+    print_figure(out, "loop.flip_misses", static_cast<double>(report.misses));
+    print_figure(out, "loop.flip_side", report.side);
+    if (report.side == 0) print_figure(out, "loop.flip_ns", report.flip * 1e9);
+}
+
+RegisterCommand flip_command("flip", run_flip, "flip FILE VDD SKIP");
 RegisterCommand correction_command("correction", run_correction, "correction FILE VDD LOCK_PERIOD STEP SKIP");
 
 // hmeas lock FILE VDD [nocount]

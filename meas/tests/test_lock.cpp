@@ -320,6 +320,29 @@ TEST(flip_needs_single_decisions) {
     CHECK_THROWS(find_flip(run(5, {1, -1}), 2));
 }
 
+TEST(flip_command_known_answer) {
+    Folder folder;
+    std::vector<Period> periods;
+    double start = 0.0;
+    for (size_t i = 0; i < 40; ++i) {
+        Period period;
+        period.start = start;
+        period.length = 9.8e-9 + 10e-12 * i;
+        period.decision = i > 0 && periods.back().length > 10.005e-9 ? 1 : -1;
+        start += period.length;
+        periods.push_back(period);
+    }
+    auto found = figures("flip", {folder.write("flip.txt", wave_text(periods, 10e-12, false)), "1.8", "2"});
+    CHECK(found.at("flip_side") == 0);
+    CHECK(found.at("flip_ups") == 18);
+    CHECK(found.at("flip_downs") == 19);
+    CHECK_NEAR(found.at("flip_ns"), 10.005, 1e-6);
+
+    auto missed = figures("flip", {folder.write("up.txt", wave_text(run(20, {1}), 10e-12, false)), "1.8", "2"});
+    CHECK(missed.at("flip_side") == -1);
+    CHECK(missed.count("flip_ns") == 0);
+}
+
 // ----------------------------------------------------------------------------
 // Correction of the transistor run
 // ----------------------------------------------------------------------------
