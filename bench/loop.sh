@@ -191,11 +191,11 @@ model_wall=$(( $(date +%s) - model_start ))
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
 # One decision moves the frequency by Kvco times the VCTRL step of the settled
-# loop. The transistor loop turns about three steps short of the settling
-# run's lock, and its first decisions after the operating point are UP while
-# the LC amplitude builds, so the start is five steps fast and the run is
+# loop. The transistor loop turns a few steps short of the settling run's
+# lock, and its LC gains about six steps between its first two periods while
+# the first decisions read UP, so the start is five steps fast and the run is
 # long enough to cross from a start judged up to thirteen steps fast (failure
-# notes 5.19 and 5.21).
+# notes 5.19, 5.21 and 5.23).
 locked_hz=$(frequency "$band" "$vctrl_locked")
 start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
     -v measured="$locked_hz" -v n="$transistor_steps" '

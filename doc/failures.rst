@@ -606,6 +606,72 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    model_err_pct 16.4%) and so did ff_cold (crossing in period 5, model_err_pct 6.2%). The two runs took
    1526 and 1533 CPU seconds and 24.5 minutes of wall time each, on a machine with a load near 8.
 
+5.22 Trim code and settling start from the characterised flips (tried, taken out)
+   The two flip sweeps of the twin clock (note 5.9) took 226 of the loop bench's 1663 CPU seconds at tt in the
+   CI run of commit 654241e (83 s for the wide pass, 143 s for the fine one), and they only set the trim code
+   and the settling run's start. bench/characterise.sh, which the bench runs anyway, finds the flips of ramps A
+   and B at the code nearest lock to 1 ps and fits the trim law through them. At commit fb8b2b8 the
+   characterisation ran first, the trim code was the one whose flip lies nearest 10 ns on that law (as the
+   model picks it), and the settling run started 0.5% above that code's flip frequency. The offset was raised
+   from 0.3% because the ramp and sampler deck of the characterisation puts each flip 0.17, 0.27 and 0.31%
+   longer than the settling run then locked at tt, ss_hot and ff_cold in the CI run. On the CI run's records
+   the trim code stays 59 at tt and becomes 17 at ss_hot and 108 at ff_cold instead of 18 and 109, one trim
+   step, because the sweeps measure the loop deck's own flip. No row reads the trim code, and trim_step and
+   freq_error come from the ramp and tempco benches.
+
+   One `signoff sim` run at tt (run1_tt, load 5.8 to 7.6) took 1355 CPU seconds against 1663 in the CI run at a
+   load near 8, with the same trim code and band. The settling run started 0.207% from its lock instead of
+   0.305%, and it locked at 9.98157 ns instead of 9.9884 ns, 7.2 decision steps shorter, with the same code,
+   band and twin law and a VTH that matched the CI run's to 10 uV over the window. Its lock window was also
+   less clean. UP came at periods down to 9.9796 ns and DN at up to 9.9836 ns, while the CI run's decisions
+   turned within 0.06 ps at 9.9885 ns. The cause was not traced. The transistor run, started five steps fast of
+   that lock, turned at about 3.2050 GHz as in the CI run, so its first judged period lay 12.8 steps fast of
+   the settling lock and about 16 steps fast of its own turn. It crossed in judged period 11, the decisions of
+   one ramp never turned within the 18 judged periods, and locked read 0 at tt (model_err_pct 15.55 against
+   16.74). The transistor run's start is counted from the settling run's lock, so any change of the settling
+   run's start moves where the transistor run lands. The change was taken out at commit 5d8817a, and the sweeps
+   stay. A cut of the sweeps needs a start for the transistor run that does not lean on the settling run's
+   lock.
+
+5.23 Tank started at its running common mode (tried, taken out)
+   The LC rises by about six decision steps between the first two periods of the transistor run at every corner
+   (1.8 MHz at tt, 2.4 MHz at ss_hot and 1.7 MHz at ff_cold in the CI run), and VCTRL rises by 8.3 mV at tt,
+   1.5 mV at ss_hot and 11.4 mV at ff_cold before the first CKR edge. The deck starts LP and LN at 0.95 and
+   0.85 V, while in the oscillator run at the start VCTRL of the same corner their mean at the tank's zero
+   crossings is 1.25 V at tt and 1.30 V at ff_cold, with differential peaks of 1.03 and 1.23 V. The 0.1 V
+   between them already sets the coil current near its running peak (25 mA through 4.06 ohm at tt, 32 mA
+   through 3.05 ohm at -40 C), so only the common mode was moved. Two probe runs of 80 ns, made from the CI
+   run's transistor decks with lp_start and ln_start at 1.30 and 1.20 V (tt) and 1.35 and 1.25 V (ff_cold) and
+   nothing else changed, took 221 and 245 s of wall time at a load of about 6. VCTRL then rose 3.8 and 5.9 mV
+   before the first edge, but the LC ran 0.3% slower at the same VCTRL throughout (tt: 3.1953 and 3.1972 GHz in
+   the first two periods against 3.2057 and 3.2075 GHz, ff_cold: 3.1870 and 3.1886 GHz against 3.1964 and
+   3.1981 GHz), and every decision after the first was UP. The rise between the first two periods stayed (1.9
+   MHz at tt, 1.6 MHz at ff_cold), so it does not come from the tank's amplitude. The oscillator runs also
+   start the tank from its operating point, and their table agrees with the transistor run started the same
+   way, so a start from the running tank would need the oscillator table made the same way, which moves the
+   settling run's law and band and the model's records. It was not taken, and the transistor run keeps its four
+   unjudged periods.
+
+5.24 Loop bench CPU time in the F14 round
+   The loop bench took 27.7, 26.3 and 27.9 CPU minutes at tt, ss_hot and ff_cold in the CI run of commit
+   654241e on a full machine, against a target of 12 (review finding F14). At tt the transistor run took 795 s,
+   the settling run 402 s, the flip sweeps 226 s, the characterisation about 180 s and the oscillator runs 42
+   s. Two cuts that leave every start as it was were kept. The settling run lasts 104 periods instead of 120,
+   because its lock window of 64 needs at most 32 periods of settling before it (0.32 us was the longest
+   settling in 23 recorded runs at the three corners). The bisection of the band no longer runs bands 0 and 31
+   unless it stops beside one of them. The transistor run keeps 24 periods. Cut short afterwards, the CI run's
+   transistor waves would pass from 17 periods at tt and 16 at ss_hot and ff_cold, but the tt wave of note 5.21
+   (landed 10.5 steps fast, crossed in judged period 9) needs all 24, and the run of note 5.22 landed about 16
+   steps fast of its own turn and needed more. Where the run lands depends on the settling run's lock and on
+   the first periods after the operating point (notes 5.22 and 5.23), and neither is under control yet.
+
+   RESULTS_TABLE
+
+   The target is not met. Even with a transistor run that lands where it aims, its ten judged periods after
+   four unjudged ones take 16 periods, about 530 s on a full machine. The settling run needs at least 96
+   periods for its window and settling (about 320 s), and the characterisation and oscillator runs take about
+   190 s, so the bench cannot come under about 17 CPU minutes a corner in its present form.
+
 6. Logic
 ========
 
