@@ -631,7 +631,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    16.74). The transistor run's start is counted from the settling run's lock, so any change of the settling
    run's start moves where the transistor run lands. The change was taken out at commit 5d8817a, and the sweeps
    stay. A cut of the sweeps needs a start for the transistor run that does not lean on the settling run's
-   lock.
+   lock. The transistor loop's own turn is the steadier of the two. In five recorded runs at tt at code 59 it
+   lay at 9.9793 to 9.9844 ns, four of them within 1.1 ps, while the settling run locked anywhere from 9.9816
+   to 9.9884 ns. At ss_hot (code 18) and ff_cold (code 109) it stayed within 1.7 ps over four and six runs.
 
 5.23 Tank started at its running common mode (tried, taken out)
    The LC rises by about six decision steps between the first two periods of the transistor run at every corner
