@@ -2,7 +2,7 @@
 # loop_settings.sh : run lengths and start offsets of the loop bench
 # ----------------------------------------------------------------------------
 
-settle_periods=104         # settling run, reference periods
+settle_periods=120         # settling run, reference periods
 settle_offset=0.003        # settling run start above the flip frequency
 transistor_periods=24      # transistor run, reference periods
 transistor_skip=4          # periods left unjudged while the LC and ramps leave the operating point
