@@ -657,15 +657,27 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 5.24 Loop bench CPU time in the F14 round
    The loop bench took 27.7, 26.3 and 27.9 CPU minutes at tt, ss_hot and ff_cold in the CI run of commit
    654241e on a full machine, against a target of 12 (review finding F14). At tt the transistor run took 795 s,
-   the settling run 402 s, the flip sweeps 226 s, the characterisation about 180 s and the oscillator runs 42
-   s. Two cuts that leave every start as it was were kept. The settling run lasts 104 periods instead of 120,
-   because its lock window of 64 needs at most 32 periods of settling before it (0.32 us was the longest
-   settling in 23 recorded runs at the three corners). The bisection of the band no longer runs bands 0 and 31
-   unless it stops beside one of them. The transistor run keeps 24 periods. Cut short afterwards, the CI run's
-   transistor waves would pass from 17 periods at tt and 16 at ss_hot and ff_cold, but the tt wave of note 5.21
-   (landed 10.5 steps fast, crossed in judged period 9) needs all 24, and the run of note 5.22 landed about 16
-   steps fast of its own turn and needed more. Where the run lands depends on the settling run's lock and on
-   the first periods after the operating point (notes 5.22 and 5.23), and neither is under control yet.
+   the settling run 402 s, the flip sweeps 226 s, the characterisation about 180 s and the oscillator runs
+   42 s. The bisection of the band no longer runs bands 0 and 31 unless it stops beside one of them, which saves
+   one oscillator run of about 5 s and moves nothing else. Every other cut changes where the transistor run
+   starts, and that start has no margin to lose.
+
+   The settling run was cut from 120 to 104 periods (commit 5d8817a), since its 64-period lock window needs at
+   most 32 periods of settling before it (0.32 us was the longest settling in 23 recorded runs at the three
+   corners). The lock window then took in periods that the 120-period run had left out, its mean period moved
+   by 0.7 ps at tt and 0.75 ps at ss_hot, and the transistor run started 1.45 mV higher at tt and 1.14 mV lower
+   at ss_hot. tt locked (run final_tt, model_err_pct 16.56 against 16.74, 1575 CPU seconds at a load of 5.5 to
+   6). At ss_hot (final_ss_hot) the transistor run slewed down and from judged period 6 on gave UP and DN in
+   turn, with the LC held between 3.2016 and 3.2022 GHz. Each ramp read one way only, because the loop sat
+   between the two ramps' flips (1.39 ps apart in the CI run), so neither ramp's decisions turned, the run's
+   own flip could not be found, and the correction check failed with locked = 0. The loop was held, but the
+   check cannot tell that from a dead ramp, so the settling run went back to 120 periods.
+
+   The transistor run keeps 24 periods. Cut short afterwards, the CI run's transistor waves would pass from 17
+   periods at tt and 16 at ss_hot and ff_cold, but the tt wave of note 5.21 (landed 10.5 steps fast, crossed in
+   judged period 9) needs all 24, and the run of note 5.22 landed about 16 steps fast of its own turn and
+   needed more. Where the run lands depends on the settling run's lock and on the first periods after the
+   operating point (notes 5.22 and 5.23), and neither is under control yet.
 
    RESULTS_TABLE
 
