@@ -102,10 +102,10 @@ frequency() {
 }
 
 # The frequency falls as the band code rises, so a bisection at 0.9 V finds
-# the two bands around the start frequency.
+# the two bands around the start frequency. An end band is run only when the
+# bisection stops beside it.
 low_band=0
 high_band=$(( BANDS - 1 ))
-oscillator loop_osc_ends "$low_band:0.9" "$high_band:0.9"
 while (( high_band - low_band > 1 )); do
     middle=$(( (low_band + high_band) / 2 ))
     oscillator "loop_osc_b$middle" "$middle:0.9"
@@ -115,6 +115,9 @@ while (( high_band - low_band > 1 )); do
     else
         high_band=$middle
     fi
+done
+for end_band in 0 $(( BANDS - 1 )); do
+    if (( end_band == low_band || end_band == high_band )); then oscillator "loop_osc_b$end_band" "$end_band:0.9"; fi
 done
 band=$("$HMEAS" osc_nearest "$TABLE" 0.9 "$start_hz")
 oscillator loop_osc_sides "$band:0.6" "$band:1.2"
@@ -188,11 +191,11 @@ model_wall=$(( $(date +%s) - model_start ))
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
 # One decision moves the frequency by Kvco times the VCTRL step of the settled
-# loop. The transistor loop turns about three steps short of the settling
-# run's lock, and its first decisions after the operating point are UP while
-# the LC amplitude builds, so the start is five steps fast and the run is
+# loop. The transistor loop turns a few steps short of the settling run's
+# lock, and its LC gains about six steps between its first two periods while
+# the first decisions read UP, so the start is five steps fast and the run is
 # long enough to cross from a start judged up to thirteen steps fast (failure
-# notes 5.19 and 5.21).
+# notes 5.19, 5.21 and 5.23).
 locked_hz=$(frequency "$band" "$vctrl_locked")
 start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
     -v measured="$locked_hz" -v n="$transistor_steps" '
