@@ -679,7 +679,22 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    needed more. Where the run lands depends on the settling run's lock and on the first periods after the
    operating point (notes 5.22 and 5.23), and neither is under control yet.
 
-   RESULTS_TABLE
+   The following table gives the figures that the rows read and the run time of the CI run of commit 654241e
+   (full machine, load near 8) and of one `signoff sim` run at each corner of commit 89da80e (runs last_tt,
+   last_ss_hot and last_ff_cold, schematic). Each of these began while the one before it made its transistor
+   run, on a machine shared with other runs, at a load of 4.6 to 7.2.
+
+   ========= ======== ================== ================== ============== ==============
+   Corner    locked   model_err_pct      analog_power_mw    CPU s          Wall s
+   ========= ======== ================== ================== ============== ==============
+   tt        1 and 1  16.7426 and same   8.75670 and same   1663 to 1244   1598 to 1185
+   ss_hot    1 and 1  17.6918 and same   7.92505 and same   1578 to 1180   1511 to 1097
+   ff_cold   1 and 1  2.67759 and same   9.91686 and same   1675 to 1295   1595 to 1213
+   ========= ======== ================== ================== ============== ==============
+
+   Every figure is the CI run's to the last digit, since every run starts as before. The CPU time fell with
+   the load, apart from the one oscillator run of about 5 s that the bisection no longer makes, so the bench
+   still takes about 27 CPU minutes a corner on a full machine.
 
    The target is not met. Even with a transistor run that lands where it aims, its ten judged periods after
    four unjudged ones take 16 periods, about 530 s on a full machine. The settling run needs at least 96
