@@ -193,9 +193,10 @@ model_wall=$(( $(date +%s) - model_start ))
 # One decision moves the frequency by Kvco times the VCTRL step of the settled
 # loop. The transistor loop turns a few steps short of the settling run's
 # lock, and its LC gains about six steps between its first two periods while
-# the first decisions read UP, so the start is five steps fast and the run is
-# long enough to cross from a start judged up to thirteen steps fast (failure
-# notes 5.19, 5.21 and 5.23).
+# the first decisions read UP, so the start is five steps fast. The run of 18
+# periods covers a first judged period up to about twelve steps fast of the
+# transistor loop's own turn; a start judged further out fails lock, never
+# passes it (failure notes 5.19, 5.21, 5.23 and 5.25).
 locked_hz=$(frequency "$band" "$vctrl_locked")
 start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
     -v measured="$locked_hz" -v n="$transistor_steps" '

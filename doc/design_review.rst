@@ -171,9 +171,9 @@ last column, and every figure there is from the schematic.
        cases that must fail, and correction_needs_a_crossing_and_a_reversal and
        correction_needs_vctrl_to_follow keep the other rules, and the cases of one ramp stuck at DN and of
        ramps four steps apart fail too. Bench loop (rows lock_typical and lock_corners) at every corner, with
-       the transistor run started five decision steps fast of the settling run's lock for 24 periods, the
+       the transistor run started five decision steps fast of the settling run's lock for 18 periods, the
        first four unjudged, and its error counted from the midpoint of the two ramps' own flips (failure
-       notes 5.19 and 5.21).
+       notes 5.19, 5.21 and 5.25).
    * - F2
      - CKR running from 60 to 160 ns and then low until 400 ns gave coldstart.started = 1.
      - check cannot fail

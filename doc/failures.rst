@@ -1048,6 +1048,20 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    periods for its window and settling (about 320 s), and the characterisation and oscillator runs take about
    190 s, so the bench cannot come under about 17 CPU minutes a corner in its present form.
 
+5.25 Transistor run of 18 periods
+   In the CI run of commit 654241e the first judged period of the transistor run lay 7.8, 6.9 and 1.7 decision
+   steps fast of the transistor loop's own turn at tt, ss_hot and ff_cold, and the loop crossed it in judged
+   period 7, 5 and 2, so the last six of the 24 periods judged nothing that the rows need. The run now lasts
+   18 periods, the first four unjudged, which leaves twelve judged periods, two more than the floor of ten.
+   One `signoff sim` run at each corner on the merged tree of commit ed41bb1 with only this change (runs t18_tt,
+   t18_ss_hot and t18_ff_cold, schematic, load 1 to 5) locked at every corner, crossing in judged period 7, 5
+   and 2 with 4, 4 and 6 reversals after it, and model_err_pct read 17.09, 17.69 and 2.68% (the model's
+   characterisation of notes 8.8 and 8.9 moved tt from 16.74%). The bench took 1088, 1042 and 1081 CPU seconds,
+   with the transistor run about 200 s shorter a corner. At tt the crossing comes four periods before the last
+   one that still leaves room for a reversal, so a start that lands about four steps further out than today
+   fails lock at tt. It can never pass a loop that did not turn, because the check still needs the crossing
+   and an UP after it.
+
 6. Logic
 ========
 

@@ -86,7 +86,7 @@ uses the specification's two-run form at every corner, and the loop model covers
    than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
    window's mean since before the window.
 4. Transistor run. Every block is a transistor, started five decision steps fast of the settling run's lock,
-   for 24 reference periods (the first four are not judged). The threshold divider starts from its operating
+   for 18 reference periods (the first four are not judged). The threshold divider starts from its operating
    point offset against the start-up excursion that the settling run showed, so that VTH holds within a few
    tens of uV while the run is judged (failure note 5.18). Each judged period must hold exactly 32 LC cycles
    and lie within 0.6% of the settled lock period. VCTRL must step in the direction of each decision, every
