@@ -1053,7 +1053,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    steps fast of the transistor loop's own turn at tt, ss_hot and ff_cold, and the loop crossed it in judged
    period 7, 5 and 2, so the last six of the 24 periods judged nothing that the rows need. The run now lasts
    18 periods, the first four unjudged, which leaves twelve judged periods, two more than the floor of ten.
-   One `signoff sim` run at each corner on the merged tree of commit ed41bb1 with only this change (runs t18_tt,
+   One `signoff sim` run at each corner on the merged tree of commit 6432642 with only this change (runs t18_tt,
    t18_ss_hot and t18_ff_cold, schematic, load 1 to 5) locked at every corner, crossing in judged period 7, 5
    and 2 with 4, 4 and 6 reversals after it, and model_err_pct read 17.09, 17.69 and 2.68% (the model's
    characterisation of notes 8.8 and 8.9 moved tt from 16.74%). The bench took 1088, 1042 and 1081 CPU seconds,
