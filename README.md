@@ -78,8 +78,9 @@ uses the specification's two-run form at every corner, and the loop model covers
 1. Trim. Sweeps of a behavioural clock across the decision flip find the trim code nearest 10 ns: a wide pass
    at code 64 from 6.5 to 15 ns, then a fine pass of 5% either side at the code that the trim law picks. A pass
    that sees one kind of decision only moves its window toward the flip, up to three times.
-2. Band and oscillator law. The transistor oscillator runs in every band at 0.9 V, then around the settled
-   VCTRL in the band nearest 32 times the flip frequency.
+2. Band and oscillator law. A bisection of the transistor oscillator at 0.9 V finds the band nearest 32
+   times the flip frequency (bands 0 and 31 are run only when the bisection stops beside one of them), and
+   that band is then run at 0.6 and 1.2 V and around the settled VCTRL.
 3. Settling run. Bias, ramp, sampler, pump and filter are transistors, the oscillator and dividers are the
    fitted twin (bench/behav). The loop starts 0.3% above lock and runs 120 reference periods. It counts as
    locked when, over the last 64 decisions, 16 to 48 are up, VCTRL stays inside 0.3 to 1.5 V and drifts less
