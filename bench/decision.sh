@@ -111,12 +111,42 @@ awk '$1 == "resolve" {
 # ----------------------------------------------------------------------------
 # A and B under mismatch
 # ----------------------------------------------------------------------------
+# sampler_offset RUN HEADER: RACT - VTH at which the sampler alone flips
+sampler_offset() {
+    SIGNOFF_HEADER=$2 spice "$1" bench/decks/decision_offset.sp ".param per = 10n high = 4.97n" \
+        ".csparam vdd_value = $vdd" ".csparam offset_span = 12.8e-3" ".csparam offset_tol = 60e-6" || return 1
+    value offset "$SIGNOFF_DIR/$1.log"
+}
+
+# held_trial RUN HEADER OFFSET: one single-deck trial at the running flip,
+# judged at edge 3, printed as its held RACT - VTH and the flip estimated
+# from it for the held difference OFFSET
+held_trial() {
+    local -a bits
+    mapfile -t bits < <(code_bits "$code")
+    SIGNOFF_HEADER=$2 spice "$1" bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ".csparam vdd_value = $vdd" ".csparam p_lo = $running" ".csparam p_hi = $running" \
+        ".csparam p_step = 0.98e-12" ".csparam p_tol = 1e-12" ".csparam judge = 3" \
+        ".csparam freeze_on = 0" ".control" "set flip_once" "set flip_offset = $3" ".endc" || return 1
+    awk '$1 == "held" { held = $4 } $1 == "flip_estimate_ps" && $2 == "=" { estimate = $3 }
+        END { if (held == "" || estimate == "") exit 1; print held, estimate }' "$SIGNOFF_DIR/$1.log" ||
+        { echo "decision: no held difference in $1.log" >&2; return 1; }
+}
+
+# The flips of a sample move with the sampler's offset and with the ramp's own
+# mismatch. The sampler alone gives the first, and one trial at the running
+# flip gives the held difference, which grows about 0.048 mV a picosecond. The
+# nominal header calibrates the held difference at which the sampler flips.
+offset_nominal=$(sampler_offset decision_offset "$SIGNOFF_HEADER")
+read -r held_nominal _ < <(held_trial decision_held "$SIGNOFF_HEADER" 0)
+[ -n "$held_nominal" ] || { echo "decision: nominal held difference missing" >&2; exit 1; }
+
 # Each sample is a header with the kit's mismatch switched on and its own seed.
 # Ramp A is judged at edge 5 and ramp B at edge 6 of the same trial, so one
 # search finds both flips. The first cycles after the initial state move a
 # flip by a few picoseconds, which edges 5 and 6 leave below one.
 sample() {
-    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice coarse
+    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice offset estimate start
     if [ -n "${SIGNOFF_SEED:-}" ]; then
         header=$SIGNOFF_HEADER
     else
@@ -124,17 +154,24 @@ sample() {
             "$SIGNOFF_HEADER" > "$header"
         grep -q '^\.param MC_MM_SWITCH=1' "$header" || { echo "decision: no mismatch switch in the header" >&2; return 1; }
     fi
-    # The latch and divider offsets of a sample move its flips by up to 2%. The
-    # single deck judged at edge 3, at about 0.45 of a pair trial's cost, finds
-    # ramp A to 4 ps before the pair search. Its brackets lie on 3.92 ps steps
-    # from the running flip and the pair search keeps to 0.98 ps steps from
-    # there, so where a walk starts does not move the final brackets. A at edge
-    # 5 came 1.5 to 3.5 ps below the coarse flip in earlier runs, and B 0 to 8 ps
-    # below A, so A's walk starts 1.96 ps lower and B's 4.9 ps below A's bracket.
-    coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$running" 31.36e-12 4e-12 3) ||
-        return 1
-    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" \
-        "$(awk -v c="$coarse" 'BEGIN { printf "%.10g", c - 1.96e-12 }')" 0.98e-12 4.9e-12 1e-12 5 0
+
+    # flip estimate
+    offset=$(sampler_offset "decision_mc${seed}_offset" "$header") || return 1
+    read -r _ estimate < <(held_trial "decision_mc${seed}_held" "$header" \
+        "$(awk -v h="$held_nominal" -v o="$offset" -v n="$offset_nominal" 'BEGIN { printf "%.6g", h + o - n }')")
+    [ -n "$estimate" ] || return 1
+
+    # The pair search keeps to 0.98 ps steps from the running flip, so where
+    # it starts does not move the final brackets. A at edge 5 came 2.5 to 6.8
+    # ps below the estimate in trial runs, so the walk starts three steps below
+    # it, or at the running flip when the estimate lies more than 400 ps away.
+    start=$(awk -v r="$running" -v e="$estimate" 'BEGIN {
+        d = e * 1e-12 - r
+        if (d > 400e-12 || d < -400e-12) d = 2.94e-12
+        x = (d - 2.94e-12) / 0.98e-12
+        m = x >= 0 ? int(x + 0.5) : -int(-x + 0.5)
+        printf "%.10g", r + m * 0.98e-12 }')
+    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" "$start" 0.98e-12 4.9e-12 1e-12 5 0
 }
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
