@@ -56,7 +56,9 @@ Cwdn  dn    0 5f
 Cwdec dec   0 5f
 Cwal  alive 0 5f
 
-.options klu reltol=1e-4 chgtol=1e-15
+* chgtol stays at its default, since no ramp charge is integrated here; the
+* offsets of trial runs came out the same as with 1e-15 in half the time
+.options klu reltol=1e-4
 
 .control
 set num_threads=1
