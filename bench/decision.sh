@@ -146,7 +146,7 @@ read -r held_nominal _ < <(held_trial decision_held "$SIGNOFF_HEADER" 0)
 # search finds both flips. The first cycles after the initial state move a
 # flip by a few picoseconds, which edges 5 and 6 leave below one.
 sample() {
-    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice offset estimate start
+    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice offset estimate start coarse
     if [ -n "${SIGNOFF_SEED:-}" ]; then
         header=$SIGNOFF_HEADER
     else
@@ -161,17 +161,25 @@ sample() {
         "$(awk -v h="$held_nominal" -v o="$offset" -v n="$offset_nominal" 'BEGIN { printf "%.6g", h + o - n }')")
     [ -n "$estimate" ] || return 1
 
-    # The pair search keeps to 0.98 ps steps from the running flip, so where
-    # it starts does not move the final brackets. A at edge 5 came 2.5 to 6.8
-    # ps below the estimate in trial runs, so the walk starts three steps below
-    # it, or at the running flip when the estimate lies more than 400 ps away.
+    # The coarse search keeps to 3.92 ps steps from the running flip and the
+    # pair search to 0.98 ps steps from its rounded result, so where the coarse
+    # walk starts does not move any bracket. The estimate came 0.6 to 5 ps
+    # above the middle of the coarse bracket in trial runs, so the walk starts
+    # at the step at or below the estimate less 0.98 ps, or at the running
+    # flip when the estimate lies more than 400 ps away. A at edge 5 came 1.5
+    # to 3.5 ps below the coarse flip, and B 0 to 8 ps below A, so A's walk
+    # starts 1.96 ps lower and B's 4.9 ps below A's bracket.
     start=$(awk -v r="$running" -v e="$estimate" 'BEGIN {
         d = e * 1e-12 - r
-        if (d > 400e-12 || d < -400e-12) d = 2.94e-12
-        x = (d - 2.94e-12) / 0.98e-12
-        m = x >= 0 ? int(x + 0.5) : -int(-x + 0.5)
-        printf "%.10g", r + m * 0.98e-12 }')
-    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" "$start" 0.98e-12 4.9e-12 1e-12 5 0
+        if (d > 400e-12 || d < -400e-12) d = 0.98e-12
+        x = (d - 0.98e-12) / 3.92e-12
+        m = int(x)
+        if (m > x) m -= 1
+        printf "%.10g", r + m * 3.92e-12 }')
+    coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$start" 3.92e-12 4e-12 3) ||
+        return 1
+    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" \
+        "$(awk -v c="$coarse" 'BEGIN { printf "%.10g", c - 1.96e-12 }')" 0.98e-12 4.9e-12 1e-12 5 0
 }
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
