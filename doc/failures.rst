@@ -466,6 +466,61 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    others). Without it the flip at tt, code 59, came about 1.7 ps earlier and the held differences about
    0.1 mV higher, and the offsets above are from runs with it.
 
+3.24 Decision bench, a sample's coarse walk started from the sampler's offset
+   After note 3.20 each of the eight mismatch samples spent 5 to 9 coarse single-deck trials (56 in all, about
+   7 s each) placing its flip at edge 3 to 3.92 ps before the pair search. Each coarse walk now starts next
+   to the flip, and it keeps to the same 3.92 ps steps from the running flip, so it ends in the same bracket
+   and the pair search starts and runs as before.
+   The start comes from two runs under the sample's own mismatch. A new deck, decision_offset.sp, places
+   every instance up to the sampler as ramp_cell.sp does, so that the kit draws the same mismatch for the
+   sampler. This was checked on the delvto of four devices of sample 1 against the bench's own deck. The
+   ramp is held idle, RACT and VTH come from sources, and RACT - VTH is bisected within one ngspice run
+   (alter, no reset) to 50 uV over +-12.8 mV, in 9 decisions and about 7 s. One single-deck trial at the
+   running flip, judged at edge 3 with the guided walk of note 3.23, then reads the held difference and
+   extrapolates to the period at which it would reach the nominal held difference plus the sample's change
+   of offset. The nominal offset and held difference cost one run of each per bench run. The offset deck
+   keeps reltol at 1e-4, since the default moved the offsets by up to 0.44 mV (sample 2), but leaves chgtol
+   at its default, which gave the same offsets in half the time.
+   The sampler's offset alone did not place the flips. Over the eight samples it predicted the flip of A 3
+   to 117 ps wrong (sample 7: +6.3 mV or 131 ps, against a flip 14 ps above the nominal one), because the
+   ramp's own mismatch moves the held difference by up to 5.4 mV. With the held difference of one trial the
+   estimate came 0.6 to 5 ps above the middle of the coarse bracket. The walk starts at the 3.92 ps step at
+   or below the estimate less 0.98 ps, and it took 2 trials in every sample. A missed estimate costs trials
+   only, because the walk doubles its step until the decision changes. A pair search started 62 ps below the
+   flips of sample 8 (by hand, on the netlist of run folder /tmp/hc-ramp/run4) took 14 trials instead of 2
+   and ended with A and B in one bracket, as in the bench.
+   The following table compares one `signoff sim` run of the bench at tt before (commit 22ae3a6, run folder
+   /tmp/hc-ramp/before5) and after (commit 46ea7ab, run folder /tmp/hc-ramp/after7), schematic, with the
+   one-minute load of the 8-core machine at start, middle and end. The pair, running and frozen trials of
+   the two runs are the same to the last printed digit, and a pair trial cost 13.9 s in both. Times of
+   run groups are the ngspice runs' wall times, from their files.
+
+   ======================== ================================== ==================================
+   Figure                   Before, 22ae3a6                    After, 46ea7ab
+   ======================== ================================== ==================================
+   ab_ps                    7.84                               7.84
+   ab_ps_sample1 to 8       3.92 7.84 6.86 6.86 2.94 6.86 0 0  3.92 7.84 6.86 6.86 2.94 6.86 0 0
+   frozen_ps                0.245                              0.245
+   flip_running_ns          10.008                             10.008
+   resolve_ps_1000uv        406.01                             406.01
+   Coarse trials, time      56, 394 s                          16, 113 s
+   Offset and held runs     none                               9 and 9, 123 s
+   Pair trials, time        40, 554 s                          40, 555 s
+   cpu_s                    1112                               954.5
+   wall_s                   660                                569
+   Load                     6.4, 7.8, 6.8                      3.4, 5.1, 5.1
+   ======================== ================================== ==================================
+
+   The code, the ten latch figures and flip_frozen_ns are also unchanged. The bench saves about 160 CPU
+   seconds, 14%, and still takes about 16 CPU minutes at this machine's cost of a trial, most of it the 40
+   pair trials.
+   A first version (commit 4d0e675, run folder /tmp/hc-ramp/after6) started the pair search three 0.98 ps
+   steps below the estimate without any coarse walk, on a grid of whole steps from the running flip. That
+   grid lay 0.02 to 0.04 ps off the old one, because the coarse flip is printed to six digits (0.1 ps), and
+   B of sample 1 and A of sample 3 lie in those gaps. ab_ps_sample1 and ab_ps_sample3 came out 2.94 and 5.88
+   ps instead of 3.92 and 6.86, with ab_ps at 7.84, and it also took 46 pair trials instead of 40. That
+   version was taken out.
+
 4. Dividers, output divider and buffer
 ======================================
 
