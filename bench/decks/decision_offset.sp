@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * The kit draws a device's mismatch when its instance is expanded, in netlist
 * order, so every instance up to the sampler is placed exactly as in
-* ramp_cell.sp. The ramp only draws here, its clock tied low, and the sampler
-* sees RACT and VTH from sources. A change of order in ramp_cell.sp leaves
-* the offset of another draw, which costs the decision bench trials only.
+* ramp_cell.sp. The ramp is there for its draws only, with its clock tied low,
+* and the sampler sees RACT and VTH from sources. A change of order in
+* ramp_cell.sp would give the offset of another draw, which costs the decision
+* bench trials only.
 
 * ----------------------------------------------------------------------------
 * Supplies
