@@ -513,7 +513,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
    The code, the ten latch figures and flip_frozen_ns are also unchanged. The bench saves about 160 CPU
    seconds, 14%, and still takes about 16 CPU minutes at this machine's cost of a trial, most of it the 40
-   pair trials.
+   pair trials. A second pair of runs gave the same figures and trials. Before (run folder
+   /tmp/hc-ramp/before8, load 4.2 to 4.9) the bench took 1167 CPU seconds, with 421 s of coarse trials and
+   599 s of pair trials. After (commit 47cae78, run folder /tmp/hc-ramp/after9, load 1.0 to 2.0) it took
+   924.7 CPU seconds and 531 s of wall time, with 109 s of coarse trials, 133 s of offset and held runs and
+   563 s of pair trials.
    A first version (commit 4d0e675, run folder /tmp/hc-ramp/after6) started the pair search three 0.98 ps
    steps below the estimate without any coarse walk, on a grid of whole steps from the running flip. That
    grid lay 0.02 to 0.04 ps off the old one, because the coarse flip is printed to six digits (0.1 ps), and
