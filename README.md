@@ -24,8 +24,8 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the CI run of this revision
-(`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), except where the last column names another
+Every figure below comes from the schematic (no block is drawn yet) and from the CI run of commit 0b60fa0,
+whose benches are this revision's (`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), except where the last column names another
 run: "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by hand" is a run outside CI
 whose failure note gives the method. Model figures come from the loop model with parameters measured by the
 same bench run on the schematic. Limits are the specification's unless marked as the plan's or the
@@ -35,7 +35,7 @@ project's. Corners are tt, ss_hot and ff_cold, in that order.
 |---|---|---|---|
 | band_margin (osc.band_margin_pct) | 0.99, 1.42, 0.90% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
 | band_overlap (osc.band_overlap_pct) | 3.34, 3.45, 3.29% | 0.1% min | osc, CI, schematic |
-| bank_switch_stress (osc.switch_stress_v) | 1.823, 1.732, 1.919 V | 1.95 V max (project) | osc, CI, schematic |
+| bank_switch_stress (osc.switch_stress_v) | 1.823, 1.732, 1.920 V (each bank bit also at 0.9 V) | 1.95 V max (project) | osc, CI, schematic |
 | Highest off-plate voltage (osc.plate_max_v) | 1.45, 1.43, 1.48 V | | osc, CI, schematic |
 | Peak local Kvco | 188, 208, 180 MHz/V (125 C) | | osc, CI, schematic |
 | trim_step (ramp.trim_step_pct) | 0.466, 0.491, 0.473% | 0.5% max | ramp, CI, schematic |
@@ -46,18 +46,18 @@ project's. Corners are tt, ss_hot and ff_cold, in that order.
 | ckc_gating (ramp.ckc_margin_ps) | 53.9, 78.5, 38.8 ps | 25 ps min (project) | ramp, CI, schematic |
 | lock_typical (loop.locked) | 1 (tt) | 1 | loop, CI, schematic |
 | lock_corners (loop.locked) | 1, 1, 1 | 1 | loop, CI, schematic |
-| model_agreement (loop.model_err_pct) | 16.7, 17.7, 2.7% | 20% max | loop, CI, schematic and model |
-| Transistor blocks' power (loop.analog_power_mw) | 8.76, 7.93, 9.92 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
-| lock_time (model.lock_time_us) | 4.53, 4.56, 4.42 us | 20 us max | model, CI, model |
-| loop_bandwidth (model.bandwidth_mhz) | 4.69, 2.85, 4.41 MHz | 10 MHz max | model, CI, model |
+| model_agreement (loop.model_err_pct) | 17.1, 17.7, 2.7% | 20% max | loop, CI, schematic and model |
+| Transistor blocks' power (loop.analog_power_mw) | 8.75, 7.92, 9.92 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| lock_time (model.lock_time_us) | 4.45, 4.56, 4.42 us | 20 us max | model, CI, model |
+| loop_bandwidth (model.bandwidth_mhz) | 4.74, 2.85, 4.28 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
-| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.51, 0.67, 0.46 ps | period_jitter row pending | model, CI, model |
-| high_time (outdiv.high_min_ns) | 1.250, 1.245, 1.256 ns | 1.19 ns min | outdiv, CI, schematic |
+| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.51, 0.67, 0.45 ps | period_jitter row pending | model, CI, model |
+| high_time (outdiv.high_min_ns) | 1.250, 1.244, 1.256 ns | 1.19 ns min | outdiv, CI, schematic |
 | low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.243 ns | 1.19 ns min | outdiv, CI, schematic |
 | duty_stretch (outdiv.duty_err_pct) | 0.28% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
 | div_count (div.miscount) | 0 at every corner, -40 and 125 C | 0 (project) | div, CI, schematic |
 | decision_ripple (ripple.swing_mv) | 2.77, 2.87, 2.97 mV | 3 mV (plan, R10) | ripple, CI, schematic |
-| gain_step_up, gain_step_dn (ripple.icp_hi_up_ratio, _dn_ratio) | 1.995 and 1.998, 1.995 and 1.999, 1.995 and 1.999 | 1.8 to 2.2 (plan, R9) | ripple, CI, schematic |
+| gain_step_up, gain_step_dn (ripple.icp_hi_up_ratio, _dn_ratio) | 1.995 and 1.998, 1.992 and 1.999, 1.995 and 1.999 | 1.8 to 2.2 (plan, R9) | ripple, CI, schematic |
 | bias_start (ripple.bias_start_us) | 0.150, 0.178, 0.121 us | 1 us (plan, R5) | ripple, CI, schematic |
 | cold_start, cold_start_time (coldstart.started, start_us) | 1 and 0.154, 1 and 0.184, 1 and 0.124 us | 1, 2 us (R5) | coldstart, CI, schematic |
 | cold_start_logic (coldstart.logic_settle) | 1 at every corner | 1 (R5) | coldstart, CI, schematic and Icarus |
@@ -71,8 +71,8 @@ head resistance (failure note 3.15). The design depends on the kit's head model 
 
 ## 3. Closed loop
 
-The whole transistor deck costs about 3100 to 3300 CPU seconds a simulated microsecond with every core
-busy (loop, transistor run at each corner, CI), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
+The whole transistor deck costs about 2400 to 2700 CPU seconds a simulated microsecond on a busy machine
+(loop, transistor run at each corner, CI run of commit 0b60fa0; about 3300 with every core busy), so a run from enable to lock would take well over an hour a corner. The loop bench therefore
 uses the specification's two-run form at every corner, and the loop model covers the rest.
 
 1. Trim. Sweeps of a behavioural clock across the decision flip find the trim code nearest 10 ns: a wide pass
@@ -141,36 +141,36 @@ failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/r
 ## 6. CI time
 
 CI ran on a machine of 8 cores. The table below gives each bench's wall time and CPU minutes at each corner
-from the CI run of this revision, from the cpu_s and wall_s that every bench prints (the mismatch samples of
-outdiv and the logic bench print none, so their folders' times are given). A fault reruns its row's bench at
-every corner. The CPU minutes were taken with all 8 cores busy, and a bench takes less CPU time on a
-quieter machine.
+from the CI run of commit 0b60fa0 (`.ci/run` on a clean clone with an empty HOME), from the cpu_s and
+wall_s that every bench prints (the logic bench prints none, so its folder's time is given). A fault reruns
+its row's bench at every corner. CPU time depends on the load, and on a shared machine a bench's CPU time
+varied by more than a third from run to run (failure notes 1.12 and 5.24).
 
 | Bench | Wall, tt / ss_hot / ff_cold (min) | CPU, tt / ss_hot / ff_cold (min) |
 |---|---|---|
-| osc (-40 and 125 C runs at each corner) | 3.6 and 3.5 / 3.7 and 3.4 / 3.9 and 4.1 | 7.0 / 7.0 / 7.8 |
-| ramp | 6.1 / 5.7 / 4.8 | 6.2 / 5.6 / 6.3 |
-| tempco | 9.8 / 9.7 / 10.7 | 9.8 / 10.0 / 10.9 |
-| decision (tt only) | 20.1 | 30.6 |
-| outdiv (tt and 8 mismatch samples of about 0.9 min each) | 3.0 + 7.0 / 2.9 / 4.0 | 2.6 + about 7 / 2.1 / 3.0 |
-| div (-40 and 125 C runs) | 0.8 and 1.0 / 1.1 and 1.1 / 1.2 and 1.1 | 1.7 / 2.1 / 2.3 |
-| ripple | 2.5 / 2.5 / 2.4 | 2.4 / 2.4 / 2.3 |
-| coldstart | 2.3 / 2.1 / 2.5 | 2.1 / 1.9 / 2.4 |
-| model | 6.4 / 6.2 / 7.6 | 6.8 / 6.3 / 8.0 |
-| loop | 26.6 / 25.2 / 26.6 | 27.7 / 26.3 / 27.9 |
+| osc (-40 and 125 C runs at each corner) | 3.4 and 3.2 / 3.6 and 3.2 / 3.7 and 3.8 | 6.6 / 6.7 / 7.7 |
+| ramp | 4.3 / 4.2 / 3.5 | 4.3 / 4.1 / 4.5 |
+| tempco | 4.6 / 4.6 / 4.7 | 5.1 / 5.1 / 5.1 |
+| decision (tt only) | 10.3 | 17.1 |
+| outdiv (tt and 8 mismatch samples) | 2.9 + 3.6 / 2.4 / 3.2 | 2.4 + 3.5 / 2.0 / 3.0 |
+| div (-40 and 125 C runs) | 0.9 and 0.8 / 0.8 and 0.8 / 0.9 and 0.8 | 1.7 / 1.6 / 1.6 |
+| ripple | 1.6 / 1.7 / 1.7 | 1.5 / 1.6 / 1.6 |
+| coldstart | 1.3 / 1.3 / 1.7 | 1.3 / 1.2 / 1.6 |
+| model | 4.5 / 4.8 / 6.1 | 4.2 / 4.4 / 5.7 |
+| loop | 19.2 / 18.6 / 20.0 | 19.3 / 18.7 / 20.1 |
 | logic (no corners) | under 1 | under 1 |
-| fault lpf_c1_small (model at every corner) | 4.4 / 3.9 / 4.8 | 5.8 / 5.4 / 6.5 |
-| fault hi_sink_mirror (ripple at every corner) | 2.2 / 2.1 / 2.5 | 2.2 / 2.1 / 2.5 |
+| fault lpf_c1_small (model at every corner) | 3.6 / 3.6 / 4.3 | 4.1 / 4.2 / 4.9 |
+| fault hi_sink_mirror (ripple at every corner) | 1.5 / 1.5 / 1.1 | 1.5 / 1.4 / 1.1 |
 | fault stall_other_ramp (logic) | under 1 | under 1 |
 
-`signoff run` took 48.3 minutes of wall time and 262.7 CPU minutes (15600 s user and 164 s system, from
-/usr/bin/time in the CI log). The benches' own figures add up to 231.6 CPU minutes, the outdiv samples to
-about 7 and the faults to about 25. The total is over the budget of 180 CPU minutes (review finding F14,
-listed in signoff/pending), so on a machine of 2 cores the run would take about 130 minutes, over CI's 120.
-The loop bench carries almost a third of it, with its 24-period transistor run at about 55 CPU minutes a
-simulated microsecond under full load, then the decision and tempco benches. The cuts made to the ramp, osc,
-outdiv, tempco, decision and model benches are described in failure notes 1.11, 3.16, 3.18, 3.19, 4.11 and
-8.5.
+`signoff run` took 36.8 minutes of wall time and 181.5 CPU minutes (10755 s user and 136 s system, from
+/usr/bin/time in the CI log), against 48.3 and 262.7 minutes in the CI run before this round of cuts. The
+benches' own figures add up to 180.4 CPU minutes, the faults to 17.2 of them. The total is still just over
+the budget of 180 CPU minutes (review finding F14, listed in signoff/pending), and the build and unit tests
+come on top of it. The loop bench carries a third of it, with its 120-period settling run, its flip sweeps
+and its transistor run of 18 periods. The cuts of this round are described in failure notes 1.12, 2.10,
+2.11, 3.20 to 3.25, 4.13, 4.14, 5.22 to 5.25 and 8.8 to 8.11, and the earlier ones in 1.11, 3.16, 3.18,
+3.19, 4.11 and 8.5.
 
 
 ## 7. Files
