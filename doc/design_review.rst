@@ -276,10 +276,11 @@ last column, and every figure there is from the schematic.
      - Each bench's and fault's wall time and CPU minutes are given in README, and faults are aimed at short
        benches.
      - README section 6 gives each bench's wall time and CPU minutes from the CI run, where every bench
-       prints its own cpu_s, and the run's total from /usr/bin/time. The ramp, osc, outdiv, tempco, decision
-       and model benches were cut (failure notes 1.11, 3.16, 3.18, 3.19, 4.11, 8.5), but the loop bench grew
-       with its longer transistor run, and the CI run took 262.7 CPU minutes, so F14 is open and listed in
-       signoff/pending.
+       prints its own cpu_s, and the run's total from /usr/bin/time. The benches were cut with their row
+       figures kept within a tenth of their margins, and the cuts tried and taken out are recorded too
+       (failure notes 1.11, 1.12, 2.10, 2.11, 3.16, 3.18 to 3.25, 4.11 to 4.14, 5.22 to 5.25, 8.5 and 8.8
+       to 8.11). The CI run of commit 0b60fa0 took 181.5 CPU minutes in `signoff run` (262.7 before), still
+       just over 180, so F14 is open and listed in signoff/pending.
 
 4. Findings on the plan for the remaining work
 ==============================================
@@ -369,3 +370,28 @@ the last column, and every figure there is from the schematic.
        and off at mid-range (failure note 1.13).
      - Row bank_switch_stress in bench osc at every corner, -40 and 125 C: 1.91958 V at ff_cold, 125 C
        (band 8 at 0.9 V) in sim run osc_ff against 1.95 V.
+   * - W4
+     - The transistor run's start is counted from the settling run's lock, which moved by 7 decision steps
+       at tt when only the settling run's start changed (9.9816 to 9.9884 ns), while the transistor loop's
+       own turn stayed within 1.1 to 1.7 ps. With the flip sweeps replaced by the characterised flips, the
+       run landed 16 steps fast of its turn and locked read 0 at tt (failure note 5.22).
+     - degrades margin
+     - None yet. The sweeps, the 120-period settling run and the five-step start stay, and the 18-period
+       run leaves about four steps of room at tt (failure note 5.25). A start aimed from the transistor
+       loop's own turn is left open (signoff/pending, review.loop_start).
+     - Bench loop at every corner (rows lock_typical and lock_corners).
+   * - W5
+     - A loop held between the flips of ramps A and B, UP and DN in turn, fails the transistor run's
+       correction check as a dead ramp does (ss_hot with a 104-period settling run, failure note 5.24).
+     - check misreads
+     - None yet. The settling run keeps 120 periods, so no corner starts there today (signoff/pending,
+       review.correction_hold).
+     - Bench loop at every corner. Unit tests of hmeas correction keep one ramp stuck and ramps four steps
+       apart as cases that must fail.
+   * - W6
+     - The band sweep's frequencies depend on how each run starts, because the off-plate bias VMID settles
+       with an 84 ns time constant: up to 0.08% (band 1 at 0.3 V, tt, -40 C).
+     - minor
+     - None, because band_margin keeps at least 0.39% of margin and every run starts the same way (failure
+       note 1.12).
+     - Rows band_margin and band_overlap in bench osc at every corner, -40 and 125 C.
