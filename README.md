@@ -165,9 +165,11 @@ varied by more than a third from run to run (failure notes 1.12 and 5.24).
 
 `signoff run` took 36.8 minutes of wall time and 181.5 CPU minutes (10755 s user and 136 s system, from
 /usr/bin/time in the CI log), against 48.3 and 262.7 minutes in the CI run before this round of cuts. The
-benches' own figures add up to 180.4 CPU minutes, the faults to 17.2 of them. The total is still just over
-the budget of 180 CPU minutes (review finding F14, listed in signoff/pending), and the build and unit tests
-come on top of it. The loop bench carries a third of it, with its 120-period settling run, its flip sweeps
+benches' own figures add up to 180.4 CPU minutes, the faults to 17.2 of them. A second CI run of the same benches
+(commit 26b374a, whose changes from 0b60fa0 are in documents only) took 34.5 minutes of wall time and 175.6
+CPU minutes (10400 s user and 135 s system). The budget of 180 CPU minutes is therefore met by one run and
+missed by the other, with the build and unit tests on top of both, so review finding F14 stays listed in
+signoff/pending. The loop bench carries a third of it, with its 120-period settling run, its flip sweeps
 and its transistor run of 18 periods. The cuts of this round are described in failure notes 1.12, 2.10,
 2.11, 3.20 to 3.25, 4.13, 4.14, 5.22 to 5.25 and 8.8 to 8.11, and the earlier ones in 1.11, 3.16, 3.18,
 3.19, 4.11 and 8.5.
