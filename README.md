@@ -169,7 +169,7 @@ benches' own figures add up to 180.4 CPU minutes, the faults to 17.2 of them. A 
 (commit 26b374a, whose changes from 0b60fa0 are in documents only) took 34.5 minutes of wall time and 175.6
 CPU minutes (10400 s user and 135 s system). The budget of 180 CPU minutes is therefore met by one run and
 missed by the other, with the build and unit tests on top of both, so review finding F14 stays listed in
-signoff/pending. The loop bench carries a third of it, with its 120-period settling run, its flip sweeps
+signoff/pending. The loop bench carries a third of the total, with its 120-period settling run, its flip sweeps
 and its transistor run of 18 periods. The cuts of this round are described in failure notes 1.12, 2.10,
 2.11, 3.20 to 3.25, 4.13, 4.14, 5.22 to 5.25 and 8.8 to 8.11, and the earlier ones in 1.11, 3.16, 3.18,
 3.19, 4.11 and 8.5.
