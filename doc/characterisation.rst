@@ -85,15 +85,15 @@ run's full tables, replayed this way at tt, ss_hot and ff_cold, gave the same fi
 
 Each trial of ramp_flip_pair.sp sets one CKR period, starts from the state that tempco_flip.sp uses, and
 reads the decision on ramp A at edge 3 and on ramp B at edge 4 of the same transient. A trial also reads
-how far RACT leads VTH when the latch clock starts to fall. The judged ramp has been cut off by then, so
-RACT is held, and the lead grows with the period at about the ramp's slope. Each trial therefore gives an
+how far RACT lies above VTH when the latch clock starts to fall (the held difference). The judged ramp has
+been cut off by then, so RACT is held, and the difference grows with the period at about the ramp's slope. Each trial therefore gives an
 estimate of both flips as well as a decision on each.
 
-The first trial is at the crossing plus 0.8 ns. The estimates then follow the secant of each ramp's lead
-from the first trial to the second. The latch flips with RACT 0.135 mV, 0.25 mV and 0.05 mV below VTH at
+The first trial is at the crossing plus 0.8 ns. The estimates then follow the secant of each ramp's held
+difference from the first trial to the second. The latch flips with RACT 0.135 mV, 0.25 mV and 0.05 mV below VTH at
 tt, ss_hot and ff_cold (3.0, 6.1 and 1.1 ps of ramp), the same for both ramps within 0.02 mV. The search
-takes that lead as 3 ps of slope until the first bracket is closed, and as the mean lead of that bracket
-after. A ramp known on one side only steps just past its estimate, or by a step that doubles from 0.9 ps,
+takes that difference as 3 ps of slope until the first bracket is closed, and as the mean held difference
+of that bracket after. A ramp known on one side only steps just past its estimate, or by a step that doubles from 0.9 ps,
 whichever is further. A bracket takes the nearest of the estimate plus or minus 0.45, 1.35, 3.15 ps and so
 on that lies inside it, and is halved when none does. The narrower bracket is searched first, and each
 trial narrows every bracket that it falls in. The search stops when both brackets are under 1 ps, and each

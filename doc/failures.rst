@@ -1252,7 +1252,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    a load of 6.
    Both flips now come from one set of trials in ramp_flip_pair.sp, each trial judging A at edge 3 and B at
    edge 4 of one transient, so ramp A sees the time steps of tempco_flip.sp up to its read. Each trial also
-   reads the lead of the held RACT over VTH at the latch clock, which gives a Newton estimate of both flips,
+   reads the held difference of RACT over VTH at the latch clock, which gives a Newton estimate of both flips,
    and the search steps about that estimate (characterisation document, section 3). The bisections of
    tempco_flip.sp stay as the fallback when the pair search fails. The searches took 6, 9 and 8 trials at
    tt, ss_hot and ff_cold in place of 18, and the ngspice run 40 to 95 s of wall time. At tt the

@@ -178,10 +178,10 @@ while finished lt 1
   * ----------------------------------------------------------------------------
   * Estimates
   * ----------------------------------------------------------------------------
-  * The latch flips at a small lead of its own, common to both ramps, which
-  * put the flips 3.0, 6.1 and 1.1 ps short of zero lead at tt, ss_hot and
-  * ff_cold. It is taken as 3 ps of slope until the first bracket closes, then
-  * as that bracket's mean lead. The estimates follow the secant from the first
+  * The latch flips at a small held difference of its own, common to both
+  * ramps, which put the flips 3.0, 6.1 and 1.1 ps short of a zero difference
+  * at tt, ss_hot and ff_cold. It is taken as 3 ps of slope until the first
+  * bracket closes, then as that bracket's mean held difference. The estimates follow the secant from the first
   * trial to the second, and again once the offset is known, and stay put in
   * between so that the steps about them double.
   let width_a = far
@@ -215,7 +215,7 @@ while finished lt 1
     let slope_b = (lead_b - lead_first_b)/(p - p_first)
   end
   if slope_a le 0 or slope_b le 0
-    echo "error: the lead of a ramp does not grow with the period"
+    echo "error: the held difference of a ramp does not grow with the period"
     let finished = 1
   end
   if renew
