@@ -64,6 +64,7 @@ unit: $(BUILD)/bin/unit_tests tools
 # Loop model around the Verilated logic
 # ----------------------------------------------------------------------------
 VERILATOR      ?= verilator
+RTL            ?= rtl/hammock_ctrl.sv
 VERILATOR_INC  := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)/include
 VERILATED      := $(BUILD)/verilated
 VERILATED_LIBS := $(VERILATED)/Vhammock_ctrl__ALL.a $(VERILATED)/libverilated.a
@@ -75,10 +76,10 @@ MODEL_HEADERS  := $(wildcard model/src/*.hpp)
 MODEL_TESTS    := $(wildcard model/tests/*.cpp) meas/tests/main.cpp
 TEST_HEADERS   := $(wildcard model/tests/*.hpp) meas/tests/check.hpp
 
-$(VERILATED_LIBS) &: rtl/hammock_ctrl.sv
+$(VERILATED_LIBS) &: $(RTL)
 	@mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j 2 -O2 -CFLAGS -O2 --Mdir $(VERILATED) --top-module hammock_ctrl \
-	  rtl/hammock_ctrl.sv
+	  $(RTL)
 
 model: $(BUILD)/bin/hammock_model
 

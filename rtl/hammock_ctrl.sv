@@ -235,6 +235,7 @@ module hammock_ctrl (
     logic       write_seen;
     logic       ctrl_written;
     logic       trim_written;
+    logic       restart;
     logic [5:0] ctrl;
     logic [6:0] trim_code;
     logic       trim_set;
@@ -249,6 +250,11 @@ module hammock_ctrl (
     assign write_seen   = write_sync[2] ^ write_sync[1];
     assign ctrl_written = write_seen && write_address == 2'd0;
     assign trim_written = write_seen && write_address == 2'd1;
+
+    // A new band or reference starts the search over with two attempts. In
+    // TRACK a CTRL write leaves through the gate, and a TRIM write is left to
+    // the lock window.
+    assign restart      = ctrl_written || trim_written;
 
     always_ff @(posedge ckr or negedge reset_n) begin
         if (!reset_n) begin
@@ -373,8 +379,9 @@ module hammock_ctrl (
                         band <= start_band;
                         if (count == JUDGE_START) judge_on <= 1'b1;
 
-                        if (ctrl_written) begin
-                            count <= 11'd0;
+                        if (restart) begin
+                            count   <= 11'd0;
+                            retried <= 1'b0;
                         end else if (count == SETTLE_LAST) begin
                             count <= 11'd0;
                             ups   <= 7'd0;
@@ -396,9 +403,10 @@ module hammock_ctrl (
                     SEARCH: begin
                         if (count >= SEARCH_COUNTED) ups <= ups_next;
 
-                        if (ctrl_written) begin
-                            state <= SETTLE;
-                            count <= 11'd0;
+                        if (restart) begin
+                            state   <= SETTLE;
+                            count   <= 11'd0;
+                            retried <= 1'b0;
                         end else if (count == SEARCH_LAST) begin
                             count <= 11'd0;
                             ups   <= 7'd0;
@@ -421,12 +429,13 @@ module hammock_ctrl (
                         ups <= window_end ? 7'd0 : ups_next;
                         if (window_end) window_good <= balanced;
 
-                        if (ctrl_written) begin
-                            state <= SETTLE;
-                            count <= 11'd0;
-                            cpen  <= 1'b0;
-                            hi    <= 1'b0;
-                            pre   <= 1'b1;
+                        if (restart) begin
+                            state   <= SETTLE;
+                            count   <= 11'd0;
+                            retried <= 1'b0;
+                            cpen    <= 1'b0;
+                            hi      <= 1'b0;
+                            pre     <= 1'b1;
                         end else if (window_end && balanced && window_good) begin
                             state   <= TRACK;
                             leaving <= 1'b0;
@@ -473,7 +482,7 @@ module hammock_ctrl (
 
                     // Calibration failed: a TRIM or CTRL write starts over
                     FAIL: begin
-                        if (ctrl_written || trim_written) begin
+                        if (restart) begin
                             state    <= SETTLE;
                             count    <= 11'd0;
                             retried  <= 1'b0;

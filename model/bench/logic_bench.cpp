@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // logic_bench.cpp : self-checking bench of hammock_ctrl around the model
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cstdio>
 #include <exception>
 #include <functional>
@@ -25,6 +26,7 @@ constexpr double kSlowSck       = 1e-6;
 constexpr double kFastSck       = 4e-9;
 constexpr long   kFailEdges     = 8000;
 constexpr int    kUnreachableTrim = 0;
+constexpr int    kFramePhases   = 32;
 
 constexpr int kCtrl   = 0;
 constexpr int kTrim   = 1;
@@ -40,12 +42,14 @@ struct Bench {
     int failures = 0;
     std::vector<std::string> misses;
     std::string current;
+    std::string detail;
 
     void check(bool good, const std::string& what) {
         if (good) return;
         ++failures;
-        misses.push_back(current + ": " + what);
-        std::printf("  FAIL %s\n", what.c_str());
+        std::string text = detail.empty() ? what : detail + ": " + what;
+        misses.push_back(current + ": " + text);
+        std::printf("  FAIL %s\n", text.c_str());
     }
 };
 
@@ -56,8 +60,10 @@ struct GateWatch {
     long edges = 0;
     long violations = 0;
     long first = -1;
+    double requested = -1.0;
+    std::vector<double> answers;
 
-    void operator()(const Edge& edge) {
+    void operator()(const Edge& edge, double gated_time) {
         ++edges;
         bool moved = edge.after.band != edge.before.band || edge.after.pre != edge.before.pre;
         bool closed = edge.gated && !edge.before.gate && !edge.after.gate;
@@ -65,6 +71,13 @@ struct GateWatch {
             ++violations;
             if (first < 0) first = edge.index;
         }
+
+        // Time from the dropped request to GATED
+        if (requested >= 0.0 && edge.gated) {
+            answers.push_back(gated_time - requested);
+            requested = -1.0;
+        }
+        if (edge.before.gate && !edge.after.gate) requested = edge.time;
     }
 
     void report() const {
@@ -78,7 +91,7 @@ struct GateWatch {
 void run(Loop& loop, GateWatch& watch, long edges, const std::function<bool(const Edge&)>& until = nullptr) {
     bool done = false;
     loop.on_edge = [&](const Edge& edge) {
-        watch(edge);
+        watch(edge, loop.gated_time());
         if (until && until(edge)) done = true;
     };
     for (long k = 0; k < edges && !done; ++k)
@@ -91,6 +104,27 @@ void serial(Loop& loop, double sck) {
 }
 
 Params load(const std::string& name) { return Params::load(cases_folder() + "/" + name); }
+
+// Runs a case at every whole-cycle phase of outdiv's frame to CKR, and prints
+// the span of GATED's answers to a dropped gate request
+void over_phases(const std::function<void(double, GateWatch&)>& body) {
+    std::vector<double> answers;
+    for (int k = 0; k < kFramePhases; ++k) {
+        double phase = k + 0.5;
+        char name[32];
+        std::snprintf(name, sizeof name, "phase %.1f", phase);
+        bench.detail = name;
+        GateWatch watch;
+        body(phase, watch);
+        watch.report();
+        bench.check(!watch.answers.empty(), "GATED never answered a dropped request");
+        answers.insert(answers.end(), watch.answers.begin(), watch.answers.end());
+    }
+    bench.detail.clear();
+    if (answers.empty()) return;
+    auto [low, high] = std::minmax_element(answers.begin(), answers.end());
+    std::printf("  %d phases: GATED %.2f to %.2f ns after the request\n", kFramePhases, *low * 1e9, *high * 1e9);
+}
 
 // ----------------------------------------------------------------------------
 // Cases
@@ -213,12 +247,12 @@ void trim_write_in_fail() {
 }
 
 // A reference step of 20 codes (9%) throws the loop out of its window
-void loss_of_lock() {
+void loss_of_lock(double phase, GateWatch& watch) {
     Params params = load("model_nominal.txt");
     int trim = nominal_trim(params);
     Loop loop(params, 1, trim);
     loop.set_sck_period(kFastSck);
-    GateWatch watch;
+    loop.set_frame_phase(phase);
     loop.set_enable(true, true);
     run(loop, watch, kLockEdges, [](const Edge& edge) { return edge.after.lock; });
     run(loop, watch, 200);
@@ -236,15 +270,13 @@ void loss_of_lock() {
     bench.check(closed, "gate never closed");
     bench.check(relocked, "no lock again");
     bench.check(loop.outputs().band != band, "band unchanged after a 9% step");
-    std::printf("  band %d to %d\n", band, loop.outputs().band);
-    watch.report();
 }
 
-void band_write_in_track() {
+void band_write_in_track(double phase, GateWatch& watch) {
     Params params = load("model_nominal.txt");
     Loop loop(params, 1, nominal_trim(params));
     loop.set_sck_period(kFastSck);
-    GateWatch watch;
+    loop.set_frame_phase(phase);
     loop.set_enable(true, true);
     run(loop, watch, kLockEdges, [](const Edge& edge) { return edge.after.lock; });
     run(loop, watch, 200);
@@ -259,6 +291,47 @@ void band_write_in_track() {
     });
     bench.check(dropped && relocked, "band write did not pass through a relock");
     bench.check(loop.outputs().band == forced, "forced band " + std::to_string(forced) + " not in force");
+}
+
+// A TRIM write before FAIL restarts the search on the new reference. The fuse
+// code cannot be reached, so the search in force at the write is a wrong one.
+void trim_write_in_search(double write_us, bool acquiring) {
+    Params params = load("model_nominal.txt");
+    int good = nominal_trim(params);
+    Loop loop(params, 1, kUnreachableTrim);
+    loop.set_sck_period(kFastSck);
+    GateWatch watch;
+    loop.set_enable(true, true);
+    run(loop, watch, kLockEdges, [&](const Edge& edge) { return edge.time >= write_us * 1e-6; });
+    Outputs before = loop.outputs();
+    bool searching = !before.cpen && before.pre && !before.lock && !before.cal_fail;
+    bool acquire = before.cpen && before.hi && !before.lock;
+    bench.check(acquiring ? acquire : searching,
+                std::string("write not in ") + (acquiring ? "ACQUIRE" : "SETTLE or SEARCH"));
+
+    double written = loop.time();
+    loop.write_register(kTrim, good);
+    double lock_us = -1.0;
+    bool failed = false;
+    run(loop, watch, kLockEdges, [&](const Edge& edge) {
+        failed = failed || edge.after.cal_fail;
+        if (edge.after.lock) lock_us = (edge.time - written) * 1e6;
+        return edge.after.lock || failed;
+    });
+    bench.check(!failed, "cal_fail after the write, at " + std::to_string(loop.time() * 1e6) + " us in band " +
+                             std::to_string(loop.outputs().band));
+    bench.check(lock_us > 0.0 && lock_us <= kLockLimitUs,
+                "lock " + std::to_string(lock_us) + " us after the write at " + std::to_string(written * 1e6) + " us");
+    if (lock_us > 0.0) {
+        run(loop, watch, 400);
+        Outputs locked = loop.outputs();
+        double target = kDivide / ramp_law_s(params, good);
+        double error = loop.plant().frequency(locked.band) / target - 1.0;
+        bench.check(locked.lock && locked.trim == good && error > -0.003 && error < 0.003,
+                    "frequency " + std::to_string(100 * error) + "% off in lock, TRIM " + std::to_string(locked.trim));
+        std::printf("  TRIM %d written at %.2f us, lock %.2f us later in band %d\n", good, written * 1e6, lock_us,
+                    locked.band);
+    }
     watch.report();
 }
 
@@ -322,8 +395,10 @@ int main() {
         {"stall_held", stalled_ramp_then_held},
         {"unreachable_band", unreachable_band},
         {"trim_write_in_fail", trim_write_in_fail},
-        {"loss_of_lock", loss_of_lock},
-        {"band_write_in_track", band_write_in_track},
+        {"trim_write_at_2us", [] { trim_write_in_search(2.0, false); }},
+        {"trim_write_at_30us", [] { trim_write_in_search(30.0, true); }},
+        {"loss_of_lock", [] { over_phases(loss_of_lock); }},
+        {"band_write_in_track", [] { over_phases(band_write_in_track); }},
         {"registers_slow_sck", [] { registers(kSlowSck); }},
         {"registers_fast_sck", [] { registers(kFastSck); }},
     };

@@ -4,7 +4,9 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <limits>
+#include <stdexcept>
 
 #include "Vhammock_ctrl.h"
 #include "verilated.h"
@@ -14,6 +16,16 @@ namespace hammock::model {
 namespace {
 
 constexpr double kNever = std::numeric_limits<double>::infinity();
+
+// outdiv frame, in LC cycles from its start
+constexpr int    kFrameCycles   = 32;
+constexpr int    kSampleCycle[] = {4, 12, 20, 28};   // cks rises
+constexpr int    kLoadCycle     = 31;                // ckh while every tap is low
+constexpr double kGatedDelay    = 0.1e-9;            // ckh to GATED
+
+// kGatedDelay puts the answer to a gate request 3.69 to 13.38 ns after the
+// CKR edge at 3.2 GHz over the frame's phases, where outdiv on transistors
+// gave 3.7 to 13.4 ns (design review, finding G7).
 
 double earliest(double a, double b) {
     if (a < 0.0) return b;
@@ -87,6 +99,13 @@ Outputs Loop::outputs() const {
 // ----------------------------------------------------------------------------
 // The bias, oscillator and dividers run from en AND rst_n alone, so CKR starts
 // start_us after the bias is enabled, whatever the logic does.
+void Loop::set_frame_phase(double cycles) {
+    if (!(cycles >= 0.0 && cycles < kFrameCycles)) throw std::invalid_argument("frame phase must lie in 0 to 32 cycles");
+    frame_phase_ = cycles;
+}
+
+bool Loop::gated() const { return logic_->gated; }
+
 void Loop::set_enable(bool en, bool rst_n) {
     advance(time_);
     logic_->en = en;
@@ -102,6 +121,11 @@ void Loop::set_enable(bool en, bool rst_n) {
     } else if (!bias) {
         next_rise_ = -1.0;
         next_fall_ = -1.0;
+
+        // The LC stops, and only a GATED change already under way completes
+        divider_.erase(std::remove_if(divider_.begin(), divider_.end(),
+                                      [](const DividerEvent& event) { return event.step != Step::answer; }),
+                       divider_.end());
         if (logic_->ckr) {
             logic_->ckr = 0;
             eval();
@@ -116,6 +140,7 @@ void Loop::set_enable(bool en, bool rst_n) {
 double Loop::next_event() const {
     double next = earliest(next_rise_, next_fall_);
     if (!serial_.empty()) next = earliest(next, serial_.front().time);
+    if (!divider_.empty()) next = earliest(next, divider_.front().time);
     return next < 0.0 ? kNever : next;
 }
 
@@ -133,8 +158,10 @@ void Loop::run_until(double time) {
             fall();
         } else if (next == next_rise_) {
             rise();
-        } else {
+        } else if (!serial_.empty() && next == serial_.front().time) {
             serial_event();
+        } else {
+            divider_event();
         }
     }
     advance(time);
@@ -180,17 +207,58 @@ void Loop::rise() {
     double next_period = kDivide / edge.freq;
     next_fall_ = time_ + 0.5 * next_period;
     next_rise_ = time_ + next_period;
+    queue_frame_edges(next_period);
     if (on_edge) on_edge(edge);
 }
 
-// outdiv takes the gate request at its own wrap, which comes within one CKR
-// period at every ratio, so GATED follows gate by half a period here.
 void Loop::fall() {
     next_fall_ = -1.0;
     logic_->ckr = 0;
     eval();
-    logic_->gated = !logic_->gate;
-    eval();
+}
+
+// ----------------------------------------------------------------------------
+// Output divider gate
+// ----------------------------------------------------------------------------
+// div16 and outdiv divide the same LC clock by 32 from their own power-up
+// states, so outdiv's frame keeps one phase to CKR for a whole run. The gate
+// request passes two flops on cks, and the selection loaded on ckh in the last
+// cycle of the frame sets GATED.
+void Loop::queue_frame_edges(double period) {
+    double cycle = period / kFrameCycles;
+    auto at = [&](int frame_cycle) {
+        return time_ + std::fmod(frame_cycle - frame_phase_ + kFrameCycles, double(kFrameCycles)) * cycle;
+    };
+    for (int sample : kSampleCycle) queue_divider({at(sample), Step::sample, false});
+    queue_divider({at(kLoadCycle), Step::load, false});
+}
+
+void Loop::queue_divider(const DividerEvent& event) {
+    auto later = std::upper_bound(divider_.begin(), divider_.end(), event.time,
+                                  [](double time, const DividerEvent& queued) { return time < queued.time; });
+    divider_.insert(later, event);
+}
+
+void Loop::divider_event() {
+    DividerEvent event = divider_.front();
+    divider_.erase(divider_.begin());
+    switch (event.step) {
+        case Step::sample:
+            gate_second_ = gate_first_;
+            gate_first_ = logic_->gate;
+            break;
+        case Step::load:
+            if (gate_second_ != selected_) {
+                selected_ = gate_second_;
+                queue_divider({time_ + kGatedDelay, Step::answer, !selected_});
+            }
+            break;
+        case Step::answer:
+            logic_->gated = event.gated;
+            gated_time_ = time_;
+            eval();
+            break;
+    }
 }
 
 // ----------------------------------------------------------------------------

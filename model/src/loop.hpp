@@ -37,7 +37,7 @@ struct Edge {
     long index = 0;               // counted from the first edge after enable
     double time = 0.0;
     Judgement judgement;          // made at this edge
-    bool gated = true;            // outdiv's GATED as the logic sampled it
+    bool gated = true;            // outdiv's GATED at this edge
     Outputs before;               // logic outputs during the period that ended
     Outputs after;
     double vctrl = 0.0;           // after this edge's pump charge
@@ -61,6 +61,7 @@ public:
     void set_enable(bool en, bool rst_n);
     void set_faults(const Faults& faults) { plant_.set_faults(faults); }
     void set_sck_period(double seconds) { sck_period_ = seconds; }
+    void set_frame_phase(double cycles);
     void write_register(int address, int data);
     void read_register(int address);
     bool serial_busy() const { return !serial_.empty(); }
@@ -77,6 +78,8 @@ public:
     double time() const { return time_; }
     long edges() const { return edge_index_; }
     bool ckr_running() const { return next_rise_ >= 0.0; }
+    bool gated() const;
+    double gated_time() const { return gated_time_; }
 
 private:
     struct PinEvent {
@@ -86,11 +89,23 @@ private:
         bool read_end;
     };
 
+    enum class Step { sample, load, answer };
+
+    // outdiv's gate synchroniser and frame load, one event each
+    struct DividerEvent {
+        double time;
+        Step step;
+        bool gated;
+    };
+
     double next_event() const;
     void advance(double time);
     void rise();
     void fall();
     void serial_event();
+    void divider_event();
+    void queue_divider(const DividerEvent& event);
+    void queue_frame_edges(double period);
     void queue_frame(const SerialFrame& frame);
     void eval();
 
@@ -107,6 +122,13 @@ private:
     double last_rise_ = -1.0;
     long edge_index_ = 0;
     Controls controls_;
+
+    std::vector<DividerEvent> divider_;
+    double frame_phase_ = 20.5;
+    bool gate_first_ = false;
+    bool gate_second_ = false;
+    bool selected_ = false;
+    double gated_time_ = -1.0;
 
     double sck_period_ = 100e-9;
     std::deque<PinEvent> serial_;

@@ -181,6 +181,58 @@ TEST(lost_reference_stalls) {
 }
 
 // ----------------------------------------------------------------------------
+// Output divider gate
+// ----------------------------------------------------------------------------
+// A gate request passes two cks flops (frame cycles 4, 12, 20 and 28) and the
+// load in cycle 31, so GATED answers 11.5 to 42.5 LC cycles after the CKR edge
+// at phases k + 0.5, and 0.1 ns later.
+TEST(gated_answers_at_the_frame_load) {
+    Params params = nominal();
+    for (int k = 0; k < 32; ++k) {
+        double phase = k + 0.5;
+        double cycles = 31.0 - phase + (phase > 20.0 ? 32.0 : 0.0);
+        Loop loop(params, 1, nominal_trim(params));
+        loop.set_sck_period(4e-9);
+        loop.set_frame_phase(phase);
+
+        // Opening at lock
+        double opened = -1.0, cycle = 0.0;
+        loop.on_edge = [&](const Edge& edge) {
+            if (opened < 0.0 && !edge.before.gate && edge.after.gate) {
+                opened = edge.time;
+                cycle = 1.0 / edge.freq;
+            }
+        };
+        loop.set_enable(true, true);
+        for (long edge = 0; edge < 4000 && opened < 0.0; ++edge) loop.run_edges(1);
+        CHECK(opened > 0.0);
+        loop.run_edges(8);
+        CHECK(!loop.gated());
+        CHECK_NEAR((loop.gated_time() - opened) * 1e9, (cycles * cycle + 0.1e-9) * 1e9, 0.02);
+
+        // Closing on a band write
+        double closed = -1.0;
+        loop.on_edge = [&](const Edge& edge) {
+            if (closed < 0.0 && edge.before.gate && !edge.after.gate) {
+                closed = edge.time;
+                cycle = 1.0 / edge.freq;
+            }
+        };
+        loop.write_register(0, loop.outputs().band << 1 | 1);
+        loop.run_edges(40);
+        CHECK(closed > 0.0 && loop.gated());
+        CHECK_NEAR((loop.gated_time() - closed) * 1e9, (cycles * cycle + 0.1e-9) * 1e9, 0.02);
+    }
+}
+
+TEST(frame_phase_outside_the_frame_throws) {
+    Loop loop(nominal(), 1, 58);
+    CHECK_THROWS(loop.set_frame_phase(32.0));
+    CHECK_THROWS(loop.set_frame_phase(-0.5));
+    loop.set_frame_phase(31.5);
+}
+
+// ----------------------------------------------------------------------------
 // Serial port
 // ----------------------------------------------------------------------------
 TEST(serial_write_and_read_back) {
