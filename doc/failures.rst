@@ -1134,6 +1134,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the first was lost. The testbench holds csn high for 40 ns between frames, and the datasheet asks for at
    least one sck period.
 
+6.3 TRIM written before FAIL kept the search on the old reference
+   SEARCH and ACQUIRE restarted on a CTRL write only, and the timeout count was kept. With the fuse code 0 out
+   of reach and TRIM 58 written, the logic bench on the earlier RTL locked 25.3 us after a write at 2 us in
+   SEARCH, and a write at 30 us in the second ACQUIRE ended in cal_fail at 42.7 us in band 0 (Verilator around
+   the loop model, nominal set). A CTRL or TRIM write now restarts SETTLE, SEARCH and ACQUIRE and clears the
+   timeout count, and the two cases lock 4.4 and 5.0 us after the write.
+
 7. Loop model
 =============
 
@@ -1154,6 +1161,19 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    and the whole model bench failed instead of printing a bandwidth. A response that passes that point in
    its first period, or passes its final value by half the step where it crosses it, is now taken as a gain
    of one, which gives the Nyquist frequency (56 MHz for band 0 at 1.2 V at tt).
+
+7.4 The logic bench passed a logic that ignores GATED
+   The model raised GATED half a CKR period after the gate request, so a patched RTL that leaves TRACK on the
+   next edge passed all twelve cases of the bench. GATED now comes from a model of outdiv's gate synchroniser
+   and frame load, 3.7 to 13.5 ns after the request over 32 phases of the frame, and the cases that leave
+   TRACK run at every phase. The same patch fails at 11 of 32 phases in each of the two cases, and the gate
+   probe keeps it as a case that must fail.
+
+7.5 Control flops without reset passed the reset test
+   A copy of the RTL with any one of state, count, judge_on, retried, leaving, bit_index, alive_low or
+   ph_repeat left out of the reset gave reset_wrong and reset_unknown of 0 in Icarus, which takes the else
+   branch of an if on an unknown condition. The bench now counts the flop bits without a reset in Yosys, and
+   the eight copies read 1 to 11 bits against 0 for the RTL.
 
 8. Characterisation for the model
 =================================

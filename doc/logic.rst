@@ -128,21 +128,22 @@ gain step and then tracks. The states and their outputs are given in the followi
      - 0
      - 16, or CTRL's band when forced
      - none
-     - 64 periods: to SEARCH, or to ACQUIRE when the band is forced
+     - 64 periods: to SEARCH, or to ACQUIRE when the band is forced (a CTRL or TRIM write starts the 64 again)
    * - SEARCH
      - 0, 0
      - 1
      - 0
      - bit under test
      - none
-     - five bits judged: to ACQUIRE
+     - five bits judged: to ACQUIRE; a CTRL or TRIM write: to SETTLE
    * - ACQUIRE
      - 1, 1
      - 0
      - 0
      - held
      - none
-     - two balanced windows in a row: to TRACK; 2048 periods: to SETTLE the first time, to FAIL the second
+     - two balanced windows in a row: to TRACK; 2048 periods: to SETTLE the first time, to FAIL the second; a CTRL or
+       TRIM write: to SETTLE
    * - TRACK
      - 1, 0
      - 0
@@ -167,6 +168,10 @@ gain step and then tracks. The states and their outputs are given in the followi
 
 A window is 64 decisions. In ACQUIRE it is balanced with 16 to 48 UP decisions. The timeout count of ACQUIRE
 is cleared when TRACK is reached, so a later loss of lock gets two attempts again.
+
+A CTRL or TRIM write in SETTLE, SEARCH or ACQUIRE starts SETTLE again and clears the timeout count, so the
+search runs on the written band or reference with two attempts. In TRACK a CTRL write leaves through the gate
+(section 2.3), and a TRIM write is left to the lock window.
 
 2.2 Band search
 ---------------
@@ -294,7 +299,23 @@ rst_n, runs CKR into the held reset, releases it and runs through lock and four 
 asserts rst_n again between two CKR edges. It counts the output bits that were ever unknown (reset_unknown)
 and the reset checks in which an output differed from SETTLE's (reset_wrong). Its probe breaks one reset at a
 time in copies of the RTL (stall and sdo left unreset, PRE reset low, band reset to 0) and must see the
-figure rise. The bench then runs the self-checking Verilator bench around the loop model.
+figure rise.
+
+Icarus takes the else branch of an if on an unknown condition, so a control flop left out of the reset can
+still give known outputs. The bench therefore counts in Yosys (read_slang, proc) the flop bits that have no
+reset (unreset_flops), with latches counted as unreset. Its probe applies eight patches, each of which leaves
+one of state, count, judge_on, retried, leaving, bit_index, alive_low and ph_repeat unreset, and must see the
+count rise for each. The reset test gives reset_wrong and reset_unknown of 0 on all eight.
+
+The bench then runs the self-checking Verilator bench around the loop model. In the model, GATED comes from
+outdiv's gate synchroniser and frame load: the request passes two flops on cks (frame cycles 4, 12, 20 and
+28) and the selection load in cycle 31, and GATED follows 0.1 ns after that load. div16 and outdiv each
+divide the LC clock by 32 from their own power-up states, so the frame keeps one phase to CKR for a run. The
+cases that leave TRACK (a 9% reference step and a band write) run at 32 phases of the frame, and every band
+or PRE change is judged against GATED at that CKR edge. The gate probe builds the bench on a patched copy in
+which TRACK is left on the next edge without waiting for GATED, and must see the gate check fail. Two cases
+write TRIM at 2 us (SEARCH) and at 30 us (the second ACQUIRE) from a fuse code out of reach, and must lock
+within 20 us of the write.
 
 The cold-start bench runs the logic in Icarus through ngspice's d_cosim on the transistor CKR from en low.
 Its figure logic_settle is 1 when the logic released, counted SETTLE and kept SETTLE's codes on the pump
@@ -315,9 +336,21 @@ The results are given in the following table.
    * - reset_wrong
      - 0
      - logic bench, Icarus, RTL
+   * - unreset_flops
+     - 0 of 138 flop bits
+     - logic bench, Yosys, RTL
    * - failures
      - 0
      - logic bench, Verilator around the loop model, this RTL merged with the model's bench
+   * - GATED after the dropped request
+     - 3.69 to 13.47 ns over 32 phases
+     - logic bench, Verilator around the loop model (outdiv's gate as a model)
+   * - Lock after a TRIM write at 2 us and 30 us
+     - 4.36 us and 4.99 us
+     - logic bench, Verilator around the loop model
+   * - Gate probe (TRACK left without GATED)
+     - bench fails at 11 of 32 phases in each of its two cases
+     - logic bench, Verilator around the loop model, patched copy of the RTL
    * - logic_settle
      - 1 at tt, ss_hot and ff_cold
      - coldstart bench, schematic with the RTL in d_cosim

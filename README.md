@@ -62,6 +62,7 @@ project's. Corners are tt, ss_hot and ff_cold, in that order.
 | cold_start, cold_start_time (coldstart.started, start_us) | 1 and 0.154, 1 and 0.184, 1 and 0.124 us | 1, 2 us (R5) | coldstart, CI, schematic |
 | cold_start_logic (coldstart.logic_settle) | 1 at every corner | 1 (R5) | coldstart, CI, schematic and Icarus |
 | logic_bench, logic_reset, reset_settle | 0, 0, 0 | 0 | logic, CI, Verilator and Icarus |
+| reset_flops (logic.unreset_flops) | 0 | 0 (project, G8) | logic, signoff sim at tt, Yosys |
 | Frequency error with the kit's earlier head tc (F8) | -8.22 to +0.34% (tt) | +-1.0% | tempco, by hand (failure note 3.15), schematic |
 
 The frequency error holds with the kit's res_high_po model, whose contact heads have no temperature
@@ -112,10 +113,12 @@ run at tt (`make plot-lock` draws it from the last `make` run), made before the 
 hammock_ctrl (rtl/hammock_ctrl.sv, doc/logic.rst) is synthesisable SystemVerilog clocked by CKR. The logic
 bench closes it, Verilated, around the C++ loop model (model/, doc/loop_model.rst) with parameter sets of its
 own in tests/cases, and counts failed assertions: cold start to lock, each ramp alone stuck low and stuck
-high, an unreachable band, a TRIM write in FAIL, loss of lock with band and PRE held while the gate is open,
-a band write in TRACK, and serial writes and reads at a slow and a fast sck. The reset test runs the logic in
-Icarus with X on every input that reset does not fix. The coldstart bench runs the logic in Icarus through
-d_cosim on the transistor CKR.
+high, an unreachable band, a TRIM write in FAIL, in SEARCH and in ACQUIRE, loss of lock and a band write in
+TRACK with band and PRE held until GATED (from a model of outdiv's gate synchroniser, at 32 phases of its
+frame), and serial writes and reads at a slow and a fast sck. The reset test runs the logic in Icarus with X
+on every input that reset does not fix, and Yosys counts the flop bits without a reset. Patched copies of
+the RTL that leave TRACK without GATED or leave a control flop unreset must fail these checks. The coldstart
+bench runs the logic in Icarus through d_cosim on the transistor CKR.
 
 The model bench measures the ramp, sampler, pump, filter, oscillator and cold start of its own corner
 (doc/characterisation.rst) and runs the model from enable through band search, acquisition and tracking.
