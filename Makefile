@@ -64,7 +64,7 @@ unit: $(BUILD)/bin/unit_tests tools
 # Loop model around the Verilated logic
 # ----------------------------------------------------------------------------
 VERILATOR      ?= verilator
-RTL            ?= rtl/hammock_ctrl.sv
+RTL            := rtl/hammock_ctrl.sv
 VERILATOR_INC  := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)/include
 VERILATED      := $(BUILD)/verilated
 VERILATED_LIBS := $(VERILATED)/Vhammock_ctrl__ALL.a $(VERILATED)/libverilated.a
