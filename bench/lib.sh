@@ -58,6 +58,33 @@ code_bits() {
     for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
 }
 
+# run_codes RUN CODE:STOP ...: crossing runs of the codes in turn in one
+# ngspice process of ramp_codes.sp, each to its own stop time, written as
+# ramp_code_CODE.txt
+run_codes() {
+    local run=$1 point code bit
+    shift
+    local control=$SIGNOFF_DIR/$run.ctl
+    {
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_vecnames"
+        echo "set wr_singlescale"
+        for point in "$@"; do
+            code=${point%:*}
+            for ((bit = 0; bit < 7; bit++)); do
+                if (( (code >> bit) & 1 )); then echo "alter vb$bit = $SIGNOFF_VDD"; else echo "alter vb$bit = 0"; fi
+            done
+            echo "save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
+            echo "tran 5p ${point#*:} 0 50p"
+            echo "wrdata ramp_code_$code.txt v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
+            echo "destroy all"
+        done
+        echo ".endc"
+    } > "$control"
+    spice "$run" bench/decks/ramp_codes.sp ".include $control"
+}
+
 # value NAME LOG: the number that a deck printed as "NAME = number"
 value() {
     local found

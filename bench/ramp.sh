@@ -26,32 +26,6 @@ for range in "${ranges[@]}"; do
     for ((code = first; code <= last; code++)); do codes+=("$code"); done
 done
 
-# run_codes RUN CODE:STOP ...: the codes in turn in one ngspice process, each
-# run to its own stop time
-run_codes() {
-    local run=$1 point code bit
-    shift
-    local control=$SIGNOFF_DIR/$run.ctl
-    {
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set wr_vecnames"
-        echo "set wr_singlescale"
-        for point in "$@"; do
-            code=${point%:*}
-            for ((bit = 0; bit < 7; bit++)); do
-                if (( (code >> bit) & 1 )); then echo "alter vb$bit = $vdd"; else echo "alter vb$bit = 0"; fi
-            done
-            echo "save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
-            echo "tran 5p ${point#*:} 0 50p"
-            echo "wrdata ramp_code_$code.txt v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
-            echo "destroy all"
-        done
-        echo ".endc"
-    } > "$control"
-    spice "$run" bench/decks/ramp_codes.sp ".include $control"
-}
-
 # run_lanes RUN "CODE:STOP ..." RUN "CODE:STOP ...": two processes side by side
 run_lanes() {
     local first second status=0

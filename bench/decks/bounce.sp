@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* bounce.sp : held difference under a CKR-synchronous supply pulse
+* ----------------------------------------------------------------------------
+* From the bench script: .param per, high, b0..b6; .csparam vdd_value, judge,
+* bounce_mv, pulse_width and the run list (runs, first, stride, and
+* run_period_K, run_phase_K and run_on_K for K = 0 .. runs - 1). Run K writes
+* bounce_run_N.txt with N = first + stride K. The cell with its bouncing supply comes
+* in ahead of this file. Each run restarts from the same state and stops just
+* after the latch of edge judge has fired.
+
+.options klu reltol=1e-4 chgtol=1e-15
+
+.ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0
++   v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xfm)={vdd} v(xr.xgm)=0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+let k = 0
+while k lt runs
+
+  * clock and pulse train of this run
+  set name = run_period_{$&k}
+  let p = $name
+  set name = run_phase_{$&k}
+  let phase = $name
+  set name = run_on_{$&k}
+  let level = $name*bounce_mv*1e-3
+  let width = p/2 - 30e-12
+  alter @vck[pulse] = [ 0 $&vdd_value 0.5e-9 30e-12 30e-12 $&width $&p ]
+  let start = 0.5e-9 + phase
+  let flat = pulse_width - 50e-12
+  alter @vbnc[pulse] = [ 0 $&level $&start 50e-12 50e-12 $&flat $&p ]
+
+  * the latch fires about 0.7 to 1 ns after the judging edge
+  let tstop = 0.5e-9 + (judge - 1)*p + 2.5e-9
+  save v(ckr) v(vbn) v(vsup) v(vddr) v(vdds) v(ract) v(vth) v(xs.clb)
+  tran 10p $&tstop 0 50p
+  let bounce = v(vbn) - v(vsup)
+  let index = first + stride*k
+  set file = bounce_run_{$&index}.txt
+  wrdata $file v(ckr) bounce v(vddr) v(vdds) v(ract) v(vth) v(xs.clb)
+  destroy all
+  let k = k + 1
+end
+rusage totaltime
+.endc
