@@ -75,9 +75,9 @@ run_codes() {
             for ((bit = 0; bit < 7; bit++)); do
                 if (( (code >> bit) & 1 )); then echo "alter vb$bit = $SIGNOFF_VDD"; else echo "alter vb$bit = 0"; fi
             done
-            echo "save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
+            echo "save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb)"
             echo "tran 5p ${point#*:} 0 50p"
-            echo "wrdata ramp_code_$code.txt v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)"
+            echo "wrdata ramp_code_$code.txt v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb)"
             echo "destroy all"
         done
         echo ".endc"

@@ -71,104 +71,185 @@ probe() {
 }
 
 # ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+# trim_search sets code, period and held (the held difference at its flip)
+# from runs in $SIGNOFF_DIR on $SIGNOFF_HEADER. The seven MSB transitions and
+# the lag locate a first code. One trial of it estimates its flip to about 2 ps
+# from the held difference, and so the offset between crossing and flip. The
+# offset holds within a picosecond between codes of one MSB segment (codes 16k
+# to 16k + 15) but moves by up to 60 ps across a segment wrap (ff_cold, codes
+# 108 and 112), so a code picked in a segment not yet tried gets a trial of its
+# own. The code picked in a tried segment is then searched, and the neighbour
+# on the far side of 10 ns is judged against it.
+trim_search() {
+    crossings tempco_msb 0 -1 1
+    table=$SIGNOFF_DIR/tempco_msb_table.txt
+    msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
+    "$HMEAS" ramp-steps msb 0.9 "$table" "${msb_files[@]}" > /dev/null
+
+    declare -A estimates=() segment_offset=()
+    pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
+    code=$(figure code "$pick")
+    crossing=$(figure crossing "$pick")
+    guess=$(awk -v c="$crossing" -v l="$lag" 'BEGIN { print c + l }')
+    settled=0
+    for attempt in 1 2 3; do
+        result=$(probe "tempco_probe_$code" "$code" "$guess" "$offset_start")
+        estimates[$code]=${result#* }
+        tried=$(( code / 16 ))
+        segment_offset[$tried]=$(awk -v c="$crossing" -v f="${estimates[$code]}" 'BEGIN { print c - f }')
+        pick=$("$HMEAS" ramp-pick "$table" "$target" "${segment_offset[$tried]}")
+        code=$(figure code "$pick")
+        if [ -n "${segment_offset[$(( code / 16 ))]:-}" ]; then
+            # a code in a tried segment is picked again with that segment's offset
+            pick=$("$HMEAS" ramp-pick "$table" "$target" "${segment_offset[$(( code / 16 ))]}")
+            code=$(figure code "$pick")
+            settled=1
+        fi
+        offset=${segment_offset[$(( code / 16 ))]:-${segment_offset[$tried]}}
+        crossing=$(figure crossing "$pick")
+        guess=$(awk -v c="$crossing" -v o="$offset" 'BEGIN { print c - o }')
+        (( settled )) && break
+    done
+    (( settled )) || { echo "tempco: no trim code settled after three segments" >&2; return 1; }
+    period=$(flip_at tempco_trim "$code" 27 1.8 "$guess" "$walk_step" "$offset_start")
+    held=$(cat "$SIGNOFF_DIR/tempco_trim.offset")
+
+    # Crossings of the code +-4, for the trim step and the neighbour's estimate
+    low=$(( code > 4 ? code - 4 : 0 ))
+    high=$(( code < 123 ? code + 4 : 127 ))
+    crossings tempco_near "$low" "$high" 0
+    near_table=$SIGNOFF_DIR/tempco_near_table.txt
+    near_files=()
+    for ((c = low; c <= high; c++)); do near_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
+    "$HMEAS" ramp-steps near 0.9 "$near_table" "${near_files[@]}" > /dev/null
+
+    # The neighbour is nearer when its flip lies between the code's flip and the
+    # mirror period, as far beyond 10 ns as the code's flip is short of it. An
+    # estimate more than 3 ps either way decides: the code's flip plus the
+    # crossing step in one MSB segment, or the neighbour's own trial. Otherwise
+    # one trial at the mirror period does: UP for code + 1, or DN for code - 1,
+    # makes it nearer.
+    neighbour=$(awk -v f="$period" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
+    mirror=$(awk -v f="$period" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
+    nearer=""
+    if (( neighbour < 0 || neighbour > 127 )); then
+        nearer=0
+    else
+        estimate=${estimates[$neighbour]:-}
+        if (( neighbour / 16 == code / 16 )); then
+            estimate=$(awk -v f="$period" -v a="$code" -v b="$neighbour" '
+                $1 == a { from = $2 } $1 == b { to = $2 }
+                END { if (from == "" || to == "") exit 1; print f + to - from }' "$near_table")
+        fi
+        if [ -n "$estimate" ]; then
+            nearer=$(awk -v f1="$period" -v f2="$estimate" -v t="$target" '
+                function abs(x) { return x < 0 ? -x : x }
+                BEGIN { gap = abs(f2 - t) - abs(f1 - t); if (gap > 3e-12) print 0; else if (gap < -3e-12) print 1 }')
+        fi
+    fi
+    if [ -z "$nearer" ]; then
+        result=$(probe tempco_mirror "$neighbour" "$mirror")
+        up=${result%% *}
+        nearer=$(( neighbour > code ? up : 1 - up ))
+    fi
+    if (( nearer )); then
+        code=$neighbour
+        period=$(flip_at tempco_trim_neighbour "$code" 27 1.8 "$mirror" "$walk_step" "$held")
+        held=$(cat "$SIGNOFF_DIR/tempco_trim_neighbour.offset")
+
+        # the code in use moved by one, so its +-4 needs one crossing run more
+        if (( code < low + 4 && low > 0 )); then
+            low=$(( low - 1 ))
+            crossings tempco_near_extra "$low" "$low" 0
+        elif (( code > high - 4 && high < 127 )); then
+            high=$(( high + 1 ))
+            crossings tempco_near_extra "$high" "$high" 0
+        fi
+    fi
+}
+
+# ----------------------------------------------------------------------------
+# Second trims in folders of their own
+# ----------------------------------------------------------------------------
+# Each runs beside the corner's own trim, on a copy of the header in its own
+# folder, and leaves "code period" in FOLDER.txt. At a corner with high or low
+# passives, the crossing of passives against transistors takes the other
+# rescap pair. At tt, the head run takes the kit's per-device head model.
+kit_head_model=$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po.model.spice
+
+# second_trim NAME: trim_search in $SIGNOFF_DIR/NAME on NAME/header.spice
+second_trim() {
+    local folder=$SIGNOFF_DIR/$1
+    SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice
+    trim_search > /dev/null
+    echo "$code $period" > "$folder.txt"
+}
+
+# cross_header FOLDER: the corner's header with the other rescap pair
+cross_header() {
+    local from=res_${SIGNOFF_RES}__cap_${SIGNOFF_CAP} to
+    case $SIGNOFF_RES in high) to=res_low__cap_low ;; low) to=res_high__cap_high ;; *) return 1 ;; esac
+    mkdir -p "$1"
+    sed "s#/rescap/$from\(__lin\)\{0,1\}\.spice#/rescap/$to\1.spice#" "$SIGNOFF_HEADER" > "$1/header.spice"
+    [ "$(grep -c "/rescap/$to\(__lin\)\{0,1\}\.spice" "$1/header.spice")" = 2 ] ||
+        { echo "tempco: rescap lines of $from not found in the header" >&2; return 1; }
+}
+
+# head_header FOLDER: the header with the combined models' res_high_po head
+# given the temperature coefficients of the kit's per-device model
+head_header() {
+    local models tc
+    [ -r "$kit_head_model" ] || { echo "tempco: missing $kit_head_model" >&2; return 1; }
+    tc=$(awk '
+        $1 == ".model" { inside = ($2 == "rhead_model"); next }
+        inside && $1 == "+" && match($0, /tc1 *= *[^ ]+ +tc2 *= *[^ ]+ +tnom *= *[^ ]+/) {
+            print substr($0, RSTART, RLENGTH); exit
+        }' "$kit_head_model")
+    [ -n "$tc" ] || { echo "tempco: no head tc in $kit_head_model" >&2; return 1; }
+    models=$(awk '$1 == ".include" && $2 ~ /continuous\/models_resistors\.spice$/ { print $2 }' "$SIGNOFF_HEADER")
+    [ -n "$models" ] || { echo "tempco: no models_resistors.spice in the header" >&2; return 1; }
+    mkdir -p "$1"
+    awk -v tc="$tc" '
+        $1 == ".subckt" { inside = ($2 == "sky130_fd_pr__res_high_po") }
+        { print }
+        inside && $1 == ".model" && $2 == "rhead_model" { head = 1; next }
+        head && $1 == "+" && $2 == "rsh" { print "+ " tc; added++; head = 0 }
+        END { if (added != 1) exit 1 }' "$models" > "$1/models_resistors.spice" ||
+        { echo "tempco: head model of res_high_po not found in $models" >&2; return 1; }
+    awk -v models="$models" -v copy="$1/models_resistors.spice" '
+        $1 == ".include" && $2 == models { $2 = copy }
+        { print }' "$SIGNOFF_HEADER" > "$1/header.spice"
+    echo "$tc" > "$1/head_tc.txt"
+}
+
+second=""
+if [ "$SIGNOFF_CORNER" = tt ]; then
+    second=head
+    head_header "$SIGNOFF_DIR/head"
+elif [ "${SIGNOFF_RES:-}" = high ] || [ "${SIGNOFF_RES:-}" = low ]; then
+    second=cross
+    cross_header "$SIGNOFF_DIR/cross"
+fi
+if [ -n "$second" ]; then
+    second_trim "$second" &
+    second_pid=$!
+fi
+
+# ----------------------------------------------------------------------------
 # Trim at 27 C and 1.8 V
 # ----------------------------------------------------------------------------
-# The seven MSB transitions and the lag locate a first code. One trial of it
-# estimates its flip to about 2 ps from the held difference, and so the offset
-# between crossing and flip. The offset holds within a picosecond between codes
-# of one MSB segment (codes 16k to 16k + 15) but moves by up to 60 ps across a
-# segment wrap (ff_cold, codes 108 and 112), so a code picked in a segment not
-# yet tried gets a trial of its own. The code picked in a tried segment is then
-# searched, and the neighbour on the far side of 10 ns is judged against it.
-crossings tempco_msb 0 -1 1
-table=$SIGNOFF_DIR/tempco_msb_table.txt
-msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
-"$HMEAS" ramp-steps msb 0.9 "$table" "${msb_files[@]}" > /dev/null
-
-declare -A estimates=() segment_offset=()
-pick=$("$HMEAS" ramp-pick "$table" "$target" "-$lag")
-code=$(figure code "$pick")
-crossing=$(figure crossing "$pick")
-guess=$(awk -v c="$crossing" -v l="$lag" 'BEGIN { print c + l }')
-settled=0
-for attempt in 1 2 3; do
-    result=$(probe "tempco_probe_$code" "$code" "$guess" "$offset_start")
-    estimates[$code]=${result#* }
-    tried=$(( code / 16 ))
-    segment_offset[$tried]=$(awk -v c="$crossing" -v f="${estimates[$code]}" 'BEGIN { print c - f }')
-    pick=$("$HMEAS" ramp-pick "$table" "$target" "${segment_offset[$tried]}")
-    code=$(figure code "$pick")
-    if [ -n "${segment_offset[$(( code / 16 ))]:-}" ]; then
-        # a code in a tried segment is picked again with that segment's offset
-        pick=$("$HMEAS" ramp-pick "$table" "$target" "${segment_offset[$(( code / 16 ))]}")
-        code=$(figure code "$pick")
-        settled=1
-    fi
-    offset=${segment_offset[$(( code / 16 ))]:-${segment_offset[$tried]}}
-    crossing=$(figure crossing "$pick")
-    guess=$(awk -v c="$crossing" -v o="$offset" 'BEGIN { print c - o }')
-    (( settled )) && break
-done
-(( settled )) || { echo "tempco: no trim code settled after three segments" >&2; exit 1; }
-period=$(flip_at tempco_trim "$code" 27 1.8 "$guess" "$walk_step" "$offset_start")
-held=$(cat "$SIGNOFF_DIR/tempco_trim.offset")
-
-# Crossings of the code +-4, for the trim step and the neighbour's estimate
-low=$(( code > 4 ? code - 4 : 0 ))
-high=$(( code < 123 ? code + 4 : 127 ))
-crossings tempco_near "$low" "$high" 0
-near_table=$SIGNOFF_DIR/tempco_near_table.txt
-near_files=()
-for ((c = low; c <= high; c++)); do near_files+=("$SIGNOFF_DIR/ramp_code_$c.txt"); done
-"$HMEAS" ramp-steps near 0.9 "$near_table" "${near_files[@]}" > /dev/null
-
-# The neighbour is nearer when its flip lies between the code's flip and the
-# mirror period, as far beyond 10 ns as the code's flip is short of it. An
-# estimate more than 3 ps either way decides: the code's flip plus the
-# crossing step in one MSB segment, or the neighbour's own trial. Otherwise
-# one trial at the mirror period does: UP for code + 1, or DN for code - 1,
-# makes it nearer.
-neighbour=$(awk -v f="$period" -v c="$code" -v t="$target" 'BEGIN { print (f > t) ? c - 1 : c + 1 }')
-mirror=$(awk -v f="$period" -v t="$target" 'BEGIN { printf "%.12e", 2 * t - f }')
-nearer=""
-if (( neighbour < 0 || neighbour > 127 )); then
-    nearer=0
-else
-    estimate=${estimates[$neighbour]:-}
-    if (( neighbour / 16 == code / 16 )); then
-        estimate=$(awk -v f="$period" -v a="$code" -v b="$neighbour" '
-            $1 == a { from = $2 } $1 == b { to = $2 }
-            END { if (from == "" || to == "") exit 1; print f + to - from }' "$near_table")
-    fi
-    if [ -n "$estimate" ]; then
-        nearer=$(awk -v f1="$period" -v f2="$estimate" -v t="$target" '
-            function abs(x) { return x < 0 ? -x : x }
-            BEGIN { gap = abs(f2 - t) - abs(f1 - t); if (gap > 3e-12) print 0; else if (gap < -3e-12) print 1 }')
-    fi
-fi
-if [ -z "$nearer" ]; then
-    result=$(probe tempco_mirror "$neighbour" "$mirror")
-    up=${result%% *}
-    nearer=$(( neighbour > code ? up : 1 - up ))
-fi
-if (( nearer )); then
-    code=$neighbour
-    period=$(flip_at tempco_trim_neighbour "$code" 27 1.8 "$mirror" "$walk_step" "$held")
-    held=$(cat "$SIGNOFF_DIR/tempco_trim_neighbour.offset")
-
-    # the code in use moved by one, so its +-4 needs one crossing run more
-    if (( code < low + 4 && low > 0 )); then
-        low=$(( low - 1 ))
-        crossings tempco_near_extra "$low" "$low" 0
-    elif (( code > high - 4 && high < 127 )); then
-        high=$(( high + 1 ))
-        crossings tempco_near_extra "$high" "$high" 0
-    fi
-fi
-awk -v f="$period" -v t="$target" 'BEGIN { exit !(f > 0.99 * t && f < 1.01 * t) }' ||
-    { echo "tempco: code $code flips at $period s, over 1% from $target s" >&2; exit 1; }
+trim_search
 echo "code = $code"
 echo "period_ns_27c = $(awk -v p="$period" 'BEGIN { printf "%.6f", p * 1e9 }')"
+"$HMEAS" ramp-spare trim_spare_codes "$code"
+(( code > 0 && code < 127 )) || { echo "tempco: trim code $code at an end of the range" >&2; exit 1; }
+awk -v f="$period" -v t="$target" 'BEGIN { exit !(f > 0.99 * t && f < 1.01 * t) }' ||
+    { echo "tempco: code $code flips at $period s, over 1% from $target s" >&2; exit 1; }
+if [ -n "$second" ]; then
+    wait "$second_pid" || { echo "tempco: the $second trim failed" >&2; exit 1; }
+fi
 
 # ----------------------------------------------------------------------------
 # Trim steps: the code in use +-4 and the seven MSB transitions
@@ -375,5 +456,61 @@ run_round "$(IFS=';'; echo "${last[*]:0:2}")" || exit 1
 if (( ${#last[@]} > 2 )); then run_round "${last[2]}" || exit 1; fi
 
 half=$(awk -v s="$step" 'BEGIN { print s / 2 }')
-"$HMEAS" ramp-tempco "$points" 27 1.8 "$half"
+"$HMEAS" ramp-tempco "$points" 27 1.8 "$half" "$target"
+
+# ----------------------------------------------------------------------------
+# Crossing of passives against transistors
+# ----------------------------------------------------------------------------
+if [ "$second" = cross ]; then
+    read -r cross_code cross_period < "$SIGNOFF_DIR/cross.txt"
+    echo "cross_code = $cross_code"
+    echo "cross_period_ns_27c = $(awk -v p="$cross_period" 'BEGIN { printf "%.6f", p * 1e9 }')"
+    "$HMEAS" ramp-spare cross_spare_codes "$cross_code"
+fi
+
+# ----------------------------------------------------------------------------
+# Head model with its temperature coefficient, at tt
+# ----------------------------------------------------------------------------
+# Trimmed at 27 C like the corner, then -40 and 125 C at 1.8 V. About half of
+# the string and of the divider's lower leg is head resistance, so a guess
+# moves the corner's own curve by 0.9 of the head's change, which held within
+# 0.89 to 0.94 when this was first run outside the bench.
+if [ "$second" = head ]; then
+    head_dir=$SIGNOFF_DIR/head
+    read -r head_code head_period < "$head_dir.txt"
+    read -r tc1 tc2 tnom < <(awk '{ print $3, $6, $9 }' "$head_dir/head_tc.txt")
+    echo "head_tc1 = $tc1"
+    echo "head_code = $head_code"
+
+    head_point() {
+        local temp=$1 guess expected
+        guess=$(awk -v p="$head_period" -v main="$(predict "$temp" 1.8)" -v ref="$period" -v t="$temp" \
+            -v a="$tc1" -v b="$tc2" -v n="$tnom" '
+            function head(x) { return a * (x - n) + b * (x - n) ^ 2 }
+            BEGIN { printf "%.12e", p * main / ref * (1 + 0.9 * head(t)) / (1 + 0.9 * head(27)) }')
+        expected=$(predict_offset "$temp" 1.8)
+        SIGNOFF_DIR=$head_dir SIGNOFF_HEADER=$head_dir/header.spice \
+            flip_at "head_t${temp/-/m}" "$head_code" "$temp" 1.8 "$guess" "${expected#* }" "${expected% *}"
+    }
+    head_point -40 > "$head_dir/cold.txt" &
+    cold_pid=$!
+    head_point 125 > "$head_dir/hot.txt" &
+    hot_pid=$!
+    wait "$cold_pid" || { echo "tempco: head run at -40 C failed" >&2; exit 1; }
+    wait "$hot_pid" || { echo "tempco: head run at 125 C failed" >&2; exit 1; }
+    {
+        echo "27 1.8 $head_period"
+        echo "-40 1.8 $(cat "$head_dir/cold.txt")"
+        echo "125 1.8 $(cat "$head_dir/hot.txt")"
+    } > "$head_dir/points.txt"
+
+    head_steps=("$head_dir"/ramp_code_{15,16,31,32,47,48,63,64,79,80,95,96,111,112}.txt)
+    for ((c = (head_code > 4 ? head_code - 4 : 0); c <= (head_code < 123 ? head_code + 4 : 127); c++)); do
+        head_steps+=("$head_dir/ramp_code_$c.txt")
+    done
+    head_step=$(figure head_step_pct "$("$HMEAS" ramp-steps head 0.9 "$head_dir/step_table.txt" "${head_steps[@]}")")
+    echo "head_tc_step_pct = $head_step"
+    "$HMEAS" ramp-tempco "$head_dir/points.txt" 27 1.8 "$(awk -v s="$head_step" 'BEGIN { print s / 2 }')" "$target" |
+        awk '$1 ~ /^(err|centre)_/ && $2 == "=" { $1 = "head_tc_" $1 } { print }'
+fi
 bench_time

@@ -48,10 +48,10 @@ while j lt count
   alter vb5 = $&level
   let level = vdd_value*bit6
   alter vb6 = $&level
-  save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)
+  save v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb)
   tran 5p 19.5n 0 50p
   set name = ramp_code_{$&code}.txt
-  wrdata $name v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)
+  wrdata $name v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb)
   destroy all
   let j = j + 1
 end

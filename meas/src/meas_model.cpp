@@ -150,8 +150,8 @@ void run_crossings(const Arguments& args, std::ostream& out) {
         if (found.count(code)) throw MeasureError(args[i] + ": code given twice");
         auto table = read_table(args[i]);
         found[code] = ramp_crossing(table.time(), table.column("v(ckr)"), table.column("v(xr.ga)"),
-                                    table.column("v(xr.gb)"), table.column("v(ract)"), table.column("v(vth)"),
-                                    level);
+                                    table.column("v(xr.gb)"), table.column("v(xr.ma)"), table.column("v(xr.mb)"),
+                                    table.column("v(ract)"), table.column("v(vth)"), level);
     }
     std::ofstream table(args[1]);
     if (!table) throw MeasureError(args[1] + ": cannot write");

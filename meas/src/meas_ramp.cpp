@@ -20,9 +20,10 @@ namespace hammock {
 
 Crossing ramp_crossing(const std::vector<double>& t, const std::vector<double>& ckr,
                        const std::vector<double>& gate_a, const std::vector<double>& gate_b,
+                       const std::vector<double>& mux_a, const std::vector<double>& mux_b,
                        const std::vector<double>& ract, const std::vector<double>& vth,
                        double level) {
-    for (const auto* wave : {&ckr, &gate_a, &gate_b, &ract, &vth})
+    for (const auto* wave : {&ckr, &gate_a, &gate_b, &mux_a, &mux_b, &ract, &vth})
         if (wave->size() != t.size()) throw MeasureError("ramp waveforms differ in length");
     auto rises = crossings(t, ckr, level, Edge::rise, 0.1 * level);
     if (rises.empty()) throw MeasureError("no CKR rise");
@@ -38,15 +39,22 @@ Crossing ramp_crossing(const std::vector<double>& t, const std::vector<double>& 
         if (x > edge) { fall = x; break; }
     if (fall < 0.0) throw MeasureError("no CKR fall after the release");
 
-    // RACT holds the judged ramp, above VTH, until the mux swaps after the CKR
-    // fall; the crossing is the first rise after the fresh ramp has appeared.
+    // RACT holds the judged ramp until the mux swaps after the CKR fall. The
+    // swap is the first mux gate to rise after the fall, and the fresh ramp
+    // counts once RACT lies well below VTH, so a shallow dip of the held ramp
+    // around VTH before the swap is never taken for it.
+    double swap = INFINITY;
+    for (const auto* gate : {&mux_a, &mux_b})
+        for (double x : crossings(t, *gate, level, Edge::rise, 0.1 * level))
+            if (x > fall) { swap = std::min(swap, x); break; }
+    if (!std::isfinite(swap)) throw MeasureError("no mux gate rises after the CKR fall");
+    if (swap > fall + 2e-9) throw MeasureError("mux swaps over 2 ns after the CKR fall");
     std::vector<double> difference(t.size());
     for (size_t i = 0; i < t.size(); ++i) difference[i] = ract[i] - vth[i];
     double start = -1.0;
-    for (double x : crossings(t, difference, 0.0, Edge::fall))
-        if (x > fall) { start = x; break; }
-    if (start < 0.0 && fall < t.back() && sample(t, difference, fall) < 0.0) start = fall;
-    if (start < 0.0 || start > fall + 2e-9) throw MeasureError("mux shows no fresh ramp within 2 ns of the CKR fall");
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= swap && difference[i] < -0.05 * level) { start = t[i]; break; }
+    if (start < 0.0 || start > swap + 1e-9) throw MeasureError("RACT shows no fresh ramp within 1 ns of the mux swap");
 
     double cross = -1.0;
     for (double x : crossings(t, difference, 0.0, Edge::rise))
@@ -236,9 +244,10 @@ CurveSummary decision_curve(std::vector<CurvePoint> points) {
 // ----------------------------------------------------------------------------
 
 TempcoReport tempco_report(const std::vector<TempcoPoint>& points, double ref_temp,
-                           double ref_vdd, double half_step_pct) {
+                           double ref_vdd, double half_step_pct, double target) {
     if (points.empty()) throw MeasureError("no tempco points");
     if (!(half_step_pct >= 0.0)) throw MeasureError("half step must not be negative");
+    if (!(target > 0.0)) throw MeasureError("target period not positive");
     const TempcoPoint* reference = nullptr;
     for (const auto& point : points) {
         if (!(point.period > 0.0)) throw MeasureError("flip period not positive");
@@ -251,12 +260,21 @@ TempcoReport tempco_report(const std::vector<TempcoPoint>& points, double ref_te
 
     TempcoReport report{};
     for (const auto& point : points)
-        report.error_pct.push_back((reference->period / point.period - 1.0) * 100.0);
+        report.error_pct.push_back((target / point.period - 1.0) * 100.0);
     double high = maximum(report.error_pct), low = minimum(report.error_pct);
     report.max_pct = high + half_step_pct;
     report.min_pct = low - half_step_pct;
     report.centre_offset_pct = -0.5 * (high + low);
     return report;
+}
+
+// ----------------------------------------------------------------------------
+// Trim reach
+// ----------------------------------------------------------------------------
+
+int spare_codes(int code) {
+    if (code < 0 || code > 127) throw MeasureError("trim code outside 0..127");
+    return std::min(code, 127 - code);
 }
 
 // ----------------------------------------------------------------------------
@@ -299,7 +317,8 @@ static void run_trim(const Arguments& args, std::ostream& out) {
     for (size_t i = 3; i < args.size(); ++i) {
         auto table = read_table(args[i]);
         auto result = ramp_crossing(table.time(), table.column("v(ckr)"), table.column("v(xr.ga)"),
-                                    table.column("v(xr.gb)"), table.column("v(ract)"),
+                                    table.column("v(xr.gb)"), table.column("v(xr.ma)"),
+                                    table.column("v(xr.mb)"), table.column("v(ract)"),
                                     table.column("v(vth)"), level);
         crossing.push_back(result.time);
         slope.push_back(result.slope);
@@ -331,7 +350,8 @@ static void run_steps(const Arguments& args, std::ostream& out) {
         int code = code_from_name(args[i]);
         auto table = read_table(args[i]);
         auto result = ramp_crossing(table.time(), table.column("v(ckr)"), table.column("v(xr.ga)"),
-                                    table.column("v(xr.gb)"), table.column("v(ract)"),
+                                    table.column("v(xr.gb)"), table.column("v(xr.ma)"),
+                                    table.column("v(xr.mb)"), table.column("v(ract)"),
                                     table.column("v(vth)"), level);
         crossing[code] = result.time;
         slope[code] = result.slope;
@@ -414,13 +434,13 @@ static void run_curve(const Arguments& args, std::ostream& out) {
     print_figure(out, args[0] + "_shelf", summary.shelf ? 1.0 : 0.0);
 }
 
-// ramp-tempco FILE REF_TEMP REF_VDD HALF_STEP_PCT, rows "temp vdd period"
+// ramp-tempco FILE REF_TEMP REF_VDD HALF_STEP_PCT TARGET, rows "temp vdd period"
 static void run_tempco(const Arguments& args, std::ostream& out) {
-    if (args.size() != 4) usage_error(commands()["ramp-tempco"].usage);
+    if (args.size() != 5) usage_error(commands()["ramp-tempco"].usage);
     std::vector<TempcoPoint> points;
     for (const auto& row : read_rows(args[0], 3)) points.push_back({row[0], row[1], row[2]});
     double half = to_number(args[3]);
-    auto report = tempco_report(points, to_number(args[1]), to_number(args[2]), half);
+    auto report = tempco_report(points, to_number(args[1]), to_number(args[2]), half, to_number(args[4]));
     for (size_t i = 0; i < points.size(); ++i) {
         out << "# " << points[i].temp << " C " << points[i].vdd << " V: "
             << report.error_pct[i] << " %\n";
@@ -430,6 +450,18 @@ static void run_tempco(const Arguments& args, std::ostream& out) {
     print_figure(out, "err_max_pct", report.max_pct);
     print_figure(out, "err_min_pct", report.min_pct);
     print_figure(out, "centre_offset_pct", report.centre_offset_pct);
+}
+
+// ramp-spare NAME CODE...: the fewest spare codes over the trim codes given
+static void run_spare(const Arguments& args, std::ostream& out) {
+    if (args.size() < 2) usage_error(commands()["ramp-spare"].usage);
+    int least = 128;
+    for (size_t i = 1; i < args.size(); ++i) {
+        double code = to_number(args[i]);
+        if (code != std::floor(code)) throw MeasureError("trim code not an integer '" + args[i] + "'");
+        least = std::min(least, spare_codes(static_cast<int>(code)));
+    }
+    print_figure(out, args[0], least);
 }
 
 static RegisterCommand trim_command("ramp-trim", run_trim,
@@ -443,6 +475,7 @@ static RegisterCommand pair_command("ramp-pair", run_pair,
 static RegisterCommand curve_command("ramp-curve", run_curve,
                                      "ramp-curve NAME POINTS (rows: period up_fraction)");
 static RegisterCommand tempco_command("ramp-tempco", run_tempco,
-                                      "ramp-tempco POINTS REF_TEMP REF_VDD HALF_STEP_PCT (rows: temp vdd period)");
+                                      "ramp-tempco POINTS REF_TEMP REF_VDD HALF_STEP_PCT TARGET_S (rows: temp vdd period)");
+static RegisterCommand spare_command("ramp-spare", run_spare, "ramp-spare NAME CODE... (fewest codes to 0 or 127)");
 
 }  // namespace hammock

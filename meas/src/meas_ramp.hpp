@@ -22,10 +22,11 @@ struct Crossing {
 
 // The ramp is released when the ramp judged at the first CKR rise is cut off from
 // the string, the first fall of either steering gate after that rise. The crossing
-// is searched after the first CKR fall, when RACT has moved to the released ramp;
-// RACT must still be below VTH there.
+// is searched after the mux swap, the first rise of either mux gate after the
+// first CKR fall, once RACT has moved to the released ramp well below VTH.
 Crossing ramp_crossing(const std::vector<double>& t, const std::vector<double>& ckr,
                        const std::vector<double>& gate_a, const std::vector<double>& gate_b,
+                       const std::vector<double>& mux_a, const std::vector<double>& mux_b,
                        const std::vector<double>& ract, const std::vector<double>& vth,
                        double level);
 
@@ -110,13 +111,22 @@ struct TempcoPoint {
 };
 
 struct TempcoReport {
-    std::vector<double> error_pct;  // f / f(reference) - 1 for each point
+    std::vector<double> error_pct;  // f / f(target) - 1 for each point
     double max_pct;                 // largest error plus half the trim step
     double min_pct;                 // smallest error minus half the trim step
     double centre_offset_pct;       // offset at the reference that centres the errors
 };
 
+// The reference point is the trimmed one, which must be listed; every error
+// counts its own offset from the target period, the reference's included.
 TempcoReport tempco_report(const std::vector<TempcoPoint>& points, double ref_temp,
-                           double ref_vdd, double half_step_pct);
+                           double ref_vdd, double half_step_pct, double target);
+
+// ----------------------------------------------------------------------------
+// Trim reach
+// ----------------------------------------------------------------------------
+
+// Codes left between the trim code and the nearer end of 0..127
+int spare_codes(int code);
 
 }  // namespace hammock

@@ -177,7 +177,7 @@ TEST(model_mean_over_a_window) {
 namespace {
 
 // CKR high from 1 to 6 ns; gate A falls at 1.4 ns and releases a ramp toward
-// 1.8 V with time constant tau, which RACT shows after the CKR fall
+// 1.8 V with time constant tau, which RACT shows once mux gate B rises at 6.05 ns
 std::string ramp_file(const test::Folder& folder, int code, double tau, double vth_level, bool stalled = false) {
     auto edge = [](double x, double t0, double a, double b) {
         if (x <= t0) return a;
@@ -185,13 +185,14 @@ std::string ramp_file(const test::Folder& folder, int code, double tau, double v
         return a + (b - a) * (x - t0) / 20e-12;
     };
     std::ostringstream text;
-    text << "time v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb)\n";
+    text << "time v(ckr) v(ract) v(vth) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb)\n";
     for (double x = 0.0; x <= 20e-9; x += 5e-12) {
         double ckr = x < 6e-9 ? edge(x, 1e-9, 0.0, 1.8) : edge(x, 6e-9, 1.8, 0.0);
         double fresh = x > 1.41e-9 && !stalled ? 1.8 * (1.0 - std::exp(-(x - 1.41e-9) / tau)) : 0.0;
-        double ract = x < 6e-9 ? vth_level + 0.05 : fresh;
+        double ract = x < 6.06e-9 ? vth_level + 0.05 : fresh;
         text << x << " " << ckr << " " << ract << " " << vth_level << " " << edge(x, 1.4e-9, 1.8, 0.0) << " "
-             << edge(x, 1.45e-9, 0.0, 1.8) << "\n";
+             << edge(x, 1.45e-9, 0.0, 1.8) << " " << edge(x, 6.02e-9, 1.8, 0.0) << " " << edge(x, 6.05e-9, 0.0, 1.8)
+             << "\n";
     }
     return folder.write("ramp_code_" + std::to_string(code) + ".txt", text.str());
 }

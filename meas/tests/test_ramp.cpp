@@ -22,69 +22,100 @@ double edge(double x, double t0, double a, double b) {
 }
 
 // CKR high from 1 to 6 ns. Steering gate A falls at 1.4 ns, which releases the
-// other ramp; it charges toward 1.8 V with tau = 25 ns and shows on RACT after
-// the CKR fall; before that RACT holds the judged ramp, above VTH. Gate B stays
-// low until 1.45 ns and then rises.
-void ramp_waves(double tau, double vth_level, std::vector<double>& t, std::vector<double>& ckr,
-                std::vector<double>& ract, std::vector<double>& vth, std::vector<double>& gate_a,
-                std::vector<double>& gate_b) {
+// other ramp; it charges toward 1.8 V with tau = 25 ns. Gate B stays low until
+// 1.45 ns and then rises. Mux gate A falls at 6.02 ns and mux gate B rises at
+// 6.05 ns, when RACT leaves the judged ramp, held above VTH, for the fresh one.
+struct RampWaves {
+    std::vector<double> t, ckr, ract, vth, gate_a, gate_b, mux_a, mux_b;
+};
+
+RampWaves ramp_waves(double tau, double vth_level, double swap = 6.05e-9) {
+    RampWaves w;
     for (double x = 0.0; x <= 20e-9; x += 5e-12) {
-        t.push_back(x);
-        ckr.push_back(x < 6e-9 ? edge(x, 1e-9, 0.0, 1.8) : edge(x, 6e-9, 1.8, 0.0));
-        gate_a.push_back(edge(x, 1.4e-9, 1.8, 0.0));
-        gate_b.push_back(edge(x, 1.45e-9, 0.0, 1.8));
+        w.t.push_back(x);
+        w.ckr.push_back(x < 6e-9 ? edge(x, 1e-9, 0.0, 1.8) : edge(x, 6e-9, 1.8, 0.0));
+        w.gate_a.push_back(edge(x, 1.4e-9, 1.8, 0.0));
+        w.gate_b.push_back(edge(x, 1.45e-9, 0.0, 1.8));
+        w.mux_a.push_back(edge(x, swap - 30e-12, 1.8, 0.0));
+        w.mux_b.push_back(edge(x, swap, 0.0, 1.8));
         double start = 1.41e-9;
         double fresh = x > start ? 1.8 * (1.0 - std::exp(-(x - start) / tau)) : 0.0;
-        ract.push_back(x < 6e-9 ? vth_level + 0.05 : fresh);
-        vth.push_back(vth_level);
+        w.ract.push_back(x < swap + 10e-12 ? vth_level + 0.05 : fresh);
+        w.vth.push_back(vth_level);
     }
+    return w;
+}
+
+Crossing crossing_of(const RampWaves& w, bool swapped = false) {
+    return swapped ? ramp_crossing(w.t, w.ckr, w.gate_b, w.gate_a, w.mux_b, w.mux_a, w.ract, w.vth, 0.9)
+                   : ramp_crossing(w.t, w.ckr, w.gate_a, w.gate_b, w.mux_a, w.mux_b, w.ract, w.vth, 0.9);
 }
 
 }  // namespace
 
 TEST(ramp_crossing_matches_the_rc_law) {
-    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
     double tau = 25e-9, level = 0.6;
-    ramp_waves(tau, level, t, ckr, ract, vth, gate_a, gate_b);
-    auto result = ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9);
+    auto w = ramp_waves(tau, level);
+    auto result = crossing_of(w);
     double expected = tau * std::log(1.8 / (1.8 - level));
     // gate A crosses 0.9 V at 1.41 ns, where the ramp starts
     CHECK_NEAR(result.time, expected, 0.5e-12);
     CHECK_NEAR(result.slope, (1.8 - level) / tau, 0.01 * (1.8 - level) / tau);
-    // the same with the gates swapped
-    auto swapped = ramp_crossing(t, ckr, gate_b, gate_a, ract, vth, 0.9);
-    CHECK_NEAR(swapped.time, expected, 0.5e-12);
+    // the same with the steering and mux gates swapped
+    CHECK_NEAR(crossing_of(w, true).time, expected, 0.5e-12);
 }
 
 TEST(ramp_crossing_waits_for_a_late_mux_swap) {
-    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
     double tau = 25e-9, level = 0.6;
-    ramp_waves(tau, level, t, ckr, ract, vth, gate_a, gate_b);
-    // the held ramp stays on RACT for 0.8 ns after the CKR fall
-    for (size_t i = 0; i < t.size(); ++i)
-        if (t[i] >= 6e-9 && t[i] < 6.8e-9) ract[i] = level + 0.05;
-    auto result = ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9);
-    CHECK_NEAR(result.time, tau * std::log(1.8 / (1.8 - level)), 0.5e-12);
+    // the held ramp stays on RACT until the mux swaps 0.8 ns after the CKR fall
+    auto late = ramp_waves(tau, level, 6.8e-9);
+    CHECK_NEAR(crossing_of(late).time, tau * std::log(1.8 / (1.8 - level)), 0.5e-12);
     // a swap 2.5 ns late is refused
-    for (size_t i = 0; i < t.size(); ++i)
-        if (t[i] >= 6e-9 && t[i] < 8.5e-9) ract[i] = level + 0.05;
-    CHECK_THROWS(ramp_crossing(t, ckr, gate_a, gate_b, ract, vth, 0.9));
+    CHECK_THROWS(crossing_of(ramp_waves(tau, level, 8.5e-9)));
+}
+
+TEST(ramp_crossing_ignores_a_shallow_dip_before_the_swap) {
+    // the held ramp lies 0.03 mV above VTH, dips to 0.01 mV below it between
+    // 6.1 and 6.2 ns and comes back, and the mux swaps at 6.5 ns, as at ss and
+    // -40 C; the crossing is the fresh ramp's, in either order of the gates
+    double tau = 25e-9, level = 0.6;
+    auto w = ramp_waves(tau, level, 6.5e-9);
+    for (size_t i = 0; i < w.t.size(); ++i) {
+        if (w.t[i] < 6.5e-9) w.ract[i] = level + 0.03e-3;
+        if (w.t[i] >= 6.1e-9 && w.t[i] < 6.2e-9) w.ract[i] = level - 0.01e-3;
+    }
+    double expected = tau * std::log(1.8 / (1.8 - level));
+    CHECK_NEAR(crossing_of(w).time, expected, 0.5e-12);
+    CHECK_NEAR(crossing_of(w, true).time, expected, 0.5e-12);
 }
 
 TEST(ramp_crossing_refuses_bad_waves) {
-    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
-    ramp_waves(25e-9, 0.6, t, ckr, ract, vth, gate_a, gate_b);
-    auto high = vth;
-    for (auto& v : high) v = 1.9;  // never crossed
-    CHECK_THROWS(ramp_crossing(t, ckr, gate_a, gate_b, ract, high, 0.9));
-    auto low = vth;
-    for (auto& v : low) v = 0.05;  // crossed before the mux swap
-    CHECK_THROWS(ramp_crossing(t, ckr, gate_a, gate_b, ract, low, 0.9));
-    std::vector<double> flat(t.size(), 0.0);
-    CHECK_THROWS(ramp_crossing(t, flat, gate_a, gate_b, ract, vth, 0.9));
-    CHECK_THROWS(ramp_crossing(t, ckr, flat, flat, ract, vth, 0.9));
-    std::vector<double> shorter(ract.begin(), ract.end() - 1);
-    CHECK_THROWS(ramp_crossing(t, ckr, gate_a, gate_b, shorter, vth, 0.9));
+    auto w = ramp_waves(25e-9, 0.6);
+    auto bad = w;
+    for (auto& v : bad.vth) v = 1.9;  // never crossed
+    CHECK_THROWS(crossing_of(bad));
+    bad = w;
+    for (auto& v : bad.vth) v = 0.05;  // no fresh ramp below VTH after the swap
+    CHECK_THROWS(crossing_of(bad));
+    std::vector<double> flat(w.t.size(), 0.0);
+    bad = w;
+    bad.ckr = flat;
+    CHECK_THROWS(crossing_of(bad));
+    bad = w;
+    bad.gate_a = bad.gate_b = flat;
+    CHECK_THROWS(crossing_of(bad));
+    // mux gates that never rise
+    bad = w;
+    bad.mux_a = bad.mux_b = flat;
+    CHECK_THROWS(crossing_of(bad));
+    // mux gate rising but RACT still on the held ramp: a mux that never swaps
+    bad = w;
+    for (size_t i = 0; i < bad.t.size(); ++i)
+        if (bad.t[i] < 9e-9) bad.ract[i] = 0.65;
+    CHECK_THROWS(crossing_of(bad));
+    bad = w;
+    bad.ract.pop_back();
+    CHECK_THROWS(crossing_of(bad));
 }
 
 TEST(trim_summary_finds_the_worst_step_in_either_order) {
@@ -201,24 +232,37 @@ TEST(decision_curve_refuses_bad_sweeps) {
     CHECK_THROWS(decision_curve({{10e-9, 0.0}, {11e-9, 1.0}, {12e-9, 0.0}}));
 }
 
-TEST(tempco_removes_the_residual_and_widens_by_half_a_step) {
-    // trimmed point at 10.05 ns; cold runs 0.5% fast, hot 0.3% slow
+TEST(tempco_counts_the_trimmed_offset_and_widens_by_half_a_step) {
+    // trimmed point at 10.05 ns, so 0.4975% slow of 10 ns; cold runs 0.5%
+    // fast of it and hot 0.3% slow
     std::vector<TempcoPoint> points{{27, 1.8, 10.05e-9}, {-40, 1.8, 10.05e-9 / 1.005},
                                     {125, 1.8, 10.05e-9 / 0.997}, {27, 1.71, 10.05e-9}};
-    auto report = tempco_report(points, 27, 1.8, 0.2);
-    CHECK_NEAR(report.error_pct[0], 0.0, 1e-9);
-    CHECK_NEAR(report.error_pct[1], 0.5, 1e-9);
-    CHECK_NEAR(report.error_pct[2], -0.3, 1e-9);
-    CHECK_NEAR(report.max_pct, 0.7, 1e-9);
-    CHECK_NEAR(report.min_pct, -0.5, 1e-9);
-    CHECK_NEAR(report.centre_offset_pct, -0.1, 1e-9);
+    auto report = tempco_report(points, 27, 1.8, 0.2, 10e-9);
+    double trimmed = 10.0 / 10.05;
+    CHECK_NEAR(report.error_pct[0], (trimmed - 1.0) * 100.0, 1e-9);
+    CHECK_NEAR(report.error_pct[1], (trimmed * 1.005 - 1.0) * 100.0, 1e-9);
+    CHECK_NEAR(report.error_pct[2], (trimmed * 0.997 - 1.0) * 100.0, 1e-9);
+    CHECK_NEAR(report.max_pct, (trimmed * 1.005 - 1.0) * 100.0 + 0.2, 1e-9);
+    CHECK_NEAR(report.min_pct, (trimmed * 0.997 - 1.0) * 100.0 - 0.2, 1e-9);
+    CHECK_NEAR(report.max_pct, 0.2, 1e-3);
+    CHECK_NEAR(report.min_pct, -0.9965, 1e-3);
+}
+
+TEST(tempco_probe_trim_left_one_percent_off_fails_the_row) {
+    // a trim that settled 1.2% slow with no drift at all must fail freq_error,
+    // which a reference taken as its own target would hide
+    std::vector<TempcoPoint> points{{27, 1.8, 10.12e-9}, {-40, 1.71, 10.12e-9}, {125, 1.89, 10.12e-9}};
+    auto report = tempco_report(points, 27, 1.8, 0.2, 10e-9);
+    CHECK(report.min_pct < -1.0);
+    CHECK(report.max_pct < 0.0);
 }
 
 TEST(tempco_refuses_a_missing_reference) {
-    CHECK_THROWS(tempco_report({{-40, 1.8, 10e-9}}, 27, 1.8, 0.2));
-    CHECK_THROWS(tempco_report({{27, 1.8, 10e-9}, {27, 1.8, 10e-9}}, 27, 1.8, 0.2));
-    CHECK_THROWS(tempco_report({{27, 1.8, 10e-9}}, 27, 1.8, -0.1));
-    CHECK_THROWS(tempco_report({}, 27, 1.8, 0.2));
+    CHECK_THROWS(tempco_report({{-40, 1.8, 10e-9}}, 27, 1.8, 0.2, 10e-9));
+    CHECK_THROWS(tempco_report({{27, 1.8, 10e-9}, {27, 1.8, 10e-9}}, 27, 1.8, 0.2, 10e-9));
+    CHECK_THROWS(tempco_report({{27, 1.8, 10e-9}}, 27, 1.8, -0.1, 10e-9));
+    CHECK_THROWS(tempco_report({{27, 1.8, 10e-9}}, 27, 1.8, 0.2, 0.0));
+    CHECK_THROWS(tempco_report({}, 27, 1.8, 0.2, 10e-9));
 }
 
 TEST(pair_gives_the_flip_difference_in_either_order) {
@@ -292,7 +336,10 @@ TEST(ramp_commands_read_files_and_fail_on_garbage) {
     CHECK_THROWS(commands()["ramp-flip"].run({"x", short_row}, sink));
     CHECK_THROWS(commands()["ramp-flip"].run({"x", "/nonexistent/flip.txt"}, sink));
     auto empty = folder.write("empty.txt", "# nothing\n");
-    CHECK_THROWS(commands()["ramp-tempco"].run({empty, "27", "1.8", "0.2"}, sink));
+    CHECK_THROWS(commands()["ramp-tempco"].run({empty, "27", "1.8", "0.2", "10e-9"}, sink));
+    auto points = folder.write("points.txt", "27 1.8 10.0e-9\n");
+    CHECK_THROWS(commands()["ramp-tempco"].run({points, "27", "1.8", "0.2"}, sink));
+    CHECK_THROWS(commands()["ramp-tempco"].run({points, "27", "1.8", "0.2", "ten"}, sink));
     CHECK_THROWS(commands()["ramp-trim"].run({"10e-9", "0.9", folder.path("table.txt"),
                                               "/nonexistent/a.txt", "/nonexistent/b.txt"},
                                              sink));
@@ -316,13 +363,12 @@ std::map<std::string, double> figures(const std::string& printed) {
 
 // A ramp run as the ramp bench writes it, crossing after tau ln(1.8 / 1.2)
 std::string ramp_run(double tau) {
-    std::vector<double> t, ckr, ract, vth, gate_a, gate_b;
-    ramp_waves(tau, 0.6, t, ckr, ract, vth, gate_a, gate_b);
+    auto w = ramp_waves(tau, 0.6);
     std::ostringstream text;
-    text << "time v(ckr) v(xr.ga) v(xr.gb) v(ract) v(vth)\n";
-    for (size_t i = 0; i < t.size(); ++i)
-        text << t[i] << " " << ckr[i] << " " << gate_a[i] << " " << gate_b[i] << " " << ract[i] << " " << vth[i]
-             << "\n";
+    text << "time v(ckr) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb) v(ract) v(vth)\n";
+    for (size_t i = 0; i < w.t.size(); ++i)
+        text << w.t[i] << " " << w.ckr[i] << " " << w.gate_a[i] << " " << w.gate_b[i] << " " << w.mux_a[i] << " "
+             << w.mux_b[i] << " " << w.ract[i] << " " << w.vth[i] << "\n";
     return text.str();
 }
 
@@ -344,7 +390,7 @@ TEST(ramp_tempco_command_known_answer_in_either_order) {
     for (bool reversed : {false, true}) {
         auto points = folder.write("points.txt", "# temp vdd period\n" + lines_of(rows, reversed));
         std::ostringstream out;
-        commands().at("ramp-tempco").run({points, "27", "1.8", "0.25"}, out);
+        commands().at("ramp-tempco").run({points, "27", "1.8", "0.25", "10e-9"}, out);
         auto found = figures(out.str());
         CHECK_NEAR(found["err_max_pct"], 0.75, 1e-5);
         CHECK_NEAR(found["err_min_pct"], -0.55, 1e-5);
@@ -367,7 +413,7 @@ TEST(ramp_tempco_command_refuses_garbled_input) {
     std::ostringstream out;
     auto& tempco = commands().at("ramp-tempco");
     for (const auto& file : {two_columns, words, no_reference, twice, negative})
-        CHECK_THROWS(tempco.run({file, "27", "1.8", "0.25"}, out));
+        CHECK_THROWS(tempco.run({file, "27", "1.8", "0.25", "10e-9"}, out));
     CHECK_THROWS(tempco.run({folder.path("missing.txt"), "27", "1.8", "0.25"}, out));
     CHECK(out.str().empty());
 }
@@ -495,5 +541,50 @@ TEST(ramp_trim_command_refuses_missing_or_garbled_input) {
     CHECK_THROWS(trim.run({"10e-9", "0.9", table, good, no_gate}, out));
     CHECK_THROWS(trim.run({"10e-9", "0.9", table, good, folder.path("missing.txt")}, out));
     CHECK_THROWS(trim.run({"10e-9", "0.9", folder.path("no/such/folder/table.txt"), good, good}, out));
+    CHECK(out.str().empty());
+}
+
+// ----------------------------------------------------------------------------
+// Trim reach
+// ----------------------------------------------------------------------------
+
+TEST(spare_codes_known_answers) {
+    CHECK(spare_codes(59) == 59);
+    CHECK(spare_codes(100) == 27);
+    CHECK(spare_codes(126) == 1);
+    CHECK(spare_codes(1) == 1);
+    CHECK_THROWS(spare_codes(-1));
+    CHECK_THROWS(spare_codes(128));
+}
+
+TEST(spare_codes_fewest_in_either_order) {
+    for (auto codes : {std::vector<std::string>{"30", "120"}, std::vector<std::string>{"120", "30"}}) {
+        std::vector<std::string> args{"tempco.cross_spare_codes"};
+        args.insert(args.end(), codes.begin(), codes.end());
+        std::ostringstream out;
+        commands().at("ramp-spare").run(args, out);
+        CHECK(out.str() == "cross_spare_codes = 7\n");
+    }
+}
+
+TEST(spare_codes_probe_trim_at_either_end_fails_the_row) {
+    // a trim railed at code 0 or 127, as the crossings of passives against
+    // transistors gave on the ramp of the first loop, must fail min 2
+    for (const char* code : {"0", "127"}) {
+        std::ostringstream out;
+        commands().at("ramp-spare").run({"tempco.trim_spare_codes", code}, out);
+        CHECK(test::figures(out.str())["trim_spare_codes"] < 2);
+    }
+}
+
+TEST(spare_codes_refuses_missing_or_garbled_codes) {
+    auto& spare = commands().at("ramp-spare");
+    std::ostringstream out;
+    CHECK_THROWS(spare.run({"tempco.trim_spare_codes"}, out));
+    CHECK_THROWS(spare.run({"tempco.trim_spare_codes", "12.5"}, out));
+    CHECK_THROWS(spare.run({"tempco.trim_spare_codes", "128"}, out));
+    CHECK_THROWS(spare.run({"tempco.trim_spare_codes", "-3"}, out));
+    CHECK_THROWS(spare.run({"tempco.trim_spare_codes", "code"}, out));
+    CHECK_THROWS(spare.run({"tempco.trim_spare_codes", ""}, out));
     CHECK(out.str().empty());
 }
