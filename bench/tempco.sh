@@ -175,8 +175,8 @@ trim_search() {
 # ----------------------------------------------------------------------------
 # Each runs beside the corner's own trim, on a copy of the header in its own
 # folder, and leaves "code period" in FOLDER.txt. At a corner with high or low
-# passives, the crossing of passives against transistors takes the other
-# rescap pair. At tt, the head run takes the kit's per-device head model.
+# passives, the crossing of passives against transistors takes the other pair.
+# At tt, the head run takes the kit's per-device head model.
 kit_head_model=$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po.model.spice
 
 # second_trim NAME: trim_search in $SIGNOFF_DIR/NAME on NAME/header.spice
@@ -187,14 +187,21 @@ second_trim() {
     echo "$code $period" > "$folder.txt"
 }
 
-# cross_header FOLDER: the corner's header with the other rescap pair
+# cross_header FOLDER: the corner's header with the other pair of passives.
+# The resistor and capacitor corners are set by the parameter files, so those
+# are swapped with the rescap pair.
 cross_header() {
-    local from=res_${SIGNOFF_RES}__cap_${SIGNOFF_CAP} to
-    case $SIGNOFF_RES in high) to=res_low__cap_low ;; low) to=res_high__cap_high ;; *) return 1 ;; esac
+    local from to
+    case $SIGNOFF_RES in high) from=high to=low ;; low) from=low to=high ;; *) return 1 ;; esac
+    [ "$SIGNOFF_CAP" = "$from" ] || { echo "tempco: res $SIGNOFF_RES with cap $SIGNOFF_CAP has no crossing" >&2; return 1; }
     mkdir -p "$1"
-    sed "s#/rescap/$from\(__lin\)\{0,1\}\.spice#/rescap/$to\1.spice#" "$SIGNOFF_HEADER" > "$1/header.spice"
-    [ "$(grep -c "/rescap/$to\(__lin\)\{0,1\}\.spice" "$1/header.spice")" = 2 ] ||
-        { echo "tempco: rescap lines of $from not found in the header" >&2; return 1; }
+    sed -e "s#/continuous/parameters_res_$from\.spice#/continuous/parameters_res_$to.spice#" \
+        -e "s#/continuous/parameters_cap_$from\.spice#/continuous/parameters_cap_$to.spice#" \
+        -e "s#/rescap/res_${from}__cap_${from}\(__lin\)\{0,1\}\.spice#/rescap/res_${to}__cap_${to}\1.spice#" \
+        "$SIGNOFF_HEADER" > "$1/header.spice"
+    [ "$(grep -c -e "/parameters_res_$to\.spice" -e "/parameters_cap_$to\.spice" \
+        -e "/rescap/res_${to}__cap_${to}\(__lin\)\{0,1\}\.spice" "$1/header.spice")" = 4 ] ||
+        { echo "tempco: passive corner lines of $from not found in the header" >&2; return 1; }
 }
 
 # head_header FOLDER: the header with the combined models' res_high_po head
