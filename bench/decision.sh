@@ -6,7 +6,69 @@ source bench/lib.sh
 source bench/search.sh
 
 vdd=$SIGNOFF_VDD
-samples=8
+
+# Held difference at the running flip less the sampler's own offset at tt,
+# from the nominal run of this bench (held_flip_mv -0.076 mV less
+# latch_offset_mv -0.025 mV, schematic)
+held_over_offset=-0.051e-3
+
+# sampler_offset RUN: RACT - VTH at which the sampler alone flips
+sampler_offset() {
+    spice "$1" bench/decks/decision_offset.sp ".param per = 10n high = 4.97n" \
+        ".csparam vdd_value = $vdd" ".csparam offset_span = 12.8e-3" ".csparam offset_tol = 60e-6" || return 1
+    value offset "$SIGNOFF_DIR/$1.log"
+}
+
+# ----------------------------------------------------------------------------
+# A and B under mismatch, one sample a run
+# ----------------------------------------------------------------------------
+# signoff runs the bench once for each sample of row decision_ab, with the
+# kit's mismatch switched on and the sample's seed in the header, so that
+# `signoff sim --seed` draws other samples. Such a run measures its own sample
+# and nothing else. Six crossing runs place a code near 10 ns, because the
+# fourteen MSB transitions cost a minute a sample.
+#
+# The flip moves with the sampler's offset and with the ramp's own mismatch.
+# The coarse walk at edge 3 is guided to the period where the held difference
+# reaches the sample's offset plus held_over_offset, and the pair search starts
+# on whole 0.98 ps steps from the code's predicted flip, so its brackets do
+# not depend on where the coarse walk ended. Ramp A is judged at edge 5 and
+# ramp B at edge 6 of the same trial, so one search finds both flips. A at
+# edge 5 came 1.5 to 3.5 ps below the coarse flip, and B 0 to 8 ps below A, so
+# A's walk starts about 1.96 ps lower and B's 4.9 ps below A's bracket.
+if [ -n "${SIGNOFF_SEED:-}" ]; then
+    grep -q '^\.param MC_MM_SWITCH=1' "$SIGNOFF_HEADER" ||
+        { echo "decision: sample $SIGNOFF_SEED has no mismatch in its header" >&2; exit 1; }
+    run_codes decision_codes 0:19.5n 32:19.5n 63:19.5n 64:19.5n 96:19.5n 127:19.5n
+    "$HMEAS" ramp-steps pick "$(scale "$vdd" 0.5)" "$SIGNOFF_DIR/decision_code_table.txt" \
+        "$SIGNOFF_DIR"/ramp_code_{0,32,63,64,96,127}.txt > /dev/null
+    pick=$("$HMEAS" ramp-pick "$SIGNOFF_DIR/decision_code_table.txt" 10e-9 -0.8e-9)
+    code=$(figure code "$pick")
+    start=$(awk -v c="$(figure crossing "$pick")" 'BEGIN { printf "%.10g", c + 0.8e-9 }')
+    echo "code = $code"
+
+    offset=$(sampler_offset decision_offset)
+    echo "latch_offset_mv = $(scale "$offset" 1e3)"
+    expected=$(awk -v o="$offset" -v c="$held_over_offset" 'BEGIN { printf "%.6g", o + c }')
+    coarse=$(flip decision_coarse "$code" "$vdd" "$start" 3.92e-12 4e-12 3 \
+        ".control" "set flip_offset = $expected" ".endc")
+    guess=$(awk -v c="$coarse" -v s="$start" 'BEGIN {
+        k = (c - 1.96e-12 - s) / 0.98e-12
+        k = k < 0 ? -int(-k + 0.5) : int(k + 0.5)
+        printf "%.10g", s + k * 0.98e-12 }')
+    pair decision_ab "$code" "$vdd" "$guess" 0.98e-12 4.9e-12 1e-12 5 0
+    ab=$("$HMEAS" ramp-pair ab "$SIGNOFF_DIR/decision_ab.trials")
+    awk -v w="$(figure ab_width_ps "$ab")" 'BEGIN { exit !(w <= 1) }' ||
+        { echo "decision: the mismatch search ended wider than 1 ps" >&2; exit 1; }
+    first=$(figure ab_first "$ab")
+    second=$(figure ab_second "$ab")
+    echo "flip_a_ns = $(scale "$first" 1e9)"
+    echo "flip_b_ns = $(scale "$second" 1e9)"
+    echo "ab_diff_ps = $(awk -v a="$first" -v b="$second" 'BEGIN { printf "%.4g", (a - b) * 1e12 }')"
+    echo "ab_ps = $(figure ab_ps "$ab")"
+    bench_time
+    exit 0
+fi
 
 # ----------------------------------------------------------------------------
 # Code nearest 10 ns at this corner
@@ -97,6 +159,23 @@ echo "flip_running_ns = $(scale "$running" 1e9)"
 echo "flip_frozen_ns = $(scale "$(figure frozen_second "$frozen")" 1e9)"
 echo "frozen_ps = $(figure frozen_ps "$frozen")"
 
+# Held difference at the running flip and the sampler's own offset, which
+# give held_over_offset above. The mismatch samples run at tt alone, and the
+# offset deck reads its decision 2.3 ns into its run, too early at ss_hot.
+if [ "$SIGNOFF_CORNER" = tt ]; then
+    offset=$(sampler_offset decision_offset)
+    mapfile -t bits < <(code_bits "$code")
+    spice decision_held bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ".csparam vdd_value = $vdd" ".csparam p_lo = $running" ".csparam p_hi = $running" \
+        ".csparam p_step = 0.98e-12" ".csparam p_tol = 1e-12" ".csparam judge = 3" \
+        ".csparam freeze_on = 0" ".control" "set flip_once" ".endc"
+    held=$(awk '$1 == "held" { held = $4 } END { if (held == "") exit 1; print held }' \
+        "$SIGNOFF_DIR/decision_held.log") ||
+        { echo "decision: no held difference in decision_held.log" >&2; exit 1; }
+    echo "latch_offset_mv = $(scale "$offset" 1e3)"
+    echo "held_flip_mv = $(scale "$held" 1e3)"
+fi
+
 # ----------------------------------------------------------------------------
 # Latch resolution time
 # ----------------------------------------------------------------------------
@@ -108,103 +187,4 @@ awk '$1 == "resolve" {
     }' "$SIGNOFF_DIR/decision_latch.log"
 [ "$(grep -c '^resolve ' "$SIGNOFF_DIR/decision_latch.log")" -eq 5 ] || { echo "decision: latch runs missing" >&2; exit 1; }
 
-# ----------------------------------------------------------------------------
-# A and B under mismatch
-# ----------------------------------------------------------------------------
-# sampler_offset RUN HEADER: RACT - VTH at which the sampler alone flips
-sampler_offset() {
-    SIGNOFF_HEADER=$2 spice "$1" bench/decks/decision_offset.sp ".param per = 10n high = 4.97n" \
-        ".csparam vdd_value = $vdd" ".csparam offset_span = 12.8e-3" ".csparam offset_tol = 60e-6" || return 1
-    value offset "$SIGNOFF_DIR/$1.log"
-}
-
-# held_trial RUN HEADER OFFSET: one single-deck trial at the running flip,
-# judged at edge 3, printed as its held RACT - VTH and the flip estimated
-# from it for the held difference OFFSET
-held_trial() {
-    local -a bits
-    mapfile -t bits < <(code_bits "$code")
-    SIGNOFF_HEADER=$2 spice "$1" bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
-        ".csparam vdd_value = $vdd" ".csparam p_lo = $running" ".csparam p_hi = $running" \
-        ".csparam p_step = 0.98e-12" ".csparam p_tol = 1e-12" ".csparam judge = 3" \
-        ".csparam freeze_on = 0" ".control" "set flip_once" "set flip_offset = $3" ".endc" || return 1
-    awk '$1 == "held" { held = $4 } $1 == "flip_estimate_ps" && $2 == "=" { estimate = $3 }
-        END { if (held == "" || estimate == "") exit 1; print held, estimate }' "$SIGNOFF_DIR/$1.log" ||
-        { echo "decision: no held difference in $1.log" >&2; return 1; }
-}
-
-# The flips of a sample move with the sampler's offset and with the ramp's own
-# mismatch. The sampler alone gives the first, and one trial at the running
-# flip gives the held difference, which grows about 0.048 mV a picosecond. The
-# nominal header calibrates the held difference at which the sampler flips.
-offset_nominal=$(sampler_offset decision_offset "$SIGNOFF_HEADER")
-read -r held_nominal _ < <(held_trial decision_held "$SIGNOFF_HEADER" 0)
-[ -n "$held_nominal" ] || { echo "decision: nominal held difference missing" >&2; exit 1; }
-
-# Each sample is a header with the kit's mismatch switched on and its own seed.
-# Ramp A is judged at edge 5 and ramp B at edge 6 of the same trial, so one
-# search finds both flips. The first cycles after the initial state move a
-# flip by a few picoseconds, which edges 5 and 6 leave below one.
-sample() {
-    local seed=$1 header=$SIGNOFF_DIR/decision_header_$1.spice offset estimate start coarse
-    if [ -n "${SIGNOFF_SEED:-}" ]; then
-        header=$SIGNOFF_HEADER
-    else
-        sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=.*/.option seed=$seed/" \
-            "$SIGNOFF_HEADER" > "$header"
-        grep -q '^\.param MC_MM_SWITCH=1' "$header" || { echo "decision: no mismatch switch in the header" >&2; return 1; }
-    fi
-
-    # flip estimate
-    offset=$(sampler_offset "decision_mc${seed}_offset" "$header") || return 1
-    read -r _ estimate < <(held_trial "decision_mc${seed}_held" "$header" \
-        "$(awk -v h="$held_nominal" -v o="$offset" -v n="$offset_nominal" 'BEGIN { printf "%.6g", h + o - n }')")
-    [ -n "$estimate" ] || return 1
-
-    # The coarse search keeps to 3.92 ps steps from the running flip and the
-    # pair search to 0.98 ps steps from its rounded result, so where the coarse
-    # walk starts does not move any bracket. The estimate came 0.6 to 5 ps
-    # above the middle of the coarse bracket in trial runs, so the walk starts
-    # at the step at or below the estimate less 0.98 ps, or at the running
-    # flip when the estimate lies more than 400 ps away. A at edge 5 came 1.5
-    # to 3.5 ps below the coarse flip, and B 0 to 8 ps below A, so A's walk
-    # starts 1.96 ps lower and B's 4.9 ps below A's bracket.
-    start=$(awk -v r="$running" -v e="$estimate" 'BEGIN {
-        d = e * 1e-12 - r
-        if (d > 400e-12 || d < -400e-12) d = 0.98e-12
-        x = (d - 0.98e-12) / 3.92e-12
-        m = int(x)
-        if (m > x) m -= 1
-        printf "%.10g", r + m * 3.92e-12 }')
-    coarse=$(SIGNOFF_HEADER=$header flip "decision_mc${seed}_coarse" "$code" "$vdd" "$start" 3.92e-12 4e-12 3) ||
-        return 1
-    SIGNOFF_HEADER=$header pair "decision_mc$seed" "$code" "$vdd" \
-        "$(awk -v c="$coarse" 'BEGIN { printf "%.10g", c - 1.96e-12 }')" 0.98e-12 4.9e-12 1e-12 5 0
-}
-
-if [ -n "${SIGNOFF_SEED:-}" ]; then
-    seeds=("$SIGNOFF_SEED")
-else
-    mapfile -t seeds < <(seq 1 "$samples")
-fi
-# two samples at a time, the next as soon as either ends
-declare -A active=()
-finish_one() {
-    local ended
-    wait -n -p ended "${!active[@]}" || { echo "decision: mismatch sample ${active[$ended]} failed" >&2; exit 1; }
-    unset "active[$ended]"
-}
-for seed in "${seeds[@]}"; do
-    (( ${#active[@]} < 2 )) || finish_one
-    sample "$seed" &
-    active[$!]=$seed
-done
-while (( ${#active[@]} > 0 )); do finish_one; done
-files=()
-for seed in "${seeds[@]}"; do files+=("$SIGNOFF_DIR/decision_mc$seed.trials"); done
-ab=$("$HMEAS" ramp-pair ab "${files[@]}")
-awk -v w="$(figure ab_width_ps "$ab")" 'BEGIN { exit !(w <= 1) }' ||
-    { echo "decision: a mismatch search ended wider than 1 ps" >&2; exit 1; }
-awk '$1 ~ /^ab_diff_ps_/ { sub("ab_diff_ps_", "", $1); print "ab_ps_sample" $1 " = " $3 }' <<< "$ab"
-echo "ab_ps = $(figure ab_ps "$ab")"
 bench_time
