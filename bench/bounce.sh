@@ -50,7 +50,7 @@ awk -v ohm="$source_ohm" '
 # runs LANE FIRST STRIDE "PERIOD PHASE ON,...": one process, its run K written
 # as bounce_run_N.txt with N = FIRST + STRIDE K
 runs() {
-    local lane=$1 first=$2 stride=$3 k=0 entry
+    local lane=$1 first=$2 stride=$3 k=0 entry run_period run_phase run_on
     local -a bits entries lines=()
     IFS=',' read -r -a entries <<< "$4"
     mapfile -t bits < <(code_bits "$code")

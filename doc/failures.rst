@@ -684,6 +684,68 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    commit 4b6edd2 the bench gave the same figures again in 192, 255 and 304 CPU seconds (runs f7_ramp_tt,
    f7_ramp_ss_hot and f7_ramp_ff_cold), at a load of 5 to 7.5, which shows how far the load alone moves it.
 
+3.40 Supply bounce in step with CKR moves the flip (open)
+   The bounce bench pulses the ramp's and sampler's VDD by 18 mV for 1 ns, through 1 ohm from a shared
+   rail, once in every CKR period, at ten phases across the period and four more round the worst. It reads
+   RACT - VTH at the latch edge after the third CKR edge against an unpulsed run, and converts the change
+   into a flip shift through that difference's change with the period (0.048, 0.043 and 0.052 mV/ps at
+   tt, ss_hot and ff_cold). The worst phase puts the pulse over the latch edge, where the held difference
+   falls by 5.2 to 5.3 mV. The flip moves by 0.0612, 0.0693 and 0.0569% per mV at tt, ss_hot and ff_cold,
+   against 0.01 (row supply_bounce, `signoff sim` of commit 6435416, schematic). VTH follows VRAMP at once
+   through the divider's tap capacitors, and VRAMP follows VDD through 2.5 ohm and 3.6 pF, while the ramp
+   itself low-passes VDD. Pulses away from the latch edge move the flip by 0.006 to 0.008% per mV the
+   other way. No fix was made in this round, and the row stays pending until the ramp supply is filtered
+   (review finding G3).
+
+3.41 Frequency error counted from the trimmed flip, not from 10 ns
+   The tempco bench took each point's error against the trimmed flip at 27 C and 1.8 V and widened it by half
+   the largest trim step, so a trim that settled anywhere within 1% of 10 ns passed row freq_error (review
+   finding G1). Every point's error now counts from 10 ns, the trimmed flip's own offset included, and is
+   still widened by half a step. The bench also stops when the trim code is 0 or 127. At tt code 59 flips
+   at 10.0062 ns (-0.062%), and freq_error moved from -0.73 to +0.41% in the last CI run to -0.79 to +0.34%
+   (commit 6cc2a2f, schematic).
+
+3.42 Trim cannot reach the crossings of passives against transistors (open)
+   The tempco bench now runs a second trim at 27 C and 1.8 V beside its own at ss_hot and ff_cold, on a copy
+   of the corner's header with the other pair of passives. At ss with res and cap low the trim needs code 126
+   of 127, one code to spare, and at ff with res and cap high it needs code 0, whose flip is still 10.012 ns,
+   against two codes to spare (row trim_reach_crossing, `signoff sim` of commit 8fdcab0, schematic). The
+   corners' own trims use codes 59, 17 and 109 (row trim_reach met). The threshold divider's ratio follows
+   the poly width bias of the transistor corner (review findings G1, Q2), and the corner-independent divider
+   is not built in this round. A first version of the copy swapped only the rescap lines of the header. The
+   passives' corners are set by the parameter files (parameters_res_high and its kin), so that copy gave the
+   corner's own crossings to the last digit, and the parameter files are now swapped with the rescap lines.
+
+3.43 Ramp bench stopped at ss, -40 C
+   hmeas took the first fall of RACT - VTH below zero after the CKR fall as the mux swap. At ss, -40 C the
+   held ramp lies just above VTH and dips by a few hundredths of a millivolt before the swap, so the crossing
+   search started inside the held ramp and the bench stopped (review finding G11). The same crossing runs,
+   measured again with the hmeas of commit f49f7b6, still stop there ("ramp is not rising at the crossing").
+   The swap is now the first rise of either mux gate (ma, mb) after the CKR fall, which the crossing runs
+   write out, and the crossing is searched once RACT lies 5% of VDD/2 below VTH after it. The ramp bench
+   now runs through at ss, -40 C (trim_step 0.520% at the wrap of codes 31 and 32, against 0.5%) and at ff,
+   125 C, 1.71 V (0.476%, codes 64 and 65), and gives the same 0.465656% at tt as before (`signoff sim` of
+   the ramp bench with --at, schematic). The miss at ss, -40 C is listed in the pending file.
+
+3.44 Decision samples drawn by the bench instead of signoff
+   The decision bench drew its mismatch samples itself, seeds 1 to 8 in copies of the header, so `signoff sim
+   --seed` reached none of them (review finding G11). Row decision_ab now has samples = 8, and signoff runs
+   the bench once for each sample, with the kit's mismatch on and the sample's seed in the header. Such a run
+   measures its own sample and nothing else. Six crossing runs pick a code near 10 ns, the sampler's offset
+   and one guided coarse walk place the flip, and the pair search finds A and B as before. It starts on whole
+   0.98 ps steps from the code's predicted flip, so where the coarse walk ends moves no bracket. The guide is
+   the sample's offset plus the nominal held difference at the flip less the nominal offset (-0.051 mV at
+   tt), which the run without a seed prints. That run keeps the frozen pair and the latch figures, and now
+   also runs at ss_hot for row decision_frozen (review finding R2). The offset deck reads its decision too
+   early for ss_hot, so the nominal offset is taken at tt alone.
+
+   At tt the eight samples gave 3.92, 7.84, 5.88, 6.86, 3.92, 6.86, 0.98 and 0 ps (decision_ab 7.84 ps, as
+   in the last CI run on the bench's own seeds), and frozen_ps is 0.245 ps at tt and 0.735 ps at ss_hot
+   (`signoff sim` of commit b09c363, schematic). The samples took 24 coarse and 49 pair trials against 16
+   and 40 before, and the bench took 19.8 CPU minutes at tt (16.8 in the samples) against 17.1. At ss_hot
+   the run without a seed took 8.6 CPU minutes, of which the running walk took 12 trials and the frozen pair
+   9, each about 37 s, because both start from the clock load and lag measured at tt.
+
 4. Dividers, output divider and buffer
 ======================================
 
