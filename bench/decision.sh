@@ -146,9 +146,15 @@ frozen_pair() {
 # which delays the running flip by 4.6 ps at tt (10.0035 ns alone, 10.0081 ns
 # with the copy). The pair search starts that much later, with a step just
 # under its tolerance, because both of its flips usually lie within one step of
-# the start.
+# the start. At ss_hot the flip lies 0.86 ns after the crossing and the copy
+# delays it by 6.8 ps, which took the walks 12 and 9 trials from tt's starts.
+lead=19.6e-12
 clock_load=4.6e-12
-single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" 'BEGIN { printf "%.10g", g + 19.6e-12 }')" \
+if [ "$SIGNOFF_CORNER" = ss_hot ]; then
+    lead=59.78e-12
+    clock_load=6.8e-12
+fi
+single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" -v l="$lead" 'BEGIN { printf "%.10g", g + l }')" \
     0.98e-12 1e-12 5)
 frozen_pair decision_frozen "$(awk -v s="$single" -v d="$clock_load" 'BEGIN { print s + d }')" 0.245e-12
 frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")
