@@ -743,8 +743,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    in the last CI run on the bench's own seeds), and frozen_ps is 0.245 ps at tt and 0.735 ps at ss_hot
    (`signoff sim` of commit b09c363, schematic). The samples took 24 coarse and 49 pair trials against 16
    and 40 before, and the bench took 19.8 CPU minutes at tt (16.8 in the samples) against 17.1. At ss_hot
-   the run without a seed took 8.6 CPU minutes, of which the running walk took 12 trials and the frozen pair
-   9, each about 37 s, because both start from the clock load and lag measured at tt.
+   the run without a seed first took 8.6 CPU minutes, because the running walk (12 trials) and the frozen
+   pair (9 trials of about 37 s) started from the lag and clock load measured at tt. From ss_hot's own
+   (0.86 ns and 6.8 ps) they took 2 and 7 trials, and the run 5.7 CPU minutes, with the same flips and
+   frozen_ps (commit 00f37b3, schematic).
 
 4. Dividers, output divider and buffer
 ======================================
