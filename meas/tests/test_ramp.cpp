@@ -451,13 +451,28 @@ TEST(ramp_steps_command_refuses_missing_or_garbled_input) {
     auto code_10 = folder.write("ramp_code_10.txt", ramp_run(25e-9));
     auto code_12 = folder.write("ramp_code_12.txt", ramp_run(25.2e-9));
     auto unnamed = folder.write("ramp_11.txt", ramp_run(25.1e-9));
-    auto garbled = folder.write("ramp_code_11.txt", "time v(ckr) v(xr.ga) v(xr.gb) v(ract) v(vth)\n0 0 0 0 0 zero\n");
+    auto garbled = folder.write("ramp_code_11.txt",
+                                "time v(ckr) v(xr.ga) v(xr.gb) v(xr.ma) v(xr.mb) v(ract) v(vth)\n0 0 0 0 0 0 zero\n");
+    // a run written before the mux gates were saved
+    std::string no_mux_text;
+    {
+        std::istringstream rows(ramp_run(25.1e-9));
+        for (std::string line; std::getline(rows, line);) {
+            std::istringstream fields(line);
+            std::vector<std::string> words;
+            for (std::string word; fields >> word;) words.push_back(word);
+            no_mux_text += words[0] + " " + words[1] + " " + words[2] + " " + words[3] + " " + words[6] + " " +
+                           words[7] + "\n";
+        }
+    }
+    auto no_mux = folder.write("ramp_code_11.old", no_mux_text);
     auto table = folder.path("table.txt");
     std::ostringstream out;
     auto& steps = commands().at("ramp-steps");
     CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, code_12}, out));   // no adjacent pair
     CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, unnamed}, out));
     CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, garbled}, out));
+    CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, no_mux}, out));
     CHECK_THROWS(steps.run({"trim", "0.9", table, code_10, folder.path("ramp_code_11.missing")}, out));
     CHECK_THROWS(steps.run({"trim", "0.9", table}, out));
     CHECK(out.str().empty());
