@@ -741,8 +741,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
    At tt the eight samples gave 3.92, 7.84, 5.88, 6.86, 3.92, 6.86, 0.98 and 0 ps (decision_ab 7.84 ps, as
    in the last CI run on the bench's own seeds), and frozen_ps is 0.245 ps at tt and 0.735 ps at ss_hot
-   (`signoff sim` of commit b09c363, schematic). The samples took 24 coarse and 49 pair trials against 16
-   and 40 before, and the bench took 19.8 CPU minutes at tt (16.8 in the samples) against 17.1. At ss_hot
+   (`signoff sim` of commit b09c363, schematic). With `--seed 5 --samples 2` signoff drew samples 50001 and
+   50002, which gave 1.96 and 9.80 ps, so other draws come close to the row's 10 ps (commit 70ab8e0). The
+   samples took 24 coarse and 49 pair trials against 16 and 40 before, and the bench took 19.8 CPU minutes
+   at tt (16.8 in the samples) against 17.1. At ss_hot
    the run without a seed first took 8.6 CPU minutes, because the running walk (12 trials) and the frozen
    pair (9 trials of about 37 s) started from the lag and clock load measured at tt. From ss_hot's own
    (0.86 ns and 6.8 ps) they took 2 and 7 trials, and the run 5.7 CPU minutes, with the same flips and
