@@ -23,8 +23,8 @@ XMpin  preb   PRE    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.
 * The two switches are sized for equal on-resistance (about 450 Ohm at tt),
 * which keeps vmid within 20 mV of VDD / 2 at every corner.
 XMtop  dtop   preb   VDD    VDD  sky130_fd_pr__pfet_01v8     w=16   l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XRtop  dtop   vmid   VSS         sky130_fd_pr__res_high_po   w=1    l=9                 ; 3.3 kOhm
-XRbot  vmid   dbot   VSS         sky130_fd_pr__res_high_po   w=1    l=9
+XRtop  dtop   vmid   VSS         sky130_fd_pr__res_high_po   w=1.41 l=13.13             ; 3.3 kOhm
+XRbot  vmid   dbot   VSS         sky130_fd_pr__res_high_po   w=1.41 l=13.13
 XMbot  dbot   PRE    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------

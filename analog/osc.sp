@@ -13,8 +13,14 @@ Xnp    LP   LN   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=20  ad=1
 Xnn    LN   LP   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=20  ad=1.16  as=1.16  pd=8.58   ps=8.58
 * lvt at its shortest length. The tank common mode is VDD less their Vsg,
 * 1.0 to 1.5 V over the corners, and the varactors are sized for that spread.
-Xpp    LP   LN   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=5  l=0.35  m=36  ad=1.45  as=1.45  pd=10.58  ps=10.58
-Xpn    LN   LP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=5  l=0.35  m=36  ad=1.45  as=1.45  pd=10.58  ps=10.58
+Xpp    LP   LN   VDDT  VDD  sky130_fd_pr__pfet_01v8_lvt  w=5  l=0.35  m=36  ad=1.45  as=1.45  pd=10.58  ps=10.58
+Xpn    LN   LP   VDDT  VDD  sky130_fd_pr__pfet_01v8_lvt  w=5  l=0.35  m=36  ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+* About 16 Ohm in the pair's supply lowers the tank's common mode, and with it
+* the peak on LP and LN, by some 40 mV. Without it the peak reached 1.944 V
+* at ff, -40 C against the 1.95 V rating (failure note 1.14). It is left
+* undecoupled, because 5 pF on VDDT moved band 0 by 0.4% in trials.
+XRtop  VDD  VDDT  sky130_fd_pr__res_generic_po  w=30  l=10
 
 * 150 mirror units of the local reference VBL, about 2.3 mA at tt
 Xtail  TAIL VBL  VSS   VSS  sky130_fd_pr__nfet_01v8      w=4  l=0.5  m=150  ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -125,5 +131,6 @@ Xg4n   N4   B4   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=
 CwLP   LP    VSS  20f
 CwLN   LN    VSS  20f
 CwTAIL TAIL  VSS  10f
+CwVDDT VDDT  VSS  10f
 
 .ends osc

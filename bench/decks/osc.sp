@@ -57,18 +57,15 @@ Ikick  lp  0  pulse(0 10m 0.1n 20p 20p 100p)
 * ----------------------------------------------------------------------------
 * Clock loads
 * ----------------------------------------------------------------------------
-* OSCP also clocks the output divider: about 8 TSPC flops, 25 fF of gates
-* and 15 fF of wire
-Xodp   ko1  oscp  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58
-Xodn   ko1  oscp  0        0        sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
-Xoep   ko2  oscp  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=6  l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58
-Xoen   ko2  oscp  0        0        sky130_fd_pr__nfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58
-Cko1   ko1  0  5f
-Cko2   ko2  0  5f
-Cwout  oscp 0  15f
+* As in the analog core: OSCP clocks div2 (included by bench/osc_lib.sh) and
+* OSCN clocks the output divider, whose clock buffer is copied here.
+Cwoscp oscp 0  5f
 
-* OSCN carries a load like one divider input, for balance
-Xnbp   kn1  oscn  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xnbn   kn1  oscn  0        0        sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-Ckn1   kn1  0  3f
-Cwoscn oscn 0  10f
+* outdiv's two clock inverters, with its eight flops, three clock gates and
+* wire lumped on the second
+Xoc1p  ockn  oscn  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=6.75   l=0.15  ad=1.9575  as=1.9575  pd=14.08  ps=14.08
+Xoc1n  ockn  oscn  0        0        sky130_fd_pr__nfet_01v8  w=2.5    l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xoc2p  ock   ockn  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8  w=20.25  l=0.15  ad=5.8725  as=5.8725  pd=41.08  ps=41.08
+Xoc2n  ock   ockn  0        0        sky130_fd_pr__nfet_01v8  w=7.5    l=0.15  ad=2.175   as=2.175   pd=15.58  ps=15.58
+Cock   ock   0  85f
+Cwoscn oscn  0  10f

@@ -260,15 +260,15 @@ std::vector<std::vector<double>> sweep(bool mirrored) {
 }
 
 // A run as the osc bench writes it, with the bank switch terminals of two bits
-std::string stress_run(double plate_swing_0, double plate_swing_1) {
+std::string stress_run(double plate_swing_0, double plate_swing_1, double tank_swing = 0.7) {
     std::ostringstream text;
     text << "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0) v(xosc.a1) v(xosc.n1) v(b1)\n";
     for (int i = 0; i <= 400; ++i) {
         double x = i * 2.5e-12;
         double s = std::sin(2.0 * M_PI * 1e9 * x);
         // Bit 0 off: plates about 0.9 V, gate at 0 V. Bit 1 on: plates near 0 V, gate at 1.8 V.
-        // Tank at 1.2 V +- 0.7 V, so 1.9 V from VSS to its peak
-        text << x << " " << 1.2 + 0.7 * s << " " << 1.2 - 0.7 * s << " " << 0.9 + plate_swing_0 * s << " " << 0.9 - plate_swing_0 * s << " 0 "
+        // Tank at 1.2 V +- 0.7 V by default, so 1.9 V from VSS to its peak
+        text << x << " " << 1.2 + tank_swing * s << " " << 1.2 - tank_swing * s << " " << 0.9 + plate_swing_0 * s << " " << 0.9 - plate_swing_0 * s << " 0 "
              << plate_swing_1 * s << " " << plate_swing_1 * s << " 1.8\n";
     }
     return text.str();
@@ -351,6 +351,29 @@ TEST(switch_stress_known_answer_in_either_order) {
         CHECK_NEAR(found["switch_stress_v"], 2.0, 1e-6);
         CHECK_NEAR(found["plate_max_v"], 1.7, 1e-6);
     }
+}
+
+TEST(tank_stress_reads_an_over_stressed_tank_in_either_order) {
+    test::Folder folder;
+    // The probe of row tank_stress: a tank at 1.2 +- 0.78 V peaks 1.98 V above
+    // VSS, past the row's 1.95 V, and must read so beside a run within it
+    auto within = folder.write("within.txt", stress_run(0.7, 0.1));
+    auto over = folder.write("over.txt", stress_run(0.7, 0.1, 0.78));
+    for (const auto& order : {std::vector<std::string>{"1.8", "2", within, over},
+                              std::vector<std::string>{"1.8", "2", over, within}}) {
+        std::ostringstream out;
+        commands().at("osc_stress").run(order, out);
+        auto found = figures(out.str());
+        CHECK_NEAR(found["tank_stress_v"], 1.98, 1e-6);
+        CHECK(found["tank_stress_v"] > 1.95);
+    }
+
+    // A tank swinging 1.4 V either side of 0.9 V is 2.8 V from LP to LN
+    auto wide = folder.write("wide.txt", "time v(lp) v(ln) v(xosc.a0) v(xosc.n0) v(b0)\n"
+                                         "0 0.9 0.9 0.9 0.9 0\n1e-12 2.3 -0.5 0.9 0.9 0\n");
+    std::ostringstream out;
+    commands().at("osc_stress").run({"1.8", "1", wide}, out);
+    CHECK_NEAR(figures(out.str())["tank_stress_v"], 2.8, 1e-9);
 }
 
 TEST(switch_stress_refuses_missing_or_garbled_input) {
