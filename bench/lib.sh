@@ -45,6 +45,11 @@ spice() {
     local errors
     errors=$(grep -Ei '^ *error|fatal|failed|unable to open|timestep too small|singular matrix|simulation interrupted' "$log" |
         grep -Eiv '(gmin|source) stepping failed' || true)
+    # A deck that ends its transient at its own breakpoint (stop when) is
+    # interrupted on purpose, once the breakpoint's condition has been met.
+    if grep -q 'condition met: stop' "$log"; then
+        errors=$(grep -v 'tran simulation interrupted' <<< "$errors" || true)
+    fi
     if [ -n "$errors" ]; then
         echo "ngspice reported an error on $run, see $log" >&2
         head -n 10 <<< "$errors" >&2

@@ -24,7 +24,7 @@ Vrstn rstn  0 {vdd}
 .model logic_ph  d_tff(clk_delay=60p set_delay=60p reset_delay=60p rise_delay=20p fall_delay=20p ic=0)
 .model hammock_logic d_cosim simulation="ivlng" sim_args=["hammock_cosim.vvp"]
 
-Abin [en rstn ckr 0 vdd vdd 0 0 vdd 0] [den drstn dckr ddec dalive dhi dgated dlo dcsn dsdi] logic_in
+Abin [en rstn ckr 0 vdd vdd vdd 0 vdd 0] [den drstn dckr ddec dalive dhi dgated dlo dcsn dsdi] logic_in
 
 * The ramp and the output divider are left out: ALIVE is held high, GATED
 * reports the gate closed, and PH toggles on CKR as the ramp's own flop does.
@@ -81,9 +81,13 @@ XMlrn  lr   ckr  0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMlsp  ls   ckr  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMlsn  ls   ckr  0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cwckr  ckr  0 20f
-* OSCN: the output divider's clock inverter and the wire
-XMlop  lo   oscn vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMlon  lo   oscn 0   0   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* OSCN: the output divider's two clock inverters, its flops, clock gates and
+* wire lumped on the second, and the wire
+XMlo1p lo1  oscn vdd vdd sky130_fd_pr__pfet_01v8 w=6.75  l=0.15 ad=1.9575 as=1.9575 pd=14.08 ps=14.08
+XMlo1n lo1  oscn 0   0   sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XMlo2p lo2  lo1  vdd vdd sky130_fd_pr__pfet_01v8 w=20.25 l=0.15 ad=5.8725 as=5.8725 pd=41.08 ps=41.08
+XMlo2n lo2  lo1  0   0   sky130_fd_pr__nfet_01v8 w=7.5   l=0.15 ad=2.175  as=2.175  pd=15.58 ps=15.58
+Clo2   lo2  0 85f
 Cwoscn oscn 0 10f
 * VBN and VCTRL: the pump's mirror units and wires
 Cwvbn  vbn   0 10f

@@ -52,5 +52,15 @@ fi
 grep -q 'result =' "$WORK/broken.out" && fail "the broken deck's bench printed a figure"
 grep -q 'nosuchcell' "$WORK/broken/run.log" || fail "ngspice did not report the broken deck's error"
 
+# ----------------------------------------------------------------------------
+# A deck stopped by its own breakpoint: the bench goes on
+# ----------------------------------------------------------------------------
+if run_bench tests/cases/errexit_breakpoint.sp breakpoint; then
+    grep -q '^result = 1$' "$WORK/breakpoint.out" || fail "the breakpoint deck's bench printed no figure"
+else
+    fail "the breakpoint deck's bench stopped: $(tail -n 3 "$WORK/breakpoint.err")"
+fi
+grep -q 'simulation interrupted' "$WORK/breakpoint/run.log" || fail "the breakpoint deck was not interrupted"
+
 if (( failures )); then exit 1; fi
-echo "bench errexit: 2 passed"
+echo "bench errexit: 3 passed"
