@@ -38,6 +38,33 @@ plot-lock: tools
 	  caption='Loop settling run at tt, schematic, twin oscillator (make; make plot-lock)'" \
 	  doc/plots/lock_transient.gp
 
+# ----------------------------------------------------------------------------
+# Block benches at the crossings, outside CI
+# ----------------------------------------------------------------------------
+# One signoff sim at a time, which keeps to two ngspice processes. make -k
+# goes on past a crossing with a missed row. Results in doc/crossings.rst.
+CROSS_BENCHES := osc div outdiv ripple coldstart model
+CROSS_FLAGS   := --samples 0 -j 1
+CROSS_RUN     := $(BUILD)/crossings
+CROSSINGS     := ss_cold ff_hot_low ss_hot_rc_low ff_cold_rc_high
+
+.PHONY: crossings $(CROSSINGS)
+
+crossings: $(CROSSINGS)
+
+ss_cold: tools
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ss_hot --at temp=-40 $(CROSS_FLAGS) --out $(CROSS_RUN)/$@
+
+ff_hot_low: tools
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=125 --at vdd=1.71 $(CROSS_FLAGS) \
+	  --out $(CROSS_RUN)/$@
+
+ss_hot_rc_low: tools
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $@ --at temp=125 $(CROSS_FLAGS) --out $(CROSS_RUN)/$@
+
+ff_cold_rc_high: tools
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $@ --at temp=-40 $(CROSS_FLAGS) --out $(CROSS_RUN)/$@
+
 # Netlists written by scripts from their sizes
 netlists:
 	python3 analog/gen/ramp.py analog/gen/ramp.json analog/ramp.sp
