@@ -145,6 +145,48 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    125 C (bit 3, band 8 at 0.9 V), against 1.9187 V before, with 1.95 V allowed. The new points cost about
    7 runs of 9.5 ns a temperature.
 
+1.14 Tank peak 1.944 V above VSS at ff, -40 C
+   The osc bench printed osc.tank_stress_v, the largest voltage across the varactor's gate and diffusions,
+   the NMOS pair's drain and body and the PMOS pair, and no row read it (review finding G4). At ff_cold,
+   -40 C, LP reached 1.9433 V in band 0 at VCTRL 1.5 V (`signoff sim`, run osc0_ffc), against 1.95 V. The
+   tank's common mode sat at 1.236 V, VDD less the PMOS pair's Vsg, and the swing reached 0.71 V either side
+   of it, so the peak was 53 mV above VDD.
+
+   A smaller tail lowered the swing, but the common mode rose by almost as much. With 130 mirror units in
+   place of 150 the peak was 1.931 V, and band 0 moved by +0.9% (runs by hand of that point with the header
+   of run osc0_ffc). A 16 Ohm res_generic_po (0.33 squares) now feeds the PMOS pair's sources from VDD. It
+   drops about 40 mV, so the common mode and the peak fall together while the swing stays within 1%. In
+   the same runs by hand it gave 1.903 V, with band 0 moved by -0.2%, and 8 Ohm gave 1.924 V. A 5 pF MIM
+   on the new node moved band 0 by a further +0.4% and was left out. At ss_hot, 125 C, band 31 at VCTRL
+   0.3 V grew from a 50 fC kick as before (0.528 against 0.532 V after 6 ns), and at ss, -40 C the tail
+   node stayed above 0.44 V.
+
+   Row tank_stress now reads the figure at -40 and 125 C, with the same 1.95 V as bank_switch_stress. The
+   following table gives the osc bench's figures before (the CI run of commit 0b60fa0 and, for tank_stress
+   at ff_cold, run osc0_ffc) and after, from `signoff sim` of the schematic at each corner (runs osc1_tt,
+   osc1_ss_hot and osc1_ff_cold). The after runs also carry the new clock loads of note 1.15. A tank stress
+   equal to VDD means that no tank voltage exceeded the supply.
+
+   =========  ======================  =====================  =====================  =====================
+   Corner     band_margin_pct         band_overlap_pct       switch_stress_v        tank_stress_v
+   =========  ======================  =====================  =====================  =====================
+   tt         0.99 to 1.1553          3.34 to 3.4263         1.823 to 1.8244        1.8 (VDD)
+   ss_hot     1.42 to 1.3247          3.45 to 3.4356         1.732 to 1.7311        1.71 (VDD)
+   ff_cold    0.90 to 0.86719         3.29 to 3.3644         1.920 to 1.9197        1.9433 to 1.9101
+   =========  ======================  =====================  =====================  =====================
+
+   Each figure is the worst of -40 and 125 C. The bench took 7.1, 7.6 and 7.1 CPU minutes at tt, ss_hot and
+   ff_cold for both temperatures, with other benches keeping four to six cores busy.
+
+1.15 Osc bench clock loads on the wrong buffer outputs
+   The osc deck hung the output divider's clock (two inverters of 6 by 3 um and 15 fF) on OSCP beside div2,
+   and one small inverter on OSCN, while the analog core clocks div2 from OSCP and outdiv from OSCN. OSCP
+   now carries div2 and 5 fF of wire, and OSCN a copy of outdiv's clock buffer (6.75 by 2.5 um into 20.25
+   by 7.5 um, with 85 fF on the second for its flops, clock gates and wire) and 10 fF, as in the core. The
+   cold-start deck's OSCN load is the same copy. The loop and model benches run the osc deck too. At
+   ff_cold, -40 C the buffer's power (osc.lcbuf_mw) fell from 1.79 to 1.50 mW (runs osc0_ffc and
+   osc1_ff_cold).
+
 2. Bias, charge pump and loop filter
 ====================================
 
@@ -251,6 +293,65 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ckr_mhz is the mean of the last four periods, which now lie earlier in the clock's settling. The run writes
    48,090 time points instead of 64,142, but the later runs were made at a higher load. Run at the same time at
    tt (p_before_coldstart_tt and p_after_coldstart_tt), the bench took 98 and 72 s at a load of 6.8 to 7.6.
+
+2.12 Preset divider resistors at a width the kit does not draw
+   The preset divider of lpf.sp used res_high_po at w = 1 um, which is not one of the kit's widths (0.35,
+   0.69, 1.41, 2.85 and 5.73 um). Both legs are now 1.41 by 13.13 um. Operating points by hand with the
+   bench headers gave 3302 against 3303 Ohm at tt, 2766 against 2779 Ohm at ff_cold, -40 C and 3941
+   against 3924 Ohm at ss_hot, 125 C. The ripple bench at tt (`signoff sim`, run rip1_tt) gave the same
+   swing (2.7706 mV), gain steps (1.9946 and 1.9985) and bias start (0.15029 us) as the CI run of commit
+   0b60fa0.
+
+2.13 Cold start held GATED open
+   The cold-start deck tied the logic's GATED pin to 0 V, which reports the output gate open, while its
+   comment, the logic's reset value and the analog core all have it closed (outdiv raises GATED whenever
+   no ratio is selected). It is now tied to VDD. SETTLE does not read GATED, so no row moved.
+
+2.14 Cold-start window ended at a fixed 300 ns
+   At ss, -40 C the divided clock starts at 0.25 us, and the ninth edge that the start check needs comes
+   after 300 ns, so the coldstart bench reported a clock that runs as not started (review finding G11).
+   The run now ends at the twelfth rising CKR edge after enable, three more than the check needs. An
+   XSPICE ripple counter on the logic's CKR bridge, held in reset until enable, sets an ngspice breakpoint
+   (stop when). The transient is bounded at 212 expected periods after enable, the 2 us of cold_start_time
+   plus twelve periods, so a clock that starts before that limit is seen. spice() in bench/lib.sh accepts
+   the "simulation interrupted" that a breakpoint leaves only when the log shows the breakpoint's condition
+   met. The three cold-start rows now run at -40 and 125 C.
+
+   The following table gives the figures from `signoff sim` of the schematic (runs cs2_tt, cs2_ss_hot and
+   cs2_ff_cold), with the time at which each run stopped and its CPU seconds.
+
+   =========  ======  ========  ==========  =============  ========  ======
+   Corner     Temp    started   start_us    logic_settle   Stop      CPU
+   =========  ======  ========  ==========  =============  ========  ======
+   tt         -40 C   1         0.17612     1              306 ns    64 s
+   tt         125 C   1         0.14187     1              264 ns    65 s
+   ss_hot     -40 C   1         0.2502      1              383 ns    99 s
+   ss_hot     125 C   1         0.18426     1              320 ns    74 s
+   ff_cold    -40 C   1         0.12384     1              251 ns    84 s
+   ff_cold    125 C   1         0.10279     1              222 ns    55 s
+   =========  ======  ========  ==========  =============  ========  ======
+
+   The bench took 2.1, 2.9 and 2.3 CPU minutes at tt, ss_hot and ff_cold for both temperatures, against 83,
+   82 and 88 CPU seconds for one temperature after note 2.11, so about 3.1 CPU minutes more in all. The model bench's cold start runs the same deck without the edge count and still stops at 300 ns.
+
+2.15 Decision ripple over 3 mV at the hot crossings with low passives (open)
+   At the crossings of 125 C with res and cap low, row decision_ripple read 4.757 mV at ff, 1.71 V and
+   4.742 mV at ss, 1.71 V, against 3 mV (ripple bench, `make crossings`, schematic). The
+   constant-gm bias gives a current near 1/(mobility x R^2), so the pump's tracking current rose to 30.4 and
+   31.0 uA there, against 18.96 uA at tt and 12.8 uA at ss, -40 C with res high. On the low filter
+   capacitance (39.2 pF) one decision's staircase step alone is 3.43 mV. Both gain steps, the bias start and
+   the other crossings hold. The spike and the step both follow the current, so the row needs at most about
+   19.5 uA there, while the slow, cold crossing already runs at 12.8 uA. That takes a reference with about
+   two thirds of today's spread, or a filter of more than twice the capacitance. Either changes the loop's
+   gain at every corner, so no fix was tried here and the miss stays listed.
+
+2.16 Model bench's cold start stops at the slow, cold crossing (open)
+   At ss, -40 C, 1.71 V with res and cap high (crossing ss_cold) the model bench stopped with "CKR never
+   started" (`make crossings`, schematic). Its cold start runs the cold-start deck to a fixed 300 ns, and
+   CKR starts there at 0.25 us, as in note 2.14. A copy of the project whose cold start includes
+   bench/decks/coldstart_edges.sp with a bound of 2.14 us, run by hand with the same command, gave start_us
+   0.2502 us, loop_bandwidth 3.923 MHz and lock_time 5.219 us. The bench itself is not changed here, so the
+   stop stays listed.
 
 3. Ramp and sampler
 ===================

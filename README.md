@@ -36,6 +36,7 @@ project's. Corners are tt, ss_hot and ff_cold, in that order.
 | band_margin (osc.band_margin_pct) | 0.99, 1.42, 0.90% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
 | band_overlap (osc.band_overlap_pct) | 3.34, 3.45, 3.29% | 0.1% min | osc, CI, schematic |
 | bank_switch_stress (osc.switch_stress_v) | 1.823, 1.732, 1.920 V (each bank bit also at 0.9 V) | 1.95 V max (project) | osc, CI, schematic |
+| tank_stress (osc.tank_stress_v) | 1.8, 1.71, 1.910 V (VDD where no tank voltage exceeds it) | 1.95 V max (project) | osc, sim (failure note 1.14), schematic |
 | Highest off-plate voltage (osc.plate_max_v) | 1.45, 1.43, 1.48 V | | osc, CI, schematic |
 | Peak local Kvco | 188, 208, 180 MHz/V (125 C) | | osc, CI, schematic |
 | trim_step (ramp.trim_step_pct) | 0.466, 0.491, 0.473% | 0.5% max | ramp, CI, schematic |
@@ -126,6 +127,8 @@ The model bench measures the ramp, sampler, pump, filter, oscillator and cold st
 unit tests of the measurement code and of the loop model, the bench error tests, then
 `signoff run signoff/hammock.toml`, whole, under /usr/bin/time. A unit test case that fails and stays in
 is printed as a listed miss with its reason, and is listed in signoff/pending. `make plot-lock` draws the lock transient (it needs gnuplot).
+`make -k crossings` runs the block benches once at the four crossings of the specification's ranges, outside CI
+(doc/crossings.rst).
 
 The project needs these tools: `signoff`, the sign-off command of this machine, which judges every row of
 signoff/hammock.toml against the specification's locked limits, and whose last line is the verdict (only
