@@ -115,6 +115,21 @@ TEST(start_command_known_answer_and_the_review_probe) {
     CHECK(stopped.str() == "started = 0\n");
 }
 
+TEST(start_command_on_a_late_clock_cut_at_an_edge_count) {
+    // The slow, cold crossing's case: CKR from 250 ns, the run ended just after
+    // the twelfth rising edge (360 ns), and at a fixed 300 ns, five edges in
+    test::Folder folder;
+    auto twelve = folder.write("twelve.txt", ckr_wave(250e-9, 1e-6, 360.2e-9));
+    std::ostringstream out;
+    commands().at("start").run({twelve, "1.8", "20e-9", "10e-9"}, out);
+    CHECK(out.str() == "started = 1\nstart_us = 0.23005\nckr_mhz = 100\n");
+
+    auto six = folder.write("six.txt", ckr_wave(250e-9, 1e-6, 300e-9));
+    std::ostringstream cut;
+    commands().at("start").run({six, "1.8", "20e-9", "10e-9"}, cut);
+    CHECK(cut.str() == "started = 0\n");
+}
+
 TEST(start_command_refuses_missing_or_garbled_input) {
     test::Folder folder;
     auto garbled = folder.write("garbled.txt", "time v(ckr)\n0 0\n1e-9 high\n");
