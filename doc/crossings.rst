@@ -11,8 +11,8 @@ hammock-clock: block benches at the crossings
 
 CI runs every bench at three corners. ss_hot pairs slow transistors with 1.71 V, 125 C and high passives,
 and ff_cold pairs fast transistors with 1.89 V, -40 C and low passives. The specification's ranges also
-allow the four crossings in the following table. Each block's shortest bench was run once at each of them,
-outside CI, on the schematic. The coil's spread (coil_scale) follows the transistors, 1.03 with ss and 0.97
+allow the four crossings in the following table. The shortest bench of each block outside the ramp and
+sampler, and the model bench, were run once at each of them, outside CI, on the schematic. The coil's spread (coil_scale) follows the transistors, 1.03 with ss and 0.97
 with ff.
 
 .. list-table::
