@@ -187,6 +187,20 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ff_cold, -40 C the buffer's power (osc.lcbuf_mw) fell from 1.79 to 1.50 mW (runs osc0_ffc and
    osc1_ff_cold).
 
+1.16 Loop bench lost lock at tt after the changes of notes 1.14 and 1.15 (open)
+   The loop bench at tt on this revision gave locked = 0 (`signoff sim`, run loop_tt, schematic): the
+   settling run locked, and the 18-period transistor run failed its correction check because the decisions
+   of one ramp never turned. The same command on the revision before (run loop_base_tt, commit f49f7b6)
+   locked. The settling run's lock lay 0.244% below the flip against 0.172% before, and the transistor run
+   started 0.090% from the flip against 0.072%, about two decision steps further, with one reversal of the
+   error's sign against four. model_agreement read 11.4% against 17.1%. This is the sensitivity of the
+   transistor run's start listed as review.loop_start (failure note 5.22), which the loop bench has to
+   remove. A copy of this revision with the osc and cold-start decks of commit f49f7b6, so with the supply
+   resistor of note 1.14 alone, also gave locked = 0 (run loop_rtop_tt: settling lock 0.231% below the
+   flip, transistor start 0.114% from it, one reversal). The resistor moves the oscillator's frequency by
+   0.1 to 0.3%, and the loop bench's start does not follow it. Each of the three runs took 18 to 21 CPU
+   minutes, with other benches keeping four to seven cores busy.
+
 2. Bias, charge pump and loop filter
 ====================================
 
