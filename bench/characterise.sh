@@ -11,6 +11,11 @@ LOCK_PERIOD=10e-9
 RAMP_TABLE=$SIGNOFF_DIR/model_ramp_table.txt
 HALF_VDD=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
+# A bench that has run the loop may set RAMP_PRESET to a file of .ic lines
+# that start the threshold divider against its own start-up excursion, as
+# the loop bench's transistor run starts (failure note 5.27)
+RAMP_PRESET=${RAMP_PRESET:-}
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -43,6 +48,7 @@ ramp_flip_search() {
     local -a bits
     mapfile -t bits < <(code_bits "$code")
     spice "$run" bench/decks/tempco_flip.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ${RAMP_PRESET:+".include $RAMP_PRESET"} \
         ".csparam vdd_value = $SIGNOFF_VDD" ".csparam p_lo = $low" ".csparam p_hi = $high" \
         ".csparam p_tol = 1e-12" ".csparam judge = $judge" ".csparam freeze_on = 0" || return 1
     awk -v half="$HALF_VDD" '
@@ -74,6 +80,7 @@ ramp_flip_pair() {
     local -a bits
     mapfile -t bits < <(code_bits "$code")
     spice "$run" bench/decks/ramp_flip_pair.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+        ${RAMP_PRESET:+".include $RAMP_PRESET"} \
         ".csparam vdd_value = $SIGNOFF_VDD" ".csparam p_guess = $guess" ".csparam p_tol = 1e-12" \
         ".csparam p_span = 0.025" ".csparam slope = $slope" || return 1
     awk -v half="$HALF_VDD" '

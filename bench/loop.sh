@@ -101,6 +101,28 @@ frequency() {
     value freq_hz "${wave%.txt}.meas"
 }
 
+# loaded RUN BAND:VCTRL ...: points with the loop filter and the idle pump on
+# VCTRL (bench/decks/osc_loaded.sp), kept apart in LOADED_TABLE. The tuning
+# gain and the transistor run's start come from these.
+LOADED_ROWS=$SIGNOFF_DIR/osc_loaded_rows.txt
+LOADED_TABLE=$SIGNOFF_DIR/osc_loaded.txt
+rm -f "$LOADED_ROWS"
+loaded() {
+    local name=$1 point wave
+    shift
+    write_control "$SIGNOFF_DIR/$name.ctl" "$@"
+    sed -i 's#/osc_b\([0-9]*\)_v#/loaded_b\1_v#' "$SIGNOFF_DIR/$name.ctl"
+    spice "$name" bench/decks/osc_loaded.sp ".include $ROOT/$BIAS" ".include $ROOT/$DIV2" \
+        ".include $SIGNOFF_DIR/$name.ctl"
+    for point in "$@"; do
+        wave=$(wave_file "${point%:*}" "${point#*:}")
+        wave=${wave%/osc_b*}/loaded_b${wave##*/osc_b}
+        "$HMEAS" osc_wave "$wave" "$VDD" "$T_FROM" "$MIN_CYCLES" > "${wave%.txt}.meas"
+        echo "${point%:*} ${point#*:} $(value freq_hz "${wave%.txt}.meas")" >> "$LOADED_ROWS"
+    done
+    { echo "band vctrl freq_hz"; sort -k1,1n -k2,2g "$LOADED_ROWS"; } > "$LOADED_TABLE"
+}
+
 # The frequency falls as the band code rises, so a bisection at 0.9 V finds
 # the two bands around the start frequency. An end band is run only when the
 # bisection stops beside it.
@@ -170,14 +192,20 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
 # Ramp, latch and pump figures for the model
 # ----------------------------------------------------------------------------
 # characterise.sh has a flip_search of its own, so it is sourced in a
-# subshell, away from bench/flip.sh's. The oscillator records are this
-# bench's own points in the band, three of them within 30 mV of the settled
-# VCTRL, where the transistor run slews.
+# subshell, away from bench/flip.sh's. Its ramp decks start the threshold
+# divider from the transistor run's preset, renamed to the ramp cell's nodes,
+# which puts their flips within a few ps of the transistor loop's own
+# (failure note 5.27). The oscillator points are loaded ones within 30 mV of
+# the settled VCTRL, where the transistor run slews.
 model_params=$SIGNOFF_DIR/model_params.txt
+ramp_preset=$SIGNOFF_DIR/ramp_divider.ic
 model_start=$(date +%s)
+sed -e 's/v(xcore\.xramp\./v(xr./' -e 's/v(xcore\.\(vth\|vlo\))/v(\1)/' "$divider_ic" > "$ramp_preset"
+! grep -q xcore "$ramp_preset" || { echo "loop: divider preset not renamed for the ramp cell" >&2; exit 1; }
 read -r vctrl_below vctrl_above < <(awk -v v="$vctrl_locked" 'BEGIN { printf "%.5f %.5f\n", v - 0.03, v + 0.03 }')
-oscillator loop_osc_locked "$band:$vctrl_locked" "$band:$vctrl_below" "$band:$vctrl_above"
+loaded loop_osc_locked "$band:$vctrl_below" "$band:$vctrl_locked" "$band:$vctrl_above"
 (
+    RAMP_PRESET=$ramp_preset
     source bench/characterise.sh
     [ "$MODEL_PARAMS" = "$model_params" ] || { echo "loop: model parameters written to $MODEL_PARAMS" >&2; exit 1; }
     characterise_begin
@@ -186,48 +214,43 @@ oscillator loop_osc_locked "$band:$vctrl_locked" "$band:$vctrl_below" "$band:$vc
     characterise_pump
 )
 model_wall=$(( $(date +%s) - model_start ))
+awk -v band="$band" 'NR > 1 && $1 == band { printf "osc         %s %s %s\n", $1, $2, $3 }' \
+    "$LOADED_TABLE" >> "$model_params"
+model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
+settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf "%.4g", (p / f - 1) * 100 }')
 
 # ----------------------------------------------------------------------------
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
-# One decision moves the frequency by Kvco times the VCTRL step of the settled
-# loop. The transistor loop turns a few steps short of the settling run's
-# lock, and its LC gains about six steps between its first two periods while
-# the first decisions read UP, so the start is five steps fast. The run of 18
-# periods covers a first judged period up to about twelve steps fast of the
-# transistor loop's own turn; a start judged further out fails lock, never
-# passes it (failure notes 5.19, 5.21, 5.23 and 5.25).
-locked_hz=$(frequency "$band" "$vctrl_locked")
-start_values=$(awk -v law="$law" -v v="$vctrl_locked" -v step="$vctrl_step" -v period="$period_locked" \
-    -v measured="$locked_hz" -v n="$transistor_steps" '
+# One decision moves the frequency by the loaded points' Kvco times the
+# settled loop's VCTRL step. The start is counted from the characterised flip
+# at the trim code, where the transistor loop turns within a few steps at
+# every corner, while the settling run's lock lay 3 to 6 steps from it
+# (failure notes 5.22 and 5.27). The run of 18 periods covers a first judged
+# period up to about twelve steps fast of the loop's own turn; a start judged
+# further out fails lock, never passes it (failure notes 5.19, 5.21 and 5.25).
+kvco_locked=$(value osc.gain_mhz_per_v <("$HMEAS" osc_gain "$LOADED_TABLE" "$band" "$vctrl_locked"))
+start_values=$(awk -v kvco="$kvco_locked" -v step="$vctrl_step" -v flip="$model_flip" -v n="$transistor_steps" '
     BEGIN {
-        count = split(law, field, " ")
-        for (i = 1; i < count; i++) if (field[i + 1] == "=") value[field[i]] = field[i + 2]
-        kvco = value["twin_kvco"] + 2 * value["twin_k2"] * (v - 0.9)
-        lock = 32 / (period * 1e-9)
-        relative = kvco * step * 1e-3 / lock
+        lock = 32 / (flip * 1e-9)
+        relative = kvco * 1e6 * step * 1e-3 / lock
         if (kvco <= 0 || relative <= 0) exit 1
-        target = lock * (1 + n * relative)
-        printf "%.6g %.5f %.6g %.9g\n", relative, v + (target - measured) / kvco, (measured / lock - 1) * 100, target
+        printf "%.6g %.9g\n", relative, lock * (1 + n * relative)
     }')
-read -r decision_step vctrl_guess osc_offset target_hz <<< "$start_values"
+read -r decision_step target_hz <<< "$start_values"
 [ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
 
-# The fitted law can miss the transistor oscillator by several MHz between its
-# points, so the guess is run once and moved along the secant through the
-# settled point
-oscillator loop_osc_start "$band:$vctrl_guess"
-guess_hz=$(frequency "$band" "$vctrl_guess")
-vctrl_transistor=$(awk -v v0="$vctrl_locked" -v f0="$locked_hz" -v v1="$vctrl_guess" -v f1="$guess_hz" \
-    -v target="$target_hz" '
-    BEGIN {
-        if (v1 == v0 || f1 == f0) { printf "%.5f\n", v1; exit }
-        printf "%.5f\n", v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-    }')
-awk -v band="$band" 'NR > 1 && $1 == band && !seen[$2]++ { printf "osc         %s %s %s\n", $1, $2, $3 }' \
-    "$TABLE" >> "$model_params"
-model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
-settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf "%.4g", (p / f - 1) * 100 }')
+# Between the loaded points the law is linear to a small part of a step; a
+# target outside them gets a loaded point of its own at the law's guess
+if ! vctrl_transistor=$("$HMEAS" osc_control "$LOADED_TABLE" "$band" "$target_hz" 2> /dev/null); then
+    vctrl_guess=$(awk -v v="$vctrl_locked" -v f="$target_hz" -v kvco="$kvco_locked" \
+        -v f0="$(awk -v b="$band" -v v="$vctrl_locked" 'NR > 1 && $1 == b && $2 == v { print $3 }' "$LOADED_TABLE")" \
+        'BEGIN { printf "%.5f\n", v + (f - f0) / (kvco * 1e6) }')
+    loaded loop_osc_start "$band:$vctrl_guess"
+    vctrl_transistor=$("$HMEAS" osc_control "$LOADED_TABLE" "$band" "$target_hz" 2> /dev/null) ||
+        vctrl_transistor=$vctrl_guess
+fi
+osc_offset=$(awk -v f="$target_hz" -v p="$period_locked" 'BEGIN { printf "%.6g", (f * p * 1e-9 / 32 - 1) * 100 }')
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
@@ -235,9 +258,10 @@ run loop_transistor "$transistor_cells" "$trim_code" "$band" "$vctrl_transistor"
     ".include $divider_ic"
 end=$(date +%s.%N)
 "$HMEAS" correction "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "${period_locked}e-9" "$decision_step" \
-    "$transistor_skip" > "$SIGNOFF_DIR/loop_transistor.meas"
+    "$transistor_skip" "$LOADED_TABLE" "$band" > "$SIGNOFF_DIR/loop_transistor.meas"
 count_ok=$(value transistor_count_ok "$SIGNOFF_DIR/loop_transistor.meas")
 correction_ok=$(value transistor_correction_ok "$SIGNOFF_DIR/loop_transistor.meas")
+tuning_ok=$(value transistor_tuning_ok "$SIGNOFF_DIR/loop_transistor.meas")
 start_error_pct=$(value transistor_start_error_pct "$SIGNOFF_DIR/loop_transistor.meas")
 judged=$(value transistor_periods "$SIGNOFF_DIR/loop_transistor.meas")
 power=$(value analog_power_mw "$SIGNOFF_DIR/loop_transistor.log")
@@ -248,18 +272,18 @@ step_ppm=$(awk -v s="$decision_step" 'BEGIN { printf "%.4g", s * 1e6 }')
 # ----------------------------------------------------------------------------
 # Lock figures
 # ----------------------------------------------------------------------------
-# locked: the settling run locked, and the transistor run held the count and
-# corrected both ways
-locked=$(( settled == 1 && count_ok == 1 && correction_ok == 1 ? 1 : 0 ))
+# locked: the settling run locked, and the transistor run held the count,
+# corrected both ways and followed VCTRL at the loaded points' gain
+locked=$(( settled == 1 && count_ok == 1 && correction_ok == 1 && tuning_ok == 1 ? 1 : 0 ))
 echo "locked = $locked"
 sed 's/^/settling_/' "$SIGNOFF_DIR/loop_settle.meas"
 echo "settling_vctrl_start_v = $vctrl_start"
 echo "settling_start_offset_pct = $offset_pct"
 echo "settling_lock_from_flip_pct = $settle_offset_pct"
 cat "$SIGNOFF_DIR/loop_transistor.meas"
-echo "transistor_vctrl_guess_v = $vctrl_guess"
 echo "transistor_vctrl_start_v = $vctrl_transistor"
-echo "transistor_osc_offset_pct = $osc_offset"
+echo "transistor_target_offset_pct = $osc_offset"
+echo "kvco_locked_mhz_per_v = $kvco_locked"
 echo "decision_step_ppm = $step_ppm"
 echo "analog_power_mw = $power"
 echo "cpu_s_per_us = $cpu"
@@ -274,18 +298,24 @@ sed 's/^/vlo_/' "$SIGNOFF_DIR/loop_preset_vlo.meas"
 # ----------------------------------------------------------------------------
 # Model against the transistor run
 # ----------------------------------------------------------------------------
-# Same band, trim code, VCTRL and relative error, counted from the flip of the
-# ramp at which the model turns: the shorter one from a fast start
-model_flips=$("$MODEL" flip "$model_params" "$trim_code")
-model_turn=$(awk -v a="$(value flip_a_ns <(echo "$model_flips"))" -v b="$(value flip_b_ns <(echo "$model_flips"))" \
-    -v e="$start_error_pct" 'BEGIN { print (e > 0) == (a < b) ? a : b }')
-model_start_hz=$(awk -v p="$model_turn" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
-"$MODEL" predict "$model_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
+# Same band, trim code, VCTRL and relative error from the mean flip. The A and
+# B flips are the transistor run's own, because the characterised ones come
+# from the first ramps after an operating point and differed from the loop's
+# by several ps (failure note 5.27). The model's first period is judged by the
+# ramp that judges the transistor run's first judged period.
+prediction_params=$SIGNOFF_DIR/model_prediction_params.txt
+transistor_ab=$(value transistor_ab_ps "$SIGNOFF_DIR/loop_transistor.meas")
+characterised_ab=$(awk '$1 == "ab_ps" { print $2 }' "$model_params")
+awk -v ab="$transistor_ab" '$1 == "ab_ps" { printf "%-11s %s\n", $1, ab; next } { print }' "$model_params" \
+    > "$prediction_params"
+model_mean=$(value flip_ns <("$MODEL" flip "$prediction_params" "$trim_code"))
+model_start_hz=$(awk -v p="$model_mean" -v e="$start_error_pct" 'BEGIN { printf "%.9g", 32 / (p * 1e-9) * (1 + e / 100) }')
+"$MODEL" predict "$prediction_params" "$band" "$trim_code" "$vctrl_transistor" "$model_start_hz" "$judged" \
     > "$SIGNOFF_DIR/loop_model.txt"
 "$HMEAS" agreement "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "$transistor_skip" "$SIGNOFF_DIR/loop_model.txt" \
     > "$SIGNOFF_DIR/loop_model.meas"
 cat "$SIGNOFF_DIR/loop_model.meas"
-echo "model_turn_ns = $model_turn"
+echo "model_characterised_ab_ps = $characterised_ab"
 
 # ----------------------------------------------------------------------------
 # Run time

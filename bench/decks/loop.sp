@@ -47,13 +47,13 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option klu
-save v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) v(xcore.xramp.vthi) v(xcore.vlo) i(vdd)
+save v(ckr) v(ph) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) v(xcore.xramp.vthi) v(xcore.vlo) i(vdd)
 if write_op > 0
   op
   wrnodev loop_op.ic
 end
 tran $&t_step $&t_stop 0 $&t_step
-wrdata loop_wave.txt v(ckr) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) v(xcore.xramp.vthi) v(xcore.vlo)
+wrdata loop_wave.txt v(ckr) v(ph) v(up) v(dn) v(vctrl) v(oscp) v(xcore.ract) v(xcore.vth) v(xcore.xramp.vthi) v(xcore.vlo)
 meas tran loop_idd avg i(vdd) from=$&window_start to=$&t_stop
 let analog_power_mw = -loop_idd*$&vdd_value*1e3
 print analog_power_mw

@@ -41,6 +41,7 @@ Agreement compare_response(const std::vector<double>& transistor_hz, const std::
         }
     if (end < 2) throw MeasureError("the transistor run crossed its flip in its first judged period");
     agreement.compared = end;
+    agreement.decisions = end - 1;
 
     auto correction = [sign](const std::vector<double>& hz, size_t k) { return sign * (hz[0] - hz[k]) / hz[0]; };
     agreement.transistor_total = correction(transistor_hz, end - 1);
@@ -109,6 +110,7 @@ void run_agreement(const Arguments& args, std::ostream& out) {
     print_figure(out, "loop.model_err_pct", agreement.worst_err_pct);
     print_figure(out, "loop.model_total_err_pct", agreement.total_err_pct);
     print_figure(out, "loop.model_compared_periods", static_cast<double>(agreement.compared));
+    print_figure(out, "loop.model_decisions", static_cast<double>(agreement.decisions));
     print_figure(out, "loop.model_transistor_slew_pct", agreement.transistor_total * 100.0);
     print_figure(out, "loop.model_slew_pct", agreement.model_total * 100.0);
 }

@@ -12,6 +12,7 @@ namespace hammock {
 // correction of period k is (f0 - fk) / f0, signed to be positive toward lock.
 struct Agreement {
     size_t compared = 0;            // periods before the transistor run's crossing
+    size_t decisions = 0;           // decisions whose effect is compared, one less
     long crossing = -1;             // first transistor period past its flip, -1 when none
     double transistor_total = 0.0;  // correction at the last compared period
     double model_total = 0.0;

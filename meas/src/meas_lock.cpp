@@ -38,6 +38,7 @@ std::vector<Period> reference_periods(const std::vector<double>& t, const std::v
         else if (ups) period.decision = 1;
         else if (downs) period.decision = -1;
         period.vctrl = sample(t, vctrl, edges[i]);
+        period.vctrl_mean = mean_between(t, vctrl, edges[i], edges[i + 1]);
         if (lc) period.lc_cycles = static_cast<long>(count_between(lc_edges, edges[i], edges[i + 1]));
         periods.push_back(period);
     }
@@ -151,10 +152,46 @@ FlipReport find_flip(const std::vector<Period>& periods, size_t skip) {
     return split(judged);
 }
 
+// The LC frequency of a period is the mean over its 32 cycles, so it is set by
+// the mean VCTRL over the same period, whatever the pulse's place in it. A
+// VCTRL that only ever steps one way leaves gain and drift apart unknown, and
+// the spread says so.
+GainFit fit_gain(const std::vector<Period>& periods, double lock_period, size_t skip) {
+    if (lock_period <= 0.0) throw MeasureError("lock period must be positive");
+    std::vector<double> x, y, levels;
+    for (size_t k = skip + 1; k < periods.size(); ++k) {
+        x.push_back(periods[k].vctrl_mean - periods[k - 1].vctrl_mean);
+        y.push_back(lock_period / periods[k].length - lock_period / periods[k - 1].length);
+        levels.push_back(periods[k].vctrl_mean);
+    }
+    if (x.size() < 3) throw MeasureError("fewer than three periods to fit the tuning gain");
+
+    GainFit fit;
+    fit.periods = x.size();
+    fit.vctrl = mean(levels);
+    double x_mean = mean(x), y_mean = mean(y), xx = 0.0, xy = 0.0;
+    for (size_t k = 0; k < x.size(); ++k) {
+        xx += (x[k] - x_mean) * (x[k] - x_mean);
+        xy += (x[k] - x_mean) * (y[k] - y_mean);
+    }
+    std::vector<double> sizes;
+    for (double change : x) sizes.push_back(std::fabs(change));
+    std::nth_element(sizes.begin(), sizes.begin() + static_cast<long>(sizes.size() / 2), sizes.end());
+    double typical = sizes[sizes.size() / 2];
+    fit.spread = typical > 0.0 ? stdev(x) / typical : 0.0;
+    if (xx > 0.0) {
+        double relative = xy / xx;
+        fit.gain = relative * static_cast<double>(32) / lock_period;
+        fit.drift = y_mean - relative * x_mean;
+    }
+    return fit;
+}
+
 CorrectionReport check_correction(const std::vector<Period>& periods, double lock_period,
                                   const CorrectionRules& rules) {
     if (lock_period <= 0.0) throw MeasureError("lock period must be positive");
     if (rules.step <= 0.0) throw MeasureError("decision step must be positive");
+    if (rules.kvco <= 0.0) throw MeasureError("the oscillator table's gain must be positive");
     CorrectionReport report;
 
     // Counts of every period from the first judged one
@@ -175,6 +212,7 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     if (turned) {
         report.flip = 0.5 * (even.flip + odd.flip);
         report.flip_spread = even.flip - odd.flip;
+        report.first_ab = (rules.skip + 1) % 2 == 0 ? report.flip_spread : -report.flip_spread;
     }
     double zero = turned ? report.flip : lock_period;
 
@@ -194,6 +232,8 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
         if (std::fabs(from_lock) > std::fabs(report.worst_error)) report.worst_error = from_lock;
         if (std::fabs(from_lock) > rules.bound) ++report.beyond_bound;
         if (report.crossing < 0 && error * start_sign < 0.0) report.crossing = static_cast<long>(report.judged);
+        if (report.crossing >= 0 && std::fabs(error) > std::fabs(report.settled_error) * rules.step)
+            report.settled_error = error / rules.step;
         ++report.judged;
 
         if (decision != 1 && decision != -1) {
@@ -229,6 +269,35 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     if (report.crossing < 0) reasons.push_back("the error never changed sign");
     else if (report.reversals == 0) reasons.push_back("no decision turned back after the error changed sign");
     report.correction_ok = reasons.size() == count_reasons;
+    size_t correction_reasons = reasons.size();
+
+    // Tuning: the LC must follow VCTRL at the table's gain, with little left
+    // over, and stay near its flip once it has reached it
+    report.fit = fit_gain(periods, lock_period, rules.skip);
+    report.gain_ratio = report.fit.gain / rules.kvco;
+    report.drift_steps = report.fit.drift / rules.step;
+    char text[160];
+    if (report.fit.spread < 0.25) {
+        std::snprintf(text, sizeof text, "VCTRL changed by the same amount every period (spread %.3g), so the gain "
+                      "cannot be told from drift", report.fit.spread);
+        reasons.push_back(text);
+    } else {
+        if (std::fabs(report.gain_ratio - 1.0) > rules.gain_tolerance) {
+            std::snprintf(text, sizeof text, "the LC follows VCTRL at %.3g of the table's %.4g MHz/V",
+                          report.gain_ratio, rules.kvco * 1e-6);
+            reasons.push_back(text);
+        }
+        if (std::fabs(report.drift_steps) > rules.drift_max) {
+            std::snprintf(text, sizeof text, "the LC drifts %.3g decision steps a period", report.drift_steps);
+            reasons.push_back(text);
+        }
+    }
+    if (report.crossing >= 0 && std::fabs(report.settled_error) > rules.settled_steps) {
+        std::snprintf(text, sizeof text, "the error reached %.3g decision steps after the crossing",
+                      report.settled_error);
+        reasons.push_back(text);
+    }
+    report.tuning_ok = reasons.size() == correction_reasons;
     return report;
 }
 
@@ -275,31 +344,48 @@ PresetReport divider_preset(const std::vector<double>& t, const std::vector<doub
 
 namespace {
 
-// hmeas correction FILE VDD LOCK_PERIOD STEP SKIP
+// hmeas correction FILE VDD LOCK_PERIOD STEP SKIP OSC_TABLE BAND: the
+// table's gain is read at the mean VCTRL of the fitted periods
 void run_correction(const Arguments& args, std::ostream& out) {
-    if (args.size() != 5) throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD STEP SKIP");
+    if (args.size() != 7)
+        throw MeasureError("usage: hmeas correction FILE VDD LOCK_PERIOD STEP SKIP OSC_TABLE BAND");
     auto table = read_table(args[0]);
     double level = to_number(args[1]) / 2.0;
+    double lock_period = to_number(args[2]);
     CorrectionRules rules;
     rules.step = to_number(args[3]);
     rules.skip = to_count(args[4]);
+    auto bands = band_table(read_table(args[5]));
+    double band = to_number(args[6]);
+    if (band != std::floor(band)) throw MeasureError("band must be whole");
     auto periods = reference_periods(table.time(), table.column("v(ckr)"), table.column("v(up)"),
                                      table.column("v(dn)"), table.column("v(vctrl)"), &table.column("v(oscp)"),
                                      level);
-    auto report = check_correction(periods, to_number(args[2]), rules);
+    auto fit = fit_gain(periods, lock_period, rules.skip);
+    rules.kvco = local_gain(bands, static_cast<int>(band), fit.vctrl);
+    auto report = check_correction(periods, lock_period, rules);
     print_figure(out, "loop.transistor_count_ok", report.count_ok ? 1 : 0);
     print_figure(out, "loop.transistor_correction_ok", report.correction_ok ? 1 : 0);
+    print_figure(out, "loop.transistor_tuning_ok", report.tuning_ok ? 1 : 0);
+    print_figure(out, "loop.transistor_kvco_mhz_per_v", rules.kvco * 1e-6);
+    print_figure(out, "loop.transistor_fit_mhz_per_v", report.fit.gain * 1e-6);
+    print_figure(out, "loop.transistor_gain_ratio", report.gain_ratio);
+    print_figure(out, "loop.transistor_drift_steps", report.drift_steps);
+    print_figure(out, "loop.transistor_fit_spread", report.fit.spread);
+    print_figure(out, "loop.transistor_fit_vctrl_v", report.fit.vctrl);
     print_figure(out, "loop.transistor_periods", static_cast<double>(report.judged));
     print_figure(out, "loop.transistor_start_error_pct", report.start_error * 100.0);
     if (report.flip > 0.0) {
         print_figure(out, "loop.transistor_flip_ns", report.flip * 1e9);
         print_figure(out, "loop.transistor_flip_offset_pct", (to_number(args[2]) / report.flip - 1.0) * 100.0);
         print_figure(out, "loop.transistor_flip_spread_ps", report.flip_spread * 1e12);
+        print_figure(out, "loop.transistor_ab_ps", report.first_ab * 1e12);
     }
     print_figure(out, "loop.transistor_worst_error_pct", report.worst_error * 100.0);
     print_figure(out, "loop.transistor_crossing_period", static_cast<double>(report.crossing));
     print_figure(out, "loop.transistor_corrections", static_cast<double>(report.corrections));
     print_figure(out, "loop.transistor_reversals", static_cast<double>(report.reversals));
+    print_figure(out, "loop.transistor_settled_error_steps", report.settled_error);
     for (const auto& reason : report.reasons) std::cerr << "transistor run: " << reason << "\n";
 }
 
@@ -320,7 +406,8 @@ void run_flip(const Arguments& args, std::ostream& out) {
 }
 
 RegisterCommand flip_command("flip", run_flip, "flip FILE VDD SKIP");
-RegisterCommand correction_command("correction", run_correction, "correction FILE VDD LOCK_PERIOD STEP SKIP");
+RegisterCommand correction_command("correction", run_correction,
+                                   "correction FILE VDD LOCK_PERIOD STEP SKIP OSC_TABLE BAND");
 
 // hmeas lock FILE VDD [nocount]
 void run_lock(const Arguments& args, std::ostream& out) {

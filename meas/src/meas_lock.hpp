@@ -16,6 +16,7 @@ struct Period {
     double length = 0.0;
     int decision = 0;       // +1 up, -1 down, 0 neither, 2 both
     double vctrl = 0.0;     // at the period's start
+    double vctrl_mean = 0.0;
     long lc_cycles = -1;    // LC rising edges inside, -1 when not counted
 };
 
@@ -74,7 +75,25 @@ struct CorrectionRules {
     double step = 0.0;             // relative frequency change of one decision
     double bound = 6e-3;           // every judged period this close to the lock period
     size_t judged_min = 10;
+
+    // Tuning fit
+    double kvco = 0.0;             // Hz/V of the oscillator table at the run's VCTRL
+    double gain_tolerance = 0.25;  // fitted gain against kvco
+    double drift_max = 0.25;       // decision steps a period
+    double settled_steps = 3.0;    // largest error after the first crossing
 };
+
+// Least-squares line through each period's frequency change against the
+// change of its mean VCTRL, from the first judged period on
+struct GainFit {
+    size_t periods = 0;
+    double gain = 0.0;             // Hz/V
+    double drift = 0.0;            // relative frequency a period, left when VCTRL holds
+    double vctrl = 0.0;            // mean VCTRL of the fitted periods
+    double spread = 0.0;           // stdev of the VCTRL changes over their median size
+};
+
+GainFit fit_gain(const std::vector<Period>& periods, double lock_period, size_t skip);
 
 struct CorrectionReport {
     size_t judged = 0;
@@ -86,12 +105,18 @@ struct CorrectionReport {
     size_t corrections = 0;        // decisions judged against an error beyond one step
     double flip = 0.0;             // mean of the two ramps' flips, 0 when either never turns
     double flip_spread = 0.0;      // flip of the even periods' ramp less the odd ones'
+    double first_ab = 0.0;         // flip of the ramp judging the first judged period less the other's
     double start_error = 0.0;      // first judged period against the flip, + fast
     double worst_error = 0.0;      // largest against the lock period, signed
     long crossing = -1;            // first judged period past zero, counted from the first judged
     size_t reversals = 0;          // decisions after the crossing that oppose the first ones
+    double settled_error = 0.0;    // largest error after the crossing, in decision steps, signed
+    GainFit fit;
+    double gain_ratio = 0.0;       // fitted gain over kvco
+    double drift_steps = 0.0;      // fitted drift in decision steps a period
     bool count_ok = false;
     bool correction_ok = false;
+    bool tuning_ok = false;        // the LC follows VCTRL at the table's gain and holds near the flip
     std::vector<std::string> reasons;
 };
 

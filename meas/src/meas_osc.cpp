@@ -228,6 +228,16 @@ double tank_stress(const Table& table, double vdd) {
     return worst;
 }
 
+double local_gain(const BandTable& table, int band, double vctrl) {
+    auto found = table.find(band);
+    if (found == table.end() || found->second.size() < 2)
+        throw MeasureError("band " + std::to_string(band) + " has fewer than two points");
+    const auto& points = found->second;
+    size_t i = 1;
+    while (i + 1 < points.size() && vctrl > points[i].vctrl) ++i;
+    return (points[i].frequency - points[i - 1].frequency) / (points[i].vctrl - points[i - 1].vctrl);
+}
+
 double control_for(const BandTable& table, int band, double f) {
     auto found = table.find(band);
     if (found == table.end() || found->second.size() < 2) throw MeasureError("band has fewer than two points");
@@ -351,6 +361,15 @@ void run_control(const Arguments& args, std::ostream& out) {
     out << text << "\n";
 }
 
+// hmeas osc_gain TABLE BAND VCTRL: the table's local gain at a control voltage
+void run_gain(const Arguments& args, std::ostream& out) {
+    if (args.size() != 3) throw MeasureError("usage: hmeas osc_gain TABLE BAND VCTRL");
+    auto table = band_table(read_table(args[0]));
+    double band = to_number(args[1]);
+    if (band != static_cast<int>(band)) throw MeasureError("band must be whole");
+    print_figure(out, "osc.gain_mhz_per_v", local_gain(table, static_cast<int>(band), to_number(args[2])) * 1e-6);
+}
+
 // hmeas osc_fit TABLE BAND: twin parameters through 0.6, 0.9 and 1.2 V
 void run_fit(const Arguments& args, std::ostream& out) {
     if (args.size() != 2) throw MeasureError("usage: hmeas osc_fit TABLE BAND");
@@ -393,6 +412,7 @@ void run_stress(const Arguments& args, std::ostream& out) {
 
 RegisterCommand stress_command("osc_stress", run_stress, "osc_stress VDD BITS FILE ...");
 RegisterCommand fit_command("osc_fit", run_fit, "osc_fit TABLE BAND");
+RegisterCommand gain_command("osc_gain", run_gain, "osc_gain TABLE BAND VCTRL");
 RegisterCommand nearest_command("osc_nearest", run_nearest, "osc_nearest TABLE VCTRL F");
 RegisterCommand control_command("osc_control", run_control, "osc_control TABLE BAND F");
 RegisterCommand wave_command("osc_wave", run_wave, "osc_wave FILE VDD T_FROM [MIN_CYCLES [MAX_DRIFT_PCT]]");

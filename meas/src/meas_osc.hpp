@@ -85,6 +85,9 @@ std::vector<int> bands_holding(const std::vector<BandSpan>& spans, double f0);
 // control voltage that gives f in a band, interpolated between its points.
 // The latter fails when f lies outside the band's measured points.
 int nearest_band(const BandTable& table, double vctrl, double f);
+
+// df/dvctrl of the band's segment that holds vctrl, the end segments extended
+double local_gain(const BandTable& table, int band, double vctrl);
 double control_for(const BandTable& table, int band, double f);
 
 // Largest voltage across any two terminals of the bank switches in one run.

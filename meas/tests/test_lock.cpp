@@ -33,6 +33,7 @@ std::vector<Period> run(size_t count, const std::vector<int>& pattern, double st
         period.length = 10e-9;
         period.decision = pattern[i % pattern.size()];
         period.vctrl = vctrl;
+        period.vctrl_mean = vctrl;
         period.lc_cycles = 32;
         vctrl += step * period.decision;
         periods.push_back(period);
@@ -45,34 +46,44 @@ const double decision_step = 1e-4;   // relative frequency change of one decisio
 const double vctrl_step = 2e-3;
 
 // Bang-bang loop with one period of delay: decision i judges the error of
-// period i - 1 and moves the frequency of period i + 1 by one step. The
-// error is relative and positive when the LC runs fast.
+// period i - 1 and moves VCTRL, and with it the frequency of period i + 1, by
+// one step. The error is relative and positive when the LC runs fast. A loop
+// made with gain and drift has an LC that moves by gain steps a decision plus
+// drift steps a period; lag spreads each decision's move over that many periods.
 using Decide = std::function<int(double error)>;
 
 int opposing(double error) { return error > 0.0 ? -1 : 1; }
 
-std::vector<Period> loop(size_t count, double start_steps, const Decide& decide) {
+std::vector<Period> loop(size_t count, double start_steps, const Decide& decide, double gain = 1.0,
+                         double drift = 0.0, double lag = 1.0) {
     std::vector<Period> periods;
-    double error = start_steps * decision_step, previous = error, vctrl = 0.9, start = 0.0;
+    double error = start_steps * decision_step, previous = error, vctrl = 0.9, tuned = vctrl, start = 0.0;
     for (size_t i = 0; i < count; ++i) {
         Period period;
         period.start = start;
         period.length = lock_length / (1.0 + error);
         period.decision = decide(i == 0 ? error : previous);
         period.vctrl = vctrl;
+        period.vctrl_mean = vctrl;
         period.lc_cycles = 32;
         periods.push_back(period);
         start += period.length;
         previous = error;
-        error += decision_step * period.decision;
         vctrl += vctrl_step * period.decision;
+        double move = (vctrl - tuned) / lag;
+        tuned += move;
+        error += decision_step * (gain * move / vctrl_step + drift);
     }
     return periods;
 }
 
+// The oscillator table's gain that makes one VCTRL step one decision step
+const double kvco = decision_step / vctrl_step * 32.0 / lock_length;
+
 CorrectionRules rules() {
     CorrectionRules rules;
     rules.step = decision_step;
+    rules.kvco = kvco;
     return rules;
 }
 
@@ -81,7 +92,8 @@ CorrectionRules rules() {
 // ----------------------------------------------------------------------------
 
 // CKR with linear 100 ps edges at each period's start and middle, one UP or
-// DN pulse a period, 32 LC cycles a period and VCTRL stepping mid-period
+// DN pulse a period, 32 LC cycles a period and VCTRL stepping near the
+// period's end, where the loop above moves the frequency
 std::string wave_text(const std::vector<Period>& periods, double dt, bool with_lc = true) {
     const double rise = 100e-12, lead = 2e-9;
     std::vector<double> starts;
@@ -105,7 +117,7 @@ std::string wave_text(const std::vector<Period>& periods, double dt, bool with_l
         bool pulse = inside && x > 0.05 * length && x < 0.45 * length;
         int decision = inside ? periods[k].decision : 0;
         double vctrl = periods[index].vctrl;
-        if (inside && x >= 0.45 * length && k + 1 < periods.size()) vctrl = periods[k + 1].vctrl;
+        if (inside && x >= 0.95 * length && k + 1 < periods.size()) vctrl = periods[k + 1].vctrl;
         double lc = inside && std::sin(2 * M_PI * 32 * x / length + M_PI + 0.3) > 0 ? 1.8 : 0.0;
         text << t << " " << ckr << " " << (pulse && decision == 1 ? 1.8 : 0.0) << " "
              << (pulse && decision == -1 ? 1.8 : 0.0) << " " << vctrl;
@@ -484,10 +496,125 @@ TEST(correction_needs_counts_and_length) {
     CHECK_THROWS(check_correction(periods, lock_length, CorrectionRules{}));
 }
 
+// ----------------------------------------------------------------------------
+// Tuning fit of the transistor run
+// ----------------------------------------------------------------------------
+
+TEST(tuning_known_answers) {
+    auto report = check_correction(loop(16, 5.5, opposing), lock_length, rules());
+    CHECK(report.tuning_ok);
+    CHECK(report.fit.periods == 13);
+    CHECK_NEAR(report.gain_ratio, 1.0, 1e-6);
+    CHECK_NEAR(report.fit.gain, kvco, 1.0);
+    CHECK_NEAR(report.drift_steps, 0.0, 1e-6);
+    CHECK_NEAR(std::fabs(report.settled_error), 1.5, 1e-3);
+    CHECK(report.fit.spread > 0.25);
+
+    // a good run's drift and a table 20% off either way still pass
+    auto drifting = check_correction(loop(16, 5.5, opposing, 1.0, 0.15), lock_length, rules());
+    CHECK(drifting.tuning_ok);
+    CHECK_NEAR(drifting.drift_steps, 0.15, 1e-3);
+    auto sinking = check_correction(loop(16, 5.5, opposing, 1.0, -0.15), lock_length, rules());
+    CHECK(sinking.tuning_ok);
+    CHECK_NEAR(sinking.drift_steps, -0.15, 1e-3);
+    auto steep = check_correction(loop(16, 5.5, opposing, 1.2), lock_length, rules());
+    CHECK(steep.tuning_ok);
+    CHECK_NEAR(steep.gain_ratio, 1.2, 1e-3);
+    auto shallow = check_correction(loop(16, 5.5, opposing, 0.8), lock_length, rules());
+    CHECK(shallow.tuning_ok);
+    CHECK_NEAR(shallow.gain_ratio, 0.8, 1e-3);
+}
+
+TEST(tuning_limits_either_side) {
+    CHECK(!check_correction(loop(16, 5.5, opposing, 1.3), lock_length, rules()).tuning_ok);
+    CHECK(!check_correction(loop(16, 5.5, opposing, 0.7), lock_length, rules()).tuning_ok);
+    CHECK(!check_correction(loop(16, 5.5, opposing, 1.0, 0.3), lock_length, rules()).tuning_ok);
+    CHECK(!check_correction(loop(16, 5.5, opposing, 1.0, -0.3), lock_length, rules()).tuning_ok);
+}
+
+TEST(tuning_settled_error_in_either_order) {
+    // one period 4 steps slow after the crossing, early or late
+    auto early = loop(16, 5.5, opposing);
+    early[8].length = lock_length / (1.0 - 4.0 * decision_step);
+    auto report = check_correction(early, lock_length, rules());
+    CHECK_NEAR(report.settled_error, -4.0, 1e-3);
+    CHECK(!report.tuning_ok);
+
+    auto late = loop(16, 5.5, opposing);
+    late[13].length = lock_length / (1.0 - 4.0 * decision_step);
+    report = check_correction(late, lock_length, rules());
+    CHECK_NEAR(report.settled_error, -4.0, 1e-3);
+    CHECK(!report.tuning_ok);
+
+    auto both = loop(16, 5.5, opposing);
+    both[8].length = lock_length / (1.0 + 3.5 * decision_step);
+    both[13].length = lock_length / (1.0 - 4.0 * decision_step);
+    CHECK_NEAR(check_correction(both, lock_length, rules()).settled_error, -4.0, 1e-3);
+    both[8].length = lock_length / (1.0 + 4.5 * decision_step);
+    CHECK_NEAR(check_correction(both, lock_length, rules()).settled_error, 4.5, 1e-3);
+}
+
+// The review's probes: each passes the correction rules and must fail the fit
+TEST(tuning_probes_of_a_deaf_or_inverted_lc_fail) {
+    // deaf to VCTRL, drifting 0.3 and 0.6 steps a period through its flip
+    // from 2 steps slow at the first judged period
+    for (double drift : {0.3, 0.6}) {
+        auto deaf = check_correction(loop(16, -2.0 - 2.0 * drift, opposing, 0.0, drift), lock_length, rules());
+        CHECK(deaf.correction_ok);
+        CHECK(!deaf.tuning_ok);
+        CHECK(std::fabs(deaf.gain_ratio) < 1e-6);
+        CHECK_NEAR(deaf.drift_steps, drift, 1e-3);
+    }
+
+    // wrong sign, drifting 2 steps a period slow: every decision after the
+    // crossing UP and the error running away
+    auto inverted = check_correction(loop(16, 5.5, opposing, -1.0, -2.0), lock_length, rules());
+    CHECK(inverted.correction_ok);
+    CHECK(!inverted.tuning_ok);
+    CHECK_NEAR(inverted.gain_ratio, -1.0, 1e-3);
+    CHECK(inverted.settled_error < -20.0);
+
+    // the tuning pin behind a large resistor: each step reaches the varactor
+    // over a hundred periods, while the LC drifts through its flip
+    auto resistor = check_correction(loop(16, -2.0, opposing, 1.0, 0.4, 100.0), lock_length, rules());
+    CHECK(resistor.correction_ok);
+    CHECK(!resistor.tuning_ok);
+    CHECK(resistor.gain_ratio < 0.1);
+}
+
+TEST(tuning_probes_of_stuck_decisions_fail) {
+    for (int stuck : {-1, 1})
+        for (double start : {-5.5, 5.5}) {
+            auto report = check_correction(loop(16, start, [stuck](double) { return stuck; }), lock_length, rules());
+            CHECK(!report.tuning_ok);
+            CHECK(report.fit.spread < 0.25);
+        }
+}
+
+TEST(tuning_needs_periods_and_a_gain) {
+    CHECK_THROWS(fit_gain(loop(4, 5.5, opposing), lock_length, 2));
+    CHECK_THROWS(fit_gain(loop(16, 5.5, opposing), 0.0, 2));
+    auto no_gain = rules();
+    no_gain.kvco = 0.0;
+    CHECK_THROWS(check_correction(loop(16, 5.5, opposing), lock_length, no_gain));
+    CHECK(fit_gain(loop(6, 5.5, opposing), lock_length, 2).periods == 3);
+}
+
+// Oscillator table whose band 7 rises by kvco, with a steeper band 8
+std::string osc_table() {
+    std::ostringstream text;
+    text.precision(12);
+    text << "band vctrl freq_hz amplitude_v\n";
+    for (double vctrl : {0.6, 0.8, 1.0}) text << "7 " << vctrl << " " << 3.2e9 + kvco * (vctrl - 0.9) << " 0.5\n";
+    for (double vctrl : {0.6, 1.2}) text << "8 " << vctrl << " " << 3.1e9 + 2.0 * kvco * (vctrl - 0.9) << " 0.5\n";
+    return text.str();
+}
+
 TEST(correction_command_known_answers) {
     Folder folder;
     std::string path = folder.write("good.txt", wave_text(loop(16, 5.5, opposing), 10e-12));
-    auto found = figures("correction", {path, "1.8", "10e-9", "1e-4", "2"});
+    std::string table = folder.write("osc.txt", osc_table());
+    auto found = figures("correction", {path, "1.8", "10e-9", "1e-4", "2", table, "7"});
     CHECK(found.at("transistor_count_ok") == 1);
     CHECK(found.at("transistor_correction_ok") == 1);
     CHECK(found.at("transistor_periods") == 13);
@@ -500,15 +627,40 @@ TEST(correction_command_known_answers) {
     CHECK_NEAR(found.at("transistor_flip_ns"), 10.0, 1e-6);
     CHECK_NEAR(found.at("transistor_flip_offset_pct"), 0.0, 1e-5);
 
+    // VCTRL steps at 0.95 of a period here, so a twentieth of each step
+    // lands in the period before the one it moves
+    CHECK(found.at("transistor_tuning_ok") == 1);
+    CHECK_NEAR(found.at("transistor_kvco_mhz_per_v"), 160.0, 1e-6);
+    CHECK_NEAR(found.at("transistor_gain_ratio"), 1.0, 0.06);
+    CHECK_NEAR(found.at("transistor_drift_steps"), 0.0, 0.05);
+    CHECK_NEAR(std::fabs(found.at("transistor_settled_error_steps")), 1.5, 0.01);
+    CHECK(found.at("transistor_fit_vctrl_v") > 0.88 && found.at("transistor_fit_vctrl_v") < 0.9);
+
+    // the steeper band halves the ratio
+    auto steep = figures("correction", {path, "1.8", "10e-9", "1e-4", "2", table, "8"});
+    CHECK_NEAR(steep.at("transistor_gain_ratio"), 0.5, 0.03);
+    CHECK(steep.at("transistor_tuning_ok") == 0);
+    CHECK(steep.at("transistor_correction_ok") == 1);
+
     // a settling run locked 0.1% long moves the bound, not the run's own flip
-    auto offset = figures("correction", {path, "1.8", "10.01e-9", "1e-4", "2"});
+    auto offset = figures("correction", {path, "1.8", "10.01e-9", "1e-4", "2", table, "7"});
     CHECK(offset.at("transistor_correction_ok") == 1);
     CHECK_NEAR(offset.at("transistor_flip_offset_pct"), 0.1, 1e-5);
     CHECK_NEAR(offset.at("transistor_worst_error_pct"), 0.135, 1e-4);
-    CHECK(figures("correction", {path, "1.8", "10.1e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
+    CHECK(figures("correction", {path, "1.8", "10.1e-9", "1e-4", "2", table, "7"}).at("transistor_correction_ok") ==
+          0);
 
     std::string stuck = folder.write("stuck.txt", wave_text(loop(16, 5.5, [](double) { return -1; }), 10e-12));
-    CHECK(figures("correction", {stuck, "1.8", "10e-9", "1e-4", "2"}).at("transistor_correction_ok") == 0);
+    auto stuck_found = figures("correction", {stuck, "1.8", "10e-9", "1e-4", "2", table, "7"});
+    CHECK(stuck_found.at("transistor_correction_ok") == 0);
+    CHECK(stuck_found.at("transistor_tuning_ok") == 0);
+
+    // an LC deaf to VCTRL, drifting through its flip
+    std::string deaf = folder.write("deaf.txt", wave_text(loop(16, -2.0, opposing, 0.0, 0.4), 10e-12));
+    auto deaf_found = figures("correction", {deaf, "1.8", "10e-9", "1e-4", "2", table, "7"});
+    CHECK(deaf_found.at("transistor_correction_ok") == 1);
+    CHECK(deaf_found.at("transistor_tuning_ok") == 0);
+    CHECK(std::fabs(deaf_found.at("transistor_gain_ratio")) < 0.1);
 }
 
 TEST(correction_command_rejects_bad_input) {
@@ -520,16 +672,25 @@ TEST(correction_command_rejects_bad_input) {
     std::string bad = folder.write("garbled.txt", garbled);
     std::string no_lc = folder.write("no_lc.txt", wave_text(loop(16, 5.5, opposing), 10e-12, false));
     std::string cut = folder.write("cut.txt", good.substr(0, good.size() / 2) + "1e-9 0.1\n");
+    std::string table = folder.write("osc.txt", osc_table());
+    std::string one_point = folder.write("one.txt", "band vctrl freq_hz\n7 0.9 3.2e9\n");
+    std::string garbled_table = folder.write("bad_osc.txt", "band vctrl freq_hz\n7 0.9 3.2e9\n7 1.1 3.2x9\n");
     std::ostringstream out;
     auto& correction = commands().at("correction");
-    CHECK_THROWS(correction.run({bad, "1.8", "10e-9", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({cut, "1.8", "10e-9", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({no_lc, "1.8", "10e-9", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({folder.path("missing.txt"), "1.8", "10e-9", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "0", "2"}, out));
-    CHECK_THROWS(correction.run({path, "1.8", "ten", "1e-4", "2"}, out));
-    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "-2"}, out));
-    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4"}, out));
+    CHECK_THROWS(correction.run({bad, "1.8", "10e-9", "1e-4", "2", table, "7"}, out));
+    CHECK_THROWS(correction.run({cut, "1.8", "10e-9", "1e-4", "2", table, "7"}, out));
+    CHECK_THROWS(correction.run({no_lc, "1.8", "10e-9", "1e-4", "2", table, "7"}, out));
+    CHECK_THROWS(correction.run({folder.path("missing.txt"), "1.8", "10e-9", "1e-4", "2", table, "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "0", "2", table, "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "ten", "1e-4", "2", table, "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "-2", table, "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2", table}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2", folder.path("none.txt"), "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2", garbled_table, "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2", one_point, "7"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2", table, "9"}, out));
+    CHECK_THROWS(correction.run({path, "1.8", "10e-9", "1e-4", "2", table, "7.5"}, out));
 }
 
 // ----------------------------------------------------------------------------
@@ -563,6 +724,7 @@ TEST(agreement_known_answers) {
     auto same = compare_response(slew(transistor_steps), slew(transistor_steps), flip_hz);
     CHECK(same.crossing == 6);
     CHECK(same.compared == 6);
+    CHECK(same.decisions == 5);
     CHECK_NEAR(same.transistor_total, 5e-4 / 1.00055, 1e-12);
     CHECK_NEAR(same.model_total, 5e-4 / 1.00055, 1e-12);
     CHECK_NEAR(same.worst_err_pct, 0.0, 1e-9);
@@ -650,6 +812,7 @@ TEST(agreement_command_known_answers) {
     std::vector<double> steps = {3.5, 2.5, 1.5, 0.5, -0.5, -1.5, -0.5, 0.5, 1.5, 0.5, -0.5, -1.5, -0.5};
     auto found = figures("agreement", {wave, "1.8", "2", folder.write("same.txt", listing(slew(steps)))});
     CHECK(found.at("model_compared_periods") == 4);
+    CHECK(found.at("model_decisions") == 3);
     CHECK_NEAR(found.at("model_err_pct"), 0.0, 1e-3);
     CHECK_NEAR(found.at("model_total_err_pct"), 0.0, 1e-3);
     CHECK_NEAR(found.at("model_transistor_slew_pct"), 0.03 / 1.00035, 1e-7);

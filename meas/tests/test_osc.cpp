@@ -225,6 +225,33 @@ TEST(loop_presets_pick_band_and_control) {
     CHECK_THROWS(nearest_band(table, 0.3, 3.2e9));
 }
 
+TEST(local_gain_of_the_segment_holding_vctrl) {
+    // 200 MHz/V below 0.9 V and 100 MHz/V above, rows in either order
+    for (const char* text : {"band vctrl freq_hz\n6 0.6 3.10e9\n6 0.9 3.16e9\n6 1.2 3.19e9\n7 0.9 3.0e9\n",
+                             "band vctrl freq_hz\n6 1.2 3.19e9\n6 0.9 3.16e9\n6 0.6 3.10e9\n7 0.9 3.0e9\n"}) {
+        auto table = band_table(parse_table(text, "gain"));
+        CHECK_NEAR(local_gain(table, 6, 0.7), 200e6, 1e-3);
+        CHECK_NEAR(local_gain(table, 6, 0.9), 200e6, 1e-3);
+        CHECK_NEAR(local_gain(table, 6, 1.0), 100e6, 1e-3);
+        CHECK_NEAR(local_gain(table, 6, 0.4), 200e6, 1e-3);
+        CHECK_NEAR(local_gain(table, 6, 1.4), 100e6, 1e-3);
+        CHECK_THROWS(local_gain(table, 7, 0.9));
+        CHECK_THROWS(local_gain(table, 8, 0.9));
+    }
+
+    test::Folder folder;
+    std::ostringstream out;
+    auto path = folder.write("gain.txt", "band vctrl freq_hz\n6 0.6 3.10e9\n6 0.9 3.16e9\n6 1.2 3.19e9\n");
+    commands().at("osc_gain").run({path, "6", "1.1"}, out);
+    CHECK(out.str() == "gain_mhz_per_v = 100\n");
+    auto garbled = folder.write("garbled.txt", "band vctrl freq_hz\n6 0.6 3.10e9\n6 0.9 slow\n");
+    CHECK_THROWS(commands().at("osc_gain").run({garbled, "6", "0.7"}, out));
+    CHECK_THROWS(commands().at("osc_gain").run({folder.path("missing.txt"), "6", "0.7"}, out));
+    CHECK_THROWS(commands().at("osc_gain").run({path, "6.5", "0.7"}, out));
+    CHECK_THROWS(commands().at("osc_gain").run({path, "6"}, out));
+    CHECK_THROWS(commands().at("osc_gain").run({path, "6", "high"}, out));
+}
+
 TEST(tuning_fit_recovers_a_quadratic) {
     // f = 3.2e9 + 120e6 (v - 0.9) - 40e6 (v - 0.9)^2
     auto law = [](double v) { return 3.2e9 + 120e6 * (v - 0.9) - 40e6 * (v - 0.9) * (v - 0.9); };
