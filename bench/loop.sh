@@ -195,15 +195,12 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
 # subshell, away from bench/flip.sh's. Its ramp decks start the threshold
 # divider from the transistor run's preset, renamed to the ramp cell's nodes,
 # which puts their flips within a few ps of the transistor loop's own
-# (failure note 5.27). The oscillator points are loaded ones within 30 mV of
-# the settled VCTRL, where the transistor run slews.
+# (failure note 8.12).
 model_params=$SIGNOFF_DIR/model_params.txt
 ramp_preset=$SIGNOFF_DIR/ramp_divider.ic
 model_start=$(date +%s)
 sed -e 's/v(xcore\.xramp\./v(xr./' -e 's/v(xcore\.\(vth\|vlo\))/v(\1)/' "$divider_ic" > "$ramp_preset"
 ! grep -q xcore "$ramp_preset" || { echo "loop: divider preset not renamed for the ramp cell" >&2; exit 1; }
-read -r vctrl_below vctrl_above < <(awk -v v="$vctrl_locked" 'BEGIN { printf "%.5f %.5f\n", v - 0.03, v + 0.03 }')
-loaded loop_osc_locked "$band:$vctrl_below" "$band:$vctrl_locked" "$band:$vctrl_above"
 (
     RAMP_PRESET=$ramp_preset
     source bench/characterise.sh
@@ -214,42 +211,60 @@ loaded loop_osc_locked "$band:$vctrl_below" "$band:$vctrl_locked" "$band:$vctrl_
     characterise_pump
 )
 model_wall=$(( $(date +%s) - model_start ))
-awk -v band="$band" 'NR > 1 && $1 == band { printf "osc         %s %s %s\n", $1, $2, $3 }' \
-    "$LOADED_TABLE" >> "$model_params"
-model_flip=$(value flip_ns <("$MODEL" flip "$model_params" "$trim_code"))
+
+# The model reads a file with osc points, so the flip is taken with the osc
+# deck's points of the band until the loaded ones are run
+flip_params=$SIGNOFF_DIR/model_flip_params.txt
+{ cat "$model_params"; awk -v band="$band" 'NR > 1 && $1 == band { printf "osc         %s %s %s\n", $1, $2, $3 }' "$TABLE"; } \
+    > "$flip_params"
+model_flip=$(value flip_ns <("$MODEL" flip "$flip_params" "$trim_code"))
 settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf "%.4g", (p / f - 1) * 100 }')
 
 # ----------------------------------------------------------------------------
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
-# One decision moves the frequency by the loaded points' Kvco times the
-# settled loop's VCTRL step. The start is counted from the characterised flip
-# at the trim code, where the transistor loop turns within a few steps at
-# every corner, while the settling run's lock lay 3 to 6 steps from it
-# (failure notes 5.22 and 5.27). The run of 18 periods covers a first judged
-# period up to about twelve steps fast of the loop's own turn; a start judged
-# further out fails lock, never passes it (failure notes 5.19, 5.21 and 5.25).
-kvco_locked=$(value osc.gain_mhz_per_v <("$HMEAS" osc_gain "$LOADED_TABLE" "$band" "$vctrl_locked"))
-start_values=$(awk -v kvco="$kvco_locked" -v step="$vctrl_step" -v flip="$model_flip" -v n="$transistor_steps" '
-    BEGIN {
-        lock = 32 / (flip * 1e-9)
-        relative = kvco * 1e6 * step * 1e-3 / lock
-        if (kvco <= 0 || relative <= 0) exit 1
-        printf "%.6g %.9g\n", relative, lock * (1 + n * relative)
-    }')
-read -r decision_step target_hz <<< "$start_values"
-[ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+# One decision moves the frequency by Kvco times the settled loop's VCTRL
+# step. The start is counted from the characterised flip at the trim code,
+# near which the transistor loop turns, while the settling run's lock lay 5
+# to 9 steps from it (failure notes 5.22 and 5.27). The run of 18 periods
+# covers a first judged period up to about twelve steps fast of the loop's own
+# turn; a start judged further out fails lock, never passes it (failure notes
+# 5.19, 5.21 and 5.25).
 
-# Between the loaded points the law is linear to a small part of a step; a
-# target outside them gets a loaded point of its own at the law's guess
-if ! vctrl_transistor=$("$HMEAS" osc_control "$LOADED_TABLE" "$band" "$target_hz" 2> /dev/null); then
-    vctrl_guess=$(awk -v v="$vctrl_locked" -v f="$target_hz" -v kvco="$kvco_locked" \
-        -v f0="$(awk -v b="$band" -v v="$vctrl_locked" 'NR > 1 && $1 == b && $2 == v { print $3 }' "$LOADED_TABLE")" \
-        'BEGIN { printf "%.5f\n", v + (f - f0) / (kvco * 1e6) }')
-    loaded loop_osc_start "$band:$vctrl_guess"
-    vctrl_transistor=$("$HMEAS" osc_control "$LOADED_TABLE" "$band" "$target_hz" 2> /dev/null) ||
-        vctrl_transistor=$vctrl_guess
-fi
+# start_target KVCO_MHZ_PER_V: decision step and start frequency
+start_target() {
+    awk -v kvco="$1" -v step="$vctrl_step" -v flip="$model_flip" -v n="$transistor_steps" '
+        BEGIN {
+            lock = 32 / (flip * 1e-9)
+            relative = kvco * 1e6 * step * 1e-3 / lock
+            if (kvco <= 0 || relative <= 0) exit 1
+            printf "%.6g %.9g\n", relative, lock * (1 + n * relative)
+        }'
+}
+
+# The twin's law places the start. Three loaded points 30 mV apart about it
+# then give the tuning gain and the start itself, and hold the slew that
+# follows (failure note 5.26).
+law_kvco=$(awk -v law="$law" -v v="$vctrl_locked" 'BEGIN {
+    count = split(law, field, " ")
+    for (i = 1; i < count; i++) if (field[i + 1] == "=") value[field[i]] = field[i + 2]
+    printf "%.6g\n", (value["twin_kvco"] + 2 * value["twin_k2"] * (v - 0.9)) * 1e-6 }')
+read -r decision_step target_hz <<< "$(start_target "$law_kvco")"
+[ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+vctrl_guess=$(awk -v v="$vctrl_locked" -v f="$target_hz" -v kvco="$law_kvco" -v p="$period_locked" '
+    BEGIN { printf "%.5f\n", v + (f - 32 / (p * 1e-9)) / (kvco * 1e6) }')
+read -r vctrl_below vctrl_above < <(awk -v v="$vctrl_guess" 'BEGIN { printf "%.5f %.5f\n", v - 0.03, v + 0.03 }')
+loaded loop_osc_start "$band:$vctrl_below" "$band:$vctrl_guess" "$band:$vctrl_above"
+awk -v band="$band" 'NR > 1 && $1 == band { printf "osc         %s %s %s\n", $1, $2, $3 }' \
+    "$LOADED_TABLE" >> "$model_params"
+
+kvco_start=$(value gain_mhz_per_v <("$HMEAS" osc_gain "$LOADED_TABLE" "$band" "$vctrl_guess"))
+read -r decision_step target_hz <<< "$(start_target "$kvco_start")"
+[ -n "$target_hz" ] || { echo "loop: no start for the transistor run" >&2; exit 1; }
+vctrl_transistor=$("$HMEAS" osc_control "$LOADED_TABLE" "$band" "$target_hz" 2> /dev/null) ||
+    vctrl_transistor=$(awk -v b="$band" -v v="$vctrl_guess" -v f="$target_hz" -v kvco="$kvco_start" '
+        NR > 1 && $1 == b && $2 == v { printf "%.5f\n", v + (f - $3) / (kvco * 1e6) }' "$LOADED_TABLE")
+[ -n "$vctrl_transistor" ] || { echo "loop: no start VCTRL for the transistor run" >&2; exit 1; }
 osc_offset=$(awk -v f="$target_hz" -v p="$period_locked" 'BEGIN { printf "%.6g", (f * p * 1e-9 / 32 - 1) * 100 }')
 
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
@@ -283,7 +298,8 @@ echo "settling_lock_from_flip_pct = $settle_offset_pct"
 cat "$SIGNOFF_DIR/loop_transistor.meas"
 echo "transistor_vctrl_start_v = $vctrl_transistor"
 echo "transistor_target_offset_pct = $osc_offset"
-echo "kvco_locked_mhz_per_v = $kvco_locked"
+echo "transistor_vctrl_guess_v = $vctrl_guess"
+echo "kvco_start_mhz_per_v = $kvco_start"
 echo "decision_step_ppm = $step_ppm"
 echo "analog_power_mw = $power"
 echo "cpu_s_per_us = $cpu"
