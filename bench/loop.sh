@@ -194,7 +194,7 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
 # characterise.sh has a flip_search of its own, so it is sourced in a
 # subshell, away from bench/flip.sh's. Its ramp decks start the threshold
 # divider from the transistor run's preset, renamed to the ramp cell's nodes,
-# which puts their flips within a few ps of the transistor loop's own
+# which put the ff_cold flips within 1.6 ps of the transistor loop's own
 # (failure note 8.12).
 model_params=$SIGNOFF_DIR/model_params.txt
 ramp_preset=$SIGNOFF_DIR/ramp_divider.ic
@@ -212,8 +212,8 @@ sed -e 's/v(xcore\.xramp\./v(xr./' -e 's/v(xcore\.\(vth\|vlo\))/v(\1)/' "$divide
 )
 model_wall=$(( $(date +%s) - model_start ))
 
-# The model reads a file with osc points, so the flip is taken with the osc
-# deck's points of the band until the loaded ones are run
+# The model reads a file with osc points, so the characterised flip is taken
+# with the osc deck's points of the band
 flip_params=$SIGNOFF_DIR/model_flip_params.txt
 { cat "$model_params"; awk -v band="$band" 'NR > 1 && $1 == band { printf "osc         %s %s %s\n", $1, $2, $3 }' "$TABLE"; } \
     > "$flip_params"
@@ -224,18 +224,18 @@ settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf
 # Transistor run: every block, started a few decision steps fast
 # ----------------------------------------------------------------------------
 # One decision moves the frequency by Kvco times the settled loop's VCTRL
-# step. The start is counted from the characterised flip at the trim code,
-# near which the transistor loop turns, while the settling run's lock lay 5
-# to 9 steps from it (failure notes 5.22 and 5.27). The run of 18 periods
+# step. The start is counted from the settling run's lock, a number of steps a
+# corner that puts the first judged period about seven steps fast of the
+# transistor loop's own turn. The characterised flip was tried as the origin
+# and landed 21 steps fast at tt (failure note 5.27). The run of 18 periods
 # covers a first judged period up to about twelve steps fast of the loop's own
 # turn; a start judged further out fails lock, never passes it (failure notes
 # 5.19, 5.21 and 5.25).
-
 # start_target KVCO_MHZ_PER_V: decision step and start frequency
 start_target() {
-    awk -v kvco="$1" -v step="$vctrl_step" -v flip="$model_flip" -v n="$transistor_steps" '
+    awk -v kvco="$1" -v step="$vctrl_step" -v period="$period_locked" -v n="$transistor_steps" '
         BEGIN {
-            lock = 32 / (flip * 1e-9)
+            lock = 32 / (period * 1e-9)
             relative = kvco * 1e6 * step * 1e-3 / lock
             if (kvco <= 0 || relative <= 0) exit 1
             printf "%.6g %.9g\n", relative, lock * (1 + n * relative)

@@ -7,11 +7,13 @@ settle_offset=0.003        # settling run start above the flip frequency
 transistor_periods=18      # transistor run, reference periods
 transistor_skip=4          # periods left unjudged while the LC and ramps leave the operating point
 
-# Transistor run start above the characterised flip, in decision steps. The
-# first periods after the operating point move the LC by about +1 step at tt
-# and -2.5 steps at ff_cold against that aim, so ff_cold starts further out
-# to be judged about seven steps fast, as tt is (failure note 5.27).
+# Transistor run start above the settling run's lock, in decision steps. The
+# transistor loop turns a different number of steps from that lock at each
+# corner, and its first periods move the LC by a different amount, so each
+# corner has its own offset, aimed to be judged about seven steps fast of the
+# loop's own turn (failure note 5.27).
 case ${SIGNOFF_CORNER:-} in
-    ff_cold) transistor_steps=10 ;;
+    ss_hot)  transistor_steps=8 ;;
+    ff_cold) transistor_steps=12 ;;
     *)       transistor_steps=7 ;;
 esac
