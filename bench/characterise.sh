@@ -13,7 +13,7 @@ HALF_VDD=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # A bench that has run the loop may set RAMP_PRESET to a file of .ic lines
 # that start the threshold divider against its own start-up excursion, as
-# the loop bench's transistor run starts (failure note 5.27)
+# the loop bench's transistor run starts (failure note 8.12)
 RAMP_PRESET=${RAMP_PRESET:-}
 
 # ----------------------------------------------------------------------------

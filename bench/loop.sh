@@ -315,10 +315,10 @@ sed 's/^/vlo_/' "$SIGNOFF_DIR/loop_preset_vlo.meas"
 # Model against the transistor run
 # ----------------------------------------------------------------------------
 # Same band, trim code, VCTRL and relative error from the mean flip. The A and
-# B flips are the transistor run's own, because the characterised ones come
-# from the first ramps after an operating point and differed from the loop's
-# by several ps (failure note 5.27). The model's first period is judged by the
-# ramp that judges the transistor run's first judged period.
+# B flips are the transistor run's own, because the characterised ones
+# differed from the loop's by several ps, with the divider preset too
+# (failure note 8.12). The model's first period is judged by the ramp that
+# judges the transistor run's first judged period.
 prediction_params=$SIGNOFF_DIR/model_prediction_params.txt
 transistor_ab=$(value transistor_ab_ps "$SIGNOFF_DIR/loop_transistor.meas")
 characterised_ab=$(awk '$1 == "ab_ps" { print $2 }' "$model_params")

@@ -104,6 +104,12 @@ and after 40 trials.
 The searches of the bench runs in section 5 took 6 trials at tt, 9 at ss_hot and 8 at ff_cold. The
 separate bisections took 9 trials for each ramp, and a trial of ramp A alone ends at edge 3, 30% shorter.
 
+Both decks start the threshold divider from its operating point, so the excursion that the latch's start
+puts on VTH (failure note 5.18) is still decaying at edges 3 and 4, and the flips come out about 0.26% long
+at ff_cold. The loop bench therefore sets RAMP_PRESET to the divider preset of its transistor run, renamed to
+the ramp cell's nodes, and both decks start from it. The model bench has no settling run to take a preset
+from, and its decks start from the operating point (failure note 8.12).
+
 4. Decision window
 ==================
 

@@ -1121,6 +1121,72 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    fails lock at tt. It can never pass a loop that did not turn, because the check still needs the crossing
    and an UP after it.
 
+5.26 Oscillator points without the loop's VCTRL network
+   The loop bench took its Kvco and the transistor run's start from oscillator runs of the osc deck, whose
+   VCTRL sits behind 2 kOhm on 40 pF, and review finding G6 put the transistor loop's gain 11% above that
+   table's at tt. Scratch runs with the header and cells of loop bench runs (band 22 at ff_cold, band 15 at
+   tt, three points 30 mV apart about the settled VCTRL, schematic) gave the figures in the following table.
+   The whole feedback divider, the output divider with outbuf and 200 fF on OSCN, and the core's wire loads
+   moved no point by more than 3 ppm against the osc deck, and cost eight times its run time (75 against 9 CPU
+   seconds for three points). The loop filter and the idle pump on VCTRL, fed through 100 kOhm, moved every
+   point by +0.024 to +0.028%, 2.5 to 3 decision steps. The likely cause is the tank's ripple on VCTRL, which
+   reaches it through the varactors' wells and meets the filter's 4 pF in place of 40 pF, but it was not
+   traced.
+
+   ======================================== ================= ================= =============
+   Deck (schematic)                         ff_cold (MHz)     tt (MHz)          CPU s, 3 pts
+   ======================================== ================= ================= =============
+   osc deck                                 3191.98, 3199.17  3201.67, 3211.18  9.1
+   Top's divider and output loads           3191.99, 3199.19  not run           68.7 (2 pts)
+   Loop filter and idle pump on VCTRL       3192.73, 3200.07  3202.44, 3212.06  20.8
+   All of the above                         3192.72, 3200.07  not run           75.4
+   ======================================== ================= ================= =============
+
+   The first figure is at the lower point and the second at the upper one, 60 mV higher. The Kvco between them
+   rose by 2.1% at ff_cold and 1.1% at tt, far less than the 11% of the finding, which the fit of note 5.28
+   does not show either. bench/decks/osc_loaded.sp carries the loop filter and the idle pump, the osc deck's
+   div2 part and the output divider's clock buffer with 85 fF for its block. The loop bench runs its three
+   points about the start there, and takes the tuning gain, the start and the model's points of the band from
+   them. The band search and the twin's law keep the osc deck.
+
+5.27 Transistor run aimed a corner at a time
+   The transistor run started five decision steps fast of the settling run's lock at every corner, and in the
+   CI runs of commits 654241e and 0b60fa0 it was judged 7.8, 6.9 and 1.7 steps fast of its own turn at tt,
+   ss_hot and ff_cold. It crossed in judged periods 7, 5 and 2, so model_agreement compared 6, 4 and 1
+   decisions (review finding G6). The run at ff_cold on commit f49f7b6 (base_ff, schematic) gave the same
+   picture: the loop's own turn lay at 10.0083 ns, 4.9 ps (5.7 steps) short of the settling run's lock at
+   10.0132 ns, the first judged period lay 1.9 steps fast of that turn, and one decision was compared. A
+   longer run would cost about 27 CPU seconds a period.
+
+   The characterised flip with the divider preset of note 8.12 lay 1.6 ps from the loop's own turn at ff_cold,
+   and was tried as the origin of the start, seven steps fast at tt and ten at ff_cold. At tt (run tt3,
+   commit 9a8bf79) it lay at 9.9794 ns, 9.0 ps short of the settling run's lock at 9.9884 ns, the start
+   landed 20.9 steps fast of that lock, every one of the twelve judged decisions was DN, and lock read 0. The
+   origin is the settling run's lock again, and each corner has its own offset (bench/loop_settings.sh). The
+   start VCTRL now comes from the loaded points of note 5.26, which read 2.5 to 3 steps higher than the osc
+   deck's, so the same offset lands about 2.7 steps less fast. The offsets aim to judge the first period about
+   seven steps fast of the loop's own turn: seven steps at tt, eight at ss_hot and twelve at ff_cold. @@
+
+5.28 Transistor run that could not fail an LC deaf to VCTRL
+   Review finding G5 showed that the transistor run's checks pass an LC deaf to VCTRL that drifts through its
+   flip by 0.3 to 0.6 decision steps a period, and a wrong-sign oscillator that drifts 2 steps a period and
+   runs 28.5 steps slow once past its flip, with every decision UP, because each of them still gives decisions
+   against the error, VCTRL steps that follow them and a change of sign. The LC frequency of a period is the
+   mean over its 32 cycles, so it follows the mean VCTRL over the same period, wherever the pump's pulse lies
+   in it. hmeas correction now fits a line through each period's frequency change against the change of its
+   mean VCTRL, from the first judged period on. The slope must lie within 25% of the loaded points' Kvco (note
+   5.26) at the run's mean VCTRL, the intercept, the drift left when VCTRL holds, must stay under 0.25
+   decision step a period, and the error against the run's own flip must stay within three decision steps from
+   its first change of sign on. A run whose VCTRL changes by the same amount every period cannot tell gain
+   from drift and fails. The unit tests hold the review's probes as cases that must fail: the deaf LC drifting
+   0.3 and 0.6 steps a period from 2 steps slow, the wrong-sign LC drifting 2 steps a period from 5.5 steps
+   fast (error beyond -20 steps), the tuning pin behind a large resistor, each step reaching the LC over 100
+   periods while it drifts 0.4 steps a period through its flip, each of which passes the older rules, and
+   decisions stuck at either sign from either side. The probes of the older rules stay. On the ff_cold
+   transistor run of the loop bench at commit f49f7b6 (run base_ff, schematic), refitted by the new hmeas
+   correction with the osc deck's points, the gain came to 1.008 of the table's 123.6 MHz/V, the drift to
+   -0.06 step a period and the largest error after the crossing to -1.33 steps.
+
 6. Logic
 ========
 
@@ -1310,3 +1376,32 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the CI run's bisection did, and UP without it. The later scratch runs (the CPU time of the old searches
    in note 8.8 and the oscillator points of note 8.9) used a copy of that .spiceinit and gave the CI run's
    frequencies to the last digit. The cold start runs of note 8.10 did not, and give CPU time only.
+
+8.12 Flip-pair deck against the loop's own flips
+   The flip-pair deck gave flip A minus flip B of +1.3, -11.8 and +7.2 ps at tt, ss_hot and ff_cold, while the
+   transistor runs' own decisions put the flips of the even and the odd periods' ramps -1.6, -1.4 and -1.1 ps
+   apart (CI run of commit 0b60fa0), and the deck's mean flips lay 0.17 to 0.31% longer than the settling
+   run's lock (note 5.22). Every trial of the deck starts from an operating point with the latch idle, and judges
+   ramps A and B at edges 3 and 4, 20 to 30 ns later, while the latch's start puts about 1.7 mV on VTH that
+   decays with 80 to 150 ns (note 5.18). Scratch runs of the deck at ff_cold, code 110, with the header, cells
+   and .spiceinit of a loop bench run at commit f49f7b6 (its loop deck saving PH as well), gave the figures in
+   the following table. The loop's flips are those of its transistor run at code 109, each ramp's from the
+   decisions of the periods it judged, taken to code 110 by the trim law's ratio.
+
+   ============================================= ============ ============ ============
+   Run (schematic, ff_cold)                      Flip A (ns)  Flip B (ns)  A - B (ps)
+   ============================================= ============ ============ ============
+   Deck as in the model bench, edges 3 and 4     10.0795      10.0723      +7.2
+   Divider started from the loop's preset        10.0517      10.0485      +3.2
+   Preset, both ramps judged ten periods later   10.0517      10.0492      +2.5
+   Transistor run, taken to code 110             10.0480      10.0491      -1.1
+   ============================================= ============ ============ ============
+
+   The preset moves the mean flip by -25.8 ps (-0.26%), to within 1.6 ps of the loop's own, and takes 4 ps off
+   the difference. Judged ten periods later the difference moves by 0.7 ps more, so the rest comes from no
+   start-up effect. In both, ramp A is the one that charges while PH is high. CKR in the loop stayed high
+   4.978 ns a period with 47 ps edges, against 4.97 ns and 30 ps edges into two inverters in the deck. The
+   remaining 3.6 ps were not traced. The loop bench now runs the deck from its own preset (RAMP_PRESET in
+   bench/characterise.sh) and gives the model's prediction the A and B flips of the transistor run itself
+   (note 5.27). The model bench has no preset to take, so its ab_ps is still the deck's (-11.8 ps at ss_hot)
+   and reaches bandwidth_mhz and lock_split_pct.

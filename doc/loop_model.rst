@@ -175,13 +175,16 @@ ripple_mv, pre_v and start_us may be left out and only the bands that are given 
 
 The loop bench compares the model with the transistor run of the same corner (model_agreement). The
 model's parameters come from that bench run: ramp, window and pump records from bench/characterise.sh,
-and the osc points of the run's band from the loop bench's own oscillator runs. The prediction starts in
-the same band, trim code and VCTRL, at the relative error of the transistor run's first judged period
-against that run's own flip, and lasts as many periods as were judged. That flip lies midway between the
-flips of ramps A and B, each found from the decisions of the periods that its ramp judges. A loop that slews from fast first
-turns at the shorter of the two ramps' flips, and one from slow at the longer, so the model's error is
-counted from the flip of that ramp. From the mean of the two, a 6 ps A/B difference at ff_cold alone
-gave 52%.
+and the osc points of the run's band from the loop bench's own oscillator runs with the loop filter and the
+idle pump on VCTRL. The ab_ps record is replaced by the difference of the transistor run's own flips, each
+found from the decisions of the periods that its ramp judges, and the model's ramp A is the one that judges
+the transistor run's first judged period. The flip-pair deck of the characterisation gave differences
+several ps away from the loop's own, of the other sign at ff_cold (failure note 8.12), and an earlier
+comparison with a 6 ps difference in the model and an error counted from the wrong ramp gave 52% at
+ff_cold (failure note 5.13). The prediction starts in the same band, trim code and VCTRL, at the relative
+error of the transistor run's first judged period against the midpoint of its two flips, counted from the
+model's mean flip, so that each ramp starts as far from its own flip in both runs. It lasts as many periods
+as were judged.
 
 The correction of judged period k is (f0 - fk) / f0, signed positive toward the flip. Both runs are
 compared over the periods before the transistor run first crosses its flip, because after that both
@@ -201,6 +204,8 @@ the following table (`hmeas agreement`).
      - the same at the last compared period alone, the difference in total correction
    * - model_compared_periods
      - judged periods before the transistor run's crossing
+   * - model_decisions
+     - decisions whose effect is compared, one less than the compared periods
    * - model_transistor_slew_pct, model_slew_pct
      - correction at the last compared period, transistor and model, in percent
 
