@@ -231,6 +231,7 @@ settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf
 # covers a first judged period up to about twelve steps fast of the loop's own
 # turn; a start judged further out fails lock, never passes it (failure notes
 # 5.19, 5.21 and 5.25).
+
 # start_target KVCO_MHZ_PER_V: decision step and start frequency
 start_target() {
     awk -v kvco="$1" -v step="$vctrl_step" -v period="$period_locked" -v n="$transistor_steps" '

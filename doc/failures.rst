@@ -1159,13 +1159,34 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    longer run would cost about 27 CPU seconds a period.
 
    The characterised flip with the divider preset of note 8.12 lay 1.6 ps from the loop's own turn at ff_cold,
-   and was tried as the origin of the start, seven steps fast at tt and ten at ff_cold. At tt (run tt3,
-   commit 9a8bf79) it lay at 9.9794 ns, 9.0 ps short of the settling run's lock at 9.9884 ns, the start
-   landed 20.9 steps fast of that lock, every one of the twelve judged decisions was DN, and lock read 0. The
-   origin is the settling run's lock again, and each corner has its own offset (bench/loop_settings.sh). The
-   start VCTRL now comes from the loaded points of note 5.26, which read 2.5 to 3 steps higher than the osc
-   deck's, so the same offset lands about 2.7 steps less fast. The offsets aim to judge the first period about
-   seven steps fast of the loop's own turn: seven steps at tt, eight at ss_hot and twelve at ff_cold. @@
+   and was tried as the origin of the start, seven steps fast at tt and ten at ff_cold. At tt (run tt3, commit
+   9a8bf79) it lay at 9.9794 ns, 9.0 ps short of the settling run's lock at 9.9884 ns, the start landed 20.9
+   steps fast of that lock, every one of the twelve judged decisions was DN, and lock read 0. The origin is
+   the settling run's lock again, and each corner has its own offset (bench/loop_settings.sh). The start VCTRL
+   now comes from the loaded points of note 5.26, which read 2.5 to 3 steps higher than the osc deck's, so the
+   same offset lands about 2.7 steps less fast. The offsets aim to judge the first period about seven steps
+   fast of the loop's own turn: seven steps at tt, eight at ss_hot and twelve at ff_cold.
+
+   The runs of the bench at each corner (`signoff sim signoff/hammock.toml loop --corner NAME`, schematic,
+   commit 2c1f6fa at ff_cold, f92a1c0 at ss_hot and ee47cde at tt, which differ in comments, documents and a
+   row only) gave the figures in the following table. The start is the first judged period against the run's
+   own flip, in decision steps.
+
+   ========= ====== ======== ========== ========== ============== ========== ======== ==========
+   Corner    locked Start    Crossing   Decisions  model_err_pct  Gain ratio Drift    CPU s
+   ========= ====== ======== ========== ========== ============== ========== ======== ==========
+   tt        @@
+   ss_hot    1      7.3      7          6          17.42          1.033      -0.164   1287
+   ff_cold   1      6.2      6          5          8.50           1.016      -0.070   1387
+   ========= ====== ======== ========== ========== ============== ========== ======== ==========
+
+   The fitted gain lies within 4% of the loaded points' Kvco at every corner, so the model's step is not what
+   sets model_agreement. At ss_hot the model slewed 0.0716% over the compared periods against the transistor
+   run's 0.0867%, while the VCTRL step of a DN (1.83 mV against q_dn / C of 1.80 mV) and the gain agree. The
+   rest is the LC's own drift of -0.16 step a period as it settles from the operating point, which the model
+   does not have. The runs were made at a load of 3 to 4.5 on 8 cores, and every ngspice run of the ff_cold
+   run took about 20% longer than the same run of base_ff, made at a lower load. The loaded points cost 21 s
+   of wall time against 17 s for the osc deck's four points that they replace.
 
 5.28 Transistor run that could not fail an LC deaf to VCTRL
    Review finding G5 showed that the transistor run's checks pass an LC deaf to VCTRL that drifts through its
@@ -1381,12 +1402,12 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    The flip-pair deck gave flip A minus flip B of +1.3, -11.8 and +7.2 ps at tt, ss_hot and ff_cold, while the
    transistor runs' own decisions put the flips of the even and the odd periods' ramps -1.6, -1.4 and -1.1 ps
    apart (CI run of commit 0b60fa0), and the deck's mean flips lay 0.17 to 0.31% longer than the settling
-   run's lock (note 5.22). Every trial of the deck starts from an operating point with the latch idle, and judges
-   ramps A and B at edges 3 and 4, 20 to 30 ns later, while the latch's start puts about 1.7 mV on VTH that
-   decays with 80 to 150 ns (note 5.18). Scratch runs of the deck at ff_cold, code 110, with the header, cells
-   and .spiceinit of a loop bench run at commit f49f7b6 (its loop deck saving PH as well), gave the figures in
-   the following table. The loop's flips are those of its transistor run at code 109, each ramp's from the
-   decisions of the periods it judged, taken to code 110 by the trim law's ratio.
+   run's lock (note 5.22). Every trial of the deck starts from an operating point with the latch idle, and
+   judges ramps A and B at edges 3 and 4, 20 to 30 ns later, while the latch's start puts about 1.7 mV on VTH
+   that decays with 80 to 150 ns (note 5.18). Scratch runs of the deck at ff_cold, code 110, with the header,
+   cells and .spiceinit of a loop bench run at commit f49f7b6 (its loop deck saving PH as well), gave the
+   figures in the following table. The loop's flips are those of its transistor run at code 109, each ramp's
+   from the decisions of the periods it judged, taken to code 110 by the trim law's ratio.
 
    ============================================= ============ ============ ============
    Run (schematic, ff_cold)                      Flip A (ns)  Flip B (ns)  A - B (ps)
@@ -1401,7 +1422,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the difference. Judged ten periods later the difference moves by 0.7 ps more, so the rest comes from no
    start-up effect. In both, ramp A is the one that charges while PH is high. CKR in the loop stayed high
    4.978 ns a period with 47 ps edges, against 4.97 ns and 30 ps edges into two inverters in the deck. The
-   remaining 3.6 ps were not traced. The loop bench now runs the deck from its own preset (RAMP_PRESET in
-   bench/characterise.sh) and gives the model's prediction the A and B flips of the transistor run itself
-   (note 5.27). The model bench has no preset to take, so its ab_ps is still the deck's (-11.8 ps at ss_hot)
-   and reaches bandwidth_mhz and lock_split_pct.
+   remaining 3.6 ps were not traced. In the loop bench runs of note 5.27 the deck with the preset gave +3.2 ps
+   again at ff_cold and -13.4 ps at ss_hot, where the transistor run put the ramp that charges while PH is
+   high 0.8 ps short of the other, so at ss_hot the preset does not bring the deck nearer the loop at all. The
+   loop bench now runs the deck from its own preset (RAMP_PRESET in bench/characterise.sh) and gives the
+   model's prediction the A and B flips of the transistor run itself (note 5.27). The model bench has no
+   preset to take, so its ab_ps is still the deck's (-11.8 ps at ss_hot) and reaches bandwidth_mhz and
+   lock_split_pct.
