@@ -1160,12 +1160,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
    The characterised flip with the divider preset of note 8.12 lay 1.6 ps from the loop's own turn at ff_cold,
    and was tried as the origin of the start, seven steps fast at tt and ten at ff_cold. At tt (run tt3, commit
-   9a8bf79) it lay at 9.9794 ns, 9.0 ps short of the settling run's lock at 9.9884 ns, the start landed 20.9
-   steps fast of that lock, every one of the twelve judged decisions was DN, and lock read 0. The origin is
-   the settling run's lock again, and each corner has its own offset (bench/loop_settings.sh). The start VCTRL
-   now comes from the loaded points of note 5.26, which read 2.5 to 3 steps higher than the osc deck's, so the
-   same offset lands about 2.7 steps less fast. The offsets aim to judge the first period about seven steps
-   fast of the loop's own turn: seven steps at tt, eight at ss_hot and twelve at ff_cold.
+   9a8bf79) it lay at 9.9794 ns, 9.0 ps short of the settling run's lock at 9.9884 ns and 4.2 ps short of the
+   loop's own turn (9.9835 ns in the later run). The start landed 20.9 steps fast of that lock, every one of
+   the twelve judged decisions was DN, and lock read 0. The origin is the settling run's lock again, and each
+   corner has its own offset (bench/loop_settings.sh). The start VCTRL now comes from the loaded points of
+   note 5.26, which read 2.5 to 3 steps higher than the osc deck's, so the same offset lands about 2.7 steps
+   less fast. The offsets aim to judge the first period about seven steps fast of the loop's own turn: seven
+   steps at tt, eight at ss_hot and twelve at ff_cold.
 
    The runs of the bench at each corner (`signoff sim signoff/hammock.toml loop --corner NAME`, schematic,
    commit 2c1f6fa at ff_cold, f92a1c0 at ss_hot and ee47cde at tt, which differ in comments, documents and a
@@ -1175,18 +1176,20 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ========= ====== ======== ========== ========== ============== ========== ======== ==========
    Corner    locked Start    Crossing   Decisions  model_err_pct  Gain ratio Drift    CPU s
    ========= ====== ======== ========== ========== ============== ========== ======== ==========
-   tt        @@
+   tt        1      6.9      6          5          16.33          1.000      -0.171   1108
    ss_hot    1      7.3      7          6          17.42          1.033      -0.164   1287
    ff_cold   1      6.2      6          5          8.50           1.016      -0.070   1387
    ========= ====== ======== ========== ========== ============== ========== ======== ==========
 
    The fitted gain lies within 4% of the loaded points' Kvco at every corner, so the model's step is not what
-   sets model_agreement. At ss_hot the model slewed 0.0716% over the compared periods against the transistor
-   run's 0.0867%, while the VCTRL step of a DN (1.83 mV against q_dn / C of 1.80 mV) and the gain agree. The
-   rest is the LC's own drift of -0.16 step a period as it settles from the operating point, which the model
-   does not have. The runs were made at a load of 3 to 4.5 on 8 cores, and every ngspice run of the ff_cold
-   run took about 20% longer than the same run of base_ff, made at a lower load. The loaded points cost 21 s
-   of wall time against 17 s for the osc deck's four points that they replace.
+   sets model_agreement (16.3% at tt, 17.4% at ss_hot, 8.5% at ff_cold). At ss_hot the model slewed 0.0716%
+   over the compared periods against the transistor run's 0.0867%, while the VCTRL step of a DN (1.83 mV
+   against q_dn / C of 1.80 mV) and the gain agree. The rest is the LC's own drift of -0.16 step a period as
+   it settles from the operating point, which the model does not have, and tt drifts as much (-0.17 step a
+   period, a slew of 0.0574% against the model's 0.0480%). The runs were made at a load of 3 to 4.5 on 8
+   cores, and every ngspice run of the ff_cold run took about 20% longer than the same run of base_ff, made at
+   a lower load. The loaded points cost 21 s of wall time against 17 s for the osc deck's four points that
+   they replace.
 
 5.28 Transistor run that could not fail an LC deaf to VCTRL
    Review finding G5 showed that the transistor run's checks pass an LC deaf to VCTRL that drifts through its
@@ -1206,7 +1209,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    decisions stuck at either sign from either side. The probes of the older rules stay. On the ff_cold
    transistor run of the loop bench at commit f49f7b6 (run base_ff, schematic), refitted by the new hmeas
    correction with the osc deck's points, the gain came to 1.008 of the table's 123.6 MHz/V, the drift to
-   -0.06 step a period and the largest error after the crossing to -1.33 steps.
+   -0.06 step a period and the largest error after the crossing to -1.33 steps. The bench runs of note 5.27
+   gave the gain ratios 1.000, 1.033 and 1.016, the drifts -0.171, -0.164 and -0.070 step a period and the
+   largest errors after the crossing -1.34, -0.96 and +1.19 steps at tt, ss_hot and ff_cold. The drifts at tt
+   and ss_hot lie within 0.09 step of the limit, which is the review's, so a run that settles more slowly from
+   its operating point fails lock there.
 
 6. Logic
 ========
