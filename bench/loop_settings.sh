@@ -6,4 +6,14 @@ settle_periods=120         # settling run, reference periods
 settle_offset=0.003        # settling run start above the flip frequency
 transistor_periods=18      # transistor run, reference periods
 transistor_skip=4          # periods left unjudged while the LC and ramps leave the operating point
-transistor_steps=5         # transistor run start above the settling run's lock, in decision steps
+
+# Transistor run start above the settling run's lock, in decision steps. The
+# transistor loop turns a different number of steps from that lock at each
+# corner, and its first periods move the LC by a different amount, so each
+# corner has its own offset, aimed to be judged about seven steps fast of the
+# loop's own turn (failure note 5.27).
+case ${SIGNOFF_CORNER:-} in
+    ss_hot)  transistor_steps=8 ;;
+    ff_cold) transistor_steps=12 ;;
+    *)       transistor_steps=7 ;;
+esac
