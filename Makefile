@@ -40,7 +40,6 @@ plot-lock: tools
 
 # Netlists written by scripts from their sizes
 netlists:
-	python3 analog/gen/ramp.py analog/gen/ramp.json analog/ramp.sp
 	python3 analog/gen/sampler.py analog/gen/sampler.json analog/sampler.sp
 	python3 analog/gen/outdiv.py > analog/outdiv.sp
 	python3 analog/gen/outbuf.py > analog/outbuf.sp

@@ -1,7 +1,29 @@
 * ----------------------------------------------------------------------------
 * ramp.sp : RC ramp reference with ping-pong ramps and trim
 * ----------------------------------------------------------------------------
-* Written by analog/gen/ramp.py from analog/gen/ramp.json (make netlists); edit those, not this file.
+* ----------------------------------------------------------------------------
+* Phase flop
+* ----------------------------------------------------------------------------
+* Transmission-gate master and slave. The master follows D while CK is low and
+* the slave takes it on CK rising. CKB must be the complement of CK.
+.subckt ramp_flop D CK CKB Q QB VDD VSS
+XMin      D      CKB    m      VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMip      D      CK     m      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMmp      mb     m      VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMmn      mb     m      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkp      mk     mb     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak keeper
+XMkn      mk     mb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhn      mk     CK     m      VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhp      mk     CKB    m      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtn      mb     CK     s      VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtp      mb     CKB    s      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp      Q      s      VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn      Q      s      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMqp      QB     Q      VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMqn      QB     Q      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgn      QB     CKB    s      VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgp      QB     CK     s      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ramp_flop
 
 .subckt ramp VDD VSS CKR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RACT RIDL VTH VLO PH
 
@@ -34,91 +56,16 @@ XMccn     ckc    ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15      
 * ----------------------------------------------------------------------------
 * The toggle runs one edge ahead. Two identical flops retime it, so pha and phb
 * switch together and the A and B steering paths stay mirror images.
-XMxtin    qt     ckn    xtm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtip    qt     ckp    xtm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtmp    xtmb   xtm    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxtmn    xtmb   xtm    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtkp    xtmk   xtmb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtkn    xtmk   xtmb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxthn    xtmk   ckp    xtm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxthp    xtmk   ckn    xtm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxttn    xtmb   ckp    xts    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxttp    xtmb   ckn    xts    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtsp    qbt    xts    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxtsn    qbt    xts    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtqp    qt     qbt    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxtqn    qt     qbt    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtgn    qt     ckn    xts    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxtgp    qt     ckp    xts    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxain    qt     ckn    xam    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxaip    qt     ckp    xam    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxamp    xamb   xam    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxamn    xamb   xam    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxakp    xamk   xamb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxakn    xamk   xamb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxahn    xamk   ckp    xam    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxahp    xamk   ckn    xam    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxatn    xamb   ckp    xas    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxatp    xamb   ckn    xas    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxasp    pha    xas    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxasn    pha    xas    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxaqp    pham   pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxaqn    pham   pha    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxagn    pham   ckn    xas    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxagp    pham   ckp    xas    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbin    qbt    ckn    xbm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbip    qbt    ckp    xbm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbmp    xbmb   xbm    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxbmn    xbmb   xbm    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbkp    xbmk   xbmb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbkn    xbmk   xbmb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbhn    xbmk   ckp    xbm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbhp    xbmk   ckn    xbm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbtn    xbmb   ckp    xbs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbtp    xbmb   ckn    xbs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbsp    phb    xbs    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxbsn    phb    xbs    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbqp    phbm   phb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxbqn    phbm   phb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbgn    phbm   ckn    xbs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxbgp    phbm   ckp    xbs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+Xt        qt     ckp    ckn    qbt    qt     VDD    VSS    ramp_flop
+Xa        qt     ckp    ckn    pha    pham   VDD    VSS    ramp_flop
+Xb        qbt    ckp    ckn    phb    phbm   VDD    VSS    ramp_flop
 
 * pfa and pfb: the phases retimed on CKR falling; they select the mux, arm the
 * discharge and gate the cut-offs. A mirrored pair of flops swaps the mux at the
 * same instant for either ramp, because the 16 um mux dumps the charge of RACT
 * into the ramp it joins, and a later swap meets a higher ramp.
-XMxfin    qbt    ckp    xfm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfip    qbt    ckn    xfm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfmp    xfmb   xfm    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxfmn    xfmb   xfm    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfkp    xfmk   xfmb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfkn    xfmk   xfmb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfhn    xfmk   ckn    xfm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfhp    xfmk   ckp    xfm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxftn    xfmb   ckn    xfs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxftp    xfmb   ckp    xfs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfsp    pfa    xfs    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxfsn    pfa    xfs    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfqp    pfam   pfa    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxfqn    pfam   pfa    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfgn    pfam   ckp    xfs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxfgp    pfam   ckn    xfs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgin    qt     ckp    xgm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgip    qt     ckn    xgm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgmp    xgmb   xgm    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxgmn    xgmb   xgm    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgkp    xgmk   xgmb   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgkn    xgmk   xgmb   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxghn    xgmk   ckn    xgm    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxghp    xgmk   ckp    xgm    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgtn    xgmb   ckn    xgs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgtp    xgmb   ckp    xgs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgsp    pfb    xgs    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxgsn    pfb    xgs    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxgqp    pfbm   pfb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMxgqn    pfbm   pfb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxggn    pfbm   ckp    xgs    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMxggp    pfbm   ckn    xgs    VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+Xf        qbt    ckn    ckp    pfa    pfam   VDD    VSS    ramp_flop
+Xg        qt     ckn    ckp    pfb    pfbm   VDD    VSS    ramp_flop
 
 * PH for the logic, with a matching load on phb
 XMpo1p    phn    pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26

@@ -117,7 +117,7 @@ echo "code_lock_estimate = $lock"
 mapfile -t bits < <(code_bits "$lock")
 spice ramp_power bench/decks/ramp_power.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
     ".csparam vdd_value = $vdd" \
-    ".ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0 v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xfm)={vdd} v(xr.xgm)=0"
+    ".ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0 v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xf.m)={vdd} v(xr.xg.m)=0"
 log=$SIGNOFF_DIR/ramp_power.log
 echo "power_mw = $(value ramp_mw "$log")"
 echo "sampler_power_mw = $(value sampler_mw "$log")"

@@ -180,7 +180,7 @@ and its transistor run of 18 periods. The cuts of this round are described in fa
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
-| analog/gen/ | the scripts that write ramp.sp, sampler.sp, outdiv.sp and outbuf.sp from their sizes (`make netlists`); those four files say so in their first lines |
+| analog/gen/ | the scripts that write sampler.sp, outdiv.sp and outbuf.sp from their sizes (`make netlists`); those three files say so in their first lines |
 | rtl/ | hammock_ctrl, the control logic |
 | model/ | the C++ loop model around the Verilated logic, its logic bench and its unit tests |
 | bench/ | command benches (NAME.sh), their decks (decks/), the logic's test files (logic/) and the behavioural twins used only by benches (behav/) |
