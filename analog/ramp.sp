@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * ramp.sp : RC ramp reference with ping-pong ramps and trim
 * ----------------------------------------------------------------------------
+* Written by analog/gen/ramp.py from analog/gen/ramp.json (make netlists); edit those, not this file.
+
 * ----------------------------------------------------------------------------
 * Phase flop
 * ----------------------------------------------------------------------------
@@ -30,11 +32,12 @@ XMgp      QB     CK     s      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.
 * ----------------------------------------------------------------------------
 * Ramp supply
 * ----------------------------------------------------------------------------
-* String and divider share VRAMP, so the threshold follows the ramp's own supply.
-* The next ramp's release draws about 40 uA more from VRAMP while the judged ramp
-* is held, so XRf stays small to keep that step off VTH before the latch fires.
-XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=40    l=2.06  ; 2.5 ohm: the next ramp's release dips VTH by 0.03 mV
-XCf1      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30  ; 3.6 pF with XCf2
+* String and divider share vramp, so the threshold follows the ramp's own
+* supply. The next ramp's release draws about 40 uA more from vramp while the
+* judged ramp is held, so XRf stays small and the step it leaves on vramp is
+* 0.1 mV, which the divider's own filter keeps off VTH.
+XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=40    l=2.06  ; 2.5 ohm
+XCf1      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30     ; 3.6 pF with XCf2
 XCf2      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30
 
 * ----------------------------------------------------------------------------
@@ -287,109 +290,98 @@ XRr0g     r025   S             sky130_fd_pr__res_generic_po w=2     l=31.63
 * tap 1 to tap 0
 XRs0h0    T1     s01    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs0w0    s01    s02    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs0f     s02    s03    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.937
+XRs0f     s02    s03    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.842
 XRs0g     s03    T0            sky130_fd_pr__res_generic_po w=2     l=2.37
 * tap 2 to tap 1
 XRs1h0    T2     s11    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs1w0    s11    s12    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
 XRs1w1    s12    s13    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs1f     s13    s14    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.025
+XRs1f     s13    s14    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.916
 XRs1g     s14    T1            sky130_fd_pr__res_generic_po w=2     l=2.55
 * tap 3 to tap 2
 XRs2h0    T3     s21    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs2w0    s21    s22    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
 XRs2w1    s22    s23    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs2f     s23    s24    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.96
+XRs2f     s23    s24    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.835
 XRs2g     s24    T2            sky130_fd_pr__res_generic_po w=2     l=2.73
 * tap 4 to tap 3
 XRs3h0    T4     s31    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs3w0    s31    s32    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
 XRs3w1    s32    s33    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
 XRs3w2    s33    s34    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs3f     s34    s35    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.18
+XRs3f     s34    s35    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.037
 XRs3g     s35    T3            sky130_fd_pr__res_generic_po w=2     l=2.93
 * tap 5 to tap 4
 XRs4h0    T5     s41    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs4h1    s41    s42    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs4f     s42    s43    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.672
+XRs4f     s42    s43    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs4g     s43    T4            sky130_fd_pr__res_generic_po w=2     l=3.15
 * tap 6 to tap 5
 XRs5h0    T6     s51    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs5h1    s51    s52    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs5f     s52    s53    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.827
+XRs5f     s52    s53    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.645
 XRs5g     s53    T5            sky130_fd_pr__res_generic_po w=2     l=3.38
 * tap 7 to tap 6
 XRs6h0    T7     s61    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs6h1    s61    s62    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
 XRs6w0    s62    s63    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs6f     s63    s64    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.284
+XRs6f     s63    s64    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.08
 XRs6g     s64    T6            sky130_fd_pr__res_generic_po w=2     l=3.62
 
 * ----------------------------------------------------------------------------
 * Threshold divider
 * ----------------------------------------------------------------------------
-* The lower leg is short res_high_po whose tc-free heads dominate; the upper leg
-* is long res_high_po and generic poly. The generic share sets the cancellation.
-* lower leg: VSS to VLO to VTH
-XRl0      VSS    dl1    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl1      dl1    dl2    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl2      dl2    dl3    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl3      dl3    dl4    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl4      dl4    dl5    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl5      dl5    dl6    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl6      dl6    dl7    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl7      dl7    dl8    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl8      dl8    dl9    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl9      dl9    dl10   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl10     dl10   dl11   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl11     dl11   dl12   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl12     dl12   dl13   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl13     dl13   dl14   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl14     dl14   dl15   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl15     dl15   dl16   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl16     dl16   dl17   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl17     dl17   dl18   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl18     dl18   dl19   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl19     dl19   dl20   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl20     dl20   dl21   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl21     dl21   dl22   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl22     dl22   dl23   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl23     dl23   dl24   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl24     dl24   dl25   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl25     dl25   dl26   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl26     dl26   dl27   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl27     dl27   dl28   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl28     dl28   dl29   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl29     dl29   dl30   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl30     dl30   dl31   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl31     dl31   dl32   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl32     dl32   dl33   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl33     dl33   dl34   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl34     dl34   dl35   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl35     dl35   dl36   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl36     dl36   dl37   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl37     dl37   VLO    VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl38     VLO    dl39   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl39     dl39   dl40   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl40     dl40   dl41   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl41     dl41   dl42   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl42     dl42   dl43   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl43     dl43   dl44   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl44     dl44   dl45   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl45     dl45   dl46   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl46     dl46   dl47   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl47     dl47   dl48   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl48     dl48   dl49   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-XRl49     dl49   vthi   VSS    sky130_fd_pr__res_high_po    w=0.35  l=0.5
-* upper leg: VTH to VRAMP
-XRu1      vthi   du1    VSS    sky130_fd_pr__res_high_po    w=0.35  l=81
-XRu2      du1    vramp         sky130_fd_pr__res_generic_po w=0.33  l=373
-* Each tap carries capacitors in its own resistive ratio, so a step on VRAMP
-* moves the tap at once by the right fraction and no slow settling follows.
-XCtu      vramp  vthi   sky130_fd_pr__cap_mim_m3_1 w=17.61 l=17.61  ; VTH to VRAMP, k of the total
-XCtd      vthi   VSS    sky130_fd_pr__cap_mim_m3_1 w=25.04 l=25.04  ; 1.9 pF in all, near a ramp capacitor
-XClu      vramp  VLO    sky130_fd_pr__cap_mim_m3_1 w=7.43  l=7.43
-XCld      VLO    VSS    sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
+* The kit's poly width bias widens res_high_po and narrows res_generic_po at
+* the slow corner, so both legs are wide and the upper leg mixes the two kinds
+* to hold the ratio within 1% from ss to ff. The heads of the lower leg, which
+* have no tc in the kit's combined models, set the temperature cancellation
+* with the heads of the string. The res_high_po share of the upper leg trades
+* the curvature of the period over temperature against its sensitivity to a
+* head tc.
+* lower leg, VSS to VLO to VTH
+XRl0      VSS    dl1    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl1      dl1    dl2    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl2      dl2    dl3    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl3      dl3    dl4    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl4      dl4    dl5    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl5      dl5    dl6    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl6      dl6    dl7    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl7      dl7    dl8    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl8      dl8    dl9    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl9      dl9    dl10   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl10     dl10   dl11   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl11     dl11   dl12   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl12     dl12   dl13   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl13     dl13   dl14   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl14     dl14   dl15   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl15     dl15   dl16   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl16     dl16   dl17   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl17     dl17   dl18   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl18     dl18   dl19   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl19     dl19   dl20   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl20     dl20   dl21   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl21     dl21   dl22   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl22     dl22   dl23   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl23     dl23   VLO    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl24     VLO    dl25   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl25     dl25   dl26   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl26     dl26   dl27   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl27     dl27   dl28   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl28     dl28   dl29   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl29     dl29   dl30   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl30     dl30   dl31   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl31     dl31   vthi   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+* upper leg, VTH to vramp
+XRu0      vthi   du1    VSS    sky130_fd_pr__res_high_po    w=5.73  l=94.5
+XRu1      du1    du2    VSS    sky130_fd_pr__res_high_po    w=5.73  l=94.5
+XRu2      du2    du3           sky130_fd_pr__res_generic_po w=3     l=199.6
+XRu3      du3    du4           sky130_fd_pr__res_generic_po w=3     l=199.6
+XRu4      du4    du5           sky130_fd_pr__res_generic_po w=3     l=199.6
+XRu5      du5    vramp         sky130_fd_pr__res_generic_po w=3     l=199.6
+* VTH is filtered by the divider itself (8 kohm and 1.9 pF, 15 ns), so supply
+* bounce in step with CKR reaches it at a tenth or less while a ramp is held.
+XCt       vthi   VSS    sky130_fd_pr__cap_mim_m3_1 w=30.6  l=30.6   ; 1.9 pF, as a ramp capacitor
+XClo      VLO    VSS    sky130_fd_pr__cap_mim_m3_1 w=14.93 l=14.93
 
 * ----------------------------------------------------------------------------
 * Mux and outputs
@@ -414,8 +406,9 @@ XMmth     vthi   VDD    VTH    VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=4 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* 0.1 fF per um of metal 1 or 2 over the lengths of the planned floor plan;
-* RACT and VTH run side by side to the sampler, so they carry equal loads.
+* 0.1 fF per um of metal 1 or 2 over the lengths of the planned floor plan
+* (ramp timing, section 3). RACT and VTH run side by side to the sampler, so
+* they carry equal loads. Static nets (trim, decoder) carry none.
 Cwa       A      VSS    6f
 Cwb       B      VSS    6f
 Cws       S      VSS    4f
@@ -424,11 +417,41 @@ Cwvth     VTH    VSS    8f
 Cwridl    RIDL   VSS    8f
 Cwvlo     VLO    VSS    8f
 Cwvthi    vthi   VSS    3f
+Cwvramp   vramp  VSS    30f
 Cwckn     ckn    VSS    6f
 Cwckp     ckp    VSS    6f
+
+* cut-off and steering paths, mirrored
+Cwckc     ckc    VSS    3f
+Cwka      ka     VSS    1f
+Cwkb      kb     VSS    1f
+Cwna      na     VSS    1f
+Cwnb      nb     VSS    1f
 Cwga      ga     VSS    3f
 Cwgb      gb     VSS    3f
+Cwpad     pad    VSS    2f
+Cwpbd     pbd    VSS    2f
+
+* phases, mux and discharge
+Cwqt      qt     VSS    2f
+Cwqbt     qbt    VSS    2f
 Cwpha     pha    VSS    2f
 Cwphb     phb    VSS    2f
+Cwpfa     pfa    VSS    5f
+Cwpfb     pfb    VSS    5f
+Cwma      ma     VSS    6f
+Cwmb      mb     VSS    6f
+Cwra      ra     VSS    2f
+Cwrb      rb     VSS    2f
+
+* string taps
+Cwt0      T0     VSS    2f
+Cwt1      T1     VSS    2f
+Cwt2      T2     VSS    2f
+Cwt3      T3     VSS    2f
+Cwt4      T4     VSS    2f
+Cwt5      T5     VSS    2f
+Cwt6      T6     VSS    2f
+Cwt7      T7     VSS    2f
 
 .ends ramp
