@@ -11,7 +11,7 @@
 .options klu reltol=1e-4 chgtol=1e-15
 
 .ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0
-+   v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xfm)={vdd} v(xr.xgm)=0
++   v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xf.m)={vdd} v(xr.xg.m)=0
 
 .control
 set num_threads=1
