@@ -83,7 +83,11 @@ probe() {
 # own. The code picked in a tried segment is then searched, and the neighbour
 # on the far side of 10 ns is judged against it.
 trim_search() {
-    crossings tempco_msb 0 -1 1
+    # Codes 0 and 127 close the table, so that a code beyond the outer wraps is
+    # placed between measured codes and not from a wrap's step, which can differ
+    # from an LSB step by a fifth
+    crossings tempco_msb 0 0 1
+    crossings tempco_top 127 127 0
     table=$SIGNOFF_DIR/tempco_msb_table.txt
     msb_files=("$SIGNOFF_DIR"/ramp_code_*.txt)
     "$HMEAS" ramp-steps msb 0.9 "$table" "${msb_files[@]}" > /dev/null
