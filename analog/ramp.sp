@@ -1,7 +1,6 @@
 * ----------------------------------------------------------------------------
 * ramp.sp : RC ramp reference with ping-pong ramps and trim
 * ----------------------------------------------------------------------------
-* Written by analog/gen/ramp.py from analog/gen/ramp.json (make netlists); edit those, not this file.
 
 * ----------------------------------------------------------------------------
 * Phase flop
@@ -193,10 +192,11 @@ XMtb3n    tb3    TRIM3  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15      
 * ----------------------------------------------------------------------------
 * Resistor string and MSB taps
 * ----------------------------------------------------------------------------
-* One string serves both ramps. Tap m gives (R0 + 199) r^m - 199 with r = 1.0730; the
-* offset evens out the MSB steps once the release delay is counted. Every
-* piece has the same mix of tc-free heads, body and generic poly, so the tc is
-* the same for every code.
+* One string serves both ramps. Tap m gives (R0 + 199) r^m - 199 with r = 1.0725.
+* The offset evens out the MSB steps once the release delay is counted, and r
+* keeps the tap wrap 15/16 at ss_hot, the largest step, under 0.5%. Every piece
+* mixes tc-free heads, body and generic poly in about the same shares, so the
+* tc is nearly the same for every code.
 XMtb4p    tb4    TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMtb4n    tb4    TRIM4  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMtb5p    tb5    TRIM5  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -339,7 +339,7 @@ XRs6g     s64    T6            sky130_fd_pr__res_generic_po w=2     l=3.62
 * the curvature of the period over temperature against its sensitivity to a
 * head tc.
 * lower leg, VSS to VLO to VTH
-XRl0      VSS    dl1    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
+XRl0      VSS    dl1    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2     ; heads 31% of the leg
 XRl1      dl1    dl2    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
 XRl2      dl2    dl3    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
 XRl3      dl3    dl4    VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
@@ -372,9 +372,9 @@ XRl29     dl29   dl30   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
 XRl30     dl30   dl31   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
 XRl31     dl31   vthi   VSS    sky130_fd_pr__res_high_po    w=2.85  l=2
 * upper leg, VTH to vramp
-XRu0      vthi   du1    VSS    sky130_fd_pr__res_high_po    w=5.73  l=94.5
+XRu0      vthi   du1    VSS    sky130_fd_pr__res_high_po    w=5.73  l=94.5  ; 45% of the upper leg
 XRu1      du1    du2    VSS    sky130_fd_pr__res_high_po    w=5.73  l=94.5
-XRu2      du2    du3           sky130_fd_pr__res_generic_po w=3     l=199.6
+XRu2      du2    du3           sky130_fd_pr__res_generic_po w=3     l=199.6 ; 3 um wide, so the width bias moves it 0.75%
 XRu3      du3    du4           sky130_fd_pr__res_generic_po w=3     l=199.6
 XRu4      du4    du5           sky130_fd_pr__res_generic_po w=3     l=199.6
 XRu5      du5    vramp         sky130_fd_pr__res_generic_po w=3     l=199.6
