@@ -144,7 +144,7 @@ XMrb      B      rb     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10    l=0.15 nf=2 
 * ----------------------------------------------------------------------------
 * Each LSB bit swaps a square MIM for a rectangle of equal perimeter, so the
 * step is a pure area difference and the kit's edge bias (dw) cancels.
-XCam      A      VSS    sky130_fd_pr__cap_mim_m3_1 w=25.8  l=25.8  ; 1.35 pF; about 1.9 pF with the bank
+XCam      A      VSS    sky130_fd_pr__cap_mim_m3_1 w=25.8  l=25.8  ; 1.35 pF, about 1.9 pF with the bank
 XCax0     A      ax0    sky130_fd_pr__cap_mim_m3_1 w=8     l=8
 XCay0     A      ay0    sky130_fd_pr__cap_mim_m3_1 w=10.032 l=5.968
 XMax0     ax0    TRIM0  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -162,7 +162,7 @@ XCay3     A      ay3    sky130_fd_pr__cap_mim_m3_1 w=13.748 l=2.252
 XMax3     ax3    TRIM3  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMay3     ay3    tb3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XCbm      B      VSS    sky130_fd_pr__cap_mim_m3_1 w=25.8  l=25.8  ; 1.35 pF; about 1.9 pF with the bank
+XCbm      B      VSS    sky130_fd_pr__cap_mim_m3_1 w=25.8  l=25.8  ; 1.35 pF, about 1.9 pF with the bank
 XCbx0     B      bx0    sky130_fd_pr__cap_mim_m3_1 w=8     l=8
 XCby0     B      by0    sky130_fd_pr__cap_mim_m3_1 w=10.032 l=5.968
 XMbx0     bx0    TRIM0  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58

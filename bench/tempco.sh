@@ -84,8 +84,8 @@ probe() {
 # on the far side of 10 ns is judged against it.
 trim_search() {
     # Codes 0 and 127 close the table, so that a code beyond the outer wraps is
-    # placed between measured codes and not from a wrap's step, which can differ
-    # from an LSB step by a fifth
+    # placed between measured codes and not from a wrap's step, which can be
+    # less than half an LSB step
     crossings tempco_msb 0 0 1
     crossings tempco_top 127 127 0
     table=$SIGNOFF_DIR/tempco_msb_table.txt

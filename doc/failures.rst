@@ -684,6 +684,65 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    commit 4b6edd2 the bench gave the same figures again in 192, 255 and 304 CPU seconds (runs f7_ramp_tt,
    f7_ramp_ss_hot and f7_ramp_ff_cold), at a load of 5 to 7.5, which shows how far the load alone moves it.
 
+3.26 Trim could not reach the crossings of passives against transistors (G1)
+   At ss with res and cap low the 27 C trim needed code 126 of 127, and at ff with res and cap high code 0 still
+   flipped at 10.012 ns. The threshold divider was made of 0.35 um res_high_po and 0.33 um res_generic_po, which
+   the kit's poly width bias moves in opposite directions, so k was 0.3184, 0.3317 and 0.3418 at ss_hot, tt and
+   ff_cold (operating points at 27 C and 1.8 V). Both legs are now wide and the upper leg mixes the two kinds:
+   32 pieces of res_high_po 2.85 um wide below, and two of res_high_po 5.73 um with four of res_generic_po 3 um
+   wide above. k is now 0.3277, 0.3317 and 0.3321 (0.3289 and 0.3308 at the two crossings). The tempco bench
+   trims ss_hot at code 10 (its crossing at 120) and ff_cold at code 118 (its crossing at 7), at least 7 codes
+   from either end (runs s6-tempco-ss_hot and s6-tempco-ff_cold under /tmp/hc-rampd, schematic).
+
+3.27 Tap wrap over 0.5% at ss_hot after the divider change
+   With the new divider the ramp bench gave trim_step 0.532% at ss_hot, the wrap 15/16, and the seven wraps
+   read 0.475 to 0.535% (run s4-ramp-ss_hot), while the LSB steps stayed at 0.450 to 0.461%. Crossing
+   runs of codes 15, 16, 31 and 32 at ss_hot, read on ramp B itself, gave the wraps 0.443 and 0.423% on the
+   earlier netlist and 0.481 and 0.462% on the new one, with or without the new 2 fF wire loads on the taps. The
+   cause inside the divider change was not isolated. The MSB ratio is now 1.07246 instead of 1.073, each
+   segment's fine piece shorter by 0.095 to 0.204 um, and trim_step is 0.480% at ss_hot (wrap 15/16, run
+   s5-ramp-ss_hot), 0.466% at tt and 0.482% at ff_cold (LSB steps, runs s6-ramp-tt and s6-ramp-ff_cold). The
+   span lost about one code.
+
+3.28 Tempco bench could not place a code beyond the last tap wrap
+   At ff_cold the new ramp needs code 118, and the bench stopped with code 109 flipping at 9.599 ns (run
+   s5-tempco-ff_cold). Its crossing table held only the MSB transitions 15/16 to 111/112, and a code outside
+   them was placed from the step of the wrap next to it, 0.18% at ff_cold against 0.47% for an LSB step, so
+   code 127 was put about 0.38 ns before its crossing of 9.405 ns. The table now also holds codes 0 and 127 (two more crossing runs of a
+   few seconds), and the bench trims ff_cold at code 118 (run s6-tempco-ff_cold).
+
+3.29 Head tc sensitivity against curvature (G2)
+   The period is cancelled over temperature by the tc-free heads of res_high_po, and with the kit's per-device
+   head tc the tempco bench at tt gave -8.22 to +0.34% (note 3.15). The bodies alone cannot cancel the drift,
+   so the heads stay, and their share was chosen anew. From the kit's resistor formulas (a calculation, not a
+   run), an upper leg of res_generic_po alone, with the heads in the string, gives about 5.4% with the head
+   tc but a curvature of about 0.75% over -40 to 125 C, because res_generic_po carries little tc2 for its tc1.
+   An upper leg with 60% res_high_po gives 0.27% and 7.9%. The first netlist of note 3.26 took 45% res_high_po
+   (0.37% and 7.3% by calculation). On the tempco bench at tt it gives -0.87 to +0.11% on the combined models,
+   where 0.16% is the trimmed flip's own offset, and -6.70 to +0.37% with the per-device head tc (run
+   s6-tempco-tt, schematic). The share was left there, because freq_error at tt keeps only 0.13% of margin
+   and a lower share adds curvature.
+
+3.30 Supply bounce in step with CKR moved the flip (G3)
+   The bounce bench gave 0.061, 0.069 and 0.057% of the period per mV at tt, ss_hot and ff_cold against 0.01
+   (bench of commit 6435416). The divider's taps carried capacitors to VRAMP in their own ratio, so VTH followed
+   VDD at once while a ramp was held. A filter on VRAMP of 80 ohm and 124 pF (10 ns, 61,800 um2 of MIM) was
+   built first and run on the ramp and tempco benches (runs s3-ramp-tt, s3-ramp-ss_hot, s3-tempco-tt and
+   s3-tempco-ss_hot), before the bounce bench was at hand. It was replaced without a bounce run, because a
+   divider of 36 kohm filters VTH on its own capacitors: the tap capacitors now go to VSS, 1.9 pF on VTH, and
+   VTH follows VRAMP through about 15 ns. VRAMP keeps 2.5 ohm and 3.6 pF, so the next ramp's release still
+   steps it by only 0.1 mV. The bench now gives 0.0024, 0.0038 and 0.0021% per mV (runs s5-bounce-tt,
+   s6-bounce-ss_hot and s6-bounce-ff_cold).
+
+3.31 Ramp bench reads the mux swap for the lowest codes at ff_cold (open)
+   With k at ff_cold now 0.332 instead of 0.342, codes 0 to 7 cross VTH at 5.3 to 5.5 ns after their release,
+   before the mux swap that follows the CKR fall at 5.47 ns, so RACT rises past VTH when the mux connects
+   the ramp and the ramp bench takes that instant as the crossing (slopes of 1.5e8 to 4.6e8 V/s against
+   7e7, steps 0.303, 0.442 and 0.485% at codes 0/1, 1/2 and 2/3, run s6-ramp-ff_cold). trim_step at ff_cold,
+   0.482% at code 2, therefore rests on one such step. The same bit steps of the other taps read 0.472 to
+   0.479%. In the loop a ramp is judged at the next CKR edge, after the swap, so the circuit is not at fault.
+   The bench needs the crossing read on the ramp itself, or a refusal of a crossing at the swap.
+
 4. Dividers, output divider and buffer
 ======================================
 

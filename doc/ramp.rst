@@ -21,7 +21,8 @@ switch. The ramp bench measures the margin in its power run near lock, over the 
 power is averaged over. On the falling side it is the time from ckc crossing VDD/2 to the first of pfa and
 pfb leaving its rail (10% of the swing). On the rising side it is the time from a phase reaching its new
 rail (90%) to the next ckc rise, which is nearly half a CKR period. Row ckc_gating holds the least of both at
-every corner. The schematic runs of commit bf89d22 give the margins in the following table.
+every corner. The schematic runs of the revised ramp (devices of commit 55e985d, with the estimated wire loads
+of section 3) give the margins in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -32,22 +33,22 @@ every corner. The schematic runs of commit bf89d22 give the margins in the follo
      - Rising side (ps)
      - Run
    * - tt
-     - 53.9
-     - 4682
-     - signoff sim of the ramp bench, schematic
+     - 55.1
+     - 4631
+     - signoff sim of the ramp bench, schematic (run s6-ramp-tt)
    * - ss_hot
-     - 78.5
-     - 4547
-     - signoff sim of the ramp bench, schematic
+     - 80.3
+     - 4469
+     - signoff sim of the ramp bench, schematic (run s5-ramp-ss_hot)
    * - ff_cold
-     - 38.8
-     - 4735
-     - signoff sim of the ramp bench, schematic
+     - 39.9
+     - 4671
+     - signoff sim of the ramp bench, schematic (run s6-ramp-ff_cold)
 
 The margin is set by the ckc edge against the flops, and a wire on ckc slows only the former. In schematic
 trials of the power run with a capacitor added on ckc, 10 fF took 18 ps off the margin at tt and 15 ps at
-ff_cold, and 20 fF took 34 ps and 28 ps. On the schematic, the row's minimum of 25 ps leaves room for a ckc
-wire of about 12 fF, twice the 6 fF that ckn and ckp carry. A longer ckc wire in the layout needs a later retiming clock for the
+ff_cold, and 20 fF took 34 ps and 28 ps. The schematic carries the 3 fF estimated for the planned ckc wire
+(section 3), and the row's minimum of 25 ps leaves room for about 9 fF more. A longer ckc wire in the layout needs a later retiming clock for the
 phase flops.
 
 The next ramp is connected a few gate delays after the judged ramp is cut off, so the string never drives
@@ -62,8 +63,9 @@ kickback reaches RACT through the selected switch and a smaller switch turns its
 A/B difference (failure note 3.7).
 
 The release of the next ramp raises the string current by about 40 uA before the latch fires. The ramp
-supply resistor is 2.5 ohm, so this moves VTH by about 0.03 mV (failure note 3.9). VRAMP is decoupled by
-3.6 pF and follows VDD up to about 18 GHz, where the plan filtered it from VDD.
+supply resistor is 2.5 ohm, so this steps VRAMP by about 0.1 mV (failure note 3.9). The divider's taps carry
+their capacitors to VSS, so VTH is VRAMP divided and low-passed by the divider's own resistance and capacitance
+(about 15 ns), and the step reaches VTH at a few microvolts before the latch fires (section 4).
 
 After power-up the phase and select flops are valid after one CKR rising edge and one falling edge. The
 decisions made before then fall inside SETTLE and are not used.
@@ -97,14 +99,16 @@ open points are given in the following table, with estimates from hand calculati
      - Open, inside row decision_ab.
    * - freq_error after the change: -0.95% at ss_hot against 1%.
      - degrades margin
-     - Met with 0.05% left (failure note 3.13).
+     - Met with 0.05% left (failure note 3.13). On the revised divider the least margin is 0.13% at tt
+       (section 5).
    * - Running against frozen flip is held at tt only.
      - misses R2's test
      - Listed in signoff/pending for ss_hot and ff_cold.
    * - VRAMP is no longer filtered from VDD, so supply noise in step with CKR reaches VTH. No bench drives a
        noisy supply.
      - degrades margin
-     - Open, listed in signoff/pending.
+     - Closed. VTH is filtered by the divider itself, and row supply_bounce holds the shift at every corner
+       (section 4).
    * - ckc gating relies on pfa and pfb changing only while ckc is low (about one flop delay of margin), and
        no bench asserts it at the corners.
      - degrades margin
@@ -112,4 +116,173 @@ open points are given in the following table, with estimates from hand calculati
        1). The ckc wire is the layout's.
    * - The new timing nodes (ckc, ka, kb, pfa, pfb, ma, mb, na, nb) carry no estimated wire loads.
      - degrades margin
-     - Open until the ramp is drawn (the layout's issue).
+     - Estimated on the schematic from the planned floor plan (section 3). The drawn wires are the layout's.
+
+3. Floor plan and wire loads
+============================
+
+The schematic carries wire loads of 0.1 fF per um of metal 1 or 2 over the planned floor plan. The digital
+column (clock buffer, flops, cut-off and steering gates) lies between the two ramp capacitors and is mirrored
+about its centre line, with the ckc inverter on that line and a cut-off NAND on either side. The mux and
+discharge switches sit at the sampler's edge. The string and the divider lie in a resistor field beside the
+capacitors, with the eight tap switches in a row along the string. Static nets (trim pins, decoder) carry no
+load. The estimated lengths are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16
+
+   * - Nets
+     - Length (um)
+     - Load (fF)
+   * - ckc
+     - 30
+     - 3
+   * - ka, kb, na, nb
+     - 10
+     - 1
+   * - ga, gb, vthi
+     - 30
+     - 3
+   * - pad, pbd, qt, qbt, pha, phb, ra, rb, T0 to T7
+     - 20
+     - 2
+   * - pfa, pfb
+     - 50
+     - 5
+   * - ma, mb, A, B, ckn, ckp
+     - 60
+     - 6
+   * - S
+     - 40
+     - 4
+   * - RACT, VTH, RIDL, VLO
+     - 80
+     - 8
+   * - vramp
+     - 300
+     - 30
+
+4. Threshold divider and supply bounce
+======================================
+
+The threshold VTH is k times VRAMP, with k = 0.3317 at tt. The kit's poly width bias widens res_high_po and
+narrows res_generic_po at the slow transistor corner and does the opposite at the fast one, so a divider of
+narrow pieces of the two kinds moved k by -4.0% at ss_hot and +3.0% at ff_cold, which the trim had to cover on
+top of the RC spread (failure note 3.26). Both legs are now wide, and the upper leg mixes the two kinds. The lower leg
+is 32 pieces of res_high_po 2.85 um wide and 2 um long (VLO at the 24th), and the upper leg is two pieces of
+res_high_po 5.73 um wide and four of res_generic_po 3 um wide (11.9 and 23.9 kohm). The following table gives
+k from an operating point at 27 C and 1.8 V and the 27 C trim code of the tempco bench, with the codes left to
+the nearer end of the range (rows trim_reach and trim_reach_crossing, at least 2). The runs named in this
+section and the next are `signoff sim` run folders under /tmp/hc-rampd, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 10 10 26
+
+   * - Transistors, passives
+     - k before
+     - k now
+     - Code
+     - Spare
+     - Run
+   * - tt, typical
+     - 0.3317
+     - 0.3317
+     - 60
+     - 60
+     - s6-tempco-tt
+   * - ss, high (ss_hot)
+     - 0.3184
+     - 0.3277
+     - 10
+     - 10
+     - s6-tempco-ss_hot
+   * - ff, low (ff_cold)
+     - 0.3418
+     - 0.3321
+     - 118
+     - 9
+     - s6-tempco-ff_cold
+   * - ss, low (crossing)
+     -
+     - 0.3289
+     - 120
+     - 7
+     - s6-tempco-ss_hot
+   * - ff, high (crossing)
+     -
+     - 0.3308
+     - 7
+     - 7
+     - s6-tempco-ff_cold
+
+The divider's taps carry their capacitors to VSS, 1.9 pF on VTH (as much as a ramp capacitor, so that both
+latch inputs see the same kickback) and 0.45 pF on VLO. With the legs' 7.9 kohm in parallel, VTH follows VRAMP
+through a low-pass of about 15 ns. Supply bounce in step with CKR therefore reaches VTH at a small fraction
+while a ramp is held, as it reaches the ramp through its own RC. Before, the taps carried capacitors to VRAMP
+in the divider's ratio and VTH followed VDD at once. The following table gives row supply_bounce (a 1 ns pulse
+on the ramp's and sampler's VDD through 1 ohm, at its worst phase, at most 0.01% of the period per mV), from
+the bounce bench on the schematic, before on the earlier ramp with the bench of commit 6435416.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 30
+
+   * - Corner
+     - Before (%/mV)
+     - Now (%/mV)
+     - Run now
+   * - tt
+     - 0.0612
+     - 0.0024
+     - s5-bounce-tt
+   * - ss_hot
+     - 0.0693
+     - 0.0038
+     - s6-bounce-ss_hot
+   * - ff_cold
+     - 0.0569
+     - 0.0021
+     - s6-bounce-ff_cold
+
+5. Temperature cancellation and the resistor heads
+==================================================
+
+The period is cancelled over temperature by the tc-free contact heads of res_high_po, which make up about half
+of the string and 31% of the divider's lower leg. The bodies of the two resistors alone cannot cancel it, so
+freq_error depends on the kit's head model. The combined models that the sign-off header loads give the head no
+tc, and the kit's per-device model gives it tc1 = -4.3e-4/K and tc2 = 1.2e-5/K2. The share of res_high_po in
+the divider's upper leg (45%) sets how far the two models' results lie apart. With the upper leg all
+res_generic_po, the error with the head tc would fall to about 5.4% but the period's curvature over temperature
+would grow to about 0.75% (both from the kit's resistor formulas, not from runs), which with the trim step and
+the supply leaves freq_error no margin (failure note 3.29). The following table gives freq_error (tempco bench,
+schematic) on both head models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 24 26
+
+   * - Head model, corner
+     - Before (%)
+     - Now (%)
+     - Run now
+   * - combined, tt
+     - -0.73 to +0.41
+     - -0.87 to +0.11
+     - s6-tempco-tt
+   * - combined, ss_hot
+     - -0.94 to +0.60
+     - -0.75 to +0.34
+     - s6-tempco-ss_hot
+   * - combined, ff_cold
+     - -0.62 to +0.69
+     - -0.63 to +0.35
+     - s6-tempco-ff_cold
+   * - per-device head tc, tt
+     - -8.22 to +0.34
+     - -6.70 to +0.37
+     - s6-tempco-tt (row freq_error_head_tc)
+
+The figures before come from the tempco bench as it was (failure notes 3.15 and 3.23), which added half a
+trim step to the curve. The figures now count the trimmed flip's own offset from 10 ns as well.
