@@ -32,12 +32,12 @@ XMgp      QB     CK     s      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.
 * Ramp supply
 * ----------------------------------------------------------------------------
 * String and divider share vramp, so the threshold follows the ramp's own
-* supply. The next ramp's release draws about 40 uA more from vramp while the
-* judged ramp is held, so XRf stays small and the step it leaves on vramp is
-* 0.1 mV, which the divider's own filter keeps off VTH.
-XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=40    l=2.06  ; 2.5 ohm
-XCf1      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30     ; 3.6 pF with XCf2
-XCf2      vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30
+* supply. The filter keeps supply bounce in step with CKR off VTH while a ramp
+* is held. The next ramp's release draws about 40 uA from vramp about 0.2 ns
+* before the latch fires, so XCf is sized for that step as well as for the
+* corner frequency: 124 pF moves by 0.07 mV in that time.
+XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=20    l=33          ; 80 ohm, 10 ns with XCf
+XCf       vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=68 mult=68  ; 124 pF, 61,800 um2 of MIM
 
 * ----------------------------------------------------------------------------
 * Clock buffer
@@ -378,10 +378,12 @@ XRu2      du2    du3           sky130_fd_pr__res_generic_po w=3     l=199.6 ; 3 
 XRu3      du3    du4           sky130_fd_pr__res_generic_po w=3     l=199.6
 XRu4      du4    du5           sky130_fd_pr__res_generic_po w=3     l=199.6
 XRu5      du5    vramp         sky130_fd_pr__res_generic_po w=3     l=199.6
-* VTH is filtered by the divider itself (8 kohm and 1.9 pF, 15 ns), so supply
-* bounce in step with CKR reaches it at a tenth or less while a ramp is held.
-XCt       vthi   VSS    sky130_fd_pr__cap_mim_m3_1 w=30.6  l=30.6   ; 1.9 pF, as a ramp capacitor
-XClo      VLO    VSS    sky130_fd_pr__cap_mim_m3_1 w=14.93 l=14.93
+* Each tap carries capacitors in its own resistive ratio, so a step on vramp
+* moves the tap at once by the right fraction and no slow settling follows.
+XCtu      vramp  vthi   sky130_fd_pr__cap_mim_m3_1 w=17.61 l=17.61  ; VTH to vramp, k of the total
+XCtd      vthi   VSS    sky130_fd_pr__cap_mim_m3_1 w=25.04 l=25.04  ; 1.9 pF in all, as a ramp capacitor
+XClu      vramp  VLO    sky130_fd_pr__cap_mim_m3_1 w=7.43  l=7.43
+XCld      VLO    VSS    sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 
 * ----------------------------------------------------------------------------
 * Mux and outputs
