@@ -35,7 +35,7 @@ XMgp      QB     CK     s      VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.
 * supply. The filter keeps supply bounce in step with CKR off VTH while a ramp
 * is held. The next ramp's release draws about 40 uA from vramp about 0.2 ns
 * before the latch fires, so XCf is sized for that step as well as for the
-* corner frequency: 124 pF moves by 0.07 mV in that time.
+* corner frequency, and vramp moves by 0.07 mV in that time.
 XRf       VDD    vramp         sky130_fd_pr__res_generic_po w=20    l=33          ; 80 ohm, 10 ns with XCf
 XCf       vramp  VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=68 mult=68  ; 124 pF, 61,800 um2 of MIM
 

@@ -692,7 +692,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    32 pieces of res_high_po 2.85 um wide below, and two of res_high_po 5.73 um with four of res_generic_po 3 um
    wide above. k is now 0.3277, 0.3317 and 0.3321 (0.3289 and 0.3308 at the two crossings). The tempco bench
    trims ss_hot at code 10 (its crossing at 120) and ff_cold at code 118 (its crossing at 7), at least 7 codes
-   from either end (runs s6-tempco-ss_hot and s6-tempco-ff_cold under /tmp/hc-rampd, schematic).
+   from either end (runs f-tempco-ss_hot and f-tempco-ff_cold under /tmp/hc-rampd, schematic, commit b8a76b7).
 
 3.27 Tap wrap over 0.5% at ss_hot after the divider change
    With the new divider the ramp bench gave trim_step 0.532% at ss_hot, the wrap 15/16, and the seven wraps
@@ -701,8 +701,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    earlier netlist and 0.481 and 0.462% on the new one, with or without the new 2 fF wire loads on the taps. The
    cause inside the divider change was not isolated. The MSB ratio is now 1.07246 instead of 1.073, each
    segment's fine piece shorter by 0.095 to 0.204 um, and trim_step is 0.480% at ss_hot (wrap 15/16, run
-   s5-ramp-ss_hot), 0.466% at tt and 0.482% at ff_cold (LSB steps, runs s6-ramp-tt and s6-ramp-ff_cold). The
-   span lost about one code.
+   s5-ramp-ss_hot). On the final ramp it is 0.477% at ss_hot (wrap 15/16) and 0.467% at tt (runs f-ramp-ss_hot
+   and f-ramp-tt), and at ff_cold see note 3.31. The span lost about one code.
 
 3.28 Tempco bench could not place a code beyond the last tap wrap
    At ff_cold the new ramp needs code 118, and the bench stopped with code 109 flipping at 9.599 ns (run
@@ -718,30 +718,41 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    run), an upper leg of res_generic_po alone, with the heads in the string, gives about 5.4% with the head
    tc but a curvature of about 0.75% over -40 to 125 C, because res_generic_po carries little tc2 for its tc1.
    An upper leg with 60% res_high_po gives 0.27% and 7.9%. The first netlist of note 3.26 took 45% res_high_po
-   (0.37% and 7.3% by calculation). On the tempco bench at tt it gives -0.87 to +0.11% on the combined models,
-   where 0.16% is the trimmed flip's own offset, and -6.70 to +0.37% with the per-device head tc (run
-   s6-tempco-tt, schematic). The share was left there, because freq_error at tt keeps only 0.13% of margin
-   and a lower share adds curvature.
+   (0.37% and 7.3% by calculation). On the tempco bench at tt the final ramp gives -0.91 to +0.07% on the
+   combined models, where 0.20% is the trimmed flip's own offset, and -6.74 to +0.34% with the per-device head
+   tc (run f-tempco-tt, schematic). The share was left there, because freq_error at tt keeps only 0.09% of
+   margin and a lower share adds curvature.
 
 3.30 Supply bounce in step with CKR moved the flip (G3)
    The bounce bench gave 0.061, 0.069 and 0.057% of the period per mV at tt, ss_hot and ff_cold against 0.01
-   (bench of commit 6435416). The divider's taps carried capacitors to VRAMP in their own ratio, so VTH followed
-   VDD at once while a ramp was held. A filter on VRAMP of 80 ohm and 124 pF (10 ns, 61,800 um2 of MIM) was
-   built first and run on the ramp and tempco benches (runs s3-ramp-tt, s3-ramp-ss_hot, s3-tempco-tt and
-   s3-tempco-ss_hot), before the bounce bench was at hand. It was replaced without a bounce run, because a
-   divider of 36 kohm filters VTH on its own capacitors: the tap capacitors now go to VSS, 1.9 pF on VTH, and
-   VTH follows VRAMP through about 15 ns. VRAMP keeps 2.5 ohm and 3.6 pF, so the next ramp's release still
-   steps it by only 0.1 mV. The bench now gives 0.0024, 0.0038 and 0.0021% per mV (runs s5-bounce-tt,
-   s6-bounce-ss_hot and s6-bounce-ff_cold).
+   (bench of commit 6435416). VRAMP was decoupled by 2.5 ohm and 3.6 pF (9 ps), and the divider's taps carried
+   capacitors to VRAMP in their own ratio, so VTH followed VDD at once while a ramp was held. A filter of 80
+   ohm and 124 pF (10 ns) on VRAMP was built first and run on the ramp and tempco benches only (runs
+   s3-ramp-tt, s3-ramp-ss_hot, s3-tempco-tt and s3-tempco-ss_hot under /tmp/hc-rampd). It was then replaced by
+   a divider of 36 kohm whose tap capacitors went to VSS, so that VTH followed VRAMP through about 15 ns
+   without 61,800 um2 of MIM. That gave 0.0024, 0.0038 and 0.0021% per mV (runs s5-bounce-tt, s6-bounce-ss_hot
+   and s6-bounce-ff_cold) but failed the frozen flip (note 3.32). The ramp now has the filter of 80 ohm and 124
+   pF again, with the 36 kohm divider and its tap capacitors in their own ratio, and the bench gives 0.0040,
+   0.0031 and 0.0041% per mV (runs s9-bounce-tt, f-bounce-ss_hot and f-bounce-ff_cold, commit b8a76b7).
 
 3.31 Ramp bench reads the mux swap for the lowest codes at ff_cold (open)
    With k at ff_cold now 0.332 instead of 0.342, codes 0 to 7 cross VTH at 5.3 to 5.5 ns after their release,
    before the mux swap that follows the CKR fall at 5.47 ns, so RACT rises past VTH when the mux connects
-   the ramp and the ramp bench takes that instant as the crossing (slopes of 1.5e8 to 4.6e8 V/s against
-   7e7, steps 0.303, 0.442 and 0.485% at codes 0/1, 1/2 and 2/3, run s6-ramp-ff_cold). trim_step at ff_cold,
-   0.482% at code 2, therefore rests on one such step. The same bit steps of the other taps read 0.472 to
-   0.479%. In the loop a ramp is judged at the next CKR edge, after the swap, so the circuit is not at fault.
+   the ramp and the ramp bench takes that instant as the crossing (slopes of 1.7e8 to 4.6e8 V/s against
+   7e7, steps 0.227, 0.415 and 0.494% at codes 0/1, 1/2 and 2/3, run f-ramp-ff_cold). trim_step at ff_cold,
+   0.492% at code 2, therefore rests on one such step. The same bit steps of the other taps read 0.471 to
+   0.480%. In the loop a ramp is judged at the next CKR edge, after the swap, so the circuit is not at fault.
    The bench needs the crossing read on the ramp itself, or a refusal of a crossing at the swap.
+
+3.32 Frozen flip 1 ps from the running one with VTH on the divider's own filter
+   With the divider's tap capacitors to VSS (note 3.30), the decision bench at tt gave decision_frozen 0.98 ps
+   against 1 ps (run s7-decision-tt, schematic), against 0.245 ps before. The pair searches were repeated by
+   hand with the bench's own search and deck at code 60 near 10.0155 ns. On that ramp the frozen copy decided
+   UP at 10.015500 ns, DN at 10.015745 ns and UP at 10.016235 ns, so its decisions were not monotonic in the
+   period, and two runs gave the same trials. With the tap capacitors back in their own ratio to VRAMP, and
+   VRAMP behind 2.5 ohm, the two copies decided alike in every trial. With the same divider and VRAMP behind 80
+   ohm and 124 pF they also decided alike, with both flips at 10.0200 ns within 0.245 ps (runs under
+   /tmp/hc-rampd/fz). The cause of the non-monotonic decisions was not traced. The ramp keeps the last form.
 
 4. Dividers, output divider and buffer
 ======================================

@@ -21,8 +21,8 @@ switch. The ramp bench measures the margin in its power run near lock, over the 
 power is averaged over. On the falling side it is the time from ckc crossing VDD/2 to the first of pfa and
 pfb leaving its rail (10% of the swing). On the rising side it is the time from a phase reaching its new
 rail (90%) to the next ckc rise, which is nearly half a CKR period. Row ckc_gating holds the least of both at
-every corner. The schematic runs of the revised ramp (devices of commit 55e985d, with the estimated wire loads
-of section 3) give the margins in the following table.
+every corner. The schematic runs of the revised ramp (commit b8a76b7, with the estimated wire loads of
+section 3) give the margins in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +34,16 @@ of section 3) give the margins in the following table.
      - Run
    * - tt
      - 55.1
-     - 4631
-     - signoff sim of the ramp bench, schematic (run s6-ramp-tt)
+     - 4632
+     - signoff sim of the ramp bench, schematic (run f-ramp-tt)
    * - ss_hot
      - 80.3
-     - 4469
-     - signoff sim of the ramp bench, schematic (run s5-ramp-ss_hot)
+     - 4470
+     - signoff sim of the ramp bench, schematic (run f-ramp-ss_hot)
    * - ff_cold
-     - 39.9
+     - 40.0
      - 4671
-     - signoff sim of the ramp bench, schematic (run s6-ramp-ff_cold)
+     - signoff sim of the ramp bench, schematic (run f-ramp-ff_cold)
 
 The margin is set by the ckc edge against the flops, and a wire on ckc slows only the former. In schematic
 trials of the power run with a capacitor added on ckc, 10 fF took 18 ps off the margin at tt and 15 ps at
@@ -62,10 +62,11 @@ after CKR falls, so RACT is held while the latch resolves. The mux switches are 
 kickback reaches RACT through the selected switch and a smaller switch turns its threshold mismatch into an
 A/B difference (failure note 3.7).
 
-The release of the next ramp raises the string current by about 40 uA before the latch fires. The ramp
-supply resistor is 2.5 ohm, so this steps VRAMP by about 0.1 mV (failure note 3.9). The divider's taps carry
-their capacitors to VSS, so VTH is VRAMP divided and low-passed by the divider's own resistance and capacitance
-(about 15 ns), and the step reaches VTH at a few microvolts before the latch fires (section 4).
+The release of the next ramp raises the string current by about 40 uA about 0.2 ns before the latch fires.
+VRAMP is filtered from VDD by 80 ohm and 124 pF (10 ns), so the release moves VRAMP by about 0.07 mV before
+the latch fires, and VTH by a third of that (failure notes 3.9 and 3.32). The filter keeps supply bounce in step
+with CKR off VTH while a ramp is held (section 4). Its capacitor (61,800 um2 of MIM) is the largest part of
+the ramp's area and is to be placed in the layout.
 
 After power-up the phase and select flops are valid after one CKR rising edge and one falling edge. The
 decisions made before then fall inside SETTLE and are not used.
@@ -99,7 +100,7 @@ open points are given in the following table, with estimates from hand calculati
      - Open, inside row decision_ab.
    * - freq_error after the change: -0.95% at ss_hot against 1%.
      - degrades margin
-     - Met with 0.05% left (failure note 3.13). On the revised divider the least margin is 0.13% at tt
+     - Met with 0.05% left (failure note 3.13). On the revised divider the least margin is 0.09% at tt
        (section 5).
    * - Running against frozen flip is held at tt only.
      - misses R2's test
@@ -107,7 +108,7 @@ open points are given in the following table, with estimates from hand calculati
    * - VRAMP is no longer filtered from VDD, so supply noise in step with CKR reaches VTH. No bench drives a
        noisy supply.
      - degrades margin
-     - Closed. VTH is filtered by the divider itself, and row supply_bounce holds the shift at every corner
+     - Closed. VRAMP is filtered by 80 ohm and 124 pF, and row supply_bounce holds the shift at every corner
        (section 4).
    * - ckc gating relies on pfa and pfb changing only while ckc is low (about one flop delay of margin), and
        no bench asserts it at the corners.
@@ -168,13 +169,15 @@ load. The estimated lengths are given in the following table.
 
 The threshold VTH is k times VRAMP, with k = 0.3317 at tt. The kit's poly width bias widens res_high_po and
 narrows res_generic_po at the slow transistor corner and does the opposite at the fast one, so a divider of
-narrow pieces of the two kinds moved k by -4.0% at ss_hot and +3.0% at ff_cold, which the trim had to cover on
-top of the RC spread (failure note 3.26). Both legs are now wide, and the upper leg mixes the two kinds. The lower leg
-is 32 pieces of res_high_po 2.85 um wide and 2 um long (VLO at the 24th), and the upper leg is two pieces of
-res_high_po 5.73 um wide and four of res_generic_po 3 um wide (11.9 and 23.9 kohm). The following table gives
-k from an operating point at 27 C and 1.8 V and the 27 C trim code of the tempco bench, with the codes left to
-the nearer end of the range (rows trim_reach and trim_reach_crossing, at least 2). The runs named in this
-section and the next are `signoff sim` run folders under /tmp/hc-rampd, on the schematic.
+narrow pieces of the two kinds moved k by -4.0% at ss_hot and +3.0% at ff_cold, which the trim had to cover
+on top of the RC spread (failure note 3.26). Both legs are now wide, and the upper leg mixes the two kinds.
+The lower leg is 32 pieces of res_high_po 2.85 um wide and 2 um long (VLO at the 24th), and the upper leg is
+two pieces of res_high_po 5.73 um wide and four of res_generic_po 3 um wide (11.9 and 23.9 kohm). The
+following table gives k from operating points of the ramp alone at 27 C and 1.8 V (decks op_old and op_step4
+under /tmp/hc-rampd/runs), and the 27 C trim code of the tempco bench with the codes left to the nearer end
+of the range (rows trim_reach and trim_reach_crossing, at least 2). The runs named in this section and the
+next are `signoff sim` run folders under /tmp/hc-rampd, on the schematic of commit b8a76b7 unless a failure
+note says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -191,37 +194,36 @@ section and the next are `signoff sim` run folders under /tmp/hc-rampd, on the s
      - 0.3317
      - 60
      - 60
-     - s6-tempco-tt
+     - f-tempco-tt
    * - ss, high (ss_hot)
      - 0.3184
      - 0.3277
      - 10
      - 10
-     - s6-tempco-ss_hot
+     - f-tempco-ss_hot
    * - ff, low (ff_cold)
      - 0.3418
      - 0.3321
      - 118
      - 9
-     - s6-tempco-ff_cold
+     - f-tempco-ff_cold
    * - ss, low (crossing)
      -
      - 0.3289
      - 120
      - 7
-     - s6-tempco-ss_hot
+     - f-tempco-ss_hot
    * - ff, high (crossing)
      -
      - 0.3308
      - 7
      - 7
-     - s6-tempco-ff_cold
+     - f-tempco-ff_cold
 
-The divider's taps carry their capacitors to VSS, 1.9 pF on VTH (as much as a ramp capacitor, so that both
-latch inputs see the same kickback) and 0.45 pF on VLO. With the legs' 7.9 kohm in parallel, VTH follows VRAMP
-through a low-pass of about 15 ns. Supply bounce in step with CKR therefore reaches VTH at a small fraction
-while a ramp is held, as it reaches the ramp through its own RC. Before, the taps carried capacitors to VRAMP
-in the divider's ratio and VTH followed VDD at once. The following table gives row supply_bounce (a 1 ns pulse
+VRAMP is filtered from VDD by 80 ohm and 124 pF (10 ns), and the divider's taps carry capacitors in their
+own ratio, so VTH follows the filtered VRAMP at once. Supply bounce in step with CKR therefore reaches VTH at a
+small fraction while a ramp is held, as it reaches the ramp through its own RC. Before, VRAMP was decoupled
+by 2.5 ohm and 3.6 pF (9 ps) and VTH followed VDD at once. The following table gives row supply_bounce (a 1 ns pulse
 on the ramp's and sampler's VDD through 1 ohm, at its worst phase, at most 0.01% of the period per mV), from
 the bounce bench on the schematic, before on the earlier ramp with the bench of commit 6435416.
 
@@ -235,16 +237,16 @@ the bounce bench on the schematic, before on the earlier ramp with the bench of 
      - Run now
    * - tt
      - 0.0612
-     - 0.0024
-     - s5-bounce-tt
+     - 0.0040
+     - s9-bounce-tt
    * - ss_hot
      - 0.0693
-     - 0.0038
-     - s6-bounce-ss_hot
+     - 0.0031
+     - f-bounce-ss_hot
    * - ff_cold
      - 0.0569
-     - 0.0021
-     - s6-bounce-ff_cold
+     - 0.0041
+     - f-bounce-ff_cold
 
 5. Temperature cancellation and the resistor heads
 ==================================================
@@ -269,20 +271,22 @@ schematic) on both head models.
      - Run now
    * - combined, tt
      - -0.73 to +0.41
-     - -0.87 to +0.11
-     - s6-tempco-tt
+     - -0.91 to +0.07
+     - f-tempco-tt
    * - combined, ss_hot
      - -0.94 to +0.60
-     - -0.75 to +0.34
-     - s6-tempco-ss_hot
+     - -0.77 to +0.31
+     - f-tempco-ss_hot
    * - combined, ff_cold
      - -0.62 to +0.69
-     - -0.63 to +0.35
-     - s6-tempco-ff_cold
+     - -0.67 to +0.21
+     - f-tempco-ff_cold
    * - per-device head tc, tt
      - -8.22 to +0.34
-     - -6.70 to +0.37
-     - s6-tempco-tt (row freq_error_head_tc)
+     - -6.74 to +0.34
+     - f-tempco-tt (row freq_error_head_tc)
 
 The figures before come from the tempco bench as it was (failure notes 3.15 and 3.23), which added half a
-trim step to the curve. The figures now count the trimmed flip's own offset from 10 ns as well.
+trim step to the curve. The figures now count the trimmed flip's own offset from 10 ns as well, which at tt is
++0.20% (code 60 flips at 10.020 ns), near the most a trim can leave. The curve itself spans +0.36% at -40 C and
++0.49% at 125 C and 1.71 V against 27 C at tt.
