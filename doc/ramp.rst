@@ -248,6 +248,11 @@ the bounce bench on the schematic, before on the earlier ramp with the bench of 
      - 0.0041
      - f-bounce-ff_cold
 
+The filter's capacitor also holds the release step of section 1 off the decision. The decision bench gives
+decision_frozen 0.245 ps at tt (run f-decision-tt) and 0.245 ps at ss_hot (the bench run by hand without
+mismatch samples, folder /tmp/hc-rampd/fd-ss_hot), against 1 ps, and decision_ab 5.88 ps over its eight
+samples at tt (run f-decision-tt), against 10 ps.
+
 5. Temperature cancellation and the resistor heads
 ==================================================
 
