@@ -148,13 +148,13 @@ frozen_pair() {
 # under its tolerance, because both of its flips usually lie within one step of
 # the start. At ss_hot the flip lies 0.86 ns after the crossing and the copy
 # delays it by 6.8 ps, which took the walks 12 and 9 trials from tt's starts.
-lead=19.6e-12
+start_shift=19.6e-12
 clock_load=4.6e-12
 if [ "$SIGNOFF_CORNER" = ss_hot ]; then
-    lead=59.78e-12
+    start_shift=59.78e-12
     clock_load=6.8e-12
 fi
-single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" -v l="$lead" 'BEGIN { printf "%.10g", g + l }')" \
+single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" -v l="$start_shift" 'BEGIN { printf "%.10g", g + l }')" \
     0.98e-12 1e-12 5)
 frozen_pair decision_frozen "$(awk -v s="$single" -v d="$clock_load" 'BEGIN { print s + d }')" 0.245e-12
 frozen=$("$HMEAS" ramp-pair frozen "$SIGNOFF_DIR/decision_frozen.trials")

@@ -398,3 +398,113 @@ the last column, and every figure there is from the schematic.
      - None, because band_margin keeps at least 0.39% of margin and every run starts the same way (failure
        note 1.12).
      - Rows band_margin and band_overlap in bench osc at every corner, -40 and 125 C.
+
+6. Findings on the logic, model and corners
+===========================================
+
+A review of the revision that closed the loop at every corner read the netlists, benches, model and logic,
+ran a clean-clone CI run and short block runs at the crossings, and probed the loop check and the logic with
+mutants. A later reading of the ramp's revision corrected the first fixes of G1 to G3 before they were built
+(trim span from the divider's width bias, the bodies' limit on the cancellation, the release step under a
+long filter). The findings and their tests are given in the following table. Figures are from the
+schematic runs named in the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The 27 C trim needed code 126 of 127 at ss, 1.71 V, 125 C with res and cap low, and code 0 at ff,
+       1.89 V, -40 C with res and cap high, where the flip was still 10.012 ns. The divider's ratio k moved
+       from 0.318 to 0.342 with the poly width bias, and the tempco bench accepted any trim within 1% of 10 ns.
+     - misses freq_error once drawn, check cannot fail
+     - Wide divider legs, the upper one of both poly kinds, so that k stays within 1.3% over every corner
+       and crossing, and a string ratio of 1.07246 a tap (failure notes 3.26 to 3.28). The tempco bench
+       counts the trimmed flip's own offset from 10 ns and stops at code 0 or 127 (3.41, 3.42).
+     - Rows trim_reach (every corner) and trim_reach_crossing (ss_hot and ff_cold with the other passives),
+       at least two codes to spare, in bench tempco. Unit tests of ramp-spare and ramp-tempco.
+   * - G2
+     - With the kit's per-device head tc of res_high_po, freq_error at tt read -8.22 to +0.34%.
+     - design risk
+     - Head shares chosen again for the least sensitivity that still holds freq_error (failure note 3.29).
+       The bodies of the two specified resistors cannot cancel the drift alone, so the dependency is reduced
+       and shown, not removed.
+     - Stretch row freq_error_head_tc in bench tempco at tt, the head model read from the kit at run time.
+       Listed as review.F8 in signoff/pending.
+   * - G3
+     - A 1 ns supply pulse over the latch edge moved the flip by 0.061, 0.069 and 0.057% per mV at tt,
+       ss_hot and ff_cold, because VTH followed VDD at once while the ramp low-passed it.
+     - degrades margin
+     - VRAMP filtered by 80 ohm and 124 pF (10 ns), a capacitor sized for the next ramp's release step as
+       well (failure notes 3.30, 3.32, 3.40).
+     - Row supply_bounce (at most 0.01% per mV, every corner) in bench bounce, with unit-test probes of a
+       threshold that follows VDD, a pulse that never arrives and a swapped sign. Row decision_frozen at tt
+       and ss_hot.
+   * - G4
+     - The tank reached 1.944 V at ff_cold (band 0, VCTRL 1.5 V) against 1.95 V, and no row read it.
+     - degrades margin
+     - 16 ohm in the PMOS pair's supply lowers the tank's peak (failure notes 1.14 to 1.16).
+     - Row tank_stress (osc.tank_stress_v, at most 1.95 V, every corner at -40 and 125 C) in bench osc, and
+       a unit-test probe of a tank peaking at 1.98 V.
+   * - G5
+     - An LC deaf to VCTRL drifting 0.3 to 0.6 decision steps a period, and a wrong-sign LC drifting 2 steps
+       a period, passed every check of the transistor run.
+     - check cannot fail
+     - Each judged period's frequency change is fitted against the change of its mean VCTRL. The gain must
+       lie within 25% of the loaded Kvco, the drift under 0.25 step a period and the error within three
+       steps after the first crossing (failure note 5.28).
+     - Rows lock_typical and lock_corners (loop.locked needs the fit). Unit tests of the deaf, inverted and
+       resistor-fed LC and of stuck decisions, which must fail.
+   * - G6
+     - model_agreement compared one decision at ff_cold, with A/B from the flip-pair deck and Kvco from an
+       oscillator run without the loop's VCTRL network.
+     - weak evidence
+     - A start offset a corner, Kvco and band points from loaded oscillator runs, and A/B from the
+       transistor run's own flips. The flip-pair deck's disagreement is explained in failure note 8.12.
+     - Rows model_agreement and model_decisions (at least four decisions before the crossing) in bench
+       loop at every corner. The start remains listed as review.loop_start.
+   * - G7
+     - The model raised GATED half a period after the request, so a logic that leaves TRACK on the next
+       edge passed all twelve cases of the logic bench.
+     - check cannot fail
+     - GATED comes from a model of outdiv's gate synchroniser and frame load at 32 phases, and every band
+       or PRE change is judged against it (failure note 7.4).
+     - Row logic_bench. The mutant that leaves TRACK at once must fail it (gate probe in bench logic), and
+       model test gated_answers_at_the_frame_load.
+   * - G8
+     - Removing the reset of any of eight control registers left the reset test at zero.
+     - check cannot fail
+     - A Yosys count of flop bits without a reset (failure note 7.5).
+     - Row reset_flops in bench logic. The eight unreset mutants must read above zero (unreset probe).
+   * - G9
+     - TRIM 58 written at 30 us ended in cal_fail at 42.7 us with band 0.
+     - misses the trim flow
+     - A TRIM write restarts SETTLE, SEARCH and ACQUIRE as a CTRL write does (failure note 6.3).
+     - Logic bench cases trim_write_at_2us and trim_write_at_30us, lock within 20 us of the write.
+   * - G10
+     - With the LC stopped ten edges after lock, lock stays 1 and the gate stays open for 10 us.
+     - misses a safety function
+     - None yet. A CKR-loss detector is a function beyond the specification, to be built once the
+       specification stands.
+     - Listed as review.G10 in signoff/pending.
+   * - G11
+     - The ramp bench stopped at ss, -40 C on a shallow dip of RACT - VTH. The coldstart bench stopped at
+       300 ns, before CKR starts at ss, -40 C. The decision bench drew its own seeds.
+     - check cannot run
+     - The mux swap is read from the mux gates (failure note 3.43). The cold-start run ends at the twelfth
+       CKR edge (2.14). The decision samples come from signoff's seeds (3.44).
+     - Rows cold_start, cold_start_time and cold_start_logic at -40 and 125 C. Row decision_ab with
+       samples. Unit tests of the swap and of the start window. The ramp bench at ss, -40 C outside CI
+       (crossing.trim_step_ss_cold in signoff/pending).
+   * - G12
+     - lpf.sp used a res_high_po width the kit does not have, the osc deck loaded the wrong tank side,
+       coldstart.sp held GATED open, and loop_bandwidth was never run at the crossings.
+     - minor
+     - Kit width of 1.41 um, loads as in the core, GATED closed (failure notes 1.15, 2.12, 2.13).
+     - Benches ripple and osc. The crossings table (doc/crossings.rst) gives loop_bandwidth of 3.2 to 6.5 MHz
+       at the crossings. Its misses are listed as review.crossing_ripple and review.crossing_model_start.

@@ -868,7 +868,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    VRAMP behind 2.5 ohm, the two copies decided alike in every trial. With the same divider and VRAMP behind 80
    ohm and 124 pF they also decided alike, with both flips at 10.0200 ns within 0.245 ps (runs under
    /tmp/hc-rampd/fz). The cause of the non-monotonic decisions was not traced. The ramp keeps the last form.
-3.40 Supply bounce in step with CKR moves the flip (open)
+3.40 Supply bounce in step with CKR moves the flip (fixed by note 3.30)
    The bounce bench pulses the ramp's and sampler's VDD by 18 mV for 1 ns, through 1 ohm from a shared
    rail, once in every CKR period, at ten phases across the period and four more round the worst. It reads
    RACT - VTH at the latch edge after the third CKR edge against an unpulsed run, and converts the change
@@ -889,7 +889,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    at 10.0062 ns (-0.062%), and freq_error moved from -0.73 to +0.41% in the last CI run to -0.79 to +0.34%
    (commit 6cc2a2f, schematic).
 
-3.42 Trim cannot reach the crossings of passives against transistors (open)
+3.42 Trim cannot reach the crossings of passives against transistors (fixed by note 3.26)
    The tempco bench now runs a second trim at 27 C and 1.8 V beside its own at ss_hot and ff_cold, on a copy
    of the corner's header with the other pair of passives. At ss with res and cap low the trim needs code 126
    of 127, one code to spare, and at ff with res and cap high it needs code 0, whose flip is still 10.012 ns,

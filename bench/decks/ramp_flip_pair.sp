@@ -226,7 +226,7 @@ while finished lt 1
   * ----------------------------------------------------------------------------
   * Next period
   * ----------------------------------------------------------------------------
-  * The narrower open bracket is searched first, so that its lead sets the
+  * The narrower open bracket is searched first, so that its margin sets the
   * offset for the other, and each trial serves both. A ramp seen on one side
   * only steps just past its estimate, or by a step that doubles each time,
   * whichever is further. A bracket takes the nearest of est +-h, +-3h, +-7h
