@@ -184,8 +184,26 @@ figure that holds its row at every crossing is given in the order of table 1.
      - 16 max
      - pass
    * - ramp, sampler
-     - ramp, tempco, decision
-     - trim_step, freq_error, decision_ab, decision_frozen, ckc_gating
+     - ramp
+     - trim_step (ramp.trim_step_pct)
+     - 0.496 (run f-ramp-ss_cold), 0.479, stopped, 0.466%
+     - 0.5% max
+     - miss at ss_hot_rc_low
+   * -
+     - ramp
+     - ckc_gating (ramp.ckc_margin_ps)
+     - not read at ss_cold, 38.3, stopped, 40.0 ps
+     - 25 ps min
+     - miss at ss_hot_rc_low
+   * -
+     - tempco
+     - trim reach at the passive crossings (tempco.cross_spare_codes)
+     - in CI as row trim_reach_crossing
+     - 2 codes min
+     - see CI
+   * -
+     - tempco, decision
+     - freq_error, decision_ab, decision_frozen
      - not run for this table
      -
      - not run
@@ -198,6 +216,14 @@ lists.
 
 3. Misses
 =========
+
+The ramp rows come from the revised ramp (commit b8a76b7 and its merge). The ramp bench at ss_cold was run
+with ``signoff sim signoff/hammock.toml ramp --corner ss_hot --at temp=-40``, and the other three with the
+commands of table 1 on the merged tree, schematic. At ss_hot_rc_low the ramp bench stops with "RACT shows no
+fresh ramp within 1 ns of the mux swap". The fastest codes there cross VTH before CKR falls, so the ramp
+read through the mux is already above VTH when it appears on RACT. This is the measurement gap of failure
+note 3.31, wider at this crossing, and it is listed in signoff/pending (review.ramp_swap_crossing) until the
+crossing is read on the ramp itself. The tempco and decision benches were not run at the crossings.
 
 Row decision_ripple misses at the two crossings of 125 C with low passives. The constant-gm bias gives
 the pump 2.4 times more current there than at ss_cold, and one decision's staircase step on the low filter
