@@ -139,9 +139,14 @@ model-cases:
 bench-tests: tools
 	bash tests/loop_failed_run.sh
 
-# What CI runs; the CPU total counts every bench and fault run
+# What CI runs; the CPU total counts every bench and fault run. Benches run
+# two or three ngspice processes each, so signoff starts half as many benches
+# as there are cores: with every core oversubscribed the same runs took up to
+# 1.8 times their CPU time.
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+
 test: tools unit model-unit bench-tests
-	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run $(CONFIG)
+	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

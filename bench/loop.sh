@@ -171,10 +171,10 @@ vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 divider_ic=$SIGNOFF_DIR/loop_divider.ic
 awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
     -v vlo="$(value preset_v "$SIGNOFF_DIR/loop_preset_vlo.meas")" '
-    $1 == ".ic" && $2 ~ /^v\(xcore\.(vth|vlo|xramp\.(vthi|vramp|du1|dl[0-9]+|xr[lu][0-9]+\.rb))\)$/ { op[$2] = $4 }
+    $1 == ".ic" && $2 ~ /^v\(xcore\.(vth|vlo|xramp\.(vthi|vramp|du[0-9]+|dl[0-9]+|xr[lu][0-9]+\.rb))\)$/ { op[$2] = $4 }
     END {
         top = op["v(xcore.xramp.vthi)"]; low = op["v(xcore.vlo)"]; supply = op["v(xcore.xramp.vramp)"]
-        if (top == "" || low == "" || supply == "" || length(op) < 100) exit 1
+        if (top == "" || low == "" || supply == "" || length(op) < 60) exit 1
         for (name in op) {
             if (name == "v(xcore.xramp.vramp)") continue
             v = op[name]
@@ -186,7 +186,8 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
             else d = (vlo - low) * v / low
             printf ".ic %s = %.9g\n", name, v + d
         }
-    }' "$SIGNOFF_DIR/loop_settle_op.ic" > "$divider_ic"
+    }' "$SIGNOFF_DIR/loop_settle_op.ic" > "$divider_ic" ||
+    { echo "loop: threshold divider not found in the settling run's operating point" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Ramp, latch and pump figures for the model

@@ -11,9 +11,11 @@ transistor_skip=4          # periods left unjudged while the LC and ramps leave 
 # transistor loop turns a different number of steps from that lock at each
 # corner, and its first periods move the LC by a different amount, so each
 # corner has its own offset, aimed to be judged about seven steps fast of the
-# loop's own turn (failure note 5.27).
+# loop's own turn (failure note 5.27). On the revised ramp the offsets of 7, 8
+# and 12 steps put the first judged period 11.7, 12.7 and 14.1 steps from the
+# settling run's lock, and no corner turned within the run (failure note 5.29).
 case ${SIGNOFF_CORNER:-} in
-    ss_hot)  transistor_steps=8 ;;
-    ff_cold) transistor_steps=12 ;;
-    *)       transistor_steps=7 ;;
+    ss_hot)  transistor_steps=3 ;;
+    ff_cold) transistor_steps=6 ;;
+    *)       transistor_steps=2 ;;
 esac

@@ -1465,6 +1465,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    and ss_hot lie within 0.09 step of the limit, which is the review's, so a run that settles more slowly from
    its operating point fails lock there.
 
+5.29 Transistor run that never turned on the revised ramp
+   With the revised ramp and the oscillator's supply resistor (notes 3.26 to 3.32 and 1.14), the divider
+   preset first stopped the loop bench at every corner, because it looked for the old divider's node names
+   and count (CI run of commit dc730f1). Mended, the bench ran, and in `signoff sim` of the three corners
+   on the merged tree the transistor runs held every count and corrected in the right direction, with the
+   tuning fit inside its limits (gain 0.950, 0.954 and 1.025 of the loaded Kvco), but none crossed its flip
+   in its twelve judged periods. The first judged period lay 11.7, 12.7 and 14.1 decision steps fast of the
+   settling run's lock against the 7, 8 and 12 steps aimed at, so the start offsets are now 2, 3 and 6 steps.
+   Those offsets were not run before the CI run that follows them, which judges them.
+
 6. Logic
 ========
 

@@ -24,35 +24,42 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the CI run of commit 0b60fa0,
-whose benches are this revision's (`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), except where the last column names another
-run: "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by hand" is a run outside CI
-whose failure note gives the method. Model figures come from the loop model with parameters measured by the
-same bench run on the schematic. Limits are the specification's unless marked as the plan's or the
-project's. Corners are tt, ss_hot and ff_cold, in that order.
+Every figure below comes from the schematic (no block is drawn yet). The block benches' figures come from the
+CI run of commit dc730f1 (`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), whose benches are
+this revision's. The loop bench's figures come from the CI run of commit @FINAL@, because in the run of
+dc730f1 the loop bench stopped before its transistor run (a divider preset that did not know the revised
+ramp's node names, mended since). "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
+hand" is a run outside CI whose failure note gives the method. Model figures come from the loop model with
+parameters measured by the same bench run on the schematic. Limits are the specification's unless marked as
+the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 
 | Row (figure) | Value | Limit | Bench, run, view |
 |---|---|---|---|
-| band_margin (osc.band_margin_pct) | 0.99, 1.42, 0.90% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
-| band_overlap (osc.band_overlap_pct) | 3.34, 3.45, 3.29% | 0.1% min | osc, CI, schematic |
-| bank_switch_stress (osc.switch_stress_v) | 1.823, 1.732, 1.920 V (each bank bit also at 0.9 V) | 1.95 V max (project) | osc, CI, schematic |
-| tank_stress (osc.tank_stress_v) | 1.8, 1.71, 1.910 V (VDD where no tank voltage exceeds it) | 1.95 V max (project) | osc, sim (failure note 1.14), schematic |
-| Highest off-plate voltage (osc.plate_max_v) | 1.45, 1.43, 1.48 V | | osc, CI, schematic |
-| Peak local Kvco | 188, 208, 180 MHz/V (125 C) | | osc, CI, schematic |
-| trim_step (ramp.trim_step_pct) | 0.466, 0.491, 0.473% | 0.5% max | ramp, CI, schematic |
-| freq_error (tempco.err_pct) | -0.73 to +0.41, -0.94 to +0.61, -0.62 to +0.69% | +-1.0% | tempco, CI, schematic |
+| band_margin (osc.band_margin_pct) | 1.16, 1.32, 0.87% (worst of -40 and 125 C) | 0.5% min | osc, CI, schematic |
+| band_overlap (osc.band_overlap_pct) | 3.43, 3.44, 3.36% | 0.1% min | osc, CI, schematic |
+| bank_switch_stress (osc.switch_stress_v) | 1.824, 1.731, 1.920 V (each bank bit also at 0.9 V) | 1.95 V max (project) | osc, CI, schematic |
+| tank_stress (osc.tank_stress_v) | 1.8, 1.71, 1.910 V (VDD where no tank voltage exceeds it) | 1.95 V max (project) | osc, CI, schematic |
+| Highest off-plate voltage (osc.plate_max_v) | 1.44, 1.42, 1.48 V | | osc, CI, schematic |
+| Peak local Kvco | 188, 214, 173 MHz/V (125 C) | | osc, CI, schematic |
+| trim_step (ramp.trim_step_pct) | 0.467, 0.477, 0.492% | 0.5% max | ramp, CI, schematic |
+| ckc_gating (ramp.ckc_margin_ps) | 55.1, 80.3, 40.0 ps | 25 ps min (project) | ramp, CI, schematic |
+| freq_error (tempco.err_pct) | -0.91 to +0.07, -0.77 to +0.31, -0.67 to +0.21% | +-1.0% | tempco, CI, schematic |
 | freq_error_stretch (tempco.err_pct) | missed at every corner (same figures) | +-0.5% (stretch) | tempco, CI, schematic |
-| decision_ab (decision.ab_ps) | 7.84 ps (8 mismatch samples, tt; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
-| decision_frozen (decision.frozen_ps) | 0.245 ps (tt) | 1 ps max (project) | decision, CI, schematic |
-| ckc_gating (ramp.ckc_margin_ps) | 53.9, 78.5, 38.8 ps | 25 ps min (project) | ramp, CI, schematic |
-| lock_typical (loop.locked) | 1 (tt) | 1 | loop, CI, schematic |
-| lock_corners (loop.locked) | 1, 1, 1 | 1 | loop, CI, schematic |
-| model_agreement (loop.model_err_pct) | 17.1, 17.7, 2.7% | 20% max | loop, CI, schematic and model |
-| Transistor blocks' power (loop.analog_power_mw) | 8.75, 7.92, 9.92 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
-| lock_time (model.lock_time_us) | 4.45, 4.56, 4.42 us | 20 us max | model, CI, model |
-| loop_bandwidth (model.bandwidth_mhz) | 4.74, 2.85, 4.28 MHz | 10 MHz max | model, CI, model |
+| trim_reach (tempco.trim_spare_codes) | 60, 10, 9 codes | 2 min (project, G1) | tempco, CI, schematic |
+| trim_reach_crossing (tempco.cross_spare_codes) | 7 (ss, res and cap low), 7 (ff, res and cap high) | 2 min (project, G1) | tempco, CI, schematic |
+| freq_error_head_tc (tempco.head_tc_err_pct) | -6.74 to +0.34% (tt) | +-1.0% (project, stretch, G2) | tempco, CI, schematic |
+| supply_bounce (bounce.shift_pct_per_mv) | 0.0040, 0.0031, 0.0041% per mV | 0.01 max (project, G3) | bounce, CI, schematic |
+| decision_ab (decision.ab_ps) | 5.88 ps (worst of 8 mismatch samples drawn by signoff, tt; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
+| decision_frozen (decision.frozen_ps) | 0.245, 0.245 ps (tt, ss_hot) | 1 ps max (project) | decision, CI, schematic |
+| lock_typical (loop.locked) | @LOCKTT@ (tt) | 1 | loop, CI, schematic |
+| lock_corners (loop.locked) | @LOCK@ | 1 | loop, CI, schematic |
+| model_agreement (loop.model_err_pct) | @ERR@ | 20% max | loop, CI, schematic and model |
+| model_decisions (loop.model_decisions) | @DEC@ | 4 min (project, G6) | loop, CI, schematic |
+| Transistor blocks' power (loop.analog_power_mw) | @POW@ | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| lock_time (model.lock_time_us) | 4.52, 4.56, 4.42 us | 20 us max | model, CI, model |
+| loop_bandwidth (model.bandwidth_mhz) | 4.59, 3.52, 4.36 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
-| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.51, 0.67, 0.45 ps | period_jitter row pending | model, CI, model |
+| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.53, 0.67, 0.48 ps | period_jitter row pending | model, CI, model |
 | high_time (outdiv.high_min_ns) | 1.250, 1.244, 1.256 ns | 1.19 ns min | outdiv, CI, schematic |
 | low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.243 ns | 1.19 ns min | outdiv, CI, schematic |
 | duty_stretch (outdiv.duty_err_pct) | 0.28% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
@@ -60,16 +67,16 @@ project's. Corners are tt, ss_hot and ff_cold, in that order.
 | decision_ripple (ripple.swing_mv) | 2.77, 2.87, 2.97 mV | 3 mV (plan, R10) | ripple, CI, schematic |
 | gain_step_up, gain_step_dn (ripple.icp_hi_up_ratio, _dn_ratio) | 1.995 and 1.998, 1.992 and 1.999, 1.995 and 1.999 | 1.8 to 2.2 (plan, R9) | ripple, CI, schematic |
 | bias_start (ripple.bias_start_us) | 0.150, 0.178, 0.121 us | 1 us (plan, R5) | ripple, CI, schematic |
-| cold_start, cold_start_time (coldstart.started, start_us) | 1 and 0.154, 1 and 0.184, 1 and 0.124 us | 1, 2 us (R5) | coldstart, CI, schematic |
-| cold_start_logic (coldstart.logic_settle) | 1 at every corner | 1 (R5) | coldstart, CI, schematic and Icarus |
-| logic_bench, logic_reset, reset_settle | 0, 0, 0 | 0 | logic, CI, Verilator and Icarus |
-| reset_flops (logic.unreset_flops) | 0 | 0 (project, G8) | logic, signoff sim at tt, Yosys |
-| Frequency error with the kit's earlier head tc (F8) | -8.22 to +0.34% (tt) | +-1.0% | tempco, by hand (failure note 3.15), schematic |
+| cold_start, cold_start_time (coldstart.started, start_us) | 1 at every corner and temperature, and 0.176 and 0.142, 0.250 and 0.184, 0.124 and 0.103 us (-40 and 125 C) | 1, 2 us (R5) | coldstart, CI, schematic |
+| cold_start_logic (coldstart.logic_settle) | 1 at every corner, -40 and 125 C | 1 (R5) | coldstart, CI, schematic and Icarus |
+| logic_bench, logic_reset, reset_settle, reset_flops | 0, 0, 0, 0 | 0 | logic, CI, Verilator, Icarus and Yosys |
 
-The frequency error holds with the kit's res_high_po model, whose contact heads have no temperature
-coefficient. With the kit's earlier head coefficients put back (tc1 = -4.3e-4/K, tc2 = 1.2e-5/K2) it is
--8.2 to +0.3% at tt, because about half of the ramp's string and of its threshold divider's lower leg is
-head resistance (failure note 3.15). The design depends on the kit's head model for this row.
+The frequency error holds with the kit's combined res_high_po model, whose contact heads have no temperature
+coefficient. With the head coefficients of the kit's per-device model (tc1 = -4.3e-4/K, tc2 = 1.2e-5/K2) it
+is -6.74 to +0.34% at tt (row freq_error_head_tc), because the cancellation needs the heads' share of the
+string and of the divider's lower leg. The bodies of the two resistors cannot cancel the drift alone, so the
+head shares were chosen for the least sensitivity that still holds freq_error (ramp timing, section 5). The
+design depends on the kit's head model for this row.
 
 ## 3. Closed loop
 
