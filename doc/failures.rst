@@ -1465,7 +1465,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    and ss_hot lie within 0.09 step of the limit, which is the review's, so a run that settles more slowly from
    its operating point fails lock there.
 
-5.29 Transistor run that never turned on the revised ramp
+5.29 Transistor run that never turned on the revised ramp (open)
    With the revised ramp and the oscillator's supply resistor (notes 3.26 to 3.32 and 1.14), the divider
    preset first stopped the loop bench at every corner, because it looked for the old divider's node names
    and count (CI run of commit dc730f1). Mended, the bench ran, and in `signoff sim` of the three corners
@@ -1473,7 +1473,15 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    tuning fit inside its limits (gain 0.950, 0.954 and 1.025 of the loaded Kvco), but none crossed its flip
    in its twelve judged periods. The first judged period lay 11.7, 12.7 and 14.1 decision steps fast of the
    settling run's lock against the 7, 8 and 12 steps aimed at, so the start offsets are now 2, 3 and 6 steps.
-   Those offsets were not run before the CI run that follows them, which judges them.
+   Those offsets were not run before the CI run that follows them, which judges them. In that run (commit
+   af48018) the settling run locked at every corner, and no transistor run passed. At tt the run started
+   0.051% fast of the settling run's lock, crossed at judged period 7 and reversed three times, and the model
+   differed by 50.3% over six decisions. At ss_hot and ff_cold, started 0.093% and 0.072% fast, the runs
+   never turned and moved away from the settling run's lock to 0.113% and 0.121%, with tuning fits of 0.93
+   and 0.99 of the loaded Kvco. The behavioural flip sweeps and the characterised flips, which the revision
+   before read within a few ps of each other, now lie 0.6%, 1.1% and 2.1% apart (flip_ns 10.052, 10.084 and
+   9.788 ns against 9.993, 9.972 and 9.998 ns), so the settling run locks the twin to a different point from
+   the one the transistor ramp turns at. The cause is not traced. Open, after two attempts.
 
 6. Logic
 ========

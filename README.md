@@ -26,9 +26,9 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 Every figure below comes from the schematic (no block is drawn yet). The block benches' figures come from the
 CI run of commit dc730f1 (`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), whose benches are
-this revision's. The loop bench's figures come from the CI run of commit @FINAL@, because in the run of
+this revision's. The loop bench's figures come from the CI run of commit af48018, because in the run of
 dc730f1 the loop bench stopped before its transistor run (a divider preset that did not know the revised
-ramp's node names, mended since). "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
+ramp's node names, mended since). In the run of af48018 the loop locked at no corner (signoff/pending). "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
 hand" is a run outside CI whose failure note gives the method. Model figures come from the loop model with
 parameters measured by the same bench run on the schematic. Limits are the specification's unless marked as
 the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
@@ -51,11 +51,11 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | supply_bounce (bounce.shift_pct_per_mv) | 0.0040, 0.0031, 0.0041% per mV | 0.01 max (project, G3) | bounce, CI, schematic |
 | decision_ab (decision.ab_ps) | 5.88 ps (worst of 8 mismatch samples drawn by signoff, tt; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
 | decision_frozen (decision.frozen_ps) | 0.245, 0.245 ps (tt, ss_hot) | 1 ps max (project) | decision, CI, schematic |
-| lock_typical (loop.locked) | @LOCKTT@ (tt) | 1 | loop, CI, schematic |
-| lock_corners (loop.locked) | @LOCK@ | 1 | loop, CI, schematic |
-| model_agreement (loop.model_err_pct) | @ERR@ | 20% max | loop, CI, schematic and model |
-| model_decisions (loop.model_decisions) | @DEC@ | 4 min (project, G6) | loop, CI, schematic |
-| Transistor blocks' power (loop.analog_power_mw) | @POW@ | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| lock_typical (loop.locked) | 0 (tt) | 1 | loop, CI, schematic |
+| lock_corners (loop.locked) | 0, 0, 0 (pending, failure note 5.29) | 1 | loop, CI, schematic |
+| model_agreement (loop.model_err_pct) | 50.3% at tt, not printed at ss_hot and ff_cold (pending) | 20% max | loop, CI, schematic and model |
+| model_decisions (loop.model_decisions) | 6 at tt, not printed at ss_hot and ff_cold (pending) | 4 min (project, G6) | loop, CI, schematic |
+| Transistor blocks' power (loop.analog_power_mw) | 8.81, 7.96, 10.01 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
 | lock_time (model.lock_time_us) | 4.52, 4.56, 4.42 us | 20 us max | model, CI, model |
 | loop_bandwidth (model.bandwidth_mhz) | 4.59, 3.52, 4.36 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
