@@ -159,40 +159,36 @@ failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/r
 
 ## 6. CI time
 
-CI ran on a machine of 8 cores. The table below gives each bench's wall time and CPU minutes at each corner
-from the CI run of commit 0b60fa0 (`.ci/run` on a clean clone with an empty HOME), from the cpu_s and
-wall_s that every bench prints (the logic bench prints none, so its folder's time is given). A fault reruns
-its row's bench at every corner. CPU time depends on the load, and on a shared machine a bench's CPU time
-varied by more than a third from run to run (failure notes 1.12 and 5.24).
+CI ran on a machine of 8 cores, with `signoff run -j 4`, so that about two ngspice processes run a core
+(benches run two or three each). The table below gives each bench's wall time and CPU minutes at each corner
+from the CI run of commit af48018 (`.ci/run` on a clean clone with an empty HOME), from the cpu_s and wall_s
+that every bench prints, summed over a corner's temperatures and mismatch samples. A fault reruns its row's
+bench at every corner. CPU time depends on the load: in the CI run of commit dc730f1, with signoff starting
+one bench a core, the ramp and osc benches took up to 1.8 times the CPU time they take here.
 
 | Bench | Wall, tt / ss_hot / ff_cold (min) | CPU, tt / ss_hot / ff_cold (min) |
 |---|---|---|
-| osc (-40 and 125 C runs at each corner) | 3.4 and 3.2 / 3.6 and 3.2 / 3.7 and 3.8 | 6.6 / 6.7 / 7.7 |
-| ramp | 4.3 / 4.2 / 3.5 | 4.3 / 4.1 / 4.5 |
-| tempco | 4.6 / 4.6 / 4.7 | 5.1 / 5.1 / 5.1 |
-| decision (tt only) | 10.3 | 17.1 |
-| outdiv (tt and 8 mismatch samples) | 2.9 + 3.6 / 2.4 / 3.2 | 2.4 + 3.5 / 2.0 / 3.0 |
-| div (-40 and 125 C runs) | 0.9 and 0.8 / 0.8 and 0.8 / 0.9 and 0.8 | 1.7 / 1.6 / 1.6 |
-| ripple | 1.6 / 1.7 / 1.7 | 1.5 / 1.6 / 1.6 |
-| coldstart | 1.3 / 1.3 / 1.7 | 1.3 / 1.2 / 1.6 |
-| model | 4.5 / 4.8 / 6.1 | 4.2 / 4.4 / 5.7 |
-| loop | 19.2 / 18.6 / 20.0 | 19.3 / 18.7 / 20.1 |
-| logic (no corners) | under 1 | under 1 |
-| fault lpf_c1_small (model at every corner) | 3.6 / 3.6 / 4.3 | 4.1 / 4.2 / 4.9 |
-| fault hi_sink_mirror (ripple at every corner) | 1.5 / 1.5 / 1.1 | 1.5 / 1.4 / 1.1 |
-| fault stall_other_ramp (logic) | under 1 | under 1 |
+| osc (-40 and 125 C runs at each corner) | 3.0 / 3.1 / 4.5 | 5.5 / 5.8 / 8.5 |
+| ramp | 2.5 / 2.3 / 2.5 | 4.2 / 3.9 / 4.4 |
+| tempco (with the head-tc run at tt and the crossing trims at ss_hot and ff_cold) | 4.4 / 3.5 / 3.9 | 7.9 / 6.3 / 7.0 |
+| bounce | 1.2 / 1.2 / 1.2 | 2.0 / 1.9 / 1.9 |
+| decision (tt with 8 mismatch samples, ss_hot without) | 27.5 / 3.6 / - | 27.3 / 3.6 / - |
+| outdiv (tt with 8 mismatch samples) | 4.3 / 1.3 / 2.0 | 4.3 / 1.3 / 2.0 |
+| div (-40 and 125 C runs) | 1.1 / 1.2 / 1.3 | 1.1 / 1.2 / 1.3 |
+| ripple | 1.3 / 1.2 / 1.1 | 1.3 / 1.2 / 1.1 |
+| coldstart (-40 and 125 C runs) | 1.8 / 2.7 / 2.3 | 1.8 / 2.6 / 2.2 |
+| model | 3.3 / 3.3 / 3.5 | 3.8 / 3.7 / 4.0 |
+| loop | 15.9 / not printed / not printed | 16.0 / not printed / not printed |
+| logic (no corners) | 0.6 | 0.7 |
+| fault lpf_c1_small (model at every corner) | 2.8 / 4.1 / 3.3 | 3.3 / 4.7 / 3.9 |
+| fault hi_sink_mirror (ripple at every corner) | 1.3 / 1.6 / 1.5 | 1.3 / 1.6 / 1.5 |
+| fault stall_other_ramp (logic) | 0.3 | 0.4 |
 
-`signoff run` took 36.8 minutes of wall time and 181.5 CPU minutes (10755 s user and 136 s system, from
-/usr/bin/time in the CI log), against 48.3 and 262.7 minutes in the CI run before this round of cuts. The
-benches' own figures add up to 180.4 CPU minutes, the faults to 17.2 of them. A second CI run of the same benches
-(commit 26b374a, whose changes from 0b60fa0 are in documents only) took 34.5 minutes of wall time and 175.6
-CPU minutes (10400 s user and 135 s system). The budget of 180 CPU minutes is therefore met by one run and
-missed by the other, with the build and unit tests on top of both, so review finding F14 stays listed in
-signoff/pending. The loop bench carries a third of the total, with its 120-period settling run, its flip sweeps
-and its transistor run of 18 periods. The cuts of this round are described in failure notes 1.12, 2.10,
-2.11, 3.20 to 3.25, 4.13, 4.14, 5.22 to 5.25 and 8.8 to 8.11, and the earlier ones in 1.11, 3.16, 3.18,
-3.19, 4.11 and 8.5.
-
+`signoff run` took 47.7 minutes of wall time and 192.7 CPU minutes (11416 s user and 149 s system, from
+/usr/bin/time in the CI log). The loop bench at ss_hot and ff_cold stopped at the check after its transistor run,
+so its time is in that total but was not printed. The total is under the ceiling of 210 CPU minutes and over the aim of 180, so review finding F14 stays
+listed in signoff/pending. The decision bench carries 31 CPU minutes, because each mismatch sample is a bench
+run of its own that picks its own trim code (failure note 3.44).
 
 ## 7. Files
 
