@@ -283,7 +283,9 @@ last column, and every figure there is from the schematic.
        (failure notes 1.11, 1.12, 2.10, 2.11, 3.16, 3.18 to 3.25, 4.11 to 4.14, 5.22 to 5.25, 8.5 and 8.8
        to 8.11). The CI run of commit 0b60fa0 took 181.5 CPU minutes in `signoff run` (262.7 before), and a
        second run of the same benches at commit 26b374a took 175.6, so the budget of 180 is met by one run and
-       missed by the other, and F14 stays open and listed in signoff/pending.
+       missed by the other. After the rows of section 6 were added, the CI run of commit af48018 took 192.7
+       CPU minutes with signoff starting half as many benches as cores, under the ceiling of 210 and over
+       the aim, and F14 stays open and listed in signoff/pending.
 
 4. Findings on the plan for the remaining work
 ==============================================
