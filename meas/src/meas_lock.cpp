@@ -203,16 +203,32 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     // than one decision step, so it serves as the bound alone. Ramps A and B
     // judge alternate periods and flip about a step apart at ff_cold, so
     // each gets its own flip and the zero lies midway between them.
-    std::vector<std::pair<double, int>> ramp_judged[2];
-    for (size_t i = rules.skip + 1; i < periods.size(); ++i)
-        if (periods[i].decision == 1 || periods[i].decision == -1)
-            ramp_judged[i % 2].emplace_back(periods[i - 1].length, periods[i].decision);
+    std::vector<std::pair<double, int>> ramp_judged[2], pooled;
+    int signs[2] = {0, 0};
+    for (size_t i = 1; i < periods.size(); ++i) {
+        int decision = periods[i].decision;
+        if (decision != 1 && decision != -1) continue;
+        signs[i % 2] |= decision == 1 ? 1 : 2;
+        if (i < rules.skip + 1) continue;
+        ramp_judged[i % 2].emplace_back(periods[i - 1].length, decision);
+        pooled.emplace_back(periods[i - 1].length, decision);
+    }
     auto even = split(ramp_judged[0]), odd = split(ramp_judged[1]);
     bool turned = even.side == 0 && odd.side == 0;
     if (turned) {
         report.flip = 0.5 * (even.flip + odd.flip);
+        report.ramps_apart = true;
         report.flip_spread = even.flip - odd.flip;
         report.first_ab = (rules.skip + 1) % 2 == 0 ? report.flip_spread : -report.flip_spread;
+    } else {
+        // A loop that reaches its flip from one side and settles into the
+        // period-two alternation leaves one ramp on the decision it came in
+        // with. The zero is then the split of both ramps' decisions, and each
+        // ramp must have given both decisions somewhere in the run, which a
+        // stuck ramp never does.
+        auto both = split(pooled);
+        turned = both.side == 0 && signs[0] == 3 && signs[1] == 3;
+        if (turned) report.flip = both.flip;
     }
     double zero = turned ? report.flip : lock_period;
 
@@ -258,7 +274,7 @@ CorrectionReport check_correction(const std::vector<Period>& periods, double loc
     report.count_ok = reasons.empty();
     size_t count_reasons = reasons.size();
 
-    if (!turned) reasons.push_back("the decisions of a ramp never turned");
+    if (!turned) reasons.push_back("the decisions never turned, or a ramp gave one decision only");
     if (report.judged && std::fabs(report.start_error) <= rules.step)
         reasons.push_back("first judged period within one decision step of lock");
     if (report.beyond_bound) reasons.push_back(std::to_string(report.beyond_bound) + " periods beyond the bound");
@@ -378,6 +394,8 @@ void run_correction(const Arguments& args, std::ostream& out) {
     if (report.flip > 0.0) {
         print_figure(out, "loop.transistor_flip_ns", report.flip * 1e9);
         print_figure(out, "loop.transistor_flip_offset_pct", (to_number(args[2]) / report.flip - 1.0) * 100.0);
+    }
+    if (report.ramps_apart) {
         print_figure(out, "loop.transistor_flip_spread_ps", report.flip_spread * 1e12);
         print_figure(out, "loop.transistor_ab_ps", report.first_ab * 1e12);
     }

@@ -103,7 +103,8 @@ struct CorrectionReport {
     size_t bad_steps = 0;          // VCTRL not moving the decision's way
     size_t beyond_bound = 0;
     size_t corrections = 0;        // decisions judged against an error beyond one step
-    double flip = 0.0;             // mean of the two ramps' flips, 0 when either never turns
+    double flip = 0.0;             // zero of the error, 0 when the decisions never turn
+    bool ramps_apart = false;      // each ramp turned, so flip is the mean of their own flips
     double flip_spread = 0.0;      // flip of the even periods' ramp less the odd ones'
     double first_ab = 0.0;         // flip of the ramp judging the first judged period less the other's
     double start_error = 0.0;      // first judged period against the flip, + fast

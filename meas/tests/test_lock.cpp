@@ -451,6 +451,45 @@ TEST(correction_with_ramps_a_step_apart) {
     CHECK(!check_correction(ping_pong(20, 5.2, 4.0), lock_length, rules()).correction_ok);
 }
 
+// Loop with the decision acting on the very next period, so it settles into
+// the period-two alternation in which each ramp keeps one decision. The first
+// two periods run slow and the LC then jumps fast, as the transistor run's LC
+// does while its amplitude builds. STUCK forces the ramp of that parity (0 or
+// 1) to DN, -1 leaves both ramps free.
+std::vector<Period> alternation(size_t count, double jump_steps, int stuck = -1) {
+    std::vector<Period> periods;
+    std::vector<double> errors = {-2.5 * decision_step, -1.5 * decision_step, jump_steps * decision_step};
+    double vctrl = 0.9, start = 0.0;
+    for (size_t i = 0; i < count; ++i) {
+        Period period;
+        period.decision = i == 0 ? 1 : (static_cast<int>(i % 2) == stuck ? -1 : opposing(errors[i - 1]));
+        if (i >= errors.size()) errors.push_back(errors.back() + decision_step * period.decision);
+        period.start = start;
+        period.length = lock_length / (1.0 + errors[i]);
+        period.vctrl = vctrl;
+        period.vctrl_mean = vctrl;
+        period.lc_cycles = 32;
+        periods.push_back(period);
+        start += period.length;
+        vctrl += vctrl_step * period.decision;
+    }
+    return periods;
+}
+
+TEST(correction_in_the_period_two_alternation) {
+    auto periods = alternation(20, 5.5);
+    auto report = check_correction(periods, lock_length, rules());
+    CHECK(report.correction_ok);
+    CHECK(!report.ramps_apart);
+    CHECK(report.crossing > 0);
+    CHECK(report.reversals > 0);
+    CHECK_NEAR(report.flip, lock_length, decision_step * lock_length);
+
+    // a ramp held at DN from the first period never gives UP
+    CHECK(!check_correction(alternation(20, 5.5, 0), lock_length, rules()).correction_ok);
+    CHECK(!check_correction(alternation(20, 5.5, 1), lock_length, rules()).correction_ok);
+}
+
 TEST(correction_needs_a_crossing_and_a_reversal) {
     // a start 20 steps off never reaches lock inside the run
     auto far = check_correction(loop(16, 20.5, opposing), lock_length, rules());
