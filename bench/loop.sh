@@ -158,7 +158,7 @@ vctrl_locked=$(value vctrl_mean_v "$SIGNOFF_DIR/loop_settle.meas")
 period_locked=$(value lock_period_ns "$SIGNOFF_DIR/loop_settle.meas")
 vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 
-# Threshold divider start for the transistor run. When the ramps start, the
+# Threshold divider start for the characterisation's ramp decks. When the ramps start, the
 # latch's kickback and the ramps' supply current move VTH and VLO by about
 # 2 mV, which then settles with the divider's 80 ns, far longer than the run.
 # VTHI and VLO start offset from their operating point by the settling run's
@@ -188,6 +188,27 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
         }
     }' "$SIGNOFF_DIR/loop_settle_op.ic" > "$divider_ic" ||
     { echo "loop: threshold divider not found in the settling run's operating point" >&2; exit 1; }
+
+# The transistor run starts the ramp's supply filter, the whole threshold
+# divider, the phase flops and the two ramp capacitors in the state of a running
+# ramp: vramp and every divider node at their operating point scaled by VTHI's
+# running level over its operating point (the divider is resistive, so one ratio
+# serves all), ramp A connected and both capacitors empty, as the ramp decks of
+# the characterisation start. In schematic runs at tt this left VTH 0.08 mV off
+# its running level at the seventh CKR period and 0.03 mV at the ninth, against
+# 0.13 and 0.05 mV with the excursion preset above (failure note 5.29).
+transistor_ic=$SIGNOFF_DIR/loop_transistor.ic
+awk -v level="$(value preset_level_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
+    -v start="$(value preset_start_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" -v vdd="$vdd" '
+    $1 == ".ic" && $2 ~ /^v\(xcore\.(vth|vlo|xramp\.(vthi|vramp|du[0-9]+|dl[0-9]+|xr[lu][0-9]+\.rb))\)$/ {
+        printf ".ic %s = %.9g\n", $2, $4 * level / start; count++ }
+    END {
+        if (count < 60 || start <= 0) exit 1
+        split("s qt qbt pha phb pfa pfb xf.m xg.m a b", node, " ")
+        split("0.317 0 1 1 0 1 0 1 0 0 0", share, " ")
+        for (i = 1; i <= 11; i++) printf ".ic v(xcore.xramp.%s) = %.6g\n", node[i], share[i] * vdd
+    }' "$SIGNOFF_DIR/loop_settle_op.ic" > "$transistor_ic" ||
+    { echo "loop: no running-level start for the transistor run" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Ramp, latch and pump figures for the model
@@ -228,7 +249,7 @@ settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf
 # step. The start is counted from the settling run's lock, a number of steps a
 # corner that puts the first judged period about seven steps fast of the
 # transistor loop's own turn. The characterised flip was tried as the origin
-# and landed 21 steps fast at tt (failure note 5.27). The run of 18 periods
+# and landed 21 steps fast at tt (failure note 5.27). The run of 20 periods
 # covers a first judged period up to about twelve steps fast of the loop's own
 # turn; a start judged further out fails lock, never passes it (failure notes
 # 5.19, 5.21 and 5.25).
@@ -272,7 +293,7 @@ osc_offset=$(awk -v f="$target_hz" -v p="$period_locked" 'BEGIN { printf "%.6g",
 transistor_stop=$(awk -v n="$transistor_periods" 'BEGIN { printf "%.6g", n * 10e-9 }')
 start=$(date +%s.%N)
 run loop_transistor "$transistor_cells" "$trim_code" "$band" "$vctrl_transistor" 1 "$transistor_stop" 6.25p \
-    ".include $divider_ic"
+    ".include $transistor_ic"
 end=$(date +%s.%N)
 "$HMEAS" correction "$SIGNOFF_DIR/loop_transistor_wave.txt" "$vdd" "${period_locked}e-9" "$decision_step" \
     "$transistor_skip" "$LOADED_TABLE" "$band" > "$SIGNOFF_DIR/loop_transistor.meas"
@@ -322,7 +343,14 @@ sed 's/^/vlo_/' "$SIGNOFF_DIR/loop_preset_vlo.meas"
 # (failure note 8.12). The model's first period is judged by the ramp that
 # judges the transistor run's first judged period.
 prediction_params=$SIGNOFF_DIR/model_prediction_params.txt
-transistor_ab=$(value transistor_ab_ps "$SIGNOFF_DIR/loop_transistor.meas")
+# A run that settles into the period-two alternation from one side leaves one
+# ramp's flip unknown, and both lie within the alternation's span of a few
+# tenths of a ps, so the prediction then takes A and B as equal
+if grep -q '^transistor_ab_ps ' "$SIGNOFF_DIR/loop_transistor.meas"; then
+    transistor_ab=$(value transistor_ab_ps "$SIGNOFF_DIR/loop_transistor.meas")
+else
+    transistor_ab=0
+fi
 characterised_ab=$(awk '$1 == "ab_ps" { print $2 }' "$model_params")
 awk -v ab="$transistor_ab" '$1 == "ab_ps" { printf "%-11s %s\n", $1, ab; next } { print }' "$model_params" \
     > "$prediction_params"
@@ -334,6 +362,7 @@ model_start_hz=$(awk -v p="$model_mean" -v e="$start_error_pct" 'BEGIN { printf 
     > "$SIGNOFF_DIR/loop_model.meas"
 cat "$SIGNOFF_DIR/loop_model.meas"
 echo "model_characterised_ab_ps = $characterised_ab"
+echo "model_ab_ps = $transistor_ab"
 
 # ----------------------------------------------------------------------------
 # Run time

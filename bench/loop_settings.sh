@@ -4,18 +4,18 @@
 
 settle_periods=120         # settling run, reference periods
 settle_offset=0.003        # settling run start above the flip frequency
-transistor_periods=18      # transistor run, reference periods
-transistor_skip=4          # periods left unjudged while the LC and ramps leave the operating point
+transistor_periods=20      # transistor run, reference periods
+transistor_skip=6          # periods left unjudged while the LC and ramps leave the operating point
 
 # Transistor run start above the settling run's lock, in decision steps. The
-# transistor loop turns a different number of steps from that lock at each
-# corner, and its first periods move the LC by a different amount, so each
-# corner has its own offset, aimed to be judged about seven steps fast of the
-# loop's own turn (failure note 5.27). On the revised ramp the offsets of 7, 8
-# and 12 steps put the first judged period 11.7, 12.7 and 14.1 steps from the
-# settling run's lock, and no corner turned within the run (failure note 5.29).
+# transistor loop settles short of that lock, by 7.5, 4.3 and 11.9 ps at tt,
+# ss_hot and ff_cold in the third attempt's runs, and its first periods move
+# the LC by a different amount at each corner, so each corner has its own
+# offset. These put the first judged period about six steps slow of the
+# transistor loop's own flip, so that four or more decisions come before the
+# crossing (failure notes 5.27 and 5.29).
 case ${SIGNOFF_CORNER:-} in
-    ss_hot)  transistor_steps=3 ;;
-    ff_cold) transistor_steps=6 ;;
-    *)       transistor_steps=2 ;;
+    ss_hot)  transistor_steps=2 ;;
+    ff_cold) transistor_steps=9 ;;
+    *)       transistor_steps=3 ;;
 esac

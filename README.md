@@ -95,21 +95,25 @@ uses the specification's two-run form at every corner, and the loop model covers
    locked when, over the last 64 decisions, 16 to 48 are up, VCTRL stays inside 0.3 to 1.5 V and drifts less
    than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
    window's mean since before the window.
-4. Transistor run. Every block is a transistor, started a number of decision steps a corner fast of the
-   settling run's lock (seven at tt, eight at ss_hot and twelve at ff_cold, failure note 5.27), for 18
-   reference periods (the first four are not judged). The start VCTRL comes from oscillator runs with the loop
-   filter and the idle pump on VCTRL (failure note 5.26). The threshold divider starts from its operating
-   point offset against the start-up excursion that the settling run showed, so that VTH holds within a few
-   tens of uV while the run is judged (failure note 5.18). Each judged period must hold exactly 32 LC cycles
-   and lie within 0.6% of the settled lock period. VCTRL must step in the direction of each decision, every
-   decision must oppose an error larger than one decision step, and at least one UP must follow the error's
-   change of sign. The error is counted from the midpoint of the flips of ramps A and B, each found from its
-   own decisions in the run. A least-squares line through each period's frequency change against the change
-   of its mean VCTRL must give a gain within 25% of the loaded oscillator points' Kvco at the run's mean VCTRL
-   and a drift under 0.25 decision step a period, and the error must stay within three decision steps from
-   its first change of sign on (failure note 5.28).
+4. Transistor run. Every block is a transistor, started a number of decision steps a corner from the
+   settling run's lock (three at tt, two at ss_hot and nine at ff_cold, failure note 5.29), for 20
+   reference periods (the first six are not judged). The start VCTRL comes from oscillator runs with the loop
+   filter and the idle pump on VCTRL (failure note 5.26). The ramp's supply filter and threshold divider start
+   at their running levels, ramp A connected and both ramp capacitors empty (failure note 5.29). Each judged
+   period must hold exactly 32 LC cycles and lie within 0.6% of the settled lock period. VCTRL must step in
+   the direction of each decision, every decision must oppose an error larger than one decision step, and at
+   least one decision must turn back after the error's change of sign. The error is counted from the
+   midpoint of the flips of ramps A and B when each ramp's own decisions turn in the judged periods. A loop
+   that reaches its flip from one side and settles into the period-two alternation leaves one ramp on the
+   decision it came in with; the error is then counted from the flip of both ramps' decisions together, and
+   each ramp must have given both decisions somewhere in the run, which a stuck ramp never does. A
+   least-squares line through each period's frequency change against the change of its mean VCTRL must give
+   a gain within 25% of the loaded oscillator points' Kvco at the run's mean VCTRL and a drift under 0.25
+   decision step a period, and the error must stay within three decision steps from its first change of sign
+   on (failure note 5.28).
 5. Model agreement. From the same run's ramp, sampler and pump figures (bench/characterise.sh), the loaded
-   oscillator points of step 4 and the A and B flips of the transistor run itself, the loop model predicts the
+   oscillator points of step 4 and the A and B flips of the transistor run itself (equal, when one ramp did not
+   turn), the loop model predicts the
    transistor run period by period from the same band, trim, VCTRL and error. loop.model_err_pct is the
    largest difference in the frequency correction of any judged period before the transistor run first
    crosses its flip, in percent of the transistor run's correction over those periods, and
