@@ -1465,7 +1465,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    and ss_hot lie within 0.09 step of the limit, which is the review's, so a run that settles more slowly from
    its operating point fails lock there.
 
-5.29 Transistor run that never turned on the revised ramp (open)
+5.29 Transistor run that never turned on the revised ramp
    With the revised ramp and the oscillator's supply resistor (notes 3.26 to 3.32 and 1.14), the divider
    preset first stopped the loop bench at every corner, because it looked for the old divider's node names
    and count (CI run of commit dc730f1). Mended, the bench ran, and in `signoff sim` of the three corners
@@ -1482,6 +1482,37 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    before read within a few ps of each other, now lie 0.6%, 1.1% and 2.1% apart (flip_ns 10.052, 10.084 and
    9.788 ns against 9.993, 9.972 and 9.998 ns), so the settling run locks the twin to a different point from
    the one the transistor ramp turns at. The cause is not traced. Open, after two attempts.
+
+   Those flip figures compared the fine sweep's code with the trim code's characterised flip, and are not a
+   disagreement. At the same code the settling run's lock lay 0.25%, 0.41% and 0.01% above the
+   characterised flip. The runs of `signoff sim` on commit 2ee29c5 (schematic, run folders loop_tt,
+   loop_ss_hot and loop_ff_cold) showed three causes. First, the divider preset left VTH 0.25 mV low at tt
+   and 0.4 mV low at ss_hot in the fourth period, which moved the flip by 5 to 8 ps while the run was judged.
+   Second, the transistor loop settles short of the settling run's lock. With the pump off and VCTRL held,
+   the transistor clock met the ramps' flip at 9.989 ns or less at ff_cold, while a swept twin clock met it
+   at 9.997 and 10.001 ns. Giving the twin the real divider's output stage (CKR edges 55 ps against 80 ps),
+   the real divider's duty (4.972 ns high against 5.006 ns), a 6.25 ps step or reltol 1e-4 moved the twin's
+   flip by 0.6 ps at most, so this difference is not traced. Third, at ss_hot and ff_cold the runs did lock,
+   but into the period-two alternation from the slow side, in which one ramp keeps the decision it came in
+   with. hmeas correction then found no turn for that ramp and fell back to the settling run's lock as its
+   zero.
+
+   In the third attempt the transistor run started the ramp's supply filter and the whole divider at their
+   running levels, with ramp A connected and both capacitors empty, which left VTH 0.08 mV off at the
+   seventh period at tt and 0.03 mV at the ninth. The run grew to 20 periods with six unjudged, and the start
+   offsets became 6, 5 and 14 steps. The loops then settled 7.5, 4.3 and 11.9 ps short of the settling run's
+   lock (runs a3_tt, a3_ss_hot and a3_ff_cold), each in the period-two alternation, so each still failed on a
+   ramp that never turned. hmeas correction now takes the zero from both ramps' decisions together when one
+   ramp did not turn. In that case each ramp must have given both decisions somewhere in the run, which a
+   stuck ramp never does. A unit test holds the alternation reached from one side as a case that must
+   pass, with either ramp held at DN as cases that must fail. The probes of note 5.28 still fail. In the
+   fourth attempt the offsets of 3, 2 and 9 steps aimed the first judged period about six steps slow of the
+   transistor loop's own flip (runs a4_tt, a4_ss_hot and a4_ff_cold, schematic). The loop locked at every
+   corner, with its first crossing at judged periods 8, 7 and 5, gains of 0.940, 0.987 and 0.994 of the
+   loaded Kvco, and 7, 7 and 5 decisions compared. model_agreement read 15.5% and 17.7% at tt and ss_hot,
+   and 33.8% at ff_cold. There the model's decision step is about 10% larger than the transistor run's 84
+   ppm, so the model crosses one period earlier. The ff_cold figure of model_agreement stays listed after
+   four attempts.
 
 6. Logic
 ========
