@@ -67,7 +67,6 @@ ff_cold_rc_high: tools
 
 # Netlists written by scripts from their sizes
 netlists:
-	python3 analog/gen/sampler.py analog/gen/sampler.json analog/sampler.sp
 	python3 analog/gen/outdiv.py > analog/outdiv.sp
 	python3 analog/gen/outbuf.py > analog/outbuf.sp
 
