@@ -70,6 +70,12 @@ netlists:
 	python3 analog/gen/outdiv.py > analog/outdiv.sp
 	python3 analog/gen/outbuf.py > analog/outbuf.sp
 
+# Drawn sampler: GDS and .mag in build/layout, picture in doc
+.PHONY: layout-sampler
+layout-sampler:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/sampler.gds doc/layout_sampler.png 1400
+
 tools: $(BUILD)/bin/hmeas $(BUILD)/bin/hammock_model
 
 $(BUILD)/bin/hmeas: meas/src/hmeas.cpp $(MEAS_SOURCES) $(HEADERS)
