@@ -1724,3 +1724,47 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    model's prediction the A and B flips of the transistor run itself (note 5.27). The model bench has no
    preset to take, so its ab_ps is still the deck's (-11.8 ps at ss_hot) and reaches bandwidth_mhz and
    lock_split_pct.
+
+9. Layout
+=========
+
+9.1 Hand-written sampler against the generated netlist
+   Not a failure. The hand-written sampler.sp, with its delay, Schmitt and check cells, was compared with the
+   netlist that the retired generator wrote (netgen lvs of the two files with the kit's netgen setup, both
+   flattened). Each held 107 devices (49 PMOS, 53 NMOS, 5 wire capacitors) and 56 nets, and the circuits
+   matched uniquely with no property error. A copy with one input 9 um wide and the delay PMOS at 0.3 um
+   gave property errors, so widths and lengths are compared. With the delay line's six estimated loads
+   added, netgen found those six capacitors as the only difference.
+
+9.2 Estimated wire loads refused by LVS
+   The drawn block's LVS failed with "the schematic holds ideal elements, which can't be drawn" on the Cw
+   capacitors. The block is drawn, so sampler.sp no longer carries them and its wiring comes from the
+   extracted layout.
+
+9.3 Offset of 23 mV on the first drawing
+   The first drawing gave a decision offset of 22.7 to 24.8 mV (extracted, three corners). In the channel
+   lup lay next to the clb track and ldn next to the bad1 and spare2 tracks, so the falling clb and the
+   rising check outputs reached the two outputs unequally (3.5 against 2.2 fF to clb). lup and ldn, and
+   RACT and VTH, now lie between VSS shield tracks, which gave -1.125 mV at tt.
+
+9.4 Offset of 1.1 mV from two crossings
+   The remaining offset came from the tracks that switch with the latch. clb crossed the stubs of the DN
+   Schmitt stage's gates on the ldn side but ended short of the UP stage's, 0.1 fF more on ldn. Swapping
+   the lup and ldn tracks at the axis changed nothing (-1.21 mV). The tracks of clb, good1, good2 and spare2
+   now cover the same length on either side of the axis, which gave -0.26, -0.38 and -0.26 mV at tt,
+   ss_hot and ff_cold (signoff run of signoff/sampler.toml, extracted). lup and ldn carry 21.20 and
+   21.07 fF of wiring, dlp and dln 7.60 fF each and RACT and VTH 4.17 and 4.16 fF.
+
+9.5 Offset trial undecided at ss_hot
+   At ss_hot a trial 0.1 mV from the offset had not brought UP or DN to a rail 4.4 ns into the run, and the
+   deck stopped. The deck now reads the sign of lup - ldn at 5.2 ns, before CKR falls, and fails a trial
+   that leaves them less than 10 mV apart.
+
+9.6 Drawn clock path twice as slow as the schematic
+   Every net of the drawn sampler crosses the 13 um channel between its PMOS and NMOS rows, so the extracted
+   wiring far exceeds the floor plan's estimates: ckn and ckp 5.2 fF (1 fF estimated), each delay stage
+   4.8 fF (0.8 fF), clb 46 fF (4 fF) and lup and ldn 21 fF (1 fF). In a scratch run at tt (the offset deck's
+   driver, RACT 1 mV above VTH) CKR to clb falling took 1.69 ns against 0.85 ns on the schematic, and CKR to
+   UP 2.79 ns against 1.37 ns, so the latch judges 0.85 ns later and UP and DN are shorter by about
+   1.4 ns. Not mended. The delay line is the place to take it back, with fewer stages or a drawing that
+   keeps the clock path out of the channel.
