@@ -71,10 +71,13 @@ netlists:
 	python3 analog/gen/outbuf.py > analog/outbuf.sp
 
 # Drawn sampler: GDS and .mag in build/layout, picture in doc
+SAMPLER_GDS := $(BUILD)/layout/sampler.gds
 .PHONY: layout-sampler
-layout-sampler:
+$(SAMPLER_GDS): layout/sampler.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl
-	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/sampler.gds doc/layout_sampler.png 1400
+
+layout-sampler: $(SAMPLER_GDS)
+	$(PYTHON_EXE) layout/render.py $(SAMPLER_GDS) doc/layout_sampler.png 1400
 
 tools: $(BUILD)/bin/hmeas $(BUILD)/bin/hammock_model
 
@@ -150,7 +153,8 @@ bench-tests: tools
 # 1.8 times their CPU time.
 SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-test: tools unit model-unit bench-tests
+test: tools unit model-unit bench-tests $(SAMPLER_GDS)
+	signoff run signoff/sampler.toml
 	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 clean:
