@@ -1766,5 +1766,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    4.8 fF (0.8 fF), clb 46 fF (4 fF) and lup and ldn 21 fF (1 fF). In a scratch run at tt (the offset deck's
    driver, RACT 1 mV above VTH) CKR to clb falling took 1.69 ns against 0.85 ns on the schematic, and CKR to
    UP 2.79 ns against 1.37 ns, so the latch judges 0.85 ns later and UP and DN are shorter by about
-   1.4 ns. Not mended. The delay line is the place to take it back, with fewer stages or a drawing that
-   keeps the clock path out of the channel.
+   1.4 ns. With the drawn sampler in a copy of the clock generator's configuration, the ramp bench at tt
+   still met trim_step (0.465%) and ckc_gating (55.2 ps), but the decision bench stopped at tt with "first
+   decision at 1.00184E-08 s is neither UP nor DN", because its frozen-pair deck reads the decision before
+   the drawn sampler's outputs arrive. Not mended. The rows must be brought closer, or the clock path and
+   the latch outputs kept out of the channel, before the drawn sampler replaces the schematic in the loop.
