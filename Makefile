@@ -70,13 +70,20 @@ netlists:
 	python3 analog/gen/outdiv.py > analog/outdiv.sp
 	python3 analog/gen/outbuf.py > analog/outbuf.sp
 
-# Drawn sampler: GDS and .mag in build/layout, picture in doc
+# Drawn sampler: GDS and .mag in build/layout, picture in doc. The schematic
+# that the drawn block is matched against drops the estimated wire loads,
+# which LVS refuses as ideal elements.
 SAMPLER_GDS := $(BUILD)/layout/sampler.gds
+SAMPLER_LVS := $(BUILD)/layout/sampler.sp
 .PHONY: layout-sampler
 $(SAMPLER_GDS): layout/sampler.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl
 
-layout-sampler: $(SAMPLER_GDS)
+$(SAMPLER_LVS): analog/sampler.sp
+	@mkdir -p $(@D)
+	grep -v '^Cw' analog/sampler.sp > $@
+
+layout-sampler: $(SAMPLER_GDS) $(SAMPLER_LVS)
 	$(PYTHON_EXE) layout/render.py $(SAMPLER_GDS) doc/layout_sampler.png 1400
 
 tools: $(BUILD)/bin/hmeas $(BUILD)/bin/hammock_model
@@ -153,7 +160,7 @@ bench-tests: tools
 # 1.8 times their CPU time.
 SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-test: tools unit model-unit bench-tests $(SAMPLER_GDS)
+test: tools unit model-unit bench-tests $(SAMPLER_GDS) $(SAMPLER_LVS)
 	signoff run signoff/sampler.toml
 	/usr/bin/time -f 'signoff run: %e s wall, %U s user, %S s system' signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 

@@ -41,8 +41,6 @@ XMrq      OUTN   CLB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0
 .ends sampler_check
 
 
-* The block is drawn (layout/sampler.tcl), so it carries no estimated wire
-* loads. Its wiring comes from the extracted layout.
 .subckt sampler VDD VSS CKR RACT VTH RIDL VLO UP DN DEC ALIVE
 
 * ----------------------------------------------------------------------------
@@ -134,5 +132,25 @@ XMab5     aby    good2  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0
 XMab6     aqb    aq     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMaop     ALIVE  aqb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMaon     ALIVE  aqb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* 0.1 fF per um of metal 1 or 2 over the planned floor plan. clb runs 40 um
+* to every latch of the block, each delay stage 8 um to the next and the
+* others 10 um. The latch outputs run equal lengths to their Schmitt stages.
+* The drawn block is matched against a copy without these lines (make
+* layout-sampler), and carries four to eleven times as much wiring.
+Cwckn     ckn    VSS    1f
+Cwckp     ckp    VSS    1f
+Cwcd0     cd0    VSS    0.8f
+Cwcd1     cd1    VSS    0.8f
+Cwcd2     cd2    VSS    0.8f
+Cwcd3     cd3    VSS    0.8f
+Cwcd4     cd4    VSS    0.8f
+Cwcd5     cd5    VSS    0.8f
+Cwclb     clb    VSS    4f
+Cwlup     lup    VSS    1f
+Cwldn     ldn    VSS    1f
 
 .ends sampler

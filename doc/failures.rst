@@ -1738,8 +1738,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 9.2 Estimated wire loads refused by LVS
    The drawn block's LVS failed with "the schematic holds ideal elements, which can't be drawn" on the Cw
-   capacitors. The block is drawn, so sampler.sp no longer carries them and its wiring comes from the
-   extracted layout.
+   capacitors. sampler.sp keeps them, because the clock generator still simulates the schematic (note
+   9.6), and the drawn block is matched against a copy without them that make layout-sampler writes.
+   The delay line's loads move CKR to clb falling from 0.755 to 0.852 ns at tt in a scratch run.
 
 9.3 Offset of 23 mV on the first drawing
    The first drawing gave a decision offset of 22.7 to 24.8 mV (extracted, three corners). In the channel
