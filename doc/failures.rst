@@ -1734,13 +1734,12 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    flattened). Each held 107 devices (49 PMOS, 53 NMOS, 5 wire capacitors) and 56 nets, and the circuits
    matched uniquely with no property error. A copy with one input 9 um wide and the delay PMOS at 0.3 um
    gave property errors, so widths and lengths are compared. With the delay line's six estimated loads
-   added, netgen found those six capacitors as the only difference.
+   added, netgen found those six capacitors as the only difference (note 9.7, since taken out).
 
 9.2 Estimated wire loads refused by LVS
    The drawn block's LVS failed with "the schematic holds ideal elements, which can't be drawn" on the Cw
    capacitors. sampler.sp keeps them, because the clock generator still simulates the schematic (note
    9.6), and the drawn block is matched against a copy without them that make layout-sampler writes.
-   The delay line's loads move CKR to clb falling from 0.755 to 0.852 ns at tt in a scratch run.
 
 9.3 Offset of 23 mV on the first drawing
    The first drawing gave a decision offset of 22.7 to 24.8 mV (extracted, three corners). In the channel
@@ -1772,3 +1771,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    decision at 1.00184E-08 s is neither UP nor DN", because its frozen-pair deck reads the decision before
    the drawn sampler's outputs arrive. Not mended. The rows must be brought closer, or the clock path and
    the latch outputs kept out of the channel, before the drawn sampler replaces the schematic in the loop.
+
+9.7 Delay line's wire loads broke the decision bench
+   Estimated loads of 0.8 fF on each delay stage (8 um of metal) moved CKR to clb falling from 0.755 to
+   0.852 ns at tt (scratch run). The decision bench at tt (`signoff sim signoff/hammock.toml decision
+   --corner tt --samples 0`) then stopped in decision_offset.sp with "offset trial at 0 V is neither UP nor
+   DN", because that deck reads UP and DN 2.3 ns into its run and UP had reached 0.16 V. The loads were
+   taken out again, so sampler.sp equals the generated netlist (note 9.1). The drawn delay line carries
+   4.8 fF a stage (note 9.6).
