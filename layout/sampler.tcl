@@ -496,7 +496,7 @@ via1 $tie [expr {$vss_top - 0.3}]
 # ----------------------------------------------------------------------------
 # Labels
 # ----------------------------------------------------------------------------
-# Ports on their metal3 tracks, at the end nearest the block's edge, and the
+# Ports on their metal3 tracks, at each track's left end, and the
 # supplies on their rails. The latch nets that benches probe are labelled too.
 set order {VDD VSS CKR RACT VTH RIDL VLO UP DN DEC ALIVE}
 set number 1
