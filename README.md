@@ -199,11 +199,12 @@ run of its own that picks its own trim code (failure note 3.44).
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
-| analog/gen/ | the scripts that write sampler.sp, outdiv.sp and outbuf.sp from their sizes (`make netlists`); those three files say so in their first lines |
+| analog/gen/ | the scripts that write outdiv.sp and outbuf.sp from their sizes (`make netlists`); those two files say so in their first lines |
+| layout/ | Magic Tcl layout scripts of the drawn blocks (sampler.tcl) and the PNG renderer; `make layout-sampler` writes the .mag, GDS and LVS netlist into build/layout and doc/layout_sampler.png |
 | rtl/ | hammock_ctrl, the control logic |
 | model/ | the C++ loop model around the Verilated logic, its logic bench and its unit tests |
 | bench/ | command benches (NAME.sh), their decks (decks/), the logic's test files (logic/) and the behavioural twins used only by benches (behav/) |
 | meas/ | C++ measurement code (hmeas) and its unit tests |
 | tests/ | the model's parameter sets (cases/, written by model_params.py), the planted faults (faults/) and the bench error tests |
-| signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited) and pending |
+| signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited), sampler.toml (the drawn sampler as a block of its own) and pending |
 | doc/ | datasheets of the logic, the loop model, the characterisation and the ramp timing, the design review table, failure notes, plot scripts and plots |
