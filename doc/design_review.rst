@@ -258,8 +258,10 @@ last column, and every figure there is from the schematic.
      - style
      - The measurement tool moved to meas/, and model/ holds the loop model alone. The hand-written ramp and
        sampler proved equal by netgen come with their layout, and the output path last, so this part is
-       deferred to the layout's issue and the last issue.
-     - Not covered yet for the netlists (listed in signoff/pending).
+       deferred to the layout's issue and the last issue. The sampler is now hand-written and netgen matched
+       it to the generated netlist device for device (failure note 9.1).
+     - The netgen comparison of failure note 9.1 for the sampler. Not covered yet for outdiv and outbuf
+       (listed in signoff/pending).
    * - F13
      - The loop bench stopped at ss_hot and ff_cold, because its crossing runs left the 12 ns clock's window.
      - misses lock_corners
@@ -461,7 +463,8 @@ schematic runs named in the failure notes.
        lie within 25% of the loaded Kvco, the drift under 0.25 step a period and the error within three
        steps after the first crossing (failure note 5.28).
      - Rows lock_typical and lock_corners (loop.locked needs the fit). Unit tests of the deaf, inverted and
-       resistor-fed LC and of stuck decisions, which must fail.
+       resistor-fed LC and of stuck decisions, which must fail, and of a ramp held at DN in the period-two
+       alternation, where the error's zero comes from both ramps' decisions (failure note 5.29).
    * - G6
      - model_agreement compared one decision at ff_cold, with A/B from the flip-pair deck and Kvco from an
        oscillator run without the loop's VCTRL network.

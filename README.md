@@ -144,7 +144,8 @@ The model bench measures the ramp, sampler, pump, filter, oscillator and cold st
 ## 5. Use
 
 `make` runs the main job: the closed loop at typical, printing its figures. `make test` runs what CI runs: the
-unit tests of the measurement code and of the loop model, the bench error tests, then
+unit tests of the measurement code and of the loop model, the bench error tests, the drawn sampler's GDS
+and `signoff run signoff/sampler.toml` (its DRC, LVS, extraction and decision_offset row, about 20 s), then
 `signoff run signoff/hammock.toml`, whole, under /usr/bin/time. A unit test case that fails and stays in
 is printed as a listed miss with its reason, and is listed in signoff/pending. `make plot-lock` draws the lock transient (it needs gnuplot).
 `make -k crossings` runs the block benches once at the four crossings of the specification's ranges, outside CI
@@ -153,9 +154,10 @@ is printed as a listed miss with its reason, and is listed in signoff/pending. `
 The project needs these tools: `signoff`, the sign-off command of this machine, which judges every row of
 signoff/hammock.toml against the specification's locked limits, and whose last line is the verdict (only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending);
-ngspice 45 with d_cosim; the SKY130 kit under $PDK_ROOT; Icarus Verilog; Verilator; g++ and make. .ci/run
-installs g++, make, gawk, GNU time, Icarus and Verilator where they are missing and stops if ngspice or
-signoff is not installed.
+ngspice 45 with d_cosim; the SKY130 kit under $PDK_ROOT; Magic and Netgen with the kit's setup files;
+Icarus Verilog; Verilator; Yosys; g++ and make ($PYTHON_EXE with the klayout module only for the layout
+PNGs). .ci/run installs g++, make, gawk, GNU time, Icarus and Verilator where they are missing and stops if
+ngspice, Yosys, Magic, Netgen or signoff is not installed.
 
 Rows that are not met and parts that are not built yet are listed, with their reasons, in signoff/pending,
 which CI prints. The design review's findings and the tests that cover them are in doc/design_review.rst, the
