@@ -24,11 +24,10 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet). The block benches' figures come from the
-CI run of commit dc730f1 (`.ci/run` on a clean clone, `signoff run signoff/hammock.toml`), whose benches are
-this revision's. The loop bench's figures come from the CI run of commit af48018, because in the run of
-dc730f1 the loop bench stopped before its transistor run (a divider preset that did not know the revised
-ramp's node names, mended since). In the run of af48018 the loop locked at no corner (signoff/pending). "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
+Every figure below comes from the schematic (the drawn sampler is signed off on its own in signoff/sampler.toml,
+but every bench of signoff/hammock.toml still simulates the schematic). The benches' figures come from the CI
+run of commit 3578426 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/hammock.toml`), in
+which the loop locked at every corner. "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
 hand" is a run outside CI whose failure note gives the method. Model figures come from the loop model with
 parameters measured by the same bench run on the schematic. Limits are the specification's unless marked as
 the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
@@ -51,11 +50,11 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | supply_bounce (bounce.shift_pct_per_mv) | 0.0040, 0.0031, 0.0041% per mV | 0.01 max (project, G3) | bounce, CI, schematic |
 | decision_ab (decision.ab_ps) | 5.88 ps (worst of 8 mismatch samples drawn by signoff, tt; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
 | decision_frozen (decision.frozen_ps) | 0.245, 0.245 ps (tt, ss_hot) | 1 ps max (project) | decision, CI, schematic |
-| lock_typical (loop.locked) | 0 (tt) | 1 | loop, CI, schematic |
-| lock_corners (loop.locked) | 0, 0, 0 (pending, failure note 5.29) | 1 | loop, CI, schematic |
-| model_agreement (loop.model_err_pct) | 50.3% at tt, not printed at ss_hot and ff_cold (pending) | 20% max | loop, CI, schematic and model |
-| model_decisions (loop.model_decisions) | 6 at tt, not printed at ss_hot and ff_cold (pending) | 4 min (project, G6) | loop, CI, schematic |
-| Transistor blocks' power (loop.analog_power_mw) | 8.81, 7.96, 10.01 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| lock_typical (loop.locked) | 1 (tt) | 1 | loop, CI, schematic |
+| lock_corners (loop.locked) | 1, 1, 1 | 1 | loop, CI, schematic |
+| model_agreement (loop.model_err_pct) | 15.5, 17.7, 33.8% (ff_cold missed after four attempts, pending, failure note 5.29) | 20% max | loop, CI, schematic and model |
+| model_decisions (loop.model_decisions) | 7, 7, 5 | 4 min (project, G6) | loop, CI, schematic |
+| Transistor blocks' power (loop.analog_power_mw) | 8.82, 7.97, 10.01 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
 | lock_time (model.lock_time_us) | 4.52, 4.56, 4.42 us | 20 us max | model, CI, model |
 | loop_bandwidth (model.bandwidth_mhz) | 4.59, 3.52, 4.36 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
@@ -167,34 +166,38 @@ failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/r
 
 CI ran on a machine of 8 cores, with `signoff run -j 4`, so that about two ngspice processes run a core
 (benches run two or three each). The table below gives each bench's wall time and CPU minutes at each corner
-from the CI run of commit af48018 (`.ci/run` on a clean clone with an empty HOME), from the cpu_s and wall_s
+from the CI run of commit 3578426 (`.ci/run` on a clean clone with an empty HOME), from the cpu_s and wall_s
 that every bench prints, summed over a corner's temperatures and mismatch samples. A fault reruns its row's
-bench at every corner. CPU time depends on the load: in the CI run of commit dc730f1, with signoff starting
-one bench a core, the ramp and osc benches took up to 1.8 times the CPU time they take here.
+bench at every corner. During that run a sign-off run of the drawn ramp (outside the project's CI, two ngspice
+processes for 89 minutes) shared the machine, and every bench took 1.7 to 2.3 times the CPU minutes that the
+CI run of commit af48018 gave it (ramp 4.2 against 7.1 at tt, tempco 7.9 against 18.0, loop 16.0 against
+35.0). The table is therefore an upper bound.
 
 | Bench | Wall, tt / ss_hot / ff_cold (min) | CPU, tt / ss_hot / ff_cold (min) |
 |---|---|---|
-| osc (-40 and 125 C runs at each corner) | 3.0 / 3.1 / 4.5 | 5.5 / 5.8 / 8.5 |
-| ramp | 2.5 / 2.3 / 2.5 | 4.2 / 3.9 / 4.4 |
-| tempco (with the head-tc run at tt and the crossing trims at ss_hot and ff_cold) | 4.4 / 3.5 / 3.9 | 7.9 / 6.3 / 7.0 |
-| bounce | 1.2 / 1.2 / 1.2 | 2.0 / 1.9 / 1.9 |
-| decision (tt with 8 mismatch samples, ss_hot without) | 27.5 / 3.6 / - | 27.3 / 3.6 / - |
-| outdiv (tt with 8 mismatch samples) | 4.3 / 1.3 / 2.0 | 4.3 / 1.3 / 2.0 |
-| div (-40 and 125 C runs) | 1.1 / 1.2 / 1.3 | 1.1 / 1.2 / 1.3 |
-| ripple | 1.3 / 1.2 / 1.1 | 1.3 / 1.2 / 1.1 |
-| coldstart (-40 and 125 C runs) | 1.8 / 2.7 / 2.3 | 1.8 / 2.6 / 2.2 |
-| model | 3.3 / 3.3 / 3.5 | 3.8 / 3.7 / 4.0 |
-| loop | 15.9 / not printed / not printed | 16.0 / not printed / not printed |
-| logic (no corners) | 0.6 | 0.7 |
-| fault lpf_c1_small (model at every corner) | 2.8 / 4.1 / 3.3 | 3.3 / 4.7 / 3.9 |
-| fault hi_sink_mirror (ripple at every corner) | 1.3 / 1.6 / 1.5 | 1.3 / 1.6 / 1.5 |
-| fault stall_other_ramp (logic) | 0.3 | 0.4 |
+| osc (-40 and 125 C runs at each corner) | 8.4 / 8.6 / 7.7 | 12.6 / 12.5 / 11.4 |
+| ramp | 5.0 / 4.8 / 6.5 | 7.1 / 6.7 / 9.2 |
+| tempco (with the head-tc run at tt and the crossing trims at ss_hot and ff_cold) | 11.7 / 9.3 / 10.0 | 18.0 / 14.5 / 16.0 |
+| bounce | 2.4 / 2.5 / 2.8 | 4.2 / 4.2 / 4.6 |
+| decision (tt with 8 mismatch samples, ss_hot without) | 48.8 / 8.9 / - | 48.8 / 8.8 / - |
+| outdiv (tt with 8 mismatch samples) | 9.1 / 3.3 / 4.4 | 9.2 / 3.3 / 4.4 |
+| div (-40 and 125 C runs) | 1.6 / 2.1 / 2.0 | 1.7 / 2.1 / 2.0 |
+| ripple | 1.8 / 1.9 / 1.9 | 1.8 / 1.9 / 1.9 |
+| coldstart (-40 and 125 C runs) | 3.4 / 4.4 / 3.5 | 3.3 / 4.3 / 3.4 |
+| model | 6.7 / 6.1 / 6.4 | 7.3 / 6.8 / 7.3 |
+| loop | 34.8 / 33.6 / 36.8 | 35.0 / 33.8 / 37.0 |
+| logic (no corners) | 0.8 | 0.9 |
+| fault lpf_c1_small (model at every corner) | 17.4 in all | 20.1 in all |
+| fault hi_sink_mirror (ripple at every corner) | 5.7 in all | 5.7 in all |
+| fault stall_other_ramp (logic) | 0.5 | 0.6 |
+| signoff/sampler.toml (DRC, LVS, extraction, decision_offset, its fault) | 0.4 | 0.8 |
 
-`signoff run` took 47.7 minutes of wall time and 192.7 CPU minutes (11416 s user and 149 s system, from
-/usr/bin/time in the CI log). The loop bench at ss_hot and ff_cold stopped at the check after its transistor run,
-so its time is in that total but was not printed. The total is under the ceiling of 210 CPU minutes and over the aim of 180, so review finding F14 stays
-listed in signoff/pending. The decision bench carries 31 CPU minutes, because each mismatch sample is a bench
-run of its own that picks its own trim code (failure note 3.44).
+`signoff run signoff/hammock.toml` took 95.6 minutes of wall time and 374.0 CPU minutes (22233.5 s user and
+205.3 s system, from /usr/bin/time in the CI log), and the whole `.ci/run` 101.0 minutes and 380.1 CPU
+minutes. That is over the ceiling of 210 CPU minutes. The same benches took 192.7 CPU minutes in the CI run
+of commit af48018 on an otherwise idle machine, and since then the loop's transistor run grew from 18 to 20
+periods (about 1.5 CPU minutes a corner) and the sampler's configuration was added (0.8 CPU minutes), so
+review finding F14 stays listed in signoff/pending until a CI run on an idle machine gives the figure.
 
 ## 7. Files
 
