@@ -195,8 +195,8 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
 # running level over its operating point (the divider is resistive, so one ratio
 # serves all), ramp A connected and both capacitors empty, as the ramp decks of
 # the characterisation start. In schematic runs at tt this left VTH 0.08 mV off
-# its running level at the seventh CKR period and 0.03 mV at the ninth, against
-# 0.13 and 0.05 mV with the excursion preset above (failure note 5.29).
+# its running level in the sixth whole CKR period and 0.03 mV in the eighth,
+# against 0.13 and 0.05 mV with the excursion preset above (failure note 5.29).
 transistor_ic=$SIGNOFF_DIR/loop_transistor.ic
 awk -v level="$(value preset_level_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
     -v start="$(value preset_start_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" -v vdd="$vdd" '
@@ -247,7 +247,7 @@ settle_offset_pct=$(awk -v p="$period_locked" -v f="$model_flip" 'BEGIN { printf
 # ----------------------------------------------------------------------------
 # One decision moves the frequency by Kvco times the settled loop's VCTRL
 # step. The start is counted from the settling run's lock, a number of steps a
-# corner that puts the first judged period about seven steps fast of the
+# corner that puts the first judged period about six steps slow of the
 # transistor loop's own turn. The characterised flip was tried as the origin
 # and landed 21 steps fast at tt (failure note 5.27). The run of 20 periods
 # covers a first judged period up to about twelve steps fast of the loop's own

@@ -1498,8 +1498,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    zero.
 
    In the third attempt the transistor run started the ramp's supply filter and the whole divider at their
-   running levels, with ramp A connected and both capacitors empty, which left VTH 0.08 mV off at the
-   seventh period at tt and 0.03 mV at the ninth. The run grew to 20 periods with six unjudged, and the start
+   running levels, with ramp A connected and both capacitors empty, which left VTH 0.08 mV off in the
+   sixth whole period at tt and 0.03 mV in the eighth. The run grew to 20 periods with six unjudged, and the start
    offsets became 6, 5 and 14 steps. The loops then settled 7.5, 4.3 and 11.9 ps short of the settling run's
    lock (runs a3_tt, a3_ss_hot and a3_ff_cold), each in the period-two alternation, so each still failed on a
    ramp that never turned. hmeas correction now takes the zero from both ramps' decisions together when one
