@@ -169,9 +169,10 @@ vctrl_step=$(value vctrl_step_mv "$SIGNOFF_DIR/loop_settle.meas")
 "$HMEAS" preset "$SIGNOFF_DIR/loop_settle_wave.txt" "$vdd" "v(xcore.xramp.vthi)" > "$SIGNOFF_DIR/loop_preset_vthi.meas"
 "$HMEAS" preset "$SIGNOFF_DIR/loop_settle_wave.txt" "$vdd" "v(xcore.vlo)" > "$SIGNOFF_DIR/loop_preset_vlo.meas"
 divider_ic=$SIGNOFF_DIR/loop_divider.ic
-awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
+divider_nodes='^v[(]xcore[.](vth|vlo|xramp[.](vthi|vramp|du[0-9]+|dl[0-9]+|xr[lu][0-9]+[.]rb))[)]$'
+awk -v divider="$divider_nodes" -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
     -v vlo="$(value preset_v "$SIGNOFF_DIR/loop_preset_vlo.meas")" '
-    $1 == ".ic" && $2 ~ /^v\(xcore\.(vth|vlo|xramp\.(vthi|vramp|du[0-9]+|dl[0-9]+|xr[lu][0-9]+\.rb))\)$/ { op[$2] = $4 }
+    $1 == ".ic" && $2 ~ divider { op[$2] = $4 }
     END {
         top = op["v(xcore.xramp.vthi)"]; low = op["v(xcore.vlo)"]; supply = op["v(xcore.xramp.vramp)"]
         if (top == "" || low == "" || supply == "" || length(op) < 60) exit 1
@@ -198,9 +199,9 @@ awk -v vthi="$(value preset_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
 # its running level in the sixth whole CKR period and 0.03 mV in the eighth,
 # against 0.13 and 0.05 mV with the excursion preset above (failure note 5.29).
 transistor_ic=$SIGNOFF_DIR/loop_transistor.ic
-awk -v level="$(value preset_level_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
+awk -v divider="$divider_nodes" -v level="$(value preset_level_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" \
     -v start="$(value preset_start_v "$SIGNOFF_DIR/loop_preset_vthi.meas")" -v vdd="$vdd" '
-    $1 == ".ic" && $2 ~ /^v\(xcore\.(vth|vlo|xramp\.(vthi|vramp|du[0-9]+|dl[0-9]+|xr[lu][0-9]+\.rb))\)$/ {
+    $1 == ".ic" && $2 ~ divider {
         printf ".ic %s = %.9g\n", $2, $4 * level / start; count++ }
     END {
         if (count < 60 || start <= 0) exit 1
