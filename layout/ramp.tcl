@@ -17,7 +17,7 @@ snap internal
 
 set x0      0.0
 set pitch   0.48
-set track_w 0.30
+set track_w 0.34
 set track_p 0.70
 
 # ----------------------------------------------------------------------------
@@ -69,9 +69,19 @@ proc square {x y half} {
         [um [expr {$x + $half}]] [um [expr {$y + $half}]]
 }
 
-proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
+# The stripes sit 0.48 um apart, so via1 grows its metal 1 along the stripe only
+proc via1 {x y} {
+    square $x $y 0.13
+    paint via1
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.19}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.19}]]
+    paint metal1
+    paint metal2
+}
 proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
 proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
+
+# A lone metal 3 landing needs the minimum area
+proc landing {x y} { square $x $y 0.25; paint metal3 }
 
 # pin NET X Y ROW: a column from (X, Y) to the net's track
 proc pin {net x y row} { lappend ::pins($net) [list $x $y $row] }
@@ -128,7 +138,9 @@ proc mos {type w nf d g s {mirror 0}} {
     set yb [expr {$yc - $w / 2.0 - 0.275}]
     set yt [expr {$yc + $w / 2.0 + 0.275}]
     rect metal1 [expr {$xg - $sign * 0.13}] [expr {$yb - 0.115}] $xb [expr {$yb + 0.115}]
-    if {$nf > 1} {
+    if {$nf == 1} {
+        rect metal1 [expr {$xc - 0.145}] [expr {$yt - 0.115}] [expr {$xc + 0.145}] [expr {$yt + 0.2}]
+    } else {
         rect metal1 [expr {$xg - $sign * 0.13}] [expr {$yt - 0.115}] $xb [expr {$yt + 0.115}]
         rect metal1 [expr {$xg - 0.13}] $yb [expr {$xg + 0.13}] $yt
     }
@@ -140,10 +152,11 @@ proc mos {type w nf d g s {mirror 0}} {
 
 # Substrate and well taps take one column each
 proc tap {kind} {
-    global cursor row1_base pitch
+    global cursor row1_base pitch group_tap
     set x [expr {$cursor + $pitch}]
+    set group_tap $x
     set y [expr {$row1_base + 0.9}]
-    square $x $y 0.085
+    box [um [expr {$x - 0.085}]] [um [expr {$y - 0.25}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.25}]]
     if {$kind eq "n"} {
         sky130::subconn_draw
         set net VSS
@@ -173,7 +186,8 @@ proc group {kind} {
     tap $kind
 }
 proc dev {type w nf d g s {mirror 0}} {
-    global group_top
+    global group_top cursor group_tap group_kind
+    if {$cursor - $group_tap > 12.0} { tap $group_kind }
     set top [mos $type $w $nf $d $g $s $mirror]
     if {$top > $group_top} { set group_top $top }
 }
@@ -192,14 +206,17 @@ proc end {} {
 # ----------------------------------------------------------------------------
 # The generator brings the bottom plate to a metal 4 strip on one side, so
 # the top plate leaves through a metal 4 tongue on the other side, and the
-# bottom plate through metal 3 below the capacitor.
+# bottom plate through metal 3 below the capacitor. Top-plate vias cover 20%
+# of the plate, because Magic counts metal 4 over the plate as more
+# capacitance to the bottom plate (59 fF on a 25.8 um capacitor at full
+# cover, 9 fF at 10%).
 
 proc mim {w l top bottom {mirror 0}} {
     global cursor row1_base pitch
     set width [expr {$w + 1.86}]
     set xc [expr {$cursor + 1.5 + $width / 2.0}]
     set yc [expr {$row1_base + 3.2 + ($l + 0.4) / 2.0}]
-    place sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $xc $yc $mirror
+    place sky130_fd_pr__cap_mim_m3_1 [list w $w l $l ccov 20] $xc $yc $mirror
     set sign [expr {$mirror ? -1 : 1}]
     set ybot [expr {$yc - ($l + 0.4) / 2.0}]
 
@@ -210,11 +227,12 @@ proc mim {w l top bottom {mirror 0}} {
     pin $bottom $xb [expr {$row1_base + 0.9}] 1
 
     # top plate
-    set xs [expr {$xc - $sign * ($width / 2.0 - 1.0)}]
+    set xs [expr {$xc - $sign * ($width / 2.0 - 0.2 - $w / 2.0)}]
     set xt [expr {$xc - $sign * ($width / 2.0 + 0.8)}]
-    set yt [expr {$ybot + 0.4 + [expr {$l < 3 ? $l / 2.0 : 1.5}]}]
+    set yt $yc
     rect metal4 $xs [expr {$yt - 0.5}] [expr {$xt - $sign * 0.2}] [expr {$yt + 0.5}]
     rect metal4 [expr {$xt - 0.2}] [expr {$row1_base + 0.7}] [expr {$xt + 0.2}] $yt
+    landing $xt [expr {$row1_base + 1.0}]
     via3 $xt [expr {$row1_base + 1.0}]
     via2 $xt [expr {$row1_base + 1.0}]
     pin $top $xt [expr {$row1_base + 1.0}] 1
@@ -256,6 +274,7 @@ proc piece {kind w l x} {
 
 proc stack {net x y} {
     via1 $x $y
+    landing $x $y
     via2 $x $y
     via3 $x $y
     pin $net $x $y 2
@@ -578,10 +597,10 @@ square $xf [expr {$ft + 1.6}] 0.6
 sky130::via4_draw
 rect metal5 [expr {$xf - 0.8}] $ybar [expr {$xf + 0.8}] [expr {$ft + 2.4}]
 pin vramp $xf [expr {$ft + 1.6}] 2
-rect metal3 [expr {$fl - 3.0}] [expr {$fb - 2.0}] [expr {$fr}] [expr {$fb + 1.5}]
-rect metal3 [expr {$fl - 3.0}] [expr {$fb - 2.0}] [expr {$fl - 1.0}] [expr {$ft + 1.0}]
-via3 [expr {$fl - 2.0}] [expr {$ft + 0.5}]
-pin VSS [expr {$fl - 2.0}] [expr {$ft + 0.5}] 2
+rect metal3 [expr {$fl - 4.0}] [expr {$fb - 2.0}] [expr {$fr}] [expr {$fb + 1.5}]
+rect metal3 [expr {$fl - 4.0}] [expr {$fb - 2.0}] [expr {$fl - 2.6}] [expr {$ft + 1.0}]
+via3 [expr {$fl - 3.3}] [expr {$ft + 0.5}]
+pin VSS [expr {$fl - 3.3}] [expr {$ft + 0.5}] 2
 
 # ----------------------------------------------------------------------------
 # Substrate ring round the digital column
