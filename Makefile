@@ -65,6 +65,14 @@ ss_hot_rc_low: tools
 ff_cold_rc_high: tools
 	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $@ --at temp=-40 $(CROSS_FLAGS) --out $(CROSS_RUN)/$@
 
+# Ramp layout: .mag and GDS in build/layout, and the PNG of doc/layout_ramp.png
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout-ramp
+layout-ramp:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp.tcl
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/ramp.gds doc/layout_ramp.png
+
 # Netlists written by scripts from their sizes
 netlists:
 	python3 analog/gen/sampler.py analog/gen/sampler.json analog/sampler.sp

@@ -172,7 +172,7 @@ proc tap {kind} {
     sky130::mcon_draw
     via1 $x $y
     pin $net $x $y 1
-    set cursor [expr {$cursor + 2 * $pitch}]
+    set cursor [expr {$cursor + 2.5 * $pitch}]
 }
 
 # group p|n ... end: a run of one device type, with its well and taps
