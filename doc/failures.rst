@@ -1724,3 +1724,42 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    model's prediction the A and B flips of the transistor run itself (note 5.27). The model bench has no
    preset to take, so its ab_ps is still the deck's (-11.8 ps at ss_hot) and reaches bandwidth_mhz and
    lock_split_pct.
+
+9. Layout
+=========
+
+9.20 MIM top plates wired to the bottom plate
+   The first layout took each capacitor's top plate from the metal 4 strip at the generator's edge. That strip
+   carries the bottom plate up through via3, so LVS found every top plate open and VSS shorted to VLO. The top
+   plate now leaves through a metal 4 tongue from the plate's centre on the other side.
+
+9.21 Magic counts metal 4 over a MIM plate as wiring
+   At full via cover the generator's metal 4 covers the whole top plate, and Magic extracted 59 fF from it to the
+   bottom plate of a 25.8 um capacitor, on top of the device. The row 1 capacitors now use 20% via cover (9 fF at
+   10% in a trial of one capacitor), which leaves about 44 fF from A to VSS in the extracted ramp.
+
+9.22 Well taps swapped
+   The tap procedure drew a substrate tap in each nwell and a well tap on the substrate, so LVS found every
+   pfet body on VSS and every nfet body on an untied substrate. The tap kind now follows the group's device.
+
+9.23 Phase toggle flop with Q and QB swapped
+   The layout script drew Xt with Q on qt and QB on qbt, the reverse of the schematic. LVS reported qt and qbt
+   unmatched, and the call now gives Q = qbt and QB = qt.
+
+9.24 res_high_po pieces of 0.5 um fail Magic's rules
+   The generator draws l - 0.16 um of body, so the string's 0.5 um pieces have 0.34 um of xhrpoly, under the
+   0.35 um of Magic's rule P+poly.1a (46 errors; the KLayout deck passes them). Drawn at l = 0.51 they pass, but
+   LVS compares the merged series lengths (11.22 against 11 um for R0's narrow pieces) and fails. The layout
+   keeps l = 0.5 and the DRC check fails until the schematic's pieces are at least 0.51 um long. Open.
+
+9.25 ckc wire far over its estimate
+   In the drawn ramp ckc carries 63 fF of extracted capacitance against the schematic's 3 fF, 24 fF of it to
+   RACT on the neighbouring track, because the flop column lies between the ckc inverter and the two cut-off
+   NANDs. The ckc_gating row allows about 9 fF more than the estimate. The cut-off NANDs must move beside the
+   ckc inverter and RACT's track must leave ckc's side. Open.
+
+9.26 Ramp decks name the flops' inner nodes hierarchically
+   Every ramp deck starts the phase flops with .ic on v(xr.xf.m) and v(xr.xg.m). The extracted netlist is flat
+   and names them xr.xf_m and xr.xg_m, so ngspice stops with an .ic syntax error on a drawn ramp. The flip
+   bench of the drawn ramp writes its own .ic line with the name its netlist holds. The other ramp decks need
+   the same before the drawn ramp enters signoff/hammock.toml.
