@@ -11,23 +11,27 @@ source bench/characterise.sh
 code=64
 settle=12
 
-# ----------------------------------------------------------------------------
-# Crossing and slope of the code, for the search's first guess
-# ----------------------------------------------------------------------------
-ramp_crossings flip_crossing "$code"
-"$HMEAS" model-crossings "$HALF_VDD" "$RAMP_TABLE" "$SIGNOFF_DIR/ramp_code_$code.txt" > /dev/null
-crossing=$(awk -v c="$code" '$1 == c { print $2 }' "$RAMP_TABLE")
-slope=$(awk -v c="$code" '$1 == c { print $3 }' "$RAMP_TABLE")
-[ -n "$crossing" ] && [ -n "$slope" ] || { echo "ramp_flip: code $code missing from $RAMP_TABLE" >&2; exit 1; }
-guess=$(calc "$crossing + 0.8e-9")
+# The search starts from 10 ns and a slope of RACT at VTH of 50 mV/ns, and
+# may walk 15% either way, because code 64 is not the trim code at the
+# outer corners.
+guess=10e-9
+slope=5e7
+
+# The extracted netlist is flat, so the phase flops' inner nodes carry the
+# flop's name with an underscore
+flop=.
+grep -qi ' xf_m ' "$SIGNOFF_NETLIST" && flop=_
+vdd=$SIGNOFF_VDD
+state=".ic v(xr.s)=$(calc "0.317 * $vdd") v(xr.qt)=0 v(xr.qbt)=$vdd v(xr.pha)=$vdd v(xr.phb)=0"
+state="$state v(xr.pfa)=$vdd v(xr.pfb)=0 v(xr.xf${flop}m)=$vdd v(xr.xg${flop}m)=0"
 
 # ----------------------------------------------------------------------------
 # Flips of both ramps from one set of trials
 # ----------------------------------------------------------------------------
 mapfile -t bits < <(code_bits "$code")
-spice flip_late bench/decks/ramp_flip_late.sp ".param per = 10n high = 4.97n" "${bits[@]}" \
+spice flip_late bench/decks/ramp_flip_late.sp ".param per = 10n high = 4.97n" "${bits[@]}" "$state" \
     ".csparam vdd_value = $SIGNOFF_VDD" ".csparam p_guess = $guess" ".csparam p_tol = 1e-12" \
-    ".csparam p_span = 0.025" ".csparam slope = $slope" ".csparam settle = $settle"
+    ".csparam p_span = 0.15" ".csparam slope = $slope" ".csparam settle = $settle"
 awk -v half="$HALF_VDD" '
     $1 == "pair" {
         up_a = $4 > half; dn_a = $5 > half; up_b = $7 > half; dn_b = $8 > half

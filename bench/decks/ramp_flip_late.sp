@@ -3,13 +3,11 @@
 * ----------------------------------------------------------------------------
 * The flip-pair deck with the judged pair moved later by .csparam settle
 * periods (an even count, so ramp A stays at the first judged edge), because
-* VTH is still settling at edges 3 and 4. Same inputs and output lines.
+* VTH is still settling at edges 3 and 4. Same inputs and output lines. The
+* bench gives the .ic line, whose flop node names differ in a flat netlist.
 
 .include ramp_cell.sp
 .options klu reltol=1e-4 chgtol=1e-15
-
-.ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0
-+   v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xf.m)={vdd} v(xr.xg.m)=0
 
 .control
 set num_threads=1
