@@ -260,71 +260,73 @@ XMt5      T5     pg5    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4 
 XMt6      T6     pg6    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
 XMt7      T7     pg7    vramp  VDD  sky130_fd_pr__pfet_01v8 w=60    l=0.15 nf=4  ad=8.7    as=13.05  pd=61.16  ps=91.74
 
+* The short pieces are 0.51 um long, because the kit's rule P+poly.1a needs
+* 0.35 um of body and the generator draws 0.16 um less than l.
 * R0, tap 0 to S (tap and steering switches counted)
-XRr0h0    T0     r01    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h1    r01    r02    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h2    r02    r03    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h3    r03    r04    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h4    r04    r05    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h5    r05    r06    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h6    r06    r07    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h7    r07    r08    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h8    r08    r09    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h9    r09    r010   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h10   r010   r011   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h11   r011   r012   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h12   r012   r013   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h13   r013   r014   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h14   r014   r015   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h15   r015   r016   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h16   r016   r017   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h17   r017   r018   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h18   r018   r019   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h19   r019   r020   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h20   r020   r021   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0h21   r021   r022   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRr0w0    r022   r023   VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRr0w1    r023   r024   VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
+XRr0h0    T0     r01    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h1    r01    r02    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h2    r02    r03    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h3    r03    r04    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h4    r04    r05    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h5    r05    r06    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h6    r06    r07    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h7    r07    r08    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h8    r08    r09    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h9    r09    r010   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h10   r010   r011   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h11   r011   r012   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h12   r012   r013   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h13   r013   r014   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h14   r014   r015   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h15   r015   r016   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h16   r016   r017   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h17   r017   r018   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h18   r018   r019   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h19   r019   r020   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h20   r020   r021   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0h21   r021   r022   VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRr0w0    r022   r023   VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
+XRr0w1    r023   r024   VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRr0f     r024   r025   VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.602
 XRr0g     r025   S             sky130_fd_pr__res_generic_po w=2     l=31.63
 * tap 1 to tap 0
-XRs0h0    T1     s01    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs0w0    s01    s02    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
+XRs0h0    T1     s01    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs0w0    s01    s02    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs0f     s02    s03    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.842
 XRs0g     s03    T0            sky130_fd_pr__res_generic_po w=2     l=2.37
 * tap 2 to tap 1
-XRs1h0    T2     s11    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs1w0    s11    s12    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs1w1    s12    s13    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
+XRs1h0    T2     s11    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs1w0    s11    s12    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
+XRs1w1    s12    s13    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs1f     s13    s14    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.916
 XRs1g     s14    T1            sky130_fd_pr__res_generic_po w=2     l=2.55
 * tap 3 to tap 2
-XRs2h0    T3     s21    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs2w0    s21    s22    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs2w1    s22    s23    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
+XRs2h0    T3     s21    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs2w0    s21    s22    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
+XRs2w1    s22    s23    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs2f     s23    s24    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.835
 XRs2g     s24    T2            sky130_fd_pr__res_generic_po w=2     l=2.73
 * tap 4 to tap 3
-XRs3h0    T4     s31    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs3w0    s31    s32    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs3w1    s32    s33    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
-XRs3w2    s33    s34    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
+XRs3h0    T4     s31    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs3w0    s31    s32    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
+XRs3w1    s32    s33    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
+XRs3w2    s33    s34    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs3f     s34    s35    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.037
 XRs3g     s35    T3            sky130_fd_pr__res_generic_po w=2     l=2.93
 * tap 5 to tap 4
-XRs4h0    T5     s41    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs4h1    s41    s42    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
+XRs4h0    T5     s41    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs4h1    s41    s42    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
 XRs4f     s42    s43    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs4g     s43    T4            sky130_fd_pr__res_generic_po w=2     l=3.15
 * tap 6 to tap 5
-XRs5h0    T6     s51    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs5h1    s51    s52    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
+XRs5h0    T6     s51    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs5h1    s51    s52    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
 XRs5f     s52    s53    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.645
 XRs5g     s53    T5            sky130_fd_pr__res_generic_po w=2     l=3.38
 * tap 7 to tap 6
-XRs6h0    T7     s61    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs6h1    s61    s62    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.5
-XRs6w0    s62    s63    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.5
+XRs6h0    T7     s61    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs6h1    s61    s62    VSS    sky130_fd_pr__res_high_po    w=1.41  l=0.51
+XRs6w0    s62    s63    VSS    sky130_fd_pr__res_high_po    w=5.73  l=0.51
 XRs6f     s63    s64    VSS    sky130_fd_pr__res_high_po    w=5.73  l=1.08
 XRs6g     s64    T6            sky130_fd_pr__res_generic_po w=2     l=3.62
 

@@ -503,8 +503,8 @@ set row1_right $cursor
 # res_high_po pieces of the upper leg either side of it and the four
 # res_generic_po pieces outside those, with dummies at both ends.
 
-set n141 {high 1.41 0.5}
-set n573 {high 5.73 0.5}
+set n141 {high 1.41 0.51}
+set n573 {high 5.73 0.51}
 set string_pieces {}
 set string_nodes {T7}
 proc add {piece node} {
@@ -530,9 +530,9 @@ for {set i 0} {$i < 22} {incr i} { add $n141 "" }
 add $n573 ""; add $n573 ""; add {high 5.73 1.602} ""; add {generic 2 31.63} S
 
 set cursor2 2.0
-dummy high 1.41 0.5
+dummy high 1.41 0.51
 chain $string_pieces $string_nodes
-dummy high 1.41 0.5
+dummy high 1.41 0.51
 
 set cursor2 [expr {$cursor2 + 4.0}]
 dummy generic 3 199.6
