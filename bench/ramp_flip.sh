@@ -17,10 +17,10 @@ settle=12
 guess=10e-9
 slope=5e7
 
-# The extracted netlist is flat, so the phase flops' inner nodes carry the
-# flop's name with an underscore
+# The extracted netlist is flat and names a flop's inner node xf_m where the
+# schematic has xf.m, so the .ic line takes the separator that the netlist holds
 flop=.
-grep -qi ' xf_m ' "$SIGNOFF_NETLIST" && flop=_
+grep -qiw 'xf_m' "$SIGNOFF_NETLIST" && flop=_
 vdd=$SIGNOFF_VDD
 state=".ic v(xr.s)=$(calc "0.317 * $vdd") v(xr.qt)=0 v(xr.qbt)=$vdd v(xr.pha)=$vdd v(xr.phb)=0"
 state="$state v(xr.pfa)=$vdd v(xr.pfb)=0 v(xr.xf${flop}m)=$vdd v(xr.xg${flop}m)=0"

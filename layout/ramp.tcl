@@ -24,17 +24,18 @@ set track_p 0.70
 # Channel tracks, top to bottom
 # ----------------------------------------------------------------------------
 # Nets on one line share a track: mirror pairs, one net in each half, and
-# nets local to one flop or one decoder gate. The ramp nodes and the cut-off
-# path lie next to row 1, the string's nodes next to row 2.
+# nets of the digital column, whose columns are kept short. The nets that
+# run through the centre follow, with a VSS shield line between RACT and
+# every switching net and between the mux and phase pairs.
 
 set tracks {
-    {A B} {ga gb} {RACT} {ckc} {ka kb} {nkax nkbx} {na nb} {ngax ngbx}
-    {ra rb} {ma} {mb} {nrax nrbx} {nmax nmbx} {pad pbd} {pax pbx}
-    {ax0 bx0} {ay0 by0} {ax1 bx1} {ay1 by1} {ax2 bx2} {ay2 by2} {ax3 bx3} {ay3 by3}
-    {RIDL} {VTH} {pha} {phb} {pfa} {pfb}
-    {t.m a.m f.m b.m g.m} {t.mb a.mb f.mb b.mb g.mb} {t.mk a.mk f.mk b.mk g.mk}
-    {t.s a.s f.s b.s g.s} {pham pfam phbm pfbm}
-    {qt} {qbt} {ckp} {ckn} {CKR} {phn} {PH phd}
+    {A B ckn} {ga gb ckc a.mk f.mk t.mk g.mk b.mk} {na nb ckp} {ngax ngbx a.m f.m t.m g.m b.m}
+    {pad pbd a.mb f.mb t.mb g.mb b.mb} {pax pbx a.s f.s t.s g.s b.s}
+    {ra rb pham pfam pfbm phbm} {nrax nrbx qt} {nmax nmbx CKR} {ax0 bx0 qbt}
+    {ay0 by0 phn phd} {ax1 bx1 PH} {ay1 by1 nkax nkbx} {ax2 bx2}
+    {ay2 by2} {ax3 bx3} {ay3 by3}
+    {ka kb} {shield} {pha phb} {shield} {pfa} {pfb} {shield} {ma} {mb} {shield} {RACT} {shield}
+    {RIDL} {VTH}
     {sel0x sel1x sel2x sel3x sel4x sel5x sel6x sel7x}
     {sel0y sel1y sel2y sel3y sel4y sel5y sel6y sel7y}
     {pg0} {pg1} {pg2} {pg3} {pg4} {pg5} {pg6} {pg7}
@@ -45,11 +46,14 @@ set tracks {
     {du1} {du2} {du3} {du4} {du5}
 }
 set track_index 0
+set shields {}
 foreach line $tracks {
-    foreach net $line { set track($net) $track_index }
+    if {$line eq "shield"} { lappend shields $track_index }
+    foreach net $line { if {$net ne "shield"} { set track($net) $track_index } }
     incr track_index
 }
-proc track_y {net} { return [expr {-0.6 - $::track($net) * $::track_p}] }
+proc line_y {index} { return [expr {-0.6 - $index * $::track_p}] }
+proc track_y {net} { return [line_y $::track($net)] }
 
 # ----------------------------------------------------------------------------
 # Drawing primitives (um)
@@ -337,30 +341,46 @@ proc dummy {kind w l} {
 # ----------------------------------------------------------------------------
 # Phase flop
 # ----------------------------------------------------------------------------
-# Transmission-gate master and slave as in the schematic, pfets then nfets
+# Transmission-gate master and slave as in the schematic, pfets then nfets.
+# Returns the items for place_items.
 
 proc flop {name d ck ckb q qb} {
     set m $name.m; set mb $name.mb; set mk $name.mk; set s $name.s
-    group p
-    dev pfet 0.42 1 $d  $ck  $m
-    dev pfet 0.84 1 $mb $m   VDD
-    dev pfet 0.42 1 $mk $mb  VDD
-    dev pfet 0.42 1 $mk $ckb $m
-    dev pfet 0.42 1 $mb $ckb $s
-    dev pfet 0.84 1 $q  $s   VDD
-    dev pfet 0.84 1 $qb $q   VDD
-    dev pfet 0.42 1 $qb $ck  $s
-    end
-    group n
-    dev nfet 0.42 1 $d  $ckb $m
-    dev nfet 0.42 1 $mb $m   VSS
-    dev nfet 0.42 1 $mk $mb  VSS
-    dev nfet 0.42 1 $mk $ck  $m
-    dev nfet 0.42 1 $mb $ck  $s
-    dev nfet 0.42 1 $q  $s   VSS
-    dev nfet 0.42 1 $qb $q   VSS
-    dev nfet 0.42 1 $qb $ckb $s
-    end
+    return [list \
+        {group p} \
+        [list pfet 0.42 1 $d  $ck  $m] \
+        [list pfet 0.84 1 $mb $m   VDD] \
+        [list pfet 0.42 1 $mk $mb  VDD] \
+        [list pfet 0.42 1 $mk $ckb $m] \
+        [list pfet 0.42 1 $mb $ckb $s] \
+        [list pfet 0.84 1 $q  $s   VDD] \
+        [list pfet 0.84 1 $qb $q   VDD] \
+        [list pfet 0.42 1 $qb $ck  $s] \
+        {end p} \
+        {group n} \
+        [list nfet 0.42 1 $d  $ckb $m] \
+        [list nfet 0.42 1 $mb $m   VSS] \
+        [list nfet 0.42 1 $mk $mb  VSS] \
+        [list nfet 0.42 1 $mk $ck  $m] \
+        [list nfet 0.42 1 $mb $ck  $s] \
+        [list nfet 0.42 1 $q  $s   VSS] \
+        [list nfet 0.42 1 $qb $q   VSS] \
+        [list nfet 0.42 1 $qb $ckb $s] \
+        {end n}]
+}
+
+# place_items ITEMS MIRROR: caps, groups and devices from left to right, or
+# as their mirror image, so the list reads from the outside inwards
+proc place_items {items mirror} {
+    if {$mirror} { set items [lreverse $items] }
+    foreach item $items {
+        switch [lindex $item 0] {
+            cap   { mim {*}[lrange $item 1 end] $mirror }
+            group { if {$mirror} { end } else { group [lindex $item 1] } }
+            end   { if {$mirror} { group [lindex $item 1] } else { end } }
+            default { dev {*}$item $mirror }
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -421,7 +441,6 @@ set half_a {
     {nfet 10.25 8 S ga A}
     {nfet 6 1 ga na VSS}
     {nfet 4 1 na pad ngax} {nfet 4 1 ngax ka VSS}
-    {nfet 4 1 ka ckc nkax} {nfet 4 1 nkax pfa VSS}
     {nfet 0.42 1 pax pha VSS} {nfet 0.42 1 pad pax VSS}
     {end n}
     {group p}
@@ -430,7 +449,6 @@ set half_a {
     {pfet 4 1 nmax pfb VDD} {pfet 4 1 ma mb nmax}
     {pfet 12 1 ga na VDD}
     {pfet 4 1 na pad VDD} {pfet 4 1 na ka VDD}
-    {pfet 2 1 ka ckc VDD} {pfet 2 1 ka pfa VDD}
     {end p}
 }
 set rename {
@@ -441,53 +459,56 @@ set rename {
 
 proc half {items mirror} {
     global rename
-    if {$mirror} { set items [lreverse $items] }
-    foreach item $items {
-        set kind [lindex $item 0]
-        if {$mirror} {
-            set item [lmap word $item { expr {[dict exists $rename $word] ? [dict get $rename $word] : $word} }]
-        }
-        switch $kind {
-            cap   { mim {*}[lrange $item 1 end] $mirror }
-            group { if {$mirror} { end } else { group [lindex $item 1] } }
-            end   { if {$mirror} { group [lindex $item 1] } else { end } }
-            default { dev {*}$item $mirror }
-        }
+    if {$mirror} {
+        set items [lmap item $items {
+            lmap word $item { expr {[dict exists $rename $word] ? [dict get $rename $word] : $word} }
+        }]
     }
+    place_items $items $mirror
 }
 
 half $half_a 0
 set analog_a_end $cursor
 
-# Digital column: flops, clock buffer and PH, inside a substrate ring
+# Digital column inside a substrate ring. The phase flops of each ramp stand
+# either side of a centre that holds the toggle, PH, the clock buffers and
+# both cut-off NANDs beside the ckc inverter, which is split in two mirrored
+# halves so that ckc stays short and reaches both NANDs alike. The right side
+# is placed as the mirror image of the left about the axis between the two
+# ckc pfets.
 set cursor [expr {$cursor + 3.0}]
 set ring_left $cursor
 set cursor [expr {$cursor + 1.5}]
-flop t qt  ckp ckn qbt qt
-flop a qt  ckp ckn pha pham
-flop f qbt ckn ckp pfa pfam
-group p
-dev pfet 0.84 1 phn pha VDD
-dev pfet 1.68 1 PH  phn VDD
-dev pfet 1.68 1 ckn CKR VDD
-dev pfet 1.68 1 ckp ckn VDD
-dev pfet 4    1 ckc ckn VDD
-end
-set center [expr {$cursor - 0.6}]
-group n
-dev nfet 2    1 ckc ckn VSS
-dev nfet 4    4 vthi VDD VTH
-dev nfet 0.84 1 ckp ckn VSS
-dev nfet 0.84 1 ckn CKR VSS
-dev nfet 0.84 1 PH  phn VSS
-dev nfet 0.42 1 phn pha VSS
-dev nfet 0.42 1 phd phb VSS
-end
-group p
-dev pfet 0.84 1 phd phb VDD
-end
-flop b qbt ckp ckn phb phbm
-flop g qt  ckn ckp pfb pfbm
+set flops_left $cursor
+place_items [flop a qt ckp ckn pha pham] 0
+place_items [flop f qbt ckn ckp pfa pfam] 0
+set centre_left $cursor
+place_items [flop t qt ckp ckn qbt qt] 0
+place_items {
+    {group p} {pfet 1.68 1 PH phn VDD} {pfet 0.84 1 phn pha VDD} {end p}
+    {group n} {nfet 0.84 1 PH phn VSS} {nfet 0.42 1 phn pha VSS}
+    {nfet 4 1 nkax pfa VSS} {nfet 4 1 ka ckc nkax} {nfet 1 1 ckc ckn VSS} {end n}
+    {group p} {pfet 2 1 ka pfa VDD} {pfet 2 1 ka ckc VDD} {pfet 2 1 ckc ckn VDD}
+} 0
+set axis [expr {$cursor - 0.5 * $pitch}]
+place_items {
+    {group p} {pfet 1.68 1 ckp ckn VDD} {pfet 1.68 1 ckn CKR VDD} {pfet 0.84 1 phd phb VDD} {end p}
+    {group n} {nfet 4 4 vthi VDD VTH} {nfet 0.84 1 ckp ckn VSS} {nfet 0.84 1 ckn CKR VSS}
+    {nfet 0.42 1 phd phb VSS} {nfet 4 1 nkbx pfb VSS} {nfet 4 1 kb ckc nkbx} {nfet 1 1 ckc ckn VSS} {end n}
+    {group p} {pfet 2 1 kb pfb VDD} {pfet 2 1 kb ckc VDD} {pfet 2 1 ckc ckn VDD}
+} 1
+
+# mirror X: move the cursor to the image of X, which must lie ahead
+proc mirror {x} {
+    global cursor axis
+    set image [expr {2.0 * $axis - $x}]
+    if {$image < $cursor - 0.001} { error "right side overruns the image of $x by [expr {$cursor - $image}] um" }
+    set cursor $image
+}
+mirror $centre_left
+place_items [flop g qt ckn ckp pfb pfbm] 1
+place_items [flop b qbt ckp ckn phb phbm] 1
+mirror $flops_left
 set cursor [expr {$cursor + 1.5}]
 set ring_right $cursor
 set cursor [expr {$cursor + 3.0}]
@@ -668,6 +689,26 @@ foreach net [array names pins] {
             rect metal4 [expr {$x - 0.15}] $yp [expr {$x + 0.15}] $y
             via3 $x $y
         }
+    }
+}
+
+# Each shield line spans the lines either side of it and takes a via from
+# every VSS column of row 1 that crosses it
+foreach index $shields {
+    set left {}; set right {}
+    foreach net [array names span] {
+        if {abs($track($net) - $index) == 1} {
+            lappend left [lindex $span($net) 0]
+            lappend right [lindex $span($net) 1]
+        }
+    }
+    set left [tcl::mathfunc::min {*}$left]
+    set right [tcl::mathfunc::max {*}$right]
+    set y [line_y $index]
+    rect metal3 [expr {$left - 0.2}] [expr {$y - $track_w / 2.0}] [expr {$right + 0.2}] [expr {$y + $track_w / 2.0}]
+    foreach p $pins(VSS) {
+        lassign $p x yp row
+        if {$row == 1 && $x >= $left && $x <= $right} { via2 $x $y }
     }
 }
 
