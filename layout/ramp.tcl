@@ -29,8 +29,8 @@ set track_p 0.70
 # every switching net and between the mux and phase pairs.
 
 set tracks {
-    {A B ckn} {ga gb ckc a.mk f.mk t.mk g.mk b.mk} {na nb ckp} {ngax ngbx a.m f.m t.m g.m b.m}
-    {pad pbd a.mb f.mb t.mb g.mb b.mb} {pax pbx a.s f.s t.s g.s b.s}
+    {A B ckc a.mk f.mk t.mk g.mk b.mk} {ga gb a.m f.m t.m g.m b.m} {na nb ckn}
+    {ngax ngbx a.mb f.mb t.mb g.mb b.mb} {pad pbd ckp} {pax pbx a.s f.s t.s g.s b.s}
     {ra rb pham pfam pfbm phbm} {nrax nrbx qt} {nmax nmbx CKR} {ax0 bx0 qbt}
     {ay0 by0 phn phd} {ax1 bx1 PH} {ay1 by1 nkax nkbx} {ax2 bx2}
     {ay2 by2} {ax3 bx3} {ay3 by3}
@@ -490,7 +490,9 @@ place_items {
     {nfet 4 1 nkax pfa VSS} {nfet 4 1 ka ckc nkax} {nfet 1 1 ckc ckn VSS} {end n}
     {group p} {pfet 2 1 ka pfa VDD} {pfet 2 1 ka ckc VDD} {pfet 2 1 ckc ckn VDD}
 } 0
-set axis [expr {$cursor - 0.5 * $pitch}]
+# One pitch at the axis keeps the two ckc pfets' diffusions apart
+set cursor [expr {$cursor + $pitch}]
+set axis [expr {$cursor - $pitch}]
 place_items {
     {group p} {pfet 1.68 1 ckp ckn VDD} {pfet 1.68 1 ckn CKR VDD} {pfet 0.84 1 phd phb VDD} {end p}
     {group n} {nfet 4 4 vthi VDD VTH} {nfet 0.84 1 ckp ckn VSS} {nfet 0.84 1 ckn CKR VSS}
