@@ -473,9 +473,9 @@ set analog_a_end $cursor
 # Digital column inside a substrate ring. The phase flops of each ramp stand
 # either side of a centre that holds the toggle, PH, the clock buffers and
 # both cut-off NANDs beside the ckc inverter, which is split in two mirrored
-# halves so that ckc stays short and reaches both NANDs alike. The right side
-# is placed as the mirror image of the left about the axis between the two
-# ckc pfets.
+# halves so that ckc stays short and reaches both NANDs alike. Right of the
+# axis between the two ckc pfets, the phase flops and the B half stand at the
+# mirror images of their partners' places.
 set cursor [expr {$cursor + 3.0}]
 set ring_left $cursor
 set cursor [expr {$cursor + 1.5}]
