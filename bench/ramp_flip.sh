@@ -12,8 +12,9 @@ code=64
 settle=12
 
 # The search starts from 10 ns and a slope of RACT at VTH of 50 mV/ns, and
-# may walk 40% either way, because code 64 is not the trim code at the outer
-# corners and the drawn ramp flips about 14% later than its schematic at tt.
+# may walk 60% either way, because code 64 is not the trim code at the outer
+# corners and the drawn ramp flips about 14% later than its schematic at tt
+# (near 14.5 ns at ss_hot).
 guess=10e-9
 slope=5e7
 
@@ -31,7 +32,7 @@ state="$state v(xr.pfa)=$vdd v(xr.pfb)=0 v(xr.xf${flop}m)=$vdd v(xr.xg${flop}m)=
 mapfile -t bits < <(code_bits "$code")
 spice flip_late bench/decks/ramp_flip_late.sp ".param per = 10n high = 4.97n" "${bits[@]}" "$state" \
     ".csparam vdd_value = $SIGNOFF_VDD" ".csparam p_guess = $guess" ".csparam p_tol = 1e-12" \
-    ".csparam p_span = 0.4" ".csparam slope = $slope" ".csparam settle = $settle"
+    ".csparam p_span = 0.6" ".csparam slope = $slope" ".csparam settle = $settle"
 awk -v half="$HALF_VDD" '
     $1 == "pair" {
         up_a = $4 > half; dn_a = $5 > half; up_b = $7 > half; dn_b = $8 > half

@@ -1763,3 +1763,47 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    and names them xr.xf_m and xr.xg_m, so ngspice stops with an .ic syntax error on a drawn ramp. The flip
    bench of the drawn ramp writes its own .ic line with the name its netlist holds. The other ramp decks need
    the same before the drawn ramp enters signoff/hammock.toml.
+
+9.27 Clock buffers loaded by the channel columns of the flop column
+   In the first drawn ramp ckn and ckp carried 182 and 170 fF of extracted wiring against 6 fF estimated, because
+   each of their 22 pins in the flop column dropped a metal 2 column some 26 um deep to its track. The ckc edge
+   came 0.88 ns after CKR, the cut-off 1.15 ns after it and behind the latch clock, and the next ramp was released
+   3.4 ns after the edge. Under these slow clocks A was released 62 ps after B and held 1.3 mV below it, which was
+   the extracted A minus B flip of about +32 ps. The nets of the flop column now share the channel lines next to
+   row 1 with the nets of the halves, and ckn, ckp, qt and qbt lie on lines that are not adjacent, so ckn and ckp
+   carry 75 and 73 fF. The clock buffers keep the schematic's sizes.
+
+9.28 Cut-off NANDs moved beside the ckc inverter
+   Both cut-off NANDs now stand at the centre of the flop column, either side of a ckc inverter split into two
+   mirrored halves (two pfets of 2 um and two nfets of 1 um, merged by LVS), and the right side of the column is
+   placed as the mirror image of the left. ckc carries 10.3 fF (63 fF before) on the channel line next to row 1,
+   within the 9 fF that the ckc_gating row allows above its 3 fF estimate. RACT lies between two VSS shield lines,
+   with no clock net beside it, and VSS lines separate the mux pair, the pfa and pfb pair and the phase pair. This
+   closes note 9.25.
+
+9.29 Mirrored ckc pfets too close
+   The first mirrored centre put the drains of the two ckc pfets 0.48 um apart with no gate between them, and both
+   DRC decks reported diff/tap.3 (13 errors in Magic, 1 in KLayout). One pitch now separates them at the axis.
+
+9.30 String pieces lengthened to 0.51 um
+   The 43 res_high_po pieces of 0.5 um in the string are now 0.51 um long in the schematic and in the layout, as
+   are the two string dummies, so every piece has 0.35 um of body. Both DRC decks pass and LVS matches. On the
+   schematic the flip periods at code 64 and tt moved from 10.222 and 10.218 ns to 10.273 and 10.269 ns (flip
+   bench). This closes note 9.24.
+
+9.31 Drawn ramp flips about 14% later than its schematic
+   The flip bench's first trials on the final layout at tt read RACT - VTH of -73.4 mV at 10 ns and -11.4 mV at
+   11.465 ns, which puts the flip near 11.66 ns against 10.27 ns on the schematic, beyond the bench's search
+   span of 15%. At ss_hot the trials at 10 and 13.023 ns read -151.3 and -50.8 mV, which puts it near 14.5 ns.
+   The span is now 60%. The clock buffers keep the schematic's sizes (1.68/0.84 um) and drive 75
+   and 73 fF of wiring against 6 fF estimated, most of it inside the flops. In a single trial at 10.4 ns on the
+   layout one track change before the final one (ckn 64 fF, ckp 70 fF), ckc rose 0.38 ns after CKR, the ramp was
+   cut off at 0.65 ns and the next one released at 2.0 ns, against 0.16, 0.32 and 0.57 ns on the schematic, so
+   S waits about 1.35 ns for the next ramp instead of 0.25 ns. Stronger clock buffers need a change of the
+   schematic and are left open.
+
+9.32 LVS of signoff run refuses the schematic's wire loads
+   `signoff extract` matches the drawn ramp, but the lvs check of `signoff run` fails because analog/ramp.sp still
+   holds its 38 estimated wire loads (Cwa to Cwt7), which are ideal elements. A drawn block loses its estimated
+   wire loads together with getting its layout key in signoff/hammock.toml. This round may change the
+   schematic only for the string pieces, so the check stays failed. Open.
