@@ -1811,9 +1811,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 9.33 Extracted A minus B flip still over 2 ps
    With the clock loads of note 9.27 cut, the extracted A minus B flip at code 64 fell from about +32 ps to
    +13.0 ps at tt (flips 11.780 and 11.767 ns) and +12.4 ps at ss_hot, against +3.9 ps on the schematic at tt.
-   Near the flip A's held difference stays 0.43 to 0.47 mV below B's at every trial, against 0.18 mV on the
-   schematic. No mirrored pair of the cut-off, release, mux or ramp nets now differs by more than 0.15 fF, except
-   ka against kb to qt and qbt (about 1 fF, the toggle flop stands left of the axis) and pha against phb to PH
-   (1.9 fF, the PH buffer hangs on pha only). The remaining difference is taken to come from the slow phase
-   flops of note 9.31, whose release skew counts while S waits for the next ramp, but this was not isolated in a
-   run. The row flip_ab fails on both views. Open.
+   A's held difference stays 0.38 to 0.61 mV below B's at every trial at tt, against 0.18 mV on the schematic
+   near its flip. Apart from the rails, the mirrored pairs of the cut-off, release, mux and ramp nets now differ
+   by less than 0.3 fF, except ka against kb to qt and qbt (about 1 fF, because the toggle flop stands left of
+   the axis) and pha against phb to PH (1.9 fF, because the PH buffer hangs on pha only) and to ckn (0.3 against
+   0.9 fF). The remaining difference is taken to come from the slow phase flops of note 9.31, whose release skew
+   counts while S waits for the next ramp, but this was not isolated in a run. The row flip_ab fails on both
+   views. Open.
