@@ -1810,7 +1810,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 9.33 Extracted A minus B flip still over 2 ps
    With the clock loads of note 9.27 cut, the extracted A minus B flip at code 64 fell from about +32 ps to
-   +13.0 ps at tt (flips 11.780 and 11.767 ns) and +12.4 ps at ss_hot, against +3.9 ps on the schematic at tt.
+   +13.0 ps at tt (flips 11.780 and 11.767 ns), +12.4 ps at ss_hot and +11.2 ps at ff_cold, against +3.9 ps on
+   the schematic at tt.
    A's held difference stays 0.38 to 0.61 mV below B's at every trial at tt, against 0.18 mV on the schematic
    near its flip. Apart from the rails, the mirrored pairs of the cut-off, release, mux and ramp nets now differ
    by less than 0.3 fF, except ka against kb to qt and qbt (about 1 fF, because the toggle flop stands left of
