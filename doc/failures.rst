@@ -1810,3 +1810,95 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    DN", because that deck reads UP and DN 2.3 ns into its run and UP had reached 0.16 V. The loads were
    taken out again, so sampler.sp equals the generated netlist (note 9.1). The drawn delay line carries
    4.8 fF a stage (note 9.6).
+
+9.20 MIM top plates wired to the bottom plate
+   The first layout took each capacitor's top plate from the metal 4 strip at the generator's edge. That strip
+   carries the bottom plate up through via3, so LVS found every top plate open and VSS shorted to VLO. The top
+   plate now leaves through a metal 4 tongue from the plate's centre on the other side.
+
+9.21 Magic counts metal 4 over a MIM plate as wiring
+   At full via cover the generator's metal 4 covers the whole top plate, and Magic extracted 59 fF from it to the
+   bottom plate of a 25.8 um capacitor, on top of the device. The row 1 capacitors now use 20% via cover (9 fF at
+   10% in a trial of one capacitor), which leaves about 44 fF from A to VSS in the extracted ramp.
+
+9.22 Well taps swapped
+   The tap procedure drew a substrate tap in each nwell and a well tap on the substrate, so LVS found every
+   pfet body on VSS and every nfet body on an untied substrate. The tap kind now follows the group's device.
+
+9.23 Phase toggle flop with Q and QB swapped
+   The layout script drew Xt with Q on qt and QB on qbt, the reverse of the schematic. LVS reported qt and qbt
+   unmatched, and the call now gives Q = qbt and QB = qt.
+
+9.24 res_high_po pieces of 0.5 um fail Magic's rules
+   The generator draws l - 0.16 um of body, so the string's 0.5 um pieces have 0.34 um of xhrpoly, under the
+   0.35 um of Magic's rule P+poly.1a (46 errors; the KLayout deck passes them). Drawn at l = 0.51 they pass, but
+   LVS compares the merged series lengths (11.22 against 11 um for R0's narrow pieces) and fails. The layout
+   keeps l = 0.5 and the DRC check fails until the schematic's pieces are at least 0.51 um long. Open.
+
+9.25 ckc wire far over its estimate
+   In the drawn ramp ckc carries 63 fF of extracted capacitance against the schematic's 3 fF, 24 fF of it to
+   RACT on the neighbouring track, because the flop column lies between the ckc inverter and the two cut-off
+   NANDs. The ckc_gating row allows about 9 fF more than the estimate. The cut-off NANDs must move beside the
+   ckc inverter and RACT's track must leave ckc's side. Open.
+
+9.26 Ramp decks name the flops' inner nodes hierarchically
+   Every ramp deck starts the phase flops with .ic on v(xr.xf.m) and v(xr.xg.m). The extracted netlist is flat
+   and names them xr.xf_m and xr.xg_m, so ngspice stops with an .ic syntax error on a drawn ramp. The flip
+   bench of the drawn ramp writes its own .ic line with the name its netlist holds. The other ramp decks need
+   the same before the drawn ramp enters signoff/hammock.toml.
+
+9.27 Clock buffers loaded by the channel columns of the flop column
+   In the first drawn ramp ckn and ckp carried 182 and 170 fF of extracted wiring against 6 fF estimated, because
+   each of their 22 pins in the flop column dropped a metal 2 column some 26 um deep to its track. The ckc edge
+   came 0.88 ns after CKR, the cut-off 1.15 ns after it and behind the latch clock, and the next ramp was released
+   3.4 ns after the edge. Under these slow clocks A was released 62 ps after B and held 1.3 mV below it, which was
+   the extracted A minus B flip of about +32 ps. The nets of the flop column now share the channel lines next to
+   row 1 with the nets of the halves, and ckn, ckp, qt and qbt lie on lines that are not adjacent, so ckn and ckp
+   carry 75 and 73 fF. The clock buffers keep the schematic's sizes.
+
+9.28 Cut-off NANDs moved beside the ckc inverter
+   Both cut-off NANDs now stand at the centre of the flop column, either side of a ckc inverter split into two
+   mirrored halves (two pfets of 2 um and two nfets of 1 um, merged by LVS), and the right side of the column is
+   placed as the mirror image of the left. ckc carries 10.3 fF (63 fF before) on the channel line next to row 1,
+   within the 9 fF that the ckc_gating row allows above its 3 fF estimate. RACT lies between two VSS shield lines,
+   with no clock net beside it, and VSS lines separate the mux pair, the pfa and pfb pair and the phase pair. This
+   closes note 9.25.
+
+9.29 Mirrored ckc pfets too close
+   The first mirrored centre put the drains of the two ckc pfets 0.48 um apart with no gate between them, and both
+   DRC decks reported diff/tap.3 (13 errors in Magic, 1 in KLayout). One pitch now separates them at the axis.
+
+9.30 String pieces lengthened to 0.51 um
+   The 43 res_high_po pieces of 0.5 um in the string are now 0.51 um long in the schematic and in the layout, as
+   are the two string dummies, so every piece has 0.35 um of body. Both DRC decks pass and LVS matches. On the
+   schematic the flip periods at code 64 and tt moved from 10.222 and 10.218 ns to 10.273 and 10.269 ns (flip
+   bench). This closes note 9.24.
+
+9.31 Drawn ramp flips about 14% later than its schematic
+   The flip bench's first trials on the final layout at tt read RACT - VTH of -73.4 mV at 10 ns and -11.4 mV at
+   11.465 ns, which puts the flip near 11.66 ns against 10.27 ns on the schematic, beyond the bench's search
+   span of 15%. At ss_hot the trials at 10 and 13.023 ns read -151.3 and -50.8 mV, which puts it near 14.5 ns.
+   The span is now 60%. The clock buffers keep the schematic's sizes (1.68/0.84 um) and drive 75
+   and 73 fF of wiring against 6 fF estimated, most of it inside the flops. In a single trial at 10.4 ns on the
+   layout one track change before the final one (ckn 64 fF, ckp 70 fF), ckc rose 0.38 ns after CKR, the ramp was
+   cut off at 0.65 ns and the next one released at 2.0 ns, against 0.16, 0.32 and 0.57 ns on the schematic, so
+   S waits about 1.35 ns for the next ramp instead of 0.25 ns. Stronger clock buffers need a change of the
+   schematic and are left open.
+
+9.32 LVS of signoff run refuses the schematic's wire loads
+   `signoff extract` matches the drawn ramp, but the lvs check of `signoff run` fails because analog/ramp.sp still
+   holds its 38 estimated wire loads (Cwa to Cwt7), which are ideal elements. A drawn block loses its estimated
+   wire loads together with getting its layout key in signoff/hammock.toml. This round may change the
+   schematic only for the string pieces, so the check stays failed. Open.
+
+9.33 Extracted A minus B flip still over 2 ps
+   With the clock loads of note 9.27 cut, the extracted A minus B flip at code 64 fell from about +32 ps to
+   +13.0 ps at tt (flips 11.780 and 11.767 ns), +12.4 ps at ss_hot and +11.2 ps at ff_cold, against +3.9 ps on
+   the schematic at tt.
+   A's held difference stays 0.38 to 0.61 mV below B's at every trial at tt, against 0.18 mV on the schematic
+   near its flip. Apart from the rails, the mirrored pairs of the cut-off, release, mux and ramp nets now differ
+   by less than 0.3 fF, except ka against kb to qt and qbt (about 1 fF, because the toggle flop stands left of
+   the axis) and pha against phb to PH (1.9 fF, because the PH buffer hangs on pha only) and to ckn (0.3 against
+   0.9 fF). The remaining difference is taken to come from the slow phase flops of note 9.31, whose release skew
+   counts while S waits for the next ramp, but this was not isolated in a run. The row flip_ab fails on both
+   views. Open.
