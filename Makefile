@@ -71,7 +71,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout-ramp
 layout-ramp:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp.tcl
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/ramp.gds doc/layout_ramp.png
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/ramp.gds doc/layout_ramp.png 1000
 
 # Netlists written by scripts from their sizes
 netlists:

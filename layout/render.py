@@ -12,6 +12,7 @@ width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
