@@ -63,6 +63,20 @@ code_bits() {
     for ((i = 0; i < 7; i++)); do echo ".param b$i = $(( ($1 >> i) & 1 ))"; done
 }
 
+# bank_ic CELL CODE LEVEL: .ic terms for the bank plates that CODE leaves
+# floating, ramp A's at LEVEL and ramp B's at 0, which are the ramps' own
+# starting levels. A floating plate keeps the charge it starts with for longer
+# than any run, and the operating point gives it none, so ramp A, which starts
+# on S, would carry charged plates and ramp B empty ones.
+bank_ic() {
+    local cell=$1 code=$2 level=$3 bit plate
+    for ((bit = 0; bit < 4; bit++)); do
+        plate=x
+        (( (code >> bit) & 1 )) && plate=y
+        printf ' v(%s.a%s%d)=%s v(%s.b%s%d)=0' "$cell" "$plate" "$bit" "$level" "$cell" "$plate" "$bit"
+    done
+}
+
 # run_codes RUN CODE:STOP ...: crossing runs of the codes in turn in one
 # ngspice process of ramp_codes.sp, each to its own stop time, written as
 # ramp_code_CODE.txt

@@ -1,21 +1,20 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# ramp_flip.sh : A minus B flip after a settling run
+# ramp_flip.sh : A minus B flip from two short runs
 # ----------------------------------------------------------------------------
 source bench/lib.sh
 source bench/characterise.sh
+shopt -s inherit_errexit
 
-# Code 64 holds the middle tap and an empty bank. The judged pair follows
-# twelve periods of clock, because the threshold divider's slow mode (about
-# 25 ns) still moves VTH between edges 3 and 4.
+# Code 64 holds the middle tap and an empty bank. Ramp A is judged on both
+# sides of ramp B and its two held differences are averaged, so a VTH that
+# still drifts linearly after the settling periods cancels.
 code=64
-settle=12
+settle=${FLIP_SETTLE:-12}
 
-# The search starts from 10 ns and a slope of RACT at VTH of 50 mV/ns, and
-# may walk 60% either way, because code 64 is not the trim code at the outer
-# corners and the drawn ramp flips about 14% later than its schematic at tt
-# (near 14.5 ns at ss_hot).
-guess=10e-9
+# First period and the slope of the held difference for the second, read from
+# the ramp's schematic at code 64 (10.27 ns and about 50 mV/ns at tt)
+guess=10.27e-9
 slope=5e7
 
 # The extracted netlist is flat and names a flop's inner node xf_m where the
@@ -25,26 +24,49 @@ grep -qiw 'xf_m' "$SIGNOFF_NETLIST" && flop=_
 vdd=$SIGNOFF_VDD
 state=".ic v(xr.s)=$(calc "0.317 * $vdd") v(xr.qt)=0 v(xr.qbt)=$vdd v(xr.pha)=$vdd v(xr.phb)=0"
 state="$state v(xr.pfa)=$vdd v(xr.pfb)=0 v(xr.xf${flop}m)=$vdd v(xr.xg${flop}m)=0"
-
-# ----------------------------------------------------------------------------
-# Flips of both ramps from one set of trials
-# ----------------------------------------------------------------------------
+state="$state$(bank_ic xr "$code" "$(calc "0.317 * $vdd")")"
 mapfile -t bits < <(code_bits "$code")
-spice flip_late bench/decks/ramp_flip_late.sp ".param per = 10n high = 4.97n" "${bits[@]}" "$state" \
-    ".csparam vdd_value = $SIGNOFF_VDD" ".csparam p_guess = $guess" ".csparam p_tol = 1e-12" \
-    ".csparam p_span = 0.6" ".csparam slope = $slope" ".csparam settle = $settle"
-awk -v half="$HALF_VDD" '
-    $1 == "pair" {
-        up_a = $4 > half; dn_a = $5 > half; up_b = $7 > half; dn_b = $8 > half
-        if (up_a == dn_a || up_b == dn_b) { print "undecided trial at " $2 " ps" > "/dev/stderr"; exit 1 }
-        if (($6 > half) == ($9 > half)) { print "both judged edges saw one ramp at " $2 " ps" > "/dev/stderr"; exit 1 }
-        printf "%.9e %d %d\n", ($2 + $3) * 1e-12, up_a, up_b
-    }' "$SIGNOFF_DIR/flip_late.log" > "$SIGNOFF_DIR/flip_late.trials"
-flips=$("$HMEAS" ramp-pair flip "$SIGNOFF_DIR/flip_late.trials")
-flip_a=$(value flip_first <(echo "$flips"))
-flip_b=$(value flip_second <(echo "$flips"))
-[ -n "$flip_a" ] && [ -n "$flip_b" ] || { echo "ramp_flip: no flip found" >&2; exit 1; }
 
-echo "flip_a_ns = $(calc "$flip_a * 1e9")"
-echo "flip_b_ns = $(calc "$flip_b * 1e9")"
-echo "ab_ps = $(calc "($flip_a - $flip_b) * 1e12")"
+# held RUN PERIOD: "period lead_a lead_b", A's lead the mean of its two edges
+held() {
+    local run=$1 period=$2 high
+    high=$(calc "$period / 2 - 30e-12")
+    spice "$run" bench/decks/ramp_held.sp ".param per = $period high = $high" "${bits[@]}" "$state" \
+        ".csparam period = $period" ".csparam vdd_value = $vdd" ".csparam settle = $settle" || return 1
+    awk -v half="$HALF_VDD" '
+        $1 == "held" {
+            found = 1
+            a1 = $7 > half; b = $8 > half; a2 = $9 > half
+            if (a1 == b || a1 != a2) { print "ramp_flip: judged edges do not alternate A and B" > "/dev/stderr"; exit 1 }
+            # PH high at an edge judges ramp A
+            if (a1) printf "%.9e %.6e %.6e\n", ($2 + $3) * 1e-12, ($4 + $6) / 2e6, $5 / 1e6
+            else    printf "%.9e %.6e %.6e\n", ($2 + $3) * 1e-12, $5 / 1e6, ($4 + $6) / 2e6
+        }
+        END { if (!found) { print "ramp_flip: no held line" > "/dev/stderr"; exit 1 } }' "$SIGNOFF_DIR/$run.log"
+}
+
+# ----------------------------------------------------------------------------
+# Two runs, the second a Newton step from the first
+# ----------------------------------------------------------------------------
+first=$(held flip_first "$guess")
+second_period=$(echo "$first" | awk -v s="$slope" '{ printf "%.6e", $1 - ($2 + $3) / 2 / s }')
+second=$(held flip_second "$second_period")
+
+# Each ramp's flip where its chord between the two runs crosses zero. The
+# latch's own offset moves both flips alike and is left out.
+printf '%s\n%s\n' "$first" "$second" | awk '
+    NR == 1 { p1 = $1; a1 = $2; b1 = $3 }
+    NR == 2 { p2 = $1; a2 = $2; b2 = $3 }
+    END {
+        if (p2 == p1) { print "ramp_flip: both runs at one period" > "/dev/stderr"; exit 1 }
+        sa = (a2 - a1) / (p2 - p1); sb = (b2 - b1) / (p2 - p1)
+        if (sa <= 0 || sb <= 0 || sa > 2 * sb || sb > 2 * sa) {
+            printf "ramp_flip: held slopes %.4g and %.4g V/s do not agree\n", sa, sb > "/dev/stderr"; exit 1
+        }
+        fa = p1 - a1 / sa; fb = p1 - b1 / sb
+        printf "flip_a_ns = %.6f\n", fa * 1e9
+        printf "flip_b_ns = %.6f\n", fb * 1e9
+        printf "slope_mv_ns = %.4g\n", (sa + sb) / 2 * 1e-6
+        printf "ab_ps = %.3f\n", (fa - fb) * 1e12
+    }'
+bench_time

@@ -934,6 +934,19 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    (0.86 ns and 6.8 ps) they took 2 and 7 trials, and the run 5.7 CPU minutes, with the same flips and
    frozen_ps (commit 00f37b3, schematic).
 
+3.45 Common A minus B part traced to charged bank plates
+   The part of A minus B common to all samples (note 3.7) comes from the start of every ramp deck. At code 64
+   the bank's x plates float behind their open switches. The operating point gives them no charge while ramp
+   A sits on S at 0.317 VDD and ramp B at 0, so A's floating plates start charged by 0.57 V and B's empty,
+   and they keep that charge for longer than any run. In a 170 ns run at tt (schematic) A stayed 235 uV
+   below B at the same point of every ramp, and reltol 1e-5 or a 10 ps step moved that by under 10 uV.
+   With the plates started at their own ramp's level the gap fell to +38 uV, and the two-run flip bench
+   (bench ramp_flip) gave A minus B of -2.18 ps against +3.76 ps before. The rest follows the cut-off. ckc
+   rises 1.4 ps later when A is cut off than when B is (158.0 and 159.4 ps after CKR), because ckn, which
+   drives it, also drives the phase flops, whose gate load depends on the state they hold. The benches now
+   start the floating plates through bank_ic in bench/lib.sh. Silicon reaches the same state for both ramps
+   within microseconds through the switches' leakage.
+
 4. Dividers, output divider and buffer
 ======================================
 
