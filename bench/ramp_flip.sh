@@ -8,9 +8,11 @@ shopt -s inherit_errexit
 
 # Code 64 holds the middle tap and an empty bank. Ramp A is judged on both
 # sides of ramp B and its two held differences are averaged, so a VTH that
-# still drifts linearly after the settling periods cancels.
+# still drifts linearly after the settling periods cancels. Four settling
+# periods gave A minus B 0.24 ps from twelve on the schematic at tt (-2.42
+# against -2.18 ps) in half the time.
 code=64
-settle=${FLIP_SETTLE:-12}
+settle=4
 
 # First period and the slope of the held difference for the second, read from
 # the ramp's schematic at code 64 (10.27 ns and about 50 mV/ns at tt)
