@@ -49,9 +49,13 @@ XMcb1n    ckn    CKR    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15      
 XMcb2p    ckp    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15       ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 XMcb2n    ckp    ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * ckc times both cut-offs; its edge must be sharp, because a slow edge turns
-* the threshold mismatch of the gates it drives into skew between the ramps
-XMccp     ckc    ckn    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  ; drives the two cut-off NANDs only
-XMccn     ckc    ckn    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
+* the threshold mismatch of the gates it drives into skew between the ramps.
+* It has a first stage of its own: the phase flops' load on ckn depends on the
+* state they hold, which cut A off 1.4 ps later than B when ckn drove ckc.
+XMc0p     ckcn   CKR    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15       ad=0.4872 as=0.4872 pd=3.94   ps=3.94  ; as the first clock stage
+XMc0n     ckcn   CKR    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMccp     ckc    ckcn   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58  ; drives the two cut-off NANDs only
+XMccn     ckc    ckcn   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Phase toggle and retime
@@ -427,6 +431,7 @@ Cwckp     ckp    VSS    6f
 
 * cut-off and steering paths, mirrored
 Cwckc     ckc    VSS    3f
+Cwckcn    ckcn   VSS    2f
 Cwka      ka     VSS    1f
 Cwkb      kb     VSS    1f
 Cwna      na     VSS    1f

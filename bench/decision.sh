@@ -134,7 +134,8 @@ frozen_pair() {
         "XMlgd lfd dnf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
         "Cwfu  upf 0 5f" "Cwfd  dnf 0 5f" "Cwfph phf 0 5f" \
         ".ic v(xrf.s)={0.317*vdd} v(xrf.qt)=0 v(xrf.qbt)={vdd} v(xrf.pha)={vdd} v(xrf.phb)=0" \
-        "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0 v(xrf.xf.m)={vdd} v(xrf.xg.m)=0"
+        "+ v(xrf.pfa)={vdd} v(xrf.pfb)=0 v(xrf.xf.m)={vdd} v(xrf.xg.m)=0" \
+        "+$(bank_ic xrf "$code" "$(scale "$vdd" 0.317)")"
 }
 
 # A trial of the two copies costs about three times one of the single deck, so

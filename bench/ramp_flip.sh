@@ -29,46 +29,22 @@ state="$state v(xr.pfa)=$vdd v(xr.pfb)=0 v(xr.xf${flop}m)=$vdd v(xr.xg${flop}m)=
 state="$state$(bank_ic xr "$code" "$(calc "0.317 * $vdd")")"
 mapfile -t bits < <(code_bits "$code")
 
-# held RUN PERIOD: "period lead_a lead_b", A's lead the mean of its two edges
+# held RUN PERIOD: the run's row "period lead1 lead2 lead3 ph1 ph2 ph3" in V
 held() {
     local run=$1 period=$2 high
     high=$(calc "$period / 2 - 30e-12")
     spice "$run" bench/decks/ramp_held.sp ".param per = $period high = $high" "${bits[@]}" "$state" \
         ".csparam period = $period" ".csparam vdd_value = $vdd" ".csparam settle = $settle" || return 1
-    awk -v half="$HALF_VDD" '
-        $1 == "held" {
-            found = 1
-            a1 = $7 > half; b = $8 > half; a2 = $9 > half
-            if (a1 == b || a1 != a2) { print "ramp_flip: judged edges do not alternate A and B" > "/dev/stderr"; exit 1 }
-            # PH high at an edge judges ramp A
-            if (a1) printf "%.9e %.6e %.6e\n", ($2 + $3) * 1e-12, ($4 + $6) / 2e6, $5 / 1e6
-            else    printf "%.9e %.6e %.6e\n", ($2 + $3) * 1e-12, $5 / 1e6, ($4 + $6) / 2e6
-        }
+    awk '$1 == "held" { found = 1; printf "%.9e %.6e %.6e %.6e %s %s %s\n", ($2 + $3) * 1e-12, $4 / 1e6, $5 / 1e6, $6 / 1e6, $7, $8, $9 }
         END { if (!found) { print "ramp_flip: no held line" > "/dev/stderr"; exit 1 } }' "$SIGNOFF_DIR/$run.log"
 }
 
 # ----------------------------------------------------------------------------
 # Two runs, the second a Newton step from the first
 # ----------------------------------------------------------------------------
-first=$(held flip_first "$guess")
-second_period=$(echo "$first" | awk -v s="$slope" '{ printf "%.6e", $1 - ($2 + $3) / 2 / s }')
-second=$(held flip_second "$second_period")
-
-# Each ramp's flip where its chord between the two runs crosses zero. The
-# latch's own offset moves both flips alike and is left out.
-printf '%s\n%s\n' "$first" "$second" | awk '
-    NR == 1 { p1 = $1; a1 = $2; b1 = $3 }
-    NR == 2 { p2 = $1; a2 = $2; b2 = $3 }
-    END {
-        if (p2 == p1) { print "ramp_flip: both runs at one period" > "/dev/stderr"; exit 1 }
-        sa = (a2 - a1) / (p2 - p1); sb = (b2 - b1) / (p2 - p1)
-        if (sa <= 0 || sb <= 0 || sa > 2 * sb || sb > 2 * sa) {
-            printf "ramp_flip: held slopes %.4g and %.4g V/s do not agree\n", sa, sb > "/dev/stderr"; exit 1
-        }
-        fa = p1 - a1 / sa; fb = p1 - b1 / sb
-        printf "flip_a_ns = %.6f\n", fa * 1e9
-        printf "flip_b_ns = %.6f\n", fb * 1e9
-        printf "slope_mv_ns = %.4g\n", (sa + sb) / 2 * 1e-6
-        printf "ab_ps = %.3f\n", (fa - fb) * 1e12
-    }'
+runs=$SIGNOFF_DIR/flip_runs.txt
+held flip_first "$guess" > "$runs"
+second=$(awk -v s="$slope" '{ printf "%.6e", $1 - ($2 + $3 + $4) / 3 / s }' "$runs")
+held flip_second "$second" >> "$runs"
+"$HMEAS" ramp-held "$runs" "$HALF_VDD"
 bench_time

@@ -10,8 +10,11 @@
 
 .options klu reltol=1e-4 chgtol=1e-15
 
+* The bank plates that the code leaves floating start with no charge
 .ic v(xr.s)={0.317*vdd} v(xr.qt)=0 v(xr.qbt)={vdd} v(xr.pha)={vdd} v(xr.phb)=0
 +   v(xr.pfa)={vdd} v(xr.pfb)=0 v(xr.xf.m)={vdd} v(xr.xg.m)=0
++   v(xr.ax0)={(1-b0)*0.317*vdd} v(xr.ay0)={b0*0.317*vdd} v(xr.ax1)={(1-b1)*0.317*vdd} v(xr.ay1)={b1*0.317*vdd} v(xr.ax2)={(1-b2)*0.317*vdd} v(xr.ay2)={b2*0.317*vdd} v(xr.ax3)={(1-b3)*0.317*vdd} v(xr.ay3)={b3*0.317*vdd}
++   v(xr.bx0)=0 v(xr.by0)=0 v(xr.bx1)=0 v(xr.by1)=0 v(xr.bx2)=0 v(xr.by2)=0 v(xr.bx3)=0 v(xr.by3)=0
 
 .control
 set num_threads=1

@@ -310,6 +310,32 @@ static std::vector<std::vector<double>> read_rows(const std::string& path, size_
 static void usage_error(const std::string& usage) { throw MeasureError("usage: hmeas " + usage); }
 
 // ramp-trim TARGET LEVEL TABLE FILE... (files in code order)
+// ----------------------------------------------------------------------------
+// Flips from held differences
+// ----------------------------------------------------------------------------
+
+// lead of ramp A and ramp B in one run
+static std::pair<double, double> held_leads(const HeldRun& run, double half) {
+    bool high[3];
+    for (int edge = 0; edge < 3; ++edge) high[edge] = run.ph[edge] > half;
+    if (high[0] == high[1] || high[0] != high[2])
+        throw MeasureError("judged edges do not alternate between the ramps");
+    double outer = 0.5 * (run.lead[0] + run.lead[2]);
+    return high[0] ? std::make_pair(outer, run.lead[1]) : std::make_pair(run.lead[1], outer);
+}
+
+HeldFlips held_flips(const HeldRun& first, const HeldRun& second, double half) {
+    if (second.period == first.period) throw MeasureError("both runs at one period");
+    auto [a1, b1] = held_leads(first, half);
+    auto [a2, b2] = held_leads(second, half);
+    double span = second.period - first.period;
+    double slope_a = (a2 - a1) / span;
+    double slope_b = (b2 - b1) / span;
+    if (!(slope_a > 0.0) || !(slope_b > 0.0) || slope_a > 2.0 * slope_b || slope_b > 2.0 * slope_a)
+        throw MeasureError("held slopes of the two ramps do not agree");
+    return {first.period - a1 / slope_a, first.period - b1 / slope_b, 0.5 * (slope_a + slope_b)};
+}
+
 static void run_trim(const Arguments& args, std::ostream& out) {
     if (args.size() < 5) usage_error(commands()["ramp-trim"].usage);
     double target = to_number(args[0]), level = to_number(args[1]);
@@ -394,6 +420,26 @@ static void run_flip(const Arguments& args, std::ostream& out) {
     print_figure(out, args[0] + "_width", flip.width());
 }
 
+// ramp-held FILE HALF_V, two rows "period lead1 lead2 lead3 ph1 ph2 ph3"
+static void run_held(const Arguments& args, std::ostream& out) {
+    if (args.size() != 2) usage_error(commands()["ramp-held"].usage);
+    auto rows = read_rows(args[0], 7);
+    if (rows.size() != 2) throw MeasureError(args[0] + ": two runs expected");
+    HeldRun runs[2];
+    for (int i = 0; i < 2; ++i) {
+        runs[i].period = rows[i][0];
+        for (int edge = 0; edge < 3; ++edge) {
+            runs[i].lead[edge] = rows[i][1 + edge];
+            runs[i].ph[edge] = rows[i][4 + edge];
+        }
+    }
+    auto flips = held_flips(runs[0], runs[1], to_number(args[1]));
+    print_figure(out, "flip_a_ns", flips.flip_a * 1e9);
+    print_figure(out, "flip_b_ns", flips.flip_b * 1e9);
+    print_figure(out, "slope_mv_ns", flips.slope * 1e-6);
+    print_figure(out, "ab_ps", (flips.flip_a - flips.flip_b) * 1e12);
+}
+
 // ramp-pair NAME FILE..., rows "period up_first up_second"; the worst pair over the files
 static void run_pair(const Arguments& args, std::ostream& out) {
     if (args.size() < 2) usage_error(commands()["ramp-pair"].usage);
@@ -476,6 +522,8 @@ static RegisterCommand curve_command("ramp-curve", run_curve,
                                      "ramp-curve NAME POINTS (rows: period up_fraction)");
 static RegisterCommand tempco_command("ramp-tempco", run_tempco,
                                       "ramp-tempco POINTS REF_TEMP REF_VDD HALF_STEP_PCT TARGET_S (rows: temp vdd period)");
+static RegisterCommand held_command("ramp-held", run_held,
+                                    "ramp-held RUNS HALF_V (two rows: period lead1 lead2 lead3 ph1 ph2 ph3)");
 static RegisterCommand spare_command("ramp-spare", run_spare, "ramp-spare NAME CODE... (fewest codes to 0 or 127)");
 
 }  // namespace hammock

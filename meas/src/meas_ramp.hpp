@@ -84,6 +84,31 @@ struct Flip {
 Flip flip_from_trials(const std::vector<Trial>& trials);
 
 // ----------------------------------------------------------------------------
+// Flips from held differences
+// ----------------------------------------------------------------------------
+
+// One run of three judged edges: RACT - VTH held at each, and PH at each edge,
+// high when ramp A is judged
+struct HeldRun {
+    double period;
+    double lead[3];
+    double ph[3];
+};
+
+struct HeldFlips {
+    double flip_a;  // period where A's held difference crosses zero
+    double flip_b;
+    double slope;   // mean d(lead)/d(period), V/s
+};
+
+// The ramp judged at the first and third edges counts the mean of the two, so
+// a drift that is linear over the three edges cancels. Each flip is where the
+// chord between the two runs crosses zero. Throws unless the edges alternate
+// between the ramps, the runs differ in period and both slopes are positive
+// and within a factor of two of each other.
+HeldFlips held_flips(const HeldRun& first, const HeldRun& second, double half);
+
+// ----------------------------------------------------------------------------
 // Decision curve
 // ----------------------------------------------------------------------------
 

@@ -603,3 +603,74 @@ TEST(spare_codes_refuses_missing_or_garbled_codes) {
     CHECK_THROWS(spare.run({"tempco.trim_spare_codes", ""}, out));
     CHECK(out.str().empty());
 }
+
+// ----------------------------------------------------------------------------
+// Flips from held differences
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Three judged edges at PERIOD: A at the first and third when a_first, each
+// lead the ramp's slope times its distance from its flip, plus a drift per edge
+HeldRun held_run(double period, double flip_a, double flip_b, bool a_first, double drift = 0.0,
+                 double slope = 47e6, double slope_b = 47e6) {
+    HeldRun run{period, {}, {}};
+    for (int edge = 0; edge < 3; ++edge) {
+        bool is_a = (edge % 2 == 0) == a_first;
+        run.lead[edge] = is_a ? slope * (period - flip_a) : slope_b * (period - flip_b);
+        run.lead[edge] += drift * (edge - 1);
+        run.ph[edge] = is_a ? 1.8 : 0.0;
+    }
+    return run;
+}
+
+}  // namespace
+
+TEST(held_flips_recover_both_flips_from_two_runs) {
+    for (bool a_first : {true, false}) {
+        auto flips = held_flips(held_run(10.27e-9, 10.271e-9, 10.273e-9, a_first),
+                                held_run(10.2716e-9, 10.271e-9, 10.273e-9, a_first), 0.9);
+        CHECK_NEAR(flips.flip_a, 10.271e-9, 1e-16);
+        CHECK_NEAR(flips.flip_b, 10.273e-9, 1e-16);
+        CHECK_NEAR(flips.slope, 47e6, 1.0);
+    }
+}
+
+TEST(held_flips_cancel_a_linear_drift_of_vth) {
+    // 30 uV a period, as four settling periods leave at tt, would be 0.6 ps
+    auto flips = held_flips(held_run(10.27e-9, 10.272e-9, 10.272e-9, false, 30e-6),
+                            held_run(10.275e-9, 10.272e-9, 10.272e-9, false, 30e-6), 0.9);
+    CHECK_NEAR((flips.flip_a - flips.flip_b) * 1e12, 0.0, 1e-6);
+}
+
+TEST(held_flips_probe_stopped_clock_fails) {
+    // a stopped phase judges one ramp at every edge
+    auto run = held_run(10.27e-9, 10.271e-9, 10.273e-9, true);
+    for (double& ph : run.ph) ph = 1.8;
+    CHECK_THROWS(held_flips(run, held_run(10.275e-9, 10.271e-9, 10.273e-9, true), 0.9));
+}
+
+TEST(held_flips_probe_dead_or_one_sided_ramp_fails) {
+    // ramp B stuck: its held difference does not move with the period
+    CHECK_THROWS(held_flips(held_run(10.27e-9, 10.271e-9, 10.273e-9, true, 0.0, 47e6, 0.0),
+                            held_run(10.275e-9, 10.271e-9, 10.273e-9, true, 0.0, 47e6, 0.0), 0.9));
+    // ramp B charging at a third of A's rate
+    CHECK_THROWS(held_flips(held_run(10.27e-9, 10.271e-9, 10.273e-9, true, 0.0, 47e6, 15e6),
+                            held_run(10.275e-9, 10.271e-9, 10.273e-9, true, 0.0, 47e6, 15e6), 0.9));
+    // both runs at one period give no slope
+    CHECK_THROWS(held_flips(held_run(10.27e-9, 10.271e-9, 10.273e-9, true),
+                            held_run(10.27e-9, 10.271e-9, 10.273e-9, true), 0.9));
+}
+
+TEST(held_command_reads_two_runs_and_refuses_others) {
+    test::Folder folder;
+    auto path = folder.write("held.txt", "10.27e-9 -1e-4 -2e-4 -1e-4 1.8 0 1.8\n"
+                                         "10.28e-9 3.7e-4 2.7e-4 3.7e-4 1.8 0 1.8\n");
+    std::ostringstream out;
+    commands().at("ramp-held").run({path, "0.9"}, out);
+    auto figures = test::figures(out.str());
+    CHECK(figures.count("ab_ps") == 1);
+    CHECK(figures["ab_ps"] < 0.0);
+    auto one = folder.write("held_one.txt", "10.27e-9 -1e-4 -2e-4 -1e-4 1.8 0 1.8\n");
+    CHECK_THROWS(commands().at("ramp-held").run({one, "0.9"}, out));
+}
