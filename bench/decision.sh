@@ -8,9 +8,9 @@ source bench/search.sh
 vdd=$SIGNOFF_VDD
 
 # Held difference at the running flip less the sampler's own offset at tt,
-# from the nominal run of this bench (held_flip_mv -0.076 mV less
+# from the nominal run of this bench (held_flip_mv -0.255 mV less
 # latch_offset_mv -0.025 mV, schematic)
-held_over_offset=-0.051e-3
+held_over_offset=-0.230e-3
 
 # sampler_offset RUN: RACT - VTH at which the sampler alone flips
 sampler_offset() {
