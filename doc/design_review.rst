@@ -216,10 +216,15 @@ last column, and every figure there is from the schematic.
        100 ps alone in sample 1). Each ramp is cut off by one shared clock gated by its retimed phase, since
        each ramp's own phase flop made 25 ps (failure note 3.7). The discharge switches are 10 um (note 3.8).
        This changes the ramp's timing from the plan, and the plan's text in the ramp timing document follows
-       it, with the open points of its reading against the plan.
+       it, with the open points of its reading against the plan. The part common to all samples came from
+       bank plates started charged on ramp A alone and from ckc driven by the flops' ckn. The decks now start
+       the plates uncharged and ckc has its own first stage (note 3.45). A remainder of 3.9 to 5.9 ps in the
+       latch searches is listed as review.ramp_common_ab.
      - Row decision_ab (decision.ab_ps, 8 fixed-seed mismatch samples at tt, at most 10 ps) and row
        decision_frozen (decision.frozen_ps, at most 1 ps, R2) in bench decision. Unit tests of ramp-pair
-       with a stuck decision as a case that must fail.
+       with a stuck decision as a case that must fail. Row flip_ab of the drawn ramp's configuration (bench
+       flip, at most 2 ps) with unit tests of ramp-held in which a stopped phase, a dead ramp and a one-sided
+       ramp must fail.
    * - F8
      - The kit's res_high_po head has no tc, and the temperature cancellation leans on it. The earlier head
        model's tc would move the frequency by an estimated +3.9% and -2.6%.
