@@ -139,22 +139,20 @@ frozen_pair() {
 }
 
 # A trial of the two copies costs about three times one of the single deck, so
-# the single deck finds the running flip to 1 ps first. The flip lies 0.82 ns
-# after the predicted crossing at tt, so that walk starts 19.6 ps after the
-# 0.8 ns guess, a whole number of its 0.98 ps steps to keep its brackets where
-# they were. At ff_cold, where the flip lies 0.96 ns after the crossing, the
-# walk would take about 15 trials instead of 2. The frozen copy also loads CKR,
-# which delays the running flip by 4.6 ps at tt (10.0035 ns alone, 10.0081 ns
-# with the copy). The pair search starts that much later, with a step just
-# under its tolerance, because both of its flips usually lie within one step of
-# the start. At ss_hot the flip lies 0.86 ns after the crossing and the copy
-# delays it by 6.8 ps, which took the walks 12 and 9 trials from tt's starts.
-start_shift=19.6e-12
-clock_load=4.6e-12
+# the single deck finds the running flip to 1 ps first. Its walk starts a whole
+# number of its 0.98 ps steps after the 0.8 ns guess, so its brackets stay
+# where they were: the flip lay 28 ps after the guess at tt and 12 ps at ss_hot
+# (schematic, with ckc's own stage). The frozen copy also loads CKR, which
+# delayed the running flip by 5.4 ps at tt and 8.7 ps at ss_hot. The pair
+# search starts that much later, with a step just under its tolerance, because
+# both of its flips usually lie within one step of the start.
+start_shift=27.44e-12
+clock_load=5.4e-12
 if [ "$SIGNOFF_CORNER" = ss_hot ]; then
-    start_shift=59.78e-12
-    clock_load=6.8e-12
+    start_shift=12.74e-12
+    clock_load=8.7e-12
 fi
+
 single=$(flip decision_running "$code" "$vdd" "$(awk -v g="$guess" -v l="$start_shift" 'BEGIN { printf "%.10g", g + l }')" \
     0.98e-12 1e-12 5)
 frozen_pair decision_frozen "$(awk -v s="$single" -v d="$clock_load" 'BEGIN { print s + d }')" 0.245e-12

@@ -1530,6 +1530,18 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    ppm, so the model crosses one period earlier. The ff_cold figure of model_agreement stays listed after
    four attempts.
 
+5.30 Transistor start offsets after the A minus B fix
+   The ramp of note 3.45 (its own ckc stage, bank plates started uncharged in the block decks) moved the gap
+   between the settling run's lock and the transistor loop's flip to 5.1, 7.5 and 7.0 ps at tt, ss_hot and
+   ff_cold (7.5, 4.3 and 11.9 ps before). With the offsets of note 5.29 the ff_cold run crossed its flip
+   in its first judged period and stopped. With 3, 2 and 4 steps every corner locked (runs loop2_tt,
+   loop2_ss_hot and loop2_ff_cold, `signoff sim` on commit d03de5e with ff_cold at 4, schematic), and
+   model_agreement read 15.9%, 16.4% and 11.7%, so the ff_cold miss of note 5.29 went with the model's A and B
+   parameters, which the model decks now take from uncharged plates. The runs compared 4, 7 and 3 decisions,
+   so the tt and ff_cold starts moved two steps further slow, to 1 and 2 steps. Then tt still compared 4
+   decisions (crossing in judged period 5) and ff_cold 5, and model_agreement read 14.8% and 10.7% (runs
+   loop3_tt and loop3_ff_cold on the same commit with those offsets, schematic).
+
 6. Logic
 ========
 
