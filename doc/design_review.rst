@@ -292,7 +292,9 @@ last column, and every figure there is from the schematic.
        second run of the same benches at commit 26b374a took 175.6, so the budget of 180 is met by one run and
        missed by the other. After the rows of section 6 were added, the CI run of commit af48018 took 192.7
        CPU minutes with signoff starting half as many benches as cores, under the ceiling of 210 and over
-       the aim, and F14 stays open and listed in signoff/pending.
+       the aim. The CI run of commit 314d87f, alone on the machine, took 270.4 CPU minutes, with the benches
+       that had not changed at 1.28 to 1.5 times their minutes of af48018, and F14 stays open and listed in
+       signoff/pending.
 
 4. Findings on the plan for the remaining work
 ==============================================

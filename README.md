@@ -26,7 +26,7 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 Every figure below comes from the schematic (the drawn sampler is signed off on its own in signoff/sampler.toml,
 but every bench of signoff/hammock.toml still simulates the schematic). The benches' figures come from the CI
-run of commit 3578426 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/hammock.toml`), in
+run of commit 314d87f (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/hammock.toml`), in
 which the loop locked at every corner. "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
 hand" is a run outside CI whose failure note gives the method. Model figures come from the loop model with
 parameters measured by the same bench run on the schematic. Limits are the specification's unless marked as
@@ -40,25 +40,25 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | tank_stress (osc.tank_stress_v) | 1.8, 1.71, 1.910 V (VDD where no tank voltage exceeds it) | 1.95 V max (project) | osc, CI, schematic |
 | Highest off-plate voltage (osc.plate_max_v) | 1.44, 1.42, 1.48 V | | osc, CI, schematic |
 | Peak local Kvco | 188, 214, 173 MHz/V (125 C) | | osc, CI, schematic |
-| trim_step (ramp.trim_step_pct) | 0.467, 0.477, 0.492% | 0.5% max | ramp, CI, schematic |
-| ckc_gating (ramp.ckc_margin_ps) | 55.1, 80.3, 40.0 ps | 25 ps min (project) | ramp, CI, schematic |
-| freq_error (tempco.err_pct) | -0.91 to +0.07, -0.77 to +0.31, -0.67 to +0.21% | +-1.0% | tempco, CI, schematic |
+| trim_step (ramp.trim_step_pct) | 0.466, 0.465, 0.480% | 0.5% max | ramp, CI, schematic |
+| ckc_gating (ramp.ckc_margin_ps) | 85.5, 114.6, 67.1 ps | 25 ps min (project) | ramp, CI, schematic |
+| freq_error (tempco.err_pct) | -0.77 to +0.32, -0.67 to +0.49, -0.35 to +0.44% | +-1.0% | tempco, CI, schematic |
 | freq_error_stretch (tempco.err_pct) | missed at every corner (same figures) | +-0.5% (stretch) | tempco, CI, schematic |
-| trim_reach (tempco.trim_spare_codes) | 60, 10, 9 codes | 2 min (project, G1) | tempco, CI, schematic |
-| trim_reach_crossing (tempco.cross_spare_codes) | 7 (ss, res and cap low), 7 (ff, res and cap high) | 2 min (project, G1) | tempco, CI, schematic |
-| freq_error_head_tc (tempco.head_tc_err_pct) | -6.74 to +0.34% (tt) | +-1.0% (project, stretch, G2) | tempco, CI, schematic |
-| supply_bounce (bounce.shift_pct_per_mv) | 0.0040, 0.0031, 0.0041% per mV | 0.01 max (project, G3) | bounce, CI, schematic |
-| decision_ab (decision.ab_ps) | 5.88 ps (worst of 8 mismatch samples drawn by signoff, tt; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
+| trim_reach (tempco.trim_spare_codes) | 58, 8, 11 codes | 2 min (project, G1) | tempco, CI, schematic |
+| trim_reach_crossing (tempco.cross_spare_codes) | 8 (ss, res and cap low), 5 (ff, res and cap high) | 2 min (project, G1) | tempco, CI, schematic |
+| freq_error_head_tc (tempco.head_tc_err_pct) | -6.85 to +0.16% (tt) | +-1.0% (project, stretch, G2) | tempco, CI, schematic |
+| supply_bounce (bounce.shift_pct_per_mv) | 0.0037, 0.0033, 0.0043% per mV | 0.01 max (project, G3) | bounce, CI, schematic |
+| decision_ab (decision.ab_ps) | 5.88 ps (worst of 8 mismatch samples drawn by signoff, tt, 0 to 5.88 ps; each difference known to about +-1 ps) | 10 ps max (project) | decision, CI, schematic |
 | decision_frozen (decision.frozen_ps) | 0.245, 0.245 ps (tt, ss_hot) | 1 ps max (project) | decision, CI, schematic |
 | lock_typical (loop.locked) | 1 (tt) | 1 | loop, CI, schematic |
 | lock_corners (loop.locked) | 1, 1, 1 | 1 | loop, CI, schematic |
-| model_agreement (loop.model_err_pct) | 15.5, 17.7, 33.8% (ff_cold missed after four attempts, pending, failure note 5.29) | 20% max | loop, CI, schematic and model |
-| model_decisions (loop.model_decisions) | 7, 7, 5 | 4 min (project, G6) | loop, CI, schematic |
-| Transistor blocks' power (loop.analog_power_mw) | 8.82, 7.97, 10.01 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
+| model_agreement (loop.model_err_pct) | 14.8, 16.4, 10.7% (failure note 5.30) | 20% max | loop, CI, schematic and model |
+| model_decisions (loop.model_decisions) | 4, 7, 5 | 4 min (project, G6) | loop, CI, schematic |
+| Transistor blocks' power (loop.analog_power_mw) | 8.83, 7.98, 10.02 mW | power row: 20 mW for the whole IP (pending) | loop, CI, schematic |
 | lock_time (model.lock_time_us) | 4.52, 4.56, 4.42 us | 20 us max | model, CI, model |
-| loop_bandwidth (model.bandwidth_mhz) | 4.59, 3.52, 4.36 MHz | 10 MHz max | model, CI, model |
+| loop_bandwidth (model.bandwidth_mhz) | 4.45, 3.84, 4.51 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
-| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.53, 0.67, 0.48 ps | period_jitter row pending | model, CI, model |
+| Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.54, 0.68, 0.51 ps | period_jitter row pending | model, CI, model |
 | high_time (outdiv.high_min_ns) | 1.250, 1.244, 1.256 ns | 1.19 ns min | outdiv, CI, schematic |
 | low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.243 ns | 1.19 ns min | outdiv, CI, schematic |
 | duty_stretch (outdiv.duty_err_pct) | 0.28% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
@@ -72,7 +72,7 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 
 The frequency error holds with the kit's combined res_high_po model, whose contact heads have no temperature
 coefficient. With the head coefficients of the kit's per-device model (tc1 = -4.3e-4/K, tc2 = 1.2e-5/K2) it
-is -6.74 to +0.34% at tt (row freq_error_head_tc), because the cancellation needs the heads' share of the
+is -6.85 to +0.16% at tt (row freq_error_head_tc), because the cancellation needs the heads' share of the
 string and of the divider's lower leg. The bodies of the two resistors cannot cancel the drift alone, so the
 head shares were chosen for the least sensitivity that still holds freq_error (ramp timing, section 5). The
 design depends on the kit's head model for this row.
@@ -164,40 +164,37 @@ failures met during bring-up in doc/failures.rst, and the ramp's timing in doc/r
 
 ## 6. CI time
 
-CI ran on a machine of 8 cores, with `signoff run -j 4`, so that about two ngspice processes run a core
-(benches run two or three each). The table below gives each bench's wall time and CPU minutes at each corner
-from the CI run of commit 3578426 (`.ci/run` on a clean clone with an empty HOME), from the cpu_s and wall_s
-that every bench prints, summed over a corner's temperatures and mismatch samples. A fault reruns its row's
-bench at every corner. During that run a sign-off run of the drawn ramp (outside the project's CI, two ngspice
-processes for 89 minutes) shared the machine, and every bench took 1.7 to 2.3 times the CPU minutes that the
-CI run of commit af48018 gave it (ramp 4.2 against 7.1 at tt, tempco 7.9 against 18.0, loop 16.0 against
-35.0). The table is therefore an upper bound.
+CI ran on a machine of 8 cores, with `signoff run -j 4` (benches run two or three ngspice processes each). The
+table below gives each bench's wall time and CPU minutes at each corner from the CI run of commit 314d87f
+(`.ci/run` on a clean clone with an empty HOME, nothing else running), from the cpu_s and wall_s that every
+bench prints, summed over a corner's temperatures and mismatch samples. A fault reruns its row's bench at
+every corner.
 
 | Bench | Wall, tt / ss_hot / ff_cold (min) | CPU, tt / ss_hot / ff_cold (min) |
 |---|---|---|
-| osc (-40 and 125 C runs at each corner) | 8.4 / 8.6 / 7.7 | 12.6 / 12.5 / 11.4 |
-| ramp | 5.0 / 4.8 / 6.5 | 7.1 / 6.7 / 9.2 |
-| tempco (with the head-tc run at tt and the crossing trims at ss_hot and ff_cold) | 11.7 / 9.3 / 10.0 | 18.0 / 14.5 / 16.0 |
-| bounce | 2.4 / 2.5 / 2.8 | 4.2 / 4.2 / 4.6 |
-| decision (tt with 8 mismatch samples, ss_hot without) | 48.8 / 8.9 / - | 48.8 / 8.8 / - |
-| outdiv (tt with 8 mismatch samples) | 9.1 / 3.3 / 4.4 | 9.2 / 3.3 / 4.4 |
-| div (-40 and 125 C runs) | 1.6 / 2.1 / 2.0 | 1.7 / 2.1 / 2.0 |
-| ripple | 1.8 / 1.9 / 1.9 | 1.8 / 1.9 / 1.9 |
-| coldstart (-40 and 125 C runs) | 3.4 / 4.4 / 3.5 | 3.3 / 4.3 / 3.4 |
-| model | 6.7 / 6.1 / 6.4 | 7.3 / 6.8 / 7.3 |
-| loop | 34.8 / 33.6 / 36.8 | 35.0 / 33.8 / 37.0 |
-| logic (no corners) | 0.8 | 0.9 |
-| fault lpf_c1_small (model at every corner) | 17.4 in all | 20.1 in all |
-| fault hi_sink_mirror (ripple at every corner) | 5.7 in all | 5.7 in all |
-| fault stall_other_ramp (logic) | 0.5 | 0.6 |
-| signoff/sampler.toml (DRC, LVS, extraction, decision_offset, its fault) | 0.4 | 0.8 |
+| osc (-40 and 125 C runs at each corner) | 3.7 / 3.8 / 4.4 | 7.2 / 7.2 / 8.3 |
+| ramp | 2.8 / 2.8 / 3.4 | 4.7 / 4.9 / 5.8 |
+| tempco (with the head-tc run at tt and the crossing trims at ss_hot and ff_cold) | 6.4 / 5.9 / 5.9 | 11.5 / 10.2 / 10.9 |
+| bounce | 1.6 / 1.6 / 1.8 | 2.8 / 2.7 / 3.1 |
+| decision (tt with 8 mismatch samples, ss_hot without) | 36.5 / 4.3 / - | 36.6 / 4.3 / - |
+| outdiv (tt with 8 mismatch samples) | 6.5 / 2.1 / 3.0 | 6.1 / 2.1 / 3.0 |
+| div (-40 and 125 C runs) | 1.4 / 1.4 / 1.5 | 1.4 / 1.4 / 1.4 |
+| ripple | 1.6 / 1.4 / 1.6 | 1.7 / 1.4 / 1.6 |
+| coldstart (-40 and 125 C runs) | 3.2 / 3.3 / 2.5 | 3.2 / 3.3 / 2.5 |
+| model | 4.7 / 4.3 / 4.6 | 5.4 / 4.9 / 5.3 |
+| loop | 26.3 / 26.2 / 27.8 | 26.6 / 26.5 / 28.1 |
+| logic (no corners) | 0.7 | 0.8 |
+| fault lpf_c1_small (model at every corner) | 3.8 / 4.1 / 4.5 | 4.4 / 4.7 / 5.3 |
+| fault hi_sink_mirror (ripple at every corner) | 1.4 / 1.4 / 1.4 | 1.4 / 1.4 / 1.4 |
+| fault stall_other_ramp (logic) | 0.4 | 0.5 |
 
-`signoff run signoff/hammock.toml` took 95.6 minutes of wall time and 374.0 CPU minutes (22233.5 s user and
-205.3 s system, from /usr/bin/time in the CI log), and the whole `.ci/run` 101.0 minutes and 380.1 CPU
-minutes. That is over the ceiling of 210 CPU minutes. The same benches took 192.7 CPU minutes in the CI run
-of commit af48018 on an otherwise idle machine, and since then the loop's transistor run grew from 18 to 20
-periods (about 1.5 CPU minutes a corner) and the sampler's configuration was added (0.8 CPU minutes), so
-review finding F14 stays listed in signoff/pending until a CI run on an idle machine gives the figure.
+`signoff run signoff/hammock.toml` took 65.5 minutes of wall time and 266.8 CPU minutes (15850.9 s user and
+154.8 s system, from /usr/bin/time in the CI log), and the whole `.ci/run` 68.8 minutes and 270.4 CPU minutes,
+with the build, the unit tests and signoff/sampler.toml. That is over the ceiling of 210 CPU minutes, so review
+finding F14 stays listed in signoff/pending. The run of commit af48018 took 192.7 CPU minutes. Benches whose
+circuits and decks did not change since then took 1.28 to 1.5 times their CPU minutes of that run (outdiv 11.4
+against 7.6, coldstart 8.9 against 6.6, ripple 4.6 against 3.6), so this machine ran ngspice about a third
+slower than then. The loop bench alone takes 81 CPU minutes and the decision bench 41.
 
 ## 7. Files
 
@@ -205,11 +202,11 @@ review finding F14 stays listed in signoff/pending until a CI run on an idle mac
 |---|---|
 | analog/ | one SPICE subcircuit a block on kit devices, and hammock.sp, the analog core that joins them |
 | analog/gen/ | the scripts that write outdiv.sp and outbuf.sp from their sizes (`make netlists`); those two files say so in their first lines |
-| layout/ | Magic Tcl layout scripts of the drawn blocks (sampler.tcl) and the PNG renderer; `make layout-sampler` writes the .mag, GDS and LVS netlist into build/layout and doc/layout_sampler.png |
+| layout/ | Magic Tcl layout scripts of the drawn blocks (sampler.tcl, ramp.tcl) and the PNG renderer; `make layout-sampler` and `make layout-ramp` write the .mag and GDS (the sampler's LVS netlist too) into build/layout and the PNGs into doc/ |
 | rtl/ | hammock_ctrl, the control logic |
 | model/ | the C++ loop model around the Verilated logic, its logic bench and its unit tests |
 | bench/ | command benches (NAME.sh), their decks (decks/), the logic's test files (logic/) and the behavioural twins used only by benches (behav/) |
 | meas/ | C++ measurement code (hmeas) and its unit tests |
 | tests/ | the model's parameter sets (cases/, written by model_params.py), the planted faults (faults/) and the bench error tests |
-| signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited), sampler.toml (the drawn sampler as a block of its own) and pending |
+| signoff/ | hammock.toml, the locked hammock.limits.toml (a copy, never edited), sampler.toml and ramp.toml (the drawn blocks as blocks of their own; CI runs sampler.toml) and pending |
 | doc/ | datasheets of the logic, the loop model, the characterisation and the ramp timing, the design review table, failure notes, plot scripts and plots |
