@@ -95,7 +95,7 @@ uses the specification's two-run form at every corner, and the loop model covers
    than eight decision steps between the window's halves, and the frequency has stayed within 0.1% of the
    window's mean since before the window.
 4. Transistor run. Every block is a transistor, started a number of decision steps a corner from the
-   settling run's lock (three at tt, two at ss_hot and nine at ff_cold, failure note 5.29), for 20
+   settling run's lock (one at tt, two at ss_hot and two at ff_cold, failure note 5.30), for 20
    reference periods (the first six are not judged). The start VCTRL comes from oscillator runs with the loop
    filter and the idle pump on VCTRL (failure note 5.26). The ramp's supply filter and threshold divider start
    at their running levels, ramp A connected and both ramp capacitors empty (failure note 5.29). Each judged
