@@ -942,9 +942,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    below B at the same point of every ramp, and reltol 1e-5 or a 10 ps step moved that by under 10 uV.
    With the plates started at their own ramp's level the gap fell to +38 uV, and the two-run flip bench
    (bench ramp_flip) gave A minus B of -2.18 ps against +3.76 ps before. The rest follows the cut-off. ckc
-   rises 1.4 ps later when A is cut off than when B is (158.0 and 159.4 ps after CKR), because ckn, which
+   rises 1.4 ps later when A is cut off than when B is (159.4 against 158.0 ps after CKR), because ckn, which
    drives it, also drives the phase flops, whose gate load depends on the state they hold. ckc now has a
-   first stage of its own on CKR, and A minus B is -0.09 ps (bench ramp_flip at tt, schematic). The block
+   first stage of its own on CKR, and A minus B is -0.09 ps with twelve settling periods and 0.21 ps with the
+   bench's four (`signoff sim signoff/ramp.toml flip --corner tt --schematic` on commit d03de5e). The block
    benches start the floating plates with no charge (bank_ic in bench/lib.sh, and the same terms in the .ic
    lines of the bounce, decision, flip-pair and tempco decks). Silicon reaches one state for both ramps
    within microseconds through the switches' leakage. The loop bench's settling run still starts the plates
