@@ -309,7 +309,6 @@ static std::vector<std::vector<double>> read_rows(const std::string& path, size_
 
 static void usage_error(const std::string& usage) { throw MeasureError("usage: hmeas " + usage); }
 
-// ramp-trim TARGET LEVEL TABLE FILE... (files in code order)
 // ----------------------------------------------------------------------------
 // Flips from held differences
 // ----------------------------------------------------------------------------
@@ -336,6 +335,7 @@ HeldFlips held_flips(const HeldRun& first, const HeldRun& second, double half) {
     return {first.period - a1 / slope_a, first.period - b1 / slope_b, 0.5 * (slope_a + slope_b)};
 }
 
+// ramp-trim TARGET LEVEL TABLE FILE... (files in code order)
 static void run_trim(const Arguments& args, std::ostream& out) {
     if (args.size() < 5) usage_error(commands()["ramp-trim"].usage);
     double target = to_number(args[0]), level = to_number(args[1]);
