@@ -1086,6 +1086,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    the bench took 75 and 57 s at a load of 4.8 to 6.8. The eleven count runs write 28% fewer time points, and
    each point costs a little more.
 
+4.15 Output held high through power-up and reset
+   The powerup bench runs the analog core into 200 fF with VDD ramped from 0 in 200 ns, rst_n released at 250
+   ns and the logic's pins at their reset values. At tt (run pu_tt on commit 8c06e92's circuit) CLK_OUT rose
+   at 130 ns, with VDD at 1.17 V, and stayed at VDD until the first output-divider frame after the LC started
+   (406 ns). GATED read low for 216.5 ns after VDD reached 95%. The output divider's retime flop and selection
+   registers had no reset, and with the tank still it sees no clock. During the ramp OSCN rose with the supply
+   and fell at about 145 ns while the retime flop's clock gate was open, so the slave took the master's
+   power-up level, and the selection registers came up with every tap selected. The closed gate could not
+   reach the output until the LC ran.
+
 5. Closed loop and its benches
 ==============================
 
