@@ -58,8 +58,9 @@ Xdiv16   VDD VSS CK2 CKR                                             div16
 * ----------------------------------------------------------------------------
 * Output path
 * ----------------------------------------------------------------------------
+* EN holds the output divider closed, so CLK_OUT is low before the LC runs
 
-Xoutdiv  VDD VSS OSCN RATIO0 RATIO1 GATE ODIV GATED                  outdiv
+Xoutdiv  VDD VSS EN OSCN RATIO0 RATIO1 GATE ODIV GATED               outdiv
 Xoutbuf  VDD VSS ODIV CLK_OUT                                        outbuf
 
 * ----------------------------------------------------------------------------

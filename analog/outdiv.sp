@@ -6,11 +6,13 @@
 * toggle stages enabled from its decodes give /16 and /32, so the taps switch
 * together and never ripple. Ratio and gate are loaded while every tap is low
 * (the last four cycles of the 32-cycle frame) and show at the frame start.
+* While EN is low the gate synchroniser, the selection registers and the
+* retime flop are held closed, so OUT stays low with no clock.
 *
 * A TSPC flop F has nodes Fa (first stage), Fb (second), Fx (output) and Fy
 * (buffered complement). Fx = not D, taken at the rising clock edge.
 
-.subckt outdiv VDD VSS CK RATIO0 RATIO1 GATE OUT GATED
+.subckt outdiv VDD VSS EN CK RATIO0 RATIO1 GATE OUT GATED
 
 * ----------------------------------------------------------------------------
 * Clock buffer
@@ -24,6 +26,9 @@ Xci2n      clk     clkn    VSS     VSS  sky130_fd_pr__nfet_01v8  w=7.5  l=0.15  
 * Delayed complement for the enable latches, which close as it falls
 Xrcip      rclkb   clk     VDD     VDD  sky130_fd_pr__pfet_01v8  w=2.7  l=0.15  ad=0.783  as=0.783  pd=5.98  ps=5.98
 Xrcin      rclkb   clk     VSS     VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Reset, high while EN is low
+Xrsip      rst     EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xrsin      rst     EN      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Johnson counter, /8 (jNx = J[N])
@@ -213,6 +218,8 @@ Xcki1p     cksn    j0y     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  
 Xcki1n     cksn    j0y     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xcki2p     cks     cksn    VDD     VDD  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 Xcki2n     cks     cksn    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* The gate pair resets to closed. The ratio pairs need no reset, because a
+* closed gate skips every ratio.
 Xg1p1      g1m1    GATE    VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg1p2      g1a     cks     g1m1    VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg1n1      g1a     GATE    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -221,16 +228,20 @@ Xg1n2      g1b     g1a     g1m2    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  
 Xg1n3      g1m2    cks     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg1p4      g1x     g1b     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg1n4      g1x     cks     g1m3    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xg1n5      g1m3    g1b     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xg1n5      g1m3    g1b     g1m4    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xg1n6      g1m4    EN      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xg1p6      g1x     EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2p1      g2m1    g1x     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2p2      g2a     cks     g2m1    VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2n1      g2a     g1x     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2p3      g2b     cks     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2n2      g2b     g2a     g2m2    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2n3      g2m2    cks     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xg2p4      g2x     g2b     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xg2p5      g2m4    rst     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xg2p4      g2x     g2b     g2m4    VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2n4      g2x     cks     g2m3    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2n5      g2m3    g2b     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xg2n6      g2x     rst     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xg2ip      g2y     g2x     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xg2in      g2y     g2x     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xr01p1     r01m1   RATIO0  VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -297,7 +308,7 @@ Xd32n1     d32k0   r12x    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  
 * ----------------------------------------------------------------------------
 * Loaded on ckh (not J3, rising in cycle 7 of each /8 period) only while low
 * is high, that is in cycle 31 of the frame, after the last output edge of the
-* frame. No reset: at power-up two may select at once until the first frame.
+* frame. Reset selects none.
 Xchi1p     ckhn    j3y     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xchi1n     ckhn    j3y     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xchi2p     ckh     ckhn    VDD     VDD  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.4872 as=0.4872 pd=3.94  ps=3.94
@@ -318,7 +329,9 @@ Xh8n2      h8b     h8a     h8m2    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  
 Xh8n3      h8m2    ckh     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh8p4      h8x     h8b     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh8n4      h8x     ckh     h8m3    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh8n5      h8m3    h8b     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh8n5      h8m3    h8b     h8m4    VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh8n6      h8m4    EN      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh8p6      h8x     EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh8ip      h8y     h8x     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xh8in      h8y     h8x     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh16gp1    h16gk   low     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -337,7 +350,9 @@ Xh16n2     h16b    h16a    h16m2   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  
 Xh16n3     h16m2   ckh     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh16p4     h16x    h16b    VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh16n4     h16x    ckh     h16m3   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh16n5     h16m3   h16b    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh16n5     h16m3   h16b    h16m4   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh16n6     h16m4   EN      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh16p6     h16x    EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh16ip     h16y    h16x    VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xh16in     h16y    h16x    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh32gp1    h32gk   low     VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -356,7 +371,9 @@ Xh32n2     h32b    h32a    h32m2   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  
 Xh32n3     h32m2   ckh     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh32p4     h32x    h32b    VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh32n4     h32x    ckh     h32m3   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh32n5     h32m3   h32b    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh32n5     h32m3   h32b    h32m4   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh32n6     h32m4   EN      VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xh32p6     h32x    EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xh32ip     h32y    h32x    VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xh32in     h32y    h32x    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * GATED is high when no ratio is selected, so the output is held low
@@ -415,6 +432,10 @@ Xrti1p     rtm2    rtm1    VDD     VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  
 Xrti1n     rtm2    rtm1    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xrtt2p     rts1    gclkb   rtm2    VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
 Xrtt2n     rts1    gclk    rtm2    VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* Reset holds the master low and the slave high, the levels that rd, low
+* with no selection, would clock in, so neither device fights a switch.
+Xrtr1      rtm1    rst     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xrtr2      rts1    EN      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * P/N of 2.7 centres the duty of the buffered output at tt
 Xrop       OUT     rts1    VDD     VDD  sky130_fd_pr__pfet_01v8  w=3.2  l=0.15  ad=0.928  as=0.928  pd=6.98  ps=6.98
 Xron       OUT     rts1    VSS     VSS  sky130_fd_pr__nfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98

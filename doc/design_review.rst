@@ -409,6 +409,11 @@ the last column, and every figure there is from the schematic.
      - None, because band_margin keeps at least 0.39% of margin and every run starts the same way (failure
        note 1.12).
      - Rows band_margin and band_overlap in bench osc at every corner, -40 and 125 C.
+   * - W7
+     - CLK_OUT at VDD from 130 ns of a 200 ns supply ramp, reset held, until the LC's first output frame.
+     - misses a row
+     - EN resets the output divider's gate, selection and retime flops (failure note 4.15).
+     - Bench powerup (output_held_low, powerup_gated).
 
 6. Findings on the logic, model and corners
 ===========================================

@@ -1096,6 +1096,29 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    power-up level, and the selection registers came up with every tap selected. The closed gate could not
    reach the output until the LC ran.
 
+   EN (en AND rst_n) now holds the gate synchroniser closed, the selection registers at no selection, the
+   retime flop's master low and its slave high, each by one device on the node and one in series with the
+   stage that would fight it. These are the levels that a closed gate clocks in, so releasing the reset at
+   any phase of a running LC changes nothing. The counters and ratio synchronisers keep no reset. CLK_OUT now
+   stays at 0 V once VDD is in range, and its largest share of VDD comes during the ramp near 0.5 V (runs
+   pu_CORNER on commit RESETCOMMIT, schematic). The outdiv bench, whose enable now rises at 5 ns with the clock
+   running, keeps its rows (runs od_CORNER, schematic; before from the CI run of commit 314d87f).
+
+   ======================  ========================  ========================  ========================
+   Figure                  tt                        ss_hot                    ff_cold
+   ======================  ========================  ========================  ========================
+   out_high_pct            103.1 before, 10.7 after  14.9 after                10.0 after
+   gated_low_ns            216.5 before, 0 after     0 after                   0 after
+   lc_frames               4 before, 4 after         3 after                   3 after
+   high_min_ns             1.250, 1.2506             1.244, 1.2442             1.256, 1.2557
+   low_min_ns              1.248, 1.2479             1.251, 1.2504             1.243, 1.2426
+   ======================  ========================  ========================  ========================
+
+   The bench steps at up to 50 ps. On the mended circuit at tt, 6.25 and 12.5 ps gave out_high_pct 10.729
+   against 10.73 and the LC's 17th cycle after the release 0.65 and 0.60 ns sooner, at 579 and 315 CPU seconds
+   against 175. With the supply ramp held and the LC still, CKR toggled every 12 ns or so from 199 to 308 ns
+   at tt, so the run ends on a count of OSCN cycles (signoff/pending, review.ckr_before_lc).
+
 5. Closed loop and its benches
 ==============================
 

@@ -12,7 +12,7 @@ hammock-clock: control logic (hammock_ctrl)
 hammock_ctrl is synchronous SystemVerilog clocked by the rising edge of CKR, the LC clock divided by 32. It
 sequences the start-up, searches the oscillator band, judges lock and a stalled ramp, and holds the
 registers of a four-wire serial port. The analog blocks are powered by en AND rst_n directly, so CKR runs
-while the logic is still in reset. Both pins clear every flop asynchronously, and in reset the outputs equal
+while the logic is still in reset. The same signal holds the output divider closed and CLK_OUT low. Both pins clear every flop asynchronously, and in reset the outputs equal
 those of SETTLE. Only the state machine's release passes two flops on CKR.
 
 DEC, ALIVE and PH from the sampler and ramp, and GATED from the output divider, each pass two flops before

@@ -19,7 +19,9 @@ def inv(name, a, y, wn=0.42, wp=0.84):
     N.p(name + 'p', y, a, 'VDD', wp)
     N.n(name + 'n', y, a, 'VSS', wn)
 
-def tspc(f, d, ck, s=FAST, buffer=(0.42, 0.84)):
+def tspc(f, d, ck, s=FAST, buffer=(0.42, 0.84), reset=None):
+    # reset 'high' or 'low' forces x while EN is low: one device on x and one
+    # in series with the stage that would fight it
     a, b, x = f + 'a', f + 'b', f + 'x'
     N.p(f + 'p1', f + 'm1', d, 'VDD', s['p1'])
     N.p(f + 'p2', a, ck, f + 'm1', s['p2'])
@@ -27,9 +29,20 @@ def tspc(f, d, ck, s=FAST, buffer=(0.42, 0.84)):
     N.p(f + 'p3', b, ck, 'VDD', s['p3'])
     N.n(f + 'n2', b, a, f + 'm2', s['n2'])
     N.n(f + 'n3', f + 'm2', ck, 'VSS', s['n3'])
-    N.p(f + 'p4', x, b, 'VDD', s['p4'])
+    if reset == 'low':
+        N.p(f + 'p5', f + 'm4', 'rst', 'VDD', s['p4'])
+        N.p(f + 'p4', x, b, f + 'm4', s['p4'])
+    else:
+        N.p(f + 'p4', x, b, 'VDD', s['p4'])
     N.n(f + 'n4', x, ck, f + 'm3', s['n4'])
-    N.n(f + 'n5', f + 'm3', b, 'VSS', s['n5'])
+    if reset == 'high':
+        N.n(f + 'n5', f + 'm3', b, f + 'm4', s['n5'])
+        N.n(f + 'n6', f + 'm4', 'EN', 'VSS', s['n5'])
+        N.p(f + 'p6', x, 'EN', 'VDD', 0.42)
+    else:
+        N.n(f + 'n5', f + 'm3', b, 'VSS', s['n5'])
+    if reset == 'low':
+        N.n(f + 'n6', x, 'rst', 'VSS', 0.42)
     if buffer:
         inv(f + 'i', x, f + 'y', *buffer)
 
@@ -91,11 +104,13 @@ R('* Every tap is a flop on the 3.2 GHz clock. A Johnson counter gives /8, and t
 R('* toggle stages enabled from its decodes give /16 and /32, so the taps switch')
 R('* together and never ripple. Ratio and gate are loaded while every tap is low')
 R('* (the last four cycles of the 32-cycle frame) and show at the frame start.')
+R('* While EN is low the gate synchroniser, the selection registers and the')
+R('* retime flop are held closed, so OUT stays low with no clock.')
 R('*')
 R('* A TSPC flop F has nodes Fa (first stage), Fb (second), Fx (output) and Fy')
 R('* (buffered complement). Fx = not D, taken at the rising clock edge.')
 R('')
-R('.subckt outdiv VDD VSS CK RATIO0 RATIO1 GATE OUT GATED')
+R('.subckt outdiv VDD VSS EN CK RATIO0 RATIO1 GATE OUT GATED')
 
 N.title('Clock buffer')
 N.note('P/N of 2.7 passes the duty of CK within 4 ps at every corner')
@@ -104,6 +119,8 @@ N.note('Drives eight TSPC flops, three clock gates and the wire, about 85 fF')
 inv('ci2', 'clkn', 'clk', *CI2)
 N.note('Delayed complement for the enable latches, which close as it falls')
 inv('rci', 'clk', 'rclkb', 1.0, 2.7)
+N.note('Reset, high while EN is low')
+inv('rsi', 'EN', 'rst')
 
 N.title('Johnson counter, /8 (jNx = J[N])')
 N.note('Stage 2 is stronger than the clocked pull-down of stage 3, so an output held')
@@ -149,7 +166,11 @@ N.note('Two flops per pin on cks (not J0, 400 MHz), which rises in cycle 4 of ea
 N.note('/8 period, three cycles before the selection load in cycle 7. Minimum devices.')
 inv('cki1', 'j0y', 'cksn', 0.42, 0.84)
 inv('cki2', 'cksn', 'cks', 0.84, 1.68)
-for name, pin in (('g', 'GATE'), ('r0', 'RATIO0'), ('r1', 'RATIO1')):
+N.note('The gate pair resets to closed. The ratio pairs need no reset, because a')
+N.note('closed gate skips every ratio.')
+tspc('g1', 'GATE', 'cks', s=SLOW, buffer=None, reset='high')
+tspc('g2', 'g1x', 'cks', s=SLOW, reset='low')
+for name, pin in (('r0', 'RATIO0'), ('r1', 'RATIO1')):
     tspc(name + '1', pin, 'cks', s=SLOW, buffer=None)
     tspc(name + '2', name + '1x', 'cks', s=SLOW)
 N.note('skipN is low when the synchronised pins ask for ratio N with the gate open;')
@@ -161,12 +182,12 @@ nand('d32', ['g2x', 'r12x'], 'skip32', 0.42, 0.42)
 N.title('Selection registers (hNy = H[N])')
 N.note('Loaded on ckh (not J3, rising in cycle 7 of each /8 period) only while low')
 N.note('is high, that is in cycle 31 of the frame, after the last output edge of the')
-N.note('frame. No reset: at power-up two may select at once until the first frame.')
+N.note('frame. Reset selects none.')
 inv('chi1', 'j3y', 'ckhn', 0.42, 0.84)
 inv('chi2', 'ckhn', 'ckh', 0.84, 1.68)
 for k in ('8', '16', '32'):
     aoi22('h' + k + 'g', 'low', 'skip' + k, 'lown', 'h' + k + 'x', 'h' + k + 'd', 0.42, 0.84)
-    tspc('h' + k, 'h' + k + 'd', 'ckh', s=SLOW)
+    tspc('h' + k, 'h' + k + 'd', 'ckh', s=SLOW, reset='high')
 N.note('GATED is high when no ratio is selected, so the output is held low')
 nor('gt', ['h8y', 'h16y', 'h32y'], 'GATED')
 
@@ -187,6 +208,10 @@ N.note('edges. The wide PMOS make the slave node rise as fast as it falls.')
 tg('rtt1', 'rd', 'rtm1', 'gclkb', 'gclk', 0.84, 1.68)
 inv('rti1', 'rtm1', 'rtm2', 0.84, 2.5)
 tg('rtt2', 'rtm2', 'rts1', 'gclk', 'gclkb', 0.84, 2.5)
+N.note('Reset holds the master low and the slave high, the levels that rd, low')
+N.note('with no selection, would clock in, so neither device fights a switch.')
+N.n('rtr1', 'rtm1', 'rst', 'VSS', 0.42)
+N.p('rtr2', 'rts1', 'EN', 'VDD', 0.42)
 N.note('P/N of %.1f' % (RO_P / 1.2) + ' centres the duty of the buffered output at tt')
 inv('ro', 'rts1', 'OUT', 1.2, RO_P)
 

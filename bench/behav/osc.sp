@@ -39,7 +39,7 @@ XMp2 CKR CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.5
 XMn2 CKR CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends div16
 
-.subckt outdiv VDD VSS CK RATIO0 RATIO1 GATE OUT GATED
+.subckt outdiv VDD VSS EN CK RATIO0 RATIO1 GATE OUT GATED
 Rout   OUT   VSS 1k
 Bgated GATED VSS v = v(VDD) - v(GATE)
 .ends outdiv

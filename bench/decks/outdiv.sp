@@ -5,8 +5,8 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* Ramped from 0 V, so the operating point is trivial. The flops have no reset
-* and would otherwise leave the solver a choice of states.
+* Ramped from 0 V, so the operating point is trivial. The counter flops have
+* no reset and would otherwise leave the solver a choice of states.
 vdiv   vdd_div   0  pwl(0 0 1n {vdd})
 vbuf   vdd_buf   0  pwl(0 0 1n {vdd})
 vdrv   vdd_drv   0  pwl(0 0 1n {vdd})
@@ -22,8 +22,9 @@ Xcdn   ck      ck_mid  0        0        sky130_fd_pr__nfet_01v8  w=4    l=0.15 
 Cwck   ck      0  10f
 
 * ----------------------------------------------------------------------------
-* Ratio and gate from the logic
+* Enable, ratio and gate from the logic
 * ----------------------------------------------------------------------------
+* en rises at 5 ns with the clock running, ahead of the first gate opening
 * Each change is placed at its own phase of the 10 ns frame and of the 2.5 ns
 * synchroniser clock. RATIO 0, 1, 2 is /8, /16, /32.
 *   18.3 open at /8       52.1 close         68.6 open        85.4 to /16
@@ -33,6 +34,7 @@ Cwck   ck      0  10f
 * The bench sets shift, which moves every change earlier: 10 ns, one /32 frame,
 * for a mismatch sample, which then reaches the same steady /8 window 10 ns
 * sooner.
+ven    en_src    0  pwl(0 0  5n 0  5.05n {vdd})
 vgs    gate_src  0  pwl(0 0  {18.3n-shift} 0  {18.35n-shift} {vdd}  {52.1n-shift} {vdd}  {52.15n-shift} 0  {68.6n-shift} 0  {68.65n-shift} {vdd}
 +                   {101.9n-shift} {vdd}  {101.95n-shift} 0  {118.2n-shift} 0  {118.25n-shift} {vdd}  {153.0n-shift} {vdd}  {153.05n-shift} 0
 +                   {167.3n-shift} 0  {167.35n-shift} {vdd})
@@ -42,6 +44,10 @@ vr1s   r1_src    0  pwl(0 0  {134.7n-shift} 0  {134.75n-shift} {vdd}  {185.8n-sh
 +                   {219.9n-shift} {vdd}  {219.95n-shift} 0)
 
 * two minimum inverters per pin, like a logic flop's output
+Xe1p   en_mid    en_src    vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+Xe1n   en_mid    en_src    0        0        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+Xe2p   en        en_mid    vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+Xe2n   en        en_mid    0        0        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 Xg1p   gate_mid  gate_src  vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 Xg1n   gate_mid  gate_src  0        0        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 Xg2p   gate      gate_mid  vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
@@ -54,6 +60,7 @@ Xb1p   r1_mid    r1_src    vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=
 Xb1n   r1_mid    r1_src    0        0        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 Xb2p   ratio1    r1_mid    vdd_drv  vdd_drv  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 Xb2n   ratio1    r1_mid    0        0        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+Cwen     en      0  5f
 Cwgate   gate    0  5f
 Cwratio0 ratio0  0  5f
 Cwratio1 ratio1  0  5f
@@ -61,7 +68,7 @@ Cwratio1 ratio1  0  5f
 * ----------------------------------------------------------------------------
 * Divider and buffer into the fabric clock load
 * ----------------------------------------------------------------------------
-Xdut   vdd_div  0  ck  ratio0  ratio1  gate  odiv  gated  outdiv
+Xdut   vdd_div  0  en  ck  ratio0  ratio1  gate  odiv  gated  outdiv
 Xbuf   vdd_buf  0  odiv  out  outbuf
 Cwodiv odiv   0  5f
 Cwgated gated 0  5f
