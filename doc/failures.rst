@@ -1101,8 +1101,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
    stage that would fight it. These are the levels that a closed gate clocks in, so releasing the reset at
    any phase of a running LC changes nothing. The counters and ratio synchronisers keep no reset. CLK_OUT now
    stays at 0 V once VDD is in range, and its largest share of VDD comes during the ramp near 0.5 V (runs
-   pu_CORNER on commit RESETCOMMIT, schematic). The outdiv bench, whose enable now rises at 5 ns with the clock
-   running, keeps its rows (runs od_CORNER, schematic; before from the CI run of commit 314d87f).
+   f_pu_CORNER on commit 95b7eab, schematic). The outdiv bench, whose enable now rises at 5 ns with the clock
+   running, keeps its rows (runs f_od_CORNER, schematic; before from the CI run of commit 314d87f).
 
    ======================  ========================  ========================  ========================
    Figure                  tt                        ss_hot                    ff_cold

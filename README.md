@@ -59,8 +59,8 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | loop_bandwidth (model.bandwidth_mhz) | 4.45, 3.84, 4.51 MHz | 10 MHz max | model, CI, model |
 | stall_detect (model.stall_periods) | 7, 7, 7 periods | 16 max | model, CI, model |
 | Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.54, 0.68, 0.51 ps | period_jitter row pending | model, CI, model |
-| high_time (outdiv.high_min_ns) | 1.250, 1.244, 1.256 ns | 1.19 ns min | outdiv, CI, schematic |
-| low_time (outdiv.low_min_ns) | 1.248, 1.251, 1.243 ns | 1.19 ns min | outdiv, CI, schematic |
+| high_time (outdiv.high_min_ns) | 1.251, 1.244, 1.256 ns | 1.19 ns min | outdiv, sim runs f_od_CORNER of commit 95b7eab, schematic |
+| low_time (outdiv.low_min_ns) | 1.248, 1.250, 1.243 ns | 1.19 ns min | outdiv, sim runs f_od_CORNER of commit 95b7eab, schematic |
 | duty_stretch (outdiv.duty_err_pct) | 0.28% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
 | div_count (div.miscount) | 0 at every corner, -40 and 125 C | 0 (project) | div, CI, schematic |
 | decision_ripple (ripple.swing_mv) | 2.77, 2.87, 2.97 mV | 3 mV (plan, R10) | ripple, CI, schematic |
@@ -68,6 +68,8 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | bias_start (ripple.bias_start_us) | 0.150, 0.178, 0.121 us | 1 us (plan, R5) | ripple, CI, schematic |
 | cold_start, cold_start_time (coldstart.started, start_us) | 1 at every corner and temperature, and 0.176 and 0.142, 0.250 and 0.184, 0.124 and 0.103 us (-40 and 125 C) | 1, 2 us (R5) | coldstart, CI, schematic |
 | cold_start_logic (coldstart.logic_settle) | 1 at every corner, -40 and 125 C | 1 (R5) | coldstart, CI, schematic and Icarus |
+| output_held_low (powerup.out_high_pct) | 10.7, 14.9, 10.0% of VDD (during the ramp near 0.5 V; 0 V once VDD is in range) | 25% max (project) | powerup, sim runs f_pu_CORNER of commit 95b7eab, schematic |
+| powerup_gated, powerup_frames (powerup.gated_low_ns, lc_frames) | 0, 0, 0 ns and 4, 3, 3 frames | 0 ns max, 2 min (project) | powerup, sim runs f_pu_CORNER of commit 95b7eab, schematic |
 | logic_bench, logic_reset, reset_settle, reset_flops | 0, 0, 0, 0 | 0 | logic, CI, Verilator, Icarus and Yosys |
 
 The frequency error holds with the kit's combined res_high_po model, whose contact heads have no temperature
@@ -181,6 +183,7 @@ every corner.
 | div (-40 and 125 C runs) | 1.4 / 1.4 / 1.5 | 1.4 / 1.4 / 1.4 |
 | ripple | 1.6 / 1.4 / 1.6 | 1.7 / 1.4 / 1.6 |
 | coldstart (-40 and 125 C runs) | 3.2 / 3.3 / 2.5 | 3.2 / 3.3 / 2.5 |
+| powerup (sim runs f_pu_CORNER of commit 95b7eab, 7 other runs beside it) | 3.6 / 3.4 / 3.7 | 3.6 / 3.4 / 3.7 |
 | model | 4.7 / 4.3 / 4.6 | 5.4 / 4.9 / 5.3 |
 | loop | 26.3 / 26.2 / 27.8 | 26.6 / 26.5 / 28.1 |
 | logic (no corners) | 0.7 | 0.8 |
