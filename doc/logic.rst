@@ -36,7 +36,7 @@ The ports are given in the following table.
    * - en, rst_n
      - in
      - 1 each
-     - Asynchronous reset while either is low
+     - Asynchronous reset while either is low. Hold rst_n or en low until VDD is within 1.71 to 1.89 V.
    * - dec
      - in
      - 1

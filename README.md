@@ -24,8 +24,8 @@ RC constant's frequency. An output divider of 8, 16 or 32 delivers 400, 200 or 1
 
 ## 2. Results
 
-Every figure below comes from the schematic (the drawn sampler is signed off on its own in signoff/sampler.toml,
-but every bench of signoff/hammock.toml still simulates the schematic). The benches' figures come from the CI
+Every figure below comes from the schematic (the drawn sampler passes its DRC, LVS and decision_offset row in
+signoff/sampler.toml, but every bench of signoff/hammock.toml still simulates the schematic). The benches' figures come from the CI
 run of commit 314d87f (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/hammock.toml`), in
 which the loop locked at every corner. "sim" is `signoff sim signoff/hammock.toml BENCH --corner CORNER`, and "by
 hand" is a run outside CI whose failure note gives the method. Model figures come from the loop model with
@@ -40,9 +40,9 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | tank_stress (osc.tank_stress_v) | 1.8, 1.71, 1.910 V (VDD where no tank voltage exceeds it) | 1.95 V max (project) | osc, CI, schematic |
 | Highest off-plate voltage (osc.plate_max_v) | 1.44, 1.42, 1.48 V | | osc, CI, schematic |
 | Peak local Kvco | 188, 214, 173 MHz/V (125 C) | | osc, CI, schematic |
-| trim_step (ramp.trim_step_pct) | 0.466, 0.465, 0.480% | 0.5% max | ramp, CI, schematic |
+| trim_step (ramp.trim_step_pct) | 0.466, 0.465, 0.480%; met on the schematic; missed on the drawn ramp and sampler, which the specification names (signoff/pending layout.ramp, layout.sampler) | 0.5% max | ramp, CI, schematic |
 | ckc_gating (ramp.ckc_margin_ps) | 85.5, 114.6, 67.1 ps | 25 ps min (project) | ramp, CI, schematic |
-| freq_error (tempco.err_pct) | -0.77 to +0.32, -0.67 to +0.49, -0.35 to +0.44% | +-1.0% | tempco, CI, schematic |
+| freq_error (tempco.err_pct) | -0.77 to +0.32, -0.67 to +0.49, -0.35 to +0.44%; met on the schematic; missed on the drawn ramp and sampler, which the specification names (signoff/pending layout.ramp, layout.sampler) | +-1.0% | tempco, CI, schematic |
 | freq_error_stretch (tempco.err_pct) | missed at every corner (same figures) | +-0.5% (stretch) | tempco, CI, schematic |
 | trim_reach (tempco.trim_spare_codes) | 58, 8, 11 codes | 2 min (project, G1) | tempco, CI, schematic |
 | trim_reach_crossing (tempco.cross_spare_codes) | 8 (ss, res and cap low), 5 (ff, res and cap high) | 2 min (project, G1) | tempco, CI, schematic |
