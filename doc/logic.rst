@@ -12,8 +12,10 @@ hammock-clock: control logic (hammock_ctrl)
 hammock_ctrl is synchronous SystemVerilog clocked by the rising edge of CKR, the LC clock divided by 32. It
 sequences the start-up, searches the oscillator band, judges lock and a stalled ramp, and holds the
 registers of a four-wire serial port. The analog blocks are powered by en AND rst_n directly, so CKR runs
-while the logic is still in reset. The same signal holds the output divider closed and CLK_OUT low. Both pins clear every flop asynchronously, and in reset the outputs equal
-those of SETTLE. Only the state machine's release passes two flops on CKR.
+while the logic is still in reset. The same signal holds the output divider closed and CLK_OUT low. It
+takes CLK_OUT low at once when either pin falls, so a high phase in progress can end short (0.57 ns at tt
+with en falling as the phase began, the outdiv deck run by hand on the schematic). Both pins clear every
+flop asynchronously, and in reset the outputs equal those of SETTLE. Only the state machine's release passes two flops on CKR.
 
 DEC, ALIVE and PH from the sampler and ramp, and GATED from the output divider, each pass two flops before
 they are used. Every output that drives an analog pin comes from a flop, except TRIM and RATIO, which select
