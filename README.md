@@ -61,15 +61,15 @@ the plan's or the project's. Corners are tt, ss_hot and ff_cold, in that order.
 | Period jitter from dither and ripple alone (model.pj_dither_ps) | 0.54, 0.68, 0.51 ps | period_jitter row pending | model, CI, model |
 | high_time (outdiv.high_min_ns) | 1.251, 1.244, 1.256 ns | 1.19 ns min | outdiv, sim runs f_od_CORNER of commit 95b7eab, schematic |
 | low_time (outdiv.low_min_ns) | 1.248, 1.250, 1.243 ns | 1.19 ns min | outdiv, sim runs f_od_CORNER of commit 95b7eab, schematic |
-| duty_stretch (outdiv.duty_err_pct) | 0.28% worst of 8 samples (tt) | 1% (stretch) | outdiv, CI, schematic |
+| duty_stretch (outdiv.duty_err_pct) | 0.37% worst of 8 samples (tt, CI run of commit 8d0e97c) | 1% (stretch) | outdiv, CI, schematic |
 | div_count (div.miscount) | 0 at every corner, -40 and 125 C | 0 (project) | div, CI, schematic |
 | decision_ripple (ripple.swing_mv) | 2.77, 2.87, 2.97 mV | 3 mV (plan, R10) | ripple, CI, schematic |
 | gain_step_up, gain_step_dn (ripple.icp_hi_up_ratio, _dn_ratio) | 1.995 and 1.998, 1.992 and 1.999, 1.995 and 1.999 | 1.8 to 2.2 (plan, R9) | ripple, CI, schematic |
 | bias_start (ripple.bias_start_us) | 0.150, 0.178, 0.121 us | 1 us (plan, R5) | ripple, CI, schematic |
 | cold_start, cold_start_time (coldstart.started, start_us) | 1 at every corner and temperature, and 0.176 and 0.142, 0.250 and 0.184, 0.124 and 0.103 us (-40 and 125 C) | 1, 2 us (R5) | coldstart, CI, schematic |
 | cold_start_logic (coldstart.logic_settle) | 1 at every corner, -40 and 125 C | 1 (R5) | coldstart, CI, schematic and Icarus |
-| output_held_low (powerup.out_high_pct) | 10.7, 14.9, 10.0% of VDD (during the ramp near 0.5 V; 0 V once VDD is in range) | 25% max (project) | powerup, sim runs f_pu_CORNER of commit 95b7eab, schematic |
-| powerup_gated, powerup_frames (powerup.gated_low_ns, lc_frames) | 0, 0, 0 ns and 4, 3, 3 frames | 0 ns max, 2 min (project) | powerup, sim runs f_pu_CORNER of commit 95b7eab, schematic |
+| output_held_low (powerup.out_high_pct) | 10.7, 14.9, 10.0% of VDD (during the ramp near 0.5 V; 0 V once VDD is in range) | 25% max (project) | powerup, sim runs f_pu_CORNER of commit 95b7eab and the CI run of commit 8d0e97c, schematic |
+| powerup_gated, powerup_frames (powerup.gated_low_ns, lc_frames) | 0, 0, 0 ns and 4, 3, 3 frames | 0 ns max, 2 min (project) | powerup, sim runs f_pu_CORNER of commit 95b7eab and the CI run of commit 8d0e97c, schematic |
 | logic_bench, logic_reset, reset_settle, reset_flops | 0, 0, 0, 0 | 0 | logic, CI, Verilator, Icarus and Yosys |
 
 The frequency error holds with the kit's combined res_high_po model, whose contact heads have no temperature
@@ -183,7 +183,7 @@ every corner.
 | div (-40 and 125 C runs) | 1.4 / 1.4 / 1.5 | 1.4 / 1.4 / 1.4 |
 | ripple | 1.6 / 1.4 / 1.6 | 1.7 / 1.4 / 1.6 |
 | coldstart (-40 and 125 C runs) | 3.2 / 3.3 / 2.5 | 3.2 / 3.3 / 2.5 |
-| powerup (sim runs f_pu_CORNER of commit 95b7eab, 7 other runs beside it) | 3.6 / 3.4 / 3.7 | 3.6 / 3.4 / 3.7 |
+| powerup (CI run of commit 8d0e97c) | 6.4 / 3.8 / 4.2 | 6.3 / 3.8 / 4.2 |
 | model | 4.7 / 4.3 / 4.6 | 5.4 / 4.9 / 5.3 |
 | loop | 26.3 / 26.2 / 27.8 | 26.6 / 26.5 / 28.1 |
 | logic (no corners) | 0.7 | 0.8 |
@@ -193,7 +193,9 @@ every corner.
 
 `signoff run signoff/hammock.toml` took 65.5 minutes of wall time and 266.8 CPU minutes (15850.9 s user and
 154.8 s system, from /usr/bin/time in the CI log), and the whole `.ci/run` 68.8 minutes and 270.4 CPU minutes,
-with the build, the unit tests and signoff/sampler.toml. That is over the ceiling of 210 CPU minutes, so review
+with the build, the unit tests and signoff/sampler.toml. The CI run of commit 8d0e97c, with the powerup bench,
+took 60.5 minutes and 244.8 CPU minutes for `signoff run` (14572.7 s user, 116.2 s system) and 62.9 minutes
+and 247.5 CPU minutes for the whole `.ci/run`. That is over the ceiling of 210 CPU minutes, so review
 finding F14 stays listed in signoff/pending. The run of commit af48018 took 192.7 CPU minutes. Benches whose
 circuits and decks did not change since then took 1.28 to 1.5 times their CPU minutes of that run (outdiv 11.4
 against 7.6, coldstart 8.9 against 6.6, ripple 4.6 against 3.6), so this machine ran ngspice about a third
