@@ -40,12 +40,7 @@ Xdr0  r0   hold vdd 0 logic_driver
 Xdr1  r1   hold vdd 0 logic_driver
 Xdgt  gate hold vdd 0 logic_driver
 
-.subckt logic_driver OUT IN VDD VSS
-* About the drive of a small standard-cell output, 2:1 for equal edges
-XMp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Cw  OUT VSS 5f
-.ends logic_driver
+.include logic_driver.sp
 
 * ----------------------------------------------------------------------------
 * IP and fabric load

@@ -37,6 +37,7 @@ PowerUpReport power_up(const std::vector<double>& t, const std::vector<double>& 
             if (0.5 * (gated[i] + gated[i + 1]) < middle) report.gated_low += t[i + 1] - t[i];
         }
     }
+    if (!judged) throw MeasureError("supply never reaches the floor of " + std::to_string(floor) + " V");
     if (!supplied) throw MeasureError("supply never reaches 95% of " + std::to_string(vdd_final) + " V");
     if (report.supply_time > release) throw MeasureError("supply reaches its value after the release");
 

@@ -114,6 +114,9 @@ TEST(powerup_refuses_missing_or_garbled_input) {
     CHECK_THROWS(powerup.run({no_gated, "1.8", "250e-9"}, out));
     CHECK_THROWS(powerup.run({garbled, "1.8", "250e-9"}, out));
     CHECK_THROWS(powerup.run({low_supply, "1.8", "250e-9"}, out));
+    // In range of a 0.51 V supply but never at the 0.5 V floor, so no level is judged
+    auto under_floor = folder.write("under.txt", "time v(vdd) v(clk_out) v(gated) v(xcore.oscn)\n0 0.49 0 0.49 0\n1e-6 0.49 0 0.49 0\n");
+    CHECK_THROWS(powerup.run({under_floor, "0.51", "250e-9"}, out));
     CHECK_THROWS(powerup.run({good, "1.8", "1e-6"}, out));
     CHECK_THROWS(powerup.run({good, "1.8", "150e-9"}, out));
     CHECK_THROWS(powerup.run({good, "1.8"}, out));
