@@ -195,7 +195,9 @@ every corner.
 154.8 s system, from /usr/bin/time in the CI log), and the whole `.ci/run` 68.8 minutes and 270.4 CPU minutes,
 with the build, the unit tests and signoff/sampler.toml. The CI run of commit 8d0e97c, with the powerup bench,
 took 60.5 minutes and 244.8 CPU minutes for `signoff run` (14572.7 s user, 116.2 s system) and 62.9 minutes
-and 247.5 CPU minutes for the whole `.ci/run`. That is over the ceiling of 210 CPU minutes, so review
+and 247.5 CPU minutes for the whole `.ci/run`. The CI run of commit b96269e took 50.5 minutes and 208.9 CPU
+minutes for `signoff run` (12436.8 s user, 97.6 s system) and 54.0 minutes and 212.8 CPU minutes for the
+whole `.ci/run`, still over the ceiling. That is over the ceiling of 210 CPU minutes, so review
 finding F14 stays listed in signoff/pending. The run of commit af48018 took 192.7 CPU minutes. Benches whose
 circuits and decks did not change since then took 1.28 to 1.5 times their CPU minutes of that run (outdiv 11.4
 against 7.6, coldstart 8.9 against 6.6, ripple 4.6 against 3.6), so this machine ran ngspice about a third
